@@ -1,0 +1,30 @@
+import argparse
+import sys
+
+from . import build as builder
+from . import circuits
+from .devices import DeviceError
+from .layout import LayoutError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sera")
+    commands = parser.add_subparsers(dest="command", required=True)
+    make = commands.add_parser("build", help="layouts, netlists and views under build/")
+    make.add_argument("cells", nargs="*", help=f"cells to build (default: {' '.join(circuits.CELLS)})")
+    make.add_argument("--out", default="build")
+    make.add_argument("--pitch", type=float, help="slice pitch in um, a multiple of the 1.44 um site")
+    make.add_argument("--drive", type=int, default=1)
+    make.add_argument("--fingers", type=int)
+    make.add_argument("--publish", metavar="FOLDER", help="also copy the views into FOLDER (cells/)")
+    args = parser.parse_args(argv)
+    try:
+        builder.build(args.cells, args.out, args.pitch, args.drive, args.fingers, args.publish)
+    except (builder.BuildError, LayoutError, DeviceError, ValueError) as error:
+        print(f"sera: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,113 @@
+import os
+import shutil
+import time
+from pathlib import Path
+
+from . import circuits, layout, ringcheck, views
+from .frame import FRAME, sites
+
+ENDCAP_SITES = 3
+SLICE_PINS = {
+    "sera_fa_mirror_1": ("A", "B", "CI", "S", "CO"),
+    "sera_fa_even_1": ("A", "B", "CI", "S", "CON"),
+    "sera_fa_odd_1": ("A", "B", "CIN", "S", "CO"),
+}
+
+
+class BuildError(Exception):
+    pass
+
+
+def least_width(circuit, frame=FRAME):
+    tracks = frame.device_column + sum(nmos.fingers + 1 for nmos, _ in circuit.columns)
+    # three pin columns beyond the last device, and 0.8 um to the edge
+    edge = frame.column_x(tracks + 2) + 0.1 + 0.8
+    return sites(edge, frame) * frame.site_width
+
+
+def default_pitch(drive=1, fingers=None):
+    return max(least_width(circuits.build(name, drive, fingers)) for name in circuits.SLICES)
+
+
+def check_parameters(cells, pitch, drive, fingers):
+    for name in cells:
+        if name not in circuits.CELLS:
+            raise BuildError(f"unknown cell '{name}'; known cells: {', '.join(circuits.CELLS)}")
+    if drive < 1:
+        raise BuildError(f"drive {drive} is below the least drive, 1")
+    if fingers is not None and fingers < 1:
+        raise BuildError(f"fingers {fingers} is below the least finger count, 1")
+    site = round(FRAME.site_width * 1000)
+    if round(pitch * 1000) % site:
+        raise BuildError(f"pitch {pitch:g} um is not a multiple of the {FRAME.site_width:g} um site")
+    for name in cells:
+        if name in circuits.SLICES:
+            least = least_width(circuits.build(name, drive, fingers))
+            if pitch < least - 1e-9:
+                raise BuildError(f"pitch {pitch:g} um is too small for {name}; the least pitch is {least:g} um")
+
+
+def write_atomic(target, write):
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    temporary = target.with_name(f".{target.stem}.{os.getpid()}.tmp{target.suffix}")
+    try:
+        write(temporary)
+        os.replace(temporary, target)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
+def build_cell(name, out, pitch, drive=1, fingers=None):
+    out = Path(out)
+    circuit = circuits.build(name, drive, fingers)
+    if name == "sera_endcap":
+        canvas = layout.endcap(name, ENDCAP_SITES * FRAME.site_width)
+        pins = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "VNW": ("INOUT", "POWER")}
+    else:
+        canvas = layout.SliceLayout(circuit, pitch, out / "devices").draw()
+        pins = {pin: ("INPUT", "SIGNAL") for pin in circuit.inputs}
+        pins |= {pin: ("OUTPUT", "SIGNAL") for pin in circuit.outputs}
+        pins |= {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
+                 "VNW": ("INOUT", "POWER"), "VPW": ("INOUT", "GROUND")}
+
+    # the ring check runs on the file as written, before it takes the real name
+    gds = out / "gds" / f"{name}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    temporary = gds.with_name(f".{name}.{os.getpid()}.tmp.gds")
+    try:
+        canvas.layout.write(str(temporary))
+        problems = ringcheck.check_rings(temporary, name)
+        if problems:
+            raise BuildError("ring check failed:\n" + "\n".join(problems))
+        os.replace(temporary, gds)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+    views_dir = out / "cells" / name
+    write_atomic(views_dir / f"{name}.cdl", lambda path: path.write_text(circuits.cdl(circuit)))
+    views.write_cell_lef(gds, name, views_dir / f"{name}.lef", pins,
+                         cell_class="CORE WELLTAP" if name == "sera_endcap" else "CORE")
+    if name == "sera_endcap":
+        views.write_endcap_verilog(views_dir / f"{name}.v", name)
+    else:
+        views.write_slice_verilog(views_dir / f"{name}.v", name)
+    return gds
+
+
+def build(cells, out="build", pitch=None, drive=1, fingers=None, publish=None):
+    cells = list(cells or circuits.CELLS)
+    pitch = pitch if pitch is not None else default_pitch(drive, fingers)
+    check_parameters(cells, pitch, drive, fingers)
+    out = Path(out)
+    started = time.monotonic()
+    for name in cells:
+        build_cell(name, out, pitch, drive, fingers)
+    views.write_site_lef(out / "cells" / "sera_slice.lef")
+    if publish:
+        target = Path(publish)
+        for name in cells:
+            shutil.copytree(out / "cells" / name, target / name, dirs_exist_ok=True)
+        shutil.copy(out / "cells" / "sera_slice.lef", target / "sera_slice.lef")
+    print(f"built {len(cells)} cells at pitch {pitch:g} um in {time.monotonic() - started:.1f} s")
+    return pitch

@@ -1,0 +1,124 @@
+import json
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+UM = 1000  # database units per micron
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "prBoundary": (189, 4),
+}
+
+RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+# not in the deck's value table: SG13G2 Layout Rules, Section 6.5 (nmosi)
+NMOSI = {"nmosi_b": 1.24, "nmosi_c": 0.39, "nmosi_d": 0.62}
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("sera: PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SystemExit(f"sera: no ihp-sg13g2 kit under {root}")
+    return kit
+
+
+def load_rules(path=None):
+    path = Path(path) if path else kit_root() / RULE_FILE
+    try:
+        rules = json.loads(path.read_text())["drc_rules"]
+    except (OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"sera: cannot read rule values from {path}: {error}")
+    merged = dict(NMOSI)
+    merged.update({key: value for key, value in rules.items() if key in WANTED})
+    missing = sorted(WANTED - merged.keys())
+    if missing:
+        raise SystemExit(f"sera: rule values missing from {path}: {', '.join(missing)}")
+    return merged
+
+
+WANTED = {
+    "NW_a", "NW_b1", "NW_c", "NW_d", "NW_e", "NBL_a", "NBL_b", "NBL_c", "NBL_d", "NBL_e", "NBL_f",
+    "Act_a", "Act_b", "Gat_b", "pSD_c", "pSD_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d",
+    "M1_a", "M1_b", "M1_e", "Mn_a", "Mn_b", "Mn_d", "V1_a", "V1_b", "V1_c", "V1_c1",
+    "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "nmosi_b", "nmosi_c", "nmosi_d",
+}
+
+
+@dataclass(frozen=True)
+class Frame:
+    site: str = "sera_slice"
+    site_width: float = 1.44
+    height: float = 7.56
+    rail_width: float = 0.44
+    # routing grid: Metal2 columns at the device contact pitch, Metal3 rows at the kit's pitch
+    column_pitch: float = 0.51
+    row_pitch: float = 0.42
+    first_column: float = 0.93
+    device_column: int = 3
+    tap_column: int = 1
+    rows: range = range(1, 16)
+    m2_rows: range = range(1, 17)
+    # wells
+    ring_width: float = 0.62
+    iso_activ_margin: float = 1.24
+    nmos_bottom: float = 1.24
+    # straps and pins
+    vnw_strap_y: float = 6.90
+    vnw_strap_width: float = 0.36
+    vpw_strap_width: float = 0.30
+    vpw_strap_bottom: float = 0.80
+    vpw_strap_top: float = 6.76
+    pin_rows: range = range(6, 10)
+    # Metal2 pin columns; negative counts from the right edge
+    pin_columns: tuple = (("carry_in", 0), ("A", 2), ("B", -3), ("S", -2), ("carry_out", -1))
+
+    def column_x(self, index):
+        return round(self.first_column + index * self.column_pitch, 3)
+
+    def row_y(self, index):
+        return round(index * self.row_pitch, 3)
+
+    def pin_column(self, role, columns):
+        index = dict(self.pin_columns)[role]
+        return index if index >= 0 else columns + index
+
+    def columns(self, width):
+        count = 0
+        while self.column_x(count) + 0.1 <= width - 0.8:
+            count += 1
+        return count
+
+
+FRAME = Frame()
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+def sites(width, frame=FRAME):
+    return -(-round(width * UM) // round(frame.site_width * UM))

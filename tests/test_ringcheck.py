@@ -1,0 +1,108 @@
+import json
+import random
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from sera.frame import LAYERS, UM
+from sera.ringcheck import RingCheckError, check_rings, main
+
+CASES = Path(__file__).parent / "cases" / "rings"
+ROOT = Path(__file__).parent.parent
+
+
+def build(case, path):
+    layout = db.Layout()
+    layout.dbu = 1 / UM
+    cell = layout.create_cell(case["cell"])
+    for name, boxes in case["boxes"].items():
+        layer = layout.layer(*LAYERS[name])
+        for x1, y1, x2, y2 in boxes:
+            cell.shapes(layer).insert(db.Box(*(round(v * UM) for v in (x1, y1, x2, y2))))
+    layout.write(str(path))
+    return path
+
+
+def load(name):
+    return json.loads((CASES / f"{name}.json").read_text())
+
+
+def points(problems):
+    return [tuple(map(float, re.search(r"at \(([-\d.]+), ([-\d.]+)\)", p).groups())) for p in problems]
+
+
+@pytest.mark.parametrize("name", sorted(p.stem for p in CASES.glob("*.json")))
+def test_case(name, tmp_path):
+    case = load(name)
+    expect = case["expect"]
+    problems = check_rings(build(case, tmp_path / "t.gds"))
+    assert sorted({p.split(": ")[1] for p in problems}) == expect["rules"], problems
+    assert all(p.startswith(case["cell"] + ": ") for p in problems)
+    assert len(points(problems)) == len(problems)
+    if "x_span" in expect:
+        lo, hi = expect["x_span"]
+        assert all(lo <= x <= hi for x, _ in points(problems)), problems
+    if "width" in expect:
+        assert all(expect["width"] in p for p in problems if ": nmosi.d: " in p)
+    if "text" in expect:
+        assert any(expect["text"] in p for p in problems)
+
+
+def test_gap_is_named_near_the_gap(tmp_path):
+    problems = check_rings(build(load("ring_gap"), tmp_path / "t.gds"))
+    assert problems and all(0.62 <= x <= 3.7 and 0.62 <= y <= 2.63 for x, y in points(problems))
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(RingCheckError, match="no such"):
+        check_rings(tmp_path / "none.gds")
+
+
+def test_garbled_file(tmp_path):
+    junk = tmp_path / "junk.gds"
+    junk.write_bytes(random.Random(1).randbytes(4096))
+    with pytest.raises(RingCheckError):
+        check_rings(junk)
+    good = build(load("closed_ring"), tmp_path / "good.gds").read_bytes()
+    junk.write_bytes(good[: len(good) // 2])  # a GDS header, then cut off
+    with pytest.raises(RingCheckError):
+        check_rings(junk)
+
+
+def test_missing_cell(tmp_path):
+    with pytest.raises(RingCheckError, match="NOPE"):
+        check_rings(build(load("closed_ring"), tmp_path / "t.gds"), "NOPE")
+
+
+def test_named_cell(tmp_path):
+    assert check_rings(build(load("closed_ring"), tmp_path / "t.gds"), "SLICE") == []
+
+
+def test_cli_exit_codes(tmp_path, capsys):
+    good = build(load("closed_ring"), tmp_path / "good.gds")
+    bad = build(load("ring_gap"), tmp_path / "bad.gds")
+    assert main([str(good)]) == 0
+    assert "ring check: SLICE: ok" in capsys.readouterr().out
+    assert main([str(bad), "SLICE"]) == 1
+    assert "iso.gap" in capsys.readouterr().out
+    assert main([str(tmp_path / "none.gds")]) == 2
+    assert main([str(good), "NOPE"]) == 2
+    run = subprocess.run([sys.executable, "-m", "sera.ringcheck", str(bad)], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 1 and "SLICE: iso.gap" in run.stdout
+
+
+def test_flattens_instances(tmp_path):
+    path = build(load("ring_gap"), tmp_path / "t.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.create_cell("TOP")
+    top.insert(db.CellInstArray(layout.cell("SLICE").cell_index(), db.Trans(10 * UM, 0)))
+    layout.write(str(path))
+    problems = check_rings(path)
+    assert problems and all(p.startswith("TOP: iso.gap") for p in problems)
+    assert all(x > 10 for x, _ in points(problems))
