@@ -4,6 +4,7 @@ import sys
 from . import build as builder
 from . import circuits
 from .devices import DeviceError
+from .frame import RuleError
 from .layout import LayoutError
 
 
@@ -20,7 +21,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         builder.build(args.cells, args.out, args.pitch, args.drive, args.fingers, args.publish)
-    except (builder.BuildError, LayoutError, DeviceError, ValueError) as error:
+    except (builder.BuildError, LayoutError, DeviceError, RuleError, ValueError) as error:
         print(f"sera: {error}", file=sys.stderr)
         return 1
     return 0

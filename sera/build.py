@@ -4,9 +4,7 @@ import time
 from pathlib import Path
 
 from . import circuits, layout, ringcheck, views
-from .frame import FRAME, sites
-
-ENDCAP_SITES = 3
+from .frame import FRAME, load_rules, sites
 SLICE_PINS = {
     "sera_fa_mirror_1": ("A", "B", "CI", "S", "CO"),
     "sera_fa_even_1": ("A", "B", "CI", "S", "CON"),
@@ -62,7 +60,7 @@ def build_cell(name, out, pitch, drive=1, fingers=None):
     out = Path(out)
     circuit = circuits.build(name, drive, fingers)
     if name == "sera_endcap":
-        canvas = layout.endcap(name, ENDCAP_SITES * FRAME.site_width)
+        canvas = layout.endcap(name, FRAME.endcap_sites * FRAME.site_width)
         pins = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "VNW": ("INOUT", "POWER")}
     else:
         canvas = layout.SliceLayout(circuit, pitch, out / "devices").draw()
@@ -99,6 +97,9 @@ def build(cells, out="build", pitch=None, drive=1, fingers=None, publish=None):
     cells = list(cells or circuits.CELLS)
     pitch = pitch if pitch is not None else default_pitch(drive, fingers)
     check_parameters(cells, pitch, drive, fingers)
+    problems = FRAME.check(load_rules())
+    if problems:
+        raise BuildError("frame breaks the kit's rules:\n" + "\n".join(problems))
     out = Path(out)
     started = time.monotonic()
     for name in cells:

@@ -30,19 +30,28 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
+VIA = 0.19
+STRIP_HALF = 0.13
+RUN_END = 0.16
+RUN_WIDTH_HALF = 0.10
+
 RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 # not in the deck's value table: SG13G2 Layout Rules, Section 6.5 (nmosi)
 NMOSI = {"nmosi_b": 1.24, "nmosi_c": 0.39, "nmosi_d": 0.62}
 
 
+class RuleError(Exception):
+    pass
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise SystemExit("sera: PDK_ROOT is not set")
+        raise RuleError("PDK_ROOT is not set")
     kit = Path(root) / "ihp-sg13g2"
     if not kit.is_dir():
-        raise SystemExit(f"sera: no ihp-sg13g2 kit under {root}")
+        raise RuleError(f"no ihp-sg13g2 kit under {root}")
     return kit
 
 
@@ -51,12 +60,12 @@ def load_rules(path=None):
     try:
         rules = json.loads(path.read_text())["drc_rules"]
     except (OSError, ValueError, KeyError) as error:
-        raise SystemExit(f"sera: cannot read rule values from {path}: {error}")
+        raise RuleError(f"cannot read rule values from {path}: {error}")
     merged = dict(NMOSI)
     merged.update({key: value for key, value in rules.items() if key in WANTED})
     missing = sorted(WANTED - merged.keys())
     if missing:
-        raise SystemExit(f"sera: rule values missing from {path}: {', '.join(missing)}")
+        raise RuleError(f"rule values missing from {path}: {', '.join(missing)}")
     return merged
 
 
@@ -66,6 +75,7 @@ WANTED = {
     "M1_a", "M1_b", "M1_e", "Mn_a", "Mn_b", "Mn_d", "V1_a", "V1_b", "V1_c", "V1_c1",
     "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "nmosi_b", "nmosi_c", "nmosi_d",
 }
+# Act_a .. Vn_c are read so that a kit without them stops the build
 
 
 @dataclass(frozen=True)
@@ -92,6 +102,8 @@ class Frame:
     vpw_strap_width: float = 0.30
     vpw_strap_bottom: float = 0.80
     vpw_strap_top: float = 6.76
+    endcap_guard: float = 3.2
+    endcap_sites: int = 3
     pin_rows: range = range(6, 10)
     # Metal2 pin columns; negative counts from the right edge
     pin_columns: tuple = (("carry_in", 0), ("A", 2), ("B", -3), ("S", -2), ("carry_out", -1))
@@ -101,6 +113,28 @@ class Frame:
 
     def row_y(self, index):
         return round(index * self.row_pitch, 3)
+
+    def check(self, rules):
+        """Frame values against the kit's rule values: [problem]."""
+        problems = []
+
+        def least(name, value, bound, rule):
+            if value < bound - 1e-9:
+                problems.append(f"{name} {value:g} um is below {bound:g} um ({rule})")
+
+        least("ring width", self.ring_width, max(rules["NW_a"], rules["nmosi_d"]), "NW.a, nmosi.d")
+        least("iso Activ margin", self.iso_activ_margin, rules["nmosi_b"], "nmosi.b")
+        least("nmos bottom", self.nmos_bottom, rules["nmosi_b"], "nmosi.b")
+        least("column pitch", self.column_pitch, rules["Mn_a"] + rules["Mn_b"], "Mn.a + Mn.b")
+        least("row pitch", self.row_pitch, rules["Mn_a"] + rules["Mn_b"], "Mn.a + Mn.b")
+        least("strip space", round(self.column_pitch - 2 * STRIP_HALF, 3), rules["M1_b"], "M1.b")
+        least("run end", RUN_END, VIA / 2 + max(rules["Vn_c1"], rules["V1_c1"]), "Vn.c1")
+        least("two-node Metal2 area", round((self.row_pitch + 2 * RUN_END) * 2 * RUN_WIDTH_HALF, 4), rules["Mn_d"], "Mn.d")
+        least("two-node Metal3 area", round((self.column_pitch + 2 * RUN_END) * 2 * RUN_WIDTH_HALF, 4), rules["Mn_d"], "Mn.d")
+        least("end cap guard", self.endcap_guard, max(rules["NBL_c"], rules["NBL_d"], rules["NW_b1"]), "NBL.c, NBL.d, NW.b1")
+        if round(self.height * 1000) % round(self.row_pitch * 1000):
+            problems.append(f"height {self.height:g} um is not a whole number of {self.row_pitch:g} um rows")
+        return problems
 
     def pin_column(self, role, columns):
         index = dict(self.pin_columns)[role]

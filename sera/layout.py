@@ -3,14 +3,12 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import devices as gen
-from .frame import FRAME, LAYERS, UM, snap
+from .frame import FRAME, LAYERS, RUN_END, STRIP_HALF, UM, VIA, load_rules, snap
 from .router import M2, M3, Grid, RouteError, Router, segments, vias
 
-VIA = 0.19
 VIA_HALF = VIA / 2
-M1_STRIP_HALF = 0.13
+M1_STRIP_HALF = STRIP_HALF
 M2_HALF = 0.10
-RUN_END = 0.16
 GATE_ROWS = (6, 7)
 
 
@@ -63,6 +61,7 @@ class DeviceShape:
     activ: db.Box
     strips: list  # x centres of the source and drain strips, um
     gates: list  # x centres of the gate contacts, um
+    poly_overhang: float  # gate poly beyond Activ on the contact side, um
 
 
 def load_device(device, cache):
@@ -76,7 +75,9 @@ def load_device(device, cache):
     gates = sorted(box.center().x / UM for box in metal if box.bottom >= activ.top or box.top <= activ.bottom)
     if len(strips) != device.nf + 1 or len(gates) != device.nf:
         raise LayoutError(f"unexpected device geometry for {device.key}: {len(strips)} strips, {len(gates)} gates")
-    return DeviceShape(layout, cell, activ, strips, gates)
+    poly = db.Region(cell.shapes(layout.layer(*LAYERS["GatPoly"]))).bbox()
+    overhang = max(poly.top - activ.top, activ.bottom - poly.bottom) / UM
+    return DeviceShape(layout, cell, activ, strips, gates, overhang)
 
 
 class SliceLayout:
@@ -87,6 +88,7 @@ class SliceLayout:
         self.cache = cache
         self.seed = seed
         self.canvas = Canvas(circuit.name)
+        self.rules = load_rules()
         self.columns = frame.columns(width)
         self.p_top = None
 
@@ -135,9 +137,12 @@ class SliceLayout:
         heights = [entry["pmos"].activ.height() / UM for entry in columns]
         n_tops = [f.nmos_bottom + entry["nmos"].activ.height() / UM for entry in columns]
         self.n_top = max(n_tops, default=f.nmos_bottom)
-        self.nwell_bottom = snap(self.n_top + 0.39)
+        rules = self.rules
+        self.nwell_bottom = snap(self.n_top + rules["nmosi_c"])
         # poly pads of the two rows must not come closer than Gat.b
-        self.p_bottom_least = snap(max(self.nwell_bottom + 0.31, self.y(GATE_ROWS[-1]) + 0.215, self.n_top + 0.92))
+        overhang = max(entry[kind].poly_overhang for entry in columns for kind in ("nmos", "pmos"))
+        self.p_bottom_least = snap(max(self.nwell_bottom + rules["NW_c"], self.y(GATE_ROWS[-1]) + 0.215,
+                                       self.n_top + 2 * overhang + rules["Gat_b"]))
         self.p_top = snap(self.p_bottom_least + max(heights, default=0))
         for entry in columns:
             for kind in ("nmos", "pmos"):
@@ -301,9 +306,10 @@ def endcap(name, width, frame=FRAME):
     """Row end: substrate tie on the outer side, the row's vnw well and its tie on the inner side."""
     c = Canvas(name)
     f = frame
-    guard = 3.2  # NBL.c to a foreign nBuLay at the outer edge; also covers NBL.d, NBL.e and NW.b1
-    if width < guard + 1.0:
-        raise LayoutError(f"{name} needs at least {guard + 1.0:g} um")
+    guard = f.endcap_guard
+    least = guard + load_rules()["NBL_a"]
+    if width < least - 1e-9:
+        raise LayoutError(f"{name} needs at least {least:g} um")
     c.box("nBuLay", guard, 0, width, f.height)
     c.box("NWell", guard, 0, width, f.height)
     half = f.rail_width / 2
