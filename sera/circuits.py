@@ -90,7 +90,7 @@ SLICES = CELLS[:3]
 
 def build(name, drive=1, fingers=None):
     fingers = fingers or drive
-    if name in ("sera_fa_mirror_1", "sera_fa_mirror_2"):
+    if name == "sera_fa_mirror_1":
         circuit = Circuit(name, ["A", "B", "CI"], ["S", "CO"])
         circuit.columns = mirror_core("A", "B", "CI", "SB", "COB", fingers=fingers)
         circuit.columns += [inverter("13", "SB", "S", fingers=fingers), inverter("14", "COB", "CO", fingers=fingers)]

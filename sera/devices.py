@@ -67,7 +67,10 @@ def generate(device, cache):
         log = run.stdout + run.stderr
         if run.returncode != 0 or not out.exists():
             raise DeviceError(f"magic failed on {device.key} (exit {run.returncode}):\n{log}")
-        normalise(out, device)
+        try:
+            normalise(out, device)
+        except DeviceError as error:
+            raise DeviceError(f"{error}\n{log}") from None
         os.replace(out, target)
     return target
 
@@ -87,5 +90,10 @@ def normalise(path, device):
     for other in [c.cell_index() for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
         layout.delete_cell(other)
     cell.name = device.key
+    activ = db.Region(cell.shapes(layout.layer(1, 0))).merged()
+    gates = activ & db.Region(cell.shapes(layout.layer(5, 0)))
+    height = activ.bbox().height() * layout.dbu
+    if gates.count() != device.nf or abs(height - device.w) > 0.003:
+        raise DeviceError(f"magic drew {gates.count()} gates of {height:.3f} um for {device.key}")
     layout.write(str(path))
 

@@ -79,6 +79,8 @@ class Router:
         for net in order:
             tree = {node for node, owner in fixed.items() if owner == net}
             pending = [set(c) for c in nets[net]]
+            if not tree and not pending:
+                raise RouteError(f"net {net} has no terminal", net)
             if not tree:
                 first = pending.pop(0)
                 start = next((node for node in sorted(first) if grid.free_for(node, net)), None)

@@ -1,0 +1,82 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sera import build as builder
+from sera import circuits
+
+REPO = Path(__file__).resolve().parents[1]
+COMMITTED = REPO / "cells"
+SITE = 1.44
+LEAST_PITCH = 18.72
+
+
+def run_build(*args):
+    return subprocess.run([sys.executable, "-m", "sera", "build", *args], cwd=REPO,
+                          capture_output=True, text=True, timeout=300)
+
+
+# parameter checks
+
+def test_default_pitch_is_the_least():
+    assert builder.default_pitch() == pytest.approx(LEAST_PITCH)
+
+
+def test_least_pitch_passes():
+    builder.check_parameters(circuits.CELLS, LEAST_PITCH, 1, None)
+
+
+@pytest.mark.parametrize("cells, pitch, drive, fingers, message", [
+    (circuits.CELLS, 18.7, 1, None, "multiple of the 1.44 um site"),
+    (circuits.CELLS, LEAST_PITCH - SITE, 1, None, f"least pitch is {LEAST_PITCH:g} um"),
+    (circuits.CELLS, LEAST_PITCH, 0, None, "least drive, 1"),
+    (circuits.CELLS, LEAST_PITCH, 1, 0, "least finger count, 1"),
+    (["sera_fa_nokit_1"], LEAST_PITCH, 1, None, ", ".join(circuits.CELLS)),
+])
+def test_check_parameters_fails(cells, pitch, drive, fingers, message):
+    with pytest.raises(builder.BuildError) as error:
+        builder.check_parameters(cells, pitch, drive, fingers)
+    assert message in str(error.value)
+
+
+# command line
+
+@pytest.mark.parametrize("args, message", [
+    (["--pitch", "18.7"], "multiple of the 1.44 um site"),
+    (["--pitch", f"{LEAST_PITCH - SITE:.2f}"], f"least pitch is {LEAST_PITCH:g} um"),
+    (["--drive", "0"], "least drive, 1"),
+    (["--fingers", "0"], "least finger count, 1"),
+    (["sera_fa_nokit_1"], ", ".join(circuits.CELLS)),
+])
+def test_cli_refuses(tmp_path, args, message):
+    out = tmp_path / "out"
+    result = run_build(*args, "--out", str(out))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not out.exists() or not any(out.iterdir())
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    result = run_build("--out", str(out))
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def test_build_writes_every_view(built):
+    for name in circuits.CELLS:
+        assert (built / "gds" / f"{name}.gds").is_file()
+        for suffix in (".cdl", ".lef", ".v"):
+            assert (built / "cells" / name / f"{name}{suffix}").is_file()
+    assert (built / "cells" / "sera_slice.lef").is_file()
+
+
+def test_committed_views_match_a_fresh_build(built):
+    committed = sorted(path.relative_to(COMMITTED) for path in COMMITTED.rglob("*") if path.is_file())
+    fresh = sorted(path.relative_to(built / "cells") for path in (built / "cells").rglob("*") if path.is_file())
+    assert committed == fresh
+    for relative in committed:
+        assert (COMMITTED / relative).read_bytes() == (built / "cells" / relative).read_bytes(), str(relative)

@@ -1,0 +1,113 @@
+import re
+from itertools import product
+
+import pytest
+
+from sera import circuits
+
+
+def device_lines(text):
+    return [line for line in text.splitlines() if line.startswith("M")]
+
+
+def count(circuit):
+    return len(device_lines(circuits.cdl(circuit)))
+
+
+def core():
+    circuit = circuits.Circuit("core", ["A", "B", "CI"], ["SB", "COB"])
+    circuit.columns = circuits.mirror_core("A", "B", "CI", "SB", "COB")
+    return circuit
+
+
+# transistor counts
+
+@pytest.mark.parametrize("name, expected", [
+    ("sera_fa_mirror_1", 28),
+    ("sera_fa_even_1", 26),
+    ("sera_fa_odd_1", 28),
+])
+def test_transistor_count(name, expected):
+    assert count(circuits.build(name)) == expected
+
+
+def test_core_count():
+    assert len(circuits.mirror_core("A", "B", "CI", "SB", "COB")) == 12
+    assert count(core()) == 24
+
+
+@pytest.mark.parametrize("name", circuits.SLICES)
+def test_fingers_stay_on_one_line(name):
+    single = device_lines(circuits.cdl(circuits.build(name)))
+    double = device_lines(circuits.cdl(circuits.build(name, fingers=2)))
+    assert len(double) == len(single)
+    assert all(len(re.findall(r" ng=\d+ ", line)) == 1 for line in double)
+    assert any(" ng=2 " in line for line in double)
+
+
+@pytest.mark.parametrize("bits, expected", [(4, 108), (8, 216), (16, 432)])
+def test_adder_count(bits, expected):
+    even = count(circuits.build("sera_fa_even_1"))
+    odd = count(circuits.build("sera_fa_odd_1"))
+    assert bits // 2 * (even + odd) == expected == bits * 28 - bits
+
+
+@pytest.mark.parametrize("name", circuits.SLICES)
+def test_columns_pair_nmos_with_pmos(name):
+    for nmos, pmos in circuits.build(name).columns:
+        assert (nmos.kind, pmos.kind) == ("nmos", "pmos")
+        assert nmos.gate == pmos.gate
+
+
+def test_unknown_cell():
+    with pytest.raises(ValueError) as error:
+        circuits.build("sera_fa_nokit_1")
+    for name in circuits.CELLS:
+        assert name in str(error.value)
+
+
+# switch-level logic
+
+def reach(links, start):
+    seen, stack = {start}, [start]
+    while stack:
+        for other in links.get(stack.pop(), ()):
+            if other not in seen:
+                seen.add(other)
+                stack.append(other)
+    return seen
+
+
+def evaluate(transistors, inputs):
+    values = {"VDD": 1, "VSS": 0, **inputs}
+    for _ in range(len(transistors) + 1):
+        links = {}
+        for t in transistors:
+            if values.get(t.gate) == (1 if t.kind == "nmos" else 0):
+                links.setdefault(t.drain, set()).add(t.source)
+                links.setdefault(t.source, set()).add(t.drain)
+        high, low = reach(links, "VDD"), reach(links, "VSS")
+        assert not high & low, f"VDD and VSS meet at {sorted(high & low)} for {inputs}"
+        settled = {net: 1 for net in high} | {net: 0 for net in low} | inputs
+        if settled == values:
+            return values
+        values = settled
+    raise AssertionError(f"no stable state for {inputs}")
+
+
+def full_adder(a, b, c):
+    return a ^ b ^ c, (a & b) | (c & (a ^ b))
+
+
+@pytest.mark.parametrize("name, carry_in, inverted_in, outputs", [
+    ("sera_fa_mirror_1", "CI", False, lambda s, co: {"S": s, "CO": co}),
+    ("sera_fa_even_1", "CI", False, lambda s, co: {"S": s, "CON": 1 - co}),
+    ("sera_fa_odd_1", "CIN", True, lambda s, co: {"S": s, "CO": co}),
+    ("core", "CI", False, lambda s, co: {"SB": 1 - s, "COB": 1 - co}),
+])
+def test_truth_table(name, carry_in, inverted_in, outputs):
+    circuit = core() if name == "core" else circuits.build(name)
+    for a, b, c in product((0, 1), repeat=3):
+        values = evaluate(circuit.transistors(), {"A": a, "B": b, carry_in: 1 - c if inverted_in else c})
+        got = {net: values.get(net) for net in circuit.outputs}
+        assert got == outputs(*full_adder(a, b, c)), f"A={a} B={b} carry={c}"

@@ -1,0 +1,105 @@
+import klayout.db as db
+import pytest
+
+from sera import build as builder
+from sera import circuits
+from sera.frame import UM
+
+WIDTH = 18.72
+HEIGHT = 7.56
+ENDCAP_WIDTH = 3 * 1.44
+PIN_EDGE = 0.3
+VPW_EDGE = 0.5
+NBL_D = 2.2
+NBL_F = 0.5
+
+
+def um(value):
+    return round(value * UM)
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    builder.build(None, out)
+    return out / "gds"
+
+
+@pytest.fixture
+def read(gds):
+    def load(name):
+        layout = db.Layout()
+        layout.read(str(gds / f"{name}.gds"))
+        cell = layout.cell(name)
+        assert cell is not None
+
+        def region(layer, datatype):
+            index = layout.find_layer(layer, datatype)
+            if index is None:
+                return db.Region()
+            return db.Region(cell.begin_shapes_rec(index)).merged()
+
+        return region
+    return load
+
+
+def outline(region):
+    boundary = region(189, 4)
+    assert not boundary.is_empty()
+    return boundary.bbox()
+
+
+@pytest.mark.parametrize("name, width", [(name, WIDTH) for name in circuits.SLICES] + [("sera_endcap", ENDCAP_WIDTH)])
+def test_outline(read, name, width):
+    assert outline(read(name)) == db.Box(0, 0, um(width), um(HEIGHT))
+
+
+@pytest.mark.parametrize("name", circuits.SLICES)
+def test_metal2_pins_clear_the_side_edges(read, name):
+    region = read(name)
+    box = outline(region)
+    pins = list(region(10, 2).each())
+    assert pins
+    for pin in pins:
+        assert pin.bbox().left >= box.left + um(PIN_EDGE), pin
+        assert pin.bbox().right <= box.right - um(PIN_EDGE), pin
+
+
+@pytest.mark.parametrize("name", circuits.SLICES)
+def test_vpw_pin_clears_the_rails(read, name):
+    region = read(name)
+    box = outline(region)
+    vpw = region(50, 2)
+    assert not vpw.is_empty()
+    assert vpw.bbox().bottom >= box.bottom + um(VPW_EDGE)
+    assert vpw.bbox().top <= box.top - um(VPW_EDGE)
+
+
+@pytest.mark.parametrize("name", circuits.SLICES)
+def test_nbulay_covers_the_slice(read, name):
+    region = read(name)
+    assert (db.Region(outline(region)) - region(32, 0)).is_empty()
+
+
+@pytest.mark.parametrize("name", circuits.CELLS)
+def test_vnw_pin_spans_the_width(read, name):
+    region = read(name)
+    box = outline(region)
+    spans = [pin.bbox() for pin in region(30, 2).each()]
+    assert any(pin.left <= box.left and pin.right >= box.right for pin in spans), spans
+
+
+def test_endcap_wells_clear_the_outer_edge(read):
+    region = read("sera_endcap")
+    left = outline(region).left
+    for layer in ((32, 0), (31, 0)):
+        assert not region(*layer).is_empty()
+        assert region(*layer).bbox().left - left >= um(NBL_D), layer
+
+
+def test_endcap_substrate_tie_clears_the_nbulay(read):
+    region = read("sera_endcap")
+    nbulay = region(32, 0)
+    tie = region(1, 0).not_interacting(nbulay)
+    assert not tie.is_empty()
+    assert tie.separation_check(nbulay, um(NBL_F)).is_empty()
