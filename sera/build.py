@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import circuits, layout, ringcheck, views
-from .frame import FRAME, load_rules, sites
+from .frame import FRAME, load_rules
 SLICE_PINS = {
     "sera_fa_mirror_1": ("A", "B", "CI", "S", "CO"),
     "sera_fa_even_1": ("A", "B", "CI", "S", "CON"),
@@ -17,10 +17,7 @@ class BuildError(Exception):
 
 
 def least_width(circuit, frame=FRAME):
-    tracks = frame.device_column + sum(nmos.fingers + 1 for nmos, _ in circuit.columns)
-    # three pin columns beyond the last device, and 0.8 um to the edge
-    edge = frame.column_x(tracks + 2) + 0.1 + 0.8
-    return sites(edge, frame) * frame.site_width
+    return frame.least_width(sum(nmos.fingers + 1 for nmos, _ in circuit.columns))
 
 
 def default_pitch(drive=1, fingers=None):

@@ -84,12 +84,16 @@ class Frame:
     site_width: float = 1.44
     height: float = 7.56
     rail_width: float = 0.44
-    # routing grid: Metal2 columns at the device contact pitch, Metal3 rows at the kit's pitch
+    # routing grid: Metal3 rows at the kit's pitch; Metal2 columns on the 0.48 um track grid at both
+    # ends, for the pins and the vpw strap, and at the 0.51 um contact pitch of the devices in between
     column_pitch: float = 0.51
+    track_pitch: float = 0.48
     row_pitch: float = 0.42
-    first_column: float = 0.93
+    end_columns: int = 3
     device_column: int = 3
     tap_column: int = 1
+    edge_clearance: float = 0.96
+    device_offset: float = 0.54
     rows: range = range(1, 16)
     m2_rows: range = range(1, 17)
     # wells
@@ -108,8 +112,22 @@ class Frame:
     # Metal2 pin columns; negative counts from the right edge
     pin_columns: tuple = (("carry_in", 0), ("A", 2), ("B", -3), ("S", -2), ("carry_out", -1))
 
-    def column_x(self, index):
-        return round(self.first_column + index * self.column_pitch, 3)
+    def column_positions(self, width):
+        left = [round((2 + index) * self.track_pitch, 3) for index in range(self.end_columns)]
+        last = int(round((width - self.edge_clearance) * UM)) // round(self.track_pitch * UM) * self.track_pitch
+        right = [round(last - (self.end_columns - 1 - index) * self.track_pitch, 3) for index in range(self.end_columns)]
+        start = round(left[-1] + self.device_offset, 3)
+        middle = []
+        while start + len(middle) * self.column_pitch <= right[0] - self.track_pitch + 1e-9:
+            middle.append(round(start + len(middle) * self.column_pitch, 3))
+        return left + middle + right
+
+    def least_width(self, device_tracks):
+        """Least multiple of the site that holds this many device columns."""
+        width = self.site_width
+        while len(self.column_positions(width)) < self.device_column + device_tracks + self.end_columns:
+            width = round(width + self.site_width, 3)
+        return width
 
     def row_y(self, index):
         return round(index * self.row_pitch, 3)
@@ -125,12 +143,12 @@ class Frame:
         least("ring width", self.ring_width, max(rules["NW_a"], rules["nmosi_d"]), "NW.a, nmosi.d")
         least("iso Activ margin", self.iso_activ_margin, rules["nmosi_b"], "nmosi.b")
         least("nmos bottom", self.nmos_bottom, rules["nmosi_b"], "nmosi.b")
-        least("column pitch", self.column_pitch, rules["Mn_a"] + rules["Mn_b"], "Mn.a + Mn.b")
+        least("column pitch", min(self.column_pitch, self.track_pitch, self.device_offset), rules["Mn_a"] + rules["Mn_b"], "Mn.a + Mn.b")
         least("row pitch", self.row_pitch, rules["Mn_a"] + rules["Mn_b"], "Mn.a + Mn.b")
         least("strip space", round(self.column_pitch - 2 * STRIP_HALF, 3), rules["M1_b"], "M1.b")
         least("run end", RUN_END, VIA / 2 + max(rules["Vn_c1"], rules["V1_c1"]), "Vn.c1")
         least("two-node Metal2 area", round((self.row_pitch + 2 * RUN_END) * 2 * RUN_WIDTH_HALF, 4), rules["Mn_d"], "Mn.d")
-        least("two-node Metal3 area", round((self.column_pitch + 2 * RUN_END) * 2 * RUN_WIDTH_HALF, 4), rules["Mn_d"], "Mn.d")
+        least("two-node Metal3 area", round((min(self.column_pitch, self.track_pitch) + 2 * RUN_END) * 2 * RUN_WIDTH_HALF, 4), rules["Mn_d"], "Mn.d")
         least("end cap guard", self.endcap_guard, max(rules["NBL_c"], rules["NBL_d"], rules["NW_b1"]), "NBL.c, NBL.d, NW.b1")
         if round(self.height * 1000) % round(self.row_pitch * 1000):
             problems.append(f"height {self.height:g} um is not a whole number of {self.row_pitch:g} um rows")
@@ -140,11 +158,6 @@ class Frame:
         index = dict(self.pin_columns)[role]
         return index if index >= 0 else columns + index
 
-    def columns(self, width):
-        count = 0
-        while self.column_x(count) + 0.1 <= width - 0.8:
-            count += 1
-        return count
 
 
 FRAME = Frame()

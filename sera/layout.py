@@ -89,12 +89,13 @@ class SliceLayout:
         self.seed = seed
         self.canvas = Canvas(circuit.name)
         self.rules = load_rules()
-        self.columns = frame.columns(width)
+        self.xs = frame.column_positions(width)
+        self.columns = len(self.xs)
         self.p_top = None
 
     # geometry
     def x(self, column):
-        return self.frame.column_x(column)
+        return self.xs[column]
 
     def y(self, row):
         return self.frame.row_y(row)
@@ -103,7 +104,7 @@ class SliceLayout:
         f = self.frame
         placed = self.place()
         last_device = placed[-1]["tracks"][-1] if placed else f.device_column
-        if last_device > self.columns - 4:
+        if last_device > self.columns - 1 - self.frame.end_columns:
             raise LayoutError(f"{self.circuit.name} needs columns up to {last_device + 3}, the width {self.width:g} um gives {self.columns}")
         self.wells(placed)
         self.taps()

@@ -54,3 +54,15 @@ def test_rule_file_missing_a_value(tmp_path, rules):
     path.write_text(json.dumps({"drc_rules": values}))
     with pytest.raises(RuleError, match="Mn_d"):
         load_rules(path)
+
+
+def test_pin_columns_sit_on_the_track_grid():
+    positions = FRAME.column_positions(18.72)
+    ends = positions[:3] + positions[-3:]
+    assert all(round(x * 1000) % 480 == 0 for x in ends), ends
+    assert min(b - a for a, b in zip(positions, positions[1:])) >= 0.48 - 1e-9
+
+
+def test_least_width_just_past_a_site():
+    assert FRAME.least_width(28) == 18.72
+    assert FRAME.least_width(29) == 20.16
