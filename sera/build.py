@@ -17,7 +17,8 @@ class BuildError(Exception):
 
 
 def least_width(circuit, frame=FRAME):
-    return frame.least_width(sum(nmos.fingers + 1 for nmos, _ in circuit.columns))
+    tracks = sum(sum(nmos.fingers for nmos, _ in strip) + 1 for strip in circuit.strips)
+    return frame.least_width(tracks)
 
 
 def default_pitch(drive=1, fingers=None):

@@ -28,6 +28,11 @@ class Circuit:
     outputs: list
     columns: list = field(default_factory=list)  # (nmos, pmos) pairs sharing one gate
     supplies: tuple = ("VDD", "VSS", "VNW", "VPW")
+    order: list = None  # runs of columns, left to right, that share diffusion
+
+    @property
+    def strips(self):
+        return self.order if self.order is not None else [[pair] for pair in self.columns]
 
     @property
     def ports(self):
@@ -80,6 +85,13 @@ def mirror_core(a, b, c, sum_bar, carry_bar, prefix="", size=Sizing(), fingers=1
     ]
 
 
+def core_strips(core):
+    """Diffusion runs of the core, from the Euler paths of its n and p networks."""
+    carry = [core[index] for index in (1, 0, 2, 3, 4)]
+    total = [core[index] for index in (7, 6, 5, 8, 9, 10, 11)]
+    return [carry, total]
+
+
 def inverter(name, a, y, size=Sizing(), fingers=1):
     return pair(name, a, y, "VSS", y, "VDD", size.inverter_n * fingers, size.inverter_p * fingers, fingers)
 
@@ -92,17 +104,23 @@ def build(name, drive=1, fingers=None):
     fingers = fingers or drive
     if name == "sera_fa_mirror_1":
         circuit = Circuit(name, ["A", "B", "CI"], ["S", "CO"])
-        circuit.columns = mirror_core("A", "B", "CI", "SB", "COB", fingers=fingers)
-        circuit.columns += [inverter("13", "SB", "S", fingers=fingers), inverter("14", "COB", "CO", fingers=fingers)]
+        core = mirror_core("A", "B", "CI", "SB", "COB", fingers=fingers)
+        outputs = [inverter("13", "SB", "S", fingers=fingers), inverter("14", "COB", "CO", fingers=fingers)]
+        circuit.columns = core + outputs
+        circuit.order = core_strips(core) + [outputs]
     elif name == "sera_fa_even_1":
         circuit = Circuit(name, ["A", "B", "CI"], ["S", "CON"])
-        circuit.columns = mirror_core("A", "B", "CI", "SB", "CON", fingers=fingers)
-        circuit.columns += [inverter("13", "SB", "S", fingers=fingers)]
+        core = mirror_core("A", "B", "CI", "SB", "CON", fingers=fingers)
+        output = [inverter("13", "SB", "S", fingers=fingers)]
+        circuit.columns = core + output
+        circuit.order = core_strips(core) + [output]
     elif name == "sera_fa_odd_1":
         # self-dual core: fed with inverted operands and carry it gives true S and CO
         circuit = Circuit(name, ["A", "B", "CIN"], ["S", "CO"])
-        circuit.columns = [inverter("13", "A", "AN", fingers=fingers), inverter("14", "B", "BN", fingers=fingers)]
-        circuit.columns += mirror_core("AN", "BN", "CIN", "S", "CO", fingers=fingers)
+        inputs = [inverter("13", "A", "AN", fingers=fingers), inverter("14", "B", "BN", fingers=fingers)]
+        core = mirror_core("AN", "BN", "CIN", "S", "CO", fingers=fingers)
+        circuit.columns = inputs + core
+        circuit.order = [inputs] + core_strips(core)
     elif name == "sera_endcap":
         circuit = Circuit(name, [], [], supplies=("VDD", "VSS", "VNW"))
     else:

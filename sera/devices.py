@@ -26,13 +26,12 @@ class Device:
 
     @property
     def key(self):
-        return f"{self.kind}_w{self.w:.3f}_l{self.l:.3f}_nf{self.nf}".replace(".", "p")
+        return f"{self.kind}_w{self.w:.3f}_l{self.l:.3f}_nf{self.nf}_open".replace(".", "p")
 
     def params(self):
-        # gate contact on the side facing the other row, no vias: wiring above Metal1 is drawn by the layout
-        top, bottom = (1, 0) if self.kind == "nmos" else (0, 1)
+        # open gates and no vias: the layout joins the n and p gates in poly and draws the wiring above Metal1
         return {"w": f"{self.w:g}", "l": f"{self.l:g}", "nf": str(self.nf), "m": "1",
-                "topc": str(top), "botc": str(bottom), "viasrc": "0", "viadrn": "0", "viagate": "0"}
+                "topc": "0", "botc": "0", "viasrc": "0", "viadrn": "0", "viagate": "0"}
 
 
 SCRIPT = """load sera_devices

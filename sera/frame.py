@@ -71,7 +71,7 @@ def load_rules(path=None):
 
 WANTED = {
     "NW_a", "NW_b1", "NW_c", "NW_d", "NW_e", "NBL_a", "NBL_b", "NBL_c", "NBL_d", "NBL_e", "NBL_f",
-    "Act_a", "Act_b", "Gat_b", "pSD_c", "pSD_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d",
+    "Act_a", "Act_b", "Gat_b", "Gat_d", "pSD_c", "pSD_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e",
     "M1_a", "M1_b", "M1_e", "Mn_a", "Mn_b", "Mn_d", "V1_a", "V1_b", "V1_c", "V1_c1",
     "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "nmosi_b", "nmosi_c", "nmosi_d",
 }
@@ -93,7 +93,7 @@ class Frame:
     device_column: int = 3
     tap_column: int = 1
     edge_clearance: float = 0.96
-    device_offset: float = 0.54
+    device_offset: float = 0.48
     rows: range = range(1, 16)
     m2_rows: range = range(1, 17)
     # wells

@@ -60,8 +60,7 @@ class DeviceShape:
     cell: db.Cell
     activ: db.Box
     strips: list  # x centres of the source and drain strips, um
-    gates: list  # x centres of the gate contacts, um
-    poly_overhang: float  # gate poly beyond Activ on the contact side, um
+    gates: list  # x centres of the gate fingers, um
 
 
 def load_device(device, cache):
@@ -71,13 +70,28 @@ def load_device(device, cache):
     cell = layout.cell(device.key)
     activ = db.Region(cell.shapes(layout.layer(*LAYERS["Activ"]))).bbox()
     metal = [shape.box for shape in cell.shapes(layout.layer(*LAYERS["Metal1"])).each() if shape.is_box()]
+    poly = [shape.box for shape in cell.shapes(layout.layer(*LAYERS["GatPoly"])).each() if shape.is_box()]
     strips = sorted(box.center().x / UM for box in metal if box.top > activ.bottom and box.bottom < activ.top)
-    gates = sorted(box.center().x / UM for box in metal if box.bottom >= activ.top or box.top <= activ.bottom)
+    gates = sorted(box.center().x / UM for box in poly if box.top > activ.bottom and box.bottom < activ.top)
     if len(strips) != device.nf + 1 or len(gates) != device.nf:
         raise LayoutError(f"unexpected device geometry for {device.key}: {len(strips)} strips, {len(gates)} gates")
-    poly = db.Region(cell.shapes(layout.layer(*LAYERS["GatPoly"]))).bbox()
-    overhang = max(poly.top - activ.top, activ.bottom - poly.bottom) / UM
-    return DeviceShape(layout, cell, activ, strips, gates, overhang)
+    return DeviceShape(layout, cell, activ, strips, gates)
+
+
+def track_nets(transistor, flipped):
+    """Nets on the device's source and drain strips, left to right."""
+    first, second = (transistor.source, transistor.drain) if flipped else (transistor.drain, transistor.source)
+    return [first if index % 2 == 0 else second for index in range(transistor.fingers + 1)]
+
+
+def orient(row):
+    """Flips that let each device share its end strip with the next one: [bool] or None."""
+    for code in range(2 ** len(row)):
+        flips = [bool(code >> index & 1) for index in range(len(row))]
+        nets = [track_nets(t, flip) for t, flip in zip(row, flips)]
+        if all(left[-1] == right[0] for left, right in zip(nets, nets[1:])):
+            return flips
+    return None
 
 
 class SliceLayout:
@@ -91,9 +105,7 @@ class SliceLayout:
         self.rules = load_rules()
         self.xs = frame.column_positions(width)
         self.columns = len(self.xs)
-        self.p_top = None
 
-    # geometry
     def x(self, column):
         return self.xs[column]
 
@@ -102,64 +114,82 @@ class SliceLayout:
 
     def draw(self):
         f = self.frame
-        placed = self.place()
-        last_device = placed[-1]["tracks"][-1] if placed else f.device_column
-        if last_device > self.columns - 1 - self.frame.end_columns:
-            raise LayoutError(f"{self.circuit.name} needs columns up to {last_device + 3}, the width {self.width:g} um gives {self.columns}")
-        self.wells(placed)
+        self.place()
+        self.wells()
         self.taps()
-        nets, fixed = self.terminals(placed)
+        nets, fixed = self.terminals()
         grid = Grid(self.columns, f.m2_rows, f.rows)
         try:
             owner, chosen = Router(grid, seed=self.seed).route(nets, fixed)
         except RouteError as error:
             raise LayoutError(f"{self.circuit.name}: {error}") from None
-        self.wire(placed, owner, chosen)
+        self.wire(owner, chosen)
         self.canvas.box("prBoundary", 0, 0, self.width, f.height)
         self.canvas.merge()
         return self.canvas
 
+    # placement
     def place(self):
-        f = self.frame
-        track = f.device_column
-        columns = []
+        f, rules = self.frame, self.rules
         shapes = {}
-        for nmos, pmos in self.circuit.columns:
-            if nmos.fingers != pmos.fingers:
-                raise LayoutError(f"{nmos.name} and {pmos.name} share a column but differ in fingers")
-            entry = {"tracks": list(range(track, track + nmos.fingers + 1)), "pair": (nmos, pmos)}
-            for t in (nmos, pmos):
-                device = t.device()
-                if device not in shapes:
-                    shapes[device] = load_device(device, self.cache)
-                entry[t.kind] = shapes[device]
-            columns.append(entry)
-            track += nmos.fingers + 1
-        heights = [entry["pmos"].activ.height() / UM for entry in columns]
-        n_tops = [f.nmos_bottom + entry["nmos"].activ.height() / UM for entry in columns]
-        self.n_top = max(n_tops, default=f.nmos_bottom)
-        rules = self.rules
+        for t in self.circuit.transistors():
+            device = t.device()
+            if device not in shapes:
+                shapes[device] = load_device(device, self.cache)
+        self.n_top = f.nmos_bottom + max(shapes[t.device()].activ.height() / UM for t in self.circuit.transistors() if t.kind == "nmos")
+        p_height = max(shapes[t.device()].activ.height() / UM for t in self.circuit.transistors() if t.kind == "pmos")
+        low_row, high_row = self.y(GATE_ROWS[0]), self.y(GATE_ROWS[-1])
+        contact = rules["Cnt_a"] / 2
+        stub = (VIA + 2 * rules["V1_c"]) / 2
+        if self.n_top > min(low_row - contact - rules["Cnt_e"], low_row - stub - rules["M1_b"] + 0.07) + 1e-9:
+            raise LayoutError(f"nmos {self.n_top - f.nmos_bottom:g} um wide reaches the gate contacts")
         self.nwell_bottom = snap(self.n_top + rules["nmosi_c"])
-        # poly pads of the two rows must not come closer than Gat.b
-        overhang = max(entry[kind].poly_overhang for entry in columns for kind in ("nmos", "pmos"))
-        self.p_bottom_least = snap(max(self.nwell_bottom + rules["NW_c"], self.y(GATE_ROWS[-1]) + 0.215,
-                                       self.n_top + 2 * overhang + rules["Gat_b"]))
-        self.p_top = snap(self.p_bottom_least + max(heights, default=0))
-        for entry in columns:
-            for kind in ("nmos", "pmos"):
-                shape = entry[kind]
-                dx = self.x(entry["tracks"][0]) - shape.strips[0]
-                if kind == "nmos":
-                    dy = f.nmos_bottom - shape.activ.bottom / UM
-                else:
-                    dy = self.p_top - shape.activ.top / UM
-                self.insert(shape, dx, dy)
-                entry[f"{kind}_activ"] = (shape.activ.bottom / UM + dy, shape.activ.top / UM + dy)
-                entry[f"{kind}_gates"] = [g + dx for g in shape.gates]
+        self.p_bottom_least = snap(max(self.nwell_bottom + rules["NW_c"], high_row + contact + rules["Cnt_e"],
+                                       high_row + stub + rules["M1_b"] - 0.07))
+        self.p_top = snap(self.p_bottom_least + p_height)
+
+        self.tracks = {}  # column -> {"nmos": (net, low, high), "pmos": (...)}
+        self.gates = []  # (x, net, left column, n top, p bottom, device)
+        column = f.device_column
+        for strip in self.circuit.strips:
+            rows = {kind: [pair[index] for pair in strip] for index, kind in enumerate(("nmos", "pmos"))}
+            flips = {kind: orient(row) for kind, row in rows.items()}
+            for kind, found in flips.items():
+                if found is None:
+                    names = " ".join(t.name for t in rows[kind])
+                    raise LayoutError(f"{self.circuit.name}: {names} cannot share diffusion in this order")
+            for index, (nmos, pmos) in enumerate(strip):
+                if nmos.fingers != pmos.fingers:
+                    raise LayoutError(f"{nmos.name} and {pmos.name} share a column but differ in fingers")
+                heights = {}
+                for kind, t in (("nmos", nmos), ("pmos", pmos)):
+                    shape = shapes[t.device()]
+                    dx = self.x(column) - shape.strips[0]
+                    if kind == "nmos":
+                        dy = f.nmos_bottom - shape.activ.bottom / UM
+                    else:
+                        dy = self.p_top - shape.activ.top / UM
+                    self.insert(shape, dx, dy)
+                    low, high = shape.activ.bottom / UM + dy, shape.activ.top / UM + dy
+                    heights[kind] = (low, high)
+                    for offset, net in enumerate(track_nets(t, flips[kind][index])):
+                        strip_range = (net, low + 0.07, high - 0.07)
+                        known = self.tracks.setdefault(column + offset, {}).setdefault(kind, strip_range)
+                        if known != strip_range:
+                            raise LayoutError(f"{self.circuit.name}: {t.name} shares a strip with a device of another net or width")
+                for offset, gate in enumerate(shapes[nmos.device()].gates):
+                    x = gate + self.x(column) - shapes[nmos.device()].strips[0]
+                    self.gates.append((x, nmos.gate, column + offset, heights["nmos"][1], heights["pmos"][0], nmos.name))
+                column += nmos.fingers
+            column += 1
+        last = column - 1
+        if last > self.columns - 1 - f.end_columns:
+            raise LayoutError(f"{self.circuit.name} needs {last - f.device_column + 1} device columns; "
+                              f"the width {self.width:g} um holds {self.columns - f.device_column - f.end_columns}")
+
         # one pSD box over the pmos row closes the notches between the devices' own implants
         implant = db.Region(self.canvas.cell.shapes(self.canvas.index["pSD"])).bbox()
         self.canvas.cell.shapes(self.canvas.index["pSD"]).insert(implant)
-        return columns
 
     def insert(self, shape, dx, dy):
         move = db.Trans(nm(dx), nm(dy))
@@ -169,7 +199,7 @@ class SliceLayout:
             for item in shape.cell.shapes(index).each():
                 self.canvas.cell.shapes(target).insert(item, move)
 
-    def wells(self, placed):
+    def wells(self):
         f, c, w = self.frame, self.canvas, self.width
         c.box("nBuLay", 0, 0, w, f.height)
         c.box("NWell", 0, 0, w, f.ring_width)
@@ -208,7 +238,7 @@ class SliceLayout:
         c.box("Metal2", x - M2_HALF, y - RUN_END, x + M2_HALF, f.vnw_strap_y + RUN_END)
         c.via("Via2", x, f.vnw_strap_y)
 
-    def terminals(self, placed):
+    def terminals(self):
         f = self.frame
         fixed = {}
         tap = f.tap_column
@@ -225,40 +255,34 @@ class SliceLayout:
             self.pins[name] = column
             for row in f.pin_rows:
                 fixed[(M2, column, row)] = name
-        nets, self.strips, self.gate_stubs = {}, [], []
-        for entry in placed:
-            nmos, pmos = entry["pair"]
-            n_low, n_high = entry["nmos_activ"]
-            p_low, p_high = entry["pmos_activ"]
-            for index, track in enumerate(entry["tracks"]):
-                for t, low, high in ((nmos, n_low, n_high), (pmos, p_low, p_high)):
-                    net = t.drain if index % 2 == 0 else t.source
-                    strip = (t.kind, net, track, low + 0.07, high - 0.07)
-                    if net in ("VDD", "VSS"):
-                        self.strips.append((strip, set()))
-                        continue
-                    if t.kind == "nmos":
-                        rows = [r for r in f.m2_rows if self.y(r) + 0.145 <= strip[4] and self.y(r) - 0.145 >= 0.44]
-                    else:
-                        rows = [r for r in f.m2_rows if self.y(r) - 0.145 >= strip[3] and self.y(r) + 0.145 <= f.height - 0.44]
-                    candidates = {(M2, track, r) for r in rows}
-                    nets.setdefault(net, []).append(candidates)
-                    self.strips.append((strip, candidates))
-            gate_rows = [r for r in GATE_ROWS if self.y(r) - 0.105 >= n_high + 0.11 and self.y(r) + 0.105 <= p_low - 0.11]
-            if not gate_rows:
-                raise LayoutError(f"no gate row for {nmos.name}")
-            candidates = {(M2, track, r) for track in entry["tracks"] for r in gate_rows}
-            nets.setdefault(nmos.gate, []).append(candidates)
-            self.gate_stubs.append((entry, candidates))
+
+        nets, self.strip_terminals, self.gate_terminals = {}, [], []
+        for column, kinds in sorted(self.tracks.items()):
+            for kind, (net, low, high) in kinds.items():
+                if net in ("VDD", "VSS"):
+                    self.strip_terminals.append((kind, net, column, low, high, set()))
+                    continue
+                if kind == "nmos":
+                    rows = [r for r in f.m2_rows if self.y(r) + 0.145 <= high and self.y(r) - 0.145 >= 0.44]
+                else:
+                    rows = [r for r in f.m2_rows if self.y(r) - 0.145 >= low and self.y(r) + 0.145 <= f.height - 0.44]
+                candidates = {(M2, column, r) for r in rows}
+                nets.setdefault(net, []).append(candidates)
+                self.strip_terminals.append((kind, net, column, low, high, candidates))
+        for index, (x, net, left, n_top, p_bottom, device) in enumerate(sorted(self.gates)):
+            row = GATE_ROWS[index % 2]
+            candidates = {(M2, left, row), (M2, left + 1, row)}
+            nets.setdefault(net, []).append(candidates)
+            self.gate_terminals.append((x, net, row, n_top, p_bottom, device, candidates))
         for name in self.pins:
             nets.setdefault(name, [])
         return nets, fixed
 
-    def wire(self, placed, owner, chosen):
-        f, c = self.frame, self.canvas
+    def wire(self, owner, chosen):
+        f, c, rules = self.frame, self.canvas, self.rules
         used = {node for nodes in chosen.values() for node in nodes}
-        for (kind, net, track, low, high), candidates in self.strips:
-            x = self.x(track)
+        for kind, net, column, low, high, candidates in self.strip_terminals:
+            x = self.x(column)
             if net == "VSS":
                 c.box("Metal1", x - M1_STRIP_HALF, 0, x + M1_STRIP_HALF, low + 0.01)
                 continue
@@ -267,25 +291,27 @@ class SliceLayout:
                 continue
             hits = sorted(candidates & used)
             if not hits:
-                raise LayoutError(f"{self.circuit.name}: terminal of {net} on column {track} was not routed")
+                raise LayoutError(f"{self.circuit.name}: {kind} strip of {net} on column {column} was not routed")
             for _, _, row in hits:
                 y = self.y(row)
                 c.box("Metal1", x - M1_STRIP_HALF, min(low, y - 0.145), x + M1_STRIP_HALF, max(high, y + 0.145))
                 c.via("Via1", x, y)
-        for entry, candidates in self.gate_stubs:
-            nmos, _ = entry["pair"]
-            n_high, p_low = entry["nmos_activ"][1], entry["pmos_activ"][0]
-            gates = entry["nmos_gates"]
-            for gx in gates:
-                c.box("Metal1", gx - M1_STRIP_HALF, n_high + 0.14, gx + M1_STRIP_HALF, p_low - 0.14)
+        contact = rules["Cnt_a"] / 2
+        pad = contact + rules["Cnt_d"]
+        for x, net, row, n_top, p_bottom, device, candidates in self.gate_terminals:
             hits = sorted(candidates & used)
             if not hits:
-                raise LayoutError(f"{self.circuit.name}: gate of {nmos.name} was not routed")
-            for _, track, row in hits:
-                x, y = self.x(track), self.y(row)
-                reach = [x - 0.145, x + 0.145] + [g - M1_STRIP_HALF for g in gates] + [g + M1_STRIP_HALF for g in gates]
+                raise LayoutError(f"{self.circuit.name}: gate of {net} at x {x:g} was not routed")
+            y = self.y(row)
+            # the n and p gates join in poly across the well edge
+            c.box("GatPoly", x - 0.065, n_top, x + 0.065, p_bottom)
+            c.box("GatPoly", x - pad, y - pad, x + pad, y + pad)
+            c.box("Cont", x - contact, y - contact, x + contact, y + contact)
+            for _, column, _ in hits:
+                via_x = self.x(column)
+                reach = [via_x - 0.145, via_x + 0.145, x - contact - 0.05, x + contact + 0.05]
                 c.box("Metal1", min(reach), y - 0.105, max(reach), y + 0.105)
-                c.via("Via1", x, y)
+                c.via("Via1", via_x, y)
         # routed metal
         for net, layer, track, first, last in segments(owner):
             if layer == M2:

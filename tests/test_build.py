@@ -10,7 +10,7 @@ from sera import circuits
 REPO = Path(__file__).resolve().parents[1]
 COMMITTED = REPO / "cells"
 SITE = 1.44
-LEAST_PITCH = 18.72
+LEAST_PITCH = 12.96
 
 
 def run_build(*args):

@@ -57,7 +57,7 @@ def test_rule_file_missing_a_value(tmp_path, rules):
 
 
 def test_pin_columns_sit_on_the_track_grid():
-    positions = FRAME.column_positions(18.72)
+    positions = FRAME.column_positions(12.96)
     ends = positions[:3] + positions[-3:]
     assert all(round(x * 1000) % 480 == 0 for x in ends), ends
     assert min(b - a for a, b in zip(positions, positions[1:])) >= 0.48 - 1e-9
