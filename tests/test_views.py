@@ -281,10 +281,10 @@ def test_width_off_site_raises(tmp_path):
 
 def openroad(tmp_path, commands):
     if not shutil.which("openroad"):
-        pytest.skip("openroad is not on PATH")
+        pytest.fail("openroad is not on PATH")
     tech = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
     if not tech.is_file():
-        pytest.skip("PDK_ROOT has no ihp-sg13g2 tech LEF")
+        pytest.fail("PDK_ROOT has no ihp-sg13g2 tech LEF")
     script = tmp_path / "read.tcl"
     script.write_text(f"read_lef {tech}\n" + commands)
     result = subprocess.run(
@@ -333,7 +333,7 @@ puts "obs [llength [$master getObstructions]]"
 
 def iverilog(tmp_path, sources, top):
     if not (shutil.which("iverilog") and shutil.which("vvp")):
-        pytest.skip("iverilog is not on PATH")
+        pytest.fail("iverilog is not on PATH")
     binary = tmp_path / f"{top}.vvp"
     compiled = subprocess.run(
         ["iverilog", "-g2005", "-s", top, "-o", str(binary), *map(str, sources)],
