@@ -1,0 +1,105 @@
+Design review
+=============
+
+*Design review of the architecture* lists eleven findings (R1 to R11), each with a failing case and the fix that the architecture took up. The table below keeps every finding with the check or test that covers it in this release. A finding covered by a row of ``signoff/pending`` stays open until that row is removed, and ``make test`` prints the list at the end of every run.
+
+The signoff items named below are those of ``signoff run signoff/sera.toml``. The drawn cells of this release are ``sera_fa_mirror_1``, ``sera_fa_even_1``, ``sera_fa_odd_1`` and ``sera_endcap``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The nBuLay that the deck generates under NWell wider than 3.0 um lies 0.15 to 0.38 um from a drawn nBuLay that stops short of the top, and NBL.b (1.5 um) fails.
+     - high
+     - nBuLay is drawn over the whole cell, edge to edge.
+     - signoff ``drc`` on the four drawn cells, and ``abutment`` item ``rows_7.56um``. ``tests/test_layout.py::test_nbulay_covers_the_slice``.
+   * - R2
+     - Two slices in flipped rows that share the VSS rail face each other with their iso wells, and their VNW is not joined, so NBL.c and NBL.d fail.
+     - high
+     - The ring's bottom and side bands, the PMOS well and nBuLay reach the cell edges, so abutting cells merge into one well.
+     - signoff ``drc`` on the four drawn cells, and ``abutment`` item ``rows_7.56um``.
+   * - R3
+     - OpenROAD leaves gaps of whole sites. With a 0.48 um site, no spacer of one or two sites passes NW.a and NBL.a, and each gap cuts the VNW strap.
+     - high
+     - The site is 1.44 um, every width is a multiple of it, spacers of 1, 2 and 4 sites carry the full frame, and the routed block places fillers before routing.
+     - The 1.44 um site in ``cells/sera_slice.lef``, checked by signoff's ``lef`` item and by ``tests/test_views.py::test_site_lef`` and ``test_width_off_site_raises``. The spacers are pending (``sera:*:sera_spacer_*``), and so is the routed block (``block:routed``).
+   * - R4
+     - VPW moves only the NMOS, so a trim that brings each stage back to nominal left about half of the zero-bias sigma, and a search that stopped on a bound counted as trimmed.
+     - high
+     - The trim restores the 8-bit carry delay of each carry direction, even slices for one and odd slices for the other. A search that ends on a bound counts its sample as unmet.
+     - pending (``study:trim``)
+   * - R5
+     - Liberty tables for the arrays and their re-simulation in the arcs check do not fit CI (1,686 delay tables for rca4, rca8 and rca16).
+     - high
+     - The arrays are listed as cells for DRC, LVS, extraction and LEF, and the project's benches stand in for logic and arcs. The macro timing model of sera_rca8 is written by OpenSTA.
+     - pending (``review:R5``, ``model:rca8_timing``)
+   * - R6
+     - Characterisation at the first grid needs about 79 minutes on 8 cores.
+     - high
+     - The budget is counted in core-minutes, slice tables are 5 x 5, and one transient serves both outputs and both edges.
+     - Characterisation is not built yet. Its budget is pending (``review2:case3``).
+   * - R7
+     - The trim search spends about 29 runs per sample with finite-difference Jacobians.
+     - high
+     - Each chain run measures every stage delay of both directions, and every VPW is updated from its own stage. The iteration cap is a count.
+     - pending (``study:trim``)
+   * - R8
+     - A slice placed as a macro among kit rows meets a kit row of the opposite rail, and a kit NWell 0.39 um past its cell edge would merge VNW with VDD.
+     - high
+     - The slice height is the frame's own. Arrays carry guard bands on all four sides (end caps left and right, guard rows top and bottom), and the macro block places the array with a halo.
+     - pending (``review:R8``). Signoff's abutment check lays its ``library.abuts`` kit cells beside every row cell, slices included, so it cannot test the end cap's guard alone. The macro block's DRC will cover it. ``tests/test_layout.py`` checks the end cap's own distances (``test_endcap_wells_clear_the_outer_edge`` for NBL.d, ``test_endcap_substrate_tie_clears_the_nbulay`` for NBL.f).
+   * - R9
+     - A ring with a gap passes both the kit deck and Magic LVS, yet in silicon the gap ties VPW to the substrate.
+     - medium
+     - Every layout is checked for one closed NWell ring over nBuLay around each iso well, at least 0.62 um wide all round.
+     - The ring check (``sera/ringcheck.py``), run by every build, with ``tests/test_ringcheck.py``. The fault ``ring_open`` (``tests/faults/ring_open.patch``, a ``command`` fault in ``signoff/sera.toml``) must be reported as ``iso.gap``.
+   * - R10
+     - The fitted t_carry averages a rising and a falling stage, so a swapped rise and fall table moves it by only 2 to 5 % and passes.
+     - low
+     - t_carry is compared edge by edge with a bench that drives one slice between fixed neighbours, with a tolerance below half the rise-fall gap.
+     - pending (``study:carry_chain``)
+   * - R11
+     - The macro block times its macro at a slow and a fast corner, but only typical and slow Liberty were to be written.
+     - medium
+     - The slices are characterised at all three corners before the macro block.
+     - pending (``review:R11``)
+
+Second review
+-------------
+
+A second review of the architecture worked three cases from the specification by reading alone. Each case was then run here where a drawn cell allowed it, and each held. None of the three fixes is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 34 24
+
+   * - Case
+     - Finding
+     - Fix
+     - Covered by
+   * - 1
+     - In the even and odd slices the carry output also drives the sum stage, so the delay to S depends on the load on the carry output.
+     - S is characterised at the heaviest permitted carry load, and that load is written as the max_capacitance of the carry output.
+     - pending (``review2:case1``). The bench ``even_s_carry_load`` measures the added S delay of the even slice when CON carries 100 fF rather than 1 fF (A rises, B = 1, CI = 0, S at 1 fF): 397 ps at typ_1p20V_25C, 667 ps at slow_1p08V_125C and 263 ps at fast_1p32V_m40C in ``signoff sim signoff/sera.toml even_s_carry_load``. The spec row ``even_s_delay_carry_load`` prints it in every run and does not gate.
+   * - 2
+     - The trim range of the architecture reaches VPW = -0.3 V, which needs a negative supply that release one does not have.
+     - The trim searches VPW from 0 to +0.3 V only, trims to the delay of the nominal chain biased at about +0.15 V, and keeps the limit of one third against the sigma at zero bias.
+     - pending (``study:trim``)
+   * - 3
+     - Full characterisation and the re-simulation of every table do not fit the CI budget.
+     - CI re-simulates a fixed list of grid points, and the full tables are made before each release.
+     - pending (``review2:case3``). One transient of the extracted mirror slice (``ngspice -b``, one thread, mos_tt, A ramping, S and CO loaded alike) took 0.57 s at 18.6 ps and 1 fF, 1.17 s at 0.3 ns and 30 fF and 4.17 s at 2.507 ns and 300 fF with a 20 ns window, each with about 0.4 s of model loading. At the heavy end of the grid a transient costs more than the 1.7 s that the budget assumes. These times were taken once and are not repeated in CI.
+
+End cap in the signoff configuration
+------------------------------------
+
+Signoff's ``tap`` key would lay the end cap inside rows every 28 um, as well as at the row ends. Where two such end caps met across a shared rail at an offset of one site, the abutment check failed NW.b and NBL.b. The slices carry their own VNW and VPW ties, so a row needs no tap inside it. The end cap is therefore configured as signoff's ``endcap``, which closes each row.

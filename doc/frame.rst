@@ -1,0 +1,133 @@
+Slice frame
+===========
+
+Every SERA cell is drawn on one frame, so that any two cells abut side by side and in flipped rows. The frame values are held in ``sera/frame.py`` (``Frame``), and the layouts and the LEF are written from them. Before it draws anything, ``python3 -m sera build`` checks the frame against the kit's rule values (``Frame.check``) and stops if a value breaks a rule. The rule values are read from the rule value table of the kit's KLayout deck by ``sera.frame.load_rules``. The nmosi values are not in that table and are taken from SG13G2 Layout Rules, Section 6.5.
+
+The figures below were measured on the GDS written by ``python3 -m sera build`` at the default pitch.
+
+Frame values
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 50
+
+   * - Item
+     - Value
+     - Reason
+   * - Site
+     - ``sera_slice``, 1.44 um wide, CLASS CORE, SYMMETRY Y
+     - Any gap that a placer leaves can take a spacer with full NWell (NW.a, 0.62 um) and nBuLay (NBL.a, 1.0 um) that passes DRC on its own (the spacers are not drawn yet). The width is three tracks of the kit's 0.48 um Metal2 routing pitch.
+   * - Slice height
+     - 7.56 um
+     - Holds the ring, the iso-well margins and the wiring of the 28T mirror slice. It is 18 Metal3 rows, and the build refuses a height that is not a whole number of rows.
+   * - Slice pitch
+     - 12.96 um (9 sites) by default, any larger multiple of the site
+     - The least pitch that fits the mirror x1, even and odd slices, as computed by ``sera.build.default_pitch``. Each of the three needs 9 sites. The build refuses a pitch off the site grid or below the least.
+   * - Rails
+     - Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 7.56 um (VDD), full width
+     - Rows flipped about a rail share it.
+   * - Metal2 end columns
+     - three at each end, on the kit's 0.48 um Metal2 tracks, the outermost 0.96 um from the cell edge (x = 0.96, 1.44 and 1.92 um on the left), rows 1 to 16
+     - The pins and the VPW strap lie on the tracks that OpenROAD routes on. The site is three tracks wide, so the end columns stay on the tracks in every placement and flip.
+   * - Metal2 device columns
+     - every 0.51 um between the end columns, from 0.48 um beyond the third left column (x = 2.40 um) to at least one track short of the right end columns, rows 1 to 16
+     - 0.51 um is the source and drain contact pitch of the kit's Magic device generator at L = 0.13 um, so every device strip lies on a column. A slice of 12.96 um has columns 0 to 22, and 3 to 19 hold devices.
+   * - Metal3 rows
+     - every 0.42 um from y = 0, rows 1 to 15
+     - The kit's Metal3 pitch.
+   * - Signal pins
+     - Metal2, 0.20 um wide, over rows 6 to 9 (y = 2.36 to 3.94 um), on the end columns given in the pin table
+     - Buses cross an array at the slice pitch, and the carry pins stay near the edges for the array's jumper. Every pin keeps 0.86 um from the side edges.
+   * - VNW strap
+     - Metal3, 0.36 um wide, centred at y = 6.90 um, full width
+     - Joins by abutment along a row.
+   * - VPW strap
+     - Metal4, 0.30 um wide, centred at x = 1.44 um (end column 1, the tap column), from y = 0.80 to 6.76 um
+     - One VPW per slice, so that each slice can be trimmed. The strap stops short of both edges, so flipped rows never join the VPW of two slices.
+   * - nBuLay
+     - the whole cell, edge to edge
+     - Abutting cells merge it in every direction and flip, and the nBuLay that the deck generates under wide NWell always lies inside it.
+   * - NWell ring
+     - bands 0.62 um wide along the bottom and both sides, reaching the cell edges, up to the PMOS well
+     - nmosi.d (0.62 um). The bands of abutting cells merge, so all slices of a row share one VNW.
+   * - PMOS well
+     - NWell from 0.39 um above the tallest NMOS Activ to the top edge (from y = 2.63 um in the current cells, whose NMOS Activ ends at 2.24 um)
+     - nmosi.c (0.39 um). The well closes the ring at the top.
+   * - NMOS Activ
+     - from y = 1.24 um
+     - nmosi.b (1.24 um) from the nBuLay edge. Every iso-well Activ keeps at least the same distance from the side edges (the VPW tap starts at x = 1.29 um).
+   * - PMOS Activ
+     - tops aligned, at y = 5.16 um in the current cells
+     - The tallest PMOS starts at the least height above the gate rows that NW.c, Cnt.e and M1.b allow, and the others take the same top.
+   * - VPW tap
+     - p+ Activ at column 1 in the iso well (y = 1.24 to 1.98 um), with a Via1, Via2 and Via3 stack at row 4 up to the Metal4 strap
+     - Magic extracts the iso p-well as one node only where the tap is close to the NMOS devices.
+   * - VNW tap
+     - n+ Activ at column 1, centred at y = 3.78 um, with Metal2 up to a Via2 on the Metal3 strap
+     - Ties the PMOS well, and through it the ring, to the strap in every slice.
+
+Pins
+----
+
+The carry in and A are counted from the left edge, and B, S and the carry out from the right edge. At one pitch every slice type therefore has its pins on the same columns, and every pin lies on a multiple of 0.48 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Column
+     - x at 12.96 um (um)
+   * - CI or CIN
+     - 0
+     - 0.96
+   * - A
+     - 2
+     - 1.92
+   * - B
+     - third from the right (20)
+     - 11.04
+   * - S
+     - second from the right (21)
+     - 11.52
+   * - CO or CON
+     - last (22)
+     - 12.00
+
+The build refuses a slice whose devices do not fit between the end columns.
+
+End cap
+-------
+
+The end cap (``sera_endcap``) closes each row. It is 4.32 um (three sites) wide and carries the rails and the VNW strap across its full width. At its outer side a guard of 3.2 um of plain substrate holds a substrate tie (p+ Activ from x = 1.0 to 1.3 um, tied to the VSS rail on Metal1). From x = 3.2 um to the inner edge it holds NWell over nBuLay, which merges with the ring and nBuLay of the next slice, and the VNW tie at x = 3.76 um with Metal2 up to the Metal3 strap. The end cap has no iso well and no VPW. At the right end of a row it is placed mirrored, so that the guard always faces outward.
+
+The guard holds the following distances to any foreign cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Value (um)
+     - Distance
+   * - NBL.c
+     - 3.2
+     - nBuLay to nBuLay of another net
+   * - NBL.d
+     - 2.2
+     - PWell between nBuLay and NWell of another net
+   * - NBL.e
+     - 1.0
+     - nBuLay to unrelated N+ Activ
+   * - NBL.f
+     - 0.5
+     - nBuLay to unrelated P+ Activ, also kept by the end cap's own substrate tie (1.9 um)
+   * - NW.b1
+     - 1.8
+     - PWell between NWells of different nets
+
+The build refuses a guard below the largest of NBL.c, NBL.d and NW.b1, and an end cap narrower than the guard plus NBL.a.
+
+Departures from the architecture
+--------------------------------
+
+The frame values are the targets of the architecture (Section "Slice frame"), and none of them has moved. The architecture does not fix the routing grid inside a slice. Its end columns, which hold the pins and the VPW strap, are on the kit's 0.48 um Metal2 tracks, while the device columns between them follow the 0.51 um contact pitch of the devices. The routed block will show whether OpenROAD reaches the pins, and it is listed as open (``sera:routed`` and ``block:routed`` in ``signoff/pending``).
