@@ -1,7 +1,7 @@
 Slice frame
 ===========
 
-Every SERA cell is drawn on one frame, so that any two cells abut side by side and in flipped rows. The frame values are held in ``sera/frame.py`` (``Frame``), and the layouts and the LEF are written from them. Before it draws anything, ``python3 -m sera build`` checks the frame against the kit's rule values (``Frame.check``) and stops if a value breaks a rule. The rule values are read from the rule value table of the kit's KLayout deck by ``sera.frame.load_rules``. The nmosi values are not in that table and are taken from SG13G2 Layout Rules, Section 6.5.
+Every SERA cell is drawn on one frame, so that any two cells abut side by side and in flipped rows. The frame values are held in ``sera/frame.py`` (``Frame``), and the layouts and the LEF are written from them. Before it draws anything, ``python3 -m sera build`` checks the frame against the kit's rule values (``Frame.check``) and stops if a value breaks a rule. The rule values are read from the rule value table of the kit's KLayout deck by ``sera.frame.load_rules``. The table also holds the values of the isolated NMOS rules nmosi.b to nmosi.d (SG13G2 Layout Rules, Section 6.5).
 
 The figures below were measured on the GDS written by ``python3 -m sera build`` at the default pitch.
 

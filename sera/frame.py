@@ -37,8 +37,15 @@ RUN_WIDTH_HALF = 0.10
 
 RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
-# not in the deck's value table: SG13G2 Layout Rules, Section 6.5 (nmosi)
+# SG13G2 Layout Rules, Section 6.5; the deck's own values replace these when it has them
 NMOSI = {"nmosi_b": 1.24, "nmosi_c": 0.39, "nmosi_d": 0.62}
+
+WANTED = {
+    "NW_a", "NW_b1", "NW_c", "NW_d", "NW_e", "NBL_a", "NBL_b", "NBL_c", "NBL_d", "NBL_e", "NBL_f",
+    "Act_a", "Act_b", "Gat_b", "Gat_d", "pSD_c", "pSD_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e",
+    "M1_a", "M1_b", "M1_e", "Mn_a", "Mn_b", "Mn_d", "V1_a", "V1_b", "V1_c", "V1_c1",
+    "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "nmosi_b", "nmosi_c", "nmosi_d",
+}
 
 
 class RuleError(Exception):
@@ -68,14 +75,6 @@ def load_rules(path=None):
         raise RuleError(f"rule values missing from {path}: {', '.join(missing)}")
     return merged
 
-
-WANTED = {
-    "NW_a", "NW_b1", "NW_c", "NW_d", "NW_e", "NBL_a", "NBL_b", "NBL_c", "NBL_d", "NBL_e", "NBL_f",
-    "Act_a", "Act_b", "Gat_b", "Gat_d", "pSD_c", "pSD_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e",
-    "M1_a", "M1_b", "M1_e", "Mn_a", "Mn_b", "Mn_d", "V1_a", "V1_b", "V1_c", "V1_c1",
-    "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "nmosi_b", "nmosi_c", "nmosi_d",
-}
-# Act_a .. Vn_c are read so that a kit without them stops the build
 
 
 @dataclass(frozen=True)
