@@ -1,10 +1,12 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: library views test unit signoff clean
+.PHONY: install library views test unit clean
 
-library:
+install:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -e '.[test]'
+
+library: install
 	$(PYTHON) -m sera build
 
 views:
@@ -13,7 +15,7 @@ views:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: library
+test: install
 	@bash scripts/timed pytest $(PYTHON) -m pytest -q tests
 	@bash scripts/timed build $(PYTHON) -m sera build
 	@bash scripts/timed extract $(SIGNOFF) extract signoff/sera.toml sera_fa_mirror_1 sera_fa_even_1 sera_fa_odd_1 sera_endcap

@@ -5,11 +5,6 @@ from pathlib import Path
 
 from . import circuits, layout, ringcheck, views
 from .frame import FRAME, load_rules
-SLICE_PINS = {
-    "sera_fa_mirror_1": ("A", "B", "CI", "S", "CO"),
-    "sera_fa_even_1": ("A", "B", "CI", "S", "CON"),
-    "sera_fa_odd_1": ("A", "B", "CIN", "S", "CO"),
-}
 
 
 class BuildError(Exception):

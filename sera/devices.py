@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .frame import kit_root
+from .frame import LAYERS, kit_root
 
 
 class DeviceError(Exception):
@@ -89,8 +89,8 @@ def normalise(path, device):
     for other in [c.cell_index() for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
         layout.delete_cell(other)
     cell.name = device.key
-    activ = db.Region(cell.shapes(layout.layer(1, 0))).merged()
-    gates = activ & db.Region(cell.shapes(layout.layer(5, 0)))
+    activ = db.Region(cell.shapes(layout.layer(*LAYERS["Activ"]))).merged()
+    gates = activ & db.Region(cell.shapes(layout.layer(*LAYERS["GatPoly"])))
     height = activ.bbox().height() * layout.dbu
     if gates.count() != device.nf or abs(height - device.w) > 0.003:
         raise DeviceError(f"magic drew {gates.count()} gates of {height:.3f} um for {device.key}")

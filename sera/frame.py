@@ -164,7 +164,3 @@ FRAME = Frame()
 
 def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 3)
-
-
-def sites(width, frame=FRAME):
-    return -(-round(width * UM) // round(frame.site_width * UM))

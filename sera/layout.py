@@ -47,9 +47,9 @@ class Canvas:
 
     def merge(self):
         for index in self.index.values():
-            region = db.Region(self.cell.shapes(index)).merged()
-            if self.layout.get_info(index).datatype in (25,):
+            if self.layout.get_info(index).datatype == 25:
                 continue
+            region = db.Region(self.cell.shapes(index)).merged()
             self.cell.shapes(index).clear()
             self.cell.shapes(index).insert(region)
 
