@@ -16,24 +16,37 @@ def least_width(circuit, frame=FRAME):
     return frame.least_width(tracks)
 
 
-def default_pitch(drive=1, fingers=None):
-    return max(least_width(circuits.build(name, drive, fingers)) for name in circuits.SLICES)
+def default_pitch(drive=1, fingers=None, size=circuits.SIZING):
+    return max(least_width(circuits.build(circuits.cell_name(kind, drive), fingers, size))
+               for kind in circuits.SLICE_KINDS)
+
+
+def cell_names(cells, drive):
+    """Cell names at a drive: a slice named at drive 1 takes the drive's name."""
+    if drive < 1:
+        raise BuildError(f"drive {drive} is below the least drive, 1")
+    names = []
+    for name in cells or circuits.CELLS:
+        try:
+            kind, given = circuits.parse_name(name)
+        except ValueError as error:
+            raise BuildError(str(error)) from None
+        if given != 1 and given != drive:
+            raise BuildError(f"{name} is a drive-{given} cell, but the drive is {drive}")
+        names.append(circuits.cell_name(kind, drive))
+    return names
 
 
 def check_parameters(cells, pitch, drive, fingers):
-    for name in cells:
-        if name not in circuits.CELLS:
-            raise BuildError(f"unknown cell '{name}'; known cells: {', '.join(circuits.CELLS)}")
-    if drive < 1:
-        raise BuildError(f"drive {drive} is below the least drive, 1")
+    cells = cell_names(cells, drive)
     if fingers is not None and fingers < 1:
         raise BuildError(f"fingers {fingers} is below the least finger count, 1")
     site = round(FRAME.site_width * 1000)
     if round(pitch * 1000) % site:
         raise BuildError(f"pitch {pitch:g} um is not a multiple of the {FRAME.site_width:g} um site")
     for name in cells:
-        if name in circuits.SLICES:
-            least = least_width(circuits.build(name, drive, fingers))
+        if name != circuits.ENDCAP:
+            least = least_width(circuits.build(name, fingers))
             if pitch < least - 1e-9:
                 raise BuildError(f"pitch {pitch:g} um is too small for {name}; the least pitch is {least:g} um")
 
@@ -49,9 +62,9 @@ def write_atomic(target, write):
         temporary.unlink(missing_ok=True)
 
 
-def build_cell(name, out, pitch, drive=1, fingers=None):
+def build_cell(name, out, pitch, fingers=None):
     out = Path(out)
-    circuit = circuits.build(name, drive, fingers)
+    circuit = circuits.build(name, fingers)
     if name == "sera_endcap":
         canvas = layout.endcap(name, FRAME.endcap_sites * FRAME.site_width)
         pins = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "VNW": ("INOUT", "POWER")}
@@ -87,7 +100,7 @@ def build_cell(name, out, pitch, drive=1, fingers=None):
 
 
 def build(cells, out="build", pitch=None, drive=1, fingers=None, publish=None):
-    cells = list(cells or circuits.CELLS)
+    cells = cell_names(cells, drive)
     pitch = pitch if pitch is not None else default_pitch(drive, fingers)
     check_parameters(cells, pitch, drive, fingers)
     problems = FRAME.check(load_rules())
@@ -96,7 +109,7 @@ def build(cells, out="build", pitch=None, drive=1, fingers=None, publish=None):
     out = Path(out)
     started = time.monotonic()
     for name in cells:
-        build_cell(name, out, pitch, drive, fingers)
+        build_cell(name, out, pitch, fingers)
     views.write_site_lef(out / "cells" / "sera_slice.lef")
     if publish:
         target = Path(publish)

@@ -50,12 +50,37 @@ class Circuit:
 
 @dataclass(frozen=True)
 class Sizing:
+    """Device widths per finger, um, and finger counts at drive 1."""
     carry_n: float = 1.0
     carry_p: float = 2.0
+    carry_fingers: int = 1
+    # pairs 7, 8, 10 and 11, driven by A and B
     sum_n: float = 0.74
     sum_p: float = 1.48
+    # pairs 6, 9 and 12, whose gates load the carry nets
+    sum_carry_n: float = None
+    sum_carry_p: float = None
     inverter_n: float = 0.74
     inverter_p: float = 1.12
+
+    def __post_init__(self):
+        if self.sum_carry_n is None:
+            object.__setattr__(self, "sum_carry_n", self.sum_n)
+        if self.sum_carry_p is None:
+            object.__setattr__(self, "sum_carry_p", self.sum_p)
+
+    @property
+    def split_sum(self):
+        return (self.sum_carry_n, self.sum_carry_p) != (self.sum_n, self.sum_p)
+
+    def widths(self):
+        """Every (name, nmos, pmos) finger width pair of the record."""
+        return [("carry", self.carry_n, self.carry_p), ("sum", self.sum_n, self.sum_p),
+                ("sum on the carry", self.sum_carry_n, self.sum_carry_p),
+                ("inverter", self.inverter_n, self.inverter_p)]
+
+
+SIZING = Sizing()
 
 
 def pair(name, gate, n_drain, n_source, p_drain, p_source, wn, wp, fingers):
@@ -63,10 +88,11 @@ def pair(name, gate, n_drain, n_source, p_drain, p_source, wn, wp, fingers):
             Transistor(f"MP{name}", "pmos", p_drain, gate, p_source, wp, fingers))
 
 
-def mirror_core(a, b, c, sum_bar, carry_bar, prefix="", size=Sizing(), fingers=1):
+def mirror_core(a, b, c, sum_bar, carry_bar, prefix="", size=SIZING, fingers=1):
     """24-transistor mirror adder: carry stage then sum stage, both inverted."""
     n = lambda net: f"{prefix}{net}"
-    cn, cp, sn, sp = size.carry_n * fingers, size.carry_p * fingers, size.sum_n, size.sum_p
+    cn, cp = size.carry_n * fingers, size.carry_p * fingers
+    sn, sp, kn, kp = size.sum_n, size.sum_p, size.sum_carry_n, size.sum_carry_p
     return [
         # carry stage
         pair("1", a, carry_bar, n("nc1"), carry_bar, n("pc1"), cn, cp, fingers),
@@ -75,56 +101,75 @@ def mirror_core(a, b, c, sum_bar, carry_bar, prefix="", size=Sizing(), fingers=1
         pair("4", a, n("nc2"), "VSS", n("pc2"), "VDD", cn, cp, fingers),
         pair("5", b, n("nc2"), "VSS", n("pc2"), "VDD", cn, cp, fingers),
         # sum stage
-        pair("6", c, sum_bar, n("ns1"), sum_bar, n("ps1"), sn, sp, 1),
+        pair("6", c, sum_bar, n("ns1"), sum_bar, n("ps1"), kn, kp, 1),
         pair("7", b, n("ns1"), n("ns2"), n("ps1"), n("ps2"), sn, sp, 1),
         pair("8", a, n("ns2"), "VSS", n("ps2"), "VDD", sn, sp, 1),
-        pair("9", carry_bar, sum_bar, n("ns3"), sum_bar, n("ps3"), sn, sp, 1),
+        pair("9", carry_bar, sum_bar, n("ns3"), sum_bar, n("ps3"), kn, kp, 1),
         pair("10", a, n("ns3"), "VSS", n("ps3"), "VDD", sn, sp, 1),
         pair("11", b, n("ns3"), "VSS", n("ps3"), "VDD", sn, sp, 1),
-        pair("12", c, n("ns3"), "VSS", n("ps3"), "VDD", sn, sp, 1),
+        pair("12", c, n("ns3"), "VSS", n("ps3"), "VDD", kn, kp, 1),
     ]
 
 
-def core_strips(core):
+def core_strips(core, size=SIZING):
     """Diffusion runs of the core, from the Euler paths of its n and p networks."""
     carry = [core[index] for index in (1, 0, 2, 3, 4)]
-    total = [core[index] for index in (7, 6, 5, 8, 9, 10, 11)]
-    return [carry, total]
+    if not size.split_sum:
+        return [carry, [core[index] for index in (7, 6, 5, 8, 9, 10, 11)]]
+    # pairs on the carry nets have widths of their own, so they form a run of their own
+    return [carry, [core[index] for index in (7, 6)], [core[index] for index in (5, 8, 11)],
+            [core[index] for index in (9, 10)]]
 
 
-def inverter(name, a, y, size=Sizing(), fingers=1):
+def inverter(name, a, y, size=SIZING, fingers=1):
     return pair(name, a, y, "VSS", y, "VDD", size.inverter_n * fingers, size.inverter_p * fingers, fingers)
 
 
-CELLS = ("sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1", "sera_endcap")
+SLICE_KINDS = ("sera_fa_mirror", "sera_fa_even", "sera_fa_odd")
+ENDCAP = "sera_endcap"
+CELLS = ("sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1", ENDCAP)
 SLICES = CELLS[:3]
 
 
-def build(name, drive=1, fingers=None):
-    fingers = fingers or drive
-    if name == "sera_fa_mirror_1":
+def cell_name(kind, drive=1):
+    return kind if kind == ENDCAP else f"{kind}_{drive}"
+
+
+def parse_name(name):
+    """(kind, drive) of a cell name; the slice names end in their drive."""
+    if name == ENDCAP:
+        return name, 1
+    kind, _, drive = name.rpartition("_")
+    if kind not in SLICE_KINDS or not drive.isdigit() or int(drive) < 1:
+        raise ValueError(f"unknown cell '{name}'; known cells: {', '.join(CELLS)}, or a slice at another drive")
+    return kind, int(drive)
+
+
+def build(name, fingers=None, size=SIZING):
+    """Circuit of a cell; the drive comes from its name, and fingers sets the carry stage's count."""
+    kind, drive = parse_name(name)
+    fingers = fingers or size.carry_fingers * drive
+    if kind == "sera_fa_mirror":
         circuit = Circuit(name, ["A", "B", "CI"], ["S", "CO"])
-        core = mirror_core("A", "B", "CI", "SB", "COB", fingers=fingers)
-        outputs = [inverter("13", "SB", "S", fingers=fingers), inverter("14", "COB", "CO", fingers=fingers)]
+        core = mirror_core("A", "B", "CI", "SB", "COB", size=size, fingers=fingers)
+        outputs = [inverter("13", "SB", "S", size, drive), inverter("14", "COB", "CO", size, drive)]
         circuit.columns = core + outputs
-        circuit.order = core_strips(core) + [outputs]
-    elif name == "sera_fa_even_1":
+        circuit.order = core_strips(core, size) + [outputs]
+    elif kind == "sera_fa_even":
         circuit = Circuit(name, ["A", "B", "CI"], ["S", "CON"])
-        core = mirror_core("A", "B", "CI", "SB", "CON", fingers=fingers)
-        output = [inverter("13", "SB", "S", fingers=fingers)]
+        core = mirror_core("A", "B", "CI", "SB", "CON", size=size, fingers=fingers)
+        output = [inverter("13", "SB", "S", size, drive)]
         circuit.columns = core + output
-        circuit.order = core_strips(core) + [output]
-    elif name == "sera_fa_odd_1":
+        circuit.order = core_strips(core, size) + [output]
+    elif kind == "sera_fa_odd":
         # self-dual core: fed with inverted operands and carry it gives true S and CO
         circuit = Circuit(name, ["A", "B", "CIN"], ["S", "CO"])
-        inputs = [inverter("13", "A", "AN", fingers=fingers), inverter("14", "B", "BN", fingers=fingers)]
-        core = mirror_core("AN", "BN", "CIN", "S", "CO", fingers=fingers)
+        inputs = [inverter("13", "A", "AN", size, drive), inverter("14", "B", "BN", size, drive)]
+        core = mirror_core("AN", "BN", "CIN", "S", "CO", size=size, fingers=fingers)
         circuit.columns = inputs + core
-        circuit.order = [inputs] + core_strips(core)
-    elif name == "sera_endcap":
-        circuit = Circuit(name, [], [], supplies=("VDD", "VSS", "VNW"))
+        circuit.order = [inputs] + core_strips(core, size)
     else:
-        raise ValueError(f"unknown cell '{name}'; known cells: {', '.join(CELLS)}")
+        circuit = Circuit(name, [], [], supplies=("VDD", "VSS", "VNW"))
     return circuit
 
 

@@ -12,14 +12,14 @@ SUPPLIES = ("VDD", "VSS", "VNW", "VPW")
 ENDCAP_SUPPLIES = ("VDD", "VSS", "VNW")
 
 FUNCTIONS = {
-    "sera_fa_mirror_1": {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"},
-    "sera_fa_even_1": {"S": "A ^ B ^ CI", "CON": "~((A & B) | (CI & (A ^ B)))"},
-    "sera_fa_odd_1": {"S": "A ^ B ^ ~CIN", "CO": "(A & B) | (~CIN & (A ^ B))"},
+    "sera_fa_mirror": {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"},
+    "sera_fa_even": {"S": "A ^ B ^ CI", "CON": "~((A & B) | (CI & (A ^ B)))"},
+    "sera_fa_odd": {"S": "A ^ B ^ ~CIN", "CO": "(A & B) | (~CIN & (A ^ B))"},
 }
 INPUTS = {
-    "sera_fa_mirror_1": ("A", "B", "CI"),
-    "sera_fa_even_1": ("A", "B", "CI"),
-    "sera_fa_odd_1": ("A", "B", "CIN"),
+    "sera_fa_mirror": ("A", "B", "CI"),
+    "sera_fa_even": ("A", "B", "CI"),
+    "sera_fa_odd": ("A", "B", "CIN"),
 }
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
@@ -248,8 +248,9 @@ def write_verilog(path, cell_name, inputs, outputs, functions, supplies=SUPPLIES
 
 
 def write_slice_verilog(path, cell_name, generator=GENERATOR):
-    functions = FUNCTIONS[cell_name]
-    write_verilog(path, cell_name, INPUTS[cell_name], list(functions), functions, generator=generator)
+    kind = cell_name.rpartition("_")[0]
+    functions = FUNCTIONS[kind]
+    write_verilog(path, cell_name, INPUTS[kind], list(functions), functions, generator=generator)
 
 
 def write_endcap_verilog(path, cell_name="sera_endcap", generator=GENERATOR):

@@ -364,10 +364,10 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("cell", sorted(FUNCTIONS))
+@pytest.mark.parametrize("cell", [f"{kind}_1" for kind in sorted(FUNCTIONS)])
 def test_slice_truth_table(tmp_path, cell):
-    inputs = list(INPUTS[cell])
-    outputs = list(FUNCTIONS[cell])
+    inputs = list(INPUTS[cell[:-2]])
+    outputs = list(FUNCTIONS[cell[:-2]])
     model = tmp_path / f"{cell}.v"
     write_slice_verilog(model, cell)
     bench = tmp_path / "tb.v"
