@@ -32,6 +32,8 @@ LAYERS = {
 
 VIA = 0.19
 STRIP_HALF = 0.13
+# the device generator's Metal1 strips stop this far inside their Activ
+STRIP_INSET = 0.07
 RUN_END = 0.16
 RUN_WIDTH_HALF = 0.10
 
@@ -43,7 +45,7 @@ NMOSI = {"nmosi_b": 1.24, "nmosi_c": 0.39, "nmosi_d": 0.62}
 WANTED = {
     "NW_a", "NW_b1", "NW_c", "NW_d", "NW_e", "NBL_a", "NBL_b", "NBL_c", "NBL_d", "NBL_e", "NBL_f",
     "Act_a", "Act_b", "Gat_b", "Gat_d", "pSD_c", "pSD_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e",
-    "M1_a", "M1_b", "M1_e", "Mn_a", "Mn_b", "Mn_d", "V1_a", "V1_b", "V1_c", "V1_c1",
+    "M1_a", "M1_b", "M1_c1", "M1_e", "Mn_a", "Mn_b", "Mn_d", "V1_a", "V1_b", "V1_c", "V1_c1",
     "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "nmosi_b", "nmosi_c", "nmosi_d",
 }
 
@@ -93,6 +95,8 @@ class Frame:
     tap_column: int = 1
     edge_clearance: float = 0.96
     device_offset: float = 0.48
+    # gate contacts sit on these Metal3 rows, between the nmos and the pmos row
+    gate_rows: tuple = (7, 8)
     rows: range = range(1, 16)
     m2_rows: range = range(1, 17)
     # wells
@@ -105,8 +109,15 @@ class Frame:
     vpw_strap_width: float = 0.30
     vpw_strap_bottom: float = 0.80
     vpw_strap_top: float = 6.76
+    vpw_via_row: int = 4
+    tie_length: float = 0.74
+    vnw_tie_row: int = 9
+    vnw_tie_length: float = 0.66
     endcap_guard: float = 3.2
     endcap_sites: int = 3
+    substrate_tie_x: float = 1.15
+    endcap_tie_span: tuple = (1.0, 6.0)
+    endcap_vnw_tie_span: tuple = (1.0, 5.8)
     pin_rows: range = range(6, 10)
     # Metal2 pin columns; negative counts from the right edge
     pin_columns: tuple = (("carry_in", 0), ("A", 2), ("B", -3), ("S", -2), ("carry_out", -1))
@@ -131,8 +142,35 @@ class Frame:
     def row_y(self, index):
         return round(index * self.row_pitch, 3)
 
-    def check(self, rules):
-        """Frame values against the kit's rule values: [problem]."""
+    # device rows
+    def nmos_top_limit(self, rules):
+        """Highest nmos Activ top that clears the lower gate contacts."""
+        y = self.row_y(self.gate_rows[0])
+        return round(min(y - rules["Cnt_a"] / 2 - rules["Cnt_e"],
+                         y - VIA / 2 - rules["V1_c"] - rules["M1_b"] + STRIP_INSET), 3)
+
+    def pmos_bottom(self, rules, nmos_top):
+        """Least pmos Activ bottom above an nmos row that ends at nmos_top."""
+        y = self.row_y(self.gate_rows[-1])
+        return snap(max(nmos_top + rules["nmosi_c"] + rules["NW_c"],
+                        y + rules["Cnt_a"] / 2 + rules["Cnt_e"],
+                        y + VIA / 2 + rules["V1_c"] + rules["M1_b"] - STRIP_INSET))
+
+    def pmos_top_limit(self, rules):
+        """Highest pmos Activ top whose strips keep M1.b from the VDD rail."""
+        return round(self.height - self.rail_width / 2 - rules["M1_b"] + STRIP_INSET, 3)
+
+    def finger_limits(self, rules):
+        """Largest nmos and pmos finger widths that the frame holds, um."""
+        nmos_top = self.nmos_top_limit(rules)
+        pmos = self.pmos_top_limit(rules) - self.pmos_bottom(rules, nmos_top)
+        return round(nmos_top - self.nmos_bottom, 3), round(pmos, 3)
+
+    def least_finger(self, rules):
+        return round(rules["Cnt_a"] + 2 * rules["Cnt_c"], 3)
+
+    def check(self, rules, size=None):
+        """Frame values, and a sizing if given, against the kit's rule values: [problem]."""
         problems = []
 
         def least(name, value, bound, rule):
@@ -145,12 +183,20 @@ class Frame:
         least("column pitch", min(self.column_pitch, self.track_pitch, self.device_offset), rules["Mn_a"] + rules["Mn_b"], "Mn.a + Mn.b")
         least("row pitch", self.row_pitch, rules["Mn_a"] + rules["Mn_b"], "Mn.a + Mn.b")
         least("strip space", round(self.column_pitch - 2 * STRIP_HALF, 3), rules["M1_b"], "M1.b")
-        least("run end", RUN_END, VIA / 2 + max(rules["Vn_c1"], rules["V1_c1"]), "Vn.c1")
+        least("run end", RUN_END, VIA / 2 + max(rules["Vn_c1"], rules["V1_c1"]), "Vn.c1, V1.c1")
         least("two-node Metal2 area", round((self.row_pitch + 2 * RUN_END) * 2 * RUN_WIDTH_HALF, 4), rules["Mn_d"], "Mn.d")
         least("two-node Metal3 area", round((min(self.column_pitch, self.track_pitch) + 2 * RUN_END) * 2 * RUN_WIDTH_HALF, 4), rules["Mn_d"], "Mn.d")
         least("end cap guard", self.endcap_guard, max(rules["NBL_c"], rules["NBL_d"], rules["NW_b1"]), "NBL.c, NBL.d, NW.b1")
         if round(self.height * 1000) % round(self.row_pitch * 1000):
             problems.append(f"height {self.height:g} um is not a whole number of {self.row_pitch:g} um rows")
+        if size is not None:
+            largest = dict(zip(("nmos", "pmos"), self.finger_limits(rules)))
+            for name, *widths in size.widths():
+                for kind, width in zip(("nmos", "pmos"), widths):
+                    least(f"{name} {kind} finger", width, self.least_finger(rules), "Cnt.a + 2 Cnt.c")
+                    if width > largest[kind] + 1e-9:
+                        problems.append(f"{name} {kind} finger {width:g} um is above the largest "
+                                        f"{kind} finger of the frame, {largest[kind]:g} um")
         return problems
 
     def pin_column(self, role, columns):
@@ -160,6 +206,11 @@ class Frame:
 
 
 FRAME = Frame()
+
+
+def finger_limits(frame=FRAME, rules=None):
+    """Largest (nmos, pmos) finger widths of a frame, um."""
+    return frame.finger_limits(rules or load_rules())
 
 
 def snap(value, grid=0.005):

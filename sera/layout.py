@@ -1,15 +1,15 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import klayout.db as db
 
 from . import devices as gen
-from .frame import FRAME, LAYERS, RUN_END, STRIP_HALF, UM, VIA, load_rules, snap
+from .frame import FRAME, LAYERS, RUN_END, STRIP_HALF, STRIP_INSET, UM, VIA, load_rules, snap
 from .router import M2, M3, Grid, RouteError, Router, segments, vias
 
 VIA_HALF = VIA / 2
 M1_STRIP_HALF = STRIP_HALF
 M2_HALF = 0.10
-GATE_ROWS = (6, 7)
+GATE_HALF = 0.065
 
 
 class LayoutError(Exception):
@@ -84,6 +84,52 @@ def track_nets(transistor, flipped):
     return [first if index % 2 == 0 else second for index in range(transistor.fingers + 1)]
 
 
+def legs(pair):
+    """One single-finger (nmos, pmos) leg for each finger of a pair."""
+    nmos, pmos = pair
+    return [tuple(replace(t, width=round(t.width / t.fingers, 3), fingers=1) for t in pair)] * nmos.fingers
+
+
+def chain(strip):
+    """Legs of a run in an order whose neighbours share a strip in both rows: [(nmos, pmos, n flip, p flip)].
+
+    The run's own order is kept where it chains; otherwise, as with an even finger count, whose outer
+    strips carry one net, the legs are searched for an order that does.
+    """
+    order = [leg for pair in strip for leg in legs(pair)]
+    flips = [orient([leg[index] for leg in order]) for index in (0, 1)]
+    if all(flips):
+        return [(n, p, fn, fp) for (n, p), fn, fp in zip(order, *flips)]
+
+    kinds = sorted({pair for pair in order}, key=order.index)
+    remaining = [order.count(kind) for kind in kinds]
+    failed = set()
+
+    def search(found, ends):
+        if not any(remaining):
+            return found
+        key = (tuple(remaining), ends)
+        if key in failed:
+            return None
+        for index, (nmos, pmos) in enumerate(kinds):
+            if not remaining[index]:
+                continue
+            for flip_n in (False, True):
+                for flip_p in (False, True):
+                    nets = (track_nets(nmos, flip_n), track_nets(pmos, flip_p))
+                    if ends and (nets[0][0], nets[1][0]) != ends:
+                        continue
+                    remaining[index] -= 1
+                    result = search(found + [(nmos, pmos, flip_n, flip_p)], (nets[0][-1], nets[1][-1]))
+                    remaining[index] += 1
+                    if result:
+                        return result
+        failed.add(key)
+        return None
+
+    return search([], None)
+
+
 def orient(row):
     """Flips that let each device share its end strip with the next one: [bool] or None."""
     for code in range(2 ** len(row)):
@@ -132,37 +178,34 @@ class SliceLayout:
     def place(self):
         f, rules = self.frame, self.rules
         shapes = {}
-        for t in self.circuit.transistors():
-            device = t.device()
-            if device not in shapes:
-                shapes[device] = load_device(device, self.cache)
-        self.n_top = f.nmos_bottom + max(shapes[t.device()].activ.height() / UM for t in self.circuit.transistors() if t.kind == "nmos")
-        p_height = max(shapes[t.device()].activ.height() / UM for t in self.circuit.transistors() if t.kind == "pmos")
-        low_row, high_row = self.y(GATE_ROWS[0]), self.y(GATE_ROWS[-1])
-        contact = rules["Cnt_a"] / 2
-        stub = (VIA + 2 * rules["V1_c"]) / 2
-        if self.n_top > min(low_row - contact - rules["Cnt_e"], low_row - stub - rules["M1_b"] + 0.07) + 1e-9:
-            raise LayoutError(f"nmos {self.n_top - f.nmos_bottom:g} um wide reaches the gate contacts")
+        runs = []
+        for strip in self.circuit.strips:
+            run = chain(strip)
+            if run is None:
+                names = " ".join(t.name for pair in strip for t in pair)
+                raise LayoutError(f"{self.circuit.name}: {names} cannot share diffusion in any order")
+            runs.append(run)
+            for nmos, pmos, _, _ in run:
+                for t in (nmos, pmos):
+                    if t.device() not in shapes:
+                        shapes[t.device()] = load_device(t.device(), self.cache)
+        heights = {kind: max(shape.activ.height() / UM for device, shape in shapes.items() if device.kind == kind)
+                   for kind in ("nmos", "pmos")}
+        self.n_top = f.nmos_bottom + heights["nmos"]
+        if self.n_top > f.nmos_top_limit(rules) + 1e-9:
+            raise LayoutError(f"nmos {heights['nmos']:g} um wide reaches the gate contacts")
         self.nwell_bottom = snap(self.n_top + rules["nmosi_c"])
-        self.p_bottom_least = snap(max(self.nwell_bottom + rules["NW_c"], high_row + contact + rules["Cnt_e"],
-                                       high_row + stub + rules["M1_b"] - 0.07))
-        self.p_top = snap(self.p_bottom_least + p_height)
+        self.p_top = snap(f.pmos_bottom(rules, self.n_top) + heights["pmos"])
+        if self.p_top > f.pmos_top_limit(rules) + 1e-9:
+            raise LayoutError(f"pmos {heights['pmos']:g} um wide reaches the VDD rail")
 
         self.tracks = {}  # column -> {"nmos": (net, low, high), "pmos": (...)}
         self.gates = []  # (x, net, left column, n top, p bottom, device)
         column = f.device_column
-        for strip in self.circuit.strips:
-            rows = {kind: [pair[index] for pair in strip] for index, kind in enumerate(("nmos", "pmos"))}
-            flips = {kind: orient(row) for kind, row in rows.items()}
-            for kind, found in flips.items():
-                if found is None:
-                    names = " ".join(t.name for t in rows[kind])
-                    raise LayoutError(f"{self.circuit.name}: {names} cannot share diffusion in this order")
-            for index, (nmos, pmos) in enumerate(strip):
-                if nmos.fingers != pmos.fingers:
-                    raise LayoutError(f"{nmos.name} and {pmos.name} share a column but differ in fingers")
-                heights = {}
-                for kind, t in (("nmos", nmos), ("pmos", pmos)):
+        for run in runs:
+            for nmos, pmos, flip_n, flip_p in run:
+                span = {}
+                for kind, t, flip in (("nmos", nmos, flip_n), ("pmos", pmos, flip_p)):
                     shape = shapes[t.device()]
                     dx = self.x(column) - shape.strips[0]
                     if kind == "nmos":
@@ -171,16 +214,16 @@ class SliceLayout:
                         dy = self.p_top - shape.activ.top / UM
                     self.insert(shape, dx, dy)
                     low, high = shape.activ.bottom / UM + dy, shape.activ.top / UM + dy
-                    heights[kind] = (low, high)
-                    for offset, net in enumerate(track_nets(t, flips[kind][index])):
-                        strip_range = (net, low + 0.07, high - 0.07)
+                    span[kind] = (low, high)
+                    for offset, net in enumerate(track_nets(t, flip)):
+                        strip_range = (net, round(low + STRIP_INSET, 3), round(high - STRIP_INSET, 3))
                         known = self.tracks.setdefault(column + offset, {}).setdefault(kind, strip_range)
                         if known != strip_range:
                             raise LayoutError(f"{self.circuit.name}: {t.name} shares a strip with a device of another net or width")
-                for offset, gate in enumerate(shapes[nmos.device()].gates):
-                    x = gate + self.x(column) - shapes[nmos.device()].strips[0]
-                    self.gates.append((x, nmos.gate, column + offset, heights["nmos"][1], heights["pmos"][0], nmos.name))
-                column += nmos.fingers
+                shape = shapes[nmos.device()]
+                x = shape.gates[0] + self.x(column) - shape.strips[0]
+                self.gates.append((x, nmos.gate, column, span["nmos"][1], span["pmos"][0], nmos.name))
+                column += 1
             column += 1
         last = column - 1
         if last > self.columns - 1 - f.end_columns:
@@ -212,40 +255,37 @@ class SliceLayout:
         c.pin("Metal3", "VNW", 0, f.vnw_strap_y - f.vnw_strap_width / 2, w, f.vnw_strap_y + f.vnw_strap_width / 2)
 
     def taps(self):
-        f, c = self.frame, self.canvas
+        f, c, rules = self.frame, self.canvas, self.rules
         x = self.x(f.tap_column)
         # vpw tap in the iso well
-        c.box("Activ", x - 0.15, 1.24, x + 0.15, 1.98)
-        c.box("pSD", x - 0.33, 1.06, x + 0.33, 2.16)
-        for y in (1.42, 1.80):
-            c.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-        c.box("Metal1", x - M1_STRIP_HALF, 1.29, x + M1_STRIP_HALF, 1.93)
-        y = self.y(4)
+        low = f.iso_activ_margin
+        tie(c, rules, x, low, low + f.tie_length, p_type=True)
+        y = self.y(f.vpw_via_row)
         c.via("Via1", x, y)
         c.via("Via2", x, y)
         c.via("Via3", x, y)
-        c.box("Metal2", x - M2_HALF, self.y(3) - RUN_END, x + M2_HALF, y + RUN_END)
+        c.box("Metal2", x - M2_HALF, self.y(f.vpw_via_row - 1) - RUN_END, x + M2_HALF, y + RUN_END)
         c.box("Metal3", self.x(0) - RUN_END, y - M2_HALF, x + RUN_END, y + M2_HALF)
         half = f.vpw_strap_width / 2
         c.pin("Metal4", "VPW", x - half, f.vpw_strap_bottom, x + half, f.vpw_strap_top)
         # vnw tap in the pmos well
-        y = self.y(9)
-        c.box("Activ", x - 0.15, y - 0.33, x + 0.15, y + 0.33)
-        for cy in (y - 0.18, y + 0.18):
-            c.box("Cont", x - 0.08, cy - 0.08, x + 0.08, cy + 0.08)
-        c.box("Metal1", x - M1_STRIP_HALF, y - 0.31, x + M1_STRIP_HALF, y + 0.31)
+        y = self.y(f.vnw_tie_row)
+        tie(c, rules, x, y - f.vnw_tie_length / 2, y + f.vnw_tie_length / 2, p_type=False)
         c.via("Via1", x, y)
         c.box("Metal2", x - M2_HALF, y - RUN_END, x + M2_HALF, f.vnw_strap_y + RUN_END)
         c.via("Via2", x, f.vnw_strap_y)
 
     def terminals(self):
-        f = self.frame
+        f, rules = self.frame, self.rules
+        pad = VIA_HALF + rules["V1_c1"]
+        clear = f.rail_width / 2 + rules["M1_b"]
         fixed = {}
         tap = f.tap_column
-        for node in [(M2, tap, 3), (M2, tap, 4), (M3, tap, 4), (M3, 0, 4)]:
+        row = f.vpw_via_row
+        for node in [(M2, tap, row - 1), (M2, tap, row), (M3, tap, row), (M3, 0, row)]:
             fixed[node] = "VPW"
         for row in f.m2_rows:
-            if row >= 9:
+            if row >= f.vnw_tie_row:
                 fixed[(M2, tap, row)] = "VNW"
         self.pins = {}
         inputs, outputs = self.circuit.inputs, self.circuit.outputs
@@ -263,14 +303,14 @@ class SliceLayout:
                     self.strip_terminals.append((kind, net, column, low, high, set()))
                     continue
                 if kind == "nmos":
-                    rows = [r for r in f.m2_rows if self.y(r) + 0.145 <= high and self.y(r) - 0.145 >= 0.44]
+                    rows = [r for r in f.m2_rows if self.y(r) + pad <= high and self.y(r) - pad >= clear]
                 else:
-                    rows = [r for r in f.m2_rows if self.y(r) - 0.145 >= low and self.y(r) + 0.145 <= f.height - 0.44]
+                    rows = [r for r in f.m2_rows if self.y(r) - pad >= low and self.y(r) + pad <= f.height - clear]
                 candidates = {(M2, column, r) for r in rows}
                 nets.setdefault(net, []).append(candidates)
                 self.strip_terminals.append((kind, net, column, low, high, candidates))
         for index, (x, net, left, n_top, p_bottom, device) in enumerate(sorted(self.gates)):
-            row = GATE_ROWS[index % 2]
+            row = f.gate_rows[index % 2]
             candidates = {(M2, left, row), (M2, left + 1, row)}
             nets.setdefault(net, []).append(candidates)
             self.gate_terminals.append((x, net, row, n_top, p_bottom, device, candidates))
@@ -280,6 +320,7 @@ class SliceLayout:
 
     def wire(self, owner, chosen):
         f, c, rules = self.frame, self.canvas, self.rules
+        pad = VIA_HALF + rules["V1_c1"]
         used = {node for nodes in chosen.values() for node in nodes}
         for kind, net, column, low, high, candidates in self.strip_terminals:
             x = self.x(column)
@@ -294,23 +335,24 @@ class SliceLayout:
                 raise LayoutError(f"{self.circuit.name}: {kind} strip of {net} on column {column} was not routed")
             for _, _, row in hits:
                 y = self.y(row)
-                c.box("Metal1", x - M1_STRIP_HALF, min(low, y - 0.145), x + M1_STRIP_HALF, max(high, y + 0.145))
+                c.box("Metal1", x - M1_STRIP_HALF, min(low, y - pad), x + M1_STRIP_HALF, max(high, y + pad))
                 c.via("Via1", x, y)
         contact = rules["Cnt_a"] / 2
-        pad = contact + rules["Cnt_d"]
+        poly_pad = contact + rules["Cnt_d"]
+        side = VIA_HALF + rules["V1_c"]
         for x, net, row, n_top, p_bottom, device, candidates in self.gate_terminals:
             hits = sorted(candidates & used)
             if not hits:
                 raise LayoutError(f"{self.circuit.name}: gate of {net} at x {x:g} was not routed")
             y = self.y(row)
             # the n and p gates join in poly across the well edge
-            c.box("GatPoly", x - 0.065, n_top, x + 0.065, p_bottom)
-            c.box("GatPoly", x - pad, y - pad, x + pad, y + pad)
+            c.box("GatPoly", x - GATE_HALF, n_top, x + GATE_HALF, p_bottom)
+            c.box("GatPoly", x - poly_pad, y - poly_pad, x + poly_pad, y + poly_pad)
             c.box("Cont", x - contact, y - contact, x + contact, y + contact)
             for _, column, _ in hits:
                 via_x = self.x(column)
-                reach = [via_x - 0.145, via_x + 0.145, x - contact - 0.05, x + contact + 0.05]
-                c.box("Metal1", min(reach), y - 0.105, max(reach), y + 0.105)
+                reach = [via_x - pad, via_x + pad, x - contact - rules["M1_c1"], x + contact + rules["M1_c1"]]
+                c.box("Metal1", min(reach), y - side, max(reach), y + side)
                 c.via("Via1", via_x, y)
         # routed metal
         for net, layer, track, first, last in segments(owner):
@@ -329,12 +371,35 @@ class SliceLayout:
             c.label("Metal2.text", name, x, self.y(rows[len(rows) // 2]))
 
 
+def tie(c, rules, x, low, high, p_type, metal_low=None, metal_high=None):
+    """A column of contacts on Activ from low to high, p+ or n+, with its Metal1 strip: [contact y]."""
+    half = rules["Cnt_a"] / 2 + rules["Cnt_c"]
+    c.box("Activ", x - half, low, x + half, high)
+    if p_type:
+        margin = rules["pSD_c"]
+        c.box("pSD", x - half - margin, low - margin, x + half + margin, high + margin)
+    pitch = rules["Cnt_a"] + rules["Cnt_b"]
+    room = high - low - 2 * rules["Cnt_c"] - rules["Cnt_a"]
+    count = int(room / pitch + 1e-9) + 1
+    first = (low + high) / 2 - (count - 1) * pitch / 2
+    ys = [snap(first + index * pitch) for index in range(count)]
+    contact = rules["Cnt_a"] / 2
+    for y in ys:
+        c.box("Cont", x - contact, y - contact, x + contact, y + contact)
+    reach = contact + rules["M1_c1"]
+    bottom = ys[0] - reach if metal_low is None else metal_low
+    top = ys[-1] + reach if metal_high is None else metal_high
+    c.box("Metal1", x - M1_STRIP_HALF, bottom, x + M1_STRIP_HALF, top)
+    return ys
+
+
 def endcap(name, width, frame=FRAME):
     """Row end: substrate tie on the outer side, the row's vnw well and its tie on the inner side."""
     c = Canvas(name)
     f = frame
+    rules = load_rules()
     guard = f.endcap_guard
-    least = guard + load_rules()["NBL_a"]
+    least = guard + rules["NBL_a"]
     if width < least - 1e-9:
         raise LayoutError(f"{name} needs at least {least:g} um")
     c.box("nBuLay", guard, 0, width, f.height)
@@ -343,25 +408,15 @@ def endcap(name, width, frame=FRAME):
     c.pin("Metal1", "VSS", 0, -half, width, half)
     c.pin("Metal1", "VDD", 0, f.height - half, width, f.height + half)
     c.pin("Metal3", "VNW", 0, f.vnw_strap_y - f.vnw_strap_width / 2, width, f.vnw_strap_y + f.vnw_strap_width / 2)
-    # substrate tie
-    x, low, high = 1.15, 1.0, 6.0
-    c.box("Activ", x - 0.15, low, x + 0.15, high)
-    c.box("pSD", x - 0.33, low - 0.18, x + 0.33, high + 0.18)
-    contacts = int((high - low - 0.14 - 0.16) // 0.36) + 1
-    for index in range(contacts):
-        y = low + 0.15 + index * 0.36
-        c.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    c.box("Metal1", x - M1_STRIP_HALF, 0, x + M1_STRIP_HALF, low + 0.15 + (contacts - 1) * 0.36 + 0.13)
+    # substrate tie, strapped down to the vss rail
+    low, high = f.endcap_tie_span
+    tie(c, rules, f.substrate_tie_x, low, high, p_type=True, metal_low=0)
     # vnw tie
     x = snap((guard + width) / 2)
-    low, high = 1.0, 5.8
-    c.box("Activ", x - 0.15, low, x + 0.15, high)
-    contacts = int((high - low - 0.14 - 0.16) // 0.36) + 1
-    for index in range(contacts):
-        y = low + 0.15 + index * 0.36
-        c.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    top = low + 0.15 + (contacts - 1) * 0.36
-    c.box("Metal1", x - M1_STRIP_HALF, low + 0.02, x + M1_STRIP_HALF, top + 0.16)
+    low, high = f.endcap_vnw_tie_span
+    top = tie(c, rules, x, low, high, p_type=False)[-1]
+    pad = VIA_HALF + rules["V1_c1"]
+    c.box("Metal1", x - M1_STRIP_HALF, top - pad, x + M1_STRIP_HALF, top + pad)
     c.via("Via1", x, top)
     c.box("Metal2", x - M2_HALF, top - RUN_END, x + M2_HALF, f.vnw_strap_y + RUN_END)
     c.via("Via2", x, f.vnw_strap_y)

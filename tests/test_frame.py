@@ -3,6 +3,7 @@ import json
 
 import pytest
 
+from sera.circuits import SIZING
 from sera.frame import FRAME, RuleError, load_rules
 
 
@@ -66,3 +67,84 @@ def test_pin_columns_sit_on_the_track_grid():
 def test_least_width_just_past_a_site():
     assert FRAME.least_width(28) == 18.72
     assert FRAME.least_width(29) == 20.16
+
+
+# the largest of rule values that are equal in this kit, each raised alone
+
+@pytest.mark.parametrize("rule, value, words", [
+    ("NW_a", 0.63, "ring width"),
+    ("nmosi_d", 0.63, "ring width"),
+    ("V1_c1", 0.066, "run end"),
+    ("Vn_c1", 0.066, "run end"),
+    ("NBL_c", 3.21, "end cap guard"),
+    ("NBL_d", 3.21, "end cap guard"),
+    ("NW_b1", 3.21, "end cap guard"),
+])
+def test_each_of_equal_rules_binds(rules, rule, value, words):
+    problems = FRAME.check(dict(rules, **{rule: value}))
+    assert any(words in problem for problem in problems), problems
+
+
+@pytest.mark.parametrize("rule, value, words", [
+    ("nmosi_b", 1.24, None),
+    ("M1_b", 0.25, None),
+    ("M1_b", 0.251, "strip space"),
+    ("Mn_d", 0.148, None),
+    ("Mn_d", 0.1481, "two-node Metal2 area"),
+])
+def test_rule_just_past_a_limit(rules, rule, value, words):
+    problems = FRAME.check(dict(rules, **{rule: value}))
+    if words is None:
+        assert problems == []
+    else:
+        assert any(words in problem for problem in problems), problems
+
+
+def test_iso_activ_margin_just_past(rules):
+    assert dataclasses.replace(FRAME, iso_activ_margin=1.24).check(rules) == []
+    problems = dataclasses.replace(FRAME, iso_activ_margin=1.235).check(rules)
+    assert any("iso Activ margin" in problem for problem in problems), problems
+
+
+def test_metal3_area_just_past(rules):
+    frame = dataclasses.replace(FRAME, track_pitch=0.41)
+    assert frame.check(dict(rules, Mn_d=0.146)) == []
+    problems = frame.check(dict(rules, Mn_d=0.147))
+    assert any("two-node Metal3 area" in problem for problem in problems), problems
+    assert not any("Metal2" in problem for problem in problems), problems
+
+
+# finger widths
+
+def test_finger_limits(rules):
+    assert FRAME.finger_limits(rules) == (1.48, 3.65)
+
+
+@pytest.mark.parametrize("field, value, words", [
+    ("carry_n", 1.48, None),
+    ("carry_n", 1.485, "carry nmos finger 1.485 um is above"),
+    ("carry_p", 3.65, None),
+    ("carry_p", 3.655, "carry pmos finger 3.655 um is above"),
+    ("sum_n", 0.30, None),
+    ("sum_n", 0.295, "sum nmos finger 0.295 um is below"),
+    ("inverter_p", 3.66, "inverter pmos finger"),
+    ("sum_carry_p", 0.29, "sum on the carry pmos finger"),
+])
+def test_sizing_against_the_frame(rules, field, value, words):
+    problems = FRAME.check(rules, dataclasses.replace(SIZING, **{field: value}))
+    if words is None:
+        assert problems == []
+    else:
+        assert any(words in problem for problem in problems), problems
+
+
+@pytest.mark.parametrize("rule", ["Cnt_e", "M1_b"])
+def test_either_gate_clearance_lowers_the_nmos_limit(rules, rule):
+    nmos, _ = FRAME.finger_limits(dict(rules, **{rule: rules[rule] + 0.05}))
+    assert nmos < FRAME.finger_limits(rules)[0]
+
+
+@pytest.mark.parametrize("rule", ["nmosi_c", "Cnt_e"])
+def test_either_pmos_clearance_lowers_the_pmos_limit(rules, rule):
+    _, pmos = FRAME.finger_limits(dict(rules, **{rule: rules[rule] + 0.5}))
+    assert pmos < FRAME.finger_limits(rules)[1]
