@@ -16,7 +16,7 @@ def least_width(circuit, frame=FRAME):
     return frame.least_width(tracks)
 
 
-def default_pitch(drive=1, fingers=None, size=circuits.SIZING):
+def default_pitch(drive=1, fingers=None, size=None):
     return max(least_width(circuits.build(circuits.cell_name(kind, drive), fingers, size))
                for kind in circuits.SLICE_KINDS)
 

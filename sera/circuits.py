@@ -115,7 +115,7 @@ def core_strips(core, size=SIZING):
     """Diffusion runs of the core, from the Euler paths of its n and p networks."""
     carry = [core[index] for index in (1, 0, 2, 3, 4)]
     if not size.split_sum:
-        return [carry, [core[index] for index in (7, 6, 5, 8, 9, 10, 11)]]
+        return [carry, [core[index] for index in (7, 6, 5, 8, 11, 10, 9)]]
     # pairs on the carry nets have widths of their own, so they form a run of their own
     return [carry, [core[index] for index in (7, 6)], [core[index] for index in (5, 8, 11)],
             [core[index] for index in (9, 10)]]
@@ -145,8 +145,9 @@ def parse_name(name):
     return kind, int(drive)
 
 
-def build(name, fingers=None, size=SIZING):
+def build(name, fingers=None, size=None):
     """Circuit of a cell; the drive comes from its name, and fingers sets the carry stage's count."""
+    size = size or SIZING
     kind, drive = parse_name(name)
     fingers = fingers or size.carry_fingers * drive
     if kind == "sera_fa_mirror":

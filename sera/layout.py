@@ -166,7 +166,8 @@ class SliceLayout:
         nets, fixed = self.terminals()
         grid = Grid(self.columns, f.m2_rows, f.rows)
         try:
-            owner, chosen = Router(grid, seed=self.seed).route(nets, fixed)
+            owner, chosen = Router(grid, seed=self.seed).route(nets, fixed, first=self.carry_nets,
+                                                               shielded=self.carry_nets, pieces=self.pieces)
         except RouteError as error:
             raise LayoutError(f"{self.circuit.name}: {error}") from None
         self.wire(owner, chosen)
@@ -309,11 +310,41 @@ class SliceLayout:
                 candidates = {(M2, column, r) for r in rows}
                 nets.setdefault(net, []).append(candidates)
                 self.strip_terminals.append((kind, net, column, low, high, candidates))
+        gates = []
         for index, (x, net, left, n_top, p_bottom, device) in enumerate(sorted(self.gates)):
             row = f.gate_rows[index % 2]
-            candidates = {(M2, left, row), (M2, left + 1, row)}
-            nets.setdefault(net, []).append(candidates)
-            self.gate_terminals.append((x, net, row, n_top, p_bottom, device, candidates))
+            gates.append([x, net, row, n_top, p_bottom, device, {(M2, left, row), (M2, left + 1, row)}])
+
+        carry_stage = next(t.drain for t in self.circuit.transistors() if t.name == "MN1")
+        self.carry_nets = [roles["carry_in"], roles["carry_out"]] + ([carry_stage] if carry_stage != roles["carry_out"] else [])
+
+        # the carry stage's output joins its nmos and pmos strips on Metal2 where they share a column
+        self.pieces = []
+        shared = {}
+        for kind, net, column, low, high, candidates in self.strip_terminals:
+            if candidates:
+                shared.setdefault((net, column), {})[kind] = sorted(row for _, _, row in candidates)
+        columns = {}
+        for (net, column), rows in shared.items():
+            if len(rows) == 2:
+                columns.setdefault(net, []).append(column)
+        for net, found in sorted(columns.items()):
+            if net != carry_stage:
+                continue
+            column = sorted(found, key=lambda c: (abs(c - sum(found) / len(found)), c))[0]
+            rows = shared[(net, column)]
+            piece = {(M2, column, row) for row in range(rows["nmos"][-1], rows["pmos"][0] + 1)}
+            others = [gate for gate in gates if gate[1] != net and gate[6] & piece]
+            if any(not gate[6] - piece for gate in others) or any(node in fixed for node in piece):
+                continue
+            for gate in others:
+                gate[6] -= piece
+            fixed.update({node: net for node in piece})
+            self.pieces.append(piece)
+
+        for gate in gates:
+            nets.setdefault(gate[1], []).append(gate[6])
+            self.gate_terminals.append(tuple(gate))
         for name in self.pins:
             nets.setdefault(name, [])
         return nets, fixed

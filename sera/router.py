@@ -49,9 +49,17 @@ class Router:
         self.seed = seed
         self.attempts = attempts
 
-    def route(self, nets, fixed):
-        """nets: {net: [set of candidate Metal2 nodes per terminal]}; fixed: {node: net} taken before routing."""
-        order = sorted(nets, key=lambda net: -len(nets[net]))
+    def route(self, nets, fixed, first=(), shielded=(), pieces=()):
+        """nets: {net: [set of candidate Metal2 nodes per terminal]}; fixed: {node: net} taken before routing.
+
+        Nets in first are routed before the others, and the Metal3 rows beside a shielded net are kept
+        free of every net routed after it. Each set of fixed nodes in pieces is a wire of its own that the
+        net must reach, apart from the net's other fixed nodes.
+        """
+        self.shielded = set(shielded)
+        self.pieces = [set(piece) for piece in pieces]
+        order = [net for net in first if net in nets]
+        order += sorted((net for net in nets if net not in order), key=lambda net: -len(nets[net]))
         shuffle = random.Random(self.seed)
         last = None
         for attempt in range(self.attempts):
@@ -70,6 +78,7 @@ class Router:
     def _route_all(self, nets, fixed, order):
         grid = self.grid
         grid.owner = dict(fixed)
+        grid.blocked = set()
         claims = {}
         for net, terminals in nets.items():
             for candidates in terminals:
@@ -79,6 +88,10 @@ class Router:
         for net in order:
             tree = {node for node, owner in fixed.items() if owner == net}
             pending = [set(c) for c in nets[net]]
+            for piece in self.pieces:
+                if piece <= tree:
+                    tree -= piece
+                    pending.append(set(piece))
             if not tree and not pending:
                 raise RouteError(f"net {net} has no terminal", net)
             if not tree:
@@ -101,6 +114,8 @@ class Router:
             for node in tree:
                 grid.owner[node] = net
             self._widen(net)
+            if net in self.shielded:
+                self._shield(net)
         self._close_gaps()
         return dict(grid.owner), chosen
 
@@ -143,6 +158,15 @@ class Router:
             if not options:
                 raise RouteError(f"net {net}: no room to widen {node}", net)
             grid.owner[options[0]] = net
+
+    def _shield(self, net):
+        grid = self.grid
+        for layer, column, row in [node for node, owner in grid.owner.items() if owner == net]:
+            if layer != M3:
+                continue
+            for beside in ((M3, column, row - 1), (M3, column, row + 1)):
+                if beside not in grid.owner:
+                    grid.blocked.add(beside)
 
     def _close_gaps(self):
         grid = self.grid
