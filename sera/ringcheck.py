@@ -76,16 +76,19 @@ def check_layout(layout, cell, min_width=NMOSI["nmosi_d"]):
     problems = []
 
     # 1. ring width, everywhere
+    # euclidian metrics, because projection misses a ring narrowed only across a corner
     limit = round(min_width / dbu)
     ring_polygons = list(ring.each())
-    for pair in ring.width_check(limit, False, db.Metrics.Projection).each():
+    for pair in ring.width_check(limit, False, db.Metrics.Euclidian).each():
         box = pair.bbox()
         owner = next((p for p in ring_polygons if p.bbox().contains(box.center())), None)
         where = f" in ring {span(owner.bbox())}" if owner is not None else ""
-        problems.append(
+        problem = (
             f"{name}: nmosi.d: NWell over nBuLay ring is {um(pair.distance())} um wide "
             f"(< {min_width:.2f} um) at {at(box)}{where}"
         )
+        if problem not in problems:
+            problems.append(problem)
 
     # 2. every NWell hole holding Activ must be a hole of the ring, over nBuLay
     ring_holes = [db.Region(hole) for hole in ring.holes().each()]

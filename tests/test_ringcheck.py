@@ -35,14 +35,7 @@ def points(problems):
     return [tuple(map(float, re.search(r"at \(([-\d.]+), ([-\d.]+)\)", p).groups())) for p in problems]
 
 
-# listed misses: cases the check does not catch yet
-MISSES = {"ring_corner_notch": "widths are measured by projection, so a ring narrowed only across a corner passes"}
-
-
-@pytest.mark.parametrize("name", [
-    pytest.param(p.stem, marks=pytest.mark.xfail(strict=True, reason=MISSES[p.stem])) if p.stem in MISSES else p.stem
-    for p in sorted(CASES.glob("*.json"))
-])
+@pytest.mark.parametrize("name", [p.stem for p in sorted(CASES.glob("*.json"))])
 def test_case(name, tmp_path):
     case = load(name)
     expect = case["expect"]
