@@ -3,7 +3,7 @@ import shutil
 import time
 from pathlib import Path
 
-from . import circuits, layout, ringcheck, views
+from . import circuits, layout, ringcheck, tiecheck, views
 from .frame import FRAME, load_rules
 
 
@@ -62,7 +62,7 @@ def build_cell(name, out, pitch, drive=1, fingers=None):
         pins |= {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
                  "VNW": ("INOUT", "POWER"), "VPW": ("INOUT", "GROUND")}
 
-    # the ring check runs on the file as written, before it takes the real name
+    # the ring and tie checks run on the file as written, before it takes the real name
     gds = out / "gds" / f"{name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     temporary = gds.with_name(f".{name}.{os.getpid()}.tmp.gds")
@@ -71,6 +71,9 @@ def build_cell(name, out, pitch, drive=1, fingers=None):
         problems = ringcheck.check_rings(temporary, name)
         if problems:
             raise BuildError("ring check failed:\n" + "\n".join(problems))
+        problems = tiecheck.check_ties(temporary, name)
+        if problems:
+            raise BuildError("tie check failed:\n" + "\n".join(problems))
         os.replace(temporary, gds)
     finally:
         temporary.unlink(missing_ok=True)

@@ -12,39 +12,39 @@ class RingCheckError(Exception):
     """The layout cannot be checked (missing or unreadable file, missing cell)."""
 
 
-def _read(gds_path):
+def read_gds(gds_path, failure=RingCheckError):
     path = Path(gds_path)
     if not path.is_file():
-        raise RingCheckError(f"{path}: no such GDS file")
+        raise failure(f"{path}: no such GDS file")
     try:
         with path.open("rb") as stream:
             head = stream.read(len(GDS_MAGIC))
     except OSError as error:
-        raise RingCheckError(f"{path}: cannot read: {error}") from error
+        raise failure(f"{path}: cannot read: {error}") from error
     if head != GDS_MAGIC:
-        raise RingCheckError(f"{path}: not a GDSII stream (no HEADER record)")
+        raise failure(f"{path}: not a GDSII stream (no HEADER record)")
     layout = db.Layout()
     try:
         layout.read(str(path))
     except Exception as error:  # klayout raises RuntimeError on broken streams
-        raise RingCheckError(f"{path}: unreadable GDS: {error}") from error
+        raise failure(f"{path}: unreadable GDS: {error}") from error
     return layout
 
 
-def _top_cell(layout, cell_name, path):
+def top_cell(layout, cell_name, path, failure=RingCheckError):
     if cell_name is not None:
         cell = layout.cell(cell_name)
         if cell is None:
-            raise RingCheckError(f"{path}: no cell named {cell_name!r}")
+            raise failure(f"{path}: no cell named {cell_name!r}")
         return cell
     tops = layout.top_cells()
     if len(tops) != 1:
         names = ", ".join(sorted(cell.name for cell in tops)) or "none"
-        raise RingCheckError(f"{path}: expected one top cell, found {len(tops)} ({names}); name the cell")
+        raise failure(f"{path}: expected one top cell, found {len(tops)} ({names}); name the cell")
     return tops[0]
 
 
-def _region(layout, cell, name):
+def region(layout, cell, name):
     layer, datatype = LAYERS[name]
     index = layout.find_layer(db.LayerInfo(layer, datatype))
     if index is None or index < 0:
@@ -69,9 +69,9 @@ def check_layout(layout, cell, min_width=NMOSI["nmosi_d"]):
         return f"({um(box.left)}, {um(box.bottom)})..({um(box.right)}, {um(box.top)})"
 
     name = cell.name
-    nwell = _region(layout, cell, "NWell")
-    nbl = _region(layout, cell, "nBuLay")
-    activ = _region(layout, cell, "Activ")
+    nwell = region(layout, cell, "NWell")
+    nbl = region(layout, cell, "nBuLay")
+    activ = region(layout, cell, "Activ")
     ring = nwell & nbl
     problems = []
 
@@ -122,8 +122,8 @@ def check_layout(layout, cell, min_width=NMOSI["nmosi_d"]):
 
 
 def _check(gds_path, cell_name=None):
-    layout = _read(gds_path)
-    cell = _top_cell(layout, cell_name, gds_path)
+    layout = read_gds(gds_path)
+    cell = top_cell(layout, cell_name, gds_path)
     return cell.name, check_layout(layout, cell)
 
 

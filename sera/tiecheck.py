@@ -1,0 +1,145 @@
+import sys
+
+import klayout.db as db
+
+from sera.frame import LAYERS
+from sera.ringcheck import read_gds, region, top_cell
+
+STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
+
+# tie kind: rule, strap layer, label layer, net
+STRAPS = {
+    "VNW": ("tie.vnw", "Metal3", "Metal3.text", "VNW"),
+    "VPW": ("tie.vpw", "Metal4", "Metal4.text", "VPW"),
+    "substrate": ("tie.sub", "Metal1", "Metal1.text", "VSS"),
+}
+
+
+class TieCheckError(Exception):
+    """The layout cannot be checked (missing or unreadable file, missing cell)."""
+
+
+def labelled(layout, cell, metal, label_layer, net):
+    """Shapes of one metal that carry the label net."""
+    index = layout.find_layer(db.LayerInfo(*LAYERS[label_layer]))
+    if index is None or index < 0:
+        return db.Region()
+    texts = db.Texts(cell.begin_shapes_rec(index)).with_text(net, False)
+    return region(layout, cell, metal).interacting(texts)
+
+
+def contacts_of(layers, metal, strap):
+    """Contacts joined to the strap through metal and vias only."""
+    net = {name: db.Region() for name in STACK}
+    net[metal] = strap
+    links = list(zip(STACK, STACK[1:]))
+    grown = True
+    while grown:
+        grown = False
+        for lower, upper in links:
+            for source, target in ((lower, upper), (upper, lower)):
+                if net[source].is_empty():
+                    continue
+                reached = net[target] | layers[target].overlapping(net[source])
+                if reached.area() > net[target].area():
+                    net[target] = reached
+                    grown = True
+    return net["Cont"]
+
+
+def check_layout(layout, cell):
+    """Check one cell of a loaded layout; returns a list of problems."""
+    dbu = layout.dbu
+
+    def um(value):
+        return f"{value * dbu:.3f}"
+
+    def at(box):
+        centre = box.center()
+        return f"({um(centre.x)}, {um(centre.y)})"
+
+    def span(box):
+        return f"({um(box.left)}, {um(box.bottom)})..({um(box.right)}, {um(box.top)})"
+
+    name = cell.name
+    layers = {key: region(layout, cell, key) for key in ["Activ", "GatPoly", "pSD", "NWell", "nBuLay", *STACK]}
+    nwell, nbl, psd = layers["NWell"], layers["nBuLay"], layers["pSD"]
+    iso_wells = nwell.holes().overlapping(nbl)
+    problems = []
+
+    # sort the ties by well; Activ crossed by GatPoly is a device
+    ties = layers["Activ"].not_overlapping(layers["GatPoly"])
+    kinds = {
+        "VNW": ties.inside(nwell),
+        "VPW": ties.inside(iso_wells & nbl),
+        "substrate": ties.not_overlapping(nwell).not_overlapping(nbl),
+    }
+    for piece in (ties - kinds["VNW"] - kinds["VPW"] - kinds["substrate"]).each():
+        problems.append(f"{name}: tie.well: tie Activ lies across a well edge at {at(piece.bbox())}")
+
+    # implant
+    for kind, (rule, _, _, _) in STRAPS.items():
+        for polygon in kinds[kind].each():
+            tie = db.Region(polygon)
+            if kind == "VNW" and not (tie & psd).is_empty():
+                problems.append(f"{name}: {rule}: Activ in NWell has pSD over it, so it is p+ and not a VNW tie, "
+                                f"at {at(polygon.bbox())}")
+            if kind != "VNW" and not (tie - psd).is_empty():
+                problems.append(f"{name}: {rule}: {kind} tie is not covered by pSD (n+, not a p+ tie) "
+                                f"at {at(polygon.bbox())}")
+
+    # each tie up to its own strap
+    for kind, (rule, metal, label_layer, net) in STRAPS.items():
+        if kinds[kind].is_empty():
+            continue
+        strap = labelled(layout, cell, metal, label_layer, net)
+        missing = "" if not strap.is_empty() else f" (no {metal} shape is labelled {net})"
+        joined = contacts_of(layers, metal, strap)
+        for polygon in kinds[kind].not_overlapping(joined).each():
+            problems.append(f"{name}: {rule}: {kind} tie does not reach the {metal} {net} strap through metal "
+                            f"and vias at {at(polygon.bbox())}{missing}")
+
+    # every well has its tie
+    if not nwell.is_empty() and kinds["VNW"].is_empty():
+        problems.append(f"{name}: tie.vnw: NWell {span(nwell.bbox())} has no VNW tie, at {at(nwell.bbox())}")
+    for hole in iso_wells.each():
+        if kinds["VPW"].inside(db.Region(hole)).is_empty():
+            problems.append(f"{name}: tie.vpw: iso p-well {span(hole.bbox())} has no VPW tie, at {at(hole.bbox())}")
+    return problems
+
+
+def _check(gds_path, cell_name=None):
+    layout = read_gds(gds_path, TieCheckError)
+    cell = top_cell(layout, cell_name, gds_path, TieCheckError)
+    return cell.name, check_layout(layout, cell)
+
+
+def check_ties(gds_path, cell_name=None):
+    """Problems with the well and substrate ties of a GDS cell; [] means it passes.
+
+    cell_name defaults to the single top cell.  Raises TieCheckError when
+    the file is missing or unreadable or the cell does not exist.
+    """
+    return _check(gds_path, cell_name)[1]
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else list(argv)
+    if not 1 <= len(args) <= 2:
+        print("usage: python3 -m sera.tiecheck FILE.gds [CELL]", file=sys.stderr)
+        return 2
+    try:
+        name, problems = _check(args[0], args[1] if len(args) > 1 else None)
+    except TieCheckError as error:
+        print(f"tie check: error: {error}", file=sys.stderr)
+        return 2
+    if not problems:
+        print(f"tie check: {name}: ok")
+        return 0
+    for problem in problems:
+        print(f"tie check: {problem}")
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
