@@ -82,10 +82,10 @@ def check_layout(layout, cell):
         for polygon in kinds[kind].each():
             tie = db.Region(polygon)
             if kind == "VNW" and not (tie & psd).is_empty():
-                problems.append(f"{name}: {rule}: Activ in NWell has pSD over it, so it is p+ and not a VNW tie, "
+                problems.append(f"{name}: {rule}: Activ in NWell has pSD over it (p+, not a VNW tie) "
                                 f"at {at(polygon.bbox())}")
             if kind != "VNW" and not (tie - psd).is_empty():
-                problems.append(f"{name}: {rule}: {kind} tie is not covered by pSD (n+, not a p+ tie) "
+                problems.append(f"{name}: {rule}: {kind} tie is not fully covered by pSD (n+ Activ) "
                                 f"at {at(polygon.bbox())}")
 
     # each tie up to its own strap
