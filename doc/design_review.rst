@@ -61,7 +61,7 @@ Findings
      - A ring with a gap passes both the kit deck and Magic LVS, yet in silicon the gap ties VPW to the substrate.
      - medium
      - Every layout is checked for one closed NWell ring over nBuLay around each iso well, at least 0.62 um wide all round.
-     - The ring check (``sera/ringcheck.py``), run by every build, with ``tests/test_ringcheck.py``. The fault ``ring_open`` (``tests/faults/ring_open.patch``, a ``command`` fault in ``signoff/sera.toml``) must be reported as ``iso.gap``.
+     - The ring check (``sera/ringcheck.py``), run by every build, with ``tests/test_ringcheck.py``. The fault ``ring_open`` (``tests/faults/ring_open.patch``, a ``command`` fault in ``signoff/sera.toml``) must be reported as ``iso.gap``. Ring widths are measured with Euclidian metrics, so a ring narrowed only across an outer corner fails as well (``tests/cases/rings/ring_corner_notch.json``).
    * - R10
      - The fitted t_carry averages a rising and a falling stage, so a swapped rise and fall table moves it by only 2 to 5 % and passes.
      - low
@@ -103,3 +103,8 @@ End cap in the signoff configuration
 ------------------------------------
 
 Signoff's ``tap`` key would lay the end cap inside rows every 28 um, as well as at the row ends. Where two such end caps met across a shared rail at an offset of one site, the abutment check failed NW.b and NBL.b. The slices carry their own VNW and VPW ties, so a row needs no tap inside it. The end cap is therefore configured as signoff's ``endcap``, which closes each row.
+
+Tie check
+---------
+
+Neither the kit's DRC deck nor LVS sees a tie that has no device on it, and layouts without the end cap's only Via2 or without the pSD over its substrate tie passed both. Every build therefore runs the tie check (``sera/tiecheck.py``) beside the ring check, and a cell that fails is not written under its own name. Activ that no GatPoly crosses is a tie. A tie in NWell must be n+ and reach the Metal3 shape labelled VNW, a tie in an iso p-well must be p+ and reach the Metal4 shape labelled VPW, and a tie outside NWell and off nBuLay must be p+ and reach the Metal1 shape labelled VSS, each through contacts, metal and vias only. A cell with NWell needs at least one VNW tie, and every iso p-well needs its own VPW tie. Problems carry the rule ids ``tie.vnw``, ``tie.vpw``, ``tie.sub`` and ``tie.well`` (tie Activ across a well edge), and ``tests/test_tiecheck.py`` covers each of them. The ``command`` faults ``endcap_vnw_via``, ``endcap_tie_psd`` and ``vpw_tap_contact`` must be reported as ``tie.vnw``, ``tie.sub`` and ``tie.vpw``.
