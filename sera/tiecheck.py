@@ -40,6 +40,7 @@ def contacts_of(layers, metal, strap):
             for source, target in ((lower, upper), (upper, lower)):
                 if net[source].is_empty():
                     continue
+                # shapes that only touch are not joined, because a via must overlap its metal
                 reached = net[target] | layers[target].overlapping(net[source])
                 if reached.area() > net[target].area():
                     net[target] = reached
