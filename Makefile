@@ -1,18 +1,36 @@
-PYTHON ?= python3
+PYTHON3 ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
 
 .PHONY: install library views test unit clean
 
-install:
-	$(PYTHON) -m pip install --no-cache-dir --quiet -e '.[test]'
+# project environment
+# signoff/sera.toml runs the fault builds as .venv/bin/python, so the folder name is fixed.
+$(PYTHON):
+	@$(PYTHON3) -c 'import sys; sys.exit(sys.version_info < (3, 11))' 2>/dev/null || \
+	  { echo "make: sera needs Python 3.11 or newer, and $(PYTHON3) is missing or older (set PYTHON3=...)"; exit 1; }
+	@$(PYTHON3) -c 'import ensurepip, venv' 2>/dev/null || \
+	  { echo "make: $(PYTHON3) cannot create a virtual environment (on Debian, apt-get install python3-venv)"; exit 1; }
+	@bash scripts/timed venv $(PYTHON3) -m venv $(VENV) || { rm -rf $(VENV); exit 1; }
+
+$(VENV)/installed: pyproject.toml | $(PYTHON)
+	@bash scripts/timed install $(PYTHON) -m pip install --no-cache-dir --quiet -e '.[test]'
+	@touch $@
+
+install: $(VENV)/installed
+	@for module in klayout.db pytest; do \
+	  $(PYTHON) -c "import $$module" 2>/dev/null || \
+	    { echo "make: $(PYTHON) cannot import $$module (remove $(VENV) and run make library again)"; exit 1; }; \
+	done
 
 library: install
 	$(PYTHON) -m sera build
 
-views:
+views: install
 	$(PYTHON) -m sera build --publish cells
 
-unit:
+unit: install
 	$(PYTHON) -m pytest -q tests
 
 test: install
