@@ -4,7 +4,7 @@ SERA generates pitch-matched full-adder bit slices for IHP SG13G2. Every slice h
 
 ## Commands
 
-Build the library (installs the package and writes every layout, netlist and view under `build/`):
+Build the library (creates the virtual environment `.venv`, installs the package with `klayout` and `pytest` from PyPI, and writes every layout, netlist and view under `build/`):
 
     make library
 
@@ -12,23 +12,31 @@ Pass the tests (unit tests, build, extraction and the whole sign-off run):
 
     make test
 
-`bash .ci/run` runs the second command after checking the tools, as CI does.
+`bash .ci/run` installs the missing Debian packages (make, patch, python3-venv), checks the tools and runs the second command, as CI does.
+
+Every Python command runs in `.venv`, which make creates with the first `python3` on PATH (another can be given as `PYTHON3=python3.12`). A venv of the project's own is used because a distribution's Python (Debian's, for one) refuses packages that pip installs, so the two commands work alike on every machine. If `.venv/bin/python` cannot import `klayout` or `pytest`, a target stops with a message that names the missing module. `rm -rf .venv` followed by `make library` makes a new one.
+
+Commands in `signoff/sera.toml` (fault builds, bench commands) must call the interpreter by its path from the project root, as in `.venv/bin/python -m sera build`. Signoff runs them from the root of the project or of a copy of it, and every copy holds its own copy of `.venv` whose installed package points into that copy. A bare `python3` is whatever comes first on PATH, which need not have `klayout`.
 
 ## Required tools
 
 | Tool | Use |
 | --- | --- |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, benches, rebuilt views and faults |
+| Python 3.11 or newer, with `venv` | creates `.venv` (on Debian, the python3-venv package) |
 | Magic 8.3 | the kit's device generators |
-| KLayout (Python module `klayout`) | layout generation, the kit's DRC deck |
+| KLayout | the kit's DRC deck (the layouts are drawn with the `klayout` module in `.venv`) |
 | ngspice, netgen | used by `signoff` |
-| ihp-sg13g2 under `PDK_ROOT` | devices, rules and models |
+| OpenROAD | used by `signoff` for the placed and routed block |
+| Icarus Verilog (`iverilog`, `vvp`) | used by `signoff` to run the Verilog models |
+
+`PDK_ROOT` must be set to the folder that contains the ihp-sg13g2 kit (devices, rules and models).
 
 Only a run of `signoff run signoff/sera.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is a row of `signoff/pending`, which lists with its reason everything of release one that is not built or not met yet. CI prints that list at the end of each run.
 
 ## Generator
 
-    python3 -m sera build [CELL ...] [--pitch UM] [--drive N] [--fingers N] [--out build] [--publish cells]
+    .venv/bin/python -m sera build [CELL ...] [--pitch UM] [--drive N] [--fingers N] [--out build] [--publish cells]
 
 | Option | Meaning | Default |
 | --- | --- | --- |
@@ -36,6 +44,7 @@ Only a run of `signoff run signoff/sera.toml` whose last line is `SIGNOFF PASS` 
 | --pitch | slice pitch, a multiple of the 1.44 um site | least pitch that fits the mirror, even and odd slices (12.96 um) |
 | --drive | drive strength | 1 |
 | --fingers | fingers of the carry-stage and inverter devices | the drive |
+| --out | folder of every output, device cache included | build |
 | --publish | copy the views into this folder as well | none |
 
 A value out of range stops the build with a message that names the least legal value, and nothing is written. Devices are cached in `build/devices`.
