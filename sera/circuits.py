@@ -51,12 +51,12 @@ class Circuit:
 @dataclass(frozen=True)
 class Sizing:
     """Device widths per finger, um, and finger counts at drive 1."""
-    carry_n: float = 1.0
-    carry_p: float = 2.0
-    carry_fingers: int = 1
+    carry_n: float = 1.48
+    carry_p: float = 2.96
+    carry_fingers: int = 2
     # pairs 7, 8, 10 and 11, driven by A and B
-    sum_n: float = 0.74
-    sum_p: float = 1.48
+    sum_n: float = 0.5
+    sum_p: float = 0.74
     # pairs 6, 9 and 12, whose gates load the carry nets
     sum_carry_n: float = None
     sum_carry_p: float = None

@@ -80,3 +80,37 @@ def test_committed_views_match_a_fresh_build(built):
     assert committed == fresh
     for relative in committed:
         assert (COMMITTED / relative).read_bytes() == (built / "cells" / relative).read_bytes(), str(relative)
+
+
+# drives and finger counts
+
+@pytest.mark.parametrize("args, name", [
+    (["--drive", "2", "sera_fa_even_1"], "sera_fa_even_2"),
+    (["--drive", "2", "sera_fa_mirror_2"], "sera_fa_mirror_2"),
+    (["--fingers", "3", "sera_fa_odd_1"], "sera_fa_odd_1"),
+])
+def test_layout_above_drive_one(tmp_path, args, name):
+    out = tmp_path / "out"
+    result = run_build(*args, "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    assert (out / "gds" / f"{name}.gds").is_file()
+    cdl = (out / "cells" / name / f"{name}.cdl").read_text()
+    assert f".SUBCKT {name} " in cdl
+
+
+def test_drive_two_doubles_the_fingers():
+    one = {t.name: t for t in circuits.build("sera_fa_mirror_1").transistors()}
+    two = {t.name: t for t in circuits.build("sera_fa_mirror_2").transistors()}
+    assert two["MN1"].fingers == 2 * one["MN1"].fingers
+    assert two["MN14"].fingers == 2 and one["MN14"].fingers == 1
+    assert two["MN6"].fingers == one["MN6"].fingers == 1
+
+
+@pytest.mark.parametrize("cells, drive, message", [
+    (["sera_fa_mirror_2"], 3, "drive-2 cell, but the drive is 3"),
+    (["sera_fa_mirror_x"], 1, "unknown cell"),
+    (["sera_fa_mirror_0"], 1, "unknown cell"),
+])
+def test_cell_names_refused(cells, drive, message):
+    with pytest.raises(builder.BuildError, match=message):
+        builder.cell_names(cells, drive)
