@@ -136,52 +136,94 @@ The supply ports are the same for every slice. The end cap has VDD, VSS and VNW,
 Device sizes
 ------------
 
-All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um, with one finger each at drive 1.
+All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. The sizes are held in the sizing record (``Sizing`` in ``sera/circuits.py``) as widths per finger. The carry path sets the worth of a slice, so the carry stage is large and drawn in two fingers, while the sum stage is kept near the least finger that the frame allows, because three of its gates (pairs 6, 9 and 12) load the carry nets.
 
 .. list-table::
    :header-rows: 1
 
    * - Devices
-     - NMOS W (um)
-     - PMOS W (um)
-     - Reason
+     - NMOS W per finger (um)
+     - PMOS W per finger (um)
+     - Fingers at drive 1
    * - carry stage (pairs 1 to 5)
-     - 1.0
-     - 2.0
-     - The carry path is sized for delay.
-   * - sum stage (pairs 6 to 12)
-     - 0.74
      - 1.48
-     - Kept small, since it is off the carry path.
+     - 2.96
+     - 2
+   * - sum stage (pairs 6 to 12)
+     - 0.50
+     - 0.74
+     - 1
    * - inverters (pairs 13, 14)
      - 0.74
      - 1.12
-     - The kit's inverter of drive 1 (``sg13g2_inv_1`` uses 0.74 um and 1.12 um).
+     - 1
 
-The finger count, which defaults to the drive, multiplies the width and the finger count of the carry stage and of the inverters. The sum stage keeps one finger and its drive-1 widths. The drive-2 mirror slice is not drawn yet.
+A drive of N multiplies the finger count of the carry stage and of the inverters by N, and the cell takes the drive in its name (``python3 -m sera build --drive 2`` writes ``sera_fa_mirror_2``). ``--fingers`` sets the carry stage's finger count alone. The sum stage keeps one finger at every drive. Only the drive-1 cells are built by default and signed off in this release.
+
+The frame bounds a finger. The NMOS Activ starts at 1.24 um (nmosi.b) and must stay clear of the lower gate contact row, and the PMOS Activ starts above the upper gate contact row and its strips must keep M1.b from the VDD rail. The frame exports the largest fingers (``Frame.finger_limits``), 1.48 um NMOS and 3.65 um PMOS, and ``Frame.check`` refuses a sizing past them or below the least finger of 0.30 um (one contact and its Activ enclosure).
+
+The sizes were chosen by building each candidate, extracting it with ``signoff extract`` and timing an 8-bit alternating chain of the extracted slices. Per-stage carry delay, the largest inner stage of each output edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carry stage per finger (um), fingers
+     - Sum stage (um)
+     - Width (um)
+     - typ rise / fall (ps)
+     - slow rise / fall (ps)
+   * - 1.0 / 2.0, 1
+     - 0.74 / 1.48
+     - 12.96
+     - 130.5 / 130.3
+     - not run
+   * - 1.0 / 2.0, 1
+     - 0.50 / 0.50
+     - 12.96
+     - 113.1 / 113.1
+     - 180.4 / 180.6
+   * - 1.48 / 2.96, 1
+     - 0.74 / 1.48, pairs 6, 9 and 12 at 0.50 / 0.50
+     - 14.40
+     - 94.0 / 93.4
+     - 149.1 / 148.5
+   * - 1.48 / 2.96, 2
+     - 0.50 / 0.74
+     - 15.84
+     - 85.7 / 81.7
+     - 136.6 / 130.3
+   * - 1.48 / 2.96, 2
+     - 0.50 / 0.50
+     - 15.84
+     - 84.9 / 80.8
+     - 135.2 / 129.0
+
+The first row is the earlier sizing on the present frame and carry routing. The first site of added width (14.40 um) bought the wider carry devices with the sum pairs on the carry split into a run of their own, about 36 ps a stage. The second site bought the second carry finger, another 8 to 12 ps, and only this width meets the targets at both corners. Of the two sum stages at 15.84 um, 0.50/0.74 um is kept, which is 1 ps slower and gives the odd slice's S, driven by the sum stage itself, a stronger pull-up.
 
 Layout
 ------
 
-The NMOS devices form the lower row, in the iso p-well, and the PMOS devices the upper row, in the NWell. Each NMOS sits below the PMOS that shares its gate, and these pairs are grouped into runs that share diffusion. The runs follow the Euler paths of the n and p networks, and each device is flipped where needed so that its end strip is the first strip of the next device. A run of k single-finger devices takes k + 1 Metal2 columns, and the devices of one run have equal widths.
+The NMOS devices form the lower row, in the iso p-well, and the PMOS devices the upper row, in the NWell. Each NMOS sits below the PMOS that shares its gate. A device of several fingers is drawn as legs of one finger, and the legs of each run are ordered so that every leg shares its end strip with the next in both rows. The run's own order is kept where it chains. Otherwise, as for an even finger count, whose two outer strips carry one net, the generator searches for an order that does (``sera.layout.chain``). A run of k legs takes k + 1 Metal2 columns, and the legs of one run have equal widths.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Pairs, left to right
+     - Pairs, left to right, at drive 1
    * - carry stage
-     - 2, 1, 3, 4, 5 (gates B, A, C, A, B)
+     - 2, 2, 1, 3, 4, 4, 5, 5, 3, 1 (gates B B A C A A B B C A)
    * - sum stage
-     - 8, 7, 6, 9, 10, 11, 12
+     - 8, 7, 6, 9, 12, 11, 10 (gates A B C COB C B A)
    * - inverters
      - 13, 14 (13 alone in the even slice)
 
-The mirror slice places the carry run, the sum run and the inverter run from left to right, the even slice the same with its one inverter, and the odd slice its input inverters first. The devices fill columns 3 to 19 in the mirror and odd slices and columns 3 to 18 in the even slice.
+The sum run places the three gates on the carry nets (6, 9 and 12) side by side. The mirror slice places the carry run, the sum run and the inverter run from left to right, the even slice the same with its one inverter, and the odd slice its input inverters first.
 
-Every device is drawn by the kit's Magic device generator, without gate contacts and without vias, and neighbouring devices of a run overlap on their shared strip. The layout joins each NMOS gate to its PMOS gate in poly across the well edge and puts one poly contact on it at the height of Metal2 row 6 or 7, in turn along the row, with Metal1 to a Via1 on one of the two columns beside the gate. Source and drain strips are on Metal1. A strip on VSS or VDD runs on Metal1 straight to its rail, and every other strip reaches a Metal2 column through a Via1. The signal nets are then wired on Metal2 columns and Metal3 rows by the generator's grid router (``sera/router.py``), which keeps one free node between two nets on a track.
+Every device is drawn by the kit's Magic device generator, without gate contacts and without vias, and neighbouring legs of a run overlap on their shared strip. The layout joins each NMOS gate to its PMOS gate in poly across the well edge and puts one poly contact on it at the height of Metal3 row 7 or 8, in turn along the row, with Metal1 to a Via1 on one of the two columns beside the gate. Source and drain strips are on Metal1. A strip on VSS or VDD runs on Metal1 straight to its rail, and every other strip reaches a Metal2 column through a Via1. The signal nets are then wired on Metal2 columns and Metal3 rows by the generator's grid router (``sera/router.py``), which keeps one free node between two nets on a track.
 
-Every layout that the build writes passes the ring check (``sera/ringcheck.py``) before it takes its name.
+The carry nets are wired first and kept short. They are the carry in, the carry out and, in the mirror slice, the carry stage's output COB. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. On the extracted netlists the wiring capacitance of the carry nets fell from 7.7 fF (CON) and 4.6 fF (CI) in the even slice to about 3.5 fF each.
+
+Every layout that the build writes passes the ring check (``sera/ringcheck.py``) and the tie check (``sera/tiecheck.py``) before it takes its name.
 
 Cell sizes
 ----------
@@ -197,17 +239,35 @@ Measured from ``python3 -m sera build`` at the default pitch.
      - Area (um2)
      - Sites
    * - sera_fa_mirror_1, sera_fa_even_1, sera_fa_odd_1
-     - 12.96
+     - 15.84
      - 7.56
-     - 98.0
-     - 9
+     - 119.75
+     - 11
    * - sera_endcap
      - 4.32
      - 7.56
-     - 32.7
+     - 32.66
      - 3
 
 Carry load on the sum
 ---------------------
 
-In the even and odd slices the carry output is the inverted carry node of the core itself, and the same node drives the gates of pair 9 in the sum stage. The load on CON (or CO) therefore slows the sum stage, and the delay to S depends on the carry load (second review of the architecture, case 1). In the mirror slice the output inverter keeps the carry load off that node. Note also that S of the odd slice is driven by the sum stage itself, with no output inverter. The bench ``even_s_carry_load`` (``benches/even_s_carry_load.sp``) measures the S delay that 100 fF rather than 1 fF on CON adds in the even slice (A rises, B = 1, CI = 0). Its figure is the spec row ``even_s_delay_carry_load``, which is printed in every signoff run and does not gate it. Characterisation must account for the carry load, and this is listed as open (``review2:case1`` in ``signoff/pending``). S is to be characterised at the heaviest permitted carry load, and that load is to be written as the max_capacitance of the carry output.
+In the even and odd slices the carry output is the inverted carry node of the core itself, and the same node drives the gates of pair 9 in the sum stage. The load on CON (or CO) therefore slows the sum stage, and the delay to S depends on the carry load (second review of the architecture, case 1). In the mirror slice the output inverter keeps the carry load off that node. Note also that S of the odd slice is driven by the sum stage itself, with no output inverter. The bench ``even_s_carry_load`` (``benches/even_s_carry_load.sp``) measures the S delay that 100 fF rather than 1 fF on CON adds in the even slice (A rises, B = 1, CI = 0). Its figure is the spec row ``even_s_delay_carry_load``, which is printed in every signoff run and does not gate it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Added S delay, first sizing (ps)
+     - Added S delay, present sizing (ps)
+   * - typ_1p20V_25C
+     - 397
+     - 148
+   * - slow_1p08V_125C
+     - 667
+     - 246
+   * - fast_1p32V_m40C
+     - 263
+     - 100
+
+The present figures are from ``signoff run signoff/sera.toml --only faults,spec`` on the slices of 15.84 um. The larger carry stage drives the 100 fF three times faster, but the dependence remains. Characterisation must account for the carry load, and this is listed as open (``review2:case1`` in ``signoff/pending``). S is to be characterised at the heaviest permitted carry load, and that load is to be written as the max_capacitance of the carry output.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-*Design review of the architecture* lists eleven findings (R1 to R11), each with a failing case and the fix that the architecture took up. The table below keeps every finding with the check or test that covers it in this release. A finding covered by a row of ``signoff/pending`` stays open until that row is removed, and ``make test`` prints the list at the end of every run.
+*Design review of the architecture* lists eleven findings (R1 to R11) and five more from its review of the carry-path changes (R12 to R16), each with a failing case and the fix that the architecture took up. The table below keeps every finding with the check or test that covers it in this release. A finding covered by a row of ``signoff/pending`` stays open until that row is removed, and ``make test`` prints the list at the end of every run.
 
 The signoff items named below are those of ``signoff run signoff/sera.toml``. The drawn cells of this release are ``sera_fa_mirror_1``, ``sera_fa_even_1``, ``sera_fa_odd_1`` and ``sera_endcap``.
 
@@ -72,6 +72,31 @@ Findings
      - medium
      - The slices are characterised at all three corners before the macro block.
      - pending (``review:R11``)
+   * - R12
+     - S of the even and odd slices in two-dimensional tables taken at the carry output's max_capacitance is about 19 ps slow against a re-simulation with a light carry load, past the 5% that arcs allows.
+     - high
+     - S of these slices gets three-dimensional tables indexed by the carry output's load.
+     - pending (``review2:case1``, ``sera:liberty``, ``sera:arcs``). The bench ``even_s_carry_load`` measures the dependence (second review, case 1, below).
+   * - R13
+     - Characterisation of the release-one library at three corners needs 24 to 138 core-minutes against 25.
+     - high
+     - CI characterises every cell fully within 25 core-minutes by cutting simulated time, with the time per transient measured first.
+     - pending (``review2:case3``)
+   * - R14
+     - The sweep's best sizing, 1.5/3.0 um a finger in two fingers, can't be drawn in the 7.56 um frame: the NMOS Activ comes within 0.16 um of the PMOS well (nmosi.c needs 0.39 um), and a 3.0 um PMOS finger runs into the VNW tap row.
+     - medium
+     - The frame exports its largest NMOS and PMOS finger widths, the sweep covers only finger counts that fit, and the frame check refuses a sizing past them.
+     - ``Frame.finger_limits`` (1.48 um NMOS, 3.65 um PMOS) and ``Frame.check`` with a sizing, tested at each limit and just past it in ``tests/test_frame.py`` (``test_finger_limits``, ``test_sizing_against_the_frame``, and the two tests that raise one clearance at a time). The layout refuses an NMOS that reaches the gate contacts or a PMOS that reaches the VDD rail.
+   * - R15
+     - The chain figure (8-bit minus 4-bit, over 4) adds two rising and two falling stages for either input edge, so equal rise and fall come out of a chain whose edges differ, and a swapped edge in the measurement passes its test.
+     - medium
+     - Each stage is timed from its own crossings and reported by output edge. The known case is a chain of sg13g2_nor2_1 with one input low, checked edge by edge against a single-stage run, and t_carry is compared with a pair of real slices within 10%.
+     - The chain bench (``sera/chain.py``, the ``[[bench]]`` ``chain`` of ``signoff/sera.toml``) and ``tests/test_chain.py``.
+   * - R16
+     - In a block whose flow leaves one row's VNW strap unconnected, LVS still finds one VNW net through the NWell bands merged under the rails, so the row's ties sit on floating metal and the block passes.
+     - medium
+     - A check of the project's own traces VNW and VPW through metal and vias only, on the routed block and the arrays, with a planted fault.
+     - pending (``block:routed``, ``sera:routed``). Inside one cell the tie check (below) already traces every tie to its strap through metal and vias only.
 
 Second review
 -------------
@@ -89,7 +114,7 @@ A second review of the architecture worked three cases from the specification by
    * - 1
      - In the even and odd slices the carry output also drives the sum stage, so the delay to S depends on the load on the carry output.
      - S is characterised at the heaviest permitted carry load, and that load is written as the max_capacitance of the carry output.
-     - pending (``review2:case1``). The bench ``even_s_carry_load`` measures the added S delay of the even slice when CON carries 100 fF rather than 1 fF (A rises, B = 1, CI = 0, S at 1 fF): 397 ps at typ_1p20V_25C, 667 ps at slow_1p08V_125C and 263 ps at fast_1p32V_m40C in ``signoff sim signoff/sera.toml even_s_carry_load``. The spec row ``even_s_delay_carry_load`` prints it in every run and does not gate.
+     - pending (``review2:case1``). The bench ``even_s_carry_load`` measures the added S delay of the even slice when CON carries 100 fF rather than 1 fF (A rises, B = 1, CI = 0, S at 1 fF): 148 ps at typ_1p20V_25C, 246 ps at slow_1p08V_125C and 100 ps at fast_1p32V_m40C on the slices of 15.84 um (``signoff run signoff/sera.toml --only faults,spec``), against 397, 667 and 263 ps at the first sizing. The spec row ``even_s_delay_carry_load`` prints it in every run and does not gate.
    * - 2
      - The trim range of the architecture reaches VPW = -0.3 V, which needs a negative supply that release one does not have.
      - The trim searches VPW from 0 to +0.3 V only, trims to the delay of the nominal chain biased at about +0.15 V, and keeps the limit of one third against the sigma at zero bias.
@@ -107,4 +132,4 @@ Signoff's ``tap`` key would lay the end cap inside rows every 28 um, as well as 
 Tie check
 ---------
 
-Neither the kit's DRC deck nor LVS sees a tie that has no device on it, and layouts without the end cap's only Via2 or without the pSD over its substrate tie passed both. Every build therefore runs the tie check (``sera/tiecheck.py``) beside the ring check, and a cell that fails is not written under its own name. Activ that no GatPoly crosses is a tie. A tie in NWell must be n+ and reach the Metal3 shape labelled VNW, a tie in an iso p-well must be p+ and reach the Metal4 shape labelled VPW, and a tie outside NWell and off nBuLay must be p+ and reach the Metal1 shape labelled VSS, each through contacts, metal and vias only. A cell with NWell needs at least one VNW tie, and every iso p-well needs its own VPW tie. Problems carry the rule ids ``tie.vnw``, ``tie.vpw``, ``tie.sub`` and ``tie.well`` (tie Activ across a well edge), and ``tests/test_tiecheck.py`` covers each of them. The ``command`` faults ``endcap_vnw_via``, ``endcap_tie_psd`` and ``vpw_tap_contact`` must be reported as ``tie.vnw``, ``tie.sub`` and ``tie.vpw``.
+Neither the kit's DRC deck nor LVS sees a tie that has no device on it, and layouts without the end cap's only Via2 or without the pSD over its substrate tie passed both. Every build therefore runs the tie check (``sera/tiecheck.py``) beside the ring check, and a cell that fails is not written under its own name. Activ that no GatPoly crosses is a tie. A tie in NWell must be n+ and reach the Metal3 shape labelled VNW, a tie in an iso p-well must be p+ and reach the Metal4 shape labelled VPW, and a tie outside NWell and off nBuLay must be p+ and reach the Metal1 shape labelled VSS, each through contacts, metal and vias only. A cell with NWell needs at least one VNW tie, and every iso p-well needs its own VPW tie. Problems carry the rule ids ``tie.vnw``, ``tie.vpw``, ``tie.sub`` and ``tie.well`` (tie Activ across a well edge), and ``tests/test_tiecheck.py`` covers each of them. The ``command`` faults ``endcap_vnw_via``, ``endcap_tie_psd`` and ``vpw_tap_tie`` must be reported as ``tie.vnw``, ``tie.sub`` and ``tie.vpw``. Because the build now refuses a VPW tap without contacts, the fault ``vpw_tap_contact``, which must still fail signoff's ``lvs``, also stops the build from acting on the tie check's finding, so that its layout reaches LVS.

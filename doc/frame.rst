@@ -22,8 +22,8 @@ Frame values
      - 7.56 um
      - Holds the ring, the iso-well margins and the wiring of the 28T mirror slice. It is 18 Metal3 rows, and the build refuses a height that is not a whole number of rows.
    * - Slice pitch
-     - 12.96 um (9 sites) by default, any larger multiple of the site
-     - The least pitch that fits the mirror x1, even and odd slices, as computed by ``sera.build.default_pitch``. Each of the three needs 9 sites. The build refuses a pitch off the site grid or below the least.
+     - 15.84 um (11 sites) by default, any larger multiple of the site
+     - The least pitch that fits the mirror x1, even and odd slices, as computed by ``sera.build.default_pitch``. Each of the three needs 11 sites, two more than at the first sizing, for the second finger of the carry stage (see the cell document). The build refuses a pitch off the site grid or below the least.
    * - Rails
      - Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 7.56 um (VDD), full width
      - Rows flipped about a rail share it.
@@ -32,10 +32,13 @@ Frame values
      - The pins and the VPW strap lie on the tracks that OpenROAD routes on. The site is three tracks wide, so the end columns stay on the tracks in every placement and flip.
    * - Metal2 device columns
      - every 0.51 um between the end columns, from 0.48 um beyond the third left column (x = 2.40 um) to at least one track short of the right end columns, rows 1 to 16
-     - 0.51 um is the source and drain contact pitch of the kit's Magic device generator at L = 0.13 um, so every device strip lies on a column. A slice of 12.96 um has columns 0 to 22, and 3 to 19 hold devices.
+     - 0.51 um is the source and drain contact pitch of the kit's Magic device generator at L = 0.13 um, so every device strip lies on a column. A slice of 15.84 um has columns 0 to 27, and 3 to 24 hold devices.
    * - Metal3 rows
      - every 0.42 um from y = 0, rows 1 to 15
      - The kit's Metal3 pitch.
+   * - Gate contact rows
+     - Metal3 rows 7 and 8 (y = 2.94 and 3.36 um), in turn along a run
+     - The rows lie between the NMOS and the PMOS row and set the largest fingers: 1.48 um NMOS (Activ from 1.24 um up to Cnt.e below the row 7 contact) and 3.65 um PMOS (from Cnt.e above the row 8 contact up to M1.b below the VDD rail). ``Frame.finger_limits`` computes both from the kit's rule values, and ``Frame.check`` refuses a sizing past them.
    * - Signal pins
      - Metal2, 0.20 um wide, over rows 6 to 9 (y = 2.36 to 3.94 um), on the end columns given in the pin table
      - Buses cross an array at the slice pitch, and the carry pins stay near the edges for the array's jumper. Every pin keeps 0.86 um from the side edges.
@@ -50,15 +53,15 @@ Frame values
      - Abutting cells merge it in every direction and flip, and the nBuLay that the deck generates under wide NWell always lies inside it.
    * - NWell ring
      - bands 0.62 um wide along the bottom and both sides, reaching the cell edges, up to the PMOS well
-     - nmosi.d (0.62 um). The bands of abutting cells merge, so all slices of a row share one VNW.
+     - nmosi.d (0.62 um). The bands of abutting cells merge, and so do the PMOS wells of rows flipped about a shared rail, so every abutted row of a block shares one VNW. The kit's extraction of three flipped rows of eight slices finds one VNW net and 24 VPW nets. VPW stays one net per slice, which is the trim.
    * - PMOS well
-     - NWell from 0.39 um above the tallest NMOS Activ to the top edge (from y = 2.63 um in the current cells, whose NMOS Activ ends at 2.24 um)
+     - NWell from 0.39 um above the tallest NMOS Activ to the top edge (from y = 3.11 um in the current cells, whose NMOS Activ ends at 2.72 um)
      - nmosi.c (0.39 um). The well closes the ring at the top.
    * - NMOS Activ
      - from y = 1.24 um
      - nmosi.b (1.24 um) from the nBuLay edge. Every iso-well Activ keeps at least the same distance from the side edges (the VPW tap starts at x = 1.29 um).
    * - PMOS Activ
-     - tops aligned, at y = 5.16 um in the current cells
+     - tops aligned, at y = 6.54 um in the current cells
      - The tallest PMOS starts at the least height above the gate rows that NW.c, Cnt.e and M1.b allow, and the others take the same top.
    * - VPW tap
      - p+ Activ at column 1 in the iso well (y = 1.24 to 1.98 um), with a Via1, Via2 and Via3 stack at row 4 up to the Metal4 strap
@@ -77,7 +80,7 @@ The carry in and A are counted from the left edge, and B, S and the carry out fr
 
    * - Pin
      - Column
-     - x at 12.96 um (um)
+     - x at 15.84 um (um)
    * - CI or CIN
      - 0
      - 0.96
@@ -85,14 +88,14 @@ The carry in and A are counted from the left edge, and B, S and the carry out fr
      - 2
      - 1.92
    * - B
-     - third from the right (20)
-     - 11.04
+     - third from the right (25)
+     - 13.92
    * - S
-     - second from the right (21)
-     - 11.52
+     - second from the right (26)
+     - 14.40
    * - CO or CON
-     - last (22)
-     - 12.00
+     - last (27)
+     - 14.88
 
 The build refuses a slice whose devices do not fit between the end columns.
 
