@@ -19,10 +19,12 @@ class Grid:
         self.rows = {M2: set(m2_rows), M3: set(m3_rows)}
         self.owner = {}
         self.blocked = set()
+        self.halo = set()
 
     def valid(self, node):
         layer, column, row = node
-        return 0 <= column < self.columns and row in self.rows[layer] and node not in self.blocked
+        return (0 <= column < self.columns and row in self.rows[layer] and node not in self.blocked
+                and node not in self.halo)
 
     def along(self, node):
         layer, column, row = node
@@ -78,7 +80,7 @@ class Router:
     def _route_all(self, nets, fixed, order):
         grid = self.grid
         grid.owner = dict(fixed)
-        grid.blocked = set()
+        grid.halo = set()
         claims = {}
         for net, terminals in nets.items():
             for candidates in terminals:
@@ -166,7 +168,7 @@ class Router:
                 continue
             for beside in ((M3, column, row - 1), (M3, column, row + 1)):
                 if beside not in grid.owner:
-                    grid.blocked.add(beside)
+                    grid.halo.add(beside)
 
     def _close_gaps(self):
         grid = self.grid

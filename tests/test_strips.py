@@ -1,20 +1,21 @@
 import pytest
 
 from sera import circuits
-from sera.layout import orient, track_nets
+from sera.layout import chain, orient, track_nets
 
 
-@pytest.mark.parametrize("name", circuits.SLICES)
-def test_every_strip_shares_its_diffusion(name):
-    circuit = circuits.build(name)
+@pytest.mark.parametrize("name", circuits.SLICES + ("sera_fa_even_2",))
+@pytest.mark.parametrize("fingers", [None, 1, 2, 3])
+def test_every_strip_shares_its_diffusion(name, fingers):
+    circuit = circuits.build(name, fingers)
     assert sorted(t.name for strip in circuit.strips for pair in strip for t in pair) == \
         sorted(t.name for t in circuit.transistors())
     for strip in circuit.strips:
+        run = chain(strip)
+        assert run is not None, [t.name for pair in strip for t in pair]
+        assert sorted(n.name for n, _, _, _ in run) == sorted(n.name for n, p in strip for _ in range(n.fingers))
         for index in (0, 1):
-            row = [pair[index] for pair in strip]
-            flips = orient(row)
-            assert flips is not None, [t.name for t in row]
-            nets = [track_nets(t, flip) for t, flip in zip(row, flips)]
+            nets = [track_nets(leg[index], leg[index + 2]) for leg in run]
             assert all(left[-1] == right[0] for left, right in zip(nets, nets[1:]))
 
 
@@ -37,3 +38,15 @@ def test_two_finger_device_keeps_its_outer_net():
     device = circuits.Transistor("MN1", "nmos", "Y", "A", "VSS", 1.48, 2)
     assert track_nets(device, False) == ["Y", "VSS", "Y"]
     assert track_nets(device, True) == ["VSS", "Y", "VSS"]
+
+
+def test_two_finger_carry_run_is_searched():
+    core = circuits.mirror_core("A", "B", "CI", "SB", "COB", fingers=2)
+    run = chain(circuits.core_strips(core)[0])
+    assert [n.gate for n, _, _, _ in run] == ["B", "B", "A", "CI", "A", "A", "B", "B", "CI", "A"]
+    assert all(n.fingers == 1 and n.width == 1.48 for n, _, _, _ in run)
+
+
+def test_run_that_cannot_share_in_any_order():
+    core = circuits.mirror_core("A", "B", "CI", "SB", "COB")
+    assert chain([core[0], core[7]]) is None
