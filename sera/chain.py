@@ -1,0 +1,541 @@
+import argparse
+import math
+import os
+import random
+import resource
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+SEED = 20261219
+VECTORS = 32
+LOAD_FF = 2.0
+EDGE_PS = 30.0
+START_NS = 0.5
+WINDOW_NS = 3.0
+PERIOD_NS = 3.0
+DELAY_STEP_PS = 10.0
+ENERGY_STEP_PS = 200.0
+
+SLICES = {"even": "sera_fa_even_1", "odd": "sera_fa_odd_1", "mirror": "sera_fa_mirror_1"}
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+PORT_NETS = {
+    "A": "a{bit}", "B": "b{bit}", "CI": "c{bit}", "CIN": "c{bit}", "S": "s{bit}",
+    "CO": "c{next}", "CON": "c{next}", "VDD": "vdd", "VNW": "vdd", "VSS": "0", "VPW": "0",
+}
+
+
+class ChainError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str = "tt"
+    process: str = "tt"
+    vdd: float = 1.2
+    temp: float = 25.0
+
+
+@dataclass
+class Chain:
+    name: str
+    bits: int
+    instances: list
+    inverting: bool
+    operands: bool = True
+    sums: bool = True
+
+    def carry_value(self, bit, carry):
+        """Logic level of carry net c<bit> for a true carry value."""
+        return carry ^ (self.inverting and bit % 2 == 1)
+
+
+@dataclass(frozen=True)
+class Timing:
+    window_ns: float = WINDOW_NS
+    period_ns: float = PERIOD_NS
+
+    @property
+    def windows(self):
+        """Carry in rising, then falling, in the delay run."""
+        first, width = START_NS * 1e-9, self.window_ns * 1e-9
+        return [(first, first + width), (first + width, first + 2 * width)]
+
+    def vector_times(self, count):
+        return [(START_NS + k * self.period_ns) * 1e-9 for k in range(count)]
+
+    def vector_end(self, index):
+        return (START_NS + (index + 1) * self.period_ns) * 1e-9
+
+    def energy_window(self, count):
+        return START_NS * 1e-9, (START_NS + count * self.period_ns) * 1e-9
+
+
+def random_vectors(bits, count=VECTORS, seed=SEED):
+    rng = random.Random(seed)
+    return [(rng.getrandbits(bits), rng.getrandbits(bits), rng.getrandbits(1)) for _ in range(count)]
+
+
+# netlists
+
+def subckt_ports(netlist, cell):
+    text = netlist.replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise ChainError(f"no subcircuit {cell} in the netlist")
+
+
+def slice_chain(name, kinds, netlist, cells, inverting):
+    instances = []
+    for bit, kind in enumerate(kinds):
+        cell = cells[kind]
+        nets = []
+        for port in subckt_ports(netlist, cell):
+            if port.upper() not in PORT_NETS:
+                raise ChainError(f"{cell} has a port {port} that the chain does not know")
+            nets.append(PORT_NETS[port.upper()].format(bit=bit, next=bit + 1))
+        instances.append(f"x{bit} {' '.join(nets)} {cell}")
+    return Chain(name, len(kinds), instances, inverting)
+
+
+def alternating(name, bits, netlist, cells=SLICES):
+    return slice_chain(name, ["even", "odd"] * (bits // 2) + ["even"] * (bits % 2), netlist, cells, True)
+
+
+def mirror(name, bits, netlist, cells=SLICES):
+    return slice_chain(name, ["mirror"] * bits, netlist, cells, False)
+
+
+def kit_chain(name, bits):
+    instances = []
+    for bit in range(bits):
+        a, b, s, carry, out = f"a{bit}", f"b{bit}", f"s{bit}", f"c{bit}", f"c{bit + 1}"
+        instances.append(f"xp{bit} p{bit} {a} {b} vdd 0 sg13g2_xor2_1")
+        # the carry goes on the input next to the output node in both gates
+        if bit % 2 == 0:
+            instances.append(f"xc{bit} {out} {a} {b} p{bit} {carry} vdd 0 sg13g2_a22oi_1")
+            instances.append(f"xs{bit} {s} p{bit} {carry} vdd 0 sg13g2_xor2_1")
+        else:
+            instances.append(f"xpn{bit} pn{bit} {a} {b} vdd 0 sg13g2_xnor2_1")
+            instances.append(f"xgn{bit} gn{bit} {a} {b} vdd 0 sg13g2_nand2_1")
+            instances.append(f"xc{bit} {out} pn{bit} {carry} gn{bit} vdd 0 sg13g2_o21ai_1")
+            instances.append(f"xs{bit} {s} p{bit} {carry} vdd 0 sg13g2_xnor2_1")
+    return Chain(name, bits, instances, inverting=True)
+
+
+# decks
+
+def prepare(folder, corner, header=None, netlist=None):
+    """Run folder with the kit's .spiceinit, the models and kit cells (chain_header.spice) and the slices."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    root = Path(pdk_root())
+    init = (root / SPICEINIT).read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    lines = [f"* {corner.name}"]
+    if header:
+        lines.append(f".include {Path(header).resolve()}")
+    else:
+        lines += [f".lib {root / MODELS} mos_{corner.process}",
+                  f".temp {corner.temp:g}",
+                  f".param vdd={corner.vdd:g}"]
+    lines.append(f".include {root / STDCELL}")
+    (folder / "chain_header.spice").write_text("\n".join(lines) + "\n")
+    if netlist is not None:
+        (folder / "chain_cells.spice").write_text(netlist)
+    return folder
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
+        raise ChainError("PDK_ROOT does not hold ihp-sg13g2")
+    return root
+
+
+def driver_wave(initial, changes, vdd):
+    """PWL source ahead of a driver inverter, for the logic levels wanted after it."""
+    edge = EDGE_PS * 1e-12
+    level = lambda value: vdd * (1 - value)
+    points = [(0.0, level(initial))]
+    value = initial
+    for time, new in changes:
+        if new == value:
+            continue
+        points += [(time, level(value)), (time + edge, level(new))]
+        value = new
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def write_deck(chain, name, inputs, stop, step_ps, corner, folder):
+    """inputs maps each driven net to its first logic level and its (time, level) changes."""
+    vdd = corner.vdd
+    lines = [f"* {name}, {corner.name}",
+             ".include chain_header.spice",
+             ".include chain_cells.spice",
+             f"vchain vdd 0 {vdd:g}",
+             f"vdriver driver 0 {vdd:g}"]
+    lines += chain.instances
+
+    # drivers on their own supply
+    for net, (initial, changes) in inputs.items():
+        lines.append(f"xd{net} {net} n{net} driver 0 sg13g2_inv_1")
+        lines.append(f"vd{net} n{net} 0 {driver_wave(initial, changes, vdd)}")
+
+    # loads
+    if chain.sums:
+        lines += [f"cs{bit} s{bit} 0 {LOAD_FF:g}f" for bit in range(chain.bits)]
+    lines.append(f"cc{chain.bits} c{chain.bits} 0 {LOAD_FF:g}f")
+
+    probes = [f"v(c{bit})" for bit in range(chain.bits + 1)]
+    if chain.sums:
+        probes += [f"v(s{bit})" for bit in range(chain.bits)]
+    probes += ["v(vdd)", "i(vchain)"]
+    lines += [".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"tran {step_ps:g}p {stop:.6g}",
+              f"wrdata {name}.txt {' '.join(probes)}",
+              ".endc",
+              ".end"]
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def delay_deck(chain, corner, folder, timing=Timing()):
+    """Carry in rising and then falling, with A = 1 and B = 0 in every bit."""
+    (rise, _), (fall, stop) = timing.windows
+    inputs = {"c0": (0, [(rise, 1), (fall, 0)])}
+    if chain.operands:
+        for bit in range(chain.bits):
+            inputs[f"a{bit}"] = (1, [])
+            inputs[f"b{bit}"] = (0, [])
+    return write_deck(chain, f"{chain.name}_delay", inputs, stop, DELAY_STEP_PS, corner, folder), stop
+
+
+def energy_deck(chain, vectors, corner, folder, timing=Timing()):
+    """Every input at 0, then one vector a period."""
+    times = timing.vector_times(len(vectors))
+    inputs = {"c0": (0, [(time, carry) for time, (_, _, carry) in zip(times, vectors)])}
+    for bit in range(chain.bits):
+        inputs[f"a{bit}"] = (0, [(time, a >> bit & 1) for time, (a, _, _) in zip(times, vectors)])
+        inputs[f"b{bit}"] = (0, [(time, b >> bit & 1) for time, (_, b, _) in zip(times, vectors)])
+    stop = timing.energy_window(len(vectors))[1]
+    return write_deck(chain, f"{chain.name}_energy", inputs, stop, ENERGY_STEP_PS, corner, folder), stop
+
+
+def ngspice(decks, processes=None):
+    """Run every deck in its own folder, one thread a run and as many runs at once as there are cores."""
+    if shutil.which("ngspice") is None:
+        raise ChainError("ngspice is not on PATH")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    limit = processes or os.cpu_count() or 1
+    waiting, running, failed = [Path(deck) for deck in decks], [], []
+    while waiting or running:
+        while waiting and len(running) < limit:
+            deck = waiting.pop(0)
+            with deck.with_suffix(".log").open("w") as log:
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+                                           stdout=log, stderr=subprocess.STDOUT)
+            running.append((deck, process))
+        deck, process = running.pop(0)
+        process.wait()
+        log = deck.with_suffix(".log")
+        errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
+                  if line.lower().startswith("error") or "simulation(s) aborted" in line]
+        if process.returncode != 0 or errors:
+            failed.append(f"{deck} ({errors[0] if errors else f'exit {process.returncode}'}, see {log})")
+    if failed:
+        raise ChainError("ngspice failed: " + "; ".join(failed))
+
+
+# waveforms
+
+def read_waveforms(path, stop=None):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise ChainError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].split() or lines[0].split()[0] != "time":
+        raise ChainError(f"{path}: no header line")
+    names = lines[0].split()
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise ChainError(f"{path}:{number}: {len(fields)} values where {len(names)} were expected")
+        try:
+            values = [float(text) for text in fields]
+        except ValueError:
+            raise ChainError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ChainError(f"{path}:{number}: value not finite")
+        if columns[0] and values[0] < columns[0][-1]:
+            raise ChainError(f"{path}:{number}: time goes back")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise ChainError(f"{path}: fewer than two time points")
+    if stop is not None and columns[0][-1] < stop * (1 - 1e-6):
+        raise ChainError(f"{path}: ends at {columns[0][-1]:.4g} s, before {stop:.4g} s")
+    return dict(zip(names, columns))
+
+
+def crossings(times, values, level):
+    """(time, edge) of every crossing of level, interpolated linearly."""
+    found = []
+    for k in range(1, len(values)):
+        before, after = values[k - 1], values[k]
+        if (before < level) != (after < level):
+            time = times[k - 1] + (level - before) * (times[k] - times[k - 1]) / (after - before)
+            found.append((time, "rise" if after > before else "fall"))
+    return found
+
+
+def single_crossing(found, window, name="net"):
+    """The one crossing inside window; a net that stays put or switches twice there is an error."""
+    start, stop = window
+    inside = [crossing for crossing in found if start <= crossing[0] < stop]
+    if len(inside) != 1:
+        raise ChainError(f"{name} crosses {len(inside)} times between {start * 1e9:.3g} and {stop * 1e9:.3g} ns, "
+                         "where exactly one crossing was expected")
+    return inside[0]
+
+
+def stage_delays(carries, windows, names=None):
+    """For each stage, (output edge, delay) once a window; carries holds crossing lists, carry in first."""
+    names = names or [f"c{k}" for k in range(len(carries))]
+    stages = [[] for _ in range(len(carries) - 1)]
+    for window in windows:
+        found = [single_crossing(crossing, window, name) for crossing, name in zip(carries, names)]
+        for k, stage in enumerate(stages):
+            (start, _), (stop, edge) = found[k], found[k + 1]
+            if stop <= start:
+                raise ChainError(f"{names[k + 1]} switches before {names[k]} in stage {k}")
+            stage.append((edge, stop - start))
+    return stages
+
+
+def edge_figures(stages, inner):
+    """Largest and mean delay over the inner stages, by output edge."""
+    figures = {}
+    for edge in ("rise", "fall"):
+        delays = [delay for k in inner for stage_edge, delay in stages[k] if stage_edge == edge]
+        if not delays:
+            raise ChainError(f"no stage output {edge}s among stages {list(inner)}")
+        figures[f"stage_{edge}_max"] = max(delays)
+        figures[f"stage_{edge}_mean"] = sum(delays) / len(delays)
+    return figures
+
+
+def path_delays(start, stop, windows, names=("start", "stop")):
+    """(start edge, stop edge, delay) from start to stop in each window."""
+    delays = []
+    for window in windows:
+        (begin, start_edge), (end, stop_edge) = (single_crossing(start, window, names[0]),
+                                                 single_crossing(stop, window, names[1]))
+        if end <= begin:
+            raise ChainError(f"{names[1]} switches before {names[0]}")
+        delays.append((start_edge, stop_edge, end - begin))
+    return delays
+
+
+def by_edge(delays, key):
+    """Delays by the start edge (key 0) or the stop edge (key 1), one of each."""
+    result = {}
+    for delay in delays:
+        edge = delay[key]
+        if edge in result:
+            raise ChainError(f"two {edge} edges where one of each was expected")
+        result[edge] = delay[2]
+    if set(result) != {"rise", "fall"}:
+        raise ChainError("a rise and a fall were expected")
+    return result
+
+
+def interpolate(times, values, time):
+    """Value at time, by bisection and linear interpolation."""
+    if not times[0] <= time <= times[-1]:
+        raise ChainError(f"{time:.4g} s is outside the waveform")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span == 0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (time - times[low]) / span
+
+
+def energy(times, volts, amps, start, stop):
+    """Energy drawn from a source over [start, stop], the trapezoidal integral of -v i."""
+    # ngspice may end a hair before the stop time it was given
+    if stop > times[-1] and stop - times[-1] < 1e-6 * stop:
+        stop = times[-1]
+    if not times[0] <= start < stop <= times[-1]:
+        raise ChainError(f"energy window {start:.4g} to {stop:.4g} s is outside the waveform")
+    points = [(start, interpolate(times, volts, start) * interpolate(times, amps, start))]
+    points += [(t, v * i) for t, v, i in zip(times, volts, amps) if start < t < stop]
+    points.append((stop, interpolate(times, volts, stop) * interpolate(times, amps, stop)))
+    total = 0.0
+    for (t0, p0), (t1, p1) in zip(points, points[1:]):
+        total += (t1 - t0) * (p0 + p1) / 2
+    return -total
+
+
+def logic_level(times, values, time, vdd, name="net"):
+    value = interpolate(times, values, time)
+    if value > 0.9 * vdd:
+        return 1
+    if value < 0.1 * vdd:
+        return 0
+    raise ChainError(f"{name} is at {value:.3g} V at {time * 1e9:.4g} ns, not settled")
+
+
+# measurement
+
+def check_sums(chain, vectors, waves, vdd, timing=Timing()):
+    """Sum bits and last carry of every vector, sampled at the end of its period."""
+    times = waves["time"]
+    last = f"v(c{chain.bits})"
+    for k, (a, b, carry_in) in enumerate(vectors):
+        sample = timing.vector_end(k) - 1e-12
+        total = a + b + carry_in
+        if logic_level(times, waves[last], sample, vdd, last) != chain.carry_value(chain.bits, total >> chain.bits & 1):
+            raise ChainError(f"{chain.name}: vector {k} ({a}, {b}, {carry_in}) gives a wrong carry out")
+        for bit in range(chain.bits if chain.sums else 0):
+            if logic_level(times, waves[f"v(s{bit})"], sample, vdd, f"s{bit}") != total >> bit & 1:
+                raise ChainError(f"{chain.name}: vector {k} ({a}, {b}, {carry_in}) gives a wrong S{bit}")
+
+
+def delay_figures(chain, waves, vdd, timing=Timing()):
+    """Stage, path and carry-to-sum delays in ps."""
+    times, windows = waves["time"], timing.windows
+    level = vdd / 2
+    last = chain.bits - 1
+    carries = [crossings(times, waves[f"v(c{bit})"], level) for bit in range(chain.bits + 1)]
+    stages = stage_delays(carries, windows)
+    figures = {f"{name}_ps": value * 1e12 for name, value in edge_figures(stages, range(1, last)).items()}
+    if not chain.sums:
+        return figures
+
+    sum_out = crossings(times, waves[f"v(s{last})"], level)
+    to_sum = by_edge(path_delays(carries[0], sum_out, windows, ("c0", f"s{last}")), 0)
+    to_carry = by_edge(path_delays(carries[0], carries[-1], windows, ("c0", f"c{chain.bits}")), 0)
+    carry_to_sum = by_edge(path_delays(carries[last], sum_out, windows, (f"c{last}", f"s{last}")), 1)
+    for edge in ("rise", "fall"):
+        figures[f"cin_{edge}_to_s{last}_ps"] = to_sum[edge] * 1e12
+        figures[f"cin_{edge}_to_cout_ps"] = to_carry[edge] * 1e12
+    for edge in ("rise", "fall"):
+        figures[f"carry_to_s{last}_{edge}_ps"] = carry_to_sum[edge] * 1e12
+    return figures
+
+
+def energy_figures(chain, vectors, waves, vdd, timing=Timing()):
+    """Energy per add in fJ, once every vector's result is found right."""
+    check_sums(chain, vectors, waves, vdd, timing)
+    start, stop = timing.energy_window(len(vectors))
+    drawn = energy(waves["time"], waves["v(vdd)"], waves["i(vchain)"], start, stop)
+    return {"energy_fj": drawn / len(vectors) * 1e15}
+
+
+def simulate(jobs, corner, folder, timing=Timing()):
+    """Run (chain, vectors) jobs, a delay run where vectors is None, and merge the figures by chain."""
+    runs = []
+    for chain, vectors in jobs:
+        if vectors is None:
+            deck, stop = delay_deck(chain, corner, folder, timing)
+        else:
+            deck, stop = energy_deck(chain, vectors, corner, folder, timing)
+        runs.append((chain, vectors, deck, stop))
+    ngspice([deck for _, _, deck, _ in runs])
+    results = {}
+    for chain, vectors, deck, stop in runs:
+        waves = read_waveforms(deck.with_suffix(".txt"), stop)
+        if vectors is None:
+            figures = delay_figures(chain, waves, corner.vdd, timing)
+        else:
+            figures = energy_figures(chain, vectors, waves, corner.vdd, timing)
+        results.setdefault(chain.name, {}).update(figures)
+    return results
+
+
+def ratios(figures, reference):
+    result = {}
+    for name, value in figures.items():
+        if name in reference:
+            stem = name.rsplit("_", 1)[0]
+            result[f"{stem}_ratio"] = value / reference[name]
+    return result
+
+
+def measure(netlist, cells=SLICES, corner=Corner(), folder="build/chain", header=None):
+    """Chain bench figures, by name, for the slices whose subcircuits netlist holds."""
+    folder = prepare(folder, corner, header, netlist)
+    vectors = random_vectors(8)
+    alt4 = alternating("alt4", 4, netlist, cells)
+    alt8 = alternating("alt8", 8, netlist, cells)
+    mirror8 = mirror("mirror8", 8, netlist, cells)
+    kit8 = kit_chain("kit8", 8)
+    jobs = [(alt4, None)] + [(chain, None) for chain in (alt8, mirror8, kit8)]
+    jobs += [(chain, vectors) for chain in (alt8, mirror8, kit8)]
+    results = simulate(jobs, corner, folder)
+
+    # the 4-bit chain is set against the kit only stage by stage
+    kit = results["kit8"]
+    figures = {}
+    for name, chain in results.items():
+        figures |= {f"{name}_{key}": value for key, value in chain.items()}
+        against = {key: value for key, value in kit.items() if name != "alt4" or key.startswith("stage_")}
+        if name != "kit8":
+            figures |= {f"{name}_{key}": value for key, value in ratios(chain, against).items()}
+    return figures
+
+
+def main(argv=None):
+    environment = os.environ
+    parser = argparse.ArgumentParser(prog="python3 -m sera.chain")
+    parser.add_argument("--netlist", nargs="+", help="files with the slices' subcircuits "
+                        "(default: $SIGNOFF_NETLIST, else build/extracted/CELL.spice)")
+    parser.add_argument("--corner", default=environment.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--process", default=environment.get("SIGNOFF_PROCESS", "tt"))
+    parser.add_argument("--vdd", type=float, default=float(environment.get("SIGNOFF_VDD", 1.2)))
+    parser.add_argument("--temp", type=float, default=float(environment.get("SIGNOFF_TEMP", 25)))
+    parser.add_argument("--folder", default=environment.get("SIGNOFF_DIR", "build/chain"))
+    args = parser.parse_args(argv)
+
+    if args.netlist:
+        paths = args.netlist
+    elif environment.get("SIGNOFF_NETLIST"):
+        paths = [environment["SIGNOFF_NETLIST"]]
+    else:
+        paths = [f"build/extracted/{cell}.spice" for cell in SLICES.values()]
+    corner = Corner(args.corner, args.process, args.vdd, args.temp)
+    try:
+        netlist = "".join(Path(path).read_text() for path in paths)
+        figures = measure(netlist, SLICES, corner, args.folder, environment.get("SIGNOFF_HEADER"))
+    except (ChainError, OSError) as error:
+        print(f"chain: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"chain: {corner.name}, ngspice {used.ru_utime + used.ru_stime:.1f} core-seconds", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
