@@ -1,0 +1,215 @@
+import re
+import shutil
+import subprocess
+import sys
+from itertools import product
+from pathlib import Path
+
+import pytest
+
+from sera import chain
+from sera.chain import ChainError, Corner, Timing
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "chain"
+TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
+OTHER = {"rise": "fall", "fall": "rise"}
+
+
+def ripple(delays, first, inverting=True):
+    """Crossing lists of a chain whose carry in switches once in each of two windows, (0, 10) and (10, 20)."""
+    nets = [[] for _ in range(len(delays) + 1)]
+    for window, edge in enumerate([first, OTHER[first]]):
+        time = 10 * window + 1
+        nets[0].append((time, edge))
+        for k, stage in enumerate(delays):
+            edge = OTHER[edge] if inverting else edge
+            time += stage[edge]
+            nets[k + 1].append((time, edge))
+    return nets
+
+
+WINDOWS = [(0, 10), (10, 20)]
+
+# stage 0 and stage 3 are outer stages, whose values must not count
+DELAYS = [{"rise": 0.9, "fall": 0.1}, {"rise": 0.5, "fall": 0.2},
+          {"rise": 0.7, "fall": 0.4}, {"rise": 0.95, "fall": 0.05}]
+
+
+def printed(log):
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE)}
+
+
+def run_case(folder, name):
+    shutil.copy(CASES / name, folder / name)
+    chain.ngspice([folder / name])
+    return printed((folder / name).with_suffix(".log").read_text())
+
+
+@pytest.fixture(scope="session")
+def extracted():
+    """The slices' extracted netlists, built and extracted as make test does where they are missing."""
+    paths = [REPO / "build" / "extracted" / f"{cell}.spice" for cell in chain.SLICES.values()]
+    if not all(path.is_file() for path in paths):
+        subprocess.run([sys.executable, "-m", "sera", "build"], cwd=REPO, check=True)
+        subprocess.run(["signoff", "extract", "signoff/sera.toml", *chain.SLICES.values()], cwd=REPO, check=True)
+    return "".join(path.read_text() for path in paths)
+
+
+# waveform files
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(ChainError, match="no waveform file"):
+        chain.read_waveforms(tmp_path / "alt8_delay.txt")
+
+
+def test_garbled_line_fails():
+    with pytest.raises(ChainError, match="garbled.txt:3: not a number"):
+        chain.read_waveforms(CASES / "garbled.txt")
+
+
+def test_short_line_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text(" time v(c0)\n 0 0\n 1e-11\n")
+    with pytest.raises(ChainError, match="short.txt:3: 1 values where 2"):
+        chain.read_waveforms(path)
+
+
+def test_early_end_fails(tmp_path):
+    path = tmp_path / "early.txt"
+    path.write_text(" time v(c0)\n 0 0\n 1e-9 1.2\n")
+    with pytest.raises(ChainError, match="before"):
+        chain.read_waveforms(path, stop=2e-9)
+
+
+# crossings
+
+def test_crossings_are_interpolated_with_their_edge():
+    found = chain.crossings([0, 1, 2, 3], [0, 1.0, 1.0, 0.2], 0.6)
+    assert [edge for _, edge in found] == ["rise", "fall"]
+    assert found[0][0] == pytest.approx(0.6)
+    assert found[1][0] == pytest.approx(2.5)
+
+
+# stage delays by output edge
+
+@pytest.mark.parametrize("first", ["rise", "fall"])
+@pytest.mark.parametrize("delays", [DELAYS, DELAYS[:1] + DELAYS[2:0:-1] + DELAYS[3:]], ids=["rising", "falling"])
+def test_stage_delays_follow_the_output_edge(first, delays):
+    stages = chain.stage_delays(ripple(delays, first), WINDOWS)
+    for stage, expected in zip(stages, delays):
+        assert sorted(stage) == sorted((edge, pytest.approx(value)) for edge, value in expected.items())
+    figures = chain.edge_figures(stages, range(1, 3))
+    assert figures == pytest.approx({"stage_rise_max": 0.7, "stage_rise_mean": 0.6,
+                                     "stage_fall_max": 0.4, "stage_fall_mean": 0.3})
+
+
+@pytest.mark.parametrize("first", ["rise", "fall"])
+def test_stage_delays_of_a_non_inverting_chain(first):
+    stages = chain.stage_delays(ripple(DELAYS, first, inverting=False), WINDOWS)
+    assert chain.edge_figures(stages, range(1, 3)) == pytest.approx(
+        {"stage_rise_max": 0.7, "stage_rise_mean": 0.6, "stage_fall_max": 0.4, "stage_fall_mean": 0.3})
+
+
+def test_output_that_never_switches_fails():
+    nets = ripple(DELAYS, "rise")
+    nets[2] = []
+    with pytest.raises(ChainError, match="c2 crosses 0 times"):
+        chain.stage_delays(nets, WINDOWS)
+
+
+def test_output_that_switches_twice_fails():
+    nets = ripple(DELAYS, "rise")
+    nets[2].insert(1, (nets[2][0][0] + 0.5, "fall"))
+    with pytest.raises(ChainError, match="c2 crosses 2 times"):
+        chain.stage_delays(nets, WINDOWS)
+
+
+def test_missing_edge_fails():
+    stages = [[("rise", 0.5), ("rise", 0.6)]] * 3
+    with pytest.raises(ChainError, match="no stage output falls"):
+        chain.edge_figures(stages, range(1, 3))
+
+
+@pytest.mark.parametrize("first", ["rise", "fall"])
+def test_path_delays_are_named_by_either_end(first):
+    nets = ripple(DELAYS, first)
+    delays = chain.path_delays(nets[0], nets[-1], WINDOWS)
+    # four inverting stages: the last carry switches the same way as the carry in
+    through = {edge: sum(stage[OTHER[edge] if k % 2 == 0 else edge] for k, stage in enumerate(DELAYS))
+               for edge in ("rise", "fall")}
+    assert chain.by_edge(delays, 0) == pytest.approx(through)
+    assert chain.by_edge(delays, 1) == pytest.approx(through)
+    last = chain.by_edge(chain.path_delays(nets[3], nets[4], WINDOWS), 1)
+    assert last == pytest.approx(DELAYS[3])
+
+
+# energy
+
+def test_energy_of_a_constant_draw():
+    times = [0, 1e-9, 2e-9, 4e-9]
+    assert chain.energy(times, [1.2] * 4, [-1e-3] * 4, 0.5e-9, 3e-9) == pytest.approx(1.2 * 1e-3 * 2.5e-9)
+
+
+def test_energy_matches_the_charge_of_a_capacitor(tmp_path):
+    chain.prepare(tmp_path, TYPICAL)
+    shutil.copy(CASES / "capacitor.sp", tmp_path)
+    chain.ngspice([tmp_path / "capacitor.sp"])
+    waves = chain.read_waveforms(tmp_path / "capacitor.txt", 16.5e-9)
+    drawn = chain.energy(waves["time"], waves["v(vdd)"], waves["i(vchain)"], 0.4e-9, 16.4e-9)
+    # four charges of 100 fF to 1.2 V, C V^2 each from the supply
+    assert drawn == pytest.approx(4 * 100e-15 * 1.2 ** 2, rel=0.02)
+
+
+# known case: sg13g2_nor2_1 stages with B low, rise far slower than fall
+
+def test_nor2_chain_matches_a_single_stage_edge_by_edge(tmp_path):
+    chain.prepare(tmp_path, TYPICAL, netlist="")
+    stages = [f"x{k} c{k + 1} c{k} 0 vdd 0 sg13g2_nor2_1" for k in range(5)]
+    nor2 = chain.Chain("nor2", 5, stages, inverting=True, operands=False, sums=False)
+    figures = chain.simulate([(nor2, None)], TYPICAL, tmp_path, Timing(window_ns=1.0))["nor2"]
+    single = run_case(tmp_path, "nor2_stage.sp")
+
+    # the tolerance stays below half the rise-fall gap, so a swapped edge fails
+    rise, fall = single["stage_rise"] * 1e12, single["stage_fall"] * 1e12
+    tolerance = 0.03
+    assert rise - fall > 2 * tolerance * rise
+    assert figures["stage_rise_mean_ps"] == pytest.approx(rise, rel=tolerance)
+    assert figures["stage_fall_mean_ps"] == pytest.approx(fall, rel=tolerance)
+    assert figures["stage_rise_max_ps"] >= figures["stage_rise_mean_ps"]
+
+
+# kit-gate chain
+
+def kit_pair_vectors():
+    return [(a, b, carry) for a, b, carry in product(range(4), range(4), range(2))]
+
+
+def test_kit_bit_pair_adds_every_vector(tmp_path):
+    chain.prepare(tmp_path, TYPICAL, netlist="")
+    pair = chain.kit_chain("kit2", 2)
+    figures = chain.simulate([(pair, kit_pair_vectors())], TYPICAL, tmp_path, Timing(period_ns=1.0))["kit2"]
+    assert figures["energy_fj"] > 0
+
+
+def test_kit_bit_pair_with_a_wrong_sum_gate_fails(tmp_path):
+    chain.prepare(tmp_path, TYPICAL, netlist="")
+    pair = chain.kit_chain("kit2", 2)
+    pair.instances = [line.replace("sg13g2_xnor2_1", "sg13g2_xor2_1") if line.startswith("xs1 ") else line
+                      for line in pair.instances]
+    with pytest.raises(ChainError, match="wrong S1"):
+        chain.simulate([(pair, kit_pair_vectors())], TYPICAL, tmp_path, Timing(period_ns=1.0))
+
+
+# alternating chain against a pair of real slices between real neighbours
+
+def test_alternating_stage_delay_matches_a_slice_pair(tmp_path, extracted):
+    chain.prepare(tmp_path, TYPICAL, netlist=extracted)
+    alt8 = chain.alternating("alt8", 8, extracted)
+    figures = chain.simulate([(alt8, None)], TYPICAL, tmp_path)["alt8"]
+    pair = run_case(tmp_path, "slice_pair.sp")
+
+    rise = (pair["odd_rise"] + pair["even_rise"]) / 2 * 1e12
+    fall = (pair["odd_fall"] + pair["even_fall"]) / 2 * 1e12
+    assert figures["stage_rise_mean_ps"] == pytest.approx(rise, rel=0.10)
+    assert figures["stage_fall_mean_ps"] == pytest.approx(fall, rel=0.10)
