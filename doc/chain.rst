@@ -141,6 +141,8 @@ Tests
      - the measurement fails
    * - a missing, garbled, short or truncated waveform file
      - the measurement fails
+   * - an ngspice error, or a netlist without the slices
+     - the run fails, and the command exits non-zero
    * - five ``sg13g2_nor2_1`` stages with B low
      - each edge within 3% of a single stage driven by one such stage and loaded by one, where rise and fall differ by more than twice that
    * - 100 fF charged four times through a switch

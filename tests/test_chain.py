@@ -82,6 +82,23 @@ def test_early_end_fails(tmp_path):
         chain.read_waveforms(path, stop=2e-9)
 
 
+# failed runs
+
+def test_ngspice_error_fails(tmp_path):
+    chain.prepare(tmp_path, TYPICAL, netlist="")
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\n.include chain_header.spice\nx1 a b nosuchcell\n.control\ntran 1p 1n\n.endc\n.end\n")
+    with pytest.raises(ChainError, match="ngspice failed"):
+        chain.ngspice([deck])
+
+
+def test_command_exits_non_zero_without_the_slices(tmp_path, capsys):
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text("* no subcircuits\n")
+    assert chain.main(["--netlist", str(netlist), "--folder", str(tmp_path / "run")]) != 0
+    assert "no subcircuit sera_fa_even_1" in capsys.readouterr().err
+
+
 # crossings
 
 def test_crossings_are_interpolated_with_their_edge():
