@@ -51,9 +51,14 @@ class Circuit:
 @dataclass(frozen=True)
 class Sizing:
     """Device widths per finger, um, and finger counts at drive 1."""
+    # pairs 3, 4 and 5, on the ripple path
     carry_n: float = 1.48
     carry_p: float = 2.96
     carry_fingers: int = 2
+    # pairs 1 and 2, which only generate or kill the carry; default as the ripple pairs
+    generate_n: float = None
+    generate_p: float = None
+    generate_fingers: int = None
     # pairs 7, 8, 10 and 11, driven by A and B
     sum_n: float = 0.5
     sum_p: float = 0.74
@@ -62,22 +67,38 @@ class Sizing:
     sum_carry_p: float = None
     inverter_n: float = 0.74
     inverter_p: float = 1.12
+    # pair 14 of the mirror slice, which drives the next slice's carry in; default as the other inverters
+    carry_inverter_n: float = None
+    carry_inverter_p: float = None
 
-    def __post_init__(self):
-        if self.sum_carry_n is None:
-            object.__setattr__(self, "sum_carry_n", self.sum_n)
-        if self.sum_carry_p is None:
-            object.__setattr__(self, "sum_carry_p", self.sum_p)
+    @property
+    def generate(self):
+        """(nmos, pmos, fingers) of pairs 1 and 2."""
+        return (self.generate_n or self.carry_n, self.generate_p or self.carry_p,
+                self.generate_fingers or self.carry_fingers)
+
+    @property
+    def sum_carry(self):
+        """(nmos, pmos) of pairs 6, 9 and 12."""
+        return self.sum_carry_n or self.sum_n, self.sum_carry_p or self.sum_p
+
+    @property
+    def carry_inverter(self):
+        return self.carry_inverter_n or self.inverter_n, self.carry_inverter_p or self.inverter_p
+
+    @property
+    def split_carry(self):
+        return self.generate != (self.carry_n, self.carry_p, self.carry_fingers)
 
     @property
     def split_sum(self):
-        return (self.sum_carry_n, self.sum_carry_p) != (self.sum_n, self.sum_p)
+        return self.sum_carry != (self.sum_n, self.sum_p)
 
     def widths(self):
         """Every (name, nmos, pmos) finger width pair of the record."""
-        return [("carry", self.carry_n, self.carry_p), ("sum", self.sum_n, self.sum_p),
-                ("sum on the carry", self.sum_carry_n, self.sum_carry_p),
-                ("inverter", self.inverter_n, self.inverter_p)]
+        return [("carry", self.carry_n, self.carry_p), ("generate", *self.generate[:2]),
+                ("sum", self.sum_n, self.sum_p), ("sum on the carry", *self.sum_carry),
+                ("inverter", self.inverter_n, self.inverter_p), ("carry inverter", *self.carry_inverter)]
 
 
 SIZING = Sizing()
@@ -88,15 +109,18 @@ def pair(name, gate, n_drain, n_source, p_drain, p_source, wn, wp, fingers):
             Transistor(f"MP{name}", "pmos", p_drain, gate, p_source, wp, fingers))
 
 
-def mirror_core(a, b, c, sum_bar, carry_bar, prefix="", size=SIZING, fingers=1):
+def mirror_core(a, b, c, sum_bar, carry_bar, prefix="", size=SIZING, fingers=1, generate_fingers=None):
     """24-transistor mirror adder: carry stage then sum stage, both inverted."""
     n = lambda net: f"{prefix}{net}"
     cn, cp = size.carry_n * fingers, size.carry_p * fingers
-    sn, sp, kn, kp = size.sum_n, size.sum_p, size.sum_carry_n, size.sum_carry_p
+    gf = generate_fingers or fingers
+    gn, gp = size.generate[0] * gf, size.generate[1] * gf
+    sn, sp = size.sum_n, size.sum_p
+    kn, kp = size.sum_carry
     return [
         # carry stage
-        pair("1", a, carry_bar, n("nc1"), carry_bar, n("pc1"), cn, cp, fingers),
-        pair("2", b, n("nc1"), "VSS", n("pc1"), "VDD", cn, cp, fingers),
+        pair("1", a, carry_bar, n("nc1"), carry_bar, n("pc1"), gn, gp, gf),
+        pair("2", b, n("nc1"), "VSS", n("pc1"), "VDD", gn, gp, gf),
         pair("3", c, carry_bar, n("nc2"), carry_bar, n("pc2"), cn, cp, fingers),
         pair("4", a, n("nc2"), "VSS", n("pc2"), "VDD", cn, cp, fingers),
         pair("5", b, n("nc2"), "VSS", n("pc2"), "VDD", cn, cp, fingers),
@@ -113,16 +137,19 @@ def mirror_core(a, b, c, sum_bar, carry_bar, prefix="", size=SIZING, fingers=1):
 
 def core_strips(core, size=SIZING):
     """Diffusion runs of the core, from the Euler paths of its n and p networks."""
-    carry = [core[index] for index in (1, 0, 2, 3, 4)]
+    carry = [[core[index] for index in (1, 0, 2, 3, 4)]]
+    if size.split_carry:
+        carry = [[core[1], core[0]], [core[index] for index in (2, 3, 4)]]
     if not size.split_sum:
-        return [carry, [core[index] for index in (7, 6, 5, 8, 11, 10, 9)]]
+        return carry + [[core[index] for index in (7, 6, 5, 8, 11, 10, 9)]]
     # pairs on the carry nets have widths of their own, so they form a run of their own
-    return [carry, [core[index] for index in (7, 6)], [core[index] for index in (5, 8, 11)],
-            [core[index] for index in (9, 10)]]
+    return carry + [[core[index] for index in (7, 6)], [core[index] for index in (5, 8, 11)],
+                    [core[index] for index in (9, 10)]]
 
 
-def inverter(name, a, y, size=SIZING, fingers=1):
-    return pair(name, a, y, "VSS", y, "VDD", size.inverter_n * fingers, size.inverter_p * fingers, fingers)
+def inverter(name, a, y, size=SIZING, fingers=1, widths=None):
+    n, p = widths or (size.inverter_n, size.inverter_p)
+    return pair(name, a, y, "VSS", y, "VDD", n * fingers, p * fingers, fingers)
 
 
 SLICE_KINDS = ("sera_fa_mirror", "sera_fa_even", "sera_fa_odd")
@@ -149,16 +176,19 @@ def build(name, fingers=None, size=None):
     """Circuit of a cell; the drive comes from its name, and fingers sets the carry stage's count."""
     size = size or SIZING
     kind, drive = parse_name(name)
+    generate = size.generate[2] * drive if fingers is None else None
     fingers = fingers or size.carry_fingers * drive
     if kind == "sera_fa_mirror":
         circuit = Circuit(name, ["A", "B", "CI"], ["S", "CO"])
-        core = mirror_core("A", "B", "CI", "SB", "COB", size=size, fingers=fingers)
-        outputs = [inverter("13", "SB", "S", size, drive), inverter("14", "COB", "CO", size, drive)]
+        core = mirror_core("A", "B", "CI", "SB", "COB", size=size, fingers=fingers, generate_fingers=generate)
+        outputs = [inverter("13", "SB", "S", size, drive),
+                   inverter("14", "COB", "CO", size, drive, size.carry_inverter)]
         circuit.columns = core + outputs
-        circuit.order = core_strips(core, size) + [outputs]
+        split = size.carry_inverter != (size.inverter_n, size.inverter_p)
+        circuit.order = core_strips(core, size) + ([[outputs[0]], [outputs[1]]] if split else [outputs])
     elif kind == "sera_fa_even":
         circuit = Circuit(name, ["A", "B", "CI"], ["S", "CON"])
-        core = mirror_core("A", "B", "CI", "SB", "CON", size=size, fingers=fingers)
+        core = mirror_core("A", "B", "CI", "SB", "CON", size=size, fingers=fingers, generate_fingers=generate)
         output = [inverter("13", "SB", "S", size, drive)]
         circuit.columns = core + output
         circuit.order = core_strips(core, size) + [output]
@@ -166,7 +196,7 @@ def build(name, fingers=None, size=None):
         # self-dual core: fed with inverted operands and carry it gives true S and CO
         circuit = Circuit(name, ["A", "B", "CIN"], ["S", "CO"])
         inputs = [inverter("13", "A", "AN", size, drive), inverter("14", "B", "BN", size, drive)]
-        core = mirror_core("AN", "BN", "CIN", "S", "CO", size=size, fingers=fingers)
+        core = mirror_core("AN", "BN", "CIN", "S", "CO", size=size, fingers=fingers, generate_fingers=generate)
         circuit.columns = inputs + core
         circuit.order = [inputs] + core_strips(core, size)
     else:

@@ -111,3 +111,47 @@ def test_truth_table(name, carry_in, inverted_in, outputs):
         values = evaluate(circuit.transistors(), {"A": a, "B": b, carry_in: 1 - c if inverted_in else c})
         got = {net: values.get(net) for net in circuit.outputs}
         assert got == outputs(*full_adder(a, b, c)), f"A={a} B={b} carry={c}"
+
+
+# sizing record
+
+LIGHT = circuits.Sizing(carry_n=1.48, carry_p=2.96, carry_fingers=2, generate_n=0.5, generate_p=0.74,
+                        generate_fingers=1, sum_n=0.5, sum_p=0.74, sum_carry_n=0.5, sum_carry_p=0.5,
+                        carry_inverter_n=1.0, carry_inverter_p=2.0)
+
+
+def widths(circuit):
+    return {t.name: (t.width, t.fingers) for t in circuit.transistors()}
+
+
+def test_sizing_defaults_follow_their_group():
+    size = circuits.Sizing(carry_n=1.2, carry_p=2.4, carry_fingers=3, sum_n=0.6, sum_p=0.9)
+    assert size.generate == (1.2, 2.4, 3)
+    assert size.sum_carry == (0.6, 0.9)
+    assert size.carry_inverter == (size.inverter_n, size.inverter_p)
+    assert not size.split_carry and not size.split_sum
+
+
+def test_each_group_takes_its_own_widths():
+    mirror = widths(circuits.build("sera_fa_mirror_1", size=LIGHT))
+    assert mirror["MN1"] == mirror["MN2"] == (0.5, 1) and mirror["MP2"] == (0.74, 1)
+    assert mirror["MN3"] == mirror["MN5"] == (2.96, 2) and mirror["MP4"] == (5.92, 2)
+    assert mirror["MN6"] == mirror["MN9"] == mirror["MP12"] == (0.5, 1)
+    assert mirror["MN7"] == (0.5, 1) and mirror["MP10"] == (0.74, 1)
+    assert mirror["MN14"] == (1.0, 1) and mirror["MN13"] == (0.74, 1)
+    odd = widths(circuits.build("sera_fa_odd_1", size=LIGHT))
+    assert odd["MN13"] == odd["MN14"] == (0.74, 1)
+
+
+def test_groups_of_other_widths_get_runs_of_their_own():
+    mirror = circuits.build("sera_fa_mirror_1", size=LIGHT)
+    runs = [[n.name for n, _ in strip] for strip in mirror.strips]
+    assert runs == [["MN2", "MN1"], ["MN3", "MN4", "MN5"], ["MN8", "MN7"], ["MN6", "MN9", "MN12"],
+                    ["MN10", "MN11"], ["MN13"], ["MN14"]]
+    even = circuits.build("sera_fa_even_1")
+    assert len(even.strips) == 3
+
+
+def test_drive_scales_the_generate_pairs():
+    two = widths(circuits.build("sera_fa_even_2", size=LIGHT))
+    assert two["MN1"] == (1.0, 2) and two["MN3"] == (5.92, 4)

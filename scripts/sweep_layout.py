@@ -1,0 +1,140 @@
+# usage: .venv/bin/python scripts/sweep_layout.py [SIZING ...] [--out build/sweep_layout]
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sera import build, chain, circuits  # noqa: E402
+from sera.frame import FRAME, load_rules  # noqa: E402
+
+CELLS = ("sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1")
+CORNERS = {"typ": chain.Corner("typ_1p20V_25C", "tt", 1.2, 25.0),
+           "slow": chain.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)}
+
+# name: changes to the sizing record
+SIZINGS = {
+    "first": dict(carry_n=1.0, carry_p=2.0, carry_fingers=1, sum_n=0.74, sum_p=1.48),
+    "small_sum": dict(carry_n=1.0, carry_p=2.0, carry_fingers=1, sum_n=0.5, sum_p=0.5),
+    "wide_carry": dict(carry_n=1.48, carry_p=2.96, carry_fingers=1, sum_n=0.74, sum_p=1.48,
+                       sum_carry_n=0.5, sum_carry_p=0.5),
+    "two_fingers": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, sum_n=0.5, sum_p=0.74),
+    "two_fingers_small_sum": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, sum_n=0.5, sum_p=0.5),
+    "two_fingers_narrow": dict(carry_n=1.2, carry_p=2.4, carry_fingers=2, sum_n=0.5, sum_p=0.74),
+    "light_generate": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, generate_n=0.74, generate_p=1.48,
+                           generate_fingers=1, sum_n=0.5, sum_p=0.74),
+    "light_generate_wide": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, generate_n=1.48, generate_p=2.96,
+                                generate_fingers=1, sum_n=0.5, sum_p=0.74),
+    "least_generate": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, generate_n=0.5, generate_p=0.74,
+                           generate_fingers=1, sum_n=0.5, sum_p=0.74),
+    "least_generate_small_sum": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, generate_n=0.5, generate_p=0.74,
+                                     generate_fingers=1, sum_n=0.5, sum_p=0.5),
+    "narrow_least_generate": dict(carry_n=1.2, carry_p=2.4, carry_fingers=2, generate_n=0.5, generate_p=0.74,
+                                  generate_fingers=1, sum_n=0.5, sum_p=0.74),
+    "one_finger_least_generate": dict(carry_n=1.48, carry_p=2.96, carry_fingers=1, generate_n=0.5, generate_p=0.74,
+                                      generate_fingers=1, sum_n=0.5, sum_p=0.74),
+    "one_finger_small_sum": dict(carry_n=1.48, carry_p=2.96, carry_fingers=1, generate_n=0.5, generate_p=0.74,
+                                 generate_fingers=1, sum_n=0.5, sum_p=0.5),
+    "one_finger_lighter_pmos": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_n=0.5, generate_p=0.74,
+                                    generate_fingers=1, sum_n=0.5, sum_p=0.5),
+    "two_small_fingers": dict(carry_n=1.0, carry_p=2.0, carry_fingers=2, generate_n=0.5, generate_p=0.74,
+                              generate_fingers=1, sum_n=0.5, sum_p=0.74),
+    "two_small_fingers_small_sum": dict(carry_n=1.0, carry_p=2.0, carry_fingers=2, generate_n=0.5, generate_p=0.74,
+                                        generate_fingers=1, sum_n=0.5, sum_p=0.5),
+    "one_finger_pmos_2p4": dict(carry_n=1.48, carry_p=2.4, carry_fingers=1, generate_n=0.5, generate_p=0.74,
+                                generate_fingers=1, sum_n=0.5, sum_p=0.5),
+    "one_finger_carry_inverter": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_n=0.5, generate_p=0.74,
+                                      generate_fingers=1, sum_n=0.5, sum_p=0.5, carry_inverter_n=1.0,
+                                      carry_inverter_p=2.0),
+    "two_light_fingers": dict(carry_n=1.0, carry_p=1.8, carry_fingers=2, generate_n=0.5, generate_p=0.74,
+                              generate_fingers=1, sum_n=0.5, sum_p=0.5),
+    "two_lighter_fingers": dict(carry_n=0.9, carry_p=1.6, carry_fingers=2, generate_n=0.5, generate_p=0.74,
+                                generate_fingers=1, sum_n=0.5, sum_p=0.5),
+    "least_generate_carry_inverter": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, generate_n=0.5,
+                                          generate_p=0.74, generate_fingers=1, sum_n=0.5, sum_p=0.74,
+                                          carry_inverter_n=1.48, carry_inverter_p=2.96),
+}
+FIGURES = ("alt8_stage_rise_max_ps", "alt8_stage_fall_max_ps", "alt8_energy_fj", "alt8_energy_ratio",
+           "mirror8_stage_rise_max_ps", "mirror8_stage_fall_max_ps")
+
+
+class SweepError(Exception):
+    pass
+
+
+def sizing(changes):
+    return circuits.Sizing(**changes)
+
+
+def project_copy(folder):
+    """The committed sources of the project, without its build."""
+    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
+    folder.mkdir(parents=True, exist_ok=True)
+    subprocess.run(["tar", "cf", "-", "--null", "-T", "-"], cwd=ROOT, input=files, check=True,
+                   stdout=open(folder / "sources.tar", "wb"))
+    subprocess.run(["tar", "xf", "sources.tar"], cwd=folder, check=True)
+    (folder / "sources.tar").unlink()
+
+
+def point(name, changes, out):
+    size = sizing(changes)
+    problems = FRAME.check(load_rules(), size)
+    if problems:
+        raise SweepError(f"{name}: " + "; ".join(problems))
+    folder = out / name
+    project_copy(folder)
+
+    # the sizing record is the one edit the copy gets
+    script = ("import sys; sys.path.insert(0, '.'); from sera import build, circuits; "
+              f"circuits.SIZING = circuits.Sizing(**{changes!r}); "
+              f"build.build({list(CELLS)!r}, 'build', publish='cells')")
+    for command in ([sys.executable, "-c", script], ["signoff", "extract", "signoff/sera.toml", *CELLS]):
+        run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        if run.returncode != 0:
+            raise SweepError(f"{name}: {' '.join(command[:3])} failed:\n{run.stdout}{run.stderr}")
+    netlist = "".join((folder / "build" / "extracted" / f"{cell}.spice").read_text() for cell in CELLS)
+
+    row = {"sizing": name, "width_um": build.default_pitch(size=size)}
+    for label, corner in CORNERS.items():
+        figures = chain.measure(netlist, chain.SLICES, corner, folder / "chain" / label)
+        for figure in FIGURES:
+            if figure not in figures:
+                raise SweepError(f"{name}: the chain bench gave no {figure}")
+            row[f"{label}_{figure}"] = figures[figure]
+    return row
+
+
+def table(rows):
+    columns = ["sizing", "width_um"] + [f"{label}_{figure}" for label in CORNERS for figure in FIGURES]
+    lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+    for row in rows:
+        lines.append("| " + " | ".join(f"{row[c]:.4g}" if isinstance(row[c], float) else str(row[c])
+                                       for c in columns) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="scripts/sweep_layout.py")
+    parser.add_argument("--out", default="build/sweep_layout")
+    parser.add_argument("names", nargs="*", help=f"sizings (default: all of {', '.join(SIZINGS)})")
+    args = parser.parse_args(argv)
+    out = Path(args.out).resolve()
+    unknown = sorted(set(args.names) - set(SIZINGS))
+    if unknown:
+        print(f"sweep: unknown sizing {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    try:
+        rows = [point(name, SIZINGS[name], out) for name in args.names or SIZINGS]
+    except (SweepError, chain.ChainError, OSError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    text = table(rows)
+    (out / "table.md").write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
