@@ -136,7 +136,7 @@ The supply ports are the same for every slice. The end cap has VDD, VSS and VNW,
 Device sizes
 ------------
 
-All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. The sizes are held in the sizing record (``Sizing`` in ``sera/circuits.py``) as widths per finger. The carry path sets the worth of a slice, so the carry stage is large and drawn in two fingers, while the sum stage is kept near the least finger that the frame allows, because three of its gates (pairs 6, 9 and 12) load the carry nets.
+All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. The sizes are held in the sizing record (``Sizing`` in ``sera/circuits.py``) as widths per finger. The carry path sets the worth of a slice. When A and B differ, the carry ripples through pair 3 (gate C) in series with pair 4 or 5, so these three pairs are large. Pairs 1 and 2 only generate or kill the carry when A and B are equal, and they are kept small, which takes their drains off the carry output and their gates off A and B. The sum stage is kept at the least finger, because three of its gates (pairs 6, 9 and 12) load the carry nets. In the mirror slice, pair 14 drives the next slice's carry in and is larger than the other inverters.
 
 .. list-table::
    :header-rows: 1
@@ -145,61 +145,32 @@ All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. The sizes 
      - NMOS W per finger (um)
      - PMOS W per finger (um)
      - Fingers at drive 1
-   * - carry stage (pairs 1 to 5)
+   * - carry, ripple (pairs 3, 4, 5)
      - 1.48
-     - 2.96
-     - 2
-   * - sum stage (pairs 6 to 12)
+     - 2.60
+     - 1
+   * - carry, generate and kill (pairs 1, 2)
      - 0.50
      - 0.74
      - 1
-   * - inverters (pairs 13, 14)
+   * - sum stage (pairs 6 to 12)
+     - 0.50
+     - 0.50
+     - 1
+   * - inverters (pair 13; pair 14 of the odd slice)
      - 0.74
      - 1.12
      - 1
+   * - carry inverter (pair 14 of the mirror slice)
+     - 1.00
+     - 2.00
+     - 1
 
-A drive of N multiplies the finger count of the carry stage and of the inverters by N, and the cell takes the drive in its name (``python3 -m sera build --drive 2`` writes ``sera_fa_mirror_2``). ``--fingers`` sets the carry stage's finger count alone. The sum stage keeps one finger at every drive. Only the drive-1 cells are built by default and signed off in this release.
+A drive of N multiplies the finger count of the carry stage and of the inverters by N, and the cell takes the drive in its name (``python3 -m sera build --drive 2`` writes ``sera_fa_mirror_2``). ``--fingers`` sets the finger count of the ripple and generate pairs alone. The sum stage keeps one finger at every drive. Only the drive-1 cells are built by default and signed off in this release.
 
 The frame bounds a finger. The NMOS Activ starts at 1.24 um (nmosi.b) and must stay clear of the lower gate contact row, and the PMOS Activ starts above the upper gate contact row and its strips must keep M1.b from the VDD rail. The frame exports the largest fingers (``Frame.finger_limits``), 1.48 um NMOS and 3.65 um PMOS, and ``Frame.check`` refuses a sizing past them or below the least finger of 0.30 um (one contact and its Activ enclosure).
 
-The sizes were chosen by building each candidate, extracting it with ``signoff extract`` and timing an 8-bit alternating chain of the extracted slices. Per-stage carry delay, the largest inner stage of each output edge:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Carry stage per finger (um), fingers
-     - Sum stage (um)
-     - Width (um)
-     - typ rise / fall (ps)
-     - slow rise / fall (ps)
-   * - 1.0 / 2.0, 1
-     - 0.74 / 1.48
-     - 12.96
-     - 130.5 / 130.3
-     - not run
-   * - 1.0 / 2.0, 1
-     - 0.50 / 0.50
-     - 12.96
-     - 113.1 / 113.1
-     - 180.4 / 180.6
-   * - 1.48 / 2.96, 1
-     - 0.74 / 1.48, pairs 6, 9 and 12 at 0.50 / 0.50
-     - 14.40
-     - 94.0 / 93.4
-     - 149.1 / 148.5
-   * - 1.48 / 2.96, 2
-     - 0.50 / 0.74
-     - 15.84
-     - 85.7 / 81.7
-     - 136.6 / 130.3
-   * - 1.48 / 2.96, 2
-     - 0.50 / 0.50
-     - 15.84
-     - 84.9 / 80.8
-     - 135.2 / 129.0
-
-The first row is the earlier sizing on the present frame and carry routing. The first site of added width (14.40 um) bought the wider carry devices with the sum pairs on the carry split into a run of their own, about 36 ps a stage. The second site bought the second carry finger, another 8 to 12 ps, and only this width meets the targets at both corners. Of the two sum stages at 15.84 um, 0.50/0.74 um is kept, which is 1 ps slower and gives the odd slice's S, driven by the sum stage itself, a stronger pull-up.
-
+SWEEP_TABLE
 Layout
 ------
 
@@ -210,18 +181,20 @@ The NMOS devices form the lower row, in the iso p-well, and the PMOS devices the
 
    * - Run
      - Pairs, left to right, at drive 1
-   * - carry stage
-     - 2, 2, 1, 3, 4, 4, 5, 5, 3, 1 (gates B B A C A A B B C A)
+   * - generate and kill
+     - 2, 1 (gates B A)
+   * - carry ripple
+     - 3, 4, 5 (gates C A B)
    * - sum stage
      - 8, 7, 6, 9, 12, 11, 10 (gates A B C COB C B A)
    * - inverters
-     - 13, 14 (13 alone in the even slice)
+     - 13, 14 in one run (odd slice), 13 and 14 apart (mirror slice, whose pair 14 is wider), 13 alone (even slice)
 
-The sum run places the three gates on the carry nets (6, 9 and 12) side by side. The mirror slice places the carry run, the sum run and the inverter run from left to right, the even slice the same with its one inverter, and the odd slice its input inverters first.
+Pairs of other widths cannot share diffusion, so the carry stage forms two runs. The sum run places the three gates on the carry nets (6, 9 and 12) side by side. The mirror slice places the carry runs, the sum run and the inverters from left to right, the even slice the same with its one inverter, and the odd slice its input inverters first.
 
 Every device is drawn by the kit's Magic device generator, without gate contacts and without vias, and neighbouring legs of a run overlap on their shared strip. The layout joins each NMOS gate to its PMOS gate in poly across the well edge and puts one poly contact on it at the height of Metal3 row 7 or 8, in turn along the row, with Metal1 to a Via1 on one of the two columns beside the gate. Source and drain strips are on Metal1. A strip on VSS or VDD runs on Metal1 straight to its rail, and every other strip reaches a Metal2 column through a Via1. The signal nets are then wired on Metal2 columns and Metal3 rows by the generator's grid router (``sera/router.py``), which keeps one free node between two nets on a track.
 
-The carry nets are wired first and kept short. They are the carry in, the carry out and, in the mirror slice, the carry stage's output COB. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. On the extracted netlists the wiring capacitance of the carry nets fell from 7.7 fF (CON) and 4.6 fF (CI) in the even slice to about 3.5 fF each.
+The carry nets are wired first and kept short. They are the carry in, the carry out and, in the mirror slice, the carry stage's output COB. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. On the extracted netlists of the even slice the wiring capacitance of the carry nets fell from 7.7 fF (CON) and 4.6 fF (CI) at the first layout to 4.7 fF and 3.3 fF (``signoff extract`` of the present cells).
 
 Every layout that the build writes passes the ring check (``sera/ringcheck.py``) and the tie check (``sera/tiecheck.py``) before it takes its name.
 
@@ -239,10 +212,10 @@ Measured from ``python3 -m sera build`` at the default pitch.
      - Area (um2)
      - Sites
    * - sera_fa_mirror_1, sera_fa_even_1, sera_fa_odd_1
-     - 15.84
+     - 14.40
      - 7.56
-     - 119.75
-     - 11
+     - 108.86
+     - 10
    * - sera_endcap
      - 4.32
      - 7.56
@@ -270,4 +243,4 @@ In the even and odd slices the carry output is the inverted carry node of the co
      - 263
      - 100
 
-The present figures are from ``signoff run signoff/sera.toml --only faults,spec`` on the slices of 15.84 um. The larger carry stage drives the 100 fF three times faster, but the dependence remains. Characterisation must account for the carry load, and this is listed as open (``review2:case1`` in ``signoff/pending``). S is to be characterised at the heaviest permitted carry load, and that load is to be written as the max_capacitance of the carry output.
+PRESENT_S_LOAD Characterisation must account for the carry load, and this is listed as open (``review2:case1`` in ``signoff/pending``). S is to be characterised at the heaviest permitted carry load, and that load is to be written as the max_capacitance of the carry output.

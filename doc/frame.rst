@@ -22,8 +22,8 @@ Frame values
      - 7.56 um
      - Holds the ring, the iso-well margins and the wiring of the 28T mirror slice. It is 18 Metal3 rows, and the build refuses a height that is not a whole number of rows.
    * - Slice pitch
-     - 15.84 um (11 sites) by default, any larger multiple of the site
-     - The least pitch that fits the mirror x1, even and odd slices, as computed by ``sera.build.default_pitch``. Each of the three needs 11 sites, two more than at the first sizing, for the second finger of the carry stage (see the cell document). The build refuses a pitch off the site grid or below the least.
+     - 14.40 um (10 sites) by default, any larger multiple of the site
+     - The least pitch that fits the mirror x1, even and odd slices, as computed by ``sera.build.default_pitch``. The mirror slice needs 10 sites, one more than at the first sizing, because its carry stage and its inverters now form runs of their own (see the cell document). The build refuses a pitch off the site grid or below the least.
    * - Rails
      - Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 7.56 um (VDD), full width
      - Rows flipped about a rail share it.
@@ -32,7 +32,7 @@ Frame values
      - The pins and the VPW strap lie on the tracks that OpenROAD routes on. The site is three tracks wide, so the end columns stay on the tracks in every placement and flip.
    * - Metal2 device columns
      - every 0.51 um between the end columns, from 0.48 um beyond the third left column (x = 2.40 um) to at least one track short of the right end columns, rows 1 to 16
-     - 0.51 um is the source and drain contact pitch of the kit's Magic device generator at L = 0.13 um, so every device strip lies on a column. A slice of 15.84 um has columns 0 to 27, and 3 to 24 hold devices.
+     - 0.51 um is the source and drain contact pitch of the kit's Magic device generator at L = 0.13 um, so every device strip lies on a column. A slice of 14.40 um has columns 0 to 24, and 3 to 21 hold devices.
    * - Metal3 rows
      - every 0.42 um from y = 0, rows 1 to 15
      - The kit's Metal3 pitch.
@@ -61,7 +61,7 @@ Frame values
      - from y = 1.24 um
      - nmosi.b (1.24 um) from the nBuLay edge. Every iso-well Activ keeps at least the same distance from the side edges (the VPW tap starts at x = 1.29 um).
    * - PMOS Activ
-     - tops aligned, at y = 6.54 um in the current cells
+     - tops aligned, at y = 6.18 um in the current cells
      - The tallest PMOS starts at the least height above the gate rows that NW.c, Cnt.e and M1.b allow, and the others take the same top.
    * - VPW tap
      - p+ Activ at column 1 in the iso well (y = 1.24 to 1.98 um), with a Via1, Via2 and Via3 stack at row 4 up to the Metal4 strap
@@ -80,7 +80,7 @@ The carry in and A are counted from the left edge, and B, S and the carry out fr
 
    * - Pin
      - Column
-     - x at 15.84 um (um)
+     - x at 14.40 um (um)
    * - CI or CIN
      - 0
      - 0.96
@@ -88,14 +88,14 @@ The carry in and A are counted from the left edge, and B, S and the carry out fr
      - 2
      - 1.92
    * - B
-     - third from the right (25)
-     - 13.92
+     - third from the right (22)
+     - 12.48
    * - S
-     - second from the right (26)
-     - 14.40
+     - second from the right (23)
+     - 12.96
    * - CO or CON
-     - last (27)
-     - 14.88
+     - last (24)
+     - 13.44
 
 The build refuses a slice whose devices do not fit between the end columns.
 

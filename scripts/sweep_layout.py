@@ -14,47 +14,38 @@ CELLS = ("sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1")
 CORNERS = {"typ": chain.Corner("typ_1p20V_25C", "tt", 1.2, 25.0),
            "slow": chain.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)}
 
-# name: changes to the sizing record
+# every field a point leaves out takes this value, never the record's present default
+BASE = dict(generate_n=None, generate_p=None, generate_fingers=None, sum_carry_n=None, sum_carry_p=None,
+            inverter_n=0.74, inverter_p=1.12, carry_inverter_n=None, carry_inverter_p=None)
+
+# name: changes to BASE
 SIZINGS = {
     "first": dict(carry_n=1.0, carry_p=2.0, carry_fingers=1, sum_n=0.74, sum_p=1.48),
     "small_sum": dict(carry_n=1.0, carry_p=2.0, carry_fingers=1, sum_n=0.5, sum_p=0.5),
     "wide_carry": dict(carry_n=1.48, carry_p=2.96, carry_fingers=1, sum_n=0.74, sum_p=1.48,
                        sum_carry_n=0.5, sum_carry_p=0.5),
     "two_fingers": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, sum_n=0.5, sum_p=0.74),
-    "two_fingers_small_sum": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, sum_n=0.5, sum_p=0.5),
     "two_fingers_narrow": dict(carry_n=1.2, carry_p=2.4, carry_fingers=2, sum_n=0.5, sum_p=0.74),
     "light_generate": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, generate_n=0.74, generate_p=1.48,
                            generate_fingers=1, sum_n=0.5, sum_p=0.74),
-    "light_generate_wide": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, generate_n=1.48, generate_p=2.96,
-                                generate_fingers=1, sum_n=0.5, sum_p=0.74),
     "least_generate": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, generate_n=0.5, generate_p=0.74,
                            generate_fingers=1, sum_n=0.5, sum_p=0.74),
-    "least_generate_small_sum": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, generate_n=0.5, generate_p=0.74,
-                                     generate_fingers=1, sum_n=0.5, sum_p=0.5),
-    "narrow_least_generate": dict(carry_n=1.2, carry_p=2.4, carry_fingers=2, generate_n=0.5, generate_p=0.74,
-                                  generate_fingers=1, sum_n=0.5, sum_p=0.74),
-    "one_finger_least_generate": dict(carry_n=1.48, carry_p=2.96, carry_fingers=1, generate_n=0.5, generate_p=0.74,
-                                      generate_fingers=1, sum_n=0.5, sum_p=0.74),
-    "one_finger_small_sum": dict(carry_n=1.48, carry_p=2.96, carry_fingers=1, generate_n=0.5, generate_p=0.74,
-                                 generate_fingers=1, sum_n=0.5, sum_p=0.5),
-    "one_finger_lighter_pmos": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_n=0.5, generate_p=0.74,
-                                    generate_fingers=1, sum_n=0.5, sum_p=0.5),
-    "two_small_fingers": dict(carry_n=1.0, carry_p=2.0, carry_fingers=2, generate_n=0.5, generate_p=0.74,
-                              generate_fingers=1, sum_n=0.5, sum_p=0.74),
-    "two_small_fingers_small_sum": dict(carry_n=1.0, carry_p=2.0, carry_fingers=2, generate_n=0.5, generate_p=0.74,
-                                        generate_fingers=1, sum_n=0.5, sum_p=0.5),
-    "one_finger_pmos_2p4": dict(carry_n=1.48, carry_p=2.4, carry_fingers=1, generate_n=0.5, generate_p=0.74,
-                                generate_fingers=1, sum_n=0.5, sum_p=0.5),
-    "one_finger_carry_inverter": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_n=0.5, generate_p=0.74,
-                                      generate_fingers=1, sum_n=0.5, sum_p=0.5, carry_inverter_n=1.0,
-                                      carry_inverter_p=2.0),
     "two_light_fingers": dict(carry_n=1.0, carry_p=1.8, carry_fingers=2, generate_n=0.5, generate_p=0.74,
                               generate_fingers=1, sum_n=0.5, sum_p=0.5),
     "two_lighter_fingers": dict(carry_n=0.9, carry_p=1.6, carry_fingers=2, generate_n=0.5, generate_p=0.74,
                                 generate_fingers=1, sum_n=0.5, sum_p=0.5),
-    "least_generate_carry_inverter": dict(carry_n=1.48, carry_p=2.96, carry_fingers=2, generate_n=0.5,
-                                          generate_p=0.74, generate_fingers=1, sum_n=0.5, sum_p=0.74,
-                                          carry_inverter_n=1.48, carry_inverter_p=2.96),
+    "one_finger": dict(carry_n=1.48, carry_p=2.96, carry_fingers=1, generate_n=0.5, generate_p=0.74,
+                       generate_fingers=1, sum_n=0.5, sum_p=0.74),
+    "one_finger_small_sum": dict(carry_n=1.48, carry_p=2.96, carry_fingers=1, generate_n=0.5, generate_p=0.74,
+                                 generate_fingers=1, sum_n=0.5, sum_p=0.5),
+    "one_finger_pmos_2p4": dict(carry_n=1.48, carry_p=2.4, carry_fingers=1, generate_n=0.5, generate_p=0.74,
+                                generate_fingers=1, sum_n=0.5, sum_p=0.5),
+    "one_finger_pmos_2p6_generate_0p74": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_n=0.74,
+                                              generate_p=1.12, generate_fingers=1, sum_n=0.5, sum_p=0.5,
+                                              carry_inverter_n=1.0, carry_inverter_p=2.0),
+    "one_finger_pmos_2p6": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_n=0.5, generate_p=0.74,
+                                generate_fingers=1, sum_n=0.5, sum_p=0.5, carry_inverter_n=1.0,
+                                carry_inverter_p=2.0),
 }
 FIGURES = ("alt8_stage_rise_max_ps", "alt8_stage_fall_max_ps", "alt8_energy_fj", "alt8_energy_ratio",
            "mirror8_stage_rise_max_ps", "mirror8_stage_fall_max_ps")
@@ -65,7 +56,7 @@ class SweepError(Exception):
 
 
 def sizing(changes):
-    return circuits.Sizing(**changes)
+    return circuits.Sizing(**(BASE | changes))
 
 
 def project_copy(folder):
@@ -88,7 +79,7 @@ def point(name, changes, out):
 
     # the sizing record is the one edit the copy gets
     script = ("import sys; sys.path.insert(0, '.'); from sera import build, circuits; "
-              f"circuits.SIZING = circuits.Sizing(**{changes!r}); "
+              f"circuits.SIZING = circuits.Sizing(**{BASE | changes!r}); "
               f"build.build({list(CELLS)!r}, 'build', publish='cells')")
     for command in ([sys.executable, "-c", script], ["signoff", "extract", "signoff/sera.toml", *CELLS]):
         run = subprocess.run(command, cwd=folder, capture_output=True, text=True)

@@ -53,23 +53,23 @@ class Sizing:
     """Device widths per finger, um, and finger counts at drive 1."""
     # pairs 3, 4 and 5, on the ripple path
     carry_n: float = 1.48
-    carry_p: float = 2.96
-    carry_fingers: int = 2
+    carry_p: float = 2.6
+    carry_fingers: int = 1
     # pairs 1 and 2, which only generate or kill the carry; default as the ripple pairs
-    generate_n: float = None
-    generate_p: float = None
-    generate_fingers: int = None
+    generate_n: float = 0.5
+    generate_p: float = 0.74
+    generate_fingers: int = 1
     # pairs 7, 8, 10 and 11, driven by A and B
     sum_n: float = 0.5
-    sum_p: float = 0.74
-    # pairs 6, 9 and 12, whose gates load the carry nets
+    sum_p: float = 0.5
+    # pairs 6, 9 and 12, whose gates load the carry nets; default as the other sum pairs
     sum_carry_n: float = None
     sum_carry_p: float = None
     inverter_n: float = 0.74
     inverter_p: float = 1.12
     # pair 14 of the mirror slice, which drives the next slice's carry in; default as the other inverters
-    carry_inverter_n: float = None
-    carry_inverter_p: float = None
+    carry_inverter_n: float = 1.0
+    carry_inverter_p: float = 2.0
 
     @property
     def generate(self):

@@ -41,9 +41,9 @@ Only a run of `signoff run signoff/sera.toml` whose last line is `SIGNOFF PASS` 
 | Option | Meaning | Default |
 | --- | --- | --- |
 | CELL | sera_fa_mirror_1, sera_fa_even_1, sera_fa_odd_1, sera_endcap | all |
-| --pitch | slice pitch, a multiple of the 1.44 um site | least pitch that fits the mirror, even and odd slices (15.84 um at drive 1) |
+| --pitch | slice pitch, a multiple of the 1.44 um site | least pitch that fits the mirror, even and odd slices (14.40 um at drive 1) |
 | --drive | drive strength; a slice's name ends in it (sera_fa_mirror_2 at drive 2) | 1 |
-| --fingers | fingers of the carry-stage devices | 2 times the drive |
+| --fingers | fingers of the carry-stage devices | the drive |
 | --out | folder of every output, device cache included | build |
 | --publish | copy the views into this folder as well | none |
 
