@@ -200,3 +200,64 @@ Measured on the slices of this release with ``signoff run signoff/sera.toml --on
      - 1.33
      - 1.35
      - 1.32
+
+Results
+-------
+
+Figures of a whole ``signoff run signoff/sera.toml`` on the slices of 14.40 um, each as typ_1p20V_25C / slow_1p08V_125C / fast_1p32V_m40C. The ratio is the figure over the kit-gate chain's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - alt8
+     - mirror8
+     - kit8
+     - alt8 ratio
+   * - stage_rise_max_ps
+     - 87.5 / 139.1 / 57.0
+     - 99.8 / 160.0 / 66.6
+     - 143.0 / 219.8 / 95.8
+     - 0.61 / 0.63 / 0.59
+   * - stage_fall_max_ps
+     - 86.0 / 136.9 / 57.4
+     - 117.1 / 187.6 / 75.9
+     - 110.5 / 171.8 / 75.7
+     - 0.78 / 0.80 / 0.76
+   * - cin_rise_to_s7_ps
+     - 731 / 1172 / 481
+     - 968 / 1554 / 638
+     - 946 / 1474 / 639
+     - 0.77 / 0.80 / 0.75
+   * - cin_fall_to_s7_ps
+     - 783 / 1246 / 512
+     - 1018 / 1637 / 660
+     - 860 / 1367 / 565
+     - 0.91 / 0.91 / 0.91
+   * - cin_rise_to_cout_ps
+     - 651 / 1039 / 429
+     - 790 / 1267 / 525
+     - 936 / 1452 / 633
+     - 0.70 / 0.72 / 0.68
+   * - cin_fall_to_cout_ps
+     - 663 / 1057 / 436
+     - 920 / 1475 / 595
+     - 822 / 1308 / 539
+     - 0.81 / 0.81 / 0.81
+   * - carry_to_s7_rise_ps
+     - 187 / 298 / 120
+     - 199 / 325 / 129
+     - 114 / 183 / 74
+     - 1.65 / 1.63 / 1.63
+   * - carry_to_s7_fall_ps
+     - 146 / 239 / 94
+     - 264 / 425 / 169
+     - 115 / 187 / 75
+     - 1.27 / 1.28 / 1.25
+   * - energy_fj
+     - 191 / 153 / 237
+     - 192 / 154 / 240
+     - 167 / 133 / 209
+     - 1.14 / 1.15 / 1.13
+
+The alternating chain ripples its carry about 40% faster than the kit-gate chain on the rising carry and 20% faster on the falling one, and its energy per add is 14% higher. The last bit's carry-to-S delay is slower than the kit's xor2, because the sum stage is kept at the least finger to unload the carry nets. The delay run drives A = 1 and B = 0 in every bit only, so the worst paths are those of this pattern and carry in edge.

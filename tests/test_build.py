@@ -10,7 +10,7 @@ from sera import circuits
 REPO = Path(__file__).resolve().parents[1]
 COMMITTED = REPO / "cells"
 SITE = 1.44
-LEAST_PITCH = 15.84
+LEAST_PITCH = 14.4
 
 
 def run_build(*args):

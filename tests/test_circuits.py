@@ -124,8 +124,11 @@ def widths(circuit):
     return {t.name: (t.width, t.fingers) for t in circuit.transistors()}
 
 
+UNIFORM = dict(generate_n=None, generate_p=None, generate_fingers=None, carry_inverter_n=None, carry_inverter_p=None)
+
+
 def test_sizing_defaults_follow_their_group():
-    size = circuits.Sizing(carry_n=1.2, carry_p=2.4, carry_fingers=3, sum_n=0.6, sum_p=0.9)
+    size = circuits.Sizing(carry_n=1.2, carry_p=2.4, carry_fingers=3, sum_n=0.6, sum_p=0.9, **UNIFORM)
     assert size.generate == (1.2, 2.4, 3)
     assert size.sum_carry == (0.6, 0.9)
     assert size.carry_inverter == (size.inverter_n, size.inverter_p)
@@ -148,7 +151,7 @@ def test_groups_of_other_widths_get_runs_of_their_own():
     runs = [[n.name for n, _ in strip] for strip in mirror.strips]
     assert runs == [["MN2", "MN1"], ["MN3", "MN4", "MN5"], ["MN8", "MN7"], ["MN6", "MN9", "MN12"],
                     ["MN10", "MN11"], ["MN13"], ["MN14"]]
-    even = circuits.build("sera_fa_even_1")
+    even = circuits.build("sera_fa_even_1", size=circuits.Sizing(**UNIFORM))
     assert len(even.strips) == 3
 
 

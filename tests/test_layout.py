@@ -5,7 +5,7 @@ from sera import build as builder
 from sera import circuits
 from sera.frame import UM
 
-WIDTH = 15.84
+WIDTH = 14.4
 HEIGHT = 7.56
 ENDCAP_WIDTH = 3 * 1.44
 PIN_EDGE = 0.3

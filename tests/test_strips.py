@@ -19,9 +19,12 @@ def test_every_strip_shares_its_diffusion(name, fingers):
             assert all(left[-1] == right[0] for left, right in zip(nets, nets[1:]))
 
 
+UNIFORM = circuits.Sizing(generate_n=None, generate_p=None, generate_fingers=None)
+
+
 def test_carry_strip_follows_its_euler_path():
-    core = circuits.mirror_core("A", "B", "CI", "SB", "COB")
-    row = [pair[0] for pair in circuits.core_strips(core)[0]]
+    core = circuits.mirror_core("A", "B", "CI", "SB", "COB", size=UNIFORM)
+    row = [pair[0] for pair in circuits.core_strips(core, UNIFORM)[0]]
     nets = [track_nets(t, flip) for t, flip in zip(row, orient(row))]
     path = [nets[0][0]] + [strip[-1] for strip in nets]
     assert path == ["VSS", "nc1", "COB", "nc2", "VSS", "nc2"]
@@ -41,10 +44,17 @@ def test_two_finger_device_keeps_its_outer_net():
 
 
 def test_two_finger_carry_run_is_searched():
-    core = circuits.mirror_core("A", "B", "CI", "SB", "COB", fingers=2)
-    run = chain(circuits.core_strips(core)[0])
+    core = circuits.mirror_core("A", "B", "CI", "SB", "COB", size=UNIFORM, fingers=2)
+    run = chain(circuits.core_strips(core, UNIFORM)[0])
     assert [n.gate for n, _, _, _ in run] == ["B", "B", "A", "CI", "A", "A", "B", "B", "CI", "A"]
-    assert all(n.fingers == 1 and n.width == 1.48 for n, _, _, _ in run)
+    assert all(n.fingers == 1 and n.width == UNIFORM.carry_n for n, _, _, _ in run)
+
+
+def test_split_carry_stage_chains_apart():
+    core = circuits.mirror_core("A", "B", "CI", "SB", "COB", fingers=2, generate_fingers=1)
+    generate, ripple = circuits.core_strips(core)[:2]
+    assert [n.gate for n, _, _, _ in chain(generate)] == ["B", "A"]
+    assert [n.gate for n, _, _, _ in chain(ripple)] == ["CI", "CI", "A", "A", "B", "B"]
 
 
 def test_run_that_cannot_share_in_any_order():
