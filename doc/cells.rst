@@ -170,7 +170,137 @@ A drive of N multiplies the finger count of the carry stage and of the inverters
 
 The frame bounds a finger. The NMOS Activ starts at 1.24 um (nmosi.b) and must stay clear of the lower gate contact row, and the PMOS Activ starts above the upper gate contact row and its strips must keep M1.b from the VDD rail. The frame exports the largest fingers (``Frame.finger_limits``), 1.48 um NMOS and 3.65 um PMOS, and ``Frame.check`` refuses a sizing past them or below the least finger of 0.30 um (one contact and its Activ enclosure).
 
-SWEEP_TABLE
+The sizes were chosen by ``scripts/sweep_layout.py``, which builds each sizing in a copy of the project, extracts it with ``signoff extract`` and runs the chain bench (the chain document) at the typical and slow corners. The table is from one run of the script (``.venv/bin/python scripts/sweep_layout.py``) over its list, which then lacked ``one_finger_pmos_2p6_generate_0p74``. Widths are NMOS/PMOS per finger in um, with the finger count after x, and the delays are the largest inner stage of the 8-bit alternating chain by output edge. The energy ratio is against the kit-gate chain of the same run at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Ripple pairs
+     - Generate pairs
+     - Sum stage
+     - Width (um)
+     - typ rise / fall (ps)
+     - slow rise / fall (ps)
+     - Energy ratio
+   * - first
+     - 1/2 x1
+     - 1/2 x1
+     - 0.74/1.48
+     - 12.96
+     - 125.3 / 131.6
+     - 198.6 / 209.1
+     - 1.23
+   * - small_sum
+     - 1/2 x1
+     - 1/2 x1
+     - 0.5/0.5
+     - 12.96
+     - 106.3 / 114.8
+     - 169.1 / 183.0
+     - 0.99
+   * - wide_carry
+     - 1.48/2.96 x1
+     - 1.48/2.96 x1
+     - 0.74/1.48, pairs 6, 9, 12 at 0.5/0.5
+     - 14.40
+     - 90.0 / 95.3
+     - 142.9 / 151.0
+     - 1.23
+   * - two_fingers
+     - 1.48/2.96 x2
+     - 1.48/2.96 x2
+     - 0.5/0.74
+     - 15.84
+     - 81.3 / 86.2
+     - 130.2 / 137.5
+     - 1.73
+   * - two_fingers_narrow
+     - 1.2/2.4 x2
+     - 1.2/2.4 x2
+     - 0.5/0.74
+     - 15.84
+     - 88.3 / 93.5
+     - 141.4 / 149.5
+     - 1.56
+   * - light_generate
+     - 1.48/2.96 x2
+     - 0.74/1.48 x1
+     - 0.5/0.74
+     - 15.84
+     - 63.0 / 64.8
+     - 100.1 / 102.8
+     - 1.48
+   * - least_generate
+     - 1.48/2.96 x2
+     - 0.5/0.74 x1
+     - 0.5/0.74
+     - 15.84
+     - 63.5 / 64.5
+     - 100.9 / 102.3
+     - 1.47
+   * - two_light_fingers
+     - 1/1.8 x2
+     - 0.5/0.74 x1
+     - 0.5/0.5
+     - 15.84
+     - 75.3 / 76.8
+     - 119.9 / 122.7
+     - 1.21
+   * - two_lighter_fingers
+     - 0.9/1.6 x2
+     - 0.5/0.74 x1
+     - 0.5/0.5
+     - 15.84
+     - 80.3 / 82.0
+     - 127.9 / 131.1
+     - 1.17
+   * - one_finger
+     - 1.48/2.96 x1
+     - 0.5/0.74 x1
+     - 0.5/0.74
+     - 14.40
+     - 88.8 / 90.8
+     - 141.6 / 144.3
+     - 1.24
+   * - one_finger_small_sum
+     - 1.48/2.96 x1
+     - 0.5/0.74 x1
+     - 0.5/0.5
+     - 14.40
+     - 86.5 / 89.0
+     - 137.9 / 141.7
+     - 1.20
+   * - one_finger_pmos_2p4
+     - 1.48/2.4 x1
+     - 0.5/0.74 x1
+     - 0.5/0.5
+     - 14.40
+     - 90.5 / 86.5
+     - 143.7 / 137.7
+     - 1.12
+   * - one_finger_pmos_2p6_generate_0p74
+     - 1.48/2.6 x1
+     - 0.74/1.12 x1
+     - 0.5/0.5
+     - 14.40
+     - 90.0 / 88.8
+     - 143.4 / 141.5
+     - 1.14
+   * - one_finger_pmos_2p6 (chosen)
+     - 1.48/2.6 x1
+     - 0.5/0.74 x1
+     - 0.5/0.5
+     - 14.40
+     - 87.5 / 86.0
+     - 139.1 / 136.9
+     - 1.14
+
+The sizing ``one_finger_pmos_2p6_generate_0p74`` was run alone (``.venv/bin/python scripts/sweep_layout.py one_finger_pmos_2p6_generate_0p74``) after the others. The chosen sizing also has the mirror slice's wider carry inverter (1.00/2.00 um), which only the mirror chain sees.
+
+The rows read as follows. Only 15.84 um with the second carry finger met both delay targets while pairs 1 and 2 were as large as the ripple pairs, and it cost 1.73 times the kit chain's energy. Pairs 1 and 2 are off the ripple path, and shrinking them took 18 to 22 ps a stage and 15% of the energy off the two-finger slice. The rest of the energy follows the size of the ripple pairs. A single finger of 1.48/2.6 um with the least generate pairs and sum stage meets all three rows at 14.40 um, one site more than the first sizing, and that site holds the carry stage's second run and the mirror slice's split inverters. A second site (two_lighter_fingers) would buy 4 to 7 ps at typ and 6 to 11 ps at slow for 2.5% more energy. The chosen sizing meets 90 ps at typ with 2.5 ps to spare, and a larger generate pair (0.74/1.12 um) already puts it over.
+
+The small generate pairs make the generate and kill paths slow into a heavy load. A rising A with B = 1 and CI = 0 reaches S of the even slice in 358 ps at typ with 1 fF on CON, against 192 ps on the first layout (bench ``even_s_carry_load``), because CON then falls through pairs 1 and 2 alone.
 Layout
 ------
 
@@ -231,16 +361,16 @@ In the even and odd slices the carry output is the inverted carry node of the co
    :header-rows: 1
 
    * - Corner
-     - Added S delay, first sizing (ps)
-     - Added S delay, present sizing (ps)
+     - Added S delay, first layout (ps)
+     - Added S delay, present layout (ps)
    * - typ_1p20V_25C
      - 397
-     - 148
+     - 859
    * - slow_1p08V_125C
      - 667
-     - 246
+     - 1464
    * - fast_1p32V_m40C
      - 263
-     - 100
+     - 564
 
-PRESENT_S_LOAD Characterisation must account for the carry load, and this is listed as open (``review2:case1`` in ``signoff/pending``). S is to be characterised at the heaviest permitted carry load, and that load is to be written as the max_capacitance of the carry output.
+The present figures are from a whole ``signoff run signoff/sera.toml`` on the slices of 14.40 um. In this case the carry is generated, and CON falls through pairs 1 and 2, which are now at the least finger, so 100 fF on CON costs more than twice as much as on the first layout. In a chain each carry output carries only the next slice's carry input and the jumper. Characterisation must account for the carry load, and this is listed as open (``review2:case1`` in ``signoff/pending``). S is to be characterised at the heaviest permitted carry load, and that load is to be written as the max_capacitance of the carry output.

@@ -114,7 +114,7 @@ A second review of the architecture worked three cases from the specification by
    * - 1
      - In the even and odd slices the carry output also drives the sum stage, so the delay to S depends on the load on the carry output.
      - S is characterised at the heaviest permitted carry load, and that load is written as the max_capacitance of the carry output.
-     - pending (``review2:case1``). The bench ``even_s_carry_load`` measures the added S delay of the even slice when CON carries 100 fF rather than 1 fF (A rises, B = 1, CI = 0, S at 1 fF): 148 ps at typ_1p20V_25C, 246 ps at slow_1p08V_125C and 100 ps at fast_1p32V_m40C on the slices of 15.84 um (``signoff run signoff/sera.toml --only faults,spec``), against 397, 667 and 263 ps at the first sizing. The spec row ``even_s_delay_carry_load`` prints it in every run and does not gate.
+     - pending (``review2:case1``). The bench ``even_s_carry_load`` measures the added S delay of the even slice when CON carries 100 fF rather than 1 fF (A rises, B = 1, CI = 0, S at 1 fF): 859 ps at typ_1p20V_25C, 1464 ps at slow_1p08V_125C and 564 ps at fast_1p32V_m40C on the slices of 14.40 um (a whole ``signoff run signoff/sera.toml``), against 397, 667 and 263 ps on the first layout. The generate pairs, through which CON falls in this case, are now at the least finger. The spec row ``even_s_delay_carry_load`` prints it in every run and does not gate.
    * - 2
      - The trim range of the architecture reaches VPW = -0.3 V, which needs a negative supply that release one does not have.
      - The trim searches VPW from 0 to +0.3 V only, trims to the delay of the nominal chain biased at about +0.15 V, and keeps the limit of one third against the sigma at zero bias.
