@@ -136,22 +136,27 @@ def check_rings(gds_path, cell_name=None):
     return _check(gds_path, cell_name)[1]
 
 
-def main(argv=None):
+def command(label, module, check, error, argv=None):
+    """Command line of a layout check: exit 0 clean, 1 with problems, 2 when it cannot check."""
     args = sys.argv[1:] if argv is None else list(argv)
     if not 1 <= len(args) <= 2:
-        print("usage: python3 -m sera.ringcheck FILE.gds [CELL]", file=sys.stderr)
+        print(f"usage: python3 -m sera.{module} FILE.gds [CELL]", file=sys.stderr)
         return 2
     try:
-        name, problems = _check(args[0], args[1] if len(args) > 1 else None)
-    except RingCheckError as error:
-        print(f"ring check: error: {error}", file=sys.stderr)
+        name, problems = check(args[0], args[1] if len(args) > 1 else None)
+    except error as failure:
+        print(f"{label}: error: {failure}", file=sys.stderr)
         return 2
     if not problems:
-        print(f"ring check: {name}: ok")
+        print(f"{label}: {name}: ok")
         return 0
     for problem in problems:
-        print(f"ring check: {problem}")
+        print(f"{label}: {problem}")
     return 1
+
+
+def main(argv=None):
+    return command("ring check", "ringcheck", _check, RingCheckError, argv)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 from sera.frame import LAYERS
-from sera.ringcheck import read_gds, region, top_cell
+from sera.ringcheck import command, read_gds, region, top_cell
 
 STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
 
@@ -125,21 +125,7 @@ def check_ties(gds_path, cell_name=None):
 
 
 def main(argv=None):
-    args = sys.argv[1:] if argv is None else list(argv)
-    if not 1 <= len(args) <= 2:
-        print("usage: python3 -m sera.tiecheck FILE.gds [CELL]", file=sys.stderr)
-        return 2
-    try:
-        name, problems = _check(args[0], args[1] if len(args) > 1 else None)
-    except TieCheckError as error:
-        print(f"tie check: error: {error}", file=sys.stderr)
-        return 2
-    if not problems:
-        print(f"tie check: {name}: ok")
-        return 0
-    for problem in problems:
-        print(f"tie check: {problem}")
-    return 1
+    return command("tie check", "tiecheck", _check, TieCheckError, argv)
 
 
 if __name__ == "__main__":

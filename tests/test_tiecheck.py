@@ -1,6 +1,5 @@
 import json
 import random
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from sera.frame import LAYERS, UM
+from casegds import build, points
+from sera.frame import UM
 from sera.tiecheck import TieCheckError, check_ties, main
 
 CASES = Path(__file__).parent / "cases" / "ties"
@@ -16,28 +16,8 @@ ROOT = Path(__file__).parent.parent
 REAL_CELLS = ["sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1", "sera_endcap"]
 
 
-def build(case, path):
-    layout = db.Layout()
-    layout.dbu = 1 / UM
-    cell = layout.create_cell(case["cell"])
-    for name, boxes in case["boxes"].items():
-        layer = layout.layer(*LAYERS[name])
-        for x1, y1, x2, y2 in boxes:
-            cell.shapes(layer).insert(db.Box(*(round(v * UM) for v in (x1, y1, x2, y2))))
-    for name, texts in case.get("labels", {}).items():
-        layer = layout.layer(*LAYERS[name])
-        for text, x, y in texts:
-            cell.shapes(layer).insert(db.Text(text, db.Trans(round(x * UM), round(y * UM))))
-    layout.write(str(path))
-    return path
-
-
 def load(name):
     return json.loads((CASES / f"{name}.json").read_text())
-
-
-def points(problems):
-    return [tuple(map(float, re.search(r"at \(([-\d.]+), ([-\d.]+)\)", p).groups())) for p in problems]
 
 
 @pytest.mark.parametrize("name", [p.stem for p in sorted(CASES.glob("*.json"))])
