@@ -54,10 +54,8 @@ def region(layout, cell, name):
     return region
 
 
-def check_layout(layout, cell, min_width=NMOSI["nmosi_d"]):
-    """Check one cell of a loaded layout; returns a list of problems."""
-    dbu = layout.dbu
-
+def places(dbu):
+    """Formatters of a length, a box's centre and a box's extent in um."""
     def um(value):
         return f"{value * dbu:.3f}"
 
@@ -67,6 +65,14 @@ def check_layout(layout, cell, min_width=NMOSI["nmosi_d"]):
 
     def span(box):
         return f"({um(box.left)}, {um(box.bottom)})..({um(box.right)}, {um(box.top)})"
+
+    return um, at, span
+
+
+def check_layout(layout, cell, min_width=NMOSI["nmosi_d"]):
+    """Check one cell of a loaded layout; returns a list of problems."""
+    dbu = layout.dbu
+    um, at, span = places(dbu)
 
     name = cell.name
     nwell = region(layout, cell, "NWell")

@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 from sera.frame import LAYERS
-from sera.ringcheck import command, read_gds, region, top_cell
+from sera.ringcheck import command, places, read_gds, region, top_cell
 
 STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
 
@@ -51,16 +51,7 @@ def contacts_of(layers, metal, strap):
 def check_layout(layout, cell):
     """Check one cell of a loaded layout; returns a list of problems."""
     dbu = layout.dbu
-
-    def um(value):
-        return f"{value * dbu:.3f}"
-
-    def at(box):
-        centre = box.center()
-        return f"({um(centre.x)}, {um(centre.y)})"
-
-    def span(box):
-        return f"({um(box.left)}, {um(box.bottom)})..({um(box.right)}, {um(box.top)})"
+    _, at, span = places(dbu)
 
     name = cell.name
     layers = {key: region(layout, cell, key) for key in ["Activ", "GatPoly", "pSD", "NWell", "nBuLay", *STACK]}
