@@ -60,21 +60,23 @@ class Router:
         """
         self.shielded = set(shielded)
         self.pieces = [set(piece) for piece in pieces]
-        order = [net for net in first if net in nets]
-        order += sorted((net for net in nets if net not in order), key=lambda net: -len(nets[net]))
+        # a retry reorders each group apart, so that no other net ever comes ahead of the first ones
+        head = [net for net in first if net in nets]
+        rest = sorted((net for net in nets if net not in head), key=lambda net: -len(nets[net]))
         shuffle = random.Random(self.seed)
         last = None
         for attempt in range(self.attempts):
             try:
-                return self._route_all(nets, fixed, order)
+                return self._route_all(nets, fixed, head + rest)
             except RouteError as error:
                 last = error
                 failed = error.args[1] if len(error.args) > 1 else None
-                if failed in order:
-                    order.remove(failed)
-                    order.insert(0, failed)
+                for group in (head, rest):
+                    if failed in group:
+                        group.remove(failed)
+                        group.insert(0, failed)
                 if attempt % 4 == 3:
-                    shuffle.shuffle(order)
+                    shuffle.shuffle(rest)
         raise RouteError(f"no route after {self.attempts} attempts: {last.args[0]}")
 
     def _route_all(self, nets, fixed, order):

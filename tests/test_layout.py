@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -12,6 +14,7 @@ PIN_EDGE = 0.3
 VPW_EDGE = 0.5
 NBL_D = 2.2
 NBL_F = 0.5
+REPO_DEVICES = Path(__file__).resolve().parents[1] / "build" / "devices"
 
 
 def um(value):
@@ -103,3 +106,18 @@ def test_endcap_substrate_tie_clears_the_nbulay(read):
     tie = region(1, 0).not_interacting(nbulay)
     assert not tie.is_empty()
     assert tie.separation_check(nbulay, um(NBL_F)).is_empty()
+
+
+@pytest.mark.parametrize("name, carry", [("sera_fa_even_1", "CON"), ("sera_fa_odd_1", "CO"), ("sera_fa_mirror_1", "COB")])
+def test_carry_output_strips_join_on_one_column(name, carry):
+    from sera.layout import SliceLayout
+    drawn = SliceLayout(circuits.build(name), WIDTH, REPO_DEVICES)
+    drawn.draw()
+    assert carry in drawn.carry_nets and drawn.carry_nets[0] in ("CI", "CIN")
+    assert len(drawn.pieces) == 1
+    columns = {column for _, column, _ in drawn.pieces[0]}
+    assert len(columns) == 1
+    column = columns.pop()
+    assert {kind for kind, (net, _, _) in drawn.tracks[column].items() if net == carry} == {"nmos", "pmos"}
+    for gate in drawn.gate_terminals:
+        assert gate[1] == carry or not gate[6] & drawn.pieces[0]

@@ -93,3 +93,62 @@ def test_segments_merge_runs():
         ("a", M2, 0, 1, 3), ("a", M2, 0, 5, 5), ("c", M2, 1, 1, 1), ("d", M2, 1, 2, 2),
         ("b", M3, 1, 0, 1), ("b", M3, 1, 3, 3),
     ])
+
+
+# carry nets: first, shielded, pieces
+
+def m3_rows_of(owner, net):
+    return sorted({row for (layer, _, row), owner_net in owner.items() if owner_net == net and layer == M3})
+
+
+def beside_a_shield(shielded):
+    grid = Grid(6, range(1, 5), range(1, 5))
+    nets = {"c": [{(M2, 0, 2)}, {(M2, 5, 2)}], "d": [{(M2, 1, 1)}, {(M2, 4, 1)}]}
+    return Router(grid).route(nets, {}, first=("c",), shielded=shielded)[0]
+
+
+def test_shield_keeps_the_rows_beside_free():
+    assert m3_rows_of(beside_a_shield(()), "d") == [1]
+    owner = beside_a_shield(("c",))
+    assert m3_rows_of(owner, "c") == [2]
+    assert m3_rows_of(owner, "d") == [4]
+
+
+def recording(fail_first):
+    seen = []
+
+    class Recording(Router):
+        def _route_all(self, nets, fixed, order):
+            seen.append(list(order))
+            if fail_first and len(seen) == 1:
+                raise RouteError(f"net {fail_first}: blocked", fail_first)
+            return super()._route_all(nets, fixed, order)
+
+    grid = Grid(4, range(1, 6), range(1, 6))
+    nets = {"c": [{(M2, 0, 1)}, {(M2, 3, 1)}], "z": [{(M2, 0, 5)}, {(M2, 3, 5)}, {(M2, 1, 5)}]}
+    return Recording, grid, nets, seen
+
+
+@pytest.mark.parametrize("first", [("c",), ("z",)])
+def test_first_nets_lead_the_order(first):
+    router, grid, nets, seen = recording(None)
+    router(grid).route(nets, {}, first=first)
+    assert seen == [[first[0], ({"c", "z"} - set(first)).pop()]]
+
+
+@pytest.mark.parametrize("failed", ["z", "c"])
+def test_retry_keeps_the_first_nets_ahead(failed):
+    router, grid, nets, seen = recording(failed)
+    router(grid).route(nets, {}, first=("c",))
+    assert [order[0] for order in seen] == ["c", "c"]
+
+
+def test_piece_is_joined_to_the_pin():
+    grid = Grid(6, range(1, 4), range(1, 4))
+    pin = {(M2, 0, 1), (M2, 0, 2)}
+    piece = {(M2, 5, 1), (M2, 5, 2)}
+    fixed = {node: "c" for node in pin | piece}
+    owner, _ = Router(grid).route({"c": []}, fixed, pieces=[piece])
+    assert m3_rows_of(owner, "c"), owner
+    columns = {column for (layer, column, _), net in owner.items() if net == "c" and layer == M3}
+    assert columns == set(range(6))
