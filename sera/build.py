@@ -69,7 +69,11 @@ def build_cell(name, out, pitch, fingers=None):
         canvas = layout.endcap(name, FRAME.endcap_sites * FRAME.site_width)
         pins = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "VNW": ("INOUT", "POWER")}
     else:
-        canvas = layout.SliceLayout(circuit, pitch, out / "devices").draw()
+        drawn = layout.SliceLayout(circuit, pitch, out / "devices")
+        canvas = drawn.draw()
+        if drawn.ahead:
+            print(f"note: {name}: {', '.join(drawn.ahead)} routed ahead of the carry nets, "
+                  "which are not shielded from them")
         pins = {pin: ("INPUT", "SIGNAL") for pin in circuit.inputs}
         pins |= {pin: ("OUTPUT", "SIGNAL") for pin in circuit.outputs}
         pins |= {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),

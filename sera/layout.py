@@ -165,11 +165,14 @@ class SliceLayout:
         self.taps()
         nets, fixed = self.terminals()
         grid = Grid(self.columns, f.m2_rows, f.rows)
+        router = Router(grid, seed=self.seed)
         try:
-            owner, chosen = Router(grid, seed=self.seed).route(nets, fixed, first=self.carry_nets,
-                                                               shielded=self.carry_nets, pieces=self.pieces)
+            owner, chosen = router.route(nets, fixed, first=self.carry_nets, shielded=self.carry_nets,
+                                         pieces=self.pieces)
         except RouteError as error:
             raise LayoutError(f"{self.circuit.name}: {error}") from None
+        # nets that had to be routed ahead of the carry nets are not kept off their rows
+        self.ahead = router.ahead
         self.wire(owner, chosen)
         self.canvas.box("prBoundary", 0, 0, self.width, f.height)
         self.canvas.merge()

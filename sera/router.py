@@ -60,21 +60,32 @@ class Router:
         """
         self.shielded = set(shielded)
         self.pieces = [set(piece) for piece in pieces]
-        # a retry reorders each group apart, so that no other net ever comes ahead of the first ones
+        # the first half of the retries reorders each group apart, so that the first nets stay ahead;
+        # only the second half may move a failed net before them, and ahead records it
         head = [net for net in first if net in nets]
+        leading = set(head)
         rest = sorted((net for net in nets if net not in head), key=lambda net: -len(nets[net]))
         shuffle = random.Random(self.seed)
         last = None
         for attempt in range(self.attempts):
+            order = head + rest
             try:
-                return self._route_all(nets, fixed, head + rest)
+                owner, chosen = self._route_all(nets, fixed, order)
+                lead = min((order.index(net) for net in leading), default=0)
+                self.ahead = order[:lead]
+                return owner, chosen
             except RouteError as error:
                 last = error
                 failed = error.args[1] if len(error.args) > 1 else None
-                for group in (head, rest):
-                    if failed in group:
-                        group.remove(failed)
-                        group.insert(0, failed)
+                if attempt < self.attempts // 2:
+                    for group in (head, rest):
+                        if failed in group:
+                            group.remove(failed)
+                            group.insert(0, failed)
+                elif failed in order:
+                    order.remove(failed)
+                    order.insert(0, failed)
+                    head, rest = [], order
                 if attempt % 4 == 3:
                     shuffle.shuffle(rest)
         raise RouteError(f"no route after {self.attempts} attempts: {last.args[0]}")

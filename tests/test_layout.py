@@ -113,6 +113,7 @@ def test_carry_output_strips_join_on_one_column(name, carry):
     from sera.layout import SliceLayout
     drawn = SliceLayout(circuits.build(name), WIDTH, REPO_DEVICES)
     drawn.draw()
+    assert drawn.ahead == []
     assert carry in drawn.carry_nets and drawn.carry_nets[0] in ("CI", "CIN")
     assert len(drawn.pieces) == 1
     columns = {column for _, column, _ in drawn.pieces[0]}

@@ -139,8 +139,26 @@ def test_first_nets_lead_the_order(first):
 @pytest.mark.parametrize("failed", ["z", "c"])
 def test_retry_keeps_the_first_nets_ahead(failed):
     router, grid, nets, seen = recording(failed)
-    router(grid).route(nets, {}, first=("c",))
+    done = router(grid)
+    done.route(nets, {}, first=("c",))
     assert [order[0] for order in seen] == ["c", "c"]
+    assert done.ahead == []
+
+
+def test_late_retry_may_move_a_net_ahead_and_says_so():
+    router, grid, nets, seen = recording(None)
+
+    class Late(router):
+        def _route_all(self, nets, fixed, order):
+            if len(seen) <= self.attempts // 2:
+                seen.append(list(order))
+                raise RouteError("net z: blocked", "z")
+            return super()._route_all(nets, fixed, order)
+
+    done = Late(grid)
+    done.route(nets, {}, first=("c",))
+    assert all(order[0] == "c" for order in seen[:done.attempts // 2])
+    assert seen[-1][0] == "z" and done.ahead == ["z"]
 
 
 def test_piece_is_joined_to_the_pin():
