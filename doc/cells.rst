@@ -324,7 +324,7 @@ Pairs of other widths cannot share diffusion, so the carry stage forms two runs.
 
 Every device is drawn by the kit's Magic device generator, without gate contacts and without vias, and neighbouring legs of a run overlap on their shared strip. The layout joins each NMOS gate to its PMOS gate in poly across the well edge and puts one poly contact on it at the height of Metal3 row 7 or 8, in turn along the row, with Metal1 to a Via1 on one of the two columns beside the gate. Source and drain strips are on Metal1. A strip on VSS or VDD runs on Metal1 straight to its rail, and every other strip reaches a Metal2 column through a Via1. The signal nets are then wired on Metal2 columns and Metal3 rows by the generator's grid router (``sera/router.py``), which keeps one free node between two nets on a track.
 
-The carry nets are wired first and kept short. They are the carry in, the carry out and, in the mirror slice, the carry stage's output COB. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. The router keeps the carry nets ahead of every other net for the first half of its retries. Only after that may it route a failed net before them, and the build then names that net in a note, because the carry nets are not shielded from it. The drive-1 cells route without such a note, while drive 2 and 3 and other finger counts print one for the odd and even slices. On the extracted netlists of the even slice the wiring capacitance of the carry nets fell from 7.7 fF (CON) and 4.6 fF (CI) at the first layout to 4.7 fF and 3.3 fF (``signoff extract`` of the present cells).
+The carry nets are wired first and kept short. They are the carry in, the carry out and, in the mirror slice, the carry stage's output COB. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. The router keeps the carry nets ahead of every other net for the first half of its retries. Only after that may it route a failed net before them, and the build then names that net in a note, because the carry nets are not shielded from it. The drive-1 cells route without such a note, while at drive 2 and 3 and at other finger counts the odd slice, and at some the even slice, print one. On the extracted netlists of the even slice the wiring capacitance of the carry nets fell from 7.7 fF (CON) and 4.6 fF (CI) at the first layout to 4.7 fF and 3.3 fF (``signoff extract`` of the present cells).
 
 Every layout that the build writes passes the ring check (``sera/ringcheck.py``) and the tie check (``sera/tiecheck.py``) before it takes its name.
 
