@@ -2,8 +2,10 @@ PYTHON3 ?= python3
 VENV = .venv
 PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+EXTRACTED = sera_fa_mirror_1 sera_fa_even_1 sera_fa_odd_1 sera_endcap
 
-.PHONY: install library views test unit clean
+.PHONY: install library views liberty test unit clean
 
 # project environment
 # signoff/sera.toml runs the fault builds as .venv/bin/python, so the folder name is fixed.
@@ -30,13 +32,21 @@ library: install
 views: install
 	$(PYTHON) -m sera build --publish cells
 
+# liberty at every corner into lib/, from the extracted netlists
+liberty: install
+	$(PYTHON) -m sera build
+	$(SIGNOFF) extract signoff/sera.toml $(EXTRACTED)
+	$(PYTHON) -m sera characterise -j $(JOBS)
+	mkdir -p lib && cp build/lib/*.lib lib/
+
 unit: install
 	$(PYTHON) -m pytest -q tests
 
 test: install
 	@bash scripts/timed pytest $(PYTHON) -m pytest -q tests
 	@bash scripts/timed build $(PYTHON) -m sera build
-	@bash scripts/timed extract $(SIGNOFF) extract signoff/sera.toml sera_fa_mirror_1 sera_fa_even_1 sera_fa_odd_1 sera_endcap
+	@bash scripts/timed extract $(SIGNOFF) extract signoff/sera.toml $(EXTRACTED)
+	@bash scripts/timed characterise $(PYTHON) -m sera characterise -j $(JOBS)
 	@bash scripts/timed signoff $(SIGNOFF) run signoff/sera.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

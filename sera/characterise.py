@@ -1,0 +1,651 @@
+import argparse
+import itertools
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cells
+from .chain import crossings, read_waveforms, subckt_ports
+
+LIMITS = "signoff/sera.limits.toml"
+EXTRACTED = "build/extracted/{cell}.spice"
+LIBRARY = "build/lib/sera_{corner}.lib"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+CELLS = ("sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1")
+
+# the kit's index range, five of its seven points
+SLEWS_NS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+LOAD_SHAPE = (0.078, 0.216, 0.6, 1.0)
+LEAST_LOAD_PF = 0.001
+KIT_MAX_CAPACITANCE_PF = 0.3
+MAX_TRANSITION_NS = 2.5074
+
+# a routed carry jumper: 50 um at the platform's signal wire capacitance (set_wire_rc -signal)
+JUMPER_UM = 50
+WIRE_PF_PER_UM = 1.73072e-4
+
+# straight ramp between the 20% and 80% thresholds, as signoff drives its re-simulation
+LOW, MID, HIGH = 0.2, 0.5, 0.8
+RAMP_SHARE = HIGH - LOW
+START_S = 5e-12
+LEAST_STEP_S = 2e-12
+MOST_STEP_S = 20e-12
+# output slew over load that sizes the step before the probe has measured it, ns/pF
+FIRST_SLOPE = 2.0
+STEPS_A_WINDOW = 50
+STOP_AFTER_S = 40e-9
+
+# the probe sets max_capacitance and the carry inputs' capacitance
+PROBE_SLEW_NS = SLEWS_NS[2]
+PROBE_LOADS_PF = (LEAST_LOAD_PF, 0.1, 0.3)
+
+SUPPLIES = {"VDD": "vdd", "VSS": "0", "VNW": "vdd", "VPW": "0"}
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# corners
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def read_corners(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no limits file {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except KeyError as error:
+            raise CharacteriseError(f"{path}: a [[corner]] has no {error.args[0]}") from None
+    if not corners:
+        raise CharacteriseError(f"{path} has no [[corner]]")
+    return corners
+
+
+# logic
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([()~&|^]))")
+
+
+def evaluate(expression, values):
+    """Value of a Verilog expression of single bits, from bit 0 of the bitwise result."""
+    position, pieces = 0, []
+    while position < len(expression.rstrip()):
+        found = TOKEN.match(expression, position)
+        if not found:
+            raise CharacteriseError(f"cannot read '{expression}' at '{expression[position:]}'")
+        name, operator = found.groups()
+        if name is not None:
+            if name not in values:
+                raise CharacteriseError(f"'{expression}' uses {name}, which is not an input")
+            pieces.append(str(int(values[name])))
+        else:
+            pieces.append(operator)
+        position = found.end()
+    try:
+        return eval(" ".join(pieces), {"__builtins__": {}}) & 1
+    except SyntaxError:
+        raise CharacteriseError(f"cannot read '{expression}'") from None
+
+
+def liberty_function(expression):
+    return "(" + expression.replace("~", "!").replace(" ", "") + ")"
+
+
+def when(values):
+    return "&".join(name if value else f"!{name}" for name, value in values.items())
+
+
+@dataclass(frozen=True)
+class Event:
+    """One input edge in one side state, and the output edges that it makes."""
+    pin: str
+    edge: str
+    side: tuple  # ((name, value), ...)
+    outputs: tuple  # ((output, edge), ...)
+
+    @property
+    def state(self):
+        return dict(self.side)
+
+    def before(self):
+        return {**self.state, self.pin: int(self.edge == "fall")}
+
+
+def events(record):
+    """Every input edge in every side state that moves at least one output."""
+    found = []
+    for pin in record.inputs:
+        others = [name for name in record.inputs if name != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, levels))
+            for edge in ("rise", "fall"):
+                before = {**dict(side), pin: int(edge == "fall")}
+                after = {**dict(side), pin: int(edge == "rise")}
+                moved = []
+                for output in record.outputs:
+                    old = evaluate(record.functions[output], before)
+                    new = evaluate(record.functions[output], after)
+                    if old != new:
+                        moved.append((output, "rise" if new else "fall"))
+                if moved:
+                    found.append(Event(pin, edge, side, tuple(moved)))
+    return found
+
+
+def sense(record, pin, output):
+    edges = {(event.edge, edge) for event in events(record) if event.pin == pin
+             for name, edge in event.outputs if name == output}
+    if not edges:
+        return None
+    if all(a == b for a, b in edges):
+        return "positive_unate"
+    if all(a != b for a, b in edges):
+        return "negative_unate"
+    return "non_unate"
+
+
+# loads
+
+def load_index(max_capacitance):
+    """Five loads from 1 fF to max_capacitance, pF."""
+    least = LEAST_LOAD_PF / LOAD_SHAPE[0]
+    if max_capacitance <= least:
+        raise CharacteriseError(f"max_capacitance {max_capacitance * 1e3:.4g} fF is at or below {least * 1e3:.4g} fF, "
+                                "which leaves no room for a five-point load index")
+    return [LEAST_LOAD_PF] + [round(share * max_capacitance, 5) for share in LOAD_SHAPE]
+
+
+@dataclass
+class Plan:
+    """Load indices of one cell: each output's index and the index of the load it depends on."""
+    loads: dict  # output -> [pF]
+    related: dict  # output -> (other output, [pF])
+
+    def points(self, slew):
+        """(slew, {output: load}) of every transient the tables need."""
+        combos = []
+        for output, index in self.loads.items():
+            if output in self.related:
+                other, second = self.related[output]
+                combos += [{**{name: load for name in self.loads}, output: load, other: extra}
+                           for load in index for extra in second]
+            else:
+                combos += [{name: load for name in self.loads} for load in index]
+        unique = []
+        for combo in combos:
+            if combo not in unique:
+                unique.append(combo)
+        return [(slew, combo) for combo in unique]
+
+
+# decks
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
+        raise CharacteriseError("PDK_ROOT does not hold ihp-sg13g2")
+    return Path(root)
+
+
+def node(name):
+    return name.lower()
+
+
+def ramp(slew_ns):
+    return slew_ns * 1e-9 / RAMP_SHARE
+
+
+def step(slew_ns, loads, slopes=None):
+    """Largest time step: a share of the input ramp and of the slowest output's expected slew."""
+    slowest = max(loads[output] * (slopes or {}).get(output, FIRST_SLOPE) for output in loads)
+    window = ramp(slew_ns) + slowest * 1e-9
+    return min(MOST_STEP_S, max(LEAST_STEP_S, window / STEPS_A_WINDOW))
+
+
+def header(cell, netlist, corner, record):
+    ports = subckt_ports(netlist, cell)
+    known = set(record.inputs) | set(record.outputs) | set(SUPPLIES)
+    unknown = [port for port in ports if port not in known]
+    if unknown:
+        raise CharacteriseError(f"{cell}: the netlist has ports {', '.join(unknown)} that the record does not")
+    lines = [f"* {cell} at {corner.name}",
+             f".lib {pdk_root() / MODELS} mos_{corner.process}",
+             f".temp {corner.temp:g}",
+             ".include cell.spice",
+             f"xdut {' '.join(node(port) for port in ports)} {cell}",
+             f"vvdd vdd 0 {corner.vdd:g}",
+             "vvss vss 0 0",
+             f"vvnw vnw 0 {corner.vdd:g}",
+             "vvpw vpw 0 0"]
+    return lines
+
+
+def transient_deck(cell, netlist, corner, record, event, points, slopes=None):
+    """One deck for one event: a transient for each (slew, loads) point, each stopped after the input ramp
+    and the last threshold crossing of the outputs that it moves."""
+    vdd = corner.vdd
+    lines = header(cell, netlist, corner, record)
+    pin = node(event.pin)
+    lines.append(f"vin {pin} 0 pwl(0 0 1 0)")
+    for name, value in event.side:
+        lines.append(f"v{node(name)} {node(name)} 0 {vdd * value:g}")
+    factors = []
+    for output in record.outputs:
+        out = node(output)
+        lines += [f"cload_{out} {out} 0 1f", f"vg_{out} g_{out} 0 0", f"vd_{out} d_{out} 0 0"]
+        factors.append(f"(1-v(g_{out})+v(g_{out})*(v(d_{out})*u(v({out})-{vdd * HIGH:g})"
+                       f"+(1-v(d_{out}))*u({vdd * LOW:g}-v({out}))))")
+    lines.append("vtend tend 0 0")
+    lines.append(f"bdone done 0 v=u(time-v(tend))*{'*'.join(factors)}")
+
+    moved = dict(event.outputs)
+    start, end = (0.0, vdd) if event.edge == "rise" else (vdd, 0.0)
+    probes = [f"v({pin})"] + [f"v({node(o)})" for o in record.outputs] + ["i(vvdd)", "i(vvnw)", "i(vin)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for k, (slew, loads) in enumerate(points):
+        stop_ramp = START_S + ramp(slew)
+        lines.append(f"alter @vin[pwl] = [ 0 {start:g} {START_S:g} {start:g} {stop_ramp:.6g} {end:g} ]")
+        for output in record.outputs:
+            out = node(output)
+            lines.append(f"alter cload_{out} = {loads[output] * 1e-12:.6g}")
+            lines.append(f"alter vg_{out} dc = {int(output in moved)}")
+            lines.append(f"alter vd_{out} dc = {int(moved.get(output) == 'rise')}")
+        lines.append(f"alter vtend dc = {stop_ramp:.6g}")
+        lines.append("stop when v(done) > 0.5")
+        lines.append(f"tran {step(slew, loads, slopes):.4g} {stop_ramp + STOP_AFTER_S:.6g}")
+        lines.append(f"wrdata point{k}.txt {' '.join(probes)}")
+        lines += ["destroy all", "delete all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(cell, netlist, corner, record):
+    lines = header(cell, netlist, corner, record)
+    for name in record.inputs:
+        lines.append(f"v{node(name)} {node(name)} 0 0")
+    currents = " ".join(f"$&i(v{node(name)})" for name in ["vdd", "vnw"] + record.inputs)
+    lines.append(".control")
+    for k, levels in enumerate(itertools.product((0, 1), repeat=len(record.inputs))):
+        for name, value in zip(record.inputs, levels):
+            lines.append(f"alter v{node(name)} dc = {corner.vdd * value:g}")
+        lines.append("op")
+        lines.append(f'echo "state {k} {currents}"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# runs
+
+@dataclass
+class Run:
+    folder: Path
+    deck: str
+    netlist: str
+    seconds: float = 0.0
+
+
+def prepare(run):
+    run.folder.mkdir(parents=True, exist_ok=True)
+    for old in run.folder.glob("point*.txt"):
+        old.unlink()
+    init = (pdk_root() / SPICEINIT).read_text()
+    (run.folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    (run.folder / "cell.spice").write_text(run.netlist)
+    (run.folder / "deck.sp").write_text(run.deck)
+
+
+def ngspice(run):
+    """Runs one deck in its folder on one thread; core-seconds from the child's own usage."""
+    prepare(run)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with (run.folder / "deck.log").open("w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run.folder, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    run.seconds = usage.ru_utime + usage.ru_stime
+    text = (run.folder / "deck.log").read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines()
+              if line.lower().startswith("error") or "simulation(s) aborted" in line]
+    if process.returncode != 0 or errors:
+        raise CharacteriseError(f"ngspice failed in {run.folder}: "
+                                f"{errors[0] if errors else f'exit {process.returncode}'}")
+    return text
+
+
+def run_all(runs, workers):
+    if shutil.which("ngspice") is None:
+        raise CharacteriseError("ngspice is not on PATH")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(ngspice, runs))
+
+
+# measurement
+
+@dataclass
+class Point:
+    slew: float  # ns
+    loads: dict  # output -> pF
+    delays: dict = field(default_factory=dict)  # output -> ns
+    slews: dict = field(default_factory=dict)  # output -> ns
+    energy: float = 0.0  # pJ, less leakage and the loads' CV2
+    charge: float = 0.0  # pC into the input
+
+
+def last_crossing(times, values, level, edge, name):
+    found = crossings(times, values, level)
+    if not found:
+        raise CharacteriseError(f"{name} never crosses {level:.4g} V")
+    at, direction = found[-1]
+    if direction != edge:
+        raise CharacteriseError(f"{name} last crosses {level:.4g} V on a {direction}, not a {edge}")
+    return at
+
+
+def measure(path, event, slew, loads, vdd):
+    """Delay, slew and energy of one transient written by wrdata."""
+    waves = read_waveforms(path)
+    times = waves["time"]
+    pin = f"v({node(event.pin)})"
+    for name in [pin, "i(vvdd)", "i(vvnw)", "i(vin)"] + [f"v({node(o)})" for o, _ in event.outputs]:
+        if name not in waves:
+            raise CharacteriseError(f"{path}: no column {name}")
+    point = Point(slew, dict(loads))
+    start = last_crossing(times, waves[pin], MID * vdd, event.edge, f"{path}: {event.pin}")
+    for output, edge in event.outputs:
+        values = waves[f"v({node(output)})"]
+        label = f"{path}: {output}"
+        point.delays[output] = (last_crossing(times, values, MID * vdd, edge, label) - start) * 1e9
+        low = last_crossing(times, values, LOW * vdd, edge, label)
+        high = last_crossing(times, values, HIGH * vdd, edge, label)
+        point.slews[output] = abs(high - low) * 1e9
+
+    # energy from the supplies, less the first state's leakage and the charge left on rising loads; the
+    # run stops at the far threshold, so the charge that a rising load still takes from vdd is added
+    supply = [-(a + b) * vdd for a, b in zip(waves["i(vvdd)"], waves["i(vvnw)"])]
+    energy = integrate(times, supply) - supply[0] * (times[-1] - times[0])
+    for output, edge in event.outputs:
+        if edge == "rise":
+            load = loads[output] * 1e-12
+            energy += load * vdd * (vdd - waves[f"v({node(output)})"][-1]) - load * vdd * vdd
+    point.energy = energy * 1e12
+    point.charge = -integrate(times, waves["i(vin)"]) * 1e12
+    return point
+
+
+def integrate(times, values):
+    return sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]))
+
+
+def read_leakage(text, record, vdd):
+    """Leakage power per input state, pW: what every source at a high level gives, supplies and inputs."""
+    states = list(itertools.product((0, 1), repeat=len(record.inputs)))
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["state"]:
+            continue
+        if len(words) != 4 + len(record.inputs):
+            raise CharacteriseError(f"cannot read leakage line '{line.strip()}'")
+        try:
+            index, currents = int(words[1]), [float(word) for word in words[2:]]
+        except ValueError:
+            raise CharacteriseError(f"cannot read leakage line '{line.strip()}'") from None
+        if not 0 <= index < len(states):
+            raise CharacteriseError(f"leakage line for state {index}, which does not exist")
+        levels = (1, 1) + states[index]
+        found[index] = -sum(level * current for level, current in zip(levels, currents)) * vdd * 1e12
+    missing = [k for k in range(len(states)) if k not in found]
+    if missing:
+        raise CharacteriseError(f"no leakage for state {missing[0]}")
+    return {tuple(zip(record.inputs, state)): found[k] for k, state in enumerate(states)}
+
+
+# tables
+
+def slowest(points_by_event, output, edge):
+    """For each grid key, the event whose output edge is latest, and its point."""
+    chosen = {}
+    for event, points in points_by_event.items():
+        if (output, edge) not in event.outputs:
+            continue
+        for key, point in points.items():
+            best = chosen.get(key)
+            if best is None or point.delays[output] > best[1].delays[output]:
+                chosen[key] = (event, point)
+    return chosen
+
+
+# cells
+
+@dataclass
+class Model:
+    """Everything Liberty holds of one cell at one corner."""
+    cell: str
+    record: object
+    corner: Corner
+    area: float = 0.0
+    capacitance: dict = field(default_factory=dict)  # input -> {"all", "rise", "fall": pF, "range": (lo, hi)}
+    max_capacitance: dict = field(default_factory=dict)  # output -> pF
+    slopes: dict = field(default_factory=dict)  # output -> slew over load, ns/pF
+    plan: Plan = None
+    points: dict = field(default_factory=dict)  # event -> {(slew, loads key): Point}
+    leakage: dict = field(default_factory=dict)  # state -> pW
+    transients: int = 0
+    seconds: float = 0.0
+
+
+def loads_key(loads):
+    return tuple(sorted((name, round(value, 9)) for name, value in loads.items()))
+
+
+def read_area(cell, folders=("build/cells", "cells")):
+    for folder in folders:
+        path = Path(folder) / cell / f"{cell}.lef"
+        if path.is_file():
+            found = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.MULTILINE)
+            if not found:
+                raise CharacteriseError(f"{path} has no SIZE")
+            return round(float(found.group(1)) * float(found.group(2)), 4)
+    raise CharacteriseError(f"no LEF of {cell} under {' or '.join(folders)}")
+
+
+def read_netlist(cell, pattern=EXTRACTED):
+    path = Path(pattern.format(cell=cell))
+    if not path.is_file():
+        raise CharacteriseError(f"no extracted netlist {path} (run signoff extract first)")
+    return path.read_text()
+
+
+def event_folder(out, corner, cell, phase, event):
+    side = "".join(f"{name}{value}" for name, value in event.side)
+    return Path(out) / corner.name / cell / phase / f"{event.pin}_{event.edge}_{side or 'none'}"
+
+
+def probe_capacitance(models, out, workers):
+    """Pin capacitance at the probe point, and max_capacitance of every output."""
+    runs, owners = [], []
+    for model in models.values():
+        netlist = read_netlist(model.cell)
+        points = [(PROBE_SLEW_NS, {o: load for o in model.record.outputs}) for load in PROBE_LOADS_PF]
+        for event in events(model.record):
+            deck = transient_deck(model.cell, netlist, model.corner, model.record, event, points)
+            runs.append(Run(event_folder(out, model.corner, model.cell, "probe", event), deck, netlist))
+            owners.append((model, event, points))
+    run_all(runs, workers)
+
+    found = {}
+    for run, (model, event, points) in zip(runs, owners):
+        model.transients += len(points)
+        model.seconds += run.seconds
+        measured = [measure(run.folder / f"point{k}.txt", event, slew, loads, model.corner.vdd)
+                    for k, (slew, loads) in enumerate(points)]
+        found.setdefault(model.cell, []).append((event, measured))
+
+    for cell, results in found.items():
+        model = models[cell]
+        vdd = model.corner.vdd
+        for pin in model.record.inputs:
+            charges = [(event.edge, abs(points[0].charge) / vdd) for event, points in results if event.pin == pin]
+            model.capacitance[pin] = capacitance_summary(charges)
+        for output in model.record.outputs:
+            pairs = [(points[1].slews[output], points[2].slews[output]) for event, points in results
+                     if output in dict(event.outputs)]
+            model.max_capacitance[output] = slew_limited(pairs)
+            low, high = PROBE_LOADS_PF[1:]
+            model.slopes[output] = max((second - first) / (high - low) for first, second in pairs)
+
+    # carry outputs also drive the next slice's carry input over a routed jumper
+    carry_inputs = [model.capacitance[model.record.carry_in]["most"] for model in models.values()
+                    if model.record.carry_in]
+    for model in models.values():
+        carry = model.record.carry_out
+        if carry:
+            model.max_capacitance[carry] = min(model.max_capacitance[carry], carry_load(carry_inputs))
+
+
+def capacitance_summary(charges):
+    if not charges:
+        raise CharacteriseError("an input moves no output, so its capacitance is not measured")
+    values = [value for _, value in charges]
+    rise = [value for edge, value in charges if edge == "rise"]
+    fall = [value for edge, value in charges if edge == "fall"]
+    mean = lambda items: sum(items) / len(items)
+    return {"all": mean(values), "rise": mean(rise or values), "fall": mean(fall or values),
+            "rise_range": (min(rise or values), max(rise or values)),
+            "fall_range": (min(fall or values), max(fall or values)), "most": max(values)}
+
+
+def slew_limited(pairs, loads=PROBE_LOADS_PF[1:], limit=MAX_TRANSITION_NS, ceiling=KIT_MAX_CAPACITANCE_PF):
+    """Largest load whose slew stays within the limit, from slews at two loads in each side state; pF."""
+    if not pairs:
+        raise CharacteriseError("no transient moves this output")
+    low, high = loads
+    best = ceiling
+    for first, second in pairs:
+        if second <= limit:
+            continue
+        if second <= first:
+            raise CharacteriseError(f"slew falls from {first:.4g} to {second:.4g} ns as the load grows")
+        best = min(best, low + (limit - first) * (high - low) / (second - first))
+    if best <= LEAST_LOAD_PF:
+        raise CharacteriseError(f"the slew passes {limit} ns below {LEAST_LOAD_PF * 1e3:g} fF")
+    return math.floor(best * 1e5) / 1e5
+
+
+def carry_load(carry_inputs):
+    if not carry_inputs:
+        raise CharacteriseError("no carry input was measured, so a carry output has no max_capacitance")
+    return round(JUMPER_UM * WIRE_PF_PER_UM + max(carry_inputs), 5)
+
+
+def plan(model):
+    loads = {output: load_index(model.max_capacitance[output]) for output in model.record.outputs}
+    related = {output: (other, [loads[other][0], loads[other][-1]])
+               for output, other in model.record.related_output.items()}
+    return Plan(loads, related)
+
+
+def tables(models, out, workers):
+    runs, owners = [], []
+    for model in models.values():
+        netlist = read_netlist(model.cell)
+        model.plan = plan(model)
+        points = [point for slew in SLEWS_NS for point in model.plan.points(slew)]
+        for event in events(model.record):
+            deck = transient_deck(model.cell, netlist, model.corner, model.record, event, points, model.slopes)
+            runs.append(Run(event_folder(out, model.corner, model.cell, "tables", event), deck, netlist))
+            owners.append((model, event, points))
+        leak = Path(out) / model.corner.name / model.cell / "leakage"
+        runs.append(Run(leak, leakage_deck(model.cell, netlist, model.corner, model.record), netlist))
+        owners.append((model, None, None))
+    texts = run_all(runs, workers)
+
+    for run, text, (model, event, points) in zip(runs, texts, owners):
+        model.seconds += run.seconds
+        if event is None:
+            model.leakage = read_leakage(text, model.record, model.corner.vdd)
+            continue
+        model.transients += len(points)
+        model.points[event] = {
+            (slew, loads_key(loads)): measure(run.folder / f"point{k}.txt", event, slew, loads, model.corner.vdd)
+            for k, (slew, loads) in enumerate(points)}
+
+
+def characterise(names, corner_names=None, workers=1, out="build/char", library=LIBRARY, limits=LIMITS):
+    from . import liberty
+    corners = read_corners(limits)
+    if corner_names:
+        unknown = [name for name in corner_names if name not in {corner.name for corner in corners}]
+        if unknown:
+            raise CharacteriseError(f"no corner {unknown[0]} in {limits}")
+        corners = [corner for corner in corners if corner.name in corner_names]
+    if workers < 1:
+        raise CharacteriseError(f"{workers} workers")
+    summary = []
+    for corner in corners:
+        started = time.monotonic()
+        models = {}
+        for name in names:
+            try:
+                record = cells.record(name)
+            except ValueError as error:
+                raise CharacteriseError(str(error)) from None
+            models[name] = Model(name, record, corner, read_area(name))
+        probe_capacitance(models, out, workers)
+        tables(models, out, workers)
+        target = Path(library.format(corner=corner.name))
+        target.parent.mkdir(parents=True, exist_ok=True)
+        liberty.write(target, corner, list(models.values()))
+        for model in models.values():
+            summary.append({"corner": corner.name, "cell": model.cell, "transients": model.transients,
+                            "core_seconds": round(model.seconds, 1)})
+            print(f"{model.cell} at {corner.name}: {model.transients} transients, "
+                  f"{model.seconds / 60:.2f} core-minutes")
+        print(f"wrote {target} in {time.monotonic() - started:.0f} s")
+    report = Path(out) / "report.json"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(json.dumps(summary, indent=1) + "\n")
+    total = sum(item["core_seconds"] for item in summary) / 60
+    print(f"characterised {len(names)} cells at {len(corners)} corners: {total:.2f} core-minutes")
+    return summary
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sera characterise")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--corner", action="append", help="corner name (default: every corner of the limits)")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--out", default="build/char")
+    parser.add_argument("--lib", default=LIBRARY)
+    args = parser.parse_args(argv)
+    try:
+        characterise(args.cells, args.corner, args.jobs, args.out, args.lib)
+    except CharacteriseError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0

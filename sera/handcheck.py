@@ -1,0 +1,209 @@
+import argparse
+import itertools
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import cells, libread
+from .chain import ChainError, crossings, read_waveforms, subckt_ports
+from .characterise import (
+    JUMPER_UM,
+    MAX_TRANSITION_NS,
+    PROBE_SLEW_NS,
+    WIRE_PF_PER_UM,
+    CharacteriseError,
+    evaluate,
+    ngspice,
+    Run,
+)
+
+FIRST_EDGE_S = 0.1e-9
+WINDOW_S = 6e-9
+MOST_STEP_S = 2e-12
+SLEWS_AT = 2
+LOADS_AT = 2
+
+
+class CheckError(Exception):
+    pass
+
+
+def deck(cell, record, pin, side, loads, slew_ns, header, netlist_file, vdd):
+    """Both edges of one input in one side state, in a fixed window; written apart from the characteriser."""
+    ramp = slew_ns * 1e-9 / 0.6
+    first, second = FIRST_EDGE_S, FIRST_EDGE_S + WINDOW_S
+    ports = subckt_ports(Path(netlist_file).read_text(), cell)
+    supply = {"VDD": vdd, "VNW": vdd, "VSS": 0.0, "VPW": 0.0}
+    lines = [f"* hand check {cell} {pin}", f".include {header}", f".include {netlist_file}",
+             f"x1 {' '.join(f'n_{port.lower()}' for port in ports)} {cell}"]
+    for port in ports:
+        if port in supply:
+            lines.append(f"v{port.lower()} n_{port.lower()} 0 {supply[port]:g}")
+        elif port == pin:
+            lines.append(f"v{port.lower()} n_{port.lower()} 0 pwl(0 0 {first:.6g} 0 {first + ramp:.6g} {vdd:g} "
+                         f"{second:.6g} {vdd:g} {second + ramp:.6g} 0)")
+        elif port in side:
+            lines.append(f"v{port.lower()} n_{port.lower()} 0 {vdd * side[port]:g}")
+        else:
+            lines.append(f"c{port.lower()} n_{port.lower()} 0 {loads[port] * 1e-12:.6g}")
+    stop = second + WINDOW_S
+    probes = " ".join(f"v(n_{port.lower()})" for port in [pin] + record.outputs)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {MOST_STEP_S:.3g} {stop:.6g} 0 {MOST_STEP_S:.3g}", f"wrdata waves.txt {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def edges(path, record, pin, vdd):
+    """(input edge, output, output edge, delay ns, slew ns) for each output that follows each input edge."""
+    waves = read_waveforms(path)
+    times = waves["time"]
+    found = []
+    inputs = crossings(times, waves[f"v(n_{pin.lower()})"], vdd / 2)
+    if len(inputs) != 2:
+        raise CheckError(f"{path}: the input crosses {len(inputs)} times, not twice")
+    for k, (start, edge) in enumerate(inputs):
+        stop = inputs[k + 1][0] if k + 1 < len(inputs) else times[-1]
+        for output in record.outputs:
+            values = waves[f"v(n_{output.lower()})"]
+            inside = lambda level: [c for c in crossings(times, values, level) if start - 50e-12 < c[0] < stop]
+            middle = inside(vdd / 2)
+            if not middle:
+                continue
+            at, direction = middle[-1]
+            low = [c for c in inside(0.2 * vdd) if c[1] == direction]
+            high = [c for c in inside(0.8 * vdd) if c[1] == direction]
+            if not low or not high:
+                raise CheckError(f"{path}: {output} does not pass both slew thresholds")
+            found.append((edge, output, direction, (at - start) * 1e9, abs(high[-1][0] - low[-1][0]) * 1e9))
+    return found
+
+
+def simulate(cell, pins, loads, slew_ns, header, netlist_file, vdd, folder, workers):
+    record = cells.record(cell)
+    jobs = []
+    for pin in pins:
+        others = [name for name in record.inputs if name != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            tag = "".join(f"{name}{value}" for name, value in side.items())
+            run = Run(Path(folder) / cell / f"{pin}_{tag}_{len(jobs)}",
+                      deck(cell, record, pin, side, loads, slew_ns, header, netlist_file, vdd),
+                      Path(netlist_file).read_text())
+            jobs.append((pin, side, run))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(ngspice, [run for _, _, run in jobs]))
+    results = []
+    for pin, side, run in jobs:
+        for edge, output, direction, delay, slew in edges(run.folder / "waves.txt", record, pin, vdd):
+            results.append({"pin": pin, "side": side, "edge": edge, "output": output, "direction": direction,
+                            "delay": delay, "slew": slew})
+    return results
+
+
+# liberty
+
+def cell_group(library, cell):
+    return library.one("cell", cell)
+
+
+def arc(library, cell, output, pin, name):
+    pin_group = cell_group(library, cell).one("pin", output)
+    timing = [group for group in pin_group.find("timing") if group.attributes.get("related_pin") == pin]
+    if len(timing) != 1:
+        raise CheckError(f"{cell}: {len(timing)} arcs from {pin} to {output}")
+    return timing[0].one(name)
+
+
+def capacitance(library, cell, pin):
+    group = cell_group(library, cell).one("pin", pin)
+    ranges = [float(v) for key in ("rise_capacitance_range", "fall_capacitance_range")
+              for v in libread.numbers(group.complex[key][0])]
+    return max(ranges)
+
+
+def max_capacitance(library, cell, pin):
+    return float(cell_group(library, cell).one("pin", pin).attributes["max_capacitance"])
+
+
+# figures
+
+def slowest_state(library, header, netlist, vdd, folder, workers):
+    """Mirror slice, A to S rising: the table against the latest side state of a second simulation."""
+    table = arc(library, "sera_fa_mirror_1", "S", "A", "cell_rise")
+    index, _ = libread.table(table)
+    slew, load = index[0][SLEWS_AT], index[1][LOADS_AT]
+    found = simulate("sera_fa_mirror_1", ["A"], {"S": load, "CO": load}, slew, header, netlist, vdd, folder, workers)
+    delays = [item["delay"] for item in found if item["output"] == "S" and item["direction"] == "rise"]
+    if len(delays) != 4:
+        raise CheckError(f"{len(delays)} side states move S up from A, not 4")
+    value = libread.lookup(table, SLEWS_AT, LOADS_AT)
+    return {"mirror_a_s_rise_state_ratio": value / max(delays),
+            "mirror_a_s_rise_spread_ratio": max(delays) / min(delays)}
+
+
+def carry_load(library, header, netlist, vdd, folder, workers):
+    """Even slice, A to S falling at the heaviest and the lightest carry load of its three-dimensional table."""
+    table = arc(library, "sera_fa_even_1", "S", "A", "cell_fall")
+    index, _ = libread.table(table)
+    slew, load = index[0][SLEWS_AT], index[1][LOADS_AT]
+    heavy, light = index[2][-1], index[2][0]
+    figures = {}
+    simulated = {}
+    for name, carry in (("heavy", heavy), ("light", light)):
+        found = simulate("sera_fa_even_1", ["A"], {"S": load, "CON": carry}, slew, header, netlist, vdd,
+                         Path(folder) / name, workers)
+        delays = [item["delay"] for item in found if item["output"] == "S" and item["direction"] == "fall"]
+        if not delays:
+            raise CheckError("A never moves S down")
+        simulated[name] = max(delays)
+    table_heavy = libread.lookup(table, SLEWS_AT, LOADS_AT, len(index[2]) - 1)
+    table_light = libread.lookup(table, SLEWS_AT, LOADS_AT, 0)
+    figures["even_s_carry_load_ratio"] = table_heavy / simulated["heavy"]
+    figures["even_s_carry_load_added_ratio"] = (table_heavy - table_light) / (simulated["heavy"] - simulated["light"])
+    return figures
+
+
+def capacitance_limits(library, header, netlist, vdd, folder, workers):
+    """Odd slice S: the slew at its max_capacitance; carry outputs: the jumper and the largest carry input."""
+    limit = max_capacitance(library, "sera_fa_odd_1", "S")
+    record = cells.record("sera_fa_odd_1")
+    loads = {output: limit for output in record.outputs}
+    found = simulate("sera_fa_odd_1", record.inputs, loads, PROBE_SLEW_NS, header, netlist, vdd, folder, workers)
+    slews = [item["slew"] for item in found if item["output"] == "S"]
+    figures = {"odd_s_max_capacitance_slew_ratio": max(slews) / MAX_TRANSITION_NS}
+    carry_in = max(capacitance(library, cell, cells.record(cell).carry_in)
+                   for cell in ("sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1"))
+    hand = JUMPER_UM * WIRE_PF_PER_UM + carry_in
+    figures["even_con_max_capacitance_ratio"] = max_capacitance(library, "sera_fa_even_1", "CON") / hand
+    return figures
+
+
+def main(argv=None):
+    environment = os.environ
+    parser = argparse.ArgumentParser(prog="python3 -m sera.handcheck")
+    parser.add_argument("--lib", default="lib/sera_{corner}.lib")
+    args = parser.parse_args(argv)
+    try:
+        corner = environment["SIGNOFF_CORNER"]
+        vdd = float(environment["SIGNOFF_VDD"])
+        header, netlist, folder = (environment[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as error:
+        print(f"handcheck: ${error.args[0]} is not set; the bench runs under signoff", file=sys.stderr)
+        return 1
+    try:
+        library = libread.parse(Path(args.lib.format(corner=corner)).read_text())
+        workers = os.cpu_count() or 1
+        figures = {}
+        for check in (slowest_state, carry_load, capacitance_limits):
+            figures |= check(library, header, netlist, vdd, Path(folder) / check.__name__, workers)
+    except (CheckError, CharacteriseError, ChainError, libread.LibertyError, OSError, KeyError) as error:
+        print(f"handcheck: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,305 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from sera import cells, liberty
+from sera.characterise import (
+    JUMPER_UM,
+    MAX_TRANSITION_NS,
+    SLEWS_NS,
+    WIRE_PF_PER_UM,
+    CharacteriseError,
+    Corner,
+    Event,
+    Model,
+    Plan,
+    Point,
+    capacitance_summary,
+    carry_load,
+    evaluate,
+    events,
+    load_index,
+    loads_key,
+    measure,
+    read_corners,
+    read_leakage,
+    sense,
+    slew_limited,
+    transient_deck,
+)
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+VDD = 1.2
+STEP = 1e-12
+
+
+# logic
+
+def test_evaluate_follows_verilog():
+    majority = "(A & B) | (~CIN & (A ^ B))"
+    for a in (0, 1):
+        for b in (0, 1):
+            for c in (0, 1):
+                assert evaluate(majority, {"A": a, "B": b, "CIN": c}) == int(a + b + (1 - c) >= 2)
+                assert evaluate("~((A & B) | (CI & (A ^ B)))", {"A": a, "B": b, "CI": c}) == int(a + b + c < 2)
+
+
+@pytest.mark.parametrize("expression", ["A ^ Q", "A + B", "A ^ (B"])
+def test_evaluate_refuses(expression):
+    with pytest.raises(CharacteriseError):
+        evaluate(expression, {"A": 1, "B": 0})
+
+
+def test_events_and_senses_of_the_slices():
+    even = cells.record("sera_fa_even_1")
+    found = events(even)
+    assert len(found) == 24
+    assert all(dict(event.outputs).get("S") for event in found)
+    assert sum("CON" in dict(event.outputs) for event in found) == 12
+    assert sense(even, "A", "CON") == "negative_unate"
+    assert sense(even, "CI", "S") == "non_unate"
+    assert sense(cells.record("sera_fa_odd_1"), "CIN", "CO") == "negative_unate"
+    assert sense(cells.record("sera_fa_mirror_1"), "B", "CO") == "positive_unate"
+
+
+# loads
+
+def test_load_index_spans_to_max_capacitance():
+    assert load_index(0.3) == [0.001, 0.0234, 0.0648, 0.18, 0.3]
+    assert load_index(0.0129)[-1] == 0.0129
+
+
+def test_load_index_just_below_room():
+    with pytest.raises(CharacteriseError):
+        load_index(0.0128)
+
+
+def test_slew_limited_takes_the_least_load_in_either_order():
+    slow, fast = (1.0, 3.0), (0.5, 2.0)
+    first = slew_limited([slow, fast])
+    assert first == slew_limited([fast, slow])
+    assert first == pytest.approx(0.1 + 1.5074 * 0.2 / 2.0, abs=2e-5)
+
+
+def test_slew_limited_at_and_just_past_the_limit():
+    assert slew_limited([(1.0, MAX_TRANSITION_NS)]) == 0.3
+    assert slew_limited([(1.0, MAX_TRANSITION_NS + 0.001)]) < 0.3
+
+
+def test_slew_limited_refuses_a_falling_slew():
+    with pytest.raises(CharacteriseError):
+        slew_limited([(2.8, 2.6)])
+
+
+def test_carry_load_is_the_jumper_and_the_largest_carry_input():
+    assert carry_load([0.004, 0.011]) == pytest.approx(JUMPER_UM * WIRE_PF_PER_UM + 0.011, abs=1e-5)
+    assert carry_load([0.011, 0.004]) == carry_load([0.004, 0.011])
+    with pytest.raises(CharacteriseError):
+        carry_load([])
+
+
+def test_capacitance_summary():
+    summary = capacitance_summary([("rise", 0.010), ("fall", 0.014), ("rise", 0.012)])
+    assert summary["rise"] == pytest.approx(0.011)
+    assert summary["fall"] == pytest.approx(0.014)
+    assert summary["most"] == 0.014
+    with pytest.raises(CharacteriseError):
+        capacitance_summary([])
+
+
+def test_plan_points_of_a_related_output():
+    plan = Plan({"S": [1, 2, 3, 4, 5], "CON": [1, 6, 7, 8, 9]}, {"S": ("CON", [1, 9])})
+    points = plan.points(0.1)
+    assert len(points) == 14
+    assert (0.1, {"S": 3, "CON": 9}) in points
+    assert (0.1, {"S": 7, "CON": 7}) in points
+
+
+# corners
+
+def test_read_corners(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    assert read_corners(path) == [Corner("typ", "tt", 1.2, 25.0)]
+
+
+@pytest.mark.parametrize("text", ['kind = "cells"\n', '[[corner]]\nname = "typ"\nvdd = 1.2\ntemp = 25\n',
+                                  '[[corner]\nname = "typ"\n'])
+def test_read_corners_refuses(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(CharacteriseError):
+        read_corners(path)
+
+
+def test_read_corners_missing_file(tmp_path):
+    with pytest.raises(CharacteriseError):
+        read_corners(tmp_path / "none.toml")
+
+
+# measurement
+
+FALLING = Event("A", "rise", (("B", 1), ("CI", 0)), (("S", "fall"), ("CON", "fall")))
+
+
+def ramp(times, start, stop, low, high):
+    values = []
+    for time in times:
+        share = min(1.0, max(0.0, (time - start) / (stop - start)))
+        values.append(low + (high - low) * share)
+    return values
+
+
+def write_waves(path, columns):
+    names = list(columns)
+    lines = [" ".join(["time"] + names[1:])]
+    for row in zip(*columns.values()):
+        lines.append(" ".join(f"{value:.9e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def waves(s_fall=(200e-12, 300e-12), end=400e-12, s_edge="fall"):
+    times = [k * STEP for k in range(int(round(end / STEP)) + 1)]
+    s = ramp(times, *s_fall, VDD, 0.0) if s_edge == "fall" else ramp(times, *s_fall, 0.0, VDD)
+    supply = [-1e-3 if 200 <= k <= 210 else -1e-10 for k in range(len(times))]
+    return {"time": times,
+            "v(a)": ramp(times, 10e-12, 110e-12, 0.0, VDD),
+            "v(s)": s,
+            "v(con)": ramp(times, 100e-12, 140e-12, VDD, 0.0),
+            "i(vvdd)": supply,
+            "i(vvnw)": [0.0] * len(times),
+            "i(vin)": [-2e-5 if 10 <= k <= 110 else 0.0 for k in range(len(times))]}
+
+
+def test_measure_by_hand(tmp_path):
+    path = tmp_path / "point0.txt"
+    write_waves(path, waves())
+    point = measure(path, FALLING, 0.06, {"S": 0.001, "CON": 0.001}, VDD)
+    assert point.delays["S"] == pytest.approx(0.190, abs=1e-6)
+    assert point.slews["S"] == pytest.approx(0.060, abs=1e-6)
+    assert point.delays["CON"] == pytest.approx(0.060, abs=1e-6)
+    assert point.slews["CON"] == pytest.approx(0.024, abs=1e-6)
+    # 1 mA for 10 ps plus two 1 ps edges at half of it, at 1.2 V; falling loads take nothing
+    assert point.energy == pytest.approx(VDD * 1e-3 * 11e-12 * 1e12, rel=1e-6)
+    assert point.charge == pytest.approx(2e-5 * 101e-12 * 1e12, rel=1e-6)
+
+
+def test_measure_rising_load_energy(tmp_path):
+    path = tmp_path / "point0.txt"
+    columns = waves(s_edge="rise", s_fall=(200e-12, 400e-12), end=380e-12)
+    write_waves(path, columns)
+    event = Event("A", "rise", (("B", 0), ("CI", 0)), (("S", "rise"),))
+    load = 0.010
+    point = measure(path, event, 0.06, {"S": load, "CON": 0.001}, VDD)
+    left = columns["v(s)"][-1]
+    expected = VDD * 1e-3 * 11e-12 + load * 1e-12 * VDD * (VDD - left) - load * 1e-12 * VDD * VDD
+    assert point.energy == pytest.approx(expected * 1e12, abs=1e-8)
+
+
+def test_measure_output_that_never_switches(tmp_path):
+    path = tmp_path / "point0.txt"
+    columns = waves()
+    columns["v(s)"] = [VDD] * len(columns["time"])
+    write_waves(path, columns)
+    with pytest.raises(CharacteriseError, match="never crosses"):
+        measure(path, FALLING, 0.06, {"S": 0.001, "CON": 0.001}, VDD)
+
+
+def test_measure_output_last_moving_the_wrong_way(tmp_path):
+    path = tmp_path / "point0.txt"
+    columns = waves()
+    times = columns["time"]
+    columns["v(s)"] = [value if time < 350e-12 else VDD for time, value in zip(times, columns["v(s)"])]
+    write_waves(path, columns)
+    with pytest.raises(CharacteriseError, match="not a fall"):
+        measure(path, FALLING, 0.06, {"S": 0.001, "CON": 0.001}, VDD)
+
+
+def test_measure_missing_column(tmp_path):
+    path = tmp_path / "point0.txt"
+    columns = waves()
+    del columns["i(vin)"]
+    write_waves(path, columns)
+    with pytest.raises(CharacteriseError, match="no column"):
+        measure(path, FALLING, 0.06, {"S": 0.001, "CON": 0.001}, VDD)
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "short_row.txt", "no_header.txt", "missing.txt"])
+def test_measure_refuses_bad_files(name):
+    with pytest.raises(Exception) as error:
+        measure(CASES / name, FALLING, 0.06, {"S": 0.001, "CON": 0.001}, VDD)
+    assert error.type.__name__ in ("CharacteriseError", "ChainError")
+
+
+# leakage
+
+def test_read_leakage_counts_inputs_at_a_high_level():
+    record = SimpleNamespace(inputs=["A"])
+    text = "state 0 -1e-10 -1e-12 -5e-12\nstate 1 -2e-10 -1e-12 -5e-12\n"
+    found = read_leakage(text, record, VDD)
+    assert found[(("A", 0),)] == pytest.approx(1.01e-10 * VDD * 1e12)
+    assert found[(("A", 1),)] == pytest.approx(2.06e-10 * VDD * 1e12)
+
+
+@pytest.mark.parametrize("name", ["leakage_garbled.out", "leakage_short.out"])
+def test_read_leakage_refuses(name):
+    record = SimpleNamespace(inputs=["A", "B", "CI"])
+    with pytest.raises(CharacteriseError):
+        read_leakage((CASES / name).read_text(), record, VDD)
+
+
+# slowest side state
+
+XOR = SimpleNamespace(name="xor", inputs=["A", "B"], outputs=["Y"], functions={"Y": "A ^ B"},
+                      related_output={}, supplies=("VDD", "VSS", "VNW", "VPW"), bias=("VNW", "VPW"))
+
+
+def xor_model(first, second):
+    """Y rises from A rising with B = 0 (first) and from A falling with B = 1 (second)."""
+    loads = [0.001, 0.002, 0.003, 0.004, 0.005]
+    model = Model("xor", XOR, Corner("typ", "tt", VDD, 25), plan=Plan({"Y": loads}, {}))
+    rising = Event("A", "rise", (("B", 0),), (("Y", "rise"),))
+    falling = Event("A", "fall", (("B", 1),), (("Y", "rise"),))
+    for event, delay, slew in ((rising, first, 0.05), (falling, second, 0.07)):
+        model.points[event] = {(s, loads_key({"Y": load})): Point(s, {"Y": load}, {"Y": delay}, {"Y": slew}, 0.002)
+                               for s in SLEWS_NS for load in loads}
+    return model, rising, falling
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.2), (0.2, 0.1)])
+def test_slowest_side_state_in_both_orders(order):
+    model, rising, falling = xor_model(*order)
+    delay, slew, states = liberty.slowest(model, "A", "Y", "rise")
+    assert set(delay.values.values()) == {0.2}
+    assert set(slew.values.values()) == {0.07}
+    assert set(states.values()) == {rising if order[0] > order[1] else falling}
+    assert liberty.slowest(model, "A", "Y", "fall") is None
+
+
+def test_energy_is_shared_among_moved_outputs():
+    model, rising, _ = xor_model(0.1, 0.2)
+    table = liberty.energy(model, "A", "Y", "rise")
+    assert all(value == pytest.approx(0.002) for value in table.values.values())
+    shared = Event("A", "rise", (("B", 0),), (("Y", "rise"), ("Z", "fall")))
+    model.points[shared] = model.points.pop(rising)
+    table = liberty.energy(model, "A", "Y", "rise")
+    assert all(value == pytest.approx((0.001 + 0.002) / 2) for value in table.values.values())
+
+
+# decks
+
+def test_transient_deck_stops_each_point(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "ihp-sg13g2").mkdir()
+    record = cells.record("sera_fa_even_1")
+    netlist = ".subckt sera_fa_even_1 A B CI S CON VDD VSS VNW VPW\n.ends\n"
+    event = events(record)[0]
+    points = [(0.0186, {"S": 0.001, "CON": 0.001}), (2.5074, {"S": 0.3, "CON": 0.02})]
+    deck = transient_deck("sera_fa_even_1", netlist, Corner("typ", "tt", VDD, 25), record, event, points)
+    assert deck.count("stop when v(done) > 0.5") == 2
+    assert deck.count("\ntran ") == 2
+    assert "alter cload_s = 3e-13" in deck
+    with pytest.raises(CharacteriseError, match="ports"):
+        transient_deck("sera_fa_even_1", netlist.replace(" VPW", " VPW BODY"), Corner("typ", "tt", VDD, 25),
+                       record, event, points)
