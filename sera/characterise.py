@@ -38,11 +38,13 @@ WIRE_PF_PER_UM = 1.73072e-4
 LOW, MID, HIGH = 0.2, 0.5, 0.8
 RAMP_SHARE = HIGH - LOW
 START_S = 5e-12
-LEAST_STEP_S = 2e-12
-MOST_STEP_S = 20e-12
+FIRST_STEP_S = 2e-12
+TRTOL = 0.15
+CHGTOL = 1e-16
+
 # output slew over load that sizes the step before the probe has measured it, ns/pF
 FIRST_SLOPE = 2.0
-STEPS_A_WINDOW = 50
+STEPS_A_WINDOW = 20
 STOP_AFTER_S = 40e-9
 
 # the probe sets max_capacitance and the carry inputs' capacitance
@@ -219,11 +221,14 @@ def ramp(slew_ns):
     return slew_ns * 1e-9 / RAMP_SHARE
 
 
-def step(slew_ns, loads, slopes=None):
-    """Largest time step: a share of the input ramp and of the slowest output's expected slew."""
+def analysis(slew_ns, loads, stop, slopes=None):
+    """Options and tran line of one point. Steps follow the truncation error, which needs a charge tolerance
+    far below ngspice's default to see the small nodes of a cell: with the default a fast output edge inside
+    a slow ramp is crossed in one step."""
     slowest = max(loads[output] * (slopes or {}).get(output, FIRST_SLOPE) for output in loads)
     window = ramp(slew_ns) + slowest * 1e-9
-    return min(MOST_STEP_S, max(LEAST_STEP_S, window / STEPS_A_WINDOW))
+    return [f"option method=gear trtol={TRTOL:g} chgtol={CHGTOL:g}",
+            f"tran {FIRST_STEP_S:.4g} {stop:.6g} 0 {window / STEPS_A_WINDOW:.4g}"]
 
 
 def header(cell, netlist, corner, record):
@@ -276,7 +281,7 @@ def transient_deck(cell, netlist, corner, record, event, points, slopes=None):
             lines.append(f"alter vd_{out} dc = {int(moved.get(output) == 'rise')}")
         lines.append(f"alter vtend dc = {stop_ramp:.6g}")
         lines.append("stop when v(done) > 0.5")
-        lines.append(f"tran {step(slew, loads, slopes):.4g} {stop_ramp + STOP_AFTER_S:.6g}")
+        lines += analysis(slew, loads, stop_ramp + STOP_AFTER_S, slopes)
         lines.append(f"wrdata point{k}.txt {' '.join(probes)}")
         lines += ["destroy all", "delete all"]
     lines += [".endc", ".end"]
