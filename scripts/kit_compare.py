@@ -1,0 +1,80 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sera import libread  # noqa: E402
+
+KIT = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+# (our cell, output, input) against (kit cell, output, input); the kit chain takes its carry on B2 of a22oi
+ARCS = [
+    (("sera_fa_mirror_1", "S", "A"), ("sg13g2_xor2_1", "X", "A")),
+    (("sera_fa_even_1", "S", "A"), ("sg13g2_xor2_1", "X", "A")),
+    (("sera_fa_odd_1", "S", "A"), ("sg13g2_xor2_1", "X", "A")),
+    (("sera_fa_mirror_1", "CO", "CI"), ("sg13g2_a22oi_1", "Y", "B2")),
+    (("sera_fa_even_1", "CON", "CI"), ("sg13g2_a22oi_1", "Y", "B2")),
+    (("sera_fa_odd_1", "CO", "CIN"), ("sg13g2_a22oi_1", "Y", "B2")),
+]
+
+
+def between(points, value):
+    """Lower grid position and weight of value; values outside the index are refused."""
+    if not points[0] - 1e-12 <= value <= points[-1] + 1e-12:
+        raise ValueError(f"{value} lies outside the index {points[0]} to {points[-1]}")
+    for k in range(len(points) - 1):
+        if value <= points[k + 1] + 1e-12:
+            return k, (value - points[k]) / (points[k + 1] - points[k])
+    return len(points) - 2, 1.0
+
+
+def interpolate(group, slew, load, carry=None):
+    """Bilinear value of a two-dimensional table; a three-dimensional one is read at its carry point."""
+    index, _ = libread.table(group)
+    i, u = between(index[0], slew)
+    j, v = between(index[1], load)
+    extra = ()
+    if len(index) == 3:
+        if carry not in index[2]:
+            raise ValueError(f"carry load {carry} is not a point of {index[2]}")
+        extra = (index[2].index(carry),)
+    corners = [libread.lookup(group, i + a, j + b, *extra) for a in (0, 1) for b in (0, 1)]
+    return (corners[0] * (1 - u) * (1 - v) + corners[1] * (1 - u) * v + corners[2] * u * (1 - v)
+            + corners[3] * u * v)
+
+
+def default_arc(library, cell, output, pin):
+    group = library.one("cell", cell).one("pin", output)
+    timing = [t for t in group.find("timing") if t.attributes.get("related_pin") == pin and "when" not in t.attributes]
+    if len(timing) != 1:
+        raise ValueError(f"{cell}: {len(timing)} arcs without a condition from {pin} to {output}")
+    return timing[0]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 scripts/kit_compare.py")
+    parser.add_argument("--lib", default="lib/sera_{corner}.lib")
+    parser.add_argument("--corner", default="typ_1p20V_25C")
+    parser.add_argument("--slew", type=float, default=0.3294, help="input transition, ns")
+    args = parser.parse_args(argv)
+    ours = libread.parse(Path(args.lib.format(corner=args.corner)).read_text())
+    kit = libread.parse((Path(os.environ["PDK_ROOT"]) / KIT.format(corner=args.corner)).read_text())
+    print("| arc | kit arc | load (fF) | rise (ps) | kit rise (ps) | fall (ps) | kit fall (ps) |")
+    print("| --- | --- | --- | --- | --- | --- | --- |")
+    for (cell, output, pin), (kit_cell, kit_output, kit_pin) in ARCS:
+        arc = default_arc(ours, cell, output, pin)
+        index, _ = libread.table(arc.one("cell_rise"))
+        load = index[1][2]
+        carry = index[2][0] if len(index) == 3 else None
+        kit_arc = default_arc(kit, kit_cell, kit_output, kit_pin)
+        row = [f"{cell} {pin} to {output}", f"{kit_cell} {kit_pin} to {kit_output}", f"{load * 1e3:.1f}"]
+        for name in ("cell_rise", "cell_fall"):
+            row.append(f"{interpolate(arc.one(name), args.slew, load, carry) * 1e3:.1f}")
+            row.append(f"{interpolate(kit_arc.one(name), args.slew, load) * 1e3:.1f}")
+        print("| " + " | ".join(row) + " |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
