@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from . import build as builder
-from . import circuits
+from .cells import CELLS
 from .devices import DeviceError
 from .frame import RuleError
 from .layout import LayoutError
@@ -12,7 +12,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sera")
     commands = parser.add_subparsers(dest="command", required=True)
     make = commands.add_parser("build", help="layouts, netlists and views under build/")
-    make.add_argument("cells", nargs="*", help=f"cells to build (default: {' '.join(circuits.CELLS)})")
+    make.add_argument("cells", nargs="*", help=f"cells to build (default: {' '.join(CELLS)})")
     make.add_argument("--out", default="build")
     make.add_argument("--pitch", type=float, help="slice pitch in um, a multiple of the 1.44 um site")
     make.add_argument("--drive", type=int, default=1)

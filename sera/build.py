@@ -3,7 +3,8 @@ import shutil
 import time
 from pathlib import Path
 
-from . import circuits, layout, ringcheck, tiecheck, views
+from . import circuits, ringcheck, tiecheck, views
+from .cells import CELLS, SLICE_KINDS, cell_name, parse_name, record
 from .frame import FRAME, load_rules
 
 
@@ -17,8 +18,7 @@ def least_width(circuit, frame=FRAME):
 
 
 def default_pitch(drive=1, fingers=None, size=None):
-    return max(least_width(circuits.build(circuits.cell_name(kind, drive), fingers, size))
-               for kind in circuits.SLICE_KINDS)
+    return max(least_width(record(cell_name(kind, drive)).circuit(fingers, size)) for kind in SLICE_KINDS)
 
 
 def cell_names(cells, drive):
@@ -26,14 +26,14 @@ def cell_names(cells, drive):
     if drive < 1:
         raise BuildError(f"drive {drive} is below the least drive, 1")
     names = []
-    for name in cells or circuits.CELLS:
+    for name in cells or CELLS:
         try:
-            kind, given = circuits.parse_name(name)
+            kind, given = parse_name(name)
         except ValueError as error:
             raise BuildError(str(error)) from None
         if given != 1 and given != drive:
             raise BuildError(f"{name} is a drive-{given} cell, but the drive is {drive}")
-        names.append(circuits.cell_name(kind, drive))
+        names.append(cell_name(kind, drive))
     return names
 
 
@@ -45,8 +45,9 @@ def check_parameters(cells, pitch, drive, fingers):
     if round(pitch * 1000) % site:
         raise BuildError(f"pitch {pitch:g} um is not a multiple of the {FRAME.site_width:g} um site")
     for name in cells:
-        if name != circuits.ENDCAP:
-            least = least_width(circuits.build(name, fingers))
+        cell = record(name)
+        if cell.sites is None:
+            least = least_width(cell.circuit(fingers))
             if pitch < least - 1e-9:
                 raise BuildError(f"pitch {pitch:g} um is too small for {name}; the least pitch is {least:g} um")
 
@@ -64,20 +65,11 @@ def write_atomic(target, write):
 
 def build_cell(name, out, pitch, fingers=None):
     out = Path(out)
-    circuit = circuits.build(name, fingers)
-    if name == "sera_endcap":
-        canvas = layout.endcap(name, FRAME.endcap_sites * FRAME.site_width)
-        pins = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "VNW": ("INOUT", "POWER")}
-    else:
-        drawn = layout.SliceLayout(circuit, pitch, out / "devices")
-        canvas = drawn.draw()
-        if drawn.ahead:
-            print(f"note: {name}: {', '.join(drawn.ahead)} routed ahead of the carry nets, "
-                  "which are not shielded from them")
-        pins = {pin: ("INPUT", "SIGNAL") for pin in circuit.inputs}
-        pins |= {pin: ("OUTPUT", "SIGNAL") for pin in circuit.outputs}
-        pins |= {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
-                 "VNW": ("INOUT", "POWER"), "VPW": ("INOUT", "GROUND")}
+    cell = record(name)
+    circuit = cell.circuit(fingers)
+    canvas, ahead = cell.draw(circuit, pitch, out / "devices")
+    if ahead:
+        print(f"note: {name}: {', '.join(ahead)} routed ahead of the carry nets, which are not shielded from them")
 
     # the ring and tie checks run on the file as written, before it takes the real name
     gds = out / "gds" / f"{name}.gds"
@@ -96,13 +88,9 @@ def build_cell(name, out, pitch, fingers=None):
         temporary.unlink(missing_ok=True)
 
     views_dir = out / "cells" / name
-    write_atomic(views_dir / f"{name}.cdl", lambda path: path.write_text(circuits.cdl(circuit)))
-    views.write_cell_lef(gds, name, views_dir / f"{name}.lef", pins,
-                         cell_class="CORE WELLTAP" if name == "sera_endcap" else "CORE")
-    if name == "sera_endcap":
-        views.write_endcap_verilog(views_dir / f"{name}.v", name)
-    else:
-        views.write_slice_verilog(views_dir / f"{name}.v", name)
+    write_atomic(views_dir / f"{name}.cdl", lambda path: path.write_text(circuits.cdl(circuit, ports=cell.ports)))
+    views.write_record_lef(gds, cell, views_dir / f"{name}.lef")
+    views.write_record_verilog(views_dir / f"{name}.v", cell)
     return gds
 
 

@@ -119,8 +119,6 @@ class Frame:
     endcap_tie_span: tuple = (1.0, 6.0)
     endcap_vnw_tie_span: tuple = (1.0, 5.8)
     pin_rows: range = range(6, 10)
-    # Metal2 pin columns; negative counts from the right edge
-    pin_columns: tuple = (("carry_in", 0), ("A", 2), ("B", -3), ("S", -2), ("carry_out", -1))
 
     def column_positions(self, width):
         left = [round((2 + index) * self.track_pitch, 3) for index in range(self.end_columns)]
@@ -198,10 +196,6 @@ class Frame:
                         problems.append(f"{name} {kind} finger {width:g} um is above the largest "
                                         f"{kind} finger of the frame, {largest[kind]:g} um")
         return problems
-
-    def pin_column(self, role, columns):
-        index = dict(self.pin_columns)[role]
-        return index if index >= 0 else columns + index
 
 
 

@@ -141,7 +141,8 @@ def orient(row):
 
 
 class SliceLayout:
-    def __init__(self, circuit, width, cache, frame=FRAME, seed=1):
+    def __init__(self, cell, circuit, width, cache, frame=FRAME, seed=1):
+        self.cell = cell
         self.circuit = circuit
         self.width = width
         self.frame = frame
@@ -292,10 +293,11 @@ class SliceLayout:
             if row >= f.vnw_tie_row:
                 fixed[(M2, tap, row)] = "VNW"
         self.pins = {}
-        inputs, outputs = self.circuit.inputs, self.circuit.outputs
-        roles = {"carry_in": inputs[2], "A": inputs[0], "B": inputs[1], "S": outputs[0], "carry_out": outputs[1]}
-        for role, name in roles.items():
-            column = f.pin_column(role, self.columns)
+        ends = set(range(f.end_columns)) | set(range(self.columns - f.end_columns, self.columns))
+        for name, index in self.cell.columns.items():
+            column = index if index >= 0 else self.columns + index
+            if column not in ends or column == tap or column in self.pins.values():
+                raise LayoutError(f"{self.circuit.name}: pin {name} on column {index} is not on a free end column")
             self.pins[name] = column
             for row in f.pin_rows:
                 fixed[(M2, column, row)] = name
@@ -318,8 +320,10 @@ class SliceLayout:
             row = f.gate_rows[index % 2]
             gates.append([x, net, row, n_top, p_bottom, device, {(M2, left, row), (M2, left + 1, row)}])
 
-        carry_stage = next(t.drain for t in self.circuit.transistors() if t.name == "MN1")
-        self.carry_nets = [roles["carry_in"], roles["carry_out"]] + ([carry_stage] if carry_stage != roles["carry_out"] else [])
+        carry_stage = self.circuit.carry_stage
+        self.carry_nets = [net for net in (self.cell.carry_in, self.cell.carry_out) if net]
+        if carry_stage and carry_stage not in self.carry_nets:
+            self.carry_nets.append(carry_stage)
 
         # the carry stage's output joins its nmos and pmos strips on Metal2 where they share a column
         self.pieces = []

@@ -5,6 +5,7 @@ import pytest
 
 from sera import build as builder
 from sera import circuits
+from sera.cells import record
 from sera.frame import UM
 
 WIDTH = 14.4
@@ -111,7 +112,8 @@ def test_endcap_substrate_tie_clears_the_nbulay(read):
 @pytest.mark.parametrize("name, carry", [("sera_fa_even_1", "CON"), ("sera_fa_odd_1", "CO"), ("sera_fa_mirror_1", "COB")])
 def test_carry_output_strips_join_on_one_column(name, carry):
     from sera.layout import SliceLayout
-    drawn = SliceLayout(circuits.build(name), WIDTH, REPO_DEVICES)
+    cell = record(name)
+    drawn = SliceLayout(cell, cell.circuit(), WIDTH, REPO_DEVICES)
     drawn.draw()
     assert drawn.ahead == []
     assert carry in drawn.carry_nets and drawn.carry_nets[0] in ("CI", "CIN")

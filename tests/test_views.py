@@ -7,17 +7,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from sera.cells import SLICES, record
 from sera.frame import LAYERS, UM
-from sera.views import (
-    ENDCAP_SUPPLIES,
-    FUNCTIONS,
-    INPUTS,
-    write_cell_lef,
-    write_endcap_verilog,
-    write_site_lef,
-    write_slice_verilog,
-    write_verilog,
-)
+from sera.views import write_cell_lef, write_record_verilog, write_site_lef, write_verilog
 
 CASES = Path(__file__).parent / "cases" / "views"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
@@ -364,12 +356,11 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("cell", [f"{kind}_1" for kind in sorted(FUNCTIONS)])
+@pytest.mark.parametrize("cell", SLICES)
 def test_slice_truth_table(tmp_path, cell):
-    inputs = list(INPUTS[cell[:-2]])
-    outputs = list(FUNCTIONS[cell[:-2]])
+    inputs, outputs = record(cell).inputs, record(cell).outputs
     model = tmp_path / f"{cell}.v"
-    write_slice_verilog(model, cell)
+    write_record_verilog(model, record(cell))
     bench = tmp_path / "tb.v"
     bench.write_text(bench_source(cell, inputs, outputs))
     result = iverilog(tmp_path, [model, bench], "tb")
@@ -393,7 +384,7 @@ def test_slice_truth_table(tmp_path, cell):
 
 def test_verilog_layout(tmp_path):
     path = tmp_path / "sera_fa_odd_1.v"
-    write_slice_verilog(path, "sera_fa_odd_1", generator="test_views")
+    write_record_verilog(path, record("sera_fa_odd_1"), generator="test_views")
     lines = path.read_text().splitlines()
     assert lines[0].startswith("//") and "generated" in lines[0] and "test_views" in lines[0]
     assert lines[1] == "`timescale 1ns/1ps"
@@ -405,13 +396,13 @@ def test_verilog_layout(tmp_path):
 
 def test_endcap_verilog(tmp_path):
     path = tmp_path / "sera_endcap.v"
-    write_endcap_verilog(path)
+    write_record_verilog(path, record("sera_endcap"))
     text = path.read_text()
     assert "module sera_endcap (VDD, VSS, VNW);" in text
     assert "assign" not in text and "input" not in text and "output" not in text
-    assert [line.split()[1].rstrip(";") for line in text.splitlines() if line.strip().startswith("inout")] == list(
-        ENDCAP_SUPPLIES
-    )
+    assert [line.split()[1].rstrip(";") for line in text.splitlines() if line.strip().startswith("inout")] == [
+        "VDD", "VSS", "VNW"
+    ]
     result = iverilog(tmp_path, [path], "sera_endcap")
     assert result.returncode == 0, result.stdout + result.stderr
 

@@ -1,0 +1,276 @@
+import re
+from dataclasses import dataclass, field
+from typing import Callable
+
+from . import circuits, layout
+from .circuits import Circuit, core_strips, inverter, mirror_core
+from .frame import FRAME
+
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
+TOKEN = re.compile(r"\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|[A-Za-z_][A-Za-z0-9_$]*|\d+")
+
+DIRECTIONS = ("input", "output", "inout")
+USES = ("signal", "power", "ground")
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str
+    use: str = "signal"
+
+    def __post_init__(self):
+        if self.direction not in DIRECTIONS:
+            raise ValueError(f"port {self.name}: direction {self.direction!r} is not one of {', '.join(DIRECTIONS)}")
+        if self.use not in USES:
+            raise ValueError(f"port {self.name}: use {self.use!r} is not one of {', '.join(USES)}")
+
+
+SUPPLIES = (Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"),
+            Port("VNW", "inout", "power"), Port("VPW", "inout", "ground"))
+
+
+def check_functions(cell, inputs, outputs, functions):
+    if set(functions) != set(outputs):
+        raise ValueError(f"{cell}: functions given for {sorted(functions)} but the outputs are {sorted(outputs)}")
+    for output, expression in functions.items():
+        names = {token for token in TOKEN.findall(expression) if IDENTIFIER.fullmatch(token)}
+        unknown = names - set(inputs)
+        if unknown:
+            raise ValueError(f"{cell}: {output} uses {', '.join(sorted(unknown))}, which are not inputs")
+
+
+# layout builders
+
+def draw_slice(cell, circuit, pitch, cache):
+    drawn = layout.SliceLayout(cell, circuit, pitch, cache)
+    return drawn.draw(), drawn.ahead
+
+
+def draw_endcap(cell, circuit, pitch, cache):
+    return layout.endcap(cell.name, cell.sites * FRAME.site_width), []
+
+
+@dataclass(frozen=True, eq=False)
+class Kind:
+    """Ports, logic and builders of one kind of cell, shared by all its drives."""
+    name: str
+    inputs: tuple
+    outputs: tuple
+    # output: Verilog expression over the inputs
+    functions: dict
+    # signal pin: Metal2 end column, negative from the right edge
+    columns: dict
+    # fills the devices of a Circuit: (circuit, drive, fingers, sizing)
+    circuit: Callable = None
+    # (record, circuit, pitch, device cache) -> (canvas, nets routed ahead of the carry nets)
+    draw: Callable = draw_slice
+    supplies: tuple = SUPPLIES
+    bias: tuple = ("VNW", "VPW")
+    carry_in: str = None
+    carry_out: str = None
+    # output: the other output whose load changes its delay
+    related_output: dict = field(default_factory=dict)
+    # the name ends in the drive
+    sized: bool = True
+    # width of its own in sites; a slice takes the pitch
+    sites: int = None
+    lef_class: str = "CORE"
+
+    def __post_init__(self):
+        signals = list(self.inputs) + list(self.outputs)
+        names = signals + [port.name for port in self.supplies]
+        for name in names:
+            if not IDENTIFIER.fullmatch(name):
+                raise ValueError(f"{self.name}: port {name!r} is not a Verilog identifier")
+        twice = sorted({name for name in names if names.count(name) > 1})
+        if twice:
+            raise ValueError(f"{self.name}: port {', '.join(twice)} appears twice")
+        check_functions(self.name, self.inputs, self.outputs, self.functions)
+        if set(self.columns) != set(signals):
+            raise ValueError(f"{self.name}: pin columns given for {sorted(self.columns)} "
+                             f"but the signal pins are {sorted(signals)}")
+        if len(set(self.columns.values())) != len(self.columns):
+            raise ValueError(f"{self.name}: two pins share a column in {self.columns}")
+        if self.carry_in not in (None, *self.inputs):
+            raise ValueError(f"{self.name}: carry in {self.carry_in} is not an input")
+        if self.carry_out not in (None, *self.outputs):
+            raise ValueError(f"{self.name}: carry out {self.carry_out} is not an output")
+        for output, other in self.related_output.items():
+            if output not in self.outputs or other not in self.outputs:
+                raise ValueError(f"{self.name}: related outputs {output} and {other} are not both outputs")
+        unknown = set(self.bias) - {port.name for port in self.supplies}
+        if unknown:
+            raise ValueError(f"{self.name}: bias pin {', '.join(sorted(unknown))} is not a supply")
+
+
+@dataclass(frozen=True)
+class Record:
+    """One cell: a kind at a drive."""
+    definition: Kind
+    drive: int = 1
+
+    @property
+    def name(self):
+        return f"{self.kind}_{self.drive}" if self.definition.sized else self.kind
+
+    @property
+    def kind(self):
+        return self.definition.name
+
+    @property
+    def inputs(self):
+        return list(self.definition.inputs)
+
+    @property
+    def outputs(self):
+        return list(self.definition.outputs)
+
+    @property
+    def supplies(self):
+        return [port.name for port in self.definition.supplies]
+
+    @property
+    def ports(self):
+        return ([Port(name, "input") for name in self.inputs] + [Port(name, "output") for name in self.outputs]
+                + list(self.definition.supplies))
+
+    @property
+    def functions(self):
+        return {output: self.definition.functions[output] for output in self.outputs}
+
+    @property
+    def columns(self):
+        return dict(self.definition.columns)
+
+    @property
+    def carry_in(self):
+        return self.definition.carry_in
+
+    @property
+    def carry_out(self):
+        return self.definition.carry_out
+
+    @property
+    def related_output(self):
+        return dict(self.definition.related_output)
+
+    @property
+    def bias(self):
+        return tuple(self.definition.bias)
+
+    @property
+    def has_logic(self):
+        return bool(self.definition.functions)
+
+    @property
+    def sites(self):
+        return self.definition.sites
+
+    @property
+    def lef_class(self):
+        return self.definition.lef_class
+
+    def circuit(self, fingers=None, size=None):
+        """Circuit at this drive; fingers sets the carry stage's count."""
+        circuit = Circuit(self.name, self.inputs, self.outputs, supplies=tuple(self.supplies))
+        if self.definition.circuit is not None:
+            self.definition.circuit(circuit, self.drive, fingers, size or circuits.SIZING)
+            missing = set(self.inputs + self.outputs) - circuit.nets()
+            if missing:
+                raise ValueError(f"{self.name}: no device on port {', '.join(sorted(missing))}")
+        return circuit
+
+    def draw(self, circuit, pitch, cache):
+        return self.definition.draw(self, circuit, pitch, cache)
+
+
+# circuit builders
+
+def carry_fingers(drive, fingers, size):
+    """Fingers of the ripple pairs and of the generate pairs; a count given sets both."""
+    generate = size.generate[2] * drive if fingers is None else None
+    return fingers or size.carry_fingers * drive, generate
+
+
+def mirror_slice(circuit, drive, fingers, size):
+    fingers, generate = carry_fingers(drive, fingers, size)
+    core = mirror_core("A", "B", "CI", "SB", "COB", size=size, fingers=fingers, generate_fingers=generate)
+    outputs = [inverter("13", "SB", "S", size, drive),
+               inverter("14", "COB", "CO", size, drive, size.carry_inverter)]
+    circuit.columns = core + outputs
+    split = size.carry_inverter != (size.inverter_n, size.inverter_p)
+    circuit.order = core_strips(core, size) + ([[outputs[0]], [outputs[1]]] if split else [outputs])
+    circuit.carry_stage = "COB"
+
+
+def even_slice(circuit, drive, fingers, size):
+    fingers, generate = carry_fingers(drive, fingers, size)
+    core = mirror_core("A", "B", "CI", "SB", "CON", size=size, fingers=fingers, generate_fingers=generate)
+    output = [inverter("13", "SB", "S", size, drive)]
+    circuit.columns = core + output
+    circuit.order = core_strips(core, size) + [output]
+    circuit.carry_stage = "CON"
+
+
+def odd_slice(circuit, drive, fingers, size):
+    fingers, generate = carry_fingers(drive, fingers, size)
+    # self-dual core: fed with inverted operands and carry it gives true S and CO
+    inputs = [inverter("13", "A", "AN", size, drive), inverter("14", "B", "BN", size, drive)]
+    core = mirror_core("AN", "BN", "CIN", "S", "CO", size=size, fingers=fingers, generate_fingers=generate)
+    circuit.columns = inputs + core
+    circuit.order = [inputs] + core_strips(core, size)
+    circuit.carry_stage = "CO"
+
+
+# cells
+
+MIRROR = Kind(
+    "sera_fa_mirror", ("A", "B", "CI"), ("S", "CO"),
+    {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"},
+    {"CI": 0, "A": 2, "B": -3, "S": -2, "CO": -1},
+    mirror_slice, carry_in="CI", carry_out="CO")
+
+EVEN = Kind(
+    "sera_fa_even", ("A", "B", "CI"), ("S", "CON"),
+    {"S": "A ^ B ^ CI", "CON": "~((A & B) | (CI & (A ^ B)))"},
+    {"CI": 0, "A": 2, "B": -3, "S": -2, "CON": -1},
+    even_slice, carry_in="CI", carry_out="CON", related_output={"S": "CON"})
+
+ODD = Kind(
+    "sera_fa_odd", ("A", "B", "CIN"), ("S", "CO"),
+    {"S": "A ^ B ^ ~CIN", "CO": "(A & B) | (~CIN & (A ^ B))"},
+    {"CIN": 0, "A": 2, "B": -3, "S": -2, "CO": -1},
+    odd_slice, carry_in="CIN", carry_out="CO", related_output={"S": "CO"})
+
+END_CAP = Kind(
+    "sera_endcap", (), (), {}, {}, draw=draw_endcap, supplies=SUPPLIES[:3], bias=("VNW",),
+    sized=False, sites=FRAME.endcap_sites, lef_class="CORE WELLTAP")
+
+KINDS = {kind.name: kind for kind in (MIRROR, EVEN, ODD, END_CAP)}
+
+# the library as built by default, at drive 1
+SLICE_KINDS = (MIRROR.name, EVEN.name, ODD.name)
+ENDCAP = END_CAP.name
+CELLS = tuple(f"{kind}_1" for kind in SLICE_KINDS) + (ENDCAP,)
+SLICES = CELLS[:3]
+
+
+def cell_name(kind, drive=1):
+    sized = KINDS[kind].sized if kind in KINDS else True
+    return f"{kind}_{drive}" if sized else kind
+
+
+def parse_name(name):
+    """(kind, drive) of a cell name; the names of sized kinds end in their drive."""
+    if name in KINDS and not KINDS[name].sized:
+        return name, 1
+    kind, _, drive = name.rpartition("_")
+    if kind not in KINDS or not KINDS[kind].sized or not drive.isdigit() or int(drive) < 1:
+        raise ValueError(f"unknown cell '{name}'; known cells: {', '.join(CELLS)}, or a slice at another drive")
+    return kind, int(drive)
+
+
+def record(name):
+    kind, drive = parse_name(name)
+    return Record(KINDS[kind], drive)
