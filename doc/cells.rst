@@ -1,7 +1,7 @@
 Cells
 =====
 
-The library holds three full-adder slices and an end cap in this release. All three slices are built around one 24-transistor mirror core and differ only in the inverters placed around it. The circuits are described in ``sera/circuits.py``, and the CDL and the layout of each cell are both written from that description.
+The library holds three full-adder slices and an end cap in this release. All three slices are built around one 24-transistor mirror core and differ only in the inverters placed around it. Each cell is defined once, by its record in ``sera/cells.py``, and its CDL, layout, LEF and Verilog are all written from that record. The device generators that the slices share (the mirror core, the inverters and the sizing record) are in ``sera/circuits.py``.
 
 Mirror core
 -----------
@@ -132,6 +132,43 @@ The supply ports are the same for every slice. The end cap has VDD, VSS and VNW,
      - Metal4 strap
      - GROUND
      - 0 V
+
+Cell records
+------------
+
+A cell kind is defined by a ``Kind`` in ``sera/cells.py``, which holds its ports, its logic functions, the Metal2 column of each signal pin, its carry pins and its circuit and layout builders. Every drive of a kind shares that definition. ``record(name)`` gives the record of one cell (``record("sera_fa_even_1")``), and raises ValueError for a name that is not a known kind at a legal drive. The names of the slices end in their drive, and the end cap has no drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Contents
+   * - name, kind, drive
+     - sera_fa_even_1, sera_fa_even, 1
+   * - inputs, outputs
+     - signal pins in port order
+   * - supplies
+     - VDD, VSS, VNW and VPW (the end cap VDD, VSS and VNW)
+   * - ports
+     - ``Port(name, direction, use)`` in CDL and Verilog order: inputs, outputs, supplies. The direction is input, output or inout, and the use is signal, power or ground.
+   * - functions
+     - Verilog expression of each output over the inputs
+   * - columns
+     - Metal2 pin column of each signal pin, negative values counted from the right edge
+   * - carry_in, carry_out
+     - carry pins, None in a cell without a carry chain
+   * - related_output
+     - the outputs whose delay depends on the load of another output: S on CON in the even slice and S on CO in the odd slice. The mirror slice buffers its carry output and has none.
+   * - bias
+     - VNW and VPW (the end cap VNW)
+   * - has_logic
+     - false for the end cap
+   * - circuit(fingers, size)
+     - the circuit at the record's drive, as ``circuits.build`` gives it
+
+A definition is checked when it is made. It is refused when an output has no function, a function reads a name that is not an input, a signal pin has no column, two pins share a column, the carry in is not an input or the carry out not an output, or a bias pin is not a supply. The layout refuses a pin column that is not a free end column, because column 1 carries the VPW and VNW taps.
+
+A new cell is added in ``sera/cells.py`` alone. Its circuit builder fills the devices of a ``Circuit`` (``columns``, ``order`` and, for a carry chain, ``carry_stage``), and it is drawn in the slice frame unless it names a layout builder of its own. The kind is entered in ``KINDS``, and it is built by default only if its name is also in ``CELLS``. The tests define a two-input NAND and a half adder this way (``tests/test_cells.py``) and build their CDL, layout, LEF and Verilog without adding them to ``CELLS``.
 
 Device sizes
 ------------
@@ -324,7 +361,7 @@ Pairs of other widths cannot share diffusion, so the carry stage forms two runs.
 
 Every device is drawn by the kit's Magic device generator, without gate contacts and without vias, and neighbouring legs of a run overlap on their shared strip. The layout joins each NMOS gate to its PMOS gate in poly across the well edge and puts one poly contact on it at the height of Metal3 row 7 or 8, in turn along the row, with Metal1 to a Via1 on one of the two columns beside the gate. Source and drain strips are on Metal1. A strip on VSS or VDD runs on Metal1 straight to its rail, and every other strip reaches a Metal2 column through a Via1. The signal nets are then wired on Metal2 columns and Metal3 rows by the generator's grid router (``sera/router.py``), which keeps one free node between two nets on a track.
 
-The carry nets are wired first and kept short. They are the carry in, the carry out and, in the mirror slice, the carry stage's output COB. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. The router keeps the carry nets ahead of every other net for the first half of its retries. Only after that may it route a failed net before them, and the build then names that net in a note, because the carry nets are not shielded from it. The drive-1 cells route without such a note, while at drive 2 and 3 and at other finger counts the odd slice, and at some the even slice, print one. On the extracted netlists of the even slice the wiring capacitance of the carry nets fell from 7.7 fF (CON) and 4.6 fF (CI) at the first layout to 4.7 fF and 3.3 fF (``signoff extract`` of the present cells).
+The carry nets are wired first and kept short. They are the carry in and the carry out of the cell's record and, in the mirror slice, the carry stage's output COB. A cell without carry pins has fewer of them. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. The router keeps the carry nets ahead of every other net for the first half of its retries. Only after that may it route a failed net before them, and the build then names that net in a note, because the carry nets are not shielded from it. The drive-1 cells route without such a note, while at drive 2 and 3 and at other finger counts the odd slice, and at some the even slice, print one. On the extracted netlists of the even slice the wiring capacitance of the carry nets fell from 7.7 fF (CON) and 4.6 fF (CI) at the first layout to 4.7 fF and 3.3 fF (``signoff extract`` of the present cells).
 
 Every layout that the build writes passes the ring check (``sera/ringcheck.py``) and the tie check (``sera/tiecheck.py``) before it takes its name.
 

@@ -73,7 +73,7 @@ Frame values
 Pins
 ----
 
-The carry in and A are counted from the left edge, and B, S and the carry out from the right edge. At one pitch every slice type therefore has its pins on the same columns, and every pin lies on a multiple of 0.48 um.
+Each signal pin lies on one of the end columns, which the cell's record gives (``sera/cells.py``). In the full-adder slices the carry in and A are counted from the left edge, and B, S and the carry out from the right edge. At one pitch every slice type therefore has its pins on the same columns, and every pin lies on a multiple of 0.48 um.
 
 .. list-table::
    :header-rows: 1
