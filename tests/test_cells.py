@@ -3,10 +3,10 @@ from itertools import product
 import pytest
 
 from sera import build as builder
-from sera import cells
-from sera.cells import KINDS, Kind, Port, record
+from sera.cells import KINDS, Kind, Port, Record, record
 from sera.circuits import pair
 from sera.frame import FRAME
+from sera.layout import LayoutError
 from switchlevel import evaluate
 
 SUPPLIES = ["VDD", "VSS", "VNW", "VPW"]
@@ -91,6 +91,13 @@ def test_definition_refused(changes, message):
 def test_port_direction_refused():
     with pytest.raises(ValueError, match="direction"):
         Port("A", "in")
+
+
+@pytest.mark.parametrize("column", [1, 5])
+def test_pin_off_the_free_end_columns_refused(tmp_path, column):
+    cell = Record(Kind(**(NAND2 | dict(columns={"A": column, "B": 2, "Y": -1}))))
+    with pytest.raises(LayoutError, match=f"pin A on column {column}"):
+        cell.draw(cell.circuit(), 7.2, tmp_path)
 
 
 # cells added in a test alone
