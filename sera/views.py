@@ -3,11 +3,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sera import cells
+from sera import cells, libread
 from sera.cells import IDENTIFIER, check_functions
 from sera.frame import FRAME, LAYERS, UM
 
 GENERATOR = "python3 -m sera build"
+TYPICAL = "lib/sera_typ_1p20V_25C.lib"
+SPECIFY_POINT = (2, 2, 0)
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 SUPPLIES = tuple(port.name for port in cells.SUPPLIES)
 
@@ -206,7 +208,8 @@ def _check_names(names, what):
         seen.add(name)
 
 
-def write_verilog(path, cell_name, inputs, outputs, functions, supplies=SUPPLIES, generator=GENERATOR):
+def write_verilog(path, cell_name, inputs, outputs, functions, supplies=SUPPLIES, generator=GENERATOR, delays=None):
+    """delays maps (input, output) to (rise, fall) in ns, written as a specify block."""
     inputs, outputs, supplies = list(inputs), list(outputs), list(supplies)
     _check_names([cell_name], "module name")
     _check_names(inputs + outputs + supplies, "port")
@@ -221,6 +224,13 @@ def write_verilog(path, cell_name, inputs, outputs, functions, supplies=SUPPLIES
     if outputs:
         lines.append("")
         lines += [f"  assign {name} = {functions[name]};" for name in outputs]
+    if delays:
+        unknown = [f"{a} => {b}" for a, b in delays if a not in inputs or b not in outputs]
+        if unknown:
+            raise ValueError(f"{cell_name}: delay of {unknown[0]}, which is no path of the cell")
+        lines += ["", "  specify"]
+        lines += [f"    ({a} => {b}) = ({rise:.3f}, {fall:.3f});" for (a, b), (rise, fall) in delays.items()]
+        lines.append("  endspecify")
     lines += ["endmodule", ""]
     _write_atomic(path, "\n".join(lines))
 
@@ -232,5 +242,26 @@ def write_record_lef(gds_path, cell, path, generator=GENERATOR):
     write_cell_lef(gds_path, cell.name, path, pins, cell_class=cell.lef_class, generator=generator)
 
 
-def write_record_verilog(path, cell, generator=GENERATOR):
-    write_verilog(path, cell.name, cell.inputs, cell.outputs, cell.functions, cell.supplies, generator)
+def write_record_verilog(path, cell, generator=GENERATOR, liberty=TYPICAL):
+    delays = specify_delays(liberty, cell) if liberty and Path(liberty).is_file() else None
+    write_verilog(path, cell.name, cell.inputs, cell.outputs, cell.functions, cell.supplies, generator, delays)
+
+
+def specify_delays(liberty, cell):
+    """(rise, fall) of each arc of the cell at the middle of its tables (input transition 0.3294 ns, the
+    third load, the lightest carry load of a three-dimensional table); None if the Liberty lacks the cell."""
+    library = libread.parse(Path(liberty).read_text())
+    found = library.find("cell", cell.name)
+    if not found:
+        return None
+    delays = {}
+    for output in cell.outputs:
+        for timing in found[0].one("pin", output).find("timing"):
+            pin = timing.attributes["related_pin"]
+            values = []
+            for name in ("cell_rise", "cell_fall"):
+                table = timing.one(name)
+                index, _ = libread.table(table)
+                values.append(libread.lookup(table, *SPECIFY_POINT[:len(index)]))
+            delays[(pin, output)] = tuple(values)
+    return delays

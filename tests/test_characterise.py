@@ -303,3 +303,32 @@ def test_transient_deck_stops_each_point(monkeypatch, tmp_path):
     with pytest.raises(CharacteriseError, match="ports"):
         transient_deck("sera_fa_even_1", netlist.replace(" VPW", " VPW BODY"), Corner("typ", "tt", VDD, 25),
                        record, event, points)
+
+
+# verilog delays
+
+def test_specify_delays_are_the_middle_of_the_tables(tmp_path):
+    from sera import views
+    record = cells.record("sera_fa_even_1")
+    delays = views.specify_delays(CASES / "specify.lib", record)
+    assert delays == {("A", "S"): (0.5, 0.6), ("CI", "CON"): (0.125, 0.25)}
+    path = tmp_path / "even.v"
+    views.write_record_verilog(path, record, liberty=CASES / "specify.lib")
+    text = path.read_text()
+    assert "    (A => S) = (0.500, 0.600);" in text
+    assert "    (CI => CON) = (0.125, 0.250);" in text
+    assert views.specify_delays(CASES / "specify.lib", cells.record("sera_fa_odd_1")) is None
+
+
+def test_specify_refuses_a_path_that_the_cell_lacks(tmp_path):
+    from sera import views
+    with pytest.raises(ValueError, match="no path"):
+        views.write_verilog(tmp_path / "x.v", "x", ["A"], ["Y"], {"Y": "~A"}, delays={("B", "Y"): (0.1, 0.1)})
+
+
+def test_liberty_reader_refuses_garbled_text():
+    from sera import libread
+    with pytest.raises(libread.LibertyError):
+        libread.parse("library (x) { cell (y) { area : 1; }")
+    with pytest.raises(libread.LibertyError):
+        libread.parse("cell (y) { }")

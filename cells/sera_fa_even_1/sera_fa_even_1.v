@@ -14,4 +14,13 @@ module sera_fa_even_1 (A, B, CI, S, CON, VDD, VSS, VNW, VPW);
 
   assign S = A ^ B ^ CI;
   assign CON = ~((A & B) | (CI & (A ^ B)));
+
+  specify
+    (A => S) = (0.642, 0.662);
+    (B => S) = (0.631, 0.650);
+    (CI => S) = (0.460, 0.595);
+    (A => CON) = (0.306, 0.276);
+    (B => CON) = (0.299, 0.269);
+    (CI => CON) = (0.132, 0.125);
+  endspecify
 endmodule

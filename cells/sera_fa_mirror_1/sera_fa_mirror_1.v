@@ -14,4 +14,13 @@ module sera_fa_mirror_1 (A, B, CI, S, CO, VDD, VSS, VNW, VPW);
 
   assign S = A ^ B ^ CI;
   assign CO = (A & B) | (CI & (A ^ B));
+
+  specify
+    (A => S) = (0.685, 0.695);
+    (B => S) = (0.668, 0.680);
+    (CI => S) = (0.468, 0.618);
+    (A => CO) = (0.330, 0.376);
+    (B => CO) = (0.320, 0.364);
+    (CI => CO) = (0.167, 0.182);
+  endspecify
 endmodule

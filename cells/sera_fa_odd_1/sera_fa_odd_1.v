@@ -14,4 +14,13 @@ module sera_fa_odd_1 (A, B, CIN, S, CO, VDD, VSS, VNW, VPW);
 
   assign S = A ^ B ^ ~CIN;
   assign CO = (A & B) | (~CIN & (A ^ B));
+
+  specify
+    (A => S) = (0.729, 0.592);
+    (B => S) = (0.746, 0.598);
+    (CIN => S) = (0.639, 0.360);
+    (A => CO) = (0.382, 0.366);
+    (B => CO) = (0.389, 0.373);
+    (CIN => CO) = (0.130, 0.124);
+  endspecify
 endmodule
