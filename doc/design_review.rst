@@ -46,7 +46,7 @@ Findings
      - Characterisation at the first grid needs about 79 minutes on 8 cores.
      - high
      - The budget is counted in core-minutes, slice tables are 5 x 5, and one transient serves both outputs and both edges.
-     - Characterisation is not built yet. Its budget is pending (``review2:case3``).
+     - ``python3 -m sera characterise`` (doc/characterisation.rst): 5 x 5 tables, one ngspice process for each input edge and side state, each transient stopped after its last threshold crossing. Each point is a transient of one input edge, not of both, because a stopped run leaves the second edge no fixed start. ``make liberty`` on 8 cores took 44.6 core-minutes for the three slices at three corners. The budget is still pending (``review2:case3``).
    * - R7
      - The trim search spends about 29 runs per sample with finite-difference Jacobians.
      - high
@@ -71,17 +71,17 @@ Findings
      - The macro block times its macro at a slow and a fast corner, but only typical and slow Liberty were to be written.
      - medium
      - The slices are characterised at all three corners before the macro block.
-     - pending (``review:R11``)
+     - ``lib/sera_fast_1p32V_m40C.lib`` beside the typical and slow Liberty, and signoff's ``liberty`` and ``arcs`` at ``fast_1p32V_m40C`` for the three slices. The macro models come with ``model:rca8_timing``.
    * - R12
      - S of the even and odd slices in two-dimensional tables taken at the carry output's max_capacitance is about 19 ps slow against a re-simulation with a light carry load, past the 5% that arcs allows.
      - high
      - S of these slices gets three-dimensional tables indexed by the carry output's load.
-     - pending (``review2:case1``, ``sera:liberty``, ``sera:arcs``). The bench ``even_s_carry_load`` measures the dependence (second review, case 1, below).
+     - S of the even and odd slices has three-dimensional tables (``related_output_pin``, index_3 from 1 fF to the carry output's max_capacitance). Signoff's ``arcs`` passes them at every corner, and its decks set the carry load from index_3. The ``handcheck`` rows ``s_at_carry_load`` and ``s_carry_load_added`` compare the table with a second simulation.
    * - R13
      - Characterisation of the release-one library at three corners needs 24 to 138 core-minutes against 25.
      - high
      - CI characterises every cell fully within 25 core-minutes by cutting simulated time, with the time per transient measured first.
-     - pending (``review2:case3``)
+     - The time per transient was measured first (0.19 to 0.25 s on the drawn slices at typ), then the characteriser was built around it. ``make liberty`` reports core-minutes per cell and corner (doc/characterisation.rst). The budget is not met and stays pending (``review2:case3``).
    * - R14
      - The sweep's best sizing, 1.5/3.0 um a finger in two fingers, can't be drawn in the 7.56 um frame: the NMOS Activ comes within 0.16 um of the PMOS well (nmosi.c needs 0.39 um), and a 3.0 um PMOS finger runs into the VNW tap row.
      - medium
@@ -101,7 +101,7 @@ Findings
 Second review
 -------------
 
-A second review of the architecture worked three cases from the specification by reading alone. Each case was then run here where a drawn cell allowed it, and each held. None of the three fixes is built yet.
+A second review of the architecture worked three cases from the specification by reading alone. Each case was then run here where a drawn cell allowed it, and each held. The fix of case 1 is built. Case 3 is handled as R13 says, with every cell characterised in CI, and its budget is not met. The fix of case 2 is not built.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ A second review of the architecture worked three cases from the specification by
    * - 1
      - In the even and odd slices the carry output also drives the sum stage, so the delay to S depends on the load on the carry output.
      - S is characterised at the heaviest permitted carry load, and that load is written as the max_capacitance of the carry output.
-     - pending (``review2:case1``). The bench ``even_s_carry_load`` measures the added S delay of the even slice when CON carries 100 fF rather than 1 fF (A rises, B = 1, CI = 0, S at 1 fF): 859 ps at typ_1p20V_25C, 1464 ps at slow_1p08V_125C and 564 ps at fast_1p32V_m40C on the slices of 14.40 um (a whole ``signoff run signoff/sera.toml``), against 397, 667 and 263 ps on the first layout. The generate pairs, through which CON falls in this case, are now at the least finger. The spec row ``even_s_delay_carry_load`` prints it in every run and does not gate.
+     - The fix of R12: three-dimensional S tables, with the carry output's max_capacitance set for a routed jumper (doc/characterisation.rst). The bench ``even_s_carry_load`` measures the added S delay of the even slice when CON carries 100 fF rather than 1 fF (A rises, B = 1, CI = 0, S at 1 fF): 859 ps at typ_1p20V_25C, 1464 ps at slow_1p08V_125C and 564 ps at fast_1p32V_m40C on the slices of 14.40 um (a whole ``signoff run signoff/sera.toml``), against 397, 667 and 263 ps on the first layout. The generate pairs, through which CON falls in this case, are now at the least finger. The spec row ``even_s_delay_carry_load`` prints it in every run and does not gate.
    * - 2
      - The trim range of the architecture reaches VPW = -0.3 V, which needs a negative supply that release one does not have.
      - The trim searches VPW from 0 to +0.3 V only, trims to the delay of the nominal chain biased at about +0.15 V, and keeps the limit of one third against the sigma at zero bias.
@@ -122,7 +122,7 @@ A second review of the architecture worked three cases from the specification by
    * - 3
      - Full characterisation and the re-simulation of every table do not fit the CI budget.
      - CI re-simulates a fixed list of grid points, and the full tables are made before each release.
-     - pending (``review2:case3``). One transient of the extracted mirror slice (``ngspice -b``, one thread, mos_tt, A ramping, S and CO loaded alike) took 0.57 s at 18.6 ps and 1 fF, 1.17 s at 0.3 ns and 30 fF and 4.17 s at 2.507 ns and 300 fF with a 20 ns window, each with about 0.4 s of model loading. At the heavy end of the grid a transient costs more than the 1.7 s that the budget assumes. These times were taken once and are not repeated in CI.
+     - CI characterises every cell fully at every corner (``make test``), and ``[[rebuilt]]`` compares the fresh Liberty with the committed one. The budget is pending (``review2:case3``) with the figures of doc/characterisation.rst. Before the characteriser was built, one transient of the extracted mirror slice (``ngspice -b``, one thread, mos_tt, A ramping, S and CO loaded alike) took 0.57 s at 18.6 ps and 1 fF, 1.17 s at 0.3 ns and 30 fF and 4.17 s at 2.507 ns and 300 fF with a 20 ns window, each with about 0.4 s of model loading. At the heavy end of the grid a transient costs more than the 1.7 s that the budget assumes. These times were taken once and are not repeated in CI.
 
 End cap in the signoff configuration
 ------------------------------------

@@ -9,4 +9,5 @@ SERA is a library of pitch-matched full-adder bit slices for IHP SG13G2, each wi
    frame
    cells
    chain
+   characterisation
    design_review

@@ -129,17 +129,18 @@ def max_capacitance(library, cell, pin):
 # figures
 
 def slowest_state(library, header, netlist, vdd, folder, workers):
-    """Mirror slice, A to S rising: the table against the latest side state of a second simulation."""
-    table = arc(library, "sera_fa_mirror_1", "S", "A", "cell_rise")
+    """Odd slice, A to S rising at the lightest carry load: the table against the latest side state of a second
+    simulation. Its rise and fall differ by about a fifth, so a swapped edge shows as well."""
+    table = arc(library, "sera_fa_odd_1", "S", "A", "cell_rise")
     index, _ = libread.table(table)
-    slew, load = index[0][SLEWS_AT], index[1][LOADS_AT]
-    found = simulate("sera_fa_mirror_1", ["A"], {"S": load, "CO": load}, slew, header, netlist, vdd, folder, workers)
+    slew, load, carry = index[0][SLEWS_AT], index[1][LOADS_AT], index[2][0]
+    found = simulate("sera_fa_odd_1", ["A"], {"S": load, "CO": carry}, slew, header, netlist, vdd, folder, workers)
     delays = [item["delay"] for item in found if item["output"] == "S" and item["direction"] == "rise"]
     if len(delays) != 4:
         raise CheckError(f"{len(delays)} side states move S up from A, not 4")
-    value = libread.lookup(table, SLEWS_AT, LOADS_AT)
-    return {"mirror_a_s_rise_state_ratio": value / max(delays),
-            "mirror_a_s_rise_spread_ratio": max(delays) / min(delays)}
+    value = libread.lookup(table, SLEWS_AT, LOADS_AT, 0)
+    return {"odd_a_s_rise_state_ratio": value / max(delays),
+            "odd_a_s_rise_spread_ratio": max(delays) / min(delays)}
 
 
 def carry_load(library, header, netlist, vdd, folder, workers):

@@ -332,3 +332,61 @@ def test_liberty_reader_refuses_garbled_text():
         libread.parse("library (x) { cell (y) { area : 1; }")
     with pytest.raises(libread.LibertyError):
         libread.parse("cell (y) { }")
+
+
+# hand-check bench
+
+def two_edges(path, output_edges=True):
+    times = [k * STEP for k in range(1001)]
+    a = ramp(times, 100e-12, 110e-12, 0, VDD)
+    a = [value if time < 600e-12 else VDD - ramp([time], 600e-12, 610e-12, 0, VDD)[0] for time, value in zip(times, a)]
+    s = [value if time < 600e-12 else VDD - ramp([time], 700e-12, 760e-12, 0, VDD)[0]
+         for time, value in zip(times, ramp(times, 300e-12, 400e-12, 0, VDD))]
+    if not output_edges:
+        s = [0.0] * len(times)
+    write_waves(path, {"time": times, "v(n_a)": a, "v(n_s)": s, "v(n_co)": [0.0] * len(times)})
+
+
+def test_handcheck_edges_by_hand(tmp_path):
+    from sera import handcheck
+    record = SimpleNamespace(outputs=["S", "CO"])
+    two_edges(tmp_path / "waves.txt")
+    found = handcheck.edges(tmp_path / "waves.txt", record, "A", VDD)
+    assert [(edge, output, direction) for edge, output, direction, _, _ in found] == [
+        ("rise", "S", "rise"), ("fall", "S", "fall")]
+    assert found[0][3] == pytest.approx(0.350 - 0.105, abs=1e-6)
+    assert found[0][4] == pytest.approx(0.060, abs=1e-6)
+    assert found[1][3] == pytest.approx(0.730 - 0.605, abs=1e-6)
+
+
+def test_handcheck_refuses_missing_crossings(tmp_path):
+    from sera import handcheck
+    record = SimpleNamespace(outputs=["S", "CO"])
+    path = tmp_path / "waves.txt"
+    write_waves(path, {"time": [0.0, 1e-12], "v(n_a)": [0.0, 0.0], "v(n_s)": [0.0, 0.0], "v(n_co)": [0.0, 0.0]})
+    with pytest.raises(handcheck.CheckError):
+        handcheck.edges(path, record, "A", VDD)
+    with pytest.raises(Exception):
+        handcheck.edges(CASES / "garbled.txt", record, "A", VDD)
+
+
+def test_handcheck_needs_signoff(monkeypatch):
+    from sera import handcheck
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert handcheck.main([]) == 1
+
+
+# kit comparison
+
+def test_kit_compare_interpolates_and_refuses_outside():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("kit_compare", Path(__file__).parent.parent / "scripts" / "kit_compare.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    from sera import libread
+    library = libread.parse((CASES / "specify.lib").read_text())
+    table = library.one("cell", "sera_fa_even_1").one("pin", "CON").find("timing")[0].one("cell_fall")
+    assert module.interpolate(table, 3, 3) == pytest.approx(0.25)
+    assert module.interpolate(table, 2.5, 3) == pytest.approx((0.1 + 0.25) / 2)
+    with pytest.raises(ValueError):
+        module.interpolate(table, 3.1, 3)
