@@ -197,31 +197,26 @@ def test_measure_rising_load_energy(tmp_path):
     assert point.energy == pytest.approx(expected * 1e12, abs=1e-8)
 
 
-def test_measure_output_that_never_switches(tmp_path):
-    path = tmp_path / "point0.txt"
-    columns = waves()
+def flat_s(columns):
     columns["v(s)"] = [VDD] * len(columns["time"])
-    write_waves(path, columns)
-    with pytest.raises(CharacteriseError, match="never crosses"):
-        measure(path, FALLING, 0.06, {"S": 0.001, "CON": 0.001}, VDD)
 
 
-def test_measure_output_last_moving_the_wrong_way(tmp_path):
-    path = tmp_path / "point0.txt"
-    columns = waves()
-    times = columns["time"]
-    columns["v(s)"] = [value if time < 350e-12 else VDD for time, value in zip(times, columns["v(s)"])]
-    write_waves(path, columns)
-    with pytest.raises(CharacteriseError, match="not a fall"):
-        measure(path, FALLING, 0.06, {"S": 0.001, "CON": 0.001}, VDD)
+def s_back_up(columns):
+    columns["v(s)"] = [value if time < 350e-12 else VDD for time, value in zip(columns["time"], columns["v(s)"])]
 
 
-def test_measure_missing_column(tmp_path):
-    path = tmp_path / "point0.txt"
-    columns = waves()
+def no_input_current(columns):
     del columns["i(vin)"]
+
+
+@pytest.mark.parametrize("damage, message", [(flat_s, "never crosses"), (s_back_up, "not a fall"),
+                                             (no_input_current, "no column")])
+def test_measure_refuses_a_bad_transient(tmp_path, damage, message):
+    path = tmp_path / "point0.txt"
+    columns = waves()
+    damage(columns)
     write_waves(path, columns)
-    with pytest.raises(CharacteriseError, match="no column"):
+    with pytest.raises(CharacteriseError, match=message):
         measure(path, FALLING, 0.06, {"S": 0.001, "CON": 0.001}, VDD)
 
 
