@@ -32,12 +32,13 @@ library: install
 views: install
 	$(PYTHON) -m sera build --publish cells
 
-# liberty at every corner into lib/, from the extracted netlists
+# liberty at every corner into lib/, from the extracted netlists; the verilog delays follow it
 liberty: install
 	$(PYTHON) -m sera build
 	$(SIGNOFF) extract signoff/sera.toml $(EXTRACTED)
 	$(PYTHON) -m sera characterise -j $(JOBS)
 	mkdir -p lib && cp build/lib/*.lib lib/
+	$(PYTHON) -m sera build --publish cells
 
 unit: install
 	$(PYTHON) -m pytest -q tests

@@ -39,7 +39,7 @@ LOW, MID, HIGH = 0.2, 0.5, 0.8
 RAMP_SHARE = HIGH - LOW
 START_S = 5e-12
 FIRST_STEP_S = 2e-12
-TRTOL = 0.15
+TRTOL = 0.3
 CHGTOL = 1e-16
 
 # output slew over load that sizes the step before the probe has measured it, ns/pF
@@ -187,10 +187,12 @@ class Plan:
     loads: dict  # output -> [pF]
     related: dict  # output -> (other output, [pF])
 
-    def points(self, slew):
-        """(slew, {output: load}) of every transient the tables need."""
+    def points(self, slew, outputs=None):
+        """(slew, {output: load}) of every transient that the tables of outputs (default: all) need."""
         combos = []
         for output, index in self.loads.items():
+            if outputs is not None and output not in outputs:
+                continue
             if output in self.related:
                 other, second = self.related[output]
                 combos += [{**{name: load for name in self.loads}, output: load, other: extra}
@@ -580,8 +582,10 @@ def tables(models, out, workers):
     for model in models.values():
         netlist = read_netlist(model.cell)
         model.plan = plan(model)
-        points = [point for slew in SLEWS_NS for point in model.plan.points(slew)]
         for event in events(model.record):
+            # an event is run only at the loads of the tables of the outputs that it moves
+            moved = dict(event.outputs)
+            points = [point for slew in SLEWS_NS for point in model.plan.points(slew, moved)]
             deck = transient_deck(model.cell, netlist, model.corner, model.record, event, points, model.slopes)
             runs.append(Run(event_folder(out, model.corner, model.cell, "tables", event), deck, netlist))
             owners.append((model, event, points))

@@ -114,6 +114,9 @@ def test_plan_points_of_a_related_output():
     assert len(points) == 14
     assert (0.1, {"S": 3, "CON": 9}) in points
     assert (0.1, {"S": 7, "CON": 7}) in points
+    alone = plan.points(0.1, {"S": "rise"})
+    assert len(alone) == 10
+    assert (0.1, {"S": 7, "CON": 7}) not in alone
 
 
 # corners

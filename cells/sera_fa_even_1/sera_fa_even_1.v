@@ -21,6 +21,6 @@ module sera_fa_even_1 (A, B, CI, S, CON, VDD, VSS, VNW, VPW);
     (CI => S) = (0.460, 0.595);
     (A => CON) = (0.306, 0.276);
     (B => CON) = (0.299, 0.269);
-    (CI => CON) = (0.132, 0.125);
+    (CI => CON) = (0.131, 0.125);
   endspecify
 endmodule
