@@ -46,7 +46,7 @@ Findings
      - Characterisation at the first grid needs about 79 minutes on 8 cores.
      - high
      - The budget is counted in core-minutes, slice tables are 5 x 5, and one transient serves both outputs and both edges.
-     - ``python3 -m sera characterise`` (doc/characterisation.rst): 5 x 5 tables, one ngspice process for each input edge and side state, each transient stopped after its last threshold crossing. Each point is a transient of one input edge, not of both, because a stopped run leaves the second edge no fixed start. ``make liberty`` on 8 cores took 44.6 core-minutes for the three slices at three corners. The budget is still pending (``review2:case3``).
+     - ``python3 -m sera characterise`` (doc/characterisation.rst): 5 x 5 tables, one ngspice process for each input edge and side state, each transient stopped after its last threshold crossing. Each point is a transient of one input edge, not of both, because a stopped run leaves the second edge no fixed start. The run that made the committed Liberty took 36.8 core-minutes for the three slices at three corners. The budget is still pending (``review2:case3``).
    * - R7
      - The trim search spends about 29 runs per sample with finite-difference Jacobians.
      - high
