@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells
-from .chain import crossings, read_waveforms, subckt_ports
+from .chain import ChainError, crossings, pdk_root, read_waveforms, subckt_ports
 
 LIMITS = "signoff/sera.limits.toml"
 EXTRACTED = "build/extracted/{cell}.spice"
@@ -50,9 +50,6 @@ STOP_AFTER_S = 40e-9
 # the probe sets max_capacitance and the carry inputs' capacitance
 PROBE_SLEW_NS = SLEWS_NS[2]
 PROBE_LOADS_PF = (LEAST_LOAD_PF, 0.1, 0.3)
-
-SUPPLIES = {"VDD": "vdd", "VSS": "0", "VNW": "vdd", "VPW": "0"}
-
 
 class CharacteriseError(Exception):
     pass
@@ -129,13 +126,6 @@ class Event:
     side: tuple  # ((name, value), ...)
     outputs: tuple  # ((output, edge), ...)
 
-    @property
-    def state(self):
-        return dict(self.side)
-
-    def before(self):
-        return {**self.state, self.pin: int(self.edge == "fall")}
-
 
 def events(record):
     """Every input edge in every side state that moves at least one output."""
@@ -208,13 +198,6 @@ class Plan:
 
 # decks
 
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
-        raise CharacteriseError("PDK_ROOT does not hold ihp-sg13g2")
-    return Path(root)
-
-
 def node(name):
     return name.lower()
 
@@ -235,12 +218,12 @@ def analysis(slew_ns, loads, stop, slopes=None):
 
 def header(cell, netlist, corner, record):
     ports = subckt_ports(netlist, cell)
-    known = set(record.inputs) | set(record.outputs) | set(SUPPLIES)
+    known = set(record.inputs) | set(record.outputs) | set(record.supplies)
     unknown = [port for port in ports if port not in known]
     if unknown:
         raise CharacteriseError(f"{cell}: the netlist has ports {', '.join(unknown)} that the record does not")
     lines = [f"* {cell} at {corner.name}",
-             f".lib {pdk_root() / MODELS} mos_{corner.process}",
+             f".lib {Path(pdk_root()) / MODELS} mos_{corner.process}",
              f".temp {corner.temp:g}",
              ".include cell.spice",
              f"xdut {' '.join(node(port) for port in ports)} {cell}",
@@ -319,7 +302,7 @@ def prepare(run):
     run.folder.mkdir(parents=True, exist_ok=True)
     for old in run.folder.glob("point*.txt"):
         old.unlink()
-    init = (pdk_root() / SPICEINIT).read_text()
+    init = (Path(pdk_root()) / SPICEINIT).read_text()
     (run.folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     (run.folder / "cell.spice").write_text(run.netlist)
     (run.folder / "deck.sp").write_text(run.deck)
@@ -432,21 +415,6 @@ def read_leakage(text, record, vdd):
     return {tuple(zip(record.inputs, state)): found[k] for k, state in enumerate(states)}
 
 
-# tables
-
-def slowest(points_by_event, output, edge):
-    """For each grid key, the event whose output edge is latest, and its point."""
-    chosen = {}
-    for event, points in points_by_event.items():
-        if (output, edge) not in event.outputs:
-            continue
-        for key, point in points.items():
-            best = chosen.get(key)
-            if best is None or point.delays[output] > best[1].delays[output]:
-                chosen[key] = (event, point)
-    return chosen
-
-
 # cells
 
 @dataclass
@@ -456,7 +424,7 @@ class Model:
     record: object
     corner: Corner
     area: float = 0.0
-    capacitance: dict = field(default_factory=dict)  # input -> {"all", "rise", "fall": pF, "range": (lo, hi)}
+    capacitance: dict = field(default_factory=dict)  # input -> capacitance_summary()
     max_capacitance: dict = field(default_factory=dict)  # output -> pF
     slopes: dict = field(default_factory=dict)  # output -> slew over load, ns/pF
     plan: Plan = None
@@ -654,7 +622,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         characterise(args.cells, args.corner, args.jobs, args.out, args.lib)
-    except CharacteriseError as error:
+    except (CharacteriseError, ChainError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0
