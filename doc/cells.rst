@@ -1,7 +1,7 @@
 Cells
 =====
 
-The library holds three full-adder slices and an end cap in this release. All three slices are built around one 24-transistor mirror core and differ only in the inverters placed around it. Each cell is defined once, by its record in ``sera/cells.py``, and its CDL, layout, LEF and Verilog are all written from that record. The device generators that the slices share (the mirror core, the inverters and the sizing record) are in ``sera/circuits.py``.
+The library holds three full-adder slices, an end cap and three spacers in this release. All three slices are built around one 24-transistor mirror core and differ only in the inverters placed around it. Each cell is defined once, by its record in ``sera/cells.py``, and its CDL, layout, LEF and Verilog are all written from that record. The device generators that the slices share (the mirror core, the inverters and the sizing record) are in ``sera/circuits.py``.
 
 Mirror core
 -----------
@@ -106,8 +106,13 @@ An alternating chain places even and odd slices in turn. CON of an even slice dr
      - none
      - none
      - 0
+   * - sera_spacer_1, sera_spacer_2, sera_spacer_4
+     - none
+     - none
+     - none
+     - 0
 
-The supply ports are the same for every slice. The end cap has VDD, VSS and VNW, and no VPW because it has no iso well.
+The supply ports are the same for every slice. The end cap and the spacers have VDD, VSS and VNW, and no VPW because they have no iso well.
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ Frame values
      - Reason
    * - Site
      - ``sera_slice``, 1.44 um wide, CLASS CORE, SYMMETRY Y
-     - Any gap that a placer leaves can take a spacer with full NWell (NW.a, 0.62 um) and nBuLay (NBL.a, 1.0 um) that passes DRC on its own (the spacers are not drawn yet). The width is three tracks of the kit's 0.48 um Metal2 routing pitch.
+     - Any gap that a placer leaves can take a spacer with full NWell (NW.a, 0.62 um) and nBuLay (NBL.a, 1.0 um) that passes DRC on its own. The width is three tracks of the kit's 0.48 um Metal2 routing pitch.
    * - Slice height
      - 7.56 um
      - Holds the ring, the iso-well margins and the wiring of the 28T mirror slice. It is 18 Metal3 rows, and the build refuses a height that is not a whole number of rows.
@@ -129,6 +129,29 @@ The guard holds the following distances to any foreign cell.
      - PWell between NWells of different nets
 
 The build refuses a guard below the largest of NBL.c, NBL.d and NW.b1, and an end cap narrower than the guard plus NBL.a.
+
+Spacers
+-------
+
+The spacers fill the gaps that a placer leaves in a row. ``sera_spacer_1``, ``sera_spacer_2`` and ``sera_spacer_4`` are one, two and four sites wide and have no devices. Each carries nBuLay and NWell over the whole cell, the rails and the VNW strap across its full width, and one VNW tie, so a gap filled with them keeps the row's wells, rails and strap joined. The tie is n+ Activ at x = 0.48 um, on the first Metal2 track, with its contact, Via1 and Via2 stacked under the strap at y = 6.90 um. Its Metal1 and Metal2 pads reach down from the strap only as far as their least area (M1.d, Mn.d) needs, so the Metal2 pad blocks one track from y = 6.32 um up. In the LEF the spacers are ``CLASS CORE SPACER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Area (um2)
+   * - sera_spacer_1
+     - 1.44
+     - 10.89
+   * - sera_spacer_2
+     - 2.88
+     - 21.77
+   * - sera_spacer_4
+     - 5.76
+     - 43.55
+
+The build refuses a spacer narrower than NBL.a (1.0 um), and a tie whose Metal1 comes within M1.b of the VDD rail. The spacers pass signoff's ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``original`` items, and the tie check of the build. Because they have no logic, the ``spacer_leakage`` bench stands in for ``logic``. It holds the current from VNW at VDD into VSS below 1 nA at each corner (``spacer_1_vnw_leakage`` to ``spacer_4_vnw_leakage`` in the specification).
 
 Departures from the architecture
 --------------------------------

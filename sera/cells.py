@@ -51,6 +51,10 @@ def draw_endcap(cell, circuit, pitch, cache):
     return layout.endcap(cell.name, cell.sites * FRAME.site_width), []
 
 
+def draw_spacer(cell, circuit, pitch, cache):
+    return layout.spacer(cell.name, round(cell.sites * FRAME.site_width, 3)), []
+
+
 @dataclass(frozen=True, eq=False)
 class Kind:
     """Ports, logic and builders of one kind of cell, shared by all its drives."""
@@ -247,12 +251,18 @@ END_CAP = Kind(
     "sera_endcap", (), (), {}, {}, draw=draw_endcap, supplies=SUPPLIES[:3], bias=("VNW",),
     sized=False, sites=FRAME.endcap_sites, lef_class="CORE WELLTAP")
 
-KINDS = {kind.name: kind for kind in (MIRROR, EVEN, ODD, END_CAP)}
+SPACERS = tuple(
+    Kind(f"sera_spacer_{sites}", (), (), {}, {}, draw=draw_spacer, supplies=SUPPLIES[:3], bias=("VNW",),
+         sized=False, sites=sites, lef_class="CORE SPACER")
+    for sites in (1, 2, 4))
+
+KINDS = {kind.name: kind for kind in (MIRROR, EVEN, ODD, END_CAP, *SPACERS)}
 
 # the library as built by default, at drive 1
 SLICE_KINDS = (MIRROR.name, EVEN.name, ODD.name)
 ENDCAP = END_CAP.name
-CELLS = tuple(f"{kind}_1" for kind in SLICE_KINDS) + (ENDCAP,)
+SPACER_CELLS = tuple(kind.name for kind in SPACERS)
+CELLS = tuple(f"{kind}_1" for kind in SLICE_KINDS) + (ENDCAP,) + SPACER_CELLS
 SLICES = CELLS[:3]
 
 

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells, libread
+from . import cells, libread, views
 from .chain import ChainError, crossings, read_waveforms, subckt_ports
 from .characterise import (
     JUMPER_UM,
@@ -23,6 +23,7 @@ WINDOW_S = 6e-9
 MOST_STEP_S = 2e-12
 SLEWS_AT = 2
 LOADS_AT = 2
+VERILOG = "cells/{cell}/{cell}.v"
 
 
 class CheckError(Exception):
@@ -139,8 +140,13 @@ def slowest_state(library, header, netlist, vdd, folder, workers):
     if len(delays) != 4:
         raise CheckError(f"{len(delays)} side states move S up from A, not 4")
     value = libread.lookup(table, SLEWS_AT, LOADS_AT, 0)
+    try:
+        specify = views.read_specify(Path(VERILOG.format(cell="sera_fa_odd_1")).read_text())[("A", "S")][0]
+    except (ValueError, KeyError) as error:
+        raise CheckError(f"specify delay of A to S in the odd slice's model: {error}")
     return {"odd_a_s_rise_state_ratio": value / max(delays),
-            "odd_a_s_rise_spread_ratio": max(delays) / min(delays)}
+            "odd_a_s_rise_spread_ratio": max(delays) / min(delays),
+            "odd_a_s_rise_specify_ratio": specify / max(delays)}
 
 
 def carry_load(library, header, netlist, vdd, folder, workers):

@@ -461,3 +461,39 @@ def endcap(name, width, frame=FRAME):
     c.box("prBoundary", 0, 0, width, f.height)
     c.merge()
     return c
+
+
+def spacer(name, width, frame=FRAME):
+    """Filler: the row's wells, rails and vnw strap, with one vnw tie stacked under the strap."""
+    c = Canvas(name)
+    f = frame
+    rules = load_rules()
+    if width < rules["NBL_a"] - 1e-9:
+        raise LayoutError(f"{name} needs at least {rules['NBL_a']:g} um (NBL.a)")
+    c.box("nBuLay", 0, 0, width, f.height)
+    c.box("NWell", 0, 0, width, f.height)
+    half = f.rail_width / 2
+    c.pin("Metal1", "VSS", 0, -half, width, half)
+    c.pin("Metal1", "VDD", 0, f.height - half, width, f.height + half)
+    c.pin("Metal3", "VNW", 0, f.vnw_strap_y - f.vnw_strap_width / 2, width, f.vnw_strap_y + f.vnw_strap_width / 2)
+
+    # vnw tie on the first metal2 track, its contact, via1 and via2 stacked at the strap
+    x, y = f.track_pitch, f.vnw_strap_y
+    contact = rules["Cnt_a"] / 2
+    activ = contact + rules["Cnt_c"]
+    activ_height = rules["Act_d"] / (2 * activ)
+    low, high = snap(y - activ_height / 2 - 0.005), snap(y + activ_height / 2 + 0.005)
+    c.box("Activ", x - activ, low, x + activ, high)
+    c.box("Cont", x - contact, y - contact, x + contact, y + contact)
+    # pads end at the via's enclosure above and reach down for their least area
+    top = snap(y + VIA_HALF + max(rules["V1_c1"], rules["Vn_c1"]))
+    c.box("Metal1", x - M1_STRIP_HALF, snap(top - rules["M1_d"] / (2 * M1_STRIP_HALF) - 0.005), x + M1_STRIP_HALF, top)
+    c.via("Via1", x, y)
+    c.box("Metal2", x - M2_HALF, snap(top - rules["Mn_d"] / (2 * M2_HALF) - 0.005), x + M2_HALF, top)
+    c.via("Via2", x, y)
+    rail = f.height - half - rules["M1_b"]
+    if top > rail + 1e-9:
+        raise LayoutError(f"{name}: the vnw tie's Metal1 reaches {top:g} um, above {rail:g} um (M1.b to the VDD rail)")
+    c.box("prBoundary", 0, 0, width, f.height)
+    c.merge()
+    return c

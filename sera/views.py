@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -208,8 +209,10 @@ def _check_names(names, what):
         seen.add(name)
 
 
-def write_verilog(path, cell_name, inputs, outputs, functions, supplies=SUPPLIES, generator=GENERATOR, delays=None):
-    """delays maps (input, output) to (rise, fall) in ns, written as a specify block."""
+def write_verilog(path, cell_name, inputs, outputs, functions, supplies=SUPPLIES, generator=GENERATOR, delays=None,
+                  point=()):
+    """delays maps (input, output) to (rise, fall) in ns, written as a specify block; point holds the
+    comment lines that say where in the tables they were read."""
     inputs, outputs, supplies = list(inputs), list(outputs), list(supplies)
     _check_names([cell_name], "module name")
     _check_names(inputs + outputs + supplies, "port")
@@ -229,6 +232,7 @@ def write_verilog(path, cell_name, inputs, outputs, functions, supplies=SUPPLIES
         if unknown:
             raise ValueError(f"{cell_name}: delay of {unknown[0]}, which is no path of the cell")
         lines += ["", "  specify"]
+        lines += [f"    // {line}" for line in point]
         lines += [f"    ({a} => {b}) = ({rise:.3f}, {fall:.3f});" for (a, b), (rise, fall) in delays.items()]
         lines.append("  endspecify")
     lines += ["endmodule", ""]
@@ -244,19 +248,28 @@ def write_record_lef(gds_path, cell, path, generator=GENERATOR):
 
 def write_record_verilog(path, cell, generator=GENERATOR, liberty=TYPICAL):
     delays = specify_delays(liberty, cell) if liberty and Path(liberty).is_file() else None
-    write_verilog(path, cell.name, cell.inputs, cell.outputs, cell.functions, cell.supplies, generator, delays)
+    point = specify_point(liberty, cell) if delays else ()
+    write_verilog(path, cell.name, cell.inputs, cell.outputs, cell.functions, cell.supplies, generator, delays, point)
+
+
+def _tables(liberty, cell):
+    """Timing groups of each output of the cell, or None if the Liberty lacks the cell."""
+    library = libread.parse(Path(liberty).read_text())
+    found = library.find("cell", cell.name)
+    if not found:
+        return None
+    return {output: found[0].one("pin", output).find("timing") for output in cell.outputs}
 
 
 def specify_delays(liberty, cell):
     """(rise, fall) of each arc of the cell at the middle of its tables (input transition 0.3294 ns, the
     third load, the lightest carry load of a three-dimensional table); None if the Liberty lacks the cell."""
-    library = libread.parse(Path(liberty).read_text())
-    found = library.find("cell", cell.name)
-    if not found:
+    tables = _tables(liberty, cell)
+    if tables is None:
         return None
     delays = {}
-    for output in cell.outputs:
-        for timing in found[0].one("pin", output).find("timing"):
+    for output, timings in tables.items():
+        for timing in timings:
             pin = timing.attributes["related_pin"]
             values = []
             for name in ("cell_rise", "cell_fall"):
@@ -264,4 +277,50 @@ def specify_delays(liberty, cell):
                 index, _ = libread.table(table)
                 values.append(libread.lookup(table, *SPECIFY_POINT[:len(index)]))
             delays[(pin, output)] = tuple(values)
+    return delays
+
+
+def specify_point(liberty, cell):
+    """Comment lines that give the table point of the specify delays, in ns and fF."""
+    tables = _tables(liberty, cell)
+    slews, loads = set(), []
+    for output, timings in tables.items():
+        points = set()
+        for timing in timings:
+            for name in ("cell_rise", "cell_fall"):
+                index, _ = libread.table(timing.one(name))
+                slews.add(index[0][SPECIFY_POINT[0]])
+                load = f"{output} {index[1][SPECIFY_POINT[1]] * 1e3:.2f} fF"
+                if len(index) == 3:
+                    related = timing.attributes["related_output_pin"]
+                    load += f" with {related} at {index[2][SPECIFY_POINT[2]] * 1e3:.2f} fF"
+                points.add(load)
+        if len(points) != 1:
+            raise libread.LibertyError(f"{cell.name}: the tables of {output} differ in their load index")
+        loads += sorted(points)
+    if len(slews) != 1:
+        raise libread.LibertyError(f"{cell.name}: the tables differ in their input transition index")
+    return [f"{Path(liberty).stem} tables at input transition {slews.pop():g} ns",
+            f"load {', '.join(loads)}"]
+
+
+SPECIFY_LINE = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\);\s*$")
+
+
+def read_specify(text):
+    """(input, output) -> (rise, fall) in ns of the specify block of a Verilog model; refuses a line it cannot read."""
+    if text.count("  specify") != 1 or text.count("endspecify") != 1:
+        raise ValueError("the model has no single specify block")
+    block = text.split("  specify", 1)[1].split("endspecify", 1)[0]
+    delays = {}
+    for line in block.splitlines():
+        if not line.strip() or line.strip().startswith("//"):
+            continue
+        found = SPECIFY_LINE.match(line)
+        if not found:
+            raise ValueError(f"cannot read the specify line '{line.strip()}'")
+        pin, output, rise, fall = found.groups()
+        delays[(pin, output)] = (float(rise), float(fall))
+    if not delays:
+        raise ValueError("the specify block holds no delay")
     return delays

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -30,6 +31,7 @@ from sera.characterise import (
 )
 
 CASES = Path(__file__).parent / "cases" / "characterise"
+REPO = Path(__file__).parent.parent
 VDD = 1.2
 STEP = 1e-12
 
@@ -315,7 +317,46 @@ def test_specify_delays_are_the_middle_of_the_tables(tmp_path):
     text = path.read_text()
     assert "    (A => S) = (0.500, 0.600);" in text
     assert "    (CI => CON) = (0.125, 0.250);" in text
+    assert "    // specify tables at input transition 3 ns\n" in text
+    assert "    // load S 3000.00 fF with CON at 1000.00 fF, CON 3000.00 fF\n" in text
+    assert views.read_specify(text) == {("A", "S"): (0.5, 0.6), ("CI", "CON"): (0.125, 0.25)}
     assert views.specify_delays(CASES / "specify.lib", cells.record("sera_fa_odd_1")) is None
+
+
+@pytest.mark.parametrize("cell", ["sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1"])
+def test_committed_specify_is_the_typical_table_at_its_stated_point(cell):
+    from sera import libread, views
+    text = (REPO / "cells" / cell / f"{cell}.v").read_text()
+    (pin, output), (rise, fall) = next(iter(views.read_specify(text).items()))
+    slew = float(re.search(r"// sera_typ_1p20V_25C tables at input transition ([\d.]+) ns", text).group(1))
+    stated = re.search(rf"// load .*\b{output} ([\d.]+) fF( with \w+ at ([\d.]+) fF)?", text)
+    point = [slew, float(stated.group(1)) / 1e3] + ([float(stated.group(3)) / 1e3] if stated.group(2) else [])
+    library = libread.parse((REPO / "lib" / "sera_typ_1p20V_25C.lib").read_text())
+    timing = [group for group in library.one("cell", cell).one("pin", output).find("timing")
+              if group.attributes["related_pin"] == pin]
+    assert len(timing) == 1
+    for name, value in (("cell_rise", rise), ("cell_fall", fall)):
+        table = timing[0].one(name)
+        index, _ = libread.table(table)
+        position = []
+        for points, wanted in zip(index, point):
+            near = [k for k, at in enumerate(points) if abs(at - wanted) <= 5e-6 + 1e-3 * wanted]
+            assert len(near) == 1, (name, points, wanted)
+            position += near
+        assert len(position) == len(index)
+        assert libread.lookup(table, *position) == pytest.approx(value, abs=5e-4)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("module x;\nendmodule\n", "no single specify"),
+    ("  specify\n  endspecify\n", "no delay"),
+    ("  specify\n    (A => S) = (0.5 0.6);\n  endspecify\n", "cannot read"),
+    ("  specify\n    (A => S) = (0.5, 0.6);\n  specify\n  endspecify\n", "no single specify"),
+])
+def test_specify_reader_refuses_what_it_cannot_read(text, message):
+    from sera import views
+    with pytest.raises(ValueError, match=message):
+        views.read_specify(text)
 
 
 def test_specify_refuses_a_path_that_the_cell_lacks(tmp_path):

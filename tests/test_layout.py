@@ -1,16 +1,18 @@
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from sera import build as builder
-from sera import circuits
+from sera import circuits, layout
 from sera.cells import record
-from sera.frame import UM
+from sera.frame import FRAME, UM
 
 WIDTH = 14.4
 HEIGHT = 7.56
 ENDCAP_WIDTH = 3 * 1.44
+SPACERS = ("sera_spacer_1", "sera_spacer_2", "sera_spacer_4")
 PIN_EDGE = 0.3
 VPW_EDGE = 0.5
 NBL_D = 2.2
@@ -53,7 +55,8 @@ def outline(region):
     return boundary.bbox()
 
 
-@pytest.mark.parametrize("name, width", [(name, WIDTH) for name in circuits.SLICES] + [("sera_endcap", ENDCAP_WIDTH)])
+@pytest.mark.parametrize("name, width", [(name, WIDTH) for name in circuits.SLICES] + [("sera_endcap", ENDCAP_WIDTH)]
+                         + [(f"sera_spacer_{sites}", sites * 1.44) for sites in (1, 2, 4)])
 def test_outline(read, name, width):
     assert outline(read(name)) == db.Box(0, 0, um(width), um(HEIGHT))
 
@@ -79,7 +82,7 @@ def test_vpw_pin_clears_the_rails(read, name):
     assert vpw.bbox().top <= box.top - um(VPW_EDGE)
 
 
-@pytest.mark.parametrize("name", circuits.SLICES)
+@pytest.mark.parametrize("name", circuits.SLICES + SPACERS)
 def test_nbulay_covers_the_slice(read, name):
     region = read(name)
     assert (db.Region(outline(region)) - region(32, 0)).is_empty()
@@ -91,6 +94,33 @@ def test_vnw_pin_spans_the_width(read, name):
     box = outline(region)
     spans = [pin.bbox() for pin in region(30, 2).each()]
     assert any(pin.left <= box.left and pin.right >= box.right for pin in spans), spans
+
+
+@pytest.mark.parametrize("name", SPACERS)
+def test_spacer_is_nwell_edge_to_edge(read, name):
+    region = read(name)
+    assert (db.Region(outline(region)) - region(31, 0)).is_empty()
+    assert region(5, 0).is_empty()
+
+
+@pytest.mark.parametrize("name", SPACERS)
+def test_spacer_metal_clears_the_side_edges(read, name):
+    region = read(name)
+    box = outline(region)
+    inner = (region(8, 0) - region(8, 2)) + region(10, 0)
+    assert not inner.is_empty()
+    assert inner.bbox().left >= box.left + um(PIN_EDGE)
+    assert inner.bbox().right <= box.right - um(PIN_EDGE)
+
+
+def test_spacer_below_nbl_a_is_refused():
+    with pytest.raises(layout.LayoutError, match="NBL.a"):
+        layout.spacer("narrow", 0.96)
+
+
+def test_spacer_tie_too_close_to_the_rail_is_refused():
+    with pytest.raises(layout.LayoutError, match="M1.b"):
+        layout.spacer("high", 1.44, replace(FRAME, vnw_strap_y=7.05))
 
 
 def test_endcap_wells_clear_the_outer_edge(read):

@@ -13,7 +13,8 @@ from sera.tiecheck import TieCheckError, check_ties, main
 
 CASES = Path(__file__).parent / "cases" / "ties"
 ROOT = Path(__file__).parent.parent
-REAL_CELLS = ["sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1", "sera_endcap"]
+REAL_CELLS = ["sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1", "sera_endcap",
+              "sera_spacer_1", "sera_spacer_2", "sera_spacer_4"]
 
 
 def load(name):

@@ -16,6 +16,8 @@ module sera_fa_even_1 (A, B, CI, S, CON, VDD, VSS, VNW, VPW);
   assign CON = ~((A & B) | (CI & (A ^ B)));
 
   specify
+    // sera_typ_1p20V_25C tables at input transition 0.3294 ns
+    // load S 64.80 fF with CON at 1.00 fF, CON 4.40 fF
     (A => S) = (0.642, 0.662);
     (B => S) = (0.631, 0.650);
     (CI => S) = (0.460, 0.595);

@@ -16,6 +16,8 @@ module sera_fa_mirror_1 (A, B, CI, S, CO, VDD, VSS, VNW, VPW);
   assign CO = (A & B) | (CI & (A ^ B));
 
   specify
+    // sera_typ_1p20V_25C tables at input transition 0.3294 ns
+    // load S 64.80 fF, CO 4.40 fF
     (A => S) = (0.685, 0.695);
     (B => S) = (0.668, 0.681);
     (CI => S) = (0.468, 0.619);

@@ -16,6 +16,8 @@ module sera_fa_odd_1 (A, B, CIN, S, CO, VDD, VSS, VNW, VPW);
   assign CO = (A & B) | (~CIN & (A ^ B));
 
   specify
+    // sera_typ_1p20V_25C tables at input transition 0.3294 ns
+    // load S 19.29 fF with CO at 1.00 fF, CO 4.40 fF
     (A => S) = (0.729, 0.592);
     (B => S) = (0.746, 0.598);
     (CIN => S) = (0.639, 0.360);
