@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 EXTRACTED = sera_fa_mirror_1 sera_fa_even_1 sera_fa_odd_1 sera_endcap
 
-.PHONY: install library views liberty test unit clean
+.PHONY: install library views liberty datasheets test unit clean
 
 # project environment
 # signoff/sera.toml runs the fault builds as .venv/bin/python, so the folder name is fixed.
@@ -39,6 +39,12 @@ liberty: install
 	$(PYTHON) -m sera characterise -j $(JOBS)
 	mkdir -p lib && cp build/lib/*.lib lib/
 	$(PYTHON) -m sera build --publish cells
+	$(PYTHON) -m sera datasheets
+
+# a page and a layout picture for every cell into doc/datasheets/, from the Liberty in lib/
+datasheets: install
+	$(PYTHON) -m sera build
+	$(PYTHON) -m sera datasheets
 
 unit: install
 	$(PYTHON) -m pytest -q tests
@@ -48,6 +54,7 @@ test: install
 	@bash scripts/timed build $(PYTHON) -m sera build
 	@bash scripts/timed extract $(SIGNOFF) extract signoff/sera.toml $(EXTRACTED)
 	@bash scripts/timed characterise $(PYTHON) -m sera characterise -j $(JOBS)
+	@bash scripts/timed datasheets $(PYTHON) -m sera datasheets --lib build/lib --out build/datasheets
 	@bash scripts/timed signoff $(SIGNOFF) run signoff/sera.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

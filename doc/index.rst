@@ -10,4 +10,5 @@ SERA is a library of pitch-matched full-adder bit slices for IHP SG13G2, each wi
    cells
    chain
    characterisation
+   datasheets/index
    design_review

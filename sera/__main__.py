@@ -13,10 +13,14 @@ def main(argv=None):
     if argv[:1] == ["characterise"]:
         from . import characterise
         return characterise.main(argv[1:])
+    if argv[:1] == ["datasheets"]:
+        from . import datasheets
+        return datasheets.main(argv[1:])
     parser = argparse.ArgumentParser(prog="python3 -m sera")
     commands = parser.add_subparsers(dest="command", required=True)
     make = commands.add_parser("build", help="layouts, netlists and views under build/")
     commands.add_parser("characterise", help="Liberty from ngspice runs on the extracted netlists (--help)")
+    commands.add_parser("datasheets", help="one page a cell in doc/datasheets, from the Liberty, LEF and GDS (--help)")
     make.add_argument("cells", nargs="*", help=f"cells to build (default: {' '.join(CELLS)})")
     make.add_argument("--out", default="build")
     make.add_argument("--pitch", type=float, help="slice pitch in um, a multiple of the 1.44 um site")

@@ -76,6 +76,8 @@ class Kind:
     # width of its own in sites; a slice takes the pitch
     sites: int = None
     lef_class: str = "CORE"
+    # what the cell does, in one line
+    about: str = ""
 
     def __post_init__(self):
         signals = list(self.inputs) + list(self.outputs)
@@ -229,23 +231,27 @@ MIRROR = Kind(
     "sera_fa_mirror", ("A", "B", "CI"), ("S", "CO"),
     {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"},
     {"CI": 0, "A": 2, "B": -3, "S": -2, "CO": -1},
-    mirror_slice, carry_in="CI", carry_out="CO")
+    mirror_slice, carry_in="CI", carry_out="CO",
+    about="Full adder with true sum and carry outputs, each restored by an output inverter.")
 
 EVEN = Kind(
     "sera_fa_even", ("A", "B", "CI"), ("S", "CON"),
     {"S": "A ^ B ^ CI", "CON": "~((A & B) | (CI & (A ^ B)))"},
     {"CI": 0, "A": 2, "B": -3, "S": -2, "CON": -1},
-    even_slice, carry_in="CI", carry_out="CON", related_output={"S": "CON"})
+    even_slice, carry_in="CI", carry_out="CON", related_output={"S": "CON"},
+    about="Full adder with a true sum and an inverted carry out, the even bit of an alternating carry chain.")
 
 ODD = Kind(
     "sera_fa_odd", ("A", "B", "CIN"), ("S", "CO"),
     {"S": "A ^ B ^ ~CIN", "CO": "(A & B) | (~CIN & (A ^ B))"},
     {"CIN": 0, "A": 2, "B": -3, "S": -2, "CO": -1},
-    odd_slice, carry_in="CIN", carry_out="CO", related_output={"S": "CO"})
+    odd_slice, carry_in="CIN", carry_out="CO", related_output={"S": "CO"},
+    about="Full adder with an inverted carry in and true sum and carry, the odd bit of an alternating carry chain.")
 
 END_CAP = Kind(
     "sera_endcap", (), (), {}, {}, draw=draw_endcap, supplies=SUPPLIES[:3], bias=("VNW",),
-    sized=False, sites=FRAME.endcap_sites, lef_class="CORE WELLTAP")
+    sized=False, sites=FRAME.endcap_sites, lef_class="CORE WELLTAP",
+    about="End cap that closes a row of slices, with a substrate tie on its outer side and the n-well tie.")
 
 KINDS = {kind.name: kind for kind in (MIRROR, EVEN, ODD, END_CAP)}
 
