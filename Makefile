@@ -54,7 +54,7 @@ test: install
 	@bash scripts/timed build $(PYTHON) -m sera build
 	@bash scripts/timed extract $(SIGNOFF) extract signoff/sera.toml $(EXTRACTED)
 	@bash scripts/timed characterise $(PYTHON) -m sera characterise -j $(JOBS)
-	@bash scripts/timed datasheets $(PYTHON) -m sera datasheets --lib build/lib --out build/datasheets
+	@bash scripts/timed datasheets $(PYTHON) -m sera datasheets --lef build/cells --out build/datasheets
 	@bash scripts/timed signoff $(SIGNOFF) run signoff/sera.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

@@ -259,7 +259,8 @@ END_CAP = Kind(
 
 SPACERS = tuple(
     Kind(f"sera_spacer_{sites}", (), (), {}, {}, draw=draw_spacer, supplies=SUPPLIES[:3], bias=("VNW",),
-         sized=False, sites=sites, lef_class="CORE SPACER")
+         sized=False, sites=sites, lef_class="CORE SPACER",
+         about=f"Spacer of {sites} site{'s' if sites > 1 else ''} that fills a gap in a row and carries its wells, rails and VNW strap across.")
     for sites in (1, 2, 4))
 
 KINDS = {kind.name: kind for kind in (MIRROR, EVEN, ODD, END_CAP, *SPACERS)}
