@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 EXTRACTED = sera_fa_mirror_1 sera_fa_even_1 sera_fa_odd_1 sera_endcap
 
-.PHONY: install library views liberty datasheets test unit clean
+.PHONY: install library views liberty datasheets block test unit clean
 
 # project environment
 # signoff/sera.toml runs the fault builds as .venv/bin/python, so the folder name is fixed.
@@ -46,6 +46,11 @@ datasheets: install
 	$(PYTHON) -m sera build
 	$(PYTHON) -m sera datasheets
 
+# routed block of every row cell, into build/block/
+block: install
+	$(PYTHON) -m sera build
+	bash blocks/routed/build.sh
+
 unit: install
 	$(PYTHON) -m pytest -q tests
 
@@ -55,6 +60,7 @@ test: install
 	@bash scripts/timed extract $(SIGNOFF) extract signoff/sera.toml $(EXTRACTED)
 	@bash scripts/timed characterise $(PYTHON) -m sera characterise -j $(JOBS)
 	@bash scripts/timed datasheets $(PYTHON) -m sera datasheets --lef build/cells --out build/datasheets
+	@bash scripts/timed block bash blocks/routed/build.sh
 	@bash scripts/timed signoff $(SIGNOFF) run signoff/sera.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
