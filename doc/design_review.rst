@@ -31,7 +31,7 @@ Findings
      - OpenROAD leaves gaps of whole sites. With a 0.48 um site, no spacer of one or two sites passes NW.a and NBL.a, and each gap cuts the VNW strap.
      - high
      - The site is 1.44 um, every width is a multiple of it, spacers of 1, 2 and 4 sites carry the full frame, and the routed block places fillers before routing.
-     - The 1.44 um site in ``cells/sera_slice.lef``, checked by signoff's ``lef`` item and by ``tests/test_views.py::test_site_lef`` and ``test_width_off_site_raises``. The spacers of 1, 2 and 4 sites (doc/frame.rst) pass signoff's ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``original`` items on their own and beside every row cell. ``tests/test_layout.py::test_spacer_is_nwell_edge_to_edge`` and the tie check cases ``spacer*`` in ``tests/cases/ties/``. The routed block is pending (``block:routed``).
+     - The 1.44 um site in ``cells/sera_slice.lef``, checked by signoff's ``lef`` item and by ``tests/test_views.py::test_site_lef`` and ``test_width_off_site_raises``. The spacers of 1, 2 and 4 sites (doc/frame.rst) pass signoff's ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``original`` items on their own and beside every row cell. ``tests/test_layout.py::test_spacer_is_nwell_edge_to_edge`` and the tie check cases ``spacer*`` in ``tests/cases/ties/``. The routed block (doc/block.rst) fills its gaps with all three spacers and passes signoff's ``routed`` item, DRC and LVS.
    * - R4
      - VPW moves only the NMOS, so a trim that brings each stage back to nominal left about half of the zero-bias sigma, and a search that stopped on a bound counted as trimmed.
      - high

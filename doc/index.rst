@@ -10,5 +10,6 @@ SERA is a library of pitch-matched full-adder bit slices for IHP SG13G2, each wi
    cells
    chain
    characterisation
+   block
    datasheets/index
    design_review

@@ -18,6 +18,8 @@ proc bias_pin {name layer x1 y1 x2 y2} {
   if {$bterm == "NULL"} {
     error "bias: no port $name"
   }
+  $bterm setSigType [[$bterm getNet] getSigType]
+  $bterm setSpecial
   set pin [odb::dbBPin_create $bterm]
   odb::dbBox_create $pin $layer $x1 $y1 $x2 $y2
   $pin setPlacementStatus FIRM
