@@ -28,7 +28,7 @@ Commands in `signoff/sera.toml` (fault builds, bench commands) must call the int
 | KLayout | the kit's DRC deck (the layouts are drawn with the `klayout` module in `.venv`) |
 | ngspice | the characteriser, and `signoff` |
 | netgen | used by `signoff` |
-| OpenROAD | used by `signoff` for the placed and routed block |
+| OpenROAD | places and routes the routed block (`make block`), and is used by `signoff` |
 | Icarus Verilog (`iverilog`, `vvp`) | used by `signoff` to run the Verilog models |
 
 `PDK_ROOT` must be set to the folder that contains the ihp-sg13g2 kit (devices, rules and models).
@@ -77,6 +77,10 @@ It reads the extracted netlists from `build/extracted/`, so `signoff extract` ru
 
 `make datasheets` runs `.venv/bin/python -m sera datasheets [CELL ...] [--lib lib] [--gds build/gds] [--lef cells] [--out doc/datasheets]`, which writes a page and a layout picture for each cell into doc/datasheets/ from the cell's record, LEF and GDS and the Liberty of every corner. `make liberty` ends with it, and `make test` writes build/datasheets/ from the same committed Liberty and the fresh GDS and LEF, for the sign-off run to compare with the committed pages.
 
+## Routed block
+
+`make block` places and routes `sera_routed`, a block of every row cell drawn so far, with OpenROAD (`blocks/routed/flow.tcl`) into `build/block/`, and merges its GDS from the cells' own layouts with `.venv/bin/python -m sera.blockgds`. `make test` builds it before the sign-off run, whose `routed` item judges it. The flow, the grids and the results are in doc/block.rst.
+
 `scripts/kit_compare.py` prints the delays of A to S and carry in to carry out at a grid point beside those of the kit's sg13g2_xor2_1 and sg13g2_a22oi_1.
 
 ## Documents
@@ -87,4 +91,6 @@ It reads the extracted netlists from `build/extracted/`, so `signoff extract` ru
 | doc/cells.rst | circuits and device sizes |
 | doc/chain.rst | the chain testbench: carry delay and energy per add against a kit-gate adder |
 | doc/characterisation.rst | the Liberty: method, tables, figures and hand checks |
+| doc/block.rst | the routed block: flow, supply and bias grids, results |
+| doc/datasheets/ | one page per cell, generated |
 | doc/design_review.rst | the review findings and the test or run that covers each |
