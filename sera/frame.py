@@ -27,6 +27,18 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
     "prBoundary": (189, 4),
 }
 

@@ -127,10 +127,15 @@ def check_layout(layout, cell, min_width=NMOSI["nmosi_d"]):
     return problems
 
 
+def checked(check, failure, gds_path, cell_name=None):
+    """Name of the cell that check was run on, and its problems."""
+    layout = read_gds(gds_path, failure)
+    cell = top_cell(layout, cell_name, gds_path, failure)
+    return cell.name, check(layout, cell)
+
+
 def _check(gds_path, cell_name=None):
-    layout = read_gds(gds_path)
-    cell = top_cell(layout, cell_name, gds_path)
-    return cell.name, check_layout(layout, cell)
+    return checked(check_layout, RingCheckError, gds_path, cell_name)
 
 
 def check_rings(gds_path, cell_name=None):

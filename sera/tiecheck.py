@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 from sera.frame import LAYERS
-from sera.ringcheck import command, places, read_gds, region, top_cell
+from sera.ringcheck import checked, command, places, region
 
 STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
 
@@ -28,24 +28,42 @@ def labelled(layout, cell, metal, label_layer, net):
     return region(layout, cell, metal).interacting(texts)
 
 
-def contacts_of(layers, metal, strap):
-    """Contacts joined to the strap through metal and vias only."""
-    net = {name: db.Region() for name in STACK}
-    net[metal] = strap
-    links = list(zip(STACK, STACK[1:]))
+def trace(layers, seeds, stack=STACK):
+    """Shapes of each layer of the stack joined to the seeds through metal and vias only."""
+    net = {name: db.Region() for name in stack}
+    net.update(seeds)
+    links = list(zip(stack, stack[1:]))
+    steps = [*links, *((upper, lower) for lower, upper in reversed(links))]
     grown = True
     while grown:
         grown = False
-        for lower, upper in links:
-            for source, target in ((lower, upper), (upper, lower)):
-                if net[source].is_empty():
-                    continue
-                # shapes that only touch are not joined, because a via must overlap its metal
-                reached = net[target] | layers[target].overlapping(net[source])
-                if reached.area() > net[target].area():
-                    net[target] = reached
-                    grown = True
-    return net["Cont"]
+        for source, target in steps:
+            if net[source].is_empty():
+                continue
+            # shapes that only touch are not joined, because a via must overlap its metal
+            reached = net[target] | layers[target].overlapping(net[source])
+            if reached.area() > net[target].area():
+                net[target] = reached
+                grown = True
+    return net
+
+
+def contacts_of(layers, metal, strap):
+    """Contacts joined to the strap through metal and vias only."""
+    return trace(layers, {metal: strap})["Cont"]
+
+
+def classify(layers):
+    """Tie Activ by well (VNW, VPW, substrate), and the iso p-wells; Activ crossed by GatPoly is a device."""
+    nwell, nbl = layers["NWell"], layers["nBuLay"]
+    iso_wells = nwell.holes().overlapping(nbl)
+    ties = layers["Activ"].not_overlapping(layers["GatPoly"])
+    kinds = {
+        "VNW": ties.inside(nwell),
+        "VPW": ties.inside(iso_wells & nbl),
+        "substrate": ties.not_overlapping(nwell).not_overlapping(nbl),
+    }
+    return ties, kinds, iso_wells
 
 
 def check_layout(layout, cell):
@@ -55,17 +73,10 @@ def check_layout(layout, cell):
 
     name = cell.name
     layers = {key: region(layout, cell, key) for key in ["Activ", "GatPoly", "pSD", "NWell", "nBuLay", *STACK]}
-    nwell, nbl, psd = layers["NWell"], layers["nBuLay"], layers["pSD"]
-    iso_wells = nwell.holes().overlapping(nbl)
+    nwell, psd = layers["NWell"], layers["pSD"]
+    ties, kinds, iso_wells = classify(layers)
     problems = []
 
-    # sort the ties by well; Activ crossed by GatPoly is a device
-    ties = layers["Activ"].not_overlapping(layers["GatPoly"])
-    kinds = {
-        "VNW": ties.inside(nwell),
-        "VPW": ties.inside(iso_wells & nbl),
-        "substrate": ties.not_overlapping(nwell).not_overlapping(nbl),
-    }
     for piece in (ties - kinds["VNW"] - kinds["VPW"] - kinds["substrate"]).each():
         problems.append(f"{name}: tie.well: tie Activ lies across a well edge at {at(piece.bbox())}")
 
@@ -101,9 +112,7 @@ def check_layout(layout, cell):
 
 
 def _check(gds_path, cell_name=None):
-    layout = read_gds(gds_path, TieCheckError)
-    cell = top_cell(layout, cell_name, gds_path, TieCheckError)
-    return cell.name, check_layout(layout, cell)
+    return checked(check_layout, TieCheckError, gds_path, cell_name)
 
 
 def check_ties(gds_path, cell_name=None):

@@ -1,4 +1,7 @@
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -24,3 +27,17 @@ def build(case, path):
 
 def points(problems):
     return [tuple(map(float, re.search(r"at \(([-\d.]+), ([-\d.]+)\)", p).groups())) for p in problems]
+
+
+def check_command(main, module, good, bad, cell, rule, capsys):
+    """Exit codes of a layout check's command line: 0 clean, 1 with problems, 2 when it cannot check."""
+    assert main([str(good)]) == 0
+    assert f": {cell}: ok" in capsys.readouterr().out
+    assert main([str(bad), cell]) == 1
+    assert f"{cell}: {rule}" in capsys.readouterr().out
+    assert main([str(good.with_name("none.gds"))]) == 2
+    assert main([str(good), "NOPE"]) == 2
+    assert main([]) == 2
+    run = subprocess.run([sys.executable, "-m", f"sera.{module}", str(bad)], cwd=Path(__file__).parent.parent,
+                         capture_output=True, text=True)
+    assert run.returncode == 1 and f"{cell}: {rule}" in run.stdout

@@ -1,18 +1,15 @@
 import json
 import random
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from casegds import build, points
+from casegds import build, check_command, points
 from sera.frame import UM
 from sera.ringcheck import RingCheckError, check_rings, main
 
 CASES = Path(__file__).parent / "cases" / "rings"
-ROOT = Path(__file__).parent.parent
 
 
 def load(name):
@@ -69,15 +66,7 @@ def test_named_cell(tmp_path):
 def test_cli_exit_codes(tmp_path, capsys):
     good = build(load("closed_ring"), tmp_path / "good.gds")
     bad = build(load("ring_gap"), tmp_path / "bad.gds")
-    assert main([str(good)]) == 0
-    assert "ring check: SLICE: ok" in capsys.readouterr().out
-    assert main([str(bad), "SLICE"]) == 1
-    assert "iso.gap" in capsys.readouterr().out
-    assert main([str(tmp_path / "none.gds")]) == 2
-    assert main([str(good), "NOPE"]) == 2
-    run = subprocess.run([sys.executable, "-m", "sera.ringcheck", str(bad)], cwd=ROOT,
-                         capture_output=True, text=True)
-    assert run.returncode == 1 and "SLICE: iso.gap" in run.stdout
+    check_command(main, "ringcheck", good, bad, "SLICE", "iso.gap", capsys)
 
 
 def test_flattens_instances(tmp_path):

@@ -1,18 +1,15 @@
 import json
 import random
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from casegds import build, points
+from casegds import build, check_command, points
 from sera.frame import UM
 from sera.tiecheck import TieCheckError, check_ties, main
 
 CASES = Path(__file__).parent / "cases" / "ties"
-ROOT = Path(__file__).parent.parent
 REAL_CELLS = ["sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1", "sera_endcap",
               "sera_spacer_1", "sera_spacer_2", "sera_spacer_4"]
 
@@ -68,15 +65,7 @@ def test_named_cell(tmp_path):
 def test_cli_exit_codes(tmp_path, capsys):
     good = build(load("endcap"), tmp_path / "good.gds")
     bad = build(load("endcap_no_via2"), tmp_path / "bad.gds")
-    assert main([str(good)]) == 0
-    assert "tie check: ENDCAP: ok" in capsys.readouterr().out
-    assert main([str(bad), "ENDCAP"]) == 1
-    assert "tie.vnw" in capsys.readouterr().out
-    assert main([str(tmp_path / "none.gds")]) == 2
-    assert main([str(good), "NOPE"]) == 2
-    run = subprocess.run([sys.executable, "-m", "sera.tiecheck", str(bad)], cwd=ROOT,
-                         capture_output=True, text=True)
-    assert run.returncode == 1 and "ENDCAP: tie.vnw" in run.stdout
+    check_command(main, "tiecheck", good, bad, "ENDCAP", "tie.vnw", capsys)
 
 
 def test_flattens_instances(tmp_path):
@@ -93,15 +82,6 @@ def test_flattens_instances(tmp_path):
 
 # the drawn cells, built from this tree
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    result = subprocess.run([sys.executable, "-m", "sera", "build", "--out", str(out)], cwd=ROOT,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
-    return out
-
-
 @pytest.mark.parametrize("name", REAL_CELLS)
-def test_drawn_cell_passes(built, name):
-    assert check_ties(built / "gds" / f"{name}.gds", name) == []
+def test_drawn_cell_passes(built_cells, name):
+    assert check_ties(built_cells / "gds" / f"{name}.gds", name) == []
