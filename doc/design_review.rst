@@ -93,10 +93,10 @@ Findings
      - Each stage is timed from its own crossings and reported by output edge. The known case is a chain of sg13g2_nor2_1 with one input low, checked edge by edge against a single-stage run, and t_carry is compared with a pair of real slices within 10%.
      - The chain bench (``sera/chain.py``, the ``[[bench]]`` ``chain`` of ``signoff/sera.toml``) and ``tests/test_chain.py``.
    * - R16
-     - In a block whose flow leaves one row's VNW strap unconnected, LVS still finds one VNW net through the NWell bands merged under the rails, so the row's ties sit on floating metal and the block passes.
+     - In a three-row block whose flow leaves one row's VNW strap unconnected, LVS still finds one VNW net through the NWell bands merged under the rails, and DRC's latch-up rule is met by the row's own taps, so routed passes while that row's ties sit on floating metal. A spacer missing its Metal3 strap passes the same way.
      - medium
-     - A check of the project's own traces VNW and VPW through metal and vias only, on the routed block and the arrays, with a planted fault.
-     - pending (``block:routed``, ``sera:routed``). Inside one cell the tie check (below) already traces every tie to its strap through metal and vias only.
+     - A check of the project's own traces VNW and VPW through metal and vias only, from each block pin to every strap piece and tie contact, on the routed block and the arrays; a planted fault leaves one row's VNW strap unconnected.
+     - The bias-net check (``sera/biascheck.py``, doc/biascheck.rst) with ``tests/test_biascheck.py``. Its cases in ``tests/cases/bias/`` place the built cells in flipped rows with the grids of the routed block. ``row_floating`` leaves one row's Via3s out and must name every cell of that row, ``spacer_no_strap`` removes the one-site spacer's Metal3 strap, ``via4_missing``, ``vpw_short_vnw`` and ``vnw_on_vdd`` cover a slice's VPW, the two nets meeting and VNW on a rail, and ``via3_touch`` against ``via3_overlap_0005`` sets the limit of a via that only touches its metal. The run on the routed block and its planted fault come with the block and stay pending (``block:routed``, ``sera:routed``). Inside one cell the tie check (below) traces every tie to its strap through metal and vias only.
 
 Second review
 -------------

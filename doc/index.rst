@@ -7,6 +7,7 @@ SERA is a library of pitch-matched full-adder bit slices for IHP SG13G2, each wi
    :maxdepth: 2
 
    frame
+   biascheck
    cells
    chain
    characterisation
