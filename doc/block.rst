@@ -60,6 +60,7 @@ The script reads the kit's technology LEF, the cell LEFs in ``cells/`` and the t
 5. The signal pins are placed on the top and bottom edges on Metal2, after the grids, because the supply and bias nets are special by then and take no signal slot.
 6. The block is routed on Metal2 to Metal5 and written as ODB, DEF and Verilog. ``build.sh`` fails if the detailed router's last iteration leaves a violation.
 7. ``python3 -m sera.blockgds`` reads the DEF with KLayout and takes every placed cell from its own GDS in ``build/gds/``, never from its LEF. A cell with no GDS stops the merge.
+8. The bias-net check (doc/biascheck.rst) traces VNW and VPW through metal and vias from their pins to every strap piece and tie of the GDS, and a problem fails the build.
 
 Supply and bias grids
 ---------------------
@@ -114,4 +115,8 @@ The figures are from ``make block`` on the committed tree, and the sign-off figu
 Faults
 ------
 
+Two faults are planted in ``blocks/routed/bias.tcl``.
+
 ``vpw_row_open`` (``tests/faults/vpw_row_open.patch``) drops the TopVia1 of the lowest row's VPW stripe. The slices of that row then share a VPW apart from the block's pin, and ``routed`` fails in LVS (port VPW lacks 52 NMOS bodies).
+
+``vnw_row_open`` (``tests/faults/vnw_row_open.patch``) leaves out the Via3s of the lowest row's end caps. That row's VNW strap then reaches the pin only through the NWell bands merged under the shared rail. Signoff's ``routed`` item passes on this block (LVS finds one VNW net), and the bias-net check fails it, naming every cell of the row (``bias.vnw``).
