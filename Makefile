@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 EXTRACTED = sera_fa_mirror_1 sera_fa_even_1 sera_fa_odd_1 sera_endcap
 
-.PHONY: install library views liberty datasheets block test unit clean
+.PHONY: install library views liberty datasheets block block-timing test unit clean
 
 # project environment
 # signoff/sera.toml runs the fault builds as .venv/bin/python, so the folder name is fixed.
@@ -50,6 +50,13 @@ datasheets: install
 block: install
 	$(PYTHON) -m sera build
 	bash blocks/routed/build.sh
+
+# carry paths of the routed block by OpenSTA at every corner against the chain bench, into blocks/routed/timing.md
+block-timing: install
+	$(PYTHON) -m sera build
+	bash blocks/routed/build.sh
+	$(SIGNOFF) extract signoff/sera.toml $(EXTRACTED)
+	$(PYTHON) -m sera.blocktiming
 
 unit: install
 	$(PYTHON) -m pytest -q tests
