@@ -111,6 +111,214 @@ The figures are from ``make block`` on the committed tree, and the sign-off figu
    * - sign-off ``routed``
      - every drawn row cell used as drawn, KLayout DRC clean, LVS 328 devices matched
 
+Timing
+------
+
+The block is timed by OpenSTA at the three corners of ``signoff/sera.limits.toml``, and its carry paths are compared with the delay run of the chain testbench (doc/chain.rst) on the same extracted slices. ``make block-timing`` builds the block and the extracted netlists again and then runs ``python3 -m sera.blocktiming``, which works in ``build/timing/``:
+
+1. The alternating chain alt8 and a 4-bit mirror chain are simulated with ``sera.chain.delay_deck`` at every corner. The six ngspice runs go two at a time, with one thread each.
+2. The 20% to 80% transition of the chain's carry-in driver (``sg13g2_inv_1`` from a 30 ps PWL edge, loaded by the first slice) is measured in the alt8 run of each corner.
+3. ``blocks/routed/timing.tcl`` is run in OpenROAD with those transitions (``chain/`` and ``sta/`` hold the runs).
+4. ``blocks/routed/timing.md`` is written. It is generated and committed.
+
+``timing.tcl`` reads ``build/block/sera_routed.odb`` and the Liberty of each corner into one run with ``define_corners``. The routed parasitics are extracted by OpenRCX with the platform's ``rcx_patterns.rules`` (``extract_parasitics -ext_model_file``), written to ``sta/sera_routed.spef`` and read back for every corner. A driver left without parasitics stops the run. OpenRCX served the block without a warning, so no parasitics are estimated. The same SPEF is used at every corner, because the rules hold a single corner. Every input has the driver's transition of its corner (``set_input_transition -rise`` and ``-fall``) and every output a load of 2 fF (``set_load``), as in the chain testbench. The script writes ``sta/paths.txt`` with one line for each path end (corner, analysis, path, start and its edge, end and its edge, delay in ps), and the ``report_checks`` text of each corner in ``sta/CORNER.rpt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Analysis
+     - Parasitics
+     - Inputs
+     - Paths
+   * - unwired
+     - none
+     - a = ma = 1 and b = mb = 0, the A and B arcs to the carry outputs disabled
+     - ci to co, mci to mco
+   * - held
+     - SPEF
+     - as unwired
+     - ci to co, mci to mco
+   * - free
+     - SPEF
+     - every input switching
+     - ci to co, mci to mco, and the worst path to each output
+
+The held analysis sets the side inputs of the testbench's delay run. OpenSTA keeps one slew at each pin, the largest over every arc into it. Under ``set_case_analysis`` alone the A to CON slews (220 to 310 ps at typ_1p20V_25C) were still merged into the carry pins, so the operand arcs to the carry outputs are also disabled with ``set_disable_timing``.
+
+Every path is timed to a rising and a falling end. The chain testbench files ``cin_rise_to_cout_ps`` and ``cin_fall_to_cout_ps`` by the edge of its carry in. The even slice inverts the carry, so c[0], c[2], c[4] and c[6] carry its complement, and co has the edge of ci after eight inverting stages. The script pairs STA and simulation by both edges, and fails if the STA's worst path to an edge of co starts with the other edge of ci than the simulated one.
+
+Results
+~~~~~~~
+
+Figures of ``make block-timing`` on this tree, as in ``blocks/routed/timing.md``. The input transitions were 46.9 / 33.4 ps (rise / fall) at typ_1p20V_25C, 69.9 / 53.1 ps at slow_1p08V_125C and 31.5 / 23.6 ps at fast_1p32V_m40C. The difference is that of the held STA over the simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Path
+     - Edge
+     - STA held (ps)
+     - STA unwired (ps)
+     - Simulated (ps)
+     - Difference (ps)
+     - Difference (%)
+   * - typ_1p20V_25C
+     - ci to co
+     - rise
+     - 677.8
+     - 635.7
+     - 651.0
+     - +26.8
+     - +4.1
+   * - typ_1p20V_25C
+     - ci to co
+     - fall
+     - 692.3
+     - 649.4
+     - 663.0
+     - +29.3
+     - +4.4
+   * - slow_1p08V_125C
+     - ci to co
+     - rise
+     - 1068.7
+     - 1001.9
+     - 1038.6
+     - +30.1
+     - +2.9
+   * - slow_1p08V_125C
+     - ci to co
+     - fall
+     - 1086.8
+     - 1018.7
+     - 1056.5
+     - +30.3
+     - +2.9
+   * - fast_1p32V_m40C
+     - ci to co
+     - rise
+     - 451.8
+     - 422.0
+     - 428.7
+     - +23.1
+     - +5.4
+   * - fast_1p32V_m40C
+     - ci to co
+     - fall
+     - 457.3
+     - 427.1
+     - 435.8
+     - +21.5
+     - +4.9
+   * - typ_1p20V_25C
+     - mci to mco
+     - rise
+     - 389.9
+     - 379.7
+     - 391.3
+     - -1.4
+     - -0.4
+   * - typ_1p20V_25C
+     - mci to mco
+     - fall
+     - 467.0
+     - 455.2
+     - 451.2
+     - +15.8
+     - +3.5
+   * - slow_1p08V_125C
+     - mci to mco
+     - rise
+     - 624.5
+     - 608.9
+     - 628.1
+     - -3.6
+     - -0.6
+   * - slow_1p08V_125C
+     - mci to mco
+     - fall
+     - 747.4
+     - 728.9
+     - 724.3
+     - +23.1
+     - +3.2
+   * - fast_1p32V_m40C
+     - mci to mco
+     - rise
+     - 260.7
+     - 253.5
+     - 259.6
+     - +1.1
+     - +0.4
+   * - fast_1p32V_m40C
+     - mci to mco
+     - fall
+     - 298.9
+     - 290.7
+     - 291.6
+     - +7.3
+     - +2.5
+
+Worst paths of the free analysis, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Edge at the end
+     - typ_1p20V_25C (ps)
+     - slow_1p08V_125C (ps)
+     - fast_1p32V_m40C (ps)
+   * - ci to co
+     - rise
+     - 1045.9
+     - 1709.3
+     - 660.6
+   * - ci to co
+     - fall
+     - 1079.2
+     - 1734.9
+     - 673.3
+   * - mci to mco
+     - rise
+     - 415.5
+     - 666.5
+     - 277.2
+   * - mci to mco
+     - fall
+     - 499.3
+     - 798.9
+     - 318.0
+   * - block, b[0] falling to s[7]
+     - rise
+     - 1506.4
+     - 2409.7
+     - 939.2
+   * - block, b[0] falling to s[6] (s[7] at slow_1p08V_125C)
+     - fall
+     - 1385.7
+     - 2220.1
+     - 868.8
+
+The run takes about 12 s for ``python3 -m sera.blocktiming`` and 22 s for the whole ``make block-timing`` on two cores.
+
+Difference from the simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The routed carry path from ci to co is 2.9% to 5.4% (22 to 30 ps) slower in STA than in the chain testbench. The routed wiring accounts for more than all of it, because the testbench joins its slices without wire. Each carry jumper has 0.9 to 2.4 fF of wire and about 45 ohms, on a carry input of 10.5 to 11.7 fF, and the route to the co pin adds 2.2 fF to the 2 fF load. The SPEF adds 42 to 43 ps at typ_1p20V_25C, 67 to 68 ps at slow_1p08V_125C and 30 ps at fast_1p32V_m40C, almost all of it through the added capacitance (the RC delay of a jumper is at most 1.1 ps).
+
+Without parasitics the STA is 1.6% to 3.6% below the simulation. These differences remain, and this run does not separate them:
+
+- The Liberty tables are interpolated linearly. The carry arcs are read between 0.0186 and 0.0966 ns of input transition and between 4.4 and 12.23 fF of load, and the delay's slope in transition falls from one interval to the next (CI to CON rising at 12.23 fF, typ_1p20V_25C: 0.34 and then 0.28 ps per ps), so a straight line between points can lie below the curve.
+- Each table point was characterised with a straight ramp at the input, while every carry net of the chain has the waveform of the stage before it. The carry-in driver's edge is likewise a ramp of the same 20% to 80% time in STA.
+- Each carry arc holds the slowest side state at every point (A = 1 and B = 0, or A = 0 and B = 1), and OpenSTA loads a carry output with the upper end of the next slice's input capacitance range (11.6 fF for CI rising, against 10.5 fF on average). The testbench has A = 1 and B = 0 only. Both make STA slower, so the first two items outweigh them.
+- In the Liberty every output of a slice carries the table's load, while the testbench loads each S with 2 fF.
+
+The mirror chain from mci to mco lies within -0.6% and +3.5% of its simulation. Its inner jumpers are short (0.2 to 1.5 fF), so the SPEF adds only 7 to 19 ps.
+
+With every input switching, the ci to co path is 54% to 56% slower than held at typ_1p20V_25C. The operand arcs of each slice give the carry pins a slew of 220 to 310 ps, and OpenSTA times the carry arcs with that slew, although a carry pin switched by the carry in has the carry arc's own slew of 60 to 90 ps. This is the graph-based pessimism of the free analysis, not a path of the circuit. The held figures are the ones to set against the chain testbench.
+
 Faults
 ------
 

@@ -81,6 +81,8 @@ It reads the extracted netlists from `build/extracted/`, so `signoff extract` ru
 
 `make block` places and routes `sera_routed`, a block of every row cell drawn so far, with OpenROAD (`blocks/routed/flow.tcl`) into `build/block/`, and merges its GDS from the cells' own layouts with `.venv/bin/python -m sera.blockgds`. `make test` builds it before the sign-off run, whose `routed` item judges it. The flow, the grids and the results are in doc/block.rst.
 
+`make block-timing` times the block with OpenSTA at every corner, on parasitics extracted by OpenRCX, and sets its carry paths against the chain testbench's simulation of the same extracted slices (`.venv/bin/python -m sera.blocktiming [--folder build/timing] [--report blocks/routed/timing.md] [-j 2]`). It writes the generated blocks/routed/timing.md. FLOW_HOME must name the OpenROAD-flow-scripts folder whose platforms/ihp-sg13g2 holds rcx_patterns.rules.
+
 `scripts/kit_compare.py` prints the delays of A to S and carry in to carry out at a grid point beside those of the kit's sg13g2_xor2_1 and sg13g2_a22oi_1.
 
 ## Documents
@@ -91,6 +93,6 @@ It reads the extracted netlists from `build/extracted/`, so `signoff extract` ru
 | doc/cells.rst | circuits and device sizes |
 | doc/chain.rst | the chain testbench: carry delay and energy per add against a kit-gate adder |
 | doc/characterisation.rst | the Liberty: method, tables, figures and hand checks |
-| doc/block.rst | the routed block: flow, supply and bias grids, results |
+| doc/block.rst | the routed block: flow, supply and bias grids, results, timing |
 | doc/datasheets/ | one page per cell, generated |
 | doc/design_review.rst | the review findings and the test or run that covers each |
