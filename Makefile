@@ -68,6 +68,7 @@ test: install
 	@bash scripts/timed characterise $(PYTHON) -m sera characterise -j $(JOBS)
 	@bash scripts/timed datasheets $(PYTHON) -m sera datasheets --lef build/cells --out build/datasheets
 	@bash scripts/timed block bash blocks/routed/build.sh
+	@bash scripts/timed block-timing $(PYTHON) -m sera.blocktiming --folder build/timing --report build/timing/timing.md
 	@bash scripts/timed signoff $(SIGNOFF) run signoff/sera.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

@@ -146,7 +146,7 @@ The block is timed by OpenSTA at the three corners of ``signoff/sera.limits.toml
 
 The held analysis sets the side inputs of the testbench's delay run. OpenSTA keeps one slew at each pin, the largest over every arc into it. Under ``set_case_analysis`` alone the A to CON slews (220 to 310 ps at typ_1p20V_25C) were still merged into the carry pins, so the operand arcs to the carry outputs are also disabled with ``set_disable_timing``.
 
-Every path is timed to a rising and a falling end. The chain testbench files ``cin_rise_to_cout_ps`` and ``cin_fall_to_cout_ps`` by the edge of its carry in. The even slice inverts the carry, so c[0], c[2], c[4] and c[6] carry its complement, and co has the edge of ci after eight inverting stages. The script pairs STA and simulation by both edges, and fails if the STA's worst path to an edge of co starts with the other edge of ci than the simulated one.
+Every path is timed to a rising and a falling end. The chain testbench files ``cin_rise_to_cout_ps`` and ``cin_fall_to_cout_ps`` by the edge of its carry in. The even slice inverts the carry, so c[0], c[2], c[4] and c[6] carry its complement, and co has the edge of ci after eight inverting stages. The script pairs STA and simulation by both edges, and fails if the STA's worst path to an edge of co starts with the other edge of ci than the simulated one. It also fails when the held STA and the simulation of a row differ by more than 15%, which a lost corner, a swapped edge or a factor of 2 would exceed, while the routed wiring adds 3 to 6%. ``make test`` runs the same comparison into ``build/timing/`` after the block, and the committed ``blocks/routed/timing.md`` is not compared with it.
 
 Results
 ~~~~~~~

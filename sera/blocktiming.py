@@ -16,6 +16,8 @@ LIMITS = "signoff/sera.limits.toml"
 SCRIPT = "blocks/routed/timing.tcl"
 DATABASE = "build/block/sera_routed.odb"
 REPORT = "blocks/routed/timing.md"
+# routed sta against the unwired chain: the wiring adds 3 to 6%, a wrong edge or a lost corner far more
+AGREEMENT_PCT = 15
 WORKERS = 2
 EDGES = ("rise", "fall")
 ANALYSES = ("unwired", "held", "free")
@@ -195,7 +197,12 @@ def compare(paths, simulated):
                     if path.start_edge != start_edge:
                         raise TimingError(f"{corner} {name}: the {analysis} STA path ending with a {end_edge} "
                                           f"starts with a {path.start_edge}, the simulated one with a {start_edge}")
-                rows.append(Row(corner, name, end_edge, found["held"].delay_ps, found["unwired"].delay_ps, delay_ps))
+                row = Row(corner, name, end_edge, found["held"].delay_ps, found["unwired"].delay_ps, delay_ps)
+                if abs(row.difference_pct) > AGREEMENT_PCT:
+                    raise TimingError(f"{corner} {name} {end_edge}: STA {row.sta_ps:.1f} ps and the simulation "
+                                      f"{delay_ps:.1f} ps differ by {row.difference_pct:+.1f}%, "
+                                      f"more than {AGREEMENT_PCT:g}%")
+                rows.append(row)
     return rows
 
 

@@ -94,6 +94,20 @@ def test_rows_pair_the_same_edges(order):
     assert rows[0].difference_pct == pytest.approx(100 * 30 / 650)
 
 
+@pytest.mark.parametrize("held, passes", [(650 * 1.149, True), (650 * 1.151, False), (650 * 0.851, True),
+                                          (650 * 0.849, False)])
+def test_sta_and_simulation_must_agree(held, passes):
+    paths = both_analyses("rise", "rise", held) + both_analyses("fall", "fall", 660.0)
+    paths += both_analyses("rise", "rise", 390.0, "mci-mco") + both_analyses("fall", "fall", 450.0, "mci-mco")
+    sim = simulated([("rise", "rise", 650.0), ("fall", "fall", 660.0)],
+                    [("rise", "rise", 390.0), ("fall", "fall", 450.0)])
+    if passes:
+        assert blocktiming.compare(paths, sim)[0].sta_ps == held
+    else:
+        with pytest.raises(TimingError, match="more than 15%"):
+            blocktiming.compare(paths, sim)
+
+
 def test_opposite_start_edge_fails():
     # an STA path whose carry in has the other edge must not be set against the simulated one
     paths = both_analyses("fall", "rise", 680.0) + both_analyses("rise", "fall", 690.0)

@@ -31,7 +31,7 @@ Commands in `signoff/sera.toml` (fault builds, bench commands) must call the int
 | OpenROAD | places and routes the routed block (`make block`), and is used by `signoff` |
 | Icarus Verilog (`iverilog`, `vvp`) | used by `signoff` to run the Verilog models |
 
-`PDK_ROOT` must be set to the folder that contains the ihp-sg13g2 kit (devices, rules and models).
+`PDK_ROOT` must be set to the folder that contains the ihp-sg13g2 kit (devices, rules and models). `FLOW_HOME` must name OpenROAD-flow-scripts' `flow` folder, whose ihp-sg13g2 platform gives the OpenRCX rules that time the routed block.
 
 Only a run of `signoff run signoff/sera.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is a row of `signoff/pending`, which lists with its reason everything of release one that is not built or not met yet. CI prints that list at the end of each run.
 
