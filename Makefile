@@ -50,6 +50,7 @@ datasheets: install
 block: install
 	$(PYTHON) -m sera build
 	bash blocks/routed/build.sh
+	$(PYTHON) -m sera.biascheck build/block/sera_routed.gds
 
 # carry paths of the routed block by OpenSTA at every corner against the chain bench, into blocks/routed/timing.md
 block-timing: install
@@ -68,6 +69,7 @@ test: install
 	@bash scripts/timed characterise $(PYTHON) -m sera characterise -j $(JOBS)
 	@bash scripts/timed datasheets $(PYTHON) -m sera datasheets --lef build/cells --out build/datasheets
 	@bash scripts/timed block bash blocks/routed/build.sh
+	@bash scripts/timed biascheck $(PYTHON) -m sera.biascheck build/block/sera_routed.gds
 	@bash scripts/timed block-timing $(PYTHON) -m sera.blocktiming --folder build/timing --report build/timing/timing.md
 	@bash scripts/timed signoff $(SIGNOFF) run signoff/sera.toml
 	@echo "open items (signoff/pending):"

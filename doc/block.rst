@@ -60,7 +60,7 @@ The script reads the kit's technology LEF, the cell LEFs in ``cells/`` and the t
 5. The signal pins are placed on the top and bottom edges on Metal2, after the grids, because the supply and bias nets are special by then and take no signal slot.
 6. The block is routed on Metal2 to Metal5 and written as ODB, DEF and Verilog. ``build.sh`` fails if the detailed router's last iteration leaves a violation.
 7. ``python3 -m sera.blockgds`` reads the DEF with KLayout and takes every placed cell from its own GDS in ``build/gds/``, never from its LEF. A cell with no GDS stops the merge.
-8. The bias-net check (doc/biascheck.rst) traces VNW and VPW through metal and vias from their pins to every strap piece and tie of the GDS, and a problem fails the build.
+8. ``make block`` and ``make test`` then run the bias-net check (doc/biascheck.rst), which traces VNW and VPW through metal and vias from their pins to every strap piece and tie of the GDS, and a problem fails the run.
 
 Supply and bias grids
 ---------------------

@@ -15,4 +15,3 @@ grep "Number of violations" "$out/flow.log" | tail -1 | grep -q "= 0\.$" || {
 }
 .venv/bin/python -m sera.blockgds "$out/sera_routed.def" "$out/sera_routed.gds" \
   --lef cells/sera_slice.lef cells/sera_*/sera_*.lef --gds build/gds/sera_*.gds
-.venv/bin/python -m sera.biascheck "$out/sera_routed.gds"
