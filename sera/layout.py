@@ -254,10 +254,7 @@ class SliceLayout:
         c.box("NWell", 0, 0, f.ring_width, self.nwell_bottom)
         c.box("NWell", w - f.ring_width, 0, w, self.nwell_bottom)
         c.box("NWell", 0, self.nwell_bottom, w, f.height)
-        half = f.rail_width / 2
-        c.pin("Metal1", "VSS", 0, -half, w, half)
-        c.pin("Metal1", "VDD", 0, f.height - half, w, f.height + half)
-        c.pin("Metal3", "VNW", 0, f.vnw_strap_y - f.vnw_strap_width / 2, w, f.vnw_strap_y + f.vnw_strap_width / 2)
+        rails_and_strap(c, w, f)
 
     def taps(self):
         f, c, rules = self.frame, self.canvas, self.rules
@@ -409,6 +406,15 @@ class SliceLayout:
             c.label("Metal2.text", name, x, self.y(rows[len(rows) // 2]))
 
 
+def rails_and_strap(c, width, frame=FRAME):
+    """VSS and VDD rails and the VNW strap across the full width of a cell."""
+    half = frame.rail_width / 2
+    c.pin("Metal1", "VSS", 0, -half, width, half)
+    c.pin("Metal1", "VDD", 0, frame.height - half, width, frame.height + half)
+    strap = frame.vnw_strap_width / 2
+    c.pin("Metal3", "VNW", 0, frame.vnw_strap_y - strap, width, frame.vnw_strap_y + strap)
+
+
 def tie(c, rules, x, low, high, p_type, metal_low=None, metal_high=None):
     """A column of contacts on Activ from low to high, p+ or n+, with its Metal1 strip: [contact y]."""
     half = rules["Cnt_a"] / 2 + rules["Cnt_c"]
@@ -442,10 +448,7 @@ def endcap(name, width, frame=FRAME):
         raise LayoutError(f"{name} needs at least {least:g} um")
     c.box("nBuLay", guard, 0, width, f.height)
     c.box("NWell", guard, 0, width, f.height)
-    half = f.rail_width / 2
-    c.pin("Metal1", "VSS", 0, -half, width, half)
-    c.pin("Metal1", "VDD", 0, f.height - half, width, f.height + half)
-    c.pin("Metal3", "VNW", 0, f.vnw_strap_y - f.vnw_strap_width / 2, width, f.vnw_strap_y + f.vnw_strap_width / 2)
+    rails_and_strap(c, width, f)
     # substrate tie, strapped down to the vss rail
     low, high = f.endcap_tie_span
     tie(c, rules, f.substrate_tie_x, low, high, p_type=True, metal_low=0)
@@ -472,10 +475,7 @@ def spacer(name, width, frame=FRAME):
         raise LayoutError(f"{name} needs at least {rules['NBL_a']:g} um (NBL.a)")
     c.box("nBuLay", 0, 0, width, f.height)
     c.box("NWell", 0, 0, width, f.height)
-    half = f.rail_width / 2
-    c.pin("Metal1", "VSS", 0, -half, width, half)
-    c.pin("Metal1", "VDD", 0, f.height - half, width, f.height + half)
-    c.pin("Metal3", "VNW", 0, f.vnw_strap_y - f.vnw_strap_width / 2, width, f.vnw_strap_y + f.vnw_strap_width / 2)
+    rails_and_strap(c, width, f)
 
     # vnw tie on the first metal2 track, its contact, via1 and via2 stacked at the strap
     x, y = f.track_pitch, f.vnw_strap_y
@@ -491,7 +491,7 @@ def spacer(name, width, frame=FRAME):
     c.via("Via1", x, y)
     c.box("Metal2", x - M2_HALF, snap(top - rules["Mn_d"] / (2 * M2_HALF) - 0.005), x + M2_HALF, top)
     c.via("Via2", x, y)
-    rail = f.height - half - rules["M1_b"]
+    rail = f.height - f.rail_width / 2 - rules["M1_b"]
     if top > rail + 1e-9:
         raise LayoutError(f"{name}: the vnw tie's Metal1 reaches {top:g} um, above {rail:g} um (M1.b to the VDD rail)")
     c.box("prBoundary", 0, 0, width, f.height)
