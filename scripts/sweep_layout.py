@@ -1,5 +1,6 @@
 # usage: .venv/bin/python scripts/sweep_layout.py [SIZING ...] [--out build/sweep_layout]
 import argparse
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -46,9 +47,64 @@ SIZINGS = {
     "one_finger_pmos_2p6": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_n=0.5, generate_p=0.74,
                                 generate_fingers=1, sum_n=0.5, sum_p=0.5, carry_inverter_n=1.0,
                                 carry_inverter_p=2.0),
+    "generate_1p0": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_n=1.0, generate_p=1.7,
+                         generate_fingers=1, sum_n=0.5, sum_p=0.5, carry_inverter_n=1.0, carry_inverter_p=2.0),
+    "generate_two_fingers": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_n=0.5, generate_p=0.85,
+                                 generate_fingers=2, sum_n=0.5, sum_p=0.5, carry_inverter_n=1.0,
+                                 carry_inverter_p=2.0),
+    "two_fingers_generate_two": dict(carry_n=1.0, carry_p=1.8, carry_fingers=2, generate_n=0.6, generate_p=1.0,
+                                     generate_fingers=2, sum_n=0.5, sum_p=0.5, carry_inverter_n=1.0,
+                                     carry_inverter_p=2.0),
 }
 FIGURES = ("alt8_stage_rise_max_ps", "alt8_stage_fall_max_ps", "alt8_energy_fj", "alt8_energy_ratio",
            "mirror8_stage_rise_max_ps", "mirror8_stage_fall_max_ps")
+SPOT_FIGURES = ("carry_slew_ratio", "s_carry_load_pct")
+SPOT_WORKERS = 4
+
+# run inside the copy, whose sera package is the one built with the sizing
+SPOT = """
+import json, sys
+sys.path.insert(0, '.')
+from sera import cells, characterise as ch
+corner = ch.Corner('typ_1p20V_25C', 'tt', 1.2, 25.0)
+names = %r
+models = {name: ch.Model(name, cells.record(name), corner, ch.read_area(name)) for name in names}
+ch.probe_capacitance(models, 'build/spot', %d)
+runs, owners = [], []
+for model in models.values():
+    record, netlist = model.record, ch.read_netlist(model.cell)
+    plan = ch.plan(model)
+    middle = {output: plan.loads[output][2] for output in record.outputs}
+    carry = record.carry_out
+    for event in ch.events(record):
+        moved = dict(event.outputs)
+        points = []
+        if carry in moved:
+            points.append(('slew', (ch.SLEWS_NS[2], dict(middle))))
+        if 'S' in moved and carry in moved:
+            for load in (ch.LEAST_LOAD_PF, model.max_capacitance[carry]):
+                points.append(('sum', (ch.SLEWS_NS[2], {**middle, carry: load})))
+        if not points:
+            continue
+        deck = ch.transient_deck(model.cell, netlist, corner, record, event, [p for _, p in points])
+        runs.append(ch.Run(ch.event_folder('build/spot', corner, model.cell, 'spot', event), deck, netlist))
+        owners.append((model, event, points))
+ch.run_all(runs, %d)
+found = {}
+for run, (model, event, points) in zip(runs, owners):
+    record = model.record
+    for k, (kind, (slew, loads)) in enumerate(points):
+        point = ch.measure(run.folder / f'point{k}.txt', event, slew, loads, corner.vdd)
+        entry = found.setdefault(model.cell, {'slew': {}, 'sum': {}})
+        edge = moved_edge = dict(event.outputs)[record.carry_out]
+        if kind == 'slew':
+            key = f'{event.pin}/{edge}'
+            entry['slew'][key] = max(entry['slew'].get(key, 0.0), point.slews[record.carry_out])
+        else:
+            key = f'{event.pin}/{event.edge}/{"".join(f"{n}{v}" for n, v in event.side)}'
+            entry['sum'].setdefault(key, []).append(point.delays['S'])
+print(json.dumps(found))
+"""
 
 
 class SweepError(Exception):
@@ -88,6 +144,7 @@ def point(name, changes, out):
     netlist = "".join((folder / "build" / "extracted" / f"{cell}.spice").read_text() for cell in CELLS)
 
     row = {"sizing": name, "width_um": build.default_pitch(size=size)}
+    row |= spot_figures(folder, name)
     for label, corner in CORNERS.items():
         figures = chain.measure(netlist, chain.SLICES, corner, folder / "chain" / label)
         for figure in FIGURES:
@@ -97,8 +154,43 @@ def point(name, changes, out):
     return row
 
 
+def spot_figures(folder, name):
+    """Carry-slew ratio and the S delay that the carry load adds, at the table's middle slew, typ."""
+    run = subprocess.run([sys.executable, "-c", SPOT % (list(CELLS), SPOT_WORKERS, SPOT_WORKERS)], cwd=folder,
+                         capture_output=True, text=True)
+    if run.returncode != 0:
+        raise SweepError(f"{name}: spot run failed:\n{run.stdout}{run.stderr}")
+    try:
+        found = json.loads(run.stdout.strip().splitlines()[-1])
+    except (ValueError, IndexError):
+        raise SweepError(f"{name}: spot run printed no figures") from None
+    return spot_summary(found, name)
+
+
+def spot_summary(found, name="sizing"):
+    """Greatest carry-slew ratio and greatest S growth over the slices."""
+    ratios, growth = [], [0.0]
+    for cell in CELLS:
+        if cell not in found:
+            raise SweepError(f"{name}: no spot figures of {cell}")
+        carry_in = "CIN" if "odd" in cell else "CI"
+        slews = found[cell]["slew"]
+        for edge in ("rise", "fall"):
+            base = slews.get(f"{carry_in}/{edge}")
+            if not base:
+                raise SweepError(f"{name}: {cell} has no {carry_in} arc into its carry output ({edge})")
+            others = [value for key, value in slews.items() if key.endswith(f"/{edge}") and not key.startswith(carry_in)]
+            if not others:
+                raise SweepError(f"{name}: {cell} has no operand arc into its carry output ({edge})")
+            ratios.append(max(others) / base)
+        for key, (light, heavy) in found[cell]["sum"].items():
+            growth.append(100 * (heavy - light) / light)
+    return {"carry_slew_ratio": max(ratios), "s_carry_load_pct": max(growth)}
+
+
 def table(rows):
-    columns = ["sizing", "width_um"] + [f"{label}_{figure}" for label in CORNERS for figure in FIGURES]
+    columns = (["sizing", "width_um"] + list(SPOT_FIGURES)
+               + [f"{label}_{figure}" for label in CORNERS for figure in FIGURES])
     lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for row in rows:
         lines.append("| " + " | ".join(f"{row[c]:.4g}" if isinstance(row[c], float) else str(row[c])
