@@ -368,7 +368,7 @@ Every device is drawn by the kit's Magic device generator, without gate contacts
 
 The carry nets are wired first and kept short. They are the carry in and the carry out of the cell's record and, in the mirror slice, the carry stage's output COB. A cell without carry pins has fewer of them. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. The router keeps the carry nets ahead of every other net for the first half of its retries. Only after that may it route a failed net before them, and the build then names that net in a note, because the carry nets are not shielded from it. The drive-1 cells route without such a note, while at drive 2 and 3 and at other finger counts the odd slice, and at some the even slice, print one. On the extracted netlists of the even slice the wiring capacitance of the carry nets fell from 7.7 fF (CON) and 4.6 fF (CI) at the first layout to 4.7 fF and 3.3 fF (``signoff extract`` of the present cells).
 
-Every layout that the build writes passes the ring check (``sera/ringcheck.py``) and the tie check (``sera/tiecheck.py``) before it takes its name.
+Every layout that the build writes passes the ring check (``sera/ringcheck.py``), the tie check (``sera/tiecheck.py``) and the cut check (``sera/cutcheck.py``, doc/frame.rst) before it takes its name.
 
 Cell sizes
 ----------

@@ -153,6 +153,36 @@ The spacers fill the gaps that a placer leaves in a row. ``sera_spacer_1``, ``se
 
 The build refuses a spacer narrower than NBL.a (1.0 um), and a tie whose Metal1 comes within M1.b of the VDD rail. The spacers pass signoff's ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``original`` items, and the tie check of the build. Because they have no logic, the ``spacer_leakage`` bench stands in for ``logic``. It holds the current from VNW at VDD into VSS below 1 nA at each corner (``spacer_1_vnw_leakage`` to ``spacer_4_vnw_leakage`` in the specification).
 
+Cut check
+---------
+
+Every build runs the cut check (``sera/cutcheck.py``) after the ring and tie checks, on the file as written, and a cell that fails is not written under its own name. Every shape on the cut layers below must be a plain rectangle of exactly the kit's cut size. The sizes are read from the rule value table of the kit's KLayout deck, which also holds the rule values of the frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Rule
+     - Size (um)
+   * - Cont
+     - Cnt.a
+     - 0.16 x 0.16
+   * - Via1
+     - V1.a
+     - 0.19 x 0.19
+   * - Via2, Via3, Via4
+     - Vn.a
+     - 0.19 x 0.19
+   * - TopVia1
+     - TV1.a
+     - 0.42 x 0.42
+
+The rules are those of SG13G2 Layout Rules, Sections 5.14 and 5.19 to 5.21. Shapes of one layer that touch or overlap are merged first, as on the mask, so two abutting contacts are judged as one bar. A problem carries the rule id ``cut.size`` and names the layer, the centre and the size of the cut::
+
+    sera_endcap: cut.size: Cont is 0.160 x 0.060 um at (3.760, 5.610), not 0.16 um square (Cnt.a)
+
+The kit's deck, as signoff runs it, checks Cnt.a on square contacts only. It takes any other contact for a contact bar and leaves the bar's width unchecked, so a contact narrowed to 0.16 x 0.06 um passes signoff's ``drc`` (``cuts:drc`` in ``signoff/pending``). The fault ``endcap_cont_narrow`` narrows one contact of the end cap's VNW tie in this way and must be reported as ``cut.size``. ``tests/test_cutcheck.py`` runs the cases in ``tests/cases/cuts/`` (each cut layer just off its size, the narrowed contact, cuts that are not rectangles) and the check on every built cell. A missing or unreadable file, a missing cell or missing rule values fail the check. It can also be run on its own as ``.venv/bin/python -m sera.cutcheck FILE.gds [CELL]``, which exits with 0 when the cell passes, 1 with problems and 2 when it cannot check.
+
 Departures from the architecture
 --------------------------------
 

@@ -3,7 +3,7 @@ import shutil
 import time
 from pathlib import Path
 
-from . import circuits, ringcheck, tiecheck, views
+from . import circuits, cutcheck, ringcheck, tiecheck, views
 from .cells import CELLS, SLICE_KINDS, cell_name, parse_name, record
 from .frame import FRAME, load_rules
 
@@ -71,7 +71,7 @@ def build_cell(name, out, pitch, fingers=None):
     if ahead:
         print(f"note: {name}: {', '.join(ahead)} routed ahead of the carry nets, which are not shielded from them")
 
-    # the ring and tie checks run on the file as written, before it takes the real name
+    # the ring, tie and cut checks run on the file as written, before it takes the real name
     gds = out / "gds" / f"{name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     temporary = gds.with_name(f".{name}.{os.getpid()}.tmp.gds")
@@ -83,6 +83,9 @@ def build_cell(name, out, pitch, fingers=None):
         problems = tiecheck.check_ties(temporary, name)
         if problems:
             raise BuildError("tie check failed:\n" + "\n".join(problems))
+        problems = cutcheck.check_cuts(temporary, name)
+        if problems:
+            raise BuildError("cut check failed:\n" + "\n".join(problems))
         os.replace(temporary, gds)
     finally:
         temporary.unlink(missing_ok=True)

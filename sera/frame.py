@@ -58,7 +58,7 @@ WANTED = {
     "NW_a", "NW_b1", "NW_c", "NW_d", "NW_e", "NBL_a", "NBL_b", "NBL_c", "NBL_d", "NBL_e", "NBL_f",
     "Act_a", "Act_b", "Act_d", "Gat_b", "Gat_d", "pSD_c", "pSD_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e",
     "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "Mn_a", "Mn_b", "Mn_d", "V1_a", "V1_b", "V1_c", "V1_c1",
-    "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "nmosi_b", "nmosi_c", "nmosi_d",
+    "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "TV1_a", "nmosi_b", "nmosi_c", "nmosi_d",
 }
 
 

@@ -89,7 +89,7 @@ It reads the extracted netlists from `build/extracted/`, so `signoff extract` ru
 
 | Document | Contents |
 | --- | --- |
-| doc/frame.rst | the slice frame: site, rails, pins, straps and wells |
+| doc/frame.rst | the slice frame: site, rails, pins, straps and wells, and the cut check of every layout |
 | doc/cells.rst | circuits and device sizes |
 | doc/chain.rst | the chain testbench: carry delay and energy per add against a kit-gate adder |
 | doc/characterisation.rst | the Liberty: method, tables, figures and hand checks |
