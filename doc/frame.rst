@@ -183,6 +183,8 @@ The rules are those of SG13G2 Layout Rules, Sections 5.14 and 5.19 to 5.21. Shap
 
 The kit's deck, as signoff runs it, checks Cnt.a on square contacts only. It takes any other contact for a contact bar and leaves the bar's width unchecked, so a contact narrowed to 0.16 x 0.06 um passes signoff's ``drc`` (``cuts:drc`` in ``signoff/pending``). The fault ``endcap_cont_narrow`` narrows one contact of the end cap's VNW tie in this way and must be reported as ``cut.size``. ``tests/test_cutcheck.py`` runs the cases in ``tests/cases/cuts/`` (each cut layer just off its size, the narrowed contact, cuts that are not rectangles) and the check on every built cell. A missing or unreadable file, a missing cell or missing rule values fail the check. It can also be run on its own as ``.venv/bin/python -m sera.cutcheck FILE.gds [CELL]``, which exits with 0 when the cell passes, 1 with problems and 2 when it cannot check.
 
+The check judges the size of each cut, not their number. The mirror slice with one of the two contacts of MN13's source strip removed passes it, as well as the tie check and signoff's ``drc`` and ``lvs``. The case is kept as an expected miss (``tests/cases/misses/``, ``miss:mirror_s_source_contacts`` in ``signoff/pending``).
+
 Departures from the architecture
 --------------------------------
 
