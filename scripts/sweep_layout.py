@@ -52,13 +52,30 @@ SIZINGS = {
     "generate_two_fingers": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_n=0.5, generate_p=0.85,
                                  generate_fingers=2, sum_n=0.5, sum_p=0.5, carry_inverter_n=1.0,
                                  carry_inverter_p=2.0),
+    "generate_1p0_thin_sum": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_n=1.0, generate_p=1.7,
+                                  generate_fingers=1, sum_n=0.5, sum_p=0.5, sum_carry_n=0.3, sum_carry_p=0.3,
+                                  carry_inverter_n=1.0, carry_inverter_p=2.0),
+    "generate_0p9_thin_sum": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_n=0.9, generate_p=1.5,
+                                  generate_fingers=1, sum_n=0.5, sum_p=0.5, sum_carry_n=0.3, sum_carry_p=0.3,
+                                  carry_inverter_n=1.0, carry_inverter_p=2.0),
+    "shared_carry": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, sum_n=0.5, sum_p=0.5,
+                         carry_inverter_n=1.0, carry_inverter_p=2.0),
+    "shared_carry_light": dict(carry_n=1.3, carry_p=2.3, carry_fingers=1, sum_n=0.5, sum_p=0.5,
+                               carry_inverter_n=1.0, carry_inverter_p=2.0),
+    "generate_1p0_thin_all": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_n=1.0, generate_p=1.7,
+                                  generate_fingers=1, sum_n=0.3, sum_p=0.3, carry_inverter_n=1.0,
+                                  carry_inverter_p=2.0),
+    "generate_1p0_sum_0p4": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_fingers=1, carry_inverter_n=1.0, carry_inverter_p=2.0, generate_n=1.0, generate_p=1.7, sum_n=0.4, sum_p=0.4),
+    "generate_1p0_sum_0p3_0p4": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_fingers=1, carry_inverter_n=1.0, carry_inverter_p=2.0, generate_n=1.0, generate_p=1.7, sum_n=0.3, sum_p=0.4),
+    "generate_1p1_thin_all": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, generate_fingers=1, carry_inverter_n=1.0, carry_inverter_p=2.0, generate_n=1.1, generate_p=1.9, sum_n=0.3, sum_p=0.3),
+    "generate_1p0_thin_pmos_2p4": dict(carry_n=1.48, carry_p=2.4, carry_fingers=1, generate_fingers=1, carry_inverter_n=1.0, carry_inverter_p=2.0, generate_n=1.0, generate_p=1.7, sum_n=0.3, sum_p=0.3),
     "two_fingers_generate_two": dict(carry_n=1.0, carry_p=1.8, carry_fingers=2, generate_n=0.6, generate_p=1.0,
                                      generate_fingers=2, sum_n=0.5, sum_p=0.5, carry_inverter_n=1.0,
                                      carry_inverter_p=2.0),
 }
 FIGURES = ("alt8_stage_rise_max_ps", "alt8_stage_fall_max_ps", "alt8_energy_fj", "alt8_energy_ratio",
            "mirror8_stage_rise_max_ps", "mirror8_stage_fall_max_ps")
-SPOT_FIGURES = ("carry_slew_ratio", "s_carry_load_pct")
+SPOT_FIGURES = ("carry_slew_ratio", "s_carry_load_pct", "s_jumper_pct")
 SPOT_WORKERS = 4
 
 # run inside the copy, whose sera package is the one built with the sizing
@@ -82,8 +99,9 @@ for model in models.values():
         if carry in moved:
             points.append(('slew', (ch.SLEWS_NS[2], dict(middle))))
         if 'S' in moved and carry in moved:
-            for load in (ch.LEAST_LOAD_PF, model.max_capacitance[carry]):
-                points.append(('sum', (ch.SLEWS_NS[2], {**middle, carry: load})))
+            heaviest = model.max_capacitance[carry]
+            for load in (ch.LEAST_LOAD_PF, heaviest - ch.JUMPER_UM * ch.WIRE_PF_PER_UM, heaviest):
+                points.append(('sum', (ch.SLEWS_NS[1], {**middle, 'S': ch.LEAST_LOAD_PF, carry: load})))
         if not points:
             continue
         deck = ch.transient_deck(model.cell, netlist, corner, record, event, [p for _, p in points])
@@ -96,7 +114,7 @@ for run, (model, event, points) in zip(runs, owners):
     for k, (kind, (slew, loads)) in enumerate(points):
         point = ch.measure(run.folder / f'point{k}.txt', event, slew, loads, corner.vdd)
         entry = found.setdefault(model.cell, {'slew': {}, 'sum': {}})
-        edge = moved_edge = dict(event.outputs)[record.carry_out]
+        edge = dict(event.outputs)[record.carry_out]
         if kind == 'slew':
             key = f'{event.pin}/{edge}'
             entry['slew'][key] = max(entry['slew'].get(key, 0.0), point.slews[record.carry_out])
@@ -169,7 +187,7 @@ def spot_figures(folder, name):
 
 def spot_summary(found, name="sizing"):
     """Greatest carry-slew ratio and greatest S growth over the slices."""
-    ratios, growth = [], [0.0]
+    ratios, growth, jumper = [], [0.0], [0.0]
     for cell in CELLS:
         if cell not in found:
             raise SweepError(f"{name}: no spot figures of {cell}")
@@ -183,9 +201,10 @@ def spot_summary(found, name="sizing"):
             if not others:
                 raise SweepError(f"{name}: {cell} has no operand arc into its carry output ({edge})")
             ratios.append(max(others) / base)
-        for key, (light, heavy) in found[cell]["sum"].items():
+        for key, (light, unwired, heavy) in found[cell]["sum"].items():
             growth.append(100 * (heavy - light) / light)
-    return {"carry_slew_ratio": max(ratios), "s_carry_load_pct": max(growth)}
+            jumper.append(100 * (heavy - unwired) / unwired)
+    return {"carry_slew_ratio": max(ratios), "s_carry_load_pct": max(growth), "s_jumper_pct": max(jumper)}
 
 
 def table(rows):

@@ -540,7 +540,9 @@ def carry_load(carry_inputs):
 
 def plan(model):
     loads = {output: load_index(model.max_capacitance[output]) for output in model.record.outputs}
-    related = {output: (other, [loads[other][0], loads[other][-1]])
+    # opensta reads a related-output axis at zero load whatever the carry output drives, so the axis holds
+    # the one point that opensta and the re-simulation must share, the carry output's max_capacitance
+    related = {output: (other, [loads[other][-1]])
                for output, other in model.record.related_output.items()}
     return Plan(loads, related)
 

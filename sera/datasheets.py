@@ -142,6 +142,9 @@ def interpolate(library, group, point, what):
         variable = template.attributes.get(f"variable_{k}")
         if variable not in VARIABLES:
             raise DatasheetError(f"{what}: index_{k} is {variable}, which has no value on the page")
+        if variable == "related_out_total_output_net_capacitance" and len(points) == 1:
+            axes.append([(0, 1.0)])
+            continue
         axes.append(weights(getattr(point, VARIABLES[variable]), points, f"{what} index_{k}"))
     total = 0.0
     for corner in itertools.product(*axes):
@@ -295,8 +298,8 @@ def page(cell, liberties, size, point):
     text = (f"Delays and output transitions are interpolated in the Liberty tables at an input transition of "
             f"{point.slew:g} ns and a load of {point.load * 1e3:g} fF on every output.")
     for output, other in cell.related_output.items():
-        text += (f" The tables of {output} also take the load of {other} as their third index, "
-                 f"which is the same {point.load * 1e3:g} fF.")
+        text += (f" The tables of {output} hold one point of {other} load, its max_capacitance, which is read "
+                 f"whatever {other} drives.")
     lines += [text + " Rise and fall name the edge of the output.", ""]
     rows = [[arc.pin, arc.output, liberty.corner]
             + [f"{value * 1e3:.1f}" for value in arc.delay[liberty.corner] + arc.transition[liberty.corner]]

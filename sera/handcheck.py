@@ -9,6 +9,7 @@ from . import cells, libread, views
 from .chain import ChainError, crossings, read_waveforms, subckt_ports
 from .characterise import (
     JUMPER_UM,
+    LEAST_LOAD_PF,
     MAX_TRANSITION_NS,
     PROBE_SLEW_NS,
     WIRE_PF_PER_UM,
@@ -150,25 +151,25 @@ def slowest_state(library, header, netlist, vdd, folder, workers):
 
 
 def carry_load(library, header, netlist, vdd, folder, workers):
-    """Even slice, A to S falling at the heaviest and the lightest carry load of its three-dimensional table."""
+    """Even slice, A to S falling with CON at the table's one carry load and at the least load. The table
+    holds no light point, so the delay that the carry load adds is the table's less the light simulation."""
     table = arc(library, "sera_fa_even_1", "S", "A", "cell_fall")
     index, _ = libread.table(table)
+    if len(index) != 3 or len(index[2]) != 1:
+        raise CheckError("the even slice's A to S table must have a third index of one point")
     slew, load = index[0][SLEWS_AT], index[1][LOADS_AT]
-    heavy, light = index[2][-1], index[2][0]
-    figures = {}
     simulated = {}
-    for name, carry in (("heavy", heavy), ("light", light)):
+    for name, carry in (("heavy", index[2][0]), ("light", LEAST_LOAD_PF)):
         found = simulate("sera_fa_even_1", ["A"], {"S": load, "CON": carry}, slew, header, netlist, vdd,
                          Path(folder) / name, workers)
         delays = [item["delay"] for item in found if item["output"] == "S" and item["direction"] == "fall"]
         if not delays:
             raise CheckError("A never moves S down")
         simulated[name] = max(delays)
-    table_heavy = libread.lookup(table, SLEWS_AT, LOADS_AT, len(index[2]) - 1)
-    table_light = libread.lookup(table, SLEWS_AT, LOADS_AT, 0)
-    figures["even_s_carry_load_ratio"] = table_heavy / simulated["heavy"]
-    figures["even_s_carry_load_added_ratio"] = (table_heavy - table_light) / (simulated["heavy"] - simulated["light"])
-    return figures
+    value = libread.lookup(table, SLEWS_AT, LOADS_AT, 0)
+    added = simulated["heavy"] - simulated["light"]
+    return {"even_s_carry_load_ratio": value / simulated["heavy"],
+            "even_s_carry_load_added_ratio": (value - simulated["light"]) / added}
 
 
 def capacitance_limits(library, header, netlist, vdd, folder, workers):

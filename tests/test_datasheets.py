@@ -101,7 +101,7 @@ def cdl_transistors(name):
 def test_delay_and_transition_at_a_grid_point(grid_page):
     delay = liberty_table(SLOW, "sera_fa_even_1", "S", "A", "timing", "cell_rise")
     index, _ = libread.table(delay)
-    assert (index[0][1], index[1][0], index[2][0]) == (GRID.slew, GRID.load, GRID.load)
+    assert (index[0][1], index[1][0]) == (GRID.slew, GRID.load) and len(index[2]) == 1
     row, = rows(grid_page, "Rise delay (ps)", From="A", To="S", Corner=SLOW)
     assert float(row["Rise delay (ps)"]) == pytest.approx(libread.lookup(delay, 1, 0, 0) * 1e3, abs=PS)
 
@@ -113,15 +113,12 @@ def test_delay_and_transition_at_a_grid_point(grid_page):
 def test_interpolated_delay(pages):
     table = liberty_table(TYP, "sera_fa_even_1", "S", "A", "timing", "cell_rise")
     (slews, loads, carry_loads), _ = libread.table(table)
-    assert slews[1] == 0.0966 and loads[0] < 0.010 < loads[1] and carry_loads[0] < 0.010 < carry_loads[1]
-    value = lambda j, k: libread.lookup(table, 1, j, k)
+    assert slews[1] == 0.0966 and loads[0] < 0.010 < loads[1] and len(carry_loads) == 1
+    value = lambda j: libread.lookup(table, 1, j, 0)
 
-    # 10 fF on S between the first two loads, and on CON between the two carry loads
+    # 10 fF on S between the first two loads; the one carry load is read whatever CON drives
     load = (0.010 - loads[0]) / (loads[1] - loads[0])
-    carry = (0.010 - carry_loads[0]) / (carry_loads[1] - carry_loads[0])
-    light = value(0, 0) + carry * (value(0, 1) - value(0, 0))
-    heavy = value(1, 0) + carry * (value(1, 1) - value(1, 0))
-    expected = (light + load * (heavy - light)) * 1e3
+    expected = (value(0) + load * (value(1) - value(0))) * 1e3
 
     row, = rows(pages / "sera_fa_even_1.rst", "Rise delay (ps)", From="A", To="S", Corner=TYP)
     assert float(row["Rise delay (ps)"]) == pytest.approx(expected, abs=PS)

@@ -34,12 +34,52 @@ def test_unknown_sizing_is_refused(sweep, tmp_path, capsys):
 
 def test_table_keeps_the_column_order(sweep):
     row = {"sizing": "a", "width_um": 14.4}
+    row |= {figure: -1.0 for figure in sweep.SPOT_FIGURES}
     row |= {f"{label}_{figure}": float(index) for index, (label, figure) in
             enumerate((label, figure) for label in sweep.CORNERS for figure in sweep.FIGURES)}
     lines = sweep.table([row]).splitlines()
-    assert lines[0].split(" | ")[2] == "typ_alt8_stage_rise_max_ps"
-    assert lines[2].split(" | ")[2] == "0"
+    first = 2 + len(sweep.SPOT_FIGURES)
+    assert lines[0].split(" | ")[2] == "carry_slew_ratio"
+    assert lines[0].split(" | ")[first] == "typ_alt8_stage_rise_max_ps"
+    assert lines[2].split(" | ")[first] == "0"
     assert lines[2].split(" | ")[-1].rstrip(" |") == str(2 * len(sweep.FIGURES) - 1)
+
+
+def spot(even_rise=(0.12, 0.10), sums=None):
+    found = {}
+    for cell in ("sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1"):
+        carry_in = "CIN" if "odd" in cell else "CI"
+        found[cell] = {"slew": {f"{carry_in}/rise": 0.1, f"{carry_in}/fall": 0.1, "A/rise": 0.11, "A/fall": 0.11,
+                                "B/rise": 0.11, "B/fall": 0.11},
+                       "sum": sums or {"A/rise/B0CI1": [0.2, 0.25, 0.3]}}
+    found["sera_fa_even_1"]["slew"]["A/rise"], found["sera_fa_even_1"]["slew"]["B/rise"] = even_rise
+    return found
+
+
+@pytest.mark.parametrize("order", [(0.13, 0.10), (0.10, 0.13)])
+def test_spot_takes_the_greatest_operand_slew_in_either_order(sweep, order):
+    assert sweep.spot_summary(spot(order))["carry_slew_ratio"] == pytest.approx(1.3)
+
+
+def test_spot_load_growth_worked_by_hand(sweep):
+    # 200 ps at 1 fF, 250 ps less the jumper, 300 ps at max_capacitance
+    found = sweep.spot_summary(spot(sums={"x": [0.2, 0.25, 0.3], "y": [0.3, 0.31, 0.32]}))
+    assert found["s_carry_load_pct"] == pytest.approx(50.0)
+    assert found["s_jumper_pct"] == pytest.approx(20.0)
+
+
+def test_spot_without_a_slice_fails(sweep):
+    found = spot()
+    del found["sera_fa_odd_1"]
+    with pytest.raises(sweep.SweepError, match="no spot figures of sera_fa_odd_1"):
+        sweep.spot_summary(found)
+
+
+def test_spot_without_the_carry_arc_fails(sweep):
+    found = spot()
+    del found["sera_fa_even_1"]["slew"]["CI/fall"]
+    with pytest.raises(sweep.SweepError, match="no CI arc"):
+        sweep.spot_summary(found)
 
 
 def finished(code):
@@ -61,6 +101,7 @@ def test_missing_figure_fails(sweep, monkeypatch, tmp_path):
 
     monkeypatch.setattr(sweep, "project_copy", copy)
     monkeypatch.setattr(sweep.subprocess, "run", finished(0))
+    monkeypatch.setattr(sweep, "spot_figures", lambda folder, name: {})
     monkeypatch.setattr(sweep.chain, "measure", lambda *args: {"alt8_stage_rise_max_ps": 80.0})
     with pytest.raises(sweep.SweepError, match="gave no alt8_stage_fall_max_ps"):
         sweep.point("first", sweep.SIZINGS["first"], tmp_path)

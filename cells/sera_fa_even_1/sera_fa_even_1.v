@@ -17,12 +17,12 @@ module sera_fa_even_1 (A, B, CI, S, CON, VDD, VSS, VNW, VPW);
 
   specify
     // sera_typ_1p20V_25C tables at input transition 0.3294 ns
-    // load S 64.80 fF with CON at 1.00 fF, CON 4.40 fF
-    (A => S) = (0.642, 0.662);
-    (B => S) = (0.631, 0.650);
-    (CI => S) = (0.460, 0.595);
-    (A => CON) = (0.306, 0.276);
-    (B => CON) = (0.299, 0.269);
-    (CI => CON) = (0.131, 0.125);
+    // load S 64.80 fF with CON at 19.90 fF, CON 4.30 fF
+    (A => S) = (0.690, 0.750);
+    (B => S) = (0.675, 0.736);
+    (CI => S) = (0.601, 0.715);
+    (A => CON) = (0.195, 0.188);
+    (B => CON) = (0.184, 0.179);
+    (CI => CON) = (0.138, 0.131);
   endspecify
 endmodule

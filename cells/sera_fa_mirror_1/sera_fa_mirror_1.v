@@ -17,12 +17,12 @@ module sera_fa_mirror_1 (A, B, CI, S, CO, VDD, VSS, VNW, VPW);
 
   specify
     // sera_typ_1p20V_25C tables at input transition 0.3294 ns
-    // load S 64.80 fF, CO 4.40 fF
-    (A => S) = (0.685, 0.695);
-    (B => S) = (0.668, 0.681);
-    (CI => S) = (0.468, 0.619);
-    (A => CO) = (0.330, 0.376);
-    (B => CO) = (0.321, 0.364);
-    (CI => CO) = (0.167, 0.182);
+    // load S 64.80 fF, CO 4.30 fF
+    (A => S) = (0.592, 0.747);
+    (B => S) = (0.570, 0.802);
+    (CI => S) = (0.532, 0.751);
+    (A => CO) = (0.234, 0.250);
+    (B => CO) = (0.223, 0.237);
+    (CI => CO) = (0.175, 0.189);
   endspecify
 endmodule

@@ -17,12 +17,12 @@ module sera_fa_odd_1 (A, B, CIN, S, CO, VDD, VSS, VNW, VPW);
 
   specify
     // sera_typ_1p20V_25C tables at input transition 0.3294 ns
-    // load S 19.29 fF with CO at 1.00 fF, CO 4.40 fF
-    (A => S) = (0.729, 0.592);
-    (B => S) = (0.746, 0.598);
-    (CIN => S) = (0.639, 0.360);
-    (A => CO) = (0.382, 0.366);
-    (B => CO) = (0.389, 0.373);
-    (CIN => CO) = (0.130, 0.124);
+    // load S 11.72 fF with CO at 19.90 fF, CO 4.30 fF
+    (A => S) = (0.777, 0.621);
+    (B => S) = (0.794, 0.626);
+    (CIN => S) = (0.684, 0.447);
+    (A => CO) = (0.289, 0.298);
+    (B => CO) = (0.294, 0.299);
+    (CIN => CO) = (0.136, 0.130);
   endspecify
 endmodule
