@@ -169,7 +169,7 @@ A cell kind is defined by a ``Kind`` in ``sera/cells.py``, which holds its ports
    * - has_logic
      - false for the end cap
    * - circuit(fingers, size)
-     - the circuit at the record's drive, as ``circuits.build`` gives it
+     - the circuit at the record's drive; fingers sets the carry stage's finger count and size the device sizes (``circuits.SIZING`` when not given)
 
 A definition is checked when it is made. It is refused when an output has no function, a function reads a name that is not an input, a signal pin has no column, two pins share a column, the carry in is not an input or the carry out not an output, or a bias pin is not a supply. The layout refuses a pin column that is not a free end column, because column 1 carries the VPW and VNW taps.
 

@@ -139,10 +139,8 @@ Tests
      - stage delays are filed by output edge, and the largest and mean values are those of the inner stages, with unequal values in both orders
    * - a carry net that never switches, or switches twice
      - the measurement fails
-   * - a missing, garbled, short or truncated waveform file
-     - the measurement fails
    * - an ngspice error, or a netlist without the slices
-     - the run fails, and the command exits non-zero
+     - the run fails with the error line of the log, and the command exits non-zero
    * - five ``sg13g2_nor2_1`` stages with B low
      - each edge within 3% of a single stage driven by one such stage and loaded by one, where rise and fall differ by more than twice that
    * - 100 fF charged four times through a switch
@@ -151,6 +149,8 @@ Tests
      - every sum and carry is right, and a wrong sum gate fails
    * - alt8 against a 4-slice run (even, odd, even, odd) whose middle pair is timed
      - the stage means of each edge agree within 10% (R15)
+
+The ngspice runs, the log scan and the waveform reader are shared with the characteriser and the hand checks in ``sera/spice.py``. Their cases are in ``tests/test_spice.py``: a deck that fails or ends with an error line, a missing deck or ngspice, a step into an RC load timed against RC ln 2, and a missing, garbled, short or truncated waveform file. Each failure must stop the run.
 
 Results
 -------

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sera import build, chain, circuits  # noqa: E402
+from sera import build, chain, circuits, spice  # noqa: E402
 from sera.frame import FRAME, load_rules  # noqa: E402
 
 CELLS = ("sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1")
@@ -118,7 +118,7 @@ def main(argv=None):
         return 2
     try:
         rows = [point(name, SIZINGS[name], out) for name in args.names or SIZINGS]
-    except (SweepError, chain.ChainError, OSError) as error:
+    except (SweepError, chain.ChainError, spice.SpiceError, OSError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
     text = table(rows)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .chain import ChainError, pdk_root
+from .spice import SpiceError, pdk_root
 
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYER_MAP = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map"
@@ -74,7 +74,7 @@ def main(argv=None):
     try:
         lefs = [Path(pdk_root()) / TECH_LEF, *args.lef]
         top = merge(args.def_path, lefs, args.gds, args.out, args.map)
-    except (MergeError, ChainError) as error:
+    except (MergeError, SpiceError) as error:
         print(f"blockgds: {error}", file=sys.stderr)
         return 1
     print(f"blockgds: {top} written to {args.out}")

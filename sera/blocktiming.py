@@ -9,8 +9,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from sera import chain
+from sera import chain, spice
 from sera.chain import ChainError, Corner, Timing
+from sera.spice import SpiceError
 
 LIMITS = "signoff/sera.limits.toml"
 SCRIPT = "blocks/routed/timing.tcl"
@@ -141,8 +142,8 @@ def transitions(times, values, vdd, windows, name="c0"):
     """20% to 80% time of the one edge in each window, by edge."""
     result = {}
     for window in windows:
-        low = chain.single_crossing(chain.crossings(times, values, 0.2 * vdd), window, f"{name} at 20%")
-        high = chain.single_crossing(chain.crossings(times, values, 0.8 * vdd), window, f"{name} at 80%")
+        low = chain.single_crossing(spice.crossings(times, values, 0.2 * vdd), window, f"{name} at 20%")
+        high = chain.single_crossing(spice.crossings(times, values, 0.8 * vdd), window, f"{name} at 80%")
         if low[1] != high[1]:
             raise TimingError(f"{name} crosses 20% and 80% of vdd with different edges")
         if low[1] in result:
@@ -157,8 +158,8 @@ def carry_delays(bench, waves, vdd, timing=Timing()):
     """(carry in edge, carry out edge, delay in ps) of the chain bench's cin_EDGE_to_cout_ps figures."""
     figures = chain.delay_figures(bench, waves, vdd, timing)
     times, level = waves["time"], vdd / 2
-    first = chain.crossings(times, waves["v(c0)"], level)
-    last = chain.crossings(times, waves[f"v(c{bench.bits})"], level)
+    first = spice.crossings(times, waves["v(c0)"], level)
+    last = spice.crossings(times, waves[f"v(c{bench.bits})"], level)
     return [(start, stop, figures[f"cin_{start}_to_cout_ps"])
             for start, stop, _ in chain.path_delays(first, last, timing.windows, ("c0", f"c{bench.bits}"))]
 
@@ -172,11 +173,11 @@ def simulate(netlist, corner_list, folder, workers=WORKERS):
             bench = build(bench_name, bits, netlist)
             deck, stop = chain.delay_deck(bench, corner, run)
             runs.append((corner, name, bench, deck, stop))
-    chain.ngspice([deck for *_, deck, _ in runs], workers)
+    spice.run_all([deck for *_, deck, _ in runs], workers)
 
     results = {}
     for corner, name, bench, deck, stop in runs:
-        waves = chain.read_waveforms(deck.with_suffix(".txt"), stop)
+        waves = spice.read_waveforms(deck.with_suffix(".txt"), stop)
         result = results.setdefault(corner.name, {})
         result[name] = carry_delays(bench, waves, corner.vdd)
         if name == "ci-co":
@@ -299,7 +300,7 @@ def main(argv=None):
         rules, timed = run_sta(corner_list, simulated, folder / "sta")
         rows = compare(timed, simulated)
         text = report(rows, timed, rules, corner_list, simulated)
-    except (TimingError, ChainError, OSError) as error:
+    except (TimingError, ChainError, SpiceError, OSError) as error:
         print(f"blocktiming: {error}", file=sys.stderr)
         return 1
     Path(args.report).write_text(text)

@@ -1,13 +1,13 @@
 import argparse
-import math
 import os
 import random
 import resource
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import spice
+from .spice import SpiceError, crossings, read_waveforms, subckt_ports
 
 SEED = 20261219
 VECTORS = 32
@@ -21,8 +21,6 @@ ENERGY_STEP_PS = 200.0
 
 SLICES = {"even": "sera_fa_even_1", "odd": "sera_fa_odd_1", "mirror": "sera_fa_mirror_1"}
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 PORT_NETS = {
     "A": "a{bit}", "B": "b{bit}", "CI": "c{bit}", "CIN": "c{bit}", "S": "s{bit}",
@@ -84,15 +82,6 @@ def random_vectors(bits, count=VECTORS, seed=SEED):
 
 # netlists
 
-def subckt_ports(netlist, cell):
-    text = netlist.replace("\n+", " ")
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    raise ChainError(f"no subcircuit {cell} in the netlist")
-
-
 def slice_chain(name, kinds, netlist, cells, inverting):
     instances = []
     for bit, kind in enumerate(kinds):
@@ -137,14 +126,13 @@ def prepare(folder, corner, header=None, netlist=None):
     """Run folder with the kit's .spiceinit, the models and kit cells (chain_header.spice) and the slices."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    root = Path(pdk_root())
-    init = (root / SPICEINIT).read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    root = Path(spice.pdk_root())
+    spice.write_spiceinit(folder)
     lines = [f"* {corner.name}"]
     if header:
         lines.append(f".include {Path(header).resolve()}")
     else:
-        lines += [f".lib {root / MODELS} mos_{corner.process}",
+        lines += [f".lib {root / spice.MODELS} mos_{corner.process}",
                   f".temp {corner.temp:g}",
                   f".param vdd={corner.vdd:g}"]
     lines.append(f".include {root / STDCELL}")
@@ -152,13 +140,6 @@ def prepare(folder, corner, header=None, netlist=None):
     if netlist is not None:
         (folder / "chain_cells.spice").write_text(netlist)
     return folder
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
-        raise ChainError("PDK_ROOT does not hold ihp-sg13g2")
-    return root
 
 
 def driver_wave(initial, changes, vdd):
@@ -233,74 +214,7 @@ def energy_deck(chain, vectors, corner, folder, timing=Timing()):
     return write_deck(chain, f"{chain.name}_energy", inputs, stop, ENERGY_STEP_PS, corner, folder), stop
 
 
-def ngspice(decks, processes=None):
-    """Run every deck in its own folder, one thread a run and as many runs at once as there are cores."""
-    if shutil.which("ngspice") is None:
-        raise ChainError("ngspice is not on PATH")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    limit = processes or os.cpu_count() or 1
-    waiting, running, failed = [Path(deck) for deck in decks], [], []
-    while waiting or running:
-        while waiting and len(running) < limit:
-            deck = waiting.pop(0)
-            with deck.with_suffix(".log").open("w") as log:
-                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                                           stdout=log, stderr=subprocess.STDOUT)
-            running.append((deck, process))
-        deck, process = running.pop(0)
-        process.wait()
-        log = deck.with_suffix(".log")
-        errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
-                  if line.lower().startswith("error") or "simulation(s) aborted" in line]
-        if process.returncode != 0 or errors:
-            failed.append(f"{deck} ({errors[0] if errors else f'exit {process.returncode}'}, see {log})")
-    if failed:
-        raise ChainError("ngspice failed: " + "; ".join(failed))
-
-
 # waveforms
-
-def read_waveforms(path, stop=None):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise ChainError(f"no waveform file {path}")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].split() or lines[0].split()[0] != "time":
-        raise ChainError(f"{path}: no header line")
-    names = lines[0].split()
-    columns = [[] for _ in names]
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise ChainError(f"{path}:{number}: {len(fields)} values where {len(names)} were expected")
-        try:
-            values = [float(text) for text in fields]
-        except ValueError:
-            raise ChainError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ChainError(f"{path}:{number}: value not finite")
-        if columns[0] and values[0] < columns[0][-1]:
-            raise ChainError(f"{path}:{number}: time goes back")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise ChainError(f"{path}: fewer than two time points")
-    if stop is not None and columns[0][-1] < stop * (1 - 1e-6):
-        raise ChainError(f"{path}: ends at {columns[0][-1]:.4g} s, before {stop:.4g} s")
-    return dict(zip(names, columns))
-
-
-def crossings(times, values, level):
-    """(time, edge) of every crossing of level, interpolated linearly."""
-    found = []
-    for k in range(1, len(values)):
-        before, after = values[k - 1], values[k]
-        if (before < level) != (after < level):
-            time = times[k - 1] + (level - before) * (times[k] - times[k - 1]) / (after - before)
-            found.append((time, "rise" if after > before else "fall"))
-    return found
-
 
 def single_crossing(found, window, name="net"):
     """The one crossing inside window; a net that stays put or switches twice there is an error."""
@@ -461,7 +375,7 @@ def simulate(jobs, corner, folder, timing=Timing()):
         else:
             deck, stop = energy_deck(chain, vectors, corner, folder, timing)
         runs.append((chain, vectors, deck, stop))
-    ngspice([deck for _, _, deck, _ in runs])
+    spice.run_all([deck for _, _, deck, _ in runs])
     results = {}
     for chain, vectors, deck, stop in runs:
         waves = read_waveforms(deck.with_suffix(".txt"), stop)
@@ -527,7 +441,7 @@ def main(argv=None):
     try:
         netlist = "".join(Path(path).read_text() for path in paths)
         figures = measure(netlist, SLICES, corner, args.folder, environment.get("SIGNOFF_HEADER"))
-    except (ChainError, OSError) as error:
+    except (ChainError, SpiceError, OSError) as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -4,38 +4,30 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells
-from .chain import ChainError, crossings, pdk_root, read_waveforms, subckt_ports
+from . import cells, liberty, spice
+from .arcs import HIGH, LOW, MAX_TRANSITION_NS, MID, SLEWS_NS, CharacteriseError, events, loads_key
+from .spice import SpiceError, crossings, read_waveforms, subckt_ports
 
 LIMITS = "signoff/sera.limits.toml"
 EXTRACTED = "build/extracted/{cell}.spice"
 LIBRARY = "build/lib/sera_{corner}.lib"
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 CELLS = ("sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1")
 
-# the kit's index range, five of its seven points
-SLEWS_NS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
 LOAD_SHAPE = (0.078, 0.216, 0.6, 1.0)
 LEAST_LOAD_PF = 0.001
 KIT_MAX_CAPACITANCE_PF = 0.3
-MAX_TRANSITION_NS = 2.5074
 
 # a routed carry jumper: 50 um at the platform's signal wire capacitance (set_wire_rc -signal)
 JUMPER_UM = 50
 WIRE_PF_PER_UM = 1.73072e-4
 
 # straight ramp between the 20% and 80% thresholds, as signoff drives its re-simulation
-LOW, MID, HIGH = 0.2, 0.5, 0.8
 RAMP_SHARE = HIGH - LOW
 START_S = 5e-12
 FIRST_STEP_S = 2e-12
@@ -50,9 +42,6 @@ STOP_AFTER_S = 40e-9
 # the probe sets max_capacitance and the carry inputs' capacitance
 PROBE_SLEW_NS = SLEWS_NS[2]
 PROBE_LOADS_PF = (LEAST_LOAD_PF, 0.1, 0.3)
-
-class CharacteriseError(Exception):
-    pass
 
 
 # corners
@@ -82,82 +71,6 @@ def read_corners(path=LIMITS):
     if not corners:
         raise CharacteriseError(f"{path} has no [[corner]]")
     return corners
-
-
-# logic
-
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([()~&|^]))")
-
-
-def evaluate(expression, values):
-    """Value of a Verilog expression of single bits, from bit 0 of the bitwise result."""
-    position, pieces = 0, []
-    while position < len(expression.rstrip()):
-        found = TOKEN.match(expression, position)
-        if not found:
-            raise CharacteriseError(f"cannot read '{expression}' at '{expression[position:]}'")
-        name, operator = found.groups()
-        if name is not None:
-            if name not in values:
-                raise CharacteriseError(f"'{expression}' uses {name}, which is not an input")
-            pieces.append(str(int(values[name])))
-        else:
-            pieces.append(operator)
-        position = found.end()
-    try:
-        return eval(" ".join(pieces), {"__builtins__": {}}) & 1
-    except SyntaxError:
-        raise CharacteriseError(f"cannot read '{expression}'") from None
-
-
-def liberty_function(expression):
-    return "(" + expression.replace("~", "!").replace(" ", "") + ")"
-
-
-def when(values):
-    return "&".join(name if value else f"!{name}" for name, value in values.items())
-
-
-@dataclass(frozen=True)
-class Event:
-    """One input edge in one side state, and the output edges that it makes."""
-    pin: str
-    edge: str
-    side: tuple  # ((name, value), ...)
-    outputs: tuple  # ((output, edge), ...)
-
-
-def events(record):
-    """Every input edge in every side state that moves at least one output."""
-    found = []
-    for pin in record.inputs:
-        others = [name for name in record.inputs if name != pin]
-        for levels in itertools.product((0, 1), repeat=len(others)):
-            side = tuple(zip(others, levels))
-            for edge in ("rise", "fall"):
-                before = {**dict(side), pin: int(edge == "fall")}
-                after = {**dict(side), pin: int(edge == "rise")}
-                moved = []
-                for output in record.outputs:
-                    old = evaluate(record.functions[output], before)
-                    new = evaluate(record.functions[output], after)
-                    if old != new:
-                        moved.append((output, "rise" if new else "fall"))
-                if moved:
-                    found.append(Event(pin, edge, side, tuple(moved)))
-    return found
-
-
-def sense(record, pin, output):
-    edges = {(event.edge, edge) for event in events(record) if event.pin == pin
-             for name, edge in event.outputs if name == output}
-    if not edges:
-        return None
-    if all(a == b for a, b in edges):
-        return "positive_unate"
-    if all(a != b for a, b in edges):
-        return "negative_unate"
-    return "non_unate"
 
 
 # loads
@@ -223,7 +136,7 @@ def header(cell, netlist, corner, record):
     if unknown:
         raise CharacteriseError(f"{cell}: the netlist has ports {', '.join(unknown)} that the record does not")
     lines = [f"* {cell} at {corner.name}",
-             f".lib {Path(pdk_root()) / MODELS} mos_{corner.process}",
+             f".lib {Path(spice.pdk_root()) / spice.MODELS} mos_{corner.process}",
              f".temp {corner.temp:g}",
              ".include cell.spice",
              f"xdut {' '.join(node(port) for port in ports)} {cell}",
@@ -302,36 +215,19 @@ def prepare(run):
     run.folder.mkdir(parents=True, exist_ok=True)
     for old in run.folder.glob("point*.txt"):
         old.unlink()
-    init = (Path(pdk_root()) / SPICEINIT).read_text()
-    (run.folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    spice.write_spiceinit(run.folder)
     (run.folder / "cell.spice").write_text(run.netlist)
     (run.folder / "deck.sp").write_text(run.deck)
 
 
-def ngspice(run):
-    """Runs one deck in its folder on one thread; core-seconds from the child's own usage."""
-    prepare(run)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with (run.folder / "deck.log").open("w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run.folder, env=environment,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    run.seconds = usage.ru_utime + usage.ru_stime
-    text = (run.folder / "deck.log").read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines()
-              if line.lower().startswith("error") or "simulation(s) aborted" in line]
-    if process.returncode != 0 or errors:
-        raise CharacteriseError(f"ngspice failed in {run.folder}: "
-                                f"{errors[0] if errors else f'exit {process.returncode}'}")
-    return text
-
-
 def run_all(runs, workers):
-    if shutil.which("ngspice") is None:
-        raise CharacteriseError("ngspice is not on PATH")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(ngspice, runs))
+    """Writes and runs every run folder, and gives back the logs; each run keeps its own core-seconds."""
+    for run in runs:
+        prepare(run)
+    results = spice.run_all([run.folder / "deck.sp" for run in runs], workers)
+    for run, result in zip(runs, results):
+        run.seconds = result.seconds
+    return [result.log for result in results]
 
 
 # measurement
@@ -432,10 +328,6 @@ class Model:
     leakage: dict = field(default_factory=dict)  # state -> pW
     transients: int = 0
     seconds: float = 0.0
-
-
-def loads_key(loads):
-    return tuple(sorted((name, round(value, 9)) for name, value in loads.items()))
 
 
 def read_area(cell, folders=("build/cells", "cells")):
@@ -574,7 +466,6 @@ def tables(models, out, workers):
 
 
 def characterise(names, corner_names=None, workers=1, out="build/char", library=LIBRARY, limits=LIMITS):
-    from . import liberty
     corners = read_corners(limits)
     if corner_names:
         unknown = [name for name in corner_names if name not in {corner.name for corner in corners}]
@@ -622,7 +513,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         characterise(args.cells, args.corner, args.jobs, args.out, args.lib)
-    except (CharacteriseError, ChainError) as error:
+    except (CharacteriseError, SpiceError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

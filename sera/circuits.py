@@ -153,31 +153,6 @@ def inverter(name, a, y, size=SIZING, fingers=1, widths=None):
     return pair(name, a, y, "VSS", y, "VDD", n * fingers, p * fingers, fingers)
 
 
-# the cell records import this module, so the names below look them up when used
-
-def __getattr__(name):
-    if name in ("CELLS", "SLICES", "SLICE_KINDS", "ENDCAP"):
-        from . import cells
-        return getattr(cells, name)
-    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
-
-
-def cell_name(kind, drive=1):
-    from . import cells
-    return cells.cell_name(kind, drive)
-
-
-def parse_name(name):
-    from . import cells
-    return cells.parse_name(name)
-
-
-def build(name, fingers=None, size=None):
-    """Circuit of a cell; the drive comes from its name, and fingers sets the carry stage's count."""
-    from . import cells
-    return cells.record(name).circuit(fingers, size)
-
-
 PIN_TYPES = {"input": "I", "output": "O", "inout": "B"}
 
 

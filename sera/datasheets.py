@@ -9,8 +9,8 @@ from pathlib import Path
 import klayout.lay as lay
 
 from . import cells, libread
-from .chain import ChainError, pdk_root
-from .characterise import CharacteriseError, evaluate
+from .arcs import CharacteriseError, evaluate
+from .spice import SpiceError, pdk_root
 from .views import _write_atomic
 
 GENERATOR = "python3 -m sera datasheets"
@@ -412,7 +412,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         written = write(args.cells, args.lib, args.gds, args.lef, args.out)
-    except (DatasheetError, ChainError, CharacteriseError, OSError) as error:
+    except (DatasheetError, SpiceError, CharacteriseError, OSError) as error:
         print(f"datasheets: {error}", file=sys.stderr)
         return 1
     print(f"wrote {len(written)} files to {args.out}")

@@ -2,21 +2,12 @@ import argparse
 import itertools
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells, libread, views
-from .chain import ChainError, crossings, read_waveforms, subckt_ports
-from .characterise import (
-    JUMPER_UM,
-    MAX_TRANSITION_NS,
-    PROBE_SLEW_NS,
-    WIRE_PF_PER_UM,
-    CharacteriseError,
-    evaluate,
-    ngspice,
-    Run,
-)
+from . import cells, libread, spice, views
+from .arcs import MAX_TRANSITION_NS
+from .characterise import JUMPER_UM, PROBE_SLEW_NS, WIRE_PF_PER_UM
+from .spice import SpiceError, crossings, read_waveforms, subckt_ports
 
 FIRST_EDGE_S = 0.1e-9
 WINDOW_S = 6e-9
@@ -88,15 +79,16 @@ def simulate(cell, pins, loads, slew_ns, header, netlist_file, vdd, folder, work
         for levels in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, levels))
             tag = "".join(f"{name}{value}" for name, value in side.items())
-            run = Run(Path(folder) / cell / f"{pin}_{tag}_{len(jobs)}",
-                      deck(cell, record, pin, side, loads, slew_ns, header, netlist_file, vdd),
-                      Path(netlist_file).read_text())
+            run = Path(folder) / cell / f"{pin}_{tag}_{len(jobs)}"
+            run.mkdir(parents=True, exist_ok=True)
+            (run / "waves.txt").unlink(missing_ok=True)
+            spice.write_spiceinit(run)
+            (run / "deck.sp").write_text(deck(cell, record, pin, side, loads, slew_ns, header, netlist_file, vdd))
             jobs.append((pin, side, run))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(ngspice, [run for _, _, run in jobs]))
+    spice.run_all([run / "deck.sp" for _, _, run in jobs], workers)
     results = []
     for pin, side, run in jobs:
-        for edge, output, direction, delay, slew in edges(run.folder / "waves.txt", record, pin, vdd):
+        for edge, output, direction, delay, slew in edges(run / "waves.txt", record, pin, vdd):
             results.append({"pin": pin, "side": side, "edge": edge, "output": output, "direction": direction,
                             "delay": delay, "slew": slew})
     return results
@@ -204,7 +196,7 @@ def main(argv=None):
         figures = {}
         for check in (slowest_state, carry_load, capacitance_limits):
             figures |= check(library, header, netlist, vdd, Path(folder) / check.__name__, workers)
-    except (CheckError, CharacteriseError, ChainError, libread.LibertyError, OSError, KeyError) as error:
+    except (CheckError, SpiceError, libread.LibertyError, OSError, KeyError) as error:
         print(f"handcheck: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

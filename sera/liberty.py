@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .characterise import (
+from .arcs import (
     HIGH,
     LOW,
     MAX_TRANSITION_NS,

@@ -6,8 +6,8 @@ import klayout.db as db
 import pytest
 
 from casegds import check_command, points
-from sera import circuits
 from sera.biascheck import BiasCheckError, check_bias, main
+from sera.cells import CELLS
 from sera.frame import LAYERS, UM
 from sera.tiecheck import labelled
 
@@ -161,7 +161,7 @@ def test_case(built_cells, name, tmp_path):
         assert any(expect["text"] in p for p in problems), problems
 
 
-@pytest.mark.parametrize("name", circuits.CELLS)
+@pytest.mark.parametrize("name", CELLS)
 def test_drawn_cell_passes_on_its_own(built_cells, name):
     assert check_bias(built_cells / "gds" / f"{name}.gds", name) == []
 

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from sera.blockgds import TECH_LEF, MergeError, main, merge
-from sera.chain import pdk_root
+from sera.spice import pdk_root
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "block"

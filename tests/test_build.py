@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from sera import build as builder
-from sera import circuits
+from sera.cells import CELLS, record
 
 REPO = Path(__file__).resolve().parents[1]
 COMMITTED = REPO / "cells"
@@ -25,15 +25,15 @@ def test_default_pitch_is_the_least():
 
 
 def test_least_pitch_passes():
-    builder.check_parameters(circuits.CELLS, LEAST_PITCH, 1, None)
+    builder.check_parameters(CELLS, LEAST_PITCH, 1, None)
 
 
 @pytest.mark.parametrize("cells, pitch, drive, fingers, message", [
-    (circuits.CELLS, 18.7, 1, None, "multiple of the 1.44 um site"),
-    (circuits.CELLS, LEAST_PITCH - SITE, 1, None, f"least pitch is {LEAST_PITCH:g} um"),
-    (circuits.CELLS, LEAST_PITCH, 0, None, "least drive, 1"),
-    (circuits.CELLS, LEAST_PITCH, 1, 0, "least finger count, 1"),
-    (["sera_fa_nokit_1"], LEAST_PITCH, 1, None, ", ".join(circuits.CELLS)),
+    (CELLS, 18.7, 1, None, "multiple of the 1.44 um site"),
+    (CELLS, LEAST_PITCH - SITE, 1, None, f"least pitch is {LEAST_PITCH:g} um"),
+    (CELLS, LEAST_PITCH, 0, None, "least drive, 1"),
+    (CELLS, LEAST_PITCH, 1, 0, "least finger count, 1"),
+    (["sera_fa_nokit_1"], LEAST_PITCH, 1, None, ", ".join(CELLS)),
 ])
 def test_check_parameters_fails(cells, pitch, drive, fingers, message):
     with pytest.raises(builder.BuildError) as error:
@@ -48,7 +48,7 @@ def test_check_parameters_fails(cells, pitch, drive, fingers, message):
     (["--pitch", f"{LEAST_PITCH - SITE:.2f}"], f"least pitch is {LEAST_PITCH:g} um"),
     (["--drive", "0"], "least drive, 1"),
     (["--fingers", "0"], "least finger count, 1"),
-    (["sera_fa_nokit_1"], ", ".join(circuits.CELLS)),
+    (["sera_fa_nokit_1"], ", ".join(CELLS)),
 ])
 def test_cli_refuses(tmp_path, args, message):
     out = tmp_path / "out"
@@ -67,7 +67,7 @@ def built(tmp_path_factory):
 
 
 def test_build_writes_every_view(built):
-    for name in circuits.CELLS:
+    for name in CELLS:
         assert (built / "gds" / f"{name}.gds").is_file()
         for suffix in (".cdl", ".lef", ".v"):
             assert (built / "cells" / name / f"{name}{suffix}").is_file()
@@ -99,8 +99,8 @@ def test_layout_above_drive_one(tmp_path, args, name):
 
 
 def test_drive_two_doubles_the_fingers():
-    one = {t.name: t for t in circuits.build("sera_fa_mirror_1").transistors()}
-    two = {t.name: t for t in circuits.build("sera_fa_mirror_2").transistors()}
+    one = {t.name: t for t in record("sera_fa_mirror_1").circuit().transistors()}
+    two = {t.name: t for t in record("sera_fa_mirror_2").circuit().transistors()}
     assert two["MN1"].fingers == 2 * one["MN1"].fingers
     assert two["MN14"].fingers == 2 and one["MN14"].fingers == 1
     assert two["MN6"].fingers == one["MN6"].fingers == 1

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from sera import chain
+from sera import chain, spice
 from sera.chain import ChainError, Corner, Timing
+from sera.spice import SpiceError
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "chain"
@@ -42,7 +43,7 @@ def printed(log):
 
 def run_case(folder, name):
     shutil.copy(CASES / name, folder / name)
-    chain.ngspice([folder / name])
+    spice.run(folder / name)
     return printed((folder / name).with_suffix(".log").read_text())
 
 
@@ -58,40 +59,14 @@ def extracted(tmp_path_factory):
     return "".join(path.read_text() for path in paths)
 
 
-# waveform files
-
-def test_missing_waveform_file_fails(tmp_path):
-    with pytest.raises(ChainError, match="no waveform file"):
-        chain.read_waveforms(tmp_path / "alt8_delay.txt")
-
-
-def test_garbled_line_fails():
-    with pytest.raises(ChainError, match="garbled.txt:3: not a number"):
-        chain.read_waveforms(CASES / "garbled.txt")
-
-
-def test_short_line_fails(tmp_path):
-    path = tmp_path / "short.txt"
-    path.write_text(" time v(c0)\n 0 0\n 1e-11\n")
-    with pytest.raises(ChainError, match="short.txt:3: 1 values where 2"):
-        chain.read_waveforms(path)
-
-
-def test_early_end_fails(tmp_path):
-    path = tmp_path / "early.txt"
-    path.write_text(" time v(c0)\n 0 0\n 1e-9 1.2\n")
-    with pytest.raises(ChainError, match="before"):
-        chain.read_waveforms(path, stop=2e-9)
-
-
 # failed runs
 
 def test_ngspice_error_fails(tmp_path):
     chain.prepare(tmp_path, TYPICAL, netlist="")
-    deck = tmp_path / "broken.sp"
-    deck.write_text("* broken\n.include chain_header.spice\nx1 a b nosuchcell\n.control\ntran 1p 1n\n.endc\n.end\n")
-    with pytest.raises(ChainError, match="ngspice failed"):
-        chain.ngspice([deck])
+    broken = chain.Chain("broken", 2, ["x0 c1 c0 vdd 0 sg13g2_inv_1", "x1 c2 c1 vdd 0 nosuchcell"],
+                         inverting=True, operands=False, sums=False)
+    with pytest.raises(SpiceError, match=r"broken_delay.sp \(Error: unknown subckt: x1 c2 c1 vdd 0 nosuchcell"):
+        chain.simulate([(broken, None)], TYPICAL, tmp_path)
 
 
 def test_command_exits_non_zero_without_the_slices(tmp_path, capsys):
@@ -99,15 +74,6 @@ def test_command_exits_non_zero_without_the_slices(tmp_path, capsys):
     netlist.write_text("* no subcircuits\n")
     assert chain.main(["--netlist", str(netlist), "--folder", str(tmp_path / "run")]) != 0
     assert "no subcircuit sera_fa_even_1" in capsys.readouterr().err
-
-
-# crossings
-
-def test_crossings_are_interpolated_with_their_edge():
-    found = chain.crossings([0, 1, 2, 3], [0, 1.0, 1.0, 0.2], 0.6)
-    assert [edge for _, edge in found] == ["rise", "fall"]
-    assert found[0][0] == pytest.approx(0.6)
-    assert found[1][0] == pytest.approx(2.5)
 
 
 # stage delays by output edge
@@ -173,8 +139,8 @@ def test_energy_of_a_constant_draw():
 def test_energy_matches_the_charge_of_a_capacitor(tmp_path):
     chain.prepare(tmp_path, TYPICAL)
     shutil.copy(CASES / "capacitor.sp", tmp_path)
-    chain.ngspice([tmp_path / "capacitor.sp"])
-    waves = chain.read_waveforms(tmp_path / "capacitor.txt", 16.5e-9)
+    spice.run(tmp_path / "capacitor.sp")
+    waves = spice.read_waveforms(tmp_path / "capacitor.txt", 16.5e-9)
     drawn = chain.energy(waves["time"], waves["v(vdd)"], waves["i(vchain)"], 0.4e-9, 16.4e-9)
     # four charges of 100 fF to 1.2 V, C V^2 each from the supply
     assert drawn == pytest.approx(4 * 100e-15 * 1.2 ** 2, rel=0.02)

@@ -5,30 +5,33 @@ from types import SimpleNamespace
 import pytest
 
 from sera import cells, liberty
-from sera.characterise import (
-    JUMPER_UM,
+from sera.arcs import (
     MAX_TRANSITION_NS,
     SLEWS_NS,
-    WIRE_PF_PER_UM,
     CharacteriseError,
-    Corner,
     Event,
+    evaluate,
+    events,
+    loads_key,
+    sense,
+)
+from sera.characterise import (
+    JUMPER_UM,
+    WIRE_PF_PER_UM,
+    Corner,
     Model,
     Plan,
     Point,
     capacitance_summary,
     carry_load,
-    evaluate,
-    events,
     load_index,
-    loads_key,
     measure,
     read_corners,
     read_leakage,
-    sense,
     slew_limited,
     transient_deck,
 )
+from sera.spice import SpiceError
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 REPO = Path(__file__).parent.parent
@@ -227,9 +230,8 @@ def test_measure_refuses_a_bad_transient(tmp_path, damage, message):
 
 @pytest.mark.parametrize("name", ["garbled.txt", "short_row.txt", "no_header.txt", "missing.txt"])
 def test_measure_refuses_bad_files(name):
-    with pytest.raises(Exception) as error:
+    with pytest.raises((CharacteriseError, SpiceError)):
         measure(CASES / name, FALLING, 0.06, {"S": 0.001, "CON": 0.001}, VDD)
-    assert error.type.__name__ in ("CharacteriseError", "ChainError")
 
 
 # leakage
@@ -405,7 +407,7 @@ def test_handcheck_refuses_missing_crossings(tmp_path):
     write_waves(path, {"time": [0.0, 1e-12], "v(n_a)": [0.0, 0.0], "v(n_s)": [0.0, 0.0], "v(n_co)": [0.0, 0.0]})
     with pytest.raises(handcheck.CheckError):
         handcheck.edges(path, record, "A", VDD)
-    with pytest.raises(Exception):
+    with pytest.raises(SpiceError, match="not a number"):
         handcheck.edges(CASES / "garbled.txt", record, "A", VDD)
 
 

@@ -4,6 +4,7 @@ from itertools import product
 import pytest
 
 from sera import circuits
+from sera.cells import CELLS, SLICES, record
 from switchlevel import evaluate
 
 
@@ -29,7 +30,7 @@ def core():
     ("sera_fa_odd_1", 28),
 ])
 def test_transistor_count(name, expected):
-    assert count(circuits.build(name)) == expected
+    assert count(record(name).circuit()) == expected
 
 
 def test_core_count():
@@ -37,10 +38,10 @@ def test_core_count():
     assert count(core()) == 24
 
 
-@pytest.mark.parametrize("name", circuits.SLICES)
+@pytest.mark.parametrize("name", SLICES)
 def test_fingers_stay_on_one_line(name):
-    single = device_lines(circuits.cdl(circuits.build(name)))
-    double = device_lines(circuits.cdl(circuits.build(name, fingers=2)))
+    single = device_lines(circuits.cdl(record(name).circuit()))
+    double = device_lines(circuits.cdl(record(name).circuit(fingers=2)))
     assert len(double) == len(single)
     assert all(len(re.findall(r" ng=\d+ ", line)) == 1 for line in double)
     assert any(" ng=2 " in line for line in double)
@@ -48,22 +49,22 @@ def test_fingers_stay_on_one_line(name):
 
 @pytest.mark.parametrize("bits, expected", [(4, 108), (8, 216), (16, 432)])
 def test_adder_count(bits, expected):
-    even = count(circuits.build("sera_fa_even_1"))
-    odd = count(circuits.build("sera_fa_odd_1"))
+    even = count(record("sera_fa_even_1").circuit())
+    odd = count(record("sera_fa_odd_1").circuit())
     assert bits // 2 * (even + odd) == expected == bits * 28 - bits
 
 
-@pytest.mark.parametrize("name", circuits.SLICES)
+@pytest.mark.parametrize("name", SLICES)
 def test_columns_pair_nmos_with_pmos(name):
-    for nmos, pmos in circuits.build(name).columns:
+    for nmos, pmos in record(name).circuit().columns:
         assert (nmos.kind, pmos.kind) == ("nmos", "pmos")
         assert nmos.gate == pmos.gate
 
 
 def test_unknown_cell():
     with pytest.raises(ValueError) as error:
-        circuits.build("sera_fa_nokit_1")
-    for name in circuits.CELLS:
+        record("sera_fa_nokit_1")
+    for name in CELLS:
         assert name in str(error.value)
 
 
@@ -80,7 +81,7 @@ def full_adder(a, b, c):
     ("core", "CI", False, lambda s, co: {"SB": 1 - s, "COB": 1 - co}),
 ])
 def test_truth_table(name, carry_in, inverted_in, outputs):
-    circuit = core() if name == "core" else circuits.build(name)
+    circuit = core() if name == "core" else record(name).circuit()
     for a, b, c in product((0, 1), repeat=3):
         values = evaluate(circuit.transistors(), {"A": a, "B": b, carry_in: 1 - c if inverted_in else c})
         got = {net: values.get(net) for net in circuit.outputs}
@@ -110,25 +111,25 @@ def test_sizing_defaults_follow_their_group():
 
 
 def test_each_group_takes_its_own_widths():
-    mirror = widths(circuits.build("sera_fa_mirror_1", size=LIGHT))
+    mirror = widths(record("sera_fa_mirror_1").circuit(size=LIGHT))
     assert mirror["MN1"] == mirror["MN2"] == (0.5, 1) and mirror["MP2"] == (0.74, 1)
     assert mirror["MN3"] == mirror["MN5"] == (2.96, 2) and mirror["MP4"] == (5.92, 2)
     assert mirror["MN6"] == mirror["MN9"] == mirror["MP12"] == (0.5, 1)
     assert mirror["MN7"] == (0.5, 1) and mirror["MP10"] == (0.74, 1)
     assert mirror["MN14"] == (1.0, 1) and mirror["MN13"] == (0.74, 1)
-    odd = widths(circuits.build("sera_fa_odd_1", size=LIGHT))
+    odd = widths(record("sera_fa_odd_1").circuit(size=LIGHT))
     assert odd["MN13"] == odd["MN14"] == (0.74, 1)
 
 
 def test_groups_of_other_widths_get_runs_of_their_own():
-    mirror = circuits.build("sera_fa_mirror_1", size=LIGHT)
+    mirror = record("sera_fa_mirror_1").circuit(size=LIGHT)
     runs = [[n.name for n, _ in strip] for strip in mirror.strips]
     assert runs == [["MN2", "MN1"], ["MN3", "MN4", "MN5"], ["MN8", "MN7"], ["MN6", "MN9", "MN12"],
                     ["MN10", "MN11"], ["MN13"], ["MN14"]]
-    even = circuits.build("sera_fa_even_1", size=circuits.Sizing(**UNIFORM))
+    even = record("sera_fa_even_1").circuit(size=circuits.Sizing(**UNIFORM))
     assert len(even.strips) == 3
 
 
 def test_drive_scales_the_generate_pairs():
-    two = widths(circuits.build("sera_fa_even_2", size=LIGHT))
+    two = widths(record("sera_fa_even_2").circuit(size=LIGHT))
     assert two["MN1"] == (1.0, 2) and two["MN3"] == (5.92, 4)

@@ -5,8 +5,8 @@ import klayout.db as db
 import pytest
 
 from sera import build as builder
-from sera import circuits, layout
-from sera.cells import record
+from sera import layout
+from sera.cells import CELLS, SLICES, record
 from sera.frame import FRAME, UM
 
 WIDTH = 14.4
@@ -55,13 +55,13 @@ def outline(region):
     return boundary.bbox()
 
 
-@pytest.mark.parametrize("name, width", [(name, WIDTH) for name in circuits.SLICES] + [("sera_endcap", ENDCAP_WIDTH)]
+@pytest.mark.parametrize("name, width", [(name, WIDTH) for name in SLICES] + [("sera_endcap", ENDCAP_WIDTH)]
                          + [(f"sera_spacer_{sites}", sites * 1.44) for sites in (1, 2, 4)])
 def test_outline(read, name, width):
     assert outline(read(name)) == db.Box(0, 0, um(width), um(HEIGHT))
 
 
-@pytest.mark.parametrize("name", circuits.SLICES)
+@pytest.mark.parametrize("name", SLICES)
 def test_metal2_pins_clear_the_side_edges(read, name):
     region = read(name)
     box = outline(region)
@@ -72,7 +72,7 @@ def test_metal2_pins_clear_the_side_edges(read, name):
         assert pin.bbox().right <= box.right - um(PIN_EDGE), pin
 
 
-@pytest.mark.parametrize("name", circuits.SLICES)
+@pytest.mark.parametrize("name", SLICES)
 def test_vpw_pin_clears_the_rails(read, name):
     region = read(name)
     box = outline(region)
@@ -82,13 +82,13 @@ def test_vpw_pin_clears_the_rails(read, name):
     assert vpw.bbox().top <= box.top - um(VPW_EDGE)
 
 
-@pytest.mark.parametrize("name", circuits.SLICES + SPACERS)
+@pytest.mark.parametrize("name", SLICES + SPACERS)
 def test_nbulay_covers_the_slice(read, name):
     region = read(name)
     assert (db.Region(outline(region)) - region(32, 0)).is_empty()
 
 
-@pytest.mark.parametrize("name", circuits.CELLS)
+@pytest.mark.parametrize("name", CELLS)
 def test_vnw_pin_spans_the_width(read, name):
     region = read(name)
     box = outline(region)

@@ -1,13 +1,14 @@
 import pytest
 
 from sera import circuits
+from sera.cells import SLICES, record
 from sera.layout import chain, orient, track_nets
 
 
-@pytest.mark.parametrize("name", circuits.SLICES + ("sera_fa_even_2",))
+@pytest.mark.parametrize("name", SLICES + ("sera_fa_even_2",))
 @pytest.mark.parametrize("fingers", [None, 1, 2, 3])
 def test_every_strip_shares_its_diffusion(name, fingers):
-    circuit = circuits.build(name, fingers)
+    circuit = record(name).circuit(fingers)
     assert sorted(t.name for strip in circuit.strips for pair in strip for t in pair) == \
         sorted(t.name for t in circuit.transistors())
     for strip in circuit.strips:
