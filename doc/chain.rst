@@ -46,6 +46,13 @@ A is 1 and B is 0 in every bit, so the carry ripples through the whole chain. Th
 
 Each stage is timed from its own input crossing to its own output crossing at VDD/2, and the delay is filed under the edge of the output. In the alternating chains a falling carry is pulled down by NMOS and a rising one pulled up by PMOS, so the two edges differ and are reported apart. The first stage (driven by a driver inverter) and the last stage (loaded by 2 fF) are left out of the stage figures. Every carry net and the last S must cross VDD/2 exactly once in each window, otherwise the run fails.
 
+Operand run
+-----------
+
+The operand run times a carry that is generated in bit 0 instead of one that enters at the carry in. It is made for alt8, mirror8 and kit8, in the windows and with the time step of the delay run. A is 1 in every bit, every B bit other than B0 is 0 and the carry in is 0. B0 rises at 0.5 ns, so A + B = 256, the carry generated in bit 0 ripples to the top, S7 falls and the last carry rises. B0 falls at 3.5 ns, which kills the carry, and S7 rises again.
+
+The path is timed from the crossing of b0 (the output of its driver inverter) at VDD/2 to that of S7, and the delay is filed under the edge of B0. B0 and S7 must each cross VDD/2 exactly once in each window. At 1 ps before the end of each window, every S and the last carry must be within 10% of a rail and hold A + B + carry in, otherwise the run fails.
+
 Energy run
 ----------
 
@@ -73,6 +80,8 @@ Delays are in ps and energies in fJ. PREFIX is a chain of the table above, EDGE 
      - carry in switching with EDGE to the last carry
    * - PREFIX_carry_to_sN_EDGE_ps
      - carry into the last bit to its S, by the edge of S
+   * - PREFIX_operand_to_s7_EDGE_ps
+     - B0 switching with EDGE to S7 in the operand run (alt8, mirror8 and kit8)
    * - PREFIX_energy_fj
      - energy per add (alt8, mirror8 and kit8)
    * - PREFIX_NAME_ratio
@@ -121,9 +130,9 @@ Signoff runs the bench once for each corner with this entry of ``signoff/sera.to
    command = "python3 -m sera.chain"
    cell = ["sera_fa_even_1", "sera_fa_odd_1", "sera_fa_mirror_1"]
 
-The three extracted netlists reach the bench in ``$SIGNOFF_NETLIST`` and the models in ``$SIGNOFF_HEADER``. The decks, logs and waveform files are written to ``$SIGNOFF_DIR``. ``signoff sim signoff/sera.toml chain`` prints every figure. The seven ngspice runs of a corner (four delay runs and three energy runs) take about 75 core-seconds in all. Each run uses one thread, and as many runs go at once as there are cores.
+The three extracted netlists reach the bench in ``$SIGNOFF_NETLIST`` and the models in ``$SIGNOFF_HEADER``. The decks, logs and waveform files are written to ``$SIGNOFF_DIR``. ``signoff sim signoff/sera.toml chain`` prints every figure. The ten ngspice runs of a corner (four delay runs, three energy runs and three operand runs) take about 35 core-seconds at typ_1p20V_25C. Each run uses one thread, and as many runs go at once as there are cores. The energy runs are the longest, so they are started ahead of the operand runs.
 
-Outside signoff, ``python3 -m sera.chain --corner NAME --process ss --vdd 1.08 --temp 125`` reads ``build/extracted/CELL.spice`` (or the files given with ``--netlist``) and writes its runs to ``build/chain``. A sizing sweep can call ``sera.chain.measure(netlist, cells, corner, folder)`` with the subcircuit text, the cell names by kind (``even``, ``odd``, ``mirror``) and a ``Corner``, and gets the figures back by name. The kit's MOS devices are subcircuits, so a netlist taken from the CDL views must call them as ``X`` instances.
+Outside signoff, ``python3 -m sera.chain --corner NAME --process ss --vdd 1.08 --temp 125`` reads ``build/extracted/CELL.spice`` (or the files given with ``--netlist``) and writes its runs to ``build/chain``. ``-j N`` limits the runs that go at once. A sizing sweep can call ``sera.chain.measure(netlist, cells, corner, folder)`` with the subcircuit text, the cell names by kind (``even``, ``odd``, ``mirror``) and a ``Corner``, and gets the figures back by name. The kit's MOS devices are subcircuits, so a netlist taken from the CDL views must call them as ``X`` instances.
 
 Tests
 -----
@@ -149,6 +158,14 @@ Tests
      - every sum and carry is right, and a wrong sum gate fails
    * - alt8 against a 4-slice run (even, odd, even, odd) whose middle pair is timed
      - the stage means of each edge agree within 10% (R15)
+   * - operand waveforms with unequal B0 rise and fall delays, B0 rising first and falling first
+     - each delay is filed under the edge of B0, and vectors given in the other order fail the level check
+   * - S7 that never switches or switches twice, S7 ending at 11% of VDD (9% passes), a last carry that stays low
+     - the measurement fails
+   * - a missing, garbled or truncated operand waveform file, or one without b0
+     - the measurement fails
+   * - B0 into one ``sg13g2_nor2_1`` with its other input low, and into two inverters for the last carry
+     - each edge within 3% of the same circuit written by hand and measured with ``.meas``, where rise and fall differ by more than twice that
 
 The ngspice runs, the log scan and the waveform reader are shared with the characteriser and the hand checks in ``sera/spice.py``. Their cases are in ``tests/test_spice.py``: a deck that fails or ends with an error line, a missing deck or ngspice, a step into an RC load timed against RC ln 2, and a missing, garbled, short or truncated waveform file. Each failure must stop the run.
 
@@ -254,10 +271,22 @@ Figures of a whole ``signoff run signoff/sera.toml`` on the slices of 14.40 um, 
      - 264 / 425 / 169
      - 115 / 187 / 75
      - 1.27 / 1.28 / 1.25
+   * - operand_to_s7_rise_ps
+     - 930 / 1513 / 611
+     - 1125 / 1825 / 739
+     - 952 / 1486 / 643
+     - 0.98 / 1.02 / 0.95
+   * - operand_to_s7_fall_ps
+     - 798 / 1273 / 521
+     - 1036 / 1669 / 670
+     - 861 / 1369 / 565
+     - 0.93 / 0.93 / 0.92
    * - energy_fj
      - 191 / 153 / 237
      - 192 / 154 / 240
      - 167 / 133 / 209
      - 1.14 / 1.15 / 1.13
 
-The alternating chain ripples its carry about 40% faster than the kit-gate chain on the rising carry and 20% faster on the falling one, and its energy per add is 14% higher. The last bit's carry-to-S delay is slower than the kit's xor2, because the sum stage is kept at the least finger to unload the carry nets. The delay run drives A = 1 and B = 0 in every bit only, so the worst paths are those of this pattern and carry in edge.
+The operand rows were taken from ``signoff sim signoff/sera.toml chain`` at the three corners, whose other figures match those of the table.
+
+The alternating chain ripples its carry about 40% faster than the kit-gate chain on the rising carry and 20% faster on the falling one, and its energy per add is 14% higher. The last bit's carry-to-S delay is slower than the kit's xor2, because the sum stage is kept at the least finger to unload the carry nets. A rising B0 generates the carry of bit 0 through the small pairs 1 and 2, so at typ_1p20V_25C the rising operand path of alt8 is about 200 ps longer than its rising carry in path, and at every corner it is within 5% of the kit-gate chain's. A falling B0 kills the carry through the ripple pairs, and the falling operand path of alt8 is 7 to 8% faster than the kit-gate chain's. The delay and operand runs drive these two patterns only, so the worst paths are those of these patterns and edges.

@@ -19,6 +19,10 @@ PERIOD_NS = 3.0
 DELAY_STEP_PS = 10.0
 ENERGY_STEP_PS = 200.0
 
+# runs other than the energy runs, which are given by their vectors
+DELAY = "delay"
+OPERAND = "operand"
+
 SLICES = {"even": "sera_fa_even_1", "odd": "sera_fa_odd_1", "mirror": "sera_fa_mirror_1"}
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -156,8 +160,9 @@ def driver_wave(initial, changes, vdd):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def write_deck(chain, name, inputs, stop, step_ps, corner, folder):
-    """inputs maps each driven net to its first logic level and its (time, level) changes."""
+def write_deck(chain, name, inputs, stop, step_ps, corner, folder, extra=()):
+    """inputs maps each driven net to its first logic level and its (time, level) changes; extra names more
+    nets to write out."""
     vdd = corner.vdd
     lines = [f"* {name}, {corner.name}",
              ".include chain_header.spice",
@@ -179,7 +184,7 @@ def write_deck(chain, name, inputs, stop, step_ps, corner, folder):
     probes = [f"v(c{bit})" for bit in range(chain.bits + 1)]
     if chain.sums:
         probes += [f"v(s{bit})" for bit in range(chain.bits)]
-    probes += ["v(vdd)", "i(vchain)"]
+    probes += [f"v({net})" for net in extra] + ["v(vdd)", "i(vchain)"]
     lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -201,6 +206,28 @@ def delay_deck(chain, corner, folder, timing=Timing()):
             inputs[f"a{bit}"] = (1, [])
             inputs[f"b{bit}"] = (0, [])
     return write_deck(chain, f"{chain.name}_delay", inputs, stop, DELAY_STEP_PS, corner, folder), stop
+
+
+def operand_vectors(bits):
+    """(A, B, carry in) after the B0 edge of each delay window: B0 rises and then falls."""
+    ones = (1 << bits) - 1
+    return [(ones, 1, 0), (ones, 0, 0)]
+
+
+def operand_deck(chain, corner, folder, timing=Timing()):
+    """B0 switching once in each window, with A = 1 in every bit, the other B bits at 0 and the carry in at 0."""
+    if not (chain.operands and chain.sums):
+        raise ChainError(f"{chain.name} has no operand inputs or no sums, so it has no operand path")
+    vectors = operand_vectors(chain.bits)
+    (first, _), (second, stop) = timing.windows
+    ones, _, carry = vectors[0]
+    inputs = {"c0": (carry, [])}
+    for bit in range(chain.bits):
+        inputs[f"a{bit}"] = (ones >> bit & 1, [])
+        inputs[f"b{bit}"] = (0, [])
+    inputs["b0"] = (0, [(time, b) for time, (_, b, _) in zip((first, second), vectors)])
+    deck = write_deck(chain, f"{chain.name}_operand", inputs, stop, DELAY_STEP_PS, corner, folder, ["b0"])
+    return deck, stop
 
 
 def energy_deck(chain, vectors, corner, folder, timing=Timing()):
@@ -321,18 +348,30 @@ def logic_level(times, values, time, vdd, name="net"):
 
 # measurement
 
+def column(waves, name):
+    if name not in waves:
+        raise ChainError(f"no column {name} in the waveforms")
+    return waves[name]
+
+
+def check_result(chain, vector, waves, sample, vdd, label):
+    """Sum bits and last carry of one vector at the time sample."""
+    times = column(waves, "time")
+    a, b, carry_in = vector
+    total = a + b + carry_in
+    last = f"v(c{chain.bits})"
+    carry_out = chain.carry_value(chain.bits, total >> chain.bits & 1)
+    if logic_level(times, column(waves, last), sample, vdd, last) != carry_out:
+        raise ChainError(f"{chain.name}: {label} ({a}, {b}, {carry_in}) gives a wrong carry out")
+    for bit in range(chain.bits if chain.sums else 0):
+        if logic_level(times, column(waves, f"v(s{bit})"), sample, vdd, f"s{bit}") != total >> bit & 1:
+            raise ChainError(f"{chain.name}: {label} ({a}, {b}, {carry_in}) gives a wrong S{bit}")
+
+
 def check_sums(chain, vectors, waves, vdd, timing=Timing()):
     """Sum bits and last carry of every vector, sampled at the end of its period."""
-    times = waves["time"]
-    last = f"v(c{chain.bits})"
-    for k, (a, b, carry_in) in enumerate(vectors):
-        sample = timing.vector_end(k) - 1e-12
-        total = a + b + carry_in
-        if logic_level(times, waves[last], sample, vdd, last) != chain.carry_value(chain.bits, total >> chain.bits & 1):
-            raise ChainError(f"{chain.name}: vector {k} ({a}, {b}, {carry_in}) gives a wrong carry out")
-        for bit in range(chain.bits if chain.sums else 0):
-            if logic_level(times, waves[f"v(s{bit})"], sample, vdd, f"s{bit}") != total >> bit & 1:
-                raise ChainError(f"{chain.name}: vector {k} ({a}, {b}, {carry_in}) gives a wrong S{bit}")
+    for k, vector in enumerate(vectors):
+        check_result(chain, vector, waves, timing.vector_end(k) - 1e-12, vdd, f"vector {k}")
 
 
 def delay_figures(chain, waves, vdd, timing=Timing()):
@@ -358,6 +397,21 @@ def delay_figures(chain, waves, vdd, timing=Timing()):
     return figures
 
 
+def operand_figures(chain, vectors, waves, vdd, timing=Timing()):
+    """B0 to the last S in ps, by the edge of B0, once each window's vector is found right at its end."""
+    times, windows = column(waves, "time"), timing.windows
+    level = vdd / 2
+    last = chain.bits - 1
+    if len(vectors) != len(windows):
+        raise ChainError(f"{len(vectors)} operand vectors for {len(windows)} windows")
+    start = crossings(times, column(waves, "v(b0)"), level)
+    sum_out = crossings(times, column(waves, f"v(s{last})"), level)
+    delays = by_edge(path_delays(start, sum_out, windows, ("b0", f"s{last}")), 0)
+    for k, ((_, stop), vector) in enumerate(zip(windows, vectors)):
+        check_result(chain, vector, waves, stop - 1e-12, vdd, f"operand window {k}")
+    return {f"operand_to_s{last}_{edge}_ps": delays[edge] * 1e12 for edge in ("rise", "fall")}
+
+
 def energy_figures(chain, vectors, waves, vdd, timing=Timing()):
     """Energy per add in fJ, once every vector's result is found right."""
     check_sums(chain, vectors, waves, vdd, timing)
@@ -366,23 +420,32 @@ def energy_figures(chain, vectors, waves, vdd, timing=Timing()):
     return {"energy_fj": drawn / len(vectors) * 1e15}
 
 
-def simulate(jobs, corner, folder, timing=Timing()):
-    """Run (chain, vectors) jobs, a delay run where vectors is None, and merge the figures by chain."""
-    runs = []
-    for chain, vectors in jobs:
-        if vectors is None:
-            deck, stop = delay_deck(chain, corner, folder, timing)
-        else:
-            deck, stop = energy_deck(chain, vectors, corner, folder, timing)
-        runs.append((chain, vectors, deck, stop))
-    spice.run_all([deck for _, _, deck, _ in runs])
+def deck_for(chain, run, corner, folder, timing=Timing()):
+    if run == DELAY:
+        return delay_deck(chain, corner, folder, timing)
+    if run == OPERAND:
+        return operand_deck(chain, corner, folder, timing)
+    return energy_deck(chain, run, corner, folder, timing)
+
+
+def figures_of(chain, run, path, stop, vdd, timing=Timing()):
+    """Figures of one run from its waveform file."""
+    waves = read_waveforms(path, stop)
+    if run == DELAY:
+        return delay_figures(chain, waves, vdd, timing)
+    if run == OPERAND:
+        return operand_figures(chain, operand_vectors(chain.bits), waves, vdd, timing)
+    return energy_figures(chain, run, waves, vdd, timing)
+
+
+def simulate(jobs, corner, folder, timing=Timing(), processes=None):
+    """Run (chain, run) jobs and merge the figures by chain; run is DELAY, OPERAND or the vectors of an
+    energy run."""
+    runs = [(chain, run, *deck_for(chain, run, corner, folder, timing)) for chain, run in jobs]
+    spice.run_all([deck for _, _, deck, _ in runs], processes)
     results = {}
-    for chain, vectors, deck, stop in runs:
-        waves = read_waveforms(deck.with_suffix(".txt"), stop)
-        if vectors is None:
-            figures = delay_figures(chain, waves, corner.vdd, timing)
-        else:
-            figures = energy_figures(chain, vectors, waves, corner.vdd, timing)
+    for chain, run, deck, stop in runs:
+        figures = figures_of(chain, run, deck.with_suffix(".txt"), stop, corner.vdd, timing)
         results.setdefault(chain.name, {}).update(figures)
     return results
 
@@ -396,7 +459,7 @@ def ratios(figures, reference):
     return result
 
 
-def measure(netlist, cells=SLICES, corner=Corner(), folder="build/chain", header=None):
+def measure(netlist, cells=SLICES, corner=Corner(), folder="build/chain", header=None, processes=None):
     """Chain bench figures, by name, for the slices whose subcircuits netlist holds."""
     folder = prepare(folder, corner, header, netlist)
     vectors = random_vectors(8)
@@ -404,9 +467,11 @@ def measure(netlist, cells=SLICES, corner=Corner(), folder="build/chain", header
     alt8 = alternating("alt8", 8, netlist, cells)
     mirror8 = mirror("mirror8", 8, netlist, cells)
     kit8 = kit_chain("kit8", 8)
-    jobs = [(alt4, None)] + [(chain, None) for chain in (alt8, mirror8, kit8)]
-    jobs += [(chain, vectors) for chain in (alt8, mirror8, kit8)]
-    results = simulate(jobs, corner, folder)
+    eights = (alt8, mirror8, kit8)
+    # the energy runs are the longest, so they go ahead of the operand runs
+    jobs = [(chain, DELAY) for chain in (alt4, *eights)] + [(chain, vectors) for chain in eights]
+    jobs += [(chain, OPERAND) for chain in eights]
+    results = simulate(jobs, corner, folder, processes=processes)
 
     # the 4-bit chain is set against the kit only stage by stage
     kit = results["kit8"]
@@ -429,6 +494,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=float(environment.get("SIGNOFF_VDD", 1.2)))
     parser.add_argument("--temp", type=float, default=float(environment.get("SIGNOFF_TEMP", 25)))
     parser.add_argument("--folder", default=environment.get("SIGNOFF_DIR", "build/chain"))
+    parser.add_argument("-j", "--jobs", type=int, help="ngspice runs at once (default: one for each core)")
     args = parser.parse_args(argv)
 
     if args.netlist:
@@ -440,7 +506,7 @@ def main(argv=None):
     corner = Corner(args.corner, args.process, args.vdd, args.temp)
     try:
         netlist = "".join(Path(path).read_text() for path in paths)
-        figures = measure(netlist, SLICES, corner, args.folder, environment.get("SIGNOFF_HEADER"))
+        figures = measure(netlist, SLICES, corner, args.folder, environment.get("SIGNOFF_HEADER"), args.jobs)
     except (ChainError, SpiceError, OSError) as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1

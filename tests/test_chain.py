@@ -66,7 +66,7 @@ def test_ngspice_error_fails(tmp_path):
     broken = chain.Chain("broken", 2, ["x0 c1 c0 vdd 0 sg13g2_inv_1", "x1 c2 c1 vdd 0 nosuchcell"],
                          inverting=True, operands=False, sums=False)
     with pytest.raises(SpiceError, match=r"broken_delay.sp \(Error: unknown subckt: x1 c2 c1 vdd 0 nosuchcell"):
-        chain.simulate([(broken, None)], TYPICAL, tmp_path)
+        chain.simulate([(broken, chain.DELAY)], TYPICAL, tmp_path)
 
 
 def test_command_exits_non_zero_without_the_slices(tmp_path, capsys):
@@ -129,6 +129,152 @@ def test_path_delays_are_named_by_either_end(first):
     assert last == pytest.approx(DELAYS[3])
 
 
+# operand path: b0 to S7, timed by the edge of b0
+
+OPERAND_TIMING = Timing(window_ns=1.0)
+VDD = 1.2
+# b0 rising makes S7 fall and the carry out rise, and b0 falling the reverse
+OPERAND_DELAYS = {"rise": 0.40e-9, "fall": 0.25e-9}
+RAMP = 20e-12
+ONES = 255
+OPERAND_CHAIN = chain.Chain("ops8", 8, [], inverting=False)
+
+
+def operand_vectors(first):
+    b = {"rise": [1, 0], "fall": [0, 1]}[first]
+    return [(ONES, b[0], 0), (ONES, b[1], 0)]
+
+
+def pwl(points, times):
+    xs, ys = zip(*points)
+    return [chain.interpolate(list(xs), list(ys), time) for time in times]
+
+
+def operand_waves(first, s7_low=0.0, s7_steps=1):
+    """Waveforms of an 8-bit operand run whose b0 switches with first and then the other edge, one edge a window."""
+    windows = OPERAND_TIMING.windows
+    stop = windows[-1][1]
+    b0 = [(0.0, VDD * (first == "fall"))]
+    # S0 to S7, then the carry out
+    outputs = [[(0.0, VDD * (first == "rise"))] for _ in range(8)] + [[(0.0, VDD * (first == "fall"))]]
+    edge = first
+    for start, _ in windows:
+        at = start + 0.1e-9
+        b0 += [(at - RAMP / 2, b0[-1][1]), (at + RAMP / 2, VDD - b0[-1][1])]
+        switch = at + OPERAND_DELAYS[edge]
+        for net, points in enumerate(outputs):
+            steps = s7_steps if net == 7 else 1
+            for step in range(steps):
+                middle = switch + step * 0.1e-9
+                low = s7_low * VDD if net == 7 else 0.0
+                level = points[-1][1]
+                after = low if level > VDD / 2 else VDD
+                points += [(middle - RAMP / 2, level), (middle + RAMP / 2, after)]
+        edge = OTHER[edge]
+    b0.append((stop, b0[-1][1]))
+    for points in outputs:
+        points.append((stop, points[-1][1]))
+    times = sorted({time for points in [b0, *outputs] for time, _ in points})
+    waves = {"time": times, "v(b0)": pwl(b0, times)}
+    waves |= {f"v(s{bit})": pwl(outputs[bit], times) for bit in range(8)}
+    waves["v(c8)"] = pwl(outputs[8], times)
+    return waves
+
+
+def write_waves(path, waves):
+    names = list(waves)
+    rows = [" ".join(f"{waves[name][k]:.9e}" for name in names) for k in range(len(waves["time"]))]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("first", ["rise", "fall"])
+def test_operand_delays_are_filed_by_the_edge_of_b0(first):
+    waves = operand_waves(first)
+    figures = chain.operand_figures(OPERAND_CHAIN, operand_vectors(first), waves, VDD, OPERAND_TIMING)
+    assert figures == pytest.approx({"operand_to_s7_rise_ps": 400, "operand_to_s7_fall_ps": 250})
+
+
+def test_operand_run_of_the_other_order_fails_its_levels():
+    waves = operand_waves("fall")
+    with pytest.raises(ChainError, match=r"operand window 0 \(255, 1, 0\) gives a wrong carry out"):
+        chain.operand_figures(OPERAND_CHAIN, operand_vectors("rise"), waves, VDD, OPERAND_TIMING)
+
+
+@pytest.mark.parametrize("steps, count", [(0, 0), (2, 2)], ids=["never", "twice"])
+def test_s7_that_does_not_switch_once_fails(steps, count):
+    waves = operand_waves("rise", s7_steps=steps)
+    with pytest.raises(ChainError, match=f"s7 crosses {count} times"):
+        chain.operand_figures(OPERAND_CHAIN, operand_vectors("rise"), waves, VDD, OPERAND_TIMING)
+
+
+@pytest.mark.parametrize("low, settled", [(0.09, True), (0.11, False)])
+def test_s7_must_settle_within_a_tenth_of_vdd(low, settled):
+    waves = operand_waves("rise", s7_low=low)
+    vectors = operand_vectors("rise")
+    if settled:
+        chain.operand_figures(OPERAND_CHAIN, vectors, waves, VDD, OPERAND_TIMING)
+    else:
+        with pytest.raises(ChainError, match="s7 is at 0.132 V .* not settled"):
+            chain.operand_figures(OPERAND_CHAIN, vectors, waves, VDD, OPERAND_TIMING)
+
+
+def test_carry_out_that_stays_low_fails():
+    waves = operand_waves("rise")
+    waves["v(c8)"] = [0.0] * len(waves["time"])
+    with pytest.raises(ChainError, match=r"operand window 0 \(255, 1, 0\) gives a wrong carry out"):
+        chain.operand_figures(OPERAND_CHAIN, operand_vectors("rise"), waves, VDD, OPERAND_TIMING)
+
+
+def test_operand_file_is_read_and_measured(tmp_path):
+    path = tmp_path / "ops8_operand.txt"
+    write_waves(path, operand_waves("rise"))
+    stop = OPERAND_TIMING.windows[-1][1]
+    figures = chain.figures_of(OPERAND_CHAIN, chain.OPERAND, path, stop, VDD, OPERAND_TIMING)
+    assert figures == pytest.approx({"operand_to_s7_rise_ps": 400, "operand_to_s7_fall_ps": 250})
+
+
+@pytest.mark.parametrize("damage, error, message", [
+    ("missing", SpiceError, "no waveform file"),
+    ("garbled", SpiceError, "not a number"),
+    ("truncated", SpiceError, "before"),
+    ("no b0", ChainError, r"no column v\(b0\)"),
+])
+def test_bad_operand_file_fails(tmp_path, damage, error, message):
+    path = tmp_path / "ops8_operand.txt"
+    waves = operand_waves("rise")
+    stop = OPERAND_TIMING.windows[-1][1]
+    if damage == "no b0":
+        del waves["v(b0)"]
+    if damage == "truncated":
+        waves = {name: [value for time, value in zip(waves["time"], values) if time < 2e-9]
+                 for name, values in waves.items()}
+    if damage != "missing":
+        write_waves(path, waves)
+    if damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[3] = lines[3].replace("e", "#", 1)
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(error, match=message):
+        chain.figures_of(OPERAND_CHAIN, chain.OPERAND, path, stop, VDD, OPERAND_TIMING)
+
+
+# known case: b0 into a sg13g2_nor2_1 with its other input low, so S0 rises far slower than it falls
+
+def test_operand_path_matches_a_measured_nor2(tmp_path):
+    chain.prepare(tmp_path, TYPICAL, netlist="")
+    gates = ["xsum s0 b0 0 vdd 0 sg13g2_nor2_1", "xfirst n0 b0 vdd 0 sg13g2_inv_1", "xsecond c1 n0 vdd 0 sg13g2_inv_1"]
+    nor2 = chain.Chain("nor2", 1, gates, inverting=False)
+    figures = chain.simulate([(nor2, chain.OPERAND)], TYPICAL, tmp_path)["nor2"]
+    measured = run_case(tmp_path, "operand_nor2.sp")
+
+    # the tolerance stays below half the gap between the edges, so a swapped edge fails
+    rise, fall = measured["operand_rise"] * 1e12, measured["operand_fall"] * 1e12
+    tolerance = 0.03
+    assert fall - rise > 2 * tolerance * fall
+    assert figures["operand_to_s0_rise_ps"] == pytest.approx(rise, rel=tolerance)
+    assert figures["operand_to_s0_fall_ps"] == pytest.approx(fall, rel=tolerance)
+
+
 # energy
 
 def test_energy_of_a_constant_draw():
@@ -152,7 +298,7 @@ def test_nor2_chain_matches_a_single_stage_edge_by_edge(tmp_path):
     chain.prepare(tmp_path, TYPICAL, netlist="")
     stages = [f"x{k} c{k + 1} c{k} 0 vdd 0 sg13g2_nor2_1" for k in range(5)]
     nor2 = chain.Chain("nor2", 5, stages, inverting=True, operands=False, sums=False)
-    figures = chain.simulate([(nor2, None)], TYPICAL, tmp_path, Timing(window_ns=1.0))["nor2"]
+    figures = chain.simulate([(nor2, chain.DELAY)], TYPICAL, tmp_path, Timing(window_ns=1.0))["nor2"]
     single = run_case(tmp_path, "nor2_stage.sp")
 
     # the tolerance stays below half the rise-fall gap, so a swapped edge fails
@@ -191,7 +337,7 @@ def test_kit_bit_pair_with_a_wrong_sum_gate_fails(tmp_path):
 def test_alternating_stage_delay_matches_a_slice_pair(tmp_path, extracted):
     chain.prepare(tmp_path, TYPICAL, netlist=extracted)
     alt8 = chain.alternating("alt8", 8, extracted)
-    figures = chain.simulate([(alt8, None)], TYPICAL, tmp_path)["alt8"]
+    figures = chain.simulate([(alt8, chain.DELAY)], TYPICAL, tmp_path)["alt8"]
     pair = run_case(tmp_path, "slice_pair.sp")
 
     rise = (pair["odd_rise"] + pair["even_rise"]) / 2 * 1e12

@@ -91,7 +91,7 @@ It reads the extracted netlists from `build/extracted/`, so `signoff extract` ru
 | --- | --- |
 | doc/frame.rst | the slice frame: site, rails, pins, straps and wells |
 | doc/cells.rst | circuits and device sizes |
-| doc/chain.rst | the chain testbench: carry delay and energy per add against a kit-gate adder |
+| doc/chain.rst | the chain testbench: carry delay, the operand path from B0 and energy per add against a kit-gate adder |
 | doc/characterisation.rst | the Liberty: method, tables, figures and hand checks |
 | doc/block.rst | the routed block: flow, supply and bias grids, results, timing |
 | doc/datasheets/ | one page per cell, generated |
