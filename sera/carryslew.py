@@ -4,17 +4,9 @@ import sys
 from pathlib import Path
 
 from . import cells, libread
-from .chain import ChainError
-from .characterise import (
-    CharacteriseError,
-    Corner,
-    Run,
-    event_folder,
-    events,
-    measure,
-    run_all,
-    transient_deck,
-)
+from .arcs import CharacteriseError, events
+from .characterise import Corner, Run, event_folder, measure, run_all, transient_deck
+from .spice import SpiceError
 
 SLEW_AT = 2
 LOAD_AT = 2
@@ -150,7 +142,7 @@ def main(argv=None):
             corner = Corner(args.corner, environment.get("SIGNOFF_PROCESS", "tt"),
                             float(environment.get("SIGNOFF_VDD", 1.2)), float(environment.get("SIGNOFF_TEMP", 25)))
         found = figures(library, netlist, corner, args.folder, args.jobs)
-    except (SlewError, CharacteriseError, ChainError, libread.LibertyError, OSError, ValueError) as error:
+    except (SlewError, CharacteriseError, SpiceError, libread.LibertyError, OSError, ValueError) as error:
         print(f"carryslew: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
