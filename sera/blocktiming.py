@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -14,6 +15,7 @@ from sera.chain import ChainError, Corner, Timing
 
 LIMITS = "signoff/sera.limits.toml"
 SCRIPT = "blocks/routed/timing.tcl"
+ADDER_SCRIPT = "blocks/routed/adder.tcl"
 DATABASE = "build/block/sera_routed.odb"
 REPORT = "blocks/routed/timing.md"
 # routed sta against the unwired chain: the wiring adds 3 to 6%, a wrong edge or a lost corner far more
@@ -21,6 +23,18 @@ AGREEMENT_PCT = 15
 WORKERS = 2
 EDGES = ("rise", "fall")
 ANALYSES = ("unwired", "held", "free")
+
+# signoff bench of the alternating adder add0 to add7, one corner a run
+BENCH_ANALYSES = ("unwired", "routed")
+BENCH_WORKERS = 3
+BITS = 8
+OUTPUTS = [f"s[{bit}]" for bit in range(BITS)] + ["co"]
+DRIVER = "sg13g2_inv_1"
+DRIVER_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+# the driver's input is the chain bench's straight pwl edge, so its 20% to 80% time is 0.6 of it
+DRIVER_EDGE_PS = 0.6 * chain.EDGE_PS
+# the kit's liberty gives the driver an edge 12 to 15% slower than the simulation does, at every corner
+SLEW_AGREEMENT = 0.25
 
 # chain bench of each carry path of the block
 CHAINS = {"ci-co": ("alt8", 8, chain.alternating), "mci-mco": ("mirror4", 4, chain.mirror)}
@@ -40,6 +54,7 @@ class TimedPath:
     end: str
     end_edge: str
     delay_ps: float
+    slew_ps: float | None = None
 
 
 @dataclass(frozen=True)
@@ -81,10 +96,11 @@ def corners(path=LIMITS):
     return result
 
 
-# path report of timing.tcl
+# path reports of timing.tcl and adder.tcl
 
-def read_paths(path):
-    """The rules file of the OpenRCX run that the report names, and its path lines."""
+def read_paths(path, analyses=ANALYSES, slews=False):
+    """The rules file of the OpenRCX run that the report names, and its path lines (with the start slew in ps
+    after the delay where slews is set)."""
     path = Path(path)
     if not path.is_file():
         raise TimingError(f"no path report {path}")
@@ -96,8 +112,8 @@ def read_paths(path):
             raise TimingError(f"{where}: text after the end line")
         if words[:2] == ["parasitics", "openrcx"] and len(words) == 3 and parasitics is None:
             parasitics = words[2]
-        elif words[:1] == ["path"] and len(words) == 9:
-            paths.append(path_line(words[1:], where))
+        elif words[:1] == ["path"] and len(words) == 9 + slews:
+            paths.append(path_line(words[1:], where, analyses))
         elif words == ["end"]:
             ended = True
         else:
@@ -111,20 +127,23 @@ def read_paths(path):
     return parasitics, paths
 
 
-def path_line(words, where):
-    corner, analysis, name, start, start_edge, end, end_edge, delay = words
-    if analysis not in ANALYSES:
+def path_line(words, where, analyses=ANALYSES):
+    corner, analysis, name, start, start_edge, end, end_edge, *values = words
+    if analysis not in analyses:
         raise TimingError(f"{where}: unknown analysis {analysis}")
     for edge in (start_edge, end_edge):
         if edge not in EDGES:
             raise TimingError(f"{where}: unknown edge {edge}")
-    try:
-        delay_ps = float(delay)
-    except ValueError:
-        raise TimingError(f"{where}: delay '{delay}' is not a number") from None
-    if not math.isfinite(delay_ps) or delay_ps <= 0:
-        raise TimingError(f"{where}: delay {delay} is not a positive number")
-    return TimedPath(corner, analysis, name, start, start_edge, end, end_edge, delay_ps)
+    numbers = []
+    for value in values:
+        try:
+            number = float(value)
+        except ValueError:
+            raise TimingError(f"{where}: '{value}' is not a number") from None
+        if not math.isfinite(number) or number <= 0:
+            raise TimingError(f"{where}: {value} is not a positive number")
+        numbers.append(number)
+    return TimedPath(corner, analysis, name, start, start_edge, end, end_edge, *numbers)
 
 
 def worst(paths, corner, analysis, name, end_edge):
@@ -209,6 +228,16 @@ def compare(paths, simulated):
 # openroad
 
 def run_sta(corner_list, simulated, folder, load_ff=chain.LOAD_FF):
+    entries = []
+    for corner, liberty in corner_list:
+        edge = simulated[corner.name]["transition"]
+        entries += [corner.name, liberty, f"{edge['rise'] * 1e9:.4f}", f"{edge['fall'] * 1e9:.4f}"]
+    openroad(SCRIPT, folder, TIMING_CORNERS=" ".join(entries), TIMING_LOAD=f"{load_ff / 1000:g}")
+    return read_paths(Path(folder) / "paths.txt")
+
+
+def openroad(script, folder, **settings):
+    """Run a script of blocks/routed on the routed block, with settings in its environment, into folder."""
     if shutil.which("openroad") is None:
         raise TimingError("openroad is not on PATH")
     if not Path(DATABASE).is_file():
@@ -219,20 +248,14 @@ def run_sta(corner_list, simulated, folder, load_ff=chain.LOAD_FF):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "paths.txt").unlink(missing_ok=True)
-    entries = []
-    for corner, liberty in corner_list:
-        edge = simulated[corner.name]["transition"]
-        entries += [corner.name, liberty, f"{edge['rise'] * 1e9:.4f}", f"{edge['fall'] * 1e9:.4f}"]
-    environment = dict(os.environ, TIMING_DIR=str(folder), TIMING_CORNERS=" ".join(entries),
-                       TIMING_LOAD=f"{load_ff / 1000:g}")
+    environment = dict(os.environ, TIMING_DIR=str(folder), **settings)
     log = folder / "timing.log"
     with log.open("w") as output:
-        done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", SCRIPT], env=environment,
+        done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", script], env=environment,
                               stdout=output, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         tail = log.read_text(errors="replace").splitlines()[-5:]
         raise TimingError(f"openroad failed (exit {done.returncode}, see {log}): " + " | ".join(tail))
-    return read_paths(folder / "paths.txt")
 
 
 # report
@@ -277,6 +300,274 @@ def report(rows, paths, rules, corner_list, simulated, load_ff=chain.LOAD_FF):
     return "\n".join(text) + "\n"
 
 
+# adder bench
+
+@dataclass(frozen=True)
+class VectorPair:
+    before: tuple  # (a, b, carry in)
+    after: tuple
+
+
+@dataclass(frozen=True)
+class SimulatedPath:
+    start_edge: str
+    end_edge: str
+    delay_ps: float
+    slew_ps: float
+
+
+def port_bit(pin, names, bits=BITS):
+    """(name, bit) of an adder port such as a[3]; ci and co have no bit."""
+    match = re.fullmatch(r"([a-z]+)(?:\[(\d+)\])?", pin)
+    if not match or match[1] not in names or (match[2] is None) != (match[1] in ("ci", "co")):
+        raise TimingError(f"{pin} is not one of the adder's ports {', '.join(names)}")
+    if match[2] is None:
+        return match[1], None
+    bit = int(match[2])
+    if bit >= bits:
+        raise TimingError(f"{pin} is not a bit of a {bits}-bit adder")
+    return match[1], bit
+
+
+def add(vector, bits):
+    """Sum bits and carry out of (a, b, carry in)."""
+    total = sum(vector)
+    return total & (1 << bits) - 1, total >> bits & 1
+
+
+def port_value(vector, pin, bits):
+    name, bit = port_bit(pin, ("a", "b", "ci", "s", "co"), bits)
+    if name in ("a", "b"):
+        return vector["ab".index(name)] >> bit & 1
+    if name == "ci":
+        return vector[2]
+    total, carry = add(vector, bits)
+    return carry if name == "co" else total >> bit & 1
+
+
+def vector_pair(start, start_edge, end, end_edge, bits=BITS):
+    """Operands and carry in before and after the start edge, for the path from start to end with these edges."""
+    start_name, first = port_bit(start, ("a", "b", "ci"), bits)
+    end_name, last = port_bit(end, ("s", "co"), bits)
+    last = bits if end_name == "co" else last
+    if first is not None and first > last:
+        raise TimingError(f"no path of the adder leads from {start} to {end}")
+    new = int(start_edge == "rise")
+    a, b = [0] * bits, [0] * bits
+
+    # start bit
+    # Both operands are equal after the edge, so the carry out follows the start. Where the start bit is also the
+    # output bit, its sum follows the carry in, which is then set by the end edge.
+    if start_name == "ci":
+        carry, ripple = new, 0
+    else:
+        carry = int(end_edge == "rise") if first == last else 1 - new
+        for bit in range(first):
+            a[bit] = b[bit] = carry
+        a[first] = b[first] = new
+        ripple = first + 1
+
+    # bits that pass the carry on
+    for bit in range(ripple, min(last, bits)):
+        a[bit], b[bit] = 1, 0
+
+    # output bit: the sum inverts the carry where it propagates and follows it where both operands are equal
+    if end_name == "s" and last >= ripple:
+        if end_edge == start_edge:
+            a[last] = b[last] = new
+        else:
+            a[last], b[last] = 1, 0
+
+    pack = lambda values: sum(value << bit for bit, value in enumerate(values))
+    after = [pack(a), pack(b), carry]
+    before = list(after)
+    if start_name == "ci":
+        before[2] = 1 - new
+    else:
+        before["ab".index(start_name)] ^= 1 << first
+    pair = VectorPair(tuple(before), tuple(after))
+
+    moved = (port_value(pair.before, end, bits), port_value(pair.after, end, bits))
+    if moved != ((0, 1) if end_edge == "rise" else (1, 0)):
+        raise TimingError(f"no vector pair moves {end} with a {end_edge} when {start} switches with a {start_edge}")
+    return pair
+
+
+def describe(pair, bits=BITS):
+    word = lambda value: format(value, f"0{bits}b")
+    (a0, b0, c0), (a1, b1, c1) = pair.before, pair.after
+    return f"a {word(a0)} to {word(a1)}, b {word(b0)} to {word(b1)}, ci {c0} to {c1}"
+
+
+def chain_net(pin):
+    """Net of the chain bench's deck that an adder port drives or is."""
+    name, bit = port_bit(pin, ("a", "b", "ci", "s", "co"))
+    return {"ci": "c0", "co": f"c{BITS}"}.get(name, f"{name}{bit}")
+
+
+def label(pin):
+    return pin.replace("[", "").replace("]", "")
+
+
+def pair_deck(adder, name, start_net, pair, corner, folder):
+    """The chain bench's deck with the pair applied at its first edge, the start net probed as well."""
+    edge = chain.START_NS * 1e-9
+    window = (edge, edge + chain.WINDOW_NS * 1e-9)
+    inputs = {"c0": (pair.before[2], [(edge, pair.after[2])])}
+    for bit in range(adder.bits):
+        for index, operand in enumerate("ab"):
+            inputs[f"{operand}{bit}"] = (pair.before[index] >> bit & 1, [(edge, pair.after[index] >> bit & 1)])
+    deck = chain.write_deck(adder, name, inputs, window[1], chain.DELAY_STEP_PS, corner, folder)
+
+    # write_deck probes only the carries and the sums, so the start operand is added to its wrdata line
+    lines = deck.read_text().splitlines()
+    found = [k for k, line in enumerate(lines) if line.startswith(f"wrdata {name}.txt ")]
+    if len(found) != 1:
+        raise TimingError(f"{deck}: {len(found)} wrdata lines where one was expected")
+    if f"v({start_net})" not in lines[found[0]].split():
+        lines[found[0]] += f" v({start_net})"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, window
+
+
+def path_delay(waves, start_net, end_net, vdd, window):
+    """Edges and delay from start to end at half vdd, and the start's 20% to 80% time."""
+    times = waves["time"]
+
+    def crossing(net, share):
+        if f"v({net})" not in waves:
+            raise TimingError(f"the waveforms lack v({net})")
+        found = chain.crossings(times, waves[f"v({net})"], share * vdd)
+        return chain.single_crossing(found, window, f"{net} at {share:.0%} of vdd")
+
+    begin, start_edge = crossing(start_net, 0.5)
+    end, end_edge = crossing(end_net, 0.5)
+    if end <= begin:
+        raise TimingError(f"{end_net} switches before {start_net}")
+    low, high = crossing(start_net, 0.2)[0], crossing(start_net, 0.8)[0]
+    return SimulatedPath(start_edge, end_edge, (end - begin) * 1e12, abs(high - low) * 1e12)
+
+
+def simulate_pairs(jobs, netlist, corner, folder, header=None, workers=BENCH_WORKERS):
+    """jobs maps a name to (start, end, vector pair); each pair is simulated in the alt8 chain of the chain bench."""
+    folder = chain.prepare(folder, corner, header, netlist)
+    adder = chain.alternating("alt8", BITS, netlist)
+    runs = []
+    for name, (start, end, pair) in jobs.items():
+        deck, window = pair_deck(adder, f"alt8_{label(name)}", chain_net(start), pair, corner, folder)
+        runs.append((name, chain_net(start), chain_net(end), deck, window))
+    chain.ngspice([deck for *_, deck, _ in runs], workers)
+    return {name: path_delay(chain.read_waveforms(deck.with_suffix(".txt"), window[1]), start, end, corner.vdd,
+                             window)
+            for name, start, end, deck, window in runs}
+
+
+def slowest(paths, corner, analysis, ends):
+    """The slowest path to any of ends; every end must have a path."""
+    found = []
+    for end in ends:
+        to_end = [path for path in paths if (path.corner, path.analysis, path.end) == (corner, analysis, end)]
+        if not to_end:
+            raise TimingError(f"no {analysis} path to {end} at {corner}")
+        found += to_end
+    return max(found, key=lambda path: path.delay_ps)
+
+
+def ratio(path, simulated):
+    """STA over simulation of one path, whose edges and start slew must be those of the simulation."""
+    if (path.start_edge, path.end_edge) != (simulated.start_edge, simulated.end_edge):
+        raise TimingError(f"{path.start} to {path.end}: STA times a {path.start_edge} to a {path.end_edge}, "
+                          f"the simulation moved a {simulated.start_edge} to a {simulated.end_edge}")
+    if path.slew_ps is None or abs(path.slew_ps / simulated.slew_ps - 1) > SLEW_AGREEMENT:
+        raise TimingError(f"{path.start} to {path.end}: the start slew is {path.slew_ps} ps in STA and "
+                          f"{simulated.slew_ps:.1f} ps in the simulation, more than {SLEW_AGREEMENT:.0%} apart")
+    return path.delay_ps / simulated.delay_ps
+
+
+def extremes(ratios):
+    """Outputs of the least and the greatest ratio."""
+    if not ratios:
+        raise TimingError("no ratio of STA over simulation")
+    return min(ratios, key=ratios.get), max(ratios, key=ratios.get)
+
+
+def bench(corner, liberty, netlist, folder, header=None, workers=BENCH_WORKERS, load_ff=chain.LOAD_FF):
+    """Figures of the alternating adder at one corner, and lines that name its paths and vectors."""
+    folder = Path(folder)
+    driver = Path(chain.pdk_root()) / DRIVER_LIBERTY.format(corner=corner.name)
+    if not driver.is_file():
+        raise TimingError(f"no liberty of {DRIVER} at {corner.name} ({driver})")
+    openroad(ADDER_SCRIPT, folder / "sta", TIMING_CORNER=corner.name, TIMING_LIBERTY=str(liberty),
+             TIMING_DRIVER=DRIVER, TIMING_DRIVER_LIBERTY=str(driver), TIMING_DRIVER_EDGE=f"{DRIVER_EDGE_PS / 1000:g}",
+             TIMING_LOAD=f"{load_ff / 1000:g}")
+    _, paths = read_paths(folder / "sta" / "paths.txt", BENCH_ANALYSES, slews=True)
+    if {path.corner for path in paths} != {corner.name}:
+        raise TimingError(f"the path report holds other corners than {corner.name}")
+
+    # sta
+    routed = slowest(paths, corner.name, "routed", OUTPUTS)
+    unwired = {output: slowest(paths, corner.name, "unwired", [output]) for output in OUTPUTS}
+    pairs = {output: vector_pair(path.start, path.start_edge, path.end, path.end_edge)
+             for output, path in unwired.items()}
+
+    # simulation
+    jobs = {output: (path.start, path.end, pairs[output]) for output, path in unwired.items()}
+    simulated = simulate_pairs(jobs, netlist, corner, folder / "sim", header, workers)
+    ratios = {output: ratio(unwired[output], simulated[output]) for output in OUTPUTS}
+    least, greatest = extremes(ratios)
+
+    figures = {"alt8_sta_worst_ps": routed.delay_ps, "alt8_sta_over_sim_min": ratios[least],
+               "alt8_sta_over_sim_max": ratios[greatest]}
+    lines = [f"{corner.name} routed worst: {routed.start} {routed.start_edge} to {routed.end} {routed.end_edge}, "
+             f"{routed.delay_ps:.1f} ps"]
+    for output in OUTPUTS:
+        path, run = unwired[output], simulated[output]
+        name = f"alt8_{label(output)}"
+        figures |= {f"{name}_sta_ps": path.delay_ps, f"{name}_sim_ps": run.delay_ps,
+                    f"{name}_sta_over_sim": ratios[output],
+                    f"{name}_slew_sta_ps": path.slew_ps, f"{name}_slew_sim_ps": run.slew_ps}
+        lines.append(f"{corner.name} {output}: {path.start} {path.start_edge} to {path.end} {path.end_edge}, "
+                     f"{describe(pairs[output])}")
+    lines.append(f"{corner.name} least ratio at {least}, greatest at {greatest}")
+    return figures, lines
+
+
+def bench_main(argv=None):
+    environment = os.environ
+    parser = argparse.ArgumentParser(prog="python3 -m sera.blocktiming bench")
+    parser.add_argument("--netlist", nargs="+", help="files with the slices' subcircuits "
+                        "(default: $SIGNOFF_NETLIST, else build/extracted/CELL.spice)")
+    parser.add_argument("--corner", default=environment.get("SIGNOFF_CORNER", "typ_1p20V_25C"),
+                        help="a corner of signoff/sera.limits.toml")
+    parser.add_argument("--folder", default=environment.get("SIGNOFF_DIR", "build/block_timing"))
+    args = parser.parse_args(argv)
+
+    if args.netlist:
+        paths = args.netlist
+    elif environment.get("SIGNOFF_NETLIST"):
+        paths = [environment["SIGNOFF_NETLIST"]]
+    else:
+        paths = [f"build/extracted/{cell}.spice" for cell in chain.SLICES.values()]
+    try:
+        found = {corner.name: (corner, liberty) for corner, liberty in corners()}
+        if args.corner not in found:
+            raise TimingError(f"{args.corner} is not a corner of {LIMITS}")
+        corner, liberty = found[args.corner]
+        if environment.get("SIGNOFF_CORNER"):
+            corner = Corner(args.corner, environment["SIGNOFF_PROCESS"], float(environment["SIGNOFF_VDD"]),
+                            float(environment["SIGNOFF_TEMP"]))
+        netlist = "".join(Path(path).read_text() for path in paths)
+        figures, lines = bench(corner, liberty, netlist, args.folder, environment.get("SIGNOFF_HEADER"))
+    except (TimingError, ChainError, OSError, KeyError, ValueError) as error:
+        print(f"block_timing: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for line in lines:
+        print(f"block_timing: {line}", file=sys.stderr)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sera.blocktiming")
     parser.add_argument("--netlist", nargs="+", help="files with the slices' subcircuits "
@@ -309,4 +600,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["bench"]:
+        sys.exit(bench_main(sys.argv[2:]))
     sys.exit(main())
