@@ -381,6 +381,7 @@ def test_bench_without_the_routed_block_fails(tmp_path, monkeypatch, capsys):
     assert "sera_routed.odb (make block)" in capsys.readouterr().err
 
 
-def test_bench_at_an_unknown_corner_fails(tmp_path, capsys):
+def test_bench_at_an_unknown_corner_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(REPO)
     assert blocktiming.bench_main(["--corner", "tt", "--folder", str(tmp_path)]) == 1
     assert "tt is not a corner" in capsys.readouterr().err
