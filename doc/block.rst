@@ -320,6 +320,227 @@ The mirror chain from mci to mco lies within -0.6% and +3.5% of its simulation. 
 
 With every input switching, the ci to co path is 54% to 56% slower than held at typ_1p20V_25C. The operand arcs of each slice give the carry pins a slew of 220 to 310 ps, and OpenSTA times the carry arcs with that slew, although a carry pin switched by the carry in has the carry arc's own slew of 60 to 90 ps. This is the graph-based pessimism of the free analysis, not a path of the circuit. The held figures are the ones to set against the chain testbench.
 
+Adder timing bench
+------------------
+
+The signoff bench ``block_timing`` times the alternating adder (``add0`` to ``add7``) of the routed block with OpenSTA and sets the worst path to each of its nine outputs against an ngspice run of the same path on the extracted slices. Signoff runs it once for each corner with this entry of ``signoff/sera.toml``:
+
+.. code-block:: toml
+
+   [[bench]]
+   name = "block_timing"
+   command = ".venv/bin/python -m sera.blocktiming bench"
+   cell = ["sera_fa_even_1", "sera_fa_odd_1", "sera_fa_mirror_1"]
+
+The corner comes from ``$SIGNOFF_CORNER`` and the other ``SIGNOFF_`` variables, the slices from ``$SIGNOFF_NETLIST`` and the models from ``$SIGNOFF_HEADER``. The Liberty is the one that ``signoff/sera.limits.toml`` gives for the corner. The bench reads ``build/block/sera_routed.odb``, so ``make block`` or ``make test`` must build the block first, and the bench fails without it. Outside signoff, ``python3 -m sera.blocktiming bench --corner NAME`` reads ``build/extracted/CELL.spice`` and works in ``build/block_timing``.
+
+Constraints
+~~~~~~~~~~~
+
+``blocks/routed/adder.tcl`` runs once for each corner in OpenROAD. It reads the slices' Liberty and the kit's ``sg13g2_stdcell`` Liberty of the same corner, and sets the drivers and loads of the chain testbench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - STA
+     - Simulation
+   * - input driver
+     - ``set_driving_cell -lib_cell sg13g2_inv_1`` with an 18 ps input transition (20% to 80%)
+     - ``sg13g2_inv_1`` from a straight PWL edge of 30 ps (18 ps from 20% to 80%)
+   * - output load
+     - ``set_load`` of 2 fF on s[7:0] and co
+     - 2 fF on every S and on the last carry
+   * - side inputs
+     - every input switching, no case analysis and no disabled arc
+     - held by the vector pair
+
+Every delay runs from the input pin of the first slice on the path to the output, in STA and in the simulation alike. The driver's own delay is therefore in neither figure. The transition at that pin is measured in both and must agree within 25%. The kit's Liberty gives it 12% to 15% slower than the simulation at every corner, which moves the first stage by about 2 ps.
+
+The script writes ``sta/paths.txt`` (one line for each path end, as ``timing.tcl`` does, with the transition at the first slice pin after the delay) and the ``report_checks`` text in ``sta/CORNER.rpt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Analysis
+     - Parasitics
+     - Paths
+   * - unwired
+     - none
+     - the worst path to each output, rising and falling
+   * - routed
+     - OpenRCX, extracted and checked as in ``timing.tcl``
+     - the same
+
+Vector pairs
+~~~~~~~~~~~~
+
+The slowest unwired path to each output is simulated with a vector pair that differs only in the path's start input. At the start bit, both operands are equal after the edge. A rising a or b has the other operand at 1, so the bit generates, and a falling one has it at 0, so the bit kills. The carry into the start bit holds the value that the carry out had before the edge, so the carry out follows the start edge. The bits below the start bit have both operands at that value, and so does ci. Every bit between the start bit and the output bit propagates with a = 1 and b = 0, as in the delay run of the chain testbench. A path from ci propagates from bit 0.
+
+The output bit propagates where its sum must have the other edge than the carry into it. Where the sum has the same edge, both operands of the output bit are set to the new carry value, so the sum follows the carry. OpenSTA reports such paths (b[0] falling to s[6] falling), because the carry-in to S arcs are non-unate. Where the start bit is also the output bit, the carry into it is set to the sum's value after the edge. The bits above the output bit have a = b = 0.
+
+The pair is checked against the sum a + b + ci before it is simulated. A path that no pair moves with its edges (a carry out with the other edge than its start) fails the bench. ``tests/test_blocktiming.py`` works through the two-bit adder by hand.
+
+Each pair is applied at 0.5 ns to the alt8 chain of the chain testbench (``sera.chain.alternating`` and ``write_deck``, with the start net probed as well), in a window of 3 ns with a time step of at most 10 ps. The nine runs of a corner go three at a time with one thread each. The start net and the output must each cross VDD/2 exactly once in the window, with the edges of the STA path, otherwise the bench fails.
+
+Figures
+~~~~~~~
+
+Delays are in ps. OUT is s0 to s7 or co.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - alt8_sta_worst_ps
+     - slowest routed path from any input to any of the nine outputs
+   * - alt8_sta_over_sim_min
+     - least ratio over the nine outputs of the unwired STA delay to the simulated delay
+   * - alt8_sta_over_sim_max
+     - greatest of the same ratios
+   * - alt8_OUT_sta_ps
+     - slowest unwired STA path to OUT
+   * - alt8_OUT_sim_ps
+     - simulated delay of that path
+   * - alt8_OUT_sta_over_sim
+     - the ratio of the two
+   * - alt8_OUT_slew_sta_ps, alt8_OUT_slew_sim_ps
+     - transition at the path's first slice pin (20% to 80%)
+
+The bench also prints the routed worst path, and each output's path and vector pair, on its standard error (``command.log`` in the signoff run folder).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+   * - adder8_sta_worst_typ
+     - alt8_sta_worst_ps
+     - at most 910 ps
+     - typ_1p20V_25C
+   * - adder8_sta_never_fast
+     - alt8_sta_over_sim_min
+     - at least 0.95
+     - every corner
+   * - adder8_sta_pessimism
+     - alt8_sta_over_sim_max
+     - at most 1.1
+     - every corner
+
+The simulated delays are checked against a second simulation by ``tests/test_blocktiming.py``. Carry in rising with a = 1 and b = 0 in every bit is the first window of the chain testbench's delay run, and the bench's run of that pair must give ``alt8_cin_rise_to_s7_ps`` within 1%, with S7 falling. The two runs agree to 0.1 ps at typ_1p20V_25C, while the falling carry in is 7% slower.
+
+Results
+~~~~~~~
+
+Figures of ``signoff run signoff/sera.toml --only spec`` on this tree. Every row fails and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - alt8_sta_worst_ps (b[0] falling to s[7] rising)
+     - 1513.1
+     - 2422.0
+     - 943.5
+   * - alt8_sta_over_sim_min (s[0])
+     - 0.775
+     - 0.774
+     - 0.770
+   * - alt8_sta_over_sim_max
+     - 1.323 (s[7])
+     - 1.337 (co)
+     - 1.286 (s[7])
+
+Every path starts at b[0], at every corner. The delays are STA / simulated in ps, and the last column is the ratio at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Path
+     - a, b, ci after the edge
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+     - Ratio
+   * - s[0]
+     - b[0] rise, s[0] fall
+     - 00000001, 00000001, 0
+     - 370.4 / 478.1
+     - 612.5 / 791.2
+     - 238.7 / 310.0
+     - 0.775 / 0.774 / 0.770
+   * - s[1]
+     - b[0] fall, s[1] rise
+     - 00000010, 00000000, 1
+     - 568.8 / 560.4
+     - 892.9 / 894.4
+     - 353.6 / 356.0
+     - 1.015 / 0.998 / 0.993
+   * - s[2]
+     - b[0] fall, s[2] fall
+     - 00000010, 00000000, 1
+     - 776.6 / 729.9
+     - 1237.9 / 1167.0
+     - 488.9 / 462.1
+     - 1.064 / 1.061 / 1.058
+   * - s[3]
+     - b[0] fall, s[3] rise
+     - 00001110, 00000000, 1
+     - 842.8 / 735.6
+     - 1340.4 / 1173.7
+     - 525.7 / 470.1
+     - 1.146 / 1.142 / 1.118
+   * - s[4]
+     - b[0] fall, s[4] fall
+     - 00001110, 00000000, 1
+     - 1050.7 / 905.0
+     - 1685.4 / 1445.4
+     - 660.9 / 577.6
+     - 1.161 / 1.166 / 1.144
+   * - s[5]
+     - b[0] fall, s[5] rise
+     - 00111110, 00000000, 1
+     - 1116.9 / 907.6
+     - 1787.9 / 1447.4
+     - 697.7 / 583.7
+     - 1.231 / 1.235 / 1.195
+   * - s[6]
+     - b[0] fall, s[6] fall
+     - 00111110, 00000000, 1
+     - 1324.7 / 1076.9
+     - 2132.9 / 1719.1
+     - 833.0 / 691.2
+     - 1.230 / 1.241 / 1.205
+   * - s[7]
+     - b[0] fall, s[7] rise
+     - 11111110, 00000000, 1
+     - 1390.9 / 1051.7
+     - 2235.5 / 1678.4
+     - 869.7 / 676.2
+     - 1.323 / 1.332 / 1.286
+   * - co
+     - b[0] fall, co fall
+     - 11111110, 00000000, 1
+     - 1209.0 / 917.4
+     - 1954.1 / 1461.7
+     - 758.8 / 594.9
+     - 1.318 / 1.337 / 1.276
+
+Before the edge, b is 00000000 for s[0] and 00000001 for every other output, and a and ci are as after it. The runs of a corner take about 6 s for the bench and 9 s for ``signoff sim signoff/sera.toml block_timing``.
+
+Two effects of OpenSTA set the ratios apart from 1.
+
+The carry paths grow pessimistic with their length, from 1.0 at s[1] to 1.29 to 1.34 at s[7] and co. With every input switching, each carry pin keeps the transition of its own slice's operand arcs (212 to 296 ps at typ_1p20V_25C), and OpenSTA times the next carry arc with it. In the simulation only the first carry has such an edge (328 ps on c1, after B falls with A = 0). The later carries switch in 47 to 113 ps.
+
+Every sum arc of the even and odd slices has a third index, the load on the slice's own carry output (``related_output_pin``). OpenSTA reads these tables at a carry load of 0 (``report_dcalc`` prints ``related_out_total_output_net_capacitance = 0.0000``), below the table's first point of 1 fF, while the carry output of a bit drives the next slice's 10.5 to 11.7 fF. At typ_1p20V_25C an operand to S arc grows by about 10 ps per fF of carry load, and a carry-in to S arc by 1 to 2.5 ps per fF. The path to s[0] is a single B to S arc, which is about 100 ps short, so s[0] is 23% fast at every corner and fails ``adder8_sta_never_fast``. The paths to the other sums end in a carry-in to S arc, which is 10 to 30 ps short.
+
 Faults
 ------
 

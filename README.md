@@ -83,6 +83,8 @@ It reads the extracted netlists from `build/extracted/`, so `signoff extract` ru
 
 `make block-timing` times the block with OpenSTA at every corner, on parasitics extracted by OpenRCX, and sets its carry paths against the chain testbench's simulation of the same extracted slices (`.venv/bin/python -m sera.blocktiming [--folder build/timing] [--report blocks/routed/timing.md] [-j 2]`). It writes the generated blocks/routed/timing.md. FLOW_HOME must name the OpenROAD-flow-scripts folder whose platforms/ihp-sg13g2 holds rcx_patterns.rules.
 
+The signoff bench `block_timing` (`.venv/bin/python -m sera.blocktiming bench`) times the block's 8-bit alternating adder with OpenSTA at each corner and simulates the worst path to each of its nine outputs on the extracted slices with ngspice. It reads `build/block/sera_routed.odb`, so `make block` or `make test` builds the block before the sign-off run. Outside signoff, `.venv/bin/python -m sera.blocktiming bench [--corner NAME] [--folder build/block_timing]` runs one corner. The method and the figures are in doc/block.rst.
+
 `scripts/kit_compare.py` prints the delays of A to S and carry in to carry out at a grid point beside those of the kit's sg13g2_xor2_1 and sg13g2_a22oi_1.
 
 ## Documents
