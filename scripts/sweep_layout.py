@@ -1,6 +1,7 @@
 # usage: .venv/bin/python scripts/sweep_layout.py [SIZING ...] [--out build/sweep_layout]
 import argparse
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -72,12 +73,14 @@ SIZINGS = {
     "shared_carry_thin_all": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, carry_inverter_n=1.0, carry_inverter_p=2.0, sum_n=0.3, sum_p=0.3),
     "shared_carry_thin_pmos_2p4": dict(carry_n=1.48, carry_p=2.4, carry_fingers=1, carry_inverter_n=1.0, carry_inverter_p=2.0, sum_n=0.3, sum_p=0.3),
     "generate_1p2_thin_all": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, carry_inverter_n=1.0, carry_inverter_p=2.0, generate_n=1.2, generate_p=2.1, generate_fingers=1, sum_n=0.3, sum_p=0.3),
-    "two_fingers_generate_two": dict(carry_n=1.0, carry_p=1.8, carry_fingers=2, generate_n=0.6, generate_p=1.0,
-                                     generate_fingers=2, sum_n=0.5, sum_p=0.5, carry_inverter_n=1.0,
-                                     carry_inverter_p=2.0),
+    "two_fingers_generate_1p0_thin": dict(carry_inverter_n=1.0, carry_inverter_p=2.0, carry_n=1.0, carry_p=1.8, carry_fingers=2, generate_n=1.0, generate_p=1.7, generate_fingers=1, sum_n=0.3, sum_p=0.3),
+    "two_fingers_shared_thin": dict(carry_inverter_n=1.0, carry_inverter_p=2.0, carry_n=1.0, carry_p=1.8, carry_fingers=2, sum_n=0.3, sum_p=0.3),
 }
 FIGURES = ("alt8_stage_rise_max_ps", "alt8_stage_fall_max_ps", "alt8_energy_fj", "alt8_energy_ratio",
-           "mirror8_stage_rise_max_ps", "mirror8_stage_fall_max_ps")
+           "mirror8_stage_rise_max_ps", "mirror8_stage_fall_max_ps", "alt8_operand_to_s7_rise_ps",
+           "alt8_operand_to_s7_fall_ps")
+PATH_FIGURES = ("alt8_sta_worst_ps", "alt8_sta_over_sim_min", "alt8_sta_over_sim_max")
+TYPICAL = "typ_1p20V_25C"
 SPOT_FIGURES = ("carry_slew_ratio", "s_carry_load_pct", "s_jumper_pct")
 SPOT_WORKERS = 4
 
@@ -166,6 +169,7 @@ def point(name, changes, out):
 
     row = {"sizing": name, "width_um": build.default_pitch(size=size)}
     row |= spot_figures(folder, name)
+    row |= path_figures(folder, name)
     for label, corner in CORNERS.items():
         figures = chain.measure(netlist, chain.SLICES, corner, folder / "chain" / label)
         for figure in FIGURES:
@@ -173,6 +177,37 @@ def point(name, changes, out):
                 raise SweepError(f"{name}: the chain bench gave no {figure}")
             row[f"{label}_{figure}"] = figures[figure]
     return row
+
+
+def path_figures(folder, name):
+    """The block-timing bench at typ, on a typical Liberty and a routed block of the copy's own."""
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    steps = [[sys.executable, "-m", "sera", "characterise", *CELLS, "--corner", TYPICAL, "-j", str(SPOT_WORKERS),
+              "--out", "build/char", "--lib", "lib/sera_{corner}.lib"],
+             ["openroad", "-no_init", "-no_splash", "-exit", "blocks/routed/flow.tcl"],
+             [sys.executable, "-m", "sera.blocktiming", "bench", "--corner", TYPICAL, "--folder", "build/block_timing"]]
+    (folder / "build" / "block").mkdir(parents=True, exist_ok=True)
+    for command in steps:
+        run = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                             env=environment | {"BLOCK_DIR": "build/block"})
+        if run.returncode != 0:
+            raise SweepError(f"{name}: {' '.join(command[:4])} failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    return read_figures(run.stdout, PATH_FIGURES, name)
+
+
+def read_figures(text, wanted, name="sizing"):
+    found = {}
+    for line in text.splitlines():
+        key, equals, value = line.partition(" = ")
+        if equals and key in wanted:
+            try:
+                found[key] = float(value)
+            except ValueError:
+                raise SweepError(f"{name}: cannot read '{line}'") from None
+    missing = [key for key in wanted if key not in found]
+    if missing:
+        raise SweepError(f"{name}: the block-timing bench gave no {missing[0]}")
+    return found
 
 
 def spot_figures(folder, name):
@@ -211,7 +246,7 @@ def spot_summary(found, name="sizing"):
 
 
 def table(rows):
-    columns = (["sizing", "width_um"] + list(SPOT_FIGURES)
+    columns = (["sizing", "width_um"] + list(SPOT_FIGURES) + list(PATH_FIGURES)
                + [f"{label}_{figure}" for label in CORNERS for figure in FIGURES])
     lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for row in rows:

@@ -57,9 +57,9 @@ class Sizing:
     carry_p: float = 2.6
     carry_fingers: int = 1
     # pairs 1 and 2, which only generate or kill the carry; default as the ripple pairs
-    generate_n: float = 1.0
-    generate_p: float = 1.7
-    generate_fingers: int = 1
+    generate_n: float = None
+    generate_p: float = None
+    generate_fingers: int = None
     # pairs 7, 8, 10 and 11, driven by A and B
     sum_n: float = 0.3
     sum_p: float = 0.3

@@ -124,6 +124,16 @@ def test_plan_points_of_a_related_output():
     assert (0.1, {"S": 7, "CON": 7}) not in alone
 
 
+def test_related_output_index_is_the_carry_max_capacitance_alone():
+    from sera import cells, characterise
+    model = characterise.Model("sera_fa_even_1", cells.record("sera_fa_even_1"), Corner("typ", "tt", 1.2, 25.0))
+    model.max_capacitance = {"S": 0.3, "CON": 0.02038}
+    found = characterise.plan(model)
+    assert found.related == {"S": ("CON", [0.02038])}
+    assert found.loads["CON"][-1] == 0.02038
+    assert all(loads["CON"] == 0.02038 for _, loads in found.points(0.1, {"S": "rise"}))
+
+
 # corners
 
 def test_read_corners(tmp_path):

@@ -34,11 +34,11 @@ def test_unknown_sizing_is_refused(sweep, tmp_path, capsys):
 
 def test_table_keeps_the_column_order(sweep):
     row = {"sizing": "a", "width_um": 14.4}
-    row |= {figure: -1.0 for figure in sweep.SPOT_FIGURES}
+    row |= {figure: -1.0 for figure in sweep.SPOT_FIGURES + sweep.PATH_FIGURES}
     row |= {f"{label}_{figure}": float(index) for index, (label, figure) in
             enumerate((label, figure) for label in sweep.CORNERS for figure in sweep.FIGURES)}
     lines = sweep.table([row]).splitlines()
-    first = 2 + len(sweep.SPOT_FIGURES)
+    first = 2 + len(sweep.SPOT_FIGURES) + len(sweep.PATH_FIGURES)
     assert lines[0].split(" | ")[2] == "carry_slew_ratio"
     assert lines[0].split(" | ")[first] == "typ_alt8_stage_rise_max_ps"
     assert lines[2].split(" | ")[first] == "0"
@@ -102,6 +102,23 @@ def test_missing_figure_fails(sweep, monkeypatch, tmp_path):
     monkeypatch.setattr(sweep, "project_copy", copy)
     monkeypatch.setattr(sweep.subprocess, "run", finished(0))
     monkeypatch.setattr(sweep, "spot_figures", lambda folder, name: {})
+    monkeypatch.setattr(sweep, "path_figures", lambda folder, name: {})
     monkeypatch.setattr(sweep.chain, "measure", lambda *args: {"alt8_stage_rise_max_ps": 80.0})
     with pytest.raises(sweep.SweepError, match="gave no alt8_stage_fall_max_ps"):
         sweep.point("first", sweep.SIZINGS["first"], tmp_path)
+
+
+def test_bench_figures_are_read_by_name(sweep):
+    text = "alt8_sta_worst_ps = 1177.2\nalt8_sta_over_sim_min = 1.06\nother = 3\nalt8_sta_over_sim_max = 1.15\n"
+    assert sweep.read_figures(text, sweep.PATH_FIGURES) == {
+        "alt8_sta_worst_ps": 1177.2, "alt8_sta_over_sim_min": 1.06, "alt8_sta_over_sim_max": 1.15}
+
+
+def test_missing_bench_figure_fails(sweep):
+    with pytest.raises(sweep.SweepError, match="gave no alt8_sta_over_sim_max"):
+        sweep.read_figures("alt8_sta_worst_ps = 1\nalt8_sta_over_sim_min = 1\n", sweep.PATH_FIGURES)
+
+
+def test_garbled_bench_figure_fails(sweep):
+    with pytest.raises(sweep.SweepError, match="cannot read"):
+        sweep.read_figures("alt8_sta_worst_ps = fast\n", sweep.PATH_FIGURES)

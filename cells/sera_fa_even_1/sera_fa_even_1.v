@@ -17,12 +17,12 @@ module sera_fa_even_1 (A, B, CI, S, CON, VDD, VSS, VNW, VPW);
 
   specify
     // sera_typ_1p20V_25C tables at input transition 0.3294 ns
-    // load S 64.80 fF with CON at 19.90 fF, CON 4.30 fF
-    (A => S) = (0.690, 0.750);
-    (B => S) = (0.675, 0.736);
-    (CI => S) = (0.601, 0.715);
-    (A => CON) = (0.195, 0.188);
-    (B => CON) = (0.184, 0.179);
-    (CI => CON) = (0.138, 0.131);
+    // load S 64.80 fF with CON at 19.89 fF, CON 4.30 fF
+    (A => S) = (0.609, 0.705);
+    (B => S) = (0.595, 0.727);
+    (CI => S) = (0.599, 0.709);
+    (A => CON) = (0.150, 0.144);
+    (B => CON) = (0.145, 0.141);
+    (CI => CON) = (0.138, 0.134);
   endspecify
 endmodule

@@ -18,11 +18,11 @@ module sera_fa_mirror_1 (A, B, CI, S, CO, VDD, VSS, VNW, VPW);
   specify
     // sera_typ_1p20V_25C tables at input transition 0.3294 ns
     // load S 64.80 fF, CO 4.30 fF
-    (A => S) = (0.592, 0.747);
-    (B => S) = (0.570, 0.802);
-    (CI => S) = (0.532, 0.751);
-    (A => CO) = (0.234, 0.250);
-    (B => CO) = (0.223, 0.237);
-    (CI => CO) = (0.175, 0.189);
+    (A => S) = (0.531, 0.733);
+    (B => S) = (0.541, 0.782);
+    (CI => S) = (0.521, 0.738);
+    (A => CO) = (0.187, 0.199);
+    (B => CO) = (0.179, 0.193);
+    (CI => CO) = (0.176, 0.190);
   endspecify
 endmodule

@@ -17,12 +17,12 @@ module sera_fa_odd_1 (A, B, CIN, S, CO, VDD, VSS, VNW, VPW);
 
   specify
     // sera_typ_1p20V_25C tables at input transition 0.3294 ns
-    // load S 11.72 fF with CO at 19.90 fF, CO 4.30 fF
-    (A => S) = (0.777, 0.621);
-    (B => S) = (0.794, 0.626);
-    (CIN => S) = (0.684, 0.447);
-    (A => CO) = (0.289, 0.298);
-    (B => CO) = (0.294, 0.299);
-    (CIN => CO) = (0.136, 0.130);
+    // load S 11.71 fF with CO at 19.89 fF, CO 4.30 fF
+    (A => S) = (0.776, 0.543);
+    (B => S) = (0.808, 0.563);
+    (CIN => S) = (0.685, 0.447);
+    (A => CO) = (0.261, 0.270);
+    (B => CO) = (0.279, 0.287);
+    (CIN => CO) = (0.137, 0.132);
   endspecify
 endmodule
