@@ -52,8 +52,9 @@ def test_two_finger_carry_run_is_searched():
 
 
 def test_split_carry_stage_chains_apart():
-    core = circuits.mirror_core("A", "B", "CI", "SB", "COB", fingers=2, generate_fingers=1)
-    generate, ripple = circuits.core_strips(core)[:2]
+    size = circuits.Sizing(generate_n=0.5, generate_p=0.74, generate_fingers=1)
+    core = circuits.mirror_core("A", "B", "CI", "SB", "COB", size=size, fingers=2, generate_fingers=1)
+    generate, ripple = circuits.core_strips(core, size)[:2]
     assert [n.gate for n, _, _, _ in chain(generate)] == ["B", "A"]
     assert [n.gate for n, _, _, _ in chain(ripple)] == ["CI", "CI", "A", "A", "B", "B"]
 
