@@ -178,7 +178,7 @@ A new cell is added in ``sera/cells.py`` alone. Its circuit builder fills the de
 Device sizes
 ------------
 
-All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. The sizes are held in the sizing record (``Sizing`` in ``sera/circuits.py``) as widths per finger. The carry path sets the worth of a slice. When A and B differ, the carry ripples through pair 3 (gate C) in series with pair 4 or 5, so these three pairs are large. Pairs 1 and 2 only generate or kill the carry when A and B are equal, and they are kept small, which takes their drains off the carry output and their gates off A and B. The sum stage is kept at the least finger, because three of its gates (pairs 6, 9 and 12) load the carry nets. In the mirror slice, pair 14 drives the next slice's carry in and is larger than the other inverters.
+All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. The sizes are held in the sizing record (``Sizing`` in ``sera/circuits.py``) as widths per finger. The carry path sets the worth of a slice. When A and B differ, the carry ripples through pair 3 (gate C) in series with pair 4 or 5. When A and B are equal, pairs 1 and 2 generate or kill it. All five carry pairs have one width, so the carry stage is one diffusion run and pairs 1 and 3 share the drain strip of the carry output. OpenSTA keeps one slew for each pin and edge, the slowest of all arcs that reach it, so an A or B arc into the carry output that is slower than the carry-input arc sets the input transition of every carry arc after it. With the generate pairs as large as the ripple pairs, those arcs are no slower than the carry-input arc (the carry-slew ratio below). The sum stage is at the least finger, because three of its gates (pairs 6, 9 and 12) load the carry nets, and pairs of another width on those three would need runs of their own and a wider slice. In the mirror slice, pair 14 drives the next slice's carry in and is larger than the other inverters.
 
 .. list-table::
    :header-rows: 1
@@ -187,17 +187,13 @@ All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. The sizes 
      - NMOS W per finger (um)
      - PMOS W per finger (um)
      - Fingers at drive 1
-   * - carry, ripple (pairs 3, 4, 5)
+   * - carry stage (pairs 1 to 5)
      - 1.48
      - 2.60
      - 1
-   * - carry, generate and kill (pairs 1, 2)
-     - 0.50
-     - 0.74
-     - 1
    * - sum stage (pairs 6 to 12)
-     - 0.50
-     - 0.50
+     - 0.30
+     - 0.30
      - 1
    * - inverters (pair 13; pair 14 of the odd slice)
      - 0.74
@@ -353,16 +349,14 @@ The NMOS devices form the lower row, in the iso p-well, and the PMOS devices the
 
    * - Run
      - Pairs, left to right, at drive 1
-   * - generate and kill
-     - 2, 1 (gates B A)
-   * - carry ripple
-     - 3, 4, 5 (gates C A B)
+   * - carry stage
+     - 2, 1, 3, 4, 5 (gates B A C A B)
    * - sum stage
      - 8, 7, 6, 9, 12, 11, 10 (gates A B C COB C B A)
    * - inverters
      - 13, 14 in one run (odd slice), 13 and 14 apart (mirror slice, whose pair 14 is wider), 13 alone (even slice)
 
-Pairs of other widths cannot share diffusion, so the carry stage forms two runs. The sum run places the three gates on the carry nets (6, 9 and 12) side by side. The mirror slice places the carry runs, the sum run and the inverters from left to right, the even slice the same with its one inverter, and the odd slice its input inverters first.
+Pairs of other widths cannot share diffusion. The carry stage is one run because its five pairs have one width, and a sizing whose generate pairs differ from the ripple pairs splits it in two (2, 1 and 3, 4, 5). The sum run places the three gates on the carry nets (6, 9 and 12) side by side. The mirror slice places the carry run, the sum run and the inverters from left to right, the even slice the same with its one inverter, and the odd slice its input inverters first.
 
 Every device is drawn by the kit's Magic device generator, without gate contacts and without vias, and neighbouring legs of a run overlap on their shared strip. The layout joins each NMOS gate to its PMOS gate in poly across the well edge and puts one poly contact on it at the height of Metal3 row 7 or 8, in turn along the row, with Metal1 to a Via1 on one of the two columns beside the gate. Source and drain strips are on Metal1. A strip on VSS or VDD runs on Metal1 straight to its rail, and every other strip reaches a Metal2 column through a Via1. The signal nets are then wired on Metal2 columns and Metal3 rows by the generator's grid router (``sera/router.py``), which keeps one free node between two nets on a track.
 

@@ -14,6 +14,8 @@ WINDOW_S = 6e-9
 MOST_STEP_S = 2e-12
 SLEWS_AT = 2
 LOADS_AT = 2
+# an added delay below this says nothing about the table's carry load
+ADDED_LEAST_NS = 0.005
 VERILOG = "cells/{cell}/{cell}.v"
 
 
@@ -142,25 +144,40 @@ def slowest_state(library, header, netlist, vdd, folder, workers):
 
 
 def carry_load(library, header, netlist, vdd, folder, workers):
-    """Even slice, A to S falling with CON at the table's one carry load and at the least load. The table
-    holds no light point, so the delay that the carry load adds is the table's less the light simulation."""
-    table = arc(library, "sera_fa_even_1", "S", "A", "cell_fall")
-    index, _ = libread.table(table)
-    if len(index) != 3 or len(index[2]) != 1:
-        raise CheckError("the even slice's A to S table must have a third index of one point")
-    slew, load = index[0][SLEWS_AT], index[1][LOADS_AT]
-    simulated = {}
-    for name, carry in (("heavy", index[2][0]), ("light", LEAST_LOAD_PF)):
-        found = simulate("sera_fa_even_1", ["A"], {"S": load, "CON": carry}, slew, header, netlist, vdd,
-                         Path(folder) / name, workers)
-        delays = [item["delay"] for item in found if item["output"] == "S" and item["direction"] == "fall"]
-        if not delays:
-            raise CheckError("A never moves S down")
-        simulated[name] = max(delays)
-    value = libread.lookup(table, SLEWS_AT, LOADS_AT, 0)
-    added = simulated["heavy"] - simulated["light"]
-    return {"even_s_carry_load_ratio": value / simulated["heavy"],
-            "even_s_carry_load_added_ratio": (value - simulated["light"]) / added}
+    """Even slice, A to S with CON at the table's one carry load and at the least load. The table holds no
+    light point, so the delay that the carry load adds is the table's less the light simulation, on the edge
+    of S whose slowest side state waits for CON."""
+    figures, simulated = {}, {}
+    for name, carry in (("heavy", None), ("light", LEAST_LOAD_PF)):
+        table = arc(library, "sera_fa_even_1", "S", "A", "cell_fall")
+        index, _ = libread.table(table)
+        if len(index) != 3 or len(index[2]) != 1:
+            raise CheckError("the even slice's A to S table must have a third index of one point")
+        slew, load = index[0][SLEWS_AT], index[1][LOADS_AT]
+        found = simulate("sera_fa_even_1", ["A"], {"S": load, "CON": carry or index[2][0]}, slew, header, netlist,
+                         vdd, Path(folder) / name, workers)
+        for edge in ("rise", "fall"):
+            delays = [item["delay"] for item in found if item["output"] == "S" and item["direction"] == edge]
+            if not delays:
+                raise CheckError(f"A never moves S {edge}")
+            simulated[(name, edge)] = max(delays)
+    tables = {edge: libread.lookup(arc(library, "sera_fa_even_1", "S", "A", f"cell_{edge}"), SLEWS_AT, LOADS_AT, 0)
+              for edge in ("rise", "fall")}
+    figures["even_s_carry_load_ratio"] = tables["fall"] / simulated[("heavy", "fall")]
+    ratio, added = added_ratio(tables, simulated)
+    figures["even_s_carry_load_added_ratio"] = ratio
+    figures["even_s_carry_load_added_ps"] = added * 1e3
+    return figures
+
+
+def added_ratio(tables, simulated):
+    """On the edge to which the carry load adds most: the table less the light run over the heavy run less the
+    light run, and that added delay."""
+    added = {edge: simulated[("heavy", edge)] - simulated[("light", edge)] for edge in tables}
+    edge = max(added, key=added.get)
+    if added[edge] < ADDED_LEAST_NS:
+        raise CheckError(f"the carry load adds at most {added[edge] * 1e3:.2f} ps to A to S, too little to compare")
+    return (tables[edge] - simulated[("light", edge)]) / added[edge], added[edge]
 
 
 def capacitance_limits(library, header, netlist, vdd, folder, workers):

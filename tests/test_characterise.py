@@ -441,3 +441,24 @@ def test_kit_compare_interpolates_and_refuses_outside():
     assert module.interpolate(table, 2.5, 3) == pytest.approx((0.1 + 0.25) / 2)
     with pytest.raises(ValueError):
         module.interpolate(table, 3.1, 3)
+
+
+@pytest.mark.parametrize("rise, fall, edge", [((0.61, 0.52), (0.70, 0.70), "rise"), ((0.70, 0.70), (0.61, 0.52), "fall")])
+def test_handcheck_added_delay_takes_the_edge_that_waits_for_the_carry(rise, fall, edge):
+    from sera import handcheck
+    # heavy and light runs of each edge; the table sits 1 ps above the heavy run of the chosen edge
+    simulated = {("heavy", "rise"): rise[0], ("light", "rise"): rise[1],
+                 ("heavy", "fall"): fall[0], ("light", "fall"): fall[1]}
+    tables = {"rise": 0.611 if edge == "rise" else 0.70, "fall": 0.611 if edge == "fall" else 0.70}
+    ratio, added = handcheck.added_ratio(tables, simulated)
+    assert added == pytest.approx(0.09)
+    assert ratio == pytest.approx(0.091 / 0.09)
+
+
+def test_handcheck_added_delay_too_small_to_compare():
+    from sera import handcheck
+    simulated = {("heavy", "rise"): 0.5049, ("light", "rise"): 0.5, ("heavy", "fall"): 0.7, ("light", "fall"): 0.7}
+    with pytest.raises(handcheck.CheckError, match="too little"):
+        handcheck.added_ratio({"rise": 0.505, "fall": 0.7}, simulated)
+    simulated[("heavy", "rise")] = 0.5051
+    assert handcheck.added_ratio({"rise": 0.5051, "fall": 0.7}, simulated)[0] == pytest.approx(1.0)
