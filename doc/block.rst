@@ -151,7 +151,7 @@ Every path is timed to a rising and a falling end. The chain testbench files ``c
 Results
 ~~~~~~~
 
-Figures of ``make block-timing`` on this tree, as in ``blocks/routed/timing.md``. The input transitions were 46.9 / 33.4 ps (rise / fall) at typ_1p20V_25C, 69.9 / 53.1 ps at slow_1p08V_125C and 31.5 / 23.6 ps at fast_1p32V_m40C. The difference is that of the held STA over the simulation.
+Figures of ``make block-timing`` on this tree, as in ``blocks/routed/timing.md``. The input transitions were 44.5 / 31.3 ps (rise / fall) at typ_1p20V_25C, 66.0 / 50.0 ps at slow_1p08V_125C and 29.8 / 22.5 ps at fast_1p32V_m40C. The difference is that of the held STA over the simulation.
 
 .. list-table::
    :header-rows: 1
@@ -167,158 +167,211 @@ Figures of ``make block-timing`` on this tree, as in ``blocks/routed/timing.md``
    * - typ_1p20V_25C
      - ci to co
      - rise
-     - 677.8
-     - 635.7
-     - 651.0
-     - +26.8
-     - +4.1
+     - 715.6
+     - 672.3
+     - 664.5
+     - +51.1
+     - +7.7
    * - typ_1p20V_25C
      - ci to co
      - fall
-     - 692.3
-     - 649.4
-     - 663.0
-     - +29.3
-     - +4.4
-   * - slow_1p08V_125C
-     - ci to co
-     - rise
-     - 1068.7
-     - 1001.9
-     - 1038.6
-     - +30.1
-     - +2.9
-   * - slow_1p08V_125C
-     - ci to co
-     - fall
-     - 1086.8
-     - 1018.7
-     - 1056.5
-     - +30.3
-     - +2.9
-   * - fast_1p32V_m40C
-     - ci to co
-     - rise
-     - 451.8
-     - 422.0
-     - 428.7
-     - +23.1
-     - +5.4
-   * - fast_1p32V_m40C
-     - ci to co
-     - fall
-     - 457.3
-     - 427.1
-     - 435.8
-     - +21.5
-     - +4.9
-   * - typ_1p20V_25C
-     - mci to mco
-     - rise
-     - 389.9
-     - 379.7
-     - 391.3
-     - -1.4
-     - -0.4
-   * - typ_1p20V_25C
-     - mci to mco
-     - fall
-     - 467.0
-     - 455.2
-     - 451.2
-     - +15.8
-     - +3.5
-   * - slow_1p08V_125C
-     - mci to mco
-     - rise
-     - 624.5
-     - 608.9
-     - 628.1
-     - -3.6
-     - -0.6
-   * - slow_1p08V_125C
-     - mci to mco
-     - fall
-     - 747.4
-     - 728.9
-     - 724.3
-     - +23.1
-     - +3.2
-   * - fast_1p32V_m40C
-     - mci to mco
-     - rise
-     - 260.7
-     - 253.5
-     - 259.6
-     - +1.1
-     - +0.4
-   * - fast_1p32V_m40C
-     - mci to mco
-     - fall
-     - 298.9
-     - 290.7
-     - 291.6
+     - 731.7
+     - 687.7
+     - 682.0
+     - +49.7
      - +7.3
-     - +2.5
+   * - typ_1p20V_25C
+     - mci to mco
+     - rise
+     - 404.3
+     - 396.1
+     - 397.3
+     - +7.0
+     - +1.8
+   * - typ_1p20V_25C
+     - mci to mco
+     - fall
+     - 487.6
+     - 477.7
+     - 462.7
+     - +24.9
+     - +5.4
+   * - slow_1p08V_125C
+     - ci to co
+     - rise
+     - 1131.0
+     - 1060.0
+     - 1058.7
+     - +72.3
+     - +6.8
+   * - slow_1p08V_125C
+     - ci to co
+     - fall
+     - 1152.4
+     - 1080.6
+     - 1084.4
+     - +68.0
+     - +6.3
+   * - slow_1p08V_125C
+     - mci to mco
+     - rise
+     - 647.1
+     - 634.6
+     - 638.8
+     - +8.3
+     - +1.3
+   * - slow_1p08V_125C
+     - mci to mco
+     - fall
+     - 778.2
+     - 762.6
+     - 740.5
+     - +37.7
+     - +5.1
+   * - fast_1p32V_m40C
+     - ci to co
+     - rise
+     - 478.8
+     - 448.0
+     - 437.5
+     - +41.3
+     - +9.4
+   * - fast_1p32V_m40C
+     - ci to co
+     - fall
+     - 485.1
+     - 453.9
+     - 450.0
+     - +35.1
+     - +7.8
+   * - fast_1p32V_m40C
+     - mci to mco
+     - rise
+     - 272.5
+     - 266.6
+     - 263.6
+     - +8.9
+     - +3.4
+   * - fast_1p32V_m40C
+     - mci to mco
+     - fall
+     - 311.9
+     - 305.2
+     - 299.4
+     - +12.5
+     - +4.2
 
 Worst paths of the free analysis, from the same run:
 
 .. list-table::
    :header-rows: 1
 
-   * - Path
-     - Edge at the end
-     - typ_1p20V_25C (ps)
-     - slow_1p08V_125C (ps)
-     - fast_1p32V_m40C (ps)
-   * - ci to co
-     - rise
-     - 1045.9
-     - 1709.3
-     - 660.6
-   * - ci to co
-     - fall
-     - 1079.2
-     - 1734.9
-     - 673.3
-   * - mci to mco
-     - rise
-     - 415.5
-     - 666.5
-     - 277.2
-   * - mci to mco
-     - fall
-     - 499.3
-     - 798.9
-     - 318.0
-   * - block, b[0] falling to s[7]
-     - rise
-     - 1506.4
-     - 2409.7
-     - 939.2
-   * - block, b[0] falling to s[6] (s[7] at slow_1p08V_125C)
-     - fall
-     - 1385.7
-     - 2220.1
-     - 868.8
+   * - Corner
+     - Path
+     - From
+     - To
+     - Delay (ps)
+   * - typ_1p20V_25C
+     - ci to co
+     - ci rise
+     - co rise
+     - 715.6
+   * - typ_1p20V_25C
+     - ci to co
+     - ci fall
+     - co fall
+     - 739.7
+   * - typ_1p20V_25C
+     - mci to mco
+     - mci rise
+     - mco rise
+     - 404.3
+   * - typ_1p20V_25C
+     - mci to mco
+     - mci fall
+     - mco fall
+     - 487.6
+   * - typ_1p20V_25C
+     - block
+     - b[0] fall
+     - s[7] rise
+     - 1065.5
+   * - typ_1p20V_25C
+     - block
+     - b[0] fall
+     - s[6] fall
+     - 976.6
+   * - slow_1p08V_125C
+     - ci to co
+     - ci rise
+     - co rise
+     - 1131.5
+   * - slow_1p08V_125C
+     - ci to co
+     - ci fall
+     - co fall
+     - 1162.6
+   * - slow_1p08V_125C
+     - mci to mco
+     - mci rise
+     - mco rise
+     - 647.1
+   * - slow_1p08V_125C
+     - mci to mco
+     - mci fall
+     - mco fall
+     - 778.2
+   * - slow_1p08V_125C
+     - block
+     - b[0] fall
+     - s[7] rise
+     - 1708.8
+   * - slow_1p08V_125C
+     - block
+     - b[0] fall
+     - s[6] fall
+     - 1563.7
+   * - fast_1p32V_m40C
+     - ci to co
+     - ci rise
+     - co rise
+     - 478.9
+   * - fast_1p32V_m40C
+     - ci to co
+     - ci fall
+     - co fall
+     - 488.0
+   * - fast_1p32V_m40C
+     - mci to mco
+     - mci rise
+     - mco rise
+     - 272.5
+   * - fast_1p32V_m40C
+     - mci to mco
+     - mci fall
+     - mco fall
+     - 311.9
+   * - fast_1p32V_m40C
+     - block
+     - b[0] fall
+     - s[7] rise
+     - 694.4
+   * - fast_1p32V_m40C
+     - block
+     - b[0] fall
+     - s[6] fall
+     - 632.8
 
-The run takes about 12 s for ``python3 -m sera.blocktiming`` and 22 s for the whole ``make block-timing`` on two cores.
+The run takes about 30 s for ``python3 -m sera.blocktiming`` on an 8-core machine shared with other runs.
 
 Difference from the simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The routed carry path from ci to co is 2.9% to 5.4% (22 to 30 ps) slower in STA than in the chain testbench. The routed wiring accounts for more than all of it, because the testbench joins its slices without wire. Each carry jumper has 0.9 to 2.4 fF of wire and about 45 ohms, on a carry input of 10.5 to 11.7 fF, and the route to the co pin adds 2.2 fF to the 2 fF load. The SPEF adds 42 to 43 ps at typ_1p20V_25C, 67 to 68 ps at slow_1p08V_125C and 30 ps at fast_1p32V_m40C, almost all of it through the added capacitance (the RC delay of a jumper is at most 1.1 ps).
+The routed carry path from ci to co is 6.3% to 9.4% slower in STA than in the chain testbench. Most of it is the routed wiring, because the testbench joins its slices without wire: the SPEF adds 43 to 44 ps at typ_1p20V_25C, 71 to 72 ps at slow_1p08V_125C and 31 ps at fast_1p32V_m40C. Without parasitics the STA is within -0.4% and +2.4% of the simulation. The differences that remain come from the linear interpolation of the tables, the straight ramp of the characterisation against the real waveform of each carry net, the slowest side state that every carry arc holds, and the table's load on every output of a slice where the testbench loads each S with 2 fF. This run does not separate them.
 
-Without parasitics the STA is 1.6% to 3.6% below the simulation. These differences remain, and this run does not separate them:
+The mirror chain from mci to mco lies within +1.3% and +5.4% of its simulation. Its inner jumpers are short (0.2 to 1.5 fF), so the SPEF adds only 6 to 16 ps.
 
-- The Liberty tables are interpolated linearly. The carry arcs are read between 0.0186 and 0.0966 ns of input transition and between 4.4 and 12.23 fF of load, and the delay's slope in transition falls from one interval to the next (CI to CON rising at 12.23 fF, typ_1p20V_25C: 0.34 and then 0.28 ps per ps), so a straight line between points can lie below the curve.
-- Each table point was characterised with a straight ramp at the input, while every carry net of the chain has the waveform of the stage before it. The carry-in driver's edge is likewise a ramp of the same 20% to 80% time in STA.
-- Each carry arc holds the slowest side state at every point (A = 1 and B = 0, or A = 0 and B = 1), and OpenSTA loads a carry output with the upper end of the next slice's input capacitance range (11.6 fF for CI rising, against 10.5 fF on average). The testbench has A = 1 and B = 0 only. Both make STA slower, so the first two items outweigh them.
-- In the Liberty every output of a slice carries the table's load, while the testbench loads each S with 2 fF.
-
-The mirror chain from mci to mco lies within -0.6% and +3.5% of its simulation. Its inner jumpers are short (0.2 to 1.5 fF), so the SPEF adds only 7 to 19 ps.
-
-With every input switching, the ci to co path is 54% to 56% slower than held at typ_1p20V_25C. The operand arcs of each slice give the carry pins a slew of 220 to 310 ps, and OpenSTA times the carry arcs with that slew, although a carry pin switched by the carry in has the carry arc's own slew of 60 to 90 ps. This is the graph-based pessimism of the free analysis, not a path of the circuit. The held figures are the ones to set against the chain testbench.
+With every input switching, the ci to co path is at most 1.1% slower than held at typ_1p20V_25C (739.7 against 731.7 ps falling). Every arc into a carry output now leaves an edge no slower than the carry-input arc (doc/characterisation.rst, Carry slew), so the one slew that OpenSTA keeps at a carry pin is the carry path's own. With generate pairs of 0.50/0.74 um the free analysis was 54% to 56% slower than the held one.
 
 Adder timing bench
 ------------------
@@ -435,7 +488,7 @@ The simulated delays are checked against a second simulation by ``tests/test_blo
 Results
 ~~~~~~~
 
-Figures of ``signoff run signoff/sera.toml --only spec`` on this tree. Every row fails and stands in ``signoff/pending``.
+Figures of a whole ``signoff run signoff/sera.toml`` on the slices of this release. ``adder8_sta_never_fast`` passes at every corner. ``adder8_sta_worst_typ`` and ``adder8_sta_pessimism`` fail and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -444,20 +497,20 @@ Figures of ``signoff run signoff/sera.toml --only spec`` on this tree. Every row
      - typ_1p20V_25C
      - slow_1p08V_125C
      - fast_1p32V_m40C
-   * - alt8_sta_worst_ps (b[0] falling to s[7] rising)
-     - 1513.1
-     - 2422.0
-     - 943.5
-   * - alt8_sta_over_sim_min (s[0])
-     - 0.775
-     - 0.774
-     - 0.770
-   * - alt8_sta_over_sim_max
-     - 1.323 (s[7])
-     - 1.337 (co)
-     - 1.286 (s[7])
+   * - alt8_sta_worst_ps (b[0] falling to s[7] rising, routed)
+     - 1078.0
+     - 1731.0
+     - 702.1
+   * - alt8_sta_over_sim_min (co)
+     - 1.022
+     - 1.009
+     - 1.017
+   * - alt8_sta_over_sim_max (s[0])
+     - 1.201
+     - 1.203
+     - 1.166
 
-Every path starts at b[0], at every corner. The delays are STA / simulated in ps, and the last column is the ratio at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C.
+Every path starts at b[0], at every corner. The delays are unwired STA / simulated in ps, and the last column is the ratio at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C.
 
 .. list-table::
    :header-rows: 1
@@ -472,74 +525,72 @@ Every path starts at b[0], at every corner. The delays are STA / simulated in ps
    * - s[0]
      - b[0] rise, s[0] fall
      - 00000001, 00000001, 0
-     - 370.4 / 478.1
-     - 612.5 / 791.2
-     - 238.7 / 310.0
-     - 0.775 / 0.774 / 0.770
+     - 428.8 / 357.0
+     - 703.9 / 585.0
+     - 261.5 / 224.2
+     - 1.201 / 1.203 / 1.166
    * - s[1]
      - b[0] fall, s[1] rise
      - 00000010, 00000000, 1
-     - 568.8 / 560.4
-     - 892.9 / 894.4
-     - 353.6 / 356.0
-     - 1.015 / 0.998 / 0.993
+     - 418.4 / 383.2
+     - 673.4 / 621.3
+     - 268.0 / 241.7
+     - 1.092 / 1.084 / 1.109
    * - s[2]
-     - b[0] fall, s[2] fall
-     - 00000010, 00000000, 1
-     - 776.6 / 729.9
-     - 1237.9 / 1167.0
-     - 488.9 / 462.1
-     - 1.064 / 1.061 / 1.058
+     - b[0] rise, s[2] fall
+     - 00000111, 00000001, 0
+     - 587.0 / 542.6
+     - 951.9 / 880.2
+     - 374.4 / 346.8
+     - 1.082 / 1.082 / 1.080
    * - s[3]
      - b[0] fall, s[3] rise
      - 00001110, 00000000, 1
-     - 842.8 / 735.6
-     - 1340.4 / 1173.7
-     - 525.7 / 470.1
-     - 1.146 / 1.142 / 1.118
+     - 600.6 / 559.9
+     - 960.1 / 902.0
+     - 388.6 / 358.8
+     - 1.073 / 1.064 / 1.083
    * - s[4]
-     - b[0] fall, s[4] fall
-     - 00001110, 00000000, 1
-     - 1050.7 / 905.0
-     - 1685.4 / 1445.4
-     - 660.9 / 577.6
-     - 1.161 / 1.166 / 1.144
+     - b[0] rise, s[4] fall
+     - 00011111, 00000001, 0
+     - 765.7 / 719.2
+     - 1233.6 / 1161.2
+     - 493.9 / 462.9
+     - 1.065 / 1.062 / 1.067
    * - s[5]
      - b[0] fall, s[5] rise
      - 00111110, 00000000, 1
-     - 1116.9 / 907.6
-     - 1787.9 / 1447.4
-     - 697.7 / 583.7
-     - 1.231 / 1.235 / 1.195
+     - 782.9 / 736.6
+     - 1246.6 / 1182.7
+     - 509.2 / 475.9
+     - 1.063 / 1.054 / 1.070
    * - s[6]
-     - b[0] fall, s[6] fall
-     - 00111110, 00000000, 1
-     - 1324.7 / 1076.9
-     - 2132.9 / 1719.1
-     - 833.0 / 691.2
-     - 1.230 / 1.241 / 1.205
+     - b[0] rise, s[6] fall
+     - 01111111, 00000001, 0
+     - 944.4 / 895.9
+     - 1515.3 / 1442.3
+     - 613.4 / 579.1
+     - 1.054 / 1.051 / 1.059
    * - s[7]
      - b[0] fall, s[7] rise
      - 11111110, 00000000, 1
-     - 1390.9 / 1051.7
-     - 2235.5 / 1678.4
-     - 869.7 / 676.2
-     - 1.323 / 1.332 / 1.286
+     - 965.1 / 888.5
+     - 1533.2 / 1424.9
+     - 629.8 / 574.3
+     - 1.086 / 1.076 / 1.097
    * - co
      - b[0] fall, co fall
      - 11111110, 00000000, 1
-     - 1209.0 / 917.4
-     - 1954.1 / 1461.7
-     - 758.8 / 594.9
-     - 1.318 / 1.337 / 1.276
+     - 718.1 / 702.6
+     - 1130.0 / 1119.5
+     - 470.6 / 462.8
+     - 1.022 / 1.009 / 1.017
 
-Before the edge, b is 00000000 for s[0] and 00000001 for every other output, and a and ci are as after it. The runs of a corner take about 6 s for the bench and 9 s for ``signoff sim signoff/sera.toml block_timing``.
+Before the edge, b is 00000001 where b[0] falls and 00000000 where it rises, and a and ci are as after it.
 
-Two effects of OpenSTA set the ratios apart from 1.
+The routed worst path at typ_1p20V_25C is 1078.0 ps, of which the unwired STA path is 965.1 ps and the simulation of that path 888.5 ps. The slices themselves are therefore short of the 910 ps target before OpenSTA's pessimism and the wiring are added. The path is made of the kill at bit 0, six carry stages of about 89 ps and the last odd slice's carry-in to S arc, whose sum stage is at the least finger (doc/cells.rst, Device sizes).
 
-The carry paths grow pessimistic with their length, from 1.0 at s[1] to 1.29 to 1.34 at s[7] and co. With every input switching, each carry pin keeps the transition of its own slice's operand arcs (212 to 296 ps at typ_1p20V_25C), and OpenSTA times the next carry arc with it. In the simulation only the first carry has such an edge (328 ps on c1, after B falls with A = 0). The later carries switch in 47 to 113 ps.
-
-Every sum arc of the even and odd slices has a third index, the load on the slice's own carry output (``related_output_pin``). OpenSTA reads these tables at a carry load of 0 (``report_dcalc`` prints ``related_out_total_output_net_capacitance = 0.0000``), below the table's first point of 1 fF, while the carry output of a bit drives the next slice's 10.5 to 11.7 fF. At typ_1p20V_25C an operand to S arc grows by about 10 ps per fF of carry load, and a carry-in to S arc by 1 to 2.5 ps per fF. The path to s[0] is a single B to S arc, which is about 100 ps short, so s[0] is 23% fast at every corner and fails ``adder8_sta_never_fast``. The paths to the other sums end in a carry-in to S arc, which is 10 to 30 ps short.
+The greatest ratio is always s[0], a single B to S arc of the even slice. Its table holds CON at the carry output's max_capacitance of 19.9 fF, a 50 um jumper and the largest carry input, while in the unwired adder bit 0's CON drives only bit 1's 10.0 fF carry input (doc/characterisation.rst). The carry paths no longer grow pessimistic with their length (1.022 at co, 1.054 to 1.092 at s[1] to s[7] at typ), because every arc into a carry output now leaves an edge no slower than the carry-input arc, so the one slew that OpenSTA keeps at each carry pin is that of the carry path itself. With the generate pairs at 0.50/0.74 um the same bench gave 1513.1 ps routed, 0.775 (s[0]) and 1.323 (s[7]) at typ, when the S tables still had a carry index from 1 fF.
 
 Faults
 ------

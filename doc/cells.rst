@@ -360,7 +360,7 @@ Pairs of other widths cannot share diffusion. The carry stage is one run because
 
 Every device is drawn by the kit's Magic device generator, without gate contacts and without vias, and neighbouring legs of a run overlap on their shared strip. The layout joins each NMOS gate to its PMOS gate in poly across the well edge and puts one poly contact on it at the height of Metal3 row 7 or 8, in turn along the row, with Metal1 to a Via1 on one of the two columns beside the gate. Source and drain strips are on Metal1. A strip on VSS or VDD runs on Metal1 straight to its rail, and every other strip reaches a Metal2 column through a Via1. The signal nets are then wired on Metal2 columns and Metal3 rows by the generator's grid router (``sera/router.py``), which keeps one free node between two nets on a track.
 
-The carry nets are wired first and kept short. They are the carry in and the carry out of the cell's record and, in the mirror slice, the carry stage's output COB. A cell without carry pins has fewer of them. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. The router keeps the carry nets ahead of every other net for the first half of its retries. Only after that may it route a failed net before them, and the build then names that net in a note, because the carry nets are not shielded from it. The drive-1 cells route without such a note, while at drive 2 and 3 and at other finger counts the odd slice, and at some the even slice, print one. On the extracted netlists of the even slice the wiring capacitance of the carry nets fell from 7.7 fF (CON) and 4.6 fF (CI) at the first layout to 4.7 fF and 3.3 fF (``signoff extract`` of the present cells).
+The carry nets are wired first and kept short. They are the carry in and the carry out of the cell's record and, in the mirror slice, the carry stage's output COB. A cell without carry pins has fewer of them. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. The router keeps the carry nets ahead of every other net for the first half of its retries. Only after that may it route a failed net before them, and the build then names that net in a note, because the carry nets are not shielded from it. The drive-1 cells route without such a note, while at drive 2 and 3 and at other finger counts the odd slice, and at some the even slice, print one. On the extracted netlists of the even slice the wiring capacitance of the carry nets (the sum of the wiring capacitors on each net in the netlist of ``signoff extract``) was 7.7 fF (CON) and 4.6 fF (CI) at the first layout, 4.7 fF and 3.3 fF with the two carry runs, and is 4.25 fF and 3.52 fF with the one carry run of this release.
 
 Every layout that the build writes passes the ring check (``sera/ringcheck.py``), the tie check (``sera/tiecheck.py``) and the cut check (``sera/cutcheck.py``, doc/frame.rst) before it takes its name.
 
@@ -391,22 +391,26 @@ Measured from ``python3 -m sera build`` at the default pitch.
 Carry load on the sum
 ---------------------
 
-In the even and odd slices the carry output is the inverted carry node of the core itself, and the same node drives the gates of pair 9 in the sum stage. The load on CON (or CO) therefore slows the sum stage, and the delay to S depends on the carry load (second review of the architecture, case 1). In the mirror slice the output inverter keeps the carry load off that node. Note also that S of the odd slice is driven by the sum stage itself, with no output inverter. The bench ``even_s_carry_load`` (``benches/even_s_carry_load.sp``) measures the S delay that 100 fF rather than 1 fF on CON adds in the even slice (A rises, B = 1, CI = 0). Its figure is the spec row ``even_s_delay_carry_load``, which is printed in every signoff run and does not gate it.
+In the even and odd slices the carry output is the inverted carry node of the core itself, and the same node drives the gates of pair 9 in the sum stage. The load on CON (or CO) therefore slows the sum stage, and the delay to S depends on the carry load (second review of the architecture, case 1). In the mirror slice the output inverter keeps the carry load off that node. Note also that S of the odd slice is driven by the sum stage itself, with no output inverter. The Liberty holds S at the carry output's max_capacitance (doc/characterisation.rst). The bench ``even_s_carry_load`` (``benches/even_s_carry_load.sp``) measures the S delay that 100 fF rather than 1 fF on CON adds in the even slice (A rises, B = 1, CI = 0). Its figure is the spec row ``even_s_delay_carry_load``, which is printed in every signoff run and does not gate it.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Added S delay, first layout (ps)
-     - Added S delay, present layout (ps)
+     - First layout (ps)
+     - Generate pairs 0.50/0.74 um (ps)
+     - Present layout (ps)
    * - typ_1p20V_25C
      - 397
      - 859
+     - 305.5
    * - slow_1p08V_125C
      - 667
      - 1464
+     - 509.8
    * - fast_1p32V_m40C
      - 263
      - 564
+     - 206.4
 
-The present figures are from a whole ``signoff run signoff/sera.toml`` on the slices of 14.40 um. In this case the carry is generated, and CON falls through pairs 1 and 2, which are now at the least finger, so 100 fF on CON costs more than twice as much as on the first layout. In a chain each carry output carries only the next slice's carry input and the jumper. Characterisation must account for the carry load, and this is listed as open (``review2:case1`` in ``signoff/pending``). S is to be characterised at the heaviest permitted carry load, and that load is to be written as the max_capacitance of the carry output.
+The present figures are from a whole ``signoff run signoff/sera.toml`` on the slices of this release. In this case the carry is generated and CON falls through pairs 1 and 2, which now have the ripple pairs' width.

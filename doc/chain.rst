@@ -90,7 +90,7 @@ Delays are in ps and energies in fJ. PREFIX is a chain of the table above, EDGE 
 Specification rows
 ------------------
 
-The rows are in ``signoff/sera.limits.toml``. All gating rows are listed in ``signoff/pending`` with their measured figures until the resized slices meet them.
+The rows are in ``signoff/sera.limits.toml``. The slices of this release meet every gating row (see Results below).
 
 .. list-table::
    :header-rows: 1
@@ -172,56 +172,7 @@ The ngspice runs, the log scan and the waveform reader are shared with the chara
 Results
 -------
 
-Measured on the slices of this release with ``signoff run signoff/sera.toml --only spec``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typ_1p20V_25C
-     - slow_1p08V_125C
-     - fast_1p32V_m40C
-   * - alt8_stage_rise_max_ps
-     - 159.6
-     - 254.2
-     - 104.1
-   * - alt8_stage_fall_max_ps
-     - 167.7
-     - 266.8
-     - 111.9
-   * - kit8_stage_rise_max_ps
-     - 143.0
-     - 219.8
-     - 95.8
-   * - kit8_stage_fall_max_ps
-     - 110.5
-     - 171.8
-     - 75.7
-   * - alt8_cin_fall_to_s7_ps
-     - 1306
-     - 2084
-     - 859
-   * - kit8_cin_rise_to_s7_ps
-     - 946
-     - 1474
-     - 639
-   * - alt8_energy_fj
-     - 222.1
-     - 179.3
-     - 275.9
-   * - kit8_energy_fj
-     - 167.2
-     - 133.2
-     - 209.0
-   * - alt8_energy_ratio
-     - 1.33
-     - 1.35
-     - 1.32
-
-Results
--------
-
-Figures of a whole ``signoff run signoff/sera.toml`` on the slices of 14.40 um, each as typ_1p20V_25C / slow_1p08V_125C / fast_1p32V_m40C. The ratio is the figure over the kit-gate chain's.
+Figures of a whole ``signoff run signoff/sera.toml`` on the slices of this release (14.40 um, the carry stage in one run at 1.48/2.60 um and the sum stage at 0.30 um), each as typ_1p20V_25C / slow_1p08V_125C / fast_1p32V_m40C. The ratio is the figure over the kit-gate chain's.
 
 .. list-table::
    :header-rows: 1
@@ -232,61 +183,59 @@ Figures of a whole ``signoff run signoff/sera.toml`` on the slices of 14.40 um, 
      - kit8
      - alt8 ratio
    * - stage_rise_max_ps
-     - 87.5 / 139.1 / 57.0
-     - 99.8 / 160.0 / 66.6
-     - 143.0 / 219.8 / 95.8
-     - 0.61 / 0.63 / 0.59
+     - 89.4 / 141.7 / 58.3
+     - 101.5 / 163.1 / 67.7
+     - 142.9 / 219.8 / 95.8
+     - 0.63 / 0.64 / 0.61
    * - stage_fall_max_ps
-     - 86.0 / 136.9 / 57.4
-     - 117.1 / 187.6 / 75.9
+     - 89.2 / 141.6 / 59.3
+     - 119.7 / 191.3 / 77.7
      - 110.5 / 171.8 / 75.7
-     - 0.78 / 0.80 / 0.76
+     - 0.81 / 0.82 / 0.78
    * - cin_rise_to_s7_ps
-     - 731 / 1172 / 481
-     - 968 / 1554 / 638
+     - 779 / 1252 / 511
+     - 1042 / 1682 / 682
      - 946 / 1474 / 639
-     - 0.77 / 0.80 / 0.75
+     - 0.82 / 0.85 / 0.80
    * - cin_fall_to_s7_ps
-     - 783 / 1246 / 512
-     - 1018 / 1637 / 660
+     - 850 / 1356 / 555
+     - 1073 / 1727 / 695
      - 860 / 1367 / 565
-     - 0.91 / 0.91 / 0.91
+     - 0.99 / 0.99 / 0.98
    * - cin_rise_to_cout_ps
-     - 651 / 1039 / 429
-     - 790 / 1267 / 525
+     - 665 / 1059 / 438
+     - 803 / 1291 / 534
      - 936 / 1452 / 633
-     - 0.70 / 0.72 / 0.68
+     - 0.71 / 0.73 / 0.69
    * - cin_fall_to_cout_ps
-     - 663 / 1057 / 436
-     - 920 / 1475 / 595
+     - 682 / 1084 / 450
+     - 942 / 1505 / 610
      - 822 / 1308 / 539
-     - 0.81 / 0.81 / 0.81
+     - 0.83 / 0.83 / 0.84
    * - carry_to_s7_rise_ps
-     - 187 / 298 / 120
-     - 199 / 325 / 129
+     - 240 / 386 / 153
+     - 235 / 389 / 152
      - 114 / 183 / 74
-     - 1.65 / 1.63 / 1.63
+     - 2.11 / 2.11 / 2.07
    * - carry_to_s7_fall_ps
-     - 146 / 239 / 94
-     - 264 / 425 / 169
+     - 182 / 303 / 117
+     - 326 / 532 / 206
      - 115 / 187 / 75
-     - 1.27 / 1.28 / 1.25
+     - 1.59 / 1.62 / 1.56
    * - operand_to_s7_rise_ps
-     - 930 / 1513 / 611
-     - 1125 / 1825 / 739
+     - 803 / 1292 / 525
+     - 1065 / 1722 / 696
      - 952 / 1486 / 643
-     - 0.98 / 1.02 / 0.95
+     - 0.84 / 0.87 / 0.82
    * - operand_to_s7_fall_ps
-     - 798 / 1273 / 521
-     - 1036 / 1669 / 670
+     - 871 / 1392 / 568
+     - 1093 / 1762 / 707
      - 861 / 1369 / 565
-     - 0.93 / 0.93 / 0.92
+     - 1.01 / 1.02 / 1.00
    * - energy_fj
-     - 191 / 153 / 237
-     - 192 / 154 / 240
+     - 177 / 142 / 219
+     - 169 / 132 / 210
      - 167 / 133 / 209
-     - 1.14 / 1.15 / 1.13
+     - 1.06 / 1.06 / 1.05
 
-The operand rows were taken from ``signoff sim signoff/sera.toml chain`` at the three corners, whose other figures match those of the table.
-
-The alternating chain ripples its carry about 40% faster than the kit-gate chain on the rising carry and 20% faster on the falling one, and its energy per add is 14% higher. The last bit's carry-to-S delay is slower than the kit's xor2, because the sum stage is kept at the least finger to unload the carry nets. A rising B0 generates the carry of bit 0 through the small pairs 1 and 2, so at typ_1p20V_25C the rising operand path of alt8 is about 200 ps longer than its rising carry in path, and at every corner it is within 5% of the kit-gate chain's. A falling B0 kills the carry through the ripple pairs, and the falling operand path of alt8 is 7 to 8% faster than the kit-gate chain's. The delay and operand runs drive these two patterns only, so the worst paths are those of these patterns and edges.
+The alternating chain ripples its carry about 37% faster than the kit-gate chain on the rising carry and 19% faster on the falling one, and its energy per add is 6% higher. The last bit's carry-to-S delay is 1.6 to 2.1 times the kit's xor2, because the sum stage is kept at the least finger to unload the carry nets. The generate pairs have the ripple pairs' size, so a rising B0 reaches S7 16% sooner than in the kit-gate chain at typ_1p20V_25C. A falling B0 kills the carry and S7 rises through the last sum stage's series PMOS, and that path is about as slow as the kit-gate chain's. The delay and operand runs drive these two patterns only, so the worst paths are those of these patterns and edges.

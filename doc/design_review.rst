@@ -1,7 +1,7 @@
 Design review
 =============
 
-*Design review of the architecture* lists eleven findings (R1 to R11) and five more from its review of the carry-path changes (R12 to R16), each with a failing case and the fix that the architecture took up. The table below keeps every finding with the check or test that covers it in this release. A finding covered by a row of ``signoff/pending`` stays open until that row is removed, and ``make test`` prints the list at the end of every run.
+*Design review of the architecture* lists eleven findings (R1 to R11), five more from its review of the carry-path changes (R12 to R16) and five from its review of the timing, budget and release-one changes (R17 to R21), each with a failing case and the fix that the architecture took up. The table below keeps every finding with the check or test that covers it in this release. A finding covered by a row of ``signoff/pending`` stays open until that row is removed, and ``make test`` prints the list at the end of every run.
 
 The signoff items named below are those of ``signoff run signoff/sera.toml``. The drawn cells of this release are ``sera_fa_mirror_1``, ``sera_fa_even_1``, ``sera_fa_odd_1``, ``sera_endcap`` and the spacers ``sera_spacer_1``, ``sera_spacer_2`` and ``sera_spacer_4``.
 
@@ -76,7 +76,7 @@ Findings
      - S of the even and odd slices in two-dimensional tables taken at the carry output's max_capacitance is about 19 ps slow against a re-simulation with a light carry load, past the 5% that arcs allows.
      - high
      - S of these slices gets three-dimensional tables indexed by the carry output's load.
-     - S of the even and odd slices has three-dimensional tables (``related_output_pin``, index_3 from 1 fF to the carry output's max_capacitance). Signoff's ``arcs`` passes them at every corner, and its decks set the carry load from index_3. The ``handcheck`` rows ``s_at_carry_load`` and ``s_carry_load_added`` compare the table with a second simulation.
+     - S of the even and odd slices has three-dimensional tables (``related_output_pin``), whose index_3 is now the one point of R17. Signoff's ``arcs`` passes them at every corner, and its decks set the carry load from index_3. The ``handcheck`` rows ``s_at_carry_load`` (the table over a second simulation with CON at its max_capacitance) and ``s_carry_load_added`` (the delay that the carry load adds over 1 fF, table less a light simulation over the two simulations' difference) compare the table with a second simulation.
    * - R13
      - Characterisation of the release-one library at three corners needs 24 to 138 core-minutes against 25.
      - high
@@ -98,6 +98,32 @@ Findings
      - A check of the project's own traces VNW and VPW through metal and vias only, from each block pin to every strap piece and tie contact, on the routed block and the arrays; a planted fault leaves one row's VNW strap unconnected.
      - The bias-net check (``sera/biascheck.py``, doc/biascheck.rst) with ``tests/test_biascheck.py``. Its cases in ``tests/cases/bias/`` place the built cells in flipped rows with the grids of the routed block. ``row_floating`` leaves one row's Via3s out and must name every cell of that row, ``spacer_no_strap`` removes the one-site spacer's Metal3 strap, ``via4_missing``, ``vpw_short_vnw`` and ``vnw_on_vdd`` cover a slice's VPW, the two nets meeting and VNW on a rail, and ``via3_touch`` against ``via3_overlap_0005`` sets the limit of a via that only touches its metal. ``make test`` runs the check on the routed block (doc/block.rst) after it is built, and any problem fails the run. The fault ``vnw_row_open`` leaves the Via3s of the lowest row out: signoff's ``routed`` item still passes on that block, and the check names every cell of the row (``bias.vnw``). Inside one cell the tie check (below) traces every tie to its strap through metal and vias only.
 
+   * - R17
+     - OpenSTA reads the related-output axis of a three-dimensional table at zero load, so with an index from 1 fF the even slice's A to S falling arc was timed at 362 ps where the table gives 564 ps at 20.4 fF, and S about 30% fast in a chain.
+     - high
+     - The third index holds one point, the carry output's max_capacitance. The block-timing bench compares OpenSTA with ngspice on the worst path to each of the adder's nine outputs, and a spec row holds the least ratio at 0.95 or more.
+     - ``characterise.plan`` writes one carry load (``tests/test_characterise.py::test_related_output_index_is_the_carry_max_capacitance_alone``). Signoff's ``liberty`` (OpenSTA and Yosys read the files with no complaint) and ``arcs`` at every corner. The ``block_timing`` bench (doc/block.rst) and its row ``adder8_sta_never_fast``: the least ratio of OpenSTA over ngspice is 1.022, 1.009 and 1.017 at typ, slow and fast, where the two-point index gave 0.77. The pessimism of the single point is measured in doc/characterisation.rst, and the row ``adder8_sta_pessimism`` stays pending at 1.166 to 1.203 (s[0]).
+   * - R18
+     - The fitted t_carry of the alternating chain is the mean of its NMOS- and PMOS-driven stage edges, so a tolerance below half their gap fails a correct build, and a swapped edge moves the fit by the same amount.
+     - high
+     - t_carry is compared with the mean of the matching even and odd one-slice delays within 5%, and swapped edges are caught by the chain bench's per-output-edge stage figures.
+     - pending (``study:carry_chain`` and the spec rows ``carry_fit_error``, ``carry_fit_slices_low`` and ``carry_fit_slices_high``). The per-output-edge stage figures are those of R15.
+   * - R19
+     - The re-balanced budget added up to 110 core-minutes against 100, and a trim sample of seven chain runs came to 10.15 core-minutes against 10.
+     - high
+     - The budget adds up to 100 with a line for installs and unit tests (characterisation 40, sign-off 20, macro blocks 15), and a trim sample is held to six chain runs.
+     - ``make test`` prints each step's time and ``python3 -m sera characterise`` its core-minutes (doc/characterisation.rst). The characterisation budget of the seven logic cells stays pending (``review2:case3``) until all seven are drawn, and the six-run trim sample with ``study:trim``.
+   * - R20
+     - Sizing the odd slice's sum stage for the last stage of the worst path slows every odd carry stage, because its gates hang on the carry net.
+     - medium
+     - The sum stage is not sized for the last stage, and the worst-path target is met through the generate slews and whatever else holds every chain row.
+     - The sum stage is at the least finger (0.30 um) in every slice (doc/cells.rst), and the sweep's table there gives the carry-stage cost of 0.40 and 0.50 um sum stages. The chain rows ``chain_stage_rise_typ`` and ``chain_stage_fall_typ`` (89.4 and 89.2 ps against 90) and their slow-corner rows pass. The worst-path row ``adder8_sta_worst_typ`` is not met and stays pending.
+   * - R21
+     - A filler pass places only the spacer widths that its gaps need, so the routed block can lack a spacer width and any placement change can flip the ``routed`` item.
+     - medium
+     - One of each spacer is a fixed instance in the routed block's netlist.
+     - pending (``review:R21``). The routed block still places its spacers by ``filler_placement`` alone and holds all three widths in its present placement.
+
 Second review
 -------------
 
@@ -114,7 +140,7 @@ A second review of the architecture worked three cases from the specification by
    * - 1
      - In the even and odd slices the carry output also drives the sum stage, so the delay to S depends on the load on the carry output.
      - S is characterised at the heaviest permitted carry load, and that load is written as the max_capacitance of the carry output.
-     - The fix of R12: three-dimensional S tables, with the carry output's max_capacitance set for a routed jumper (doc/characterisation.rst). The bench ``even_s_carry_load`` measures the added S delay of the even slice when CON carries 100 fF rather than 1 fF (A rises, B = 1, CI = 0, S at 1 fF): 859 ps at typ_1p20V_25C, 1464 ps at slow_1p08V_125C and 564 ps at fast_1p32V_m40C on the slices of 14.40 um (a whole ``signoff run signoff/sera.toml``), against 397, 667 and 263 ps on the first layout. The generate pairs, through which CON falls in this case, are now at the least finger. The spec row ``even_s_delay_carry_load`` prints it in every run and does not gate.
+     - The fixes of R12 and R17: S tables at the carry output's max_capacitance, set for a routed jumper (doc/characterisation.rst). The bench ``even_s_carry_load`` measures the added S delay of the even slice when CON carries 100 fF rather than 1 fF (A rises, B = 1, CI = 0, S at 1 fF). With the generate pairs at the ripple pairs' size it is 305.5 ps at typ_1p20V_25C, 509.8 ps at slow_1p08V_125C and 206.4 ps at fast_1p32V_m40C (a whole ``signoff run signoff/sera.toml``), against 397, 667 and 263 ps on the first layout and 859, 1464 and 564 ps with generate pairs of 0.50/0.74 um. The spec row ``even_s_delay_carry_load`` prints it in every run and does not gate.
    * - 2
      - The trim range of the architecture reaches VPW = -0.3 V, which needs a negative supply that release one does not have.
      - The trim searches VPW from 0 to +0.3 V only, trims to the delay of the nominal chain biased at about +0.15 V, and keeps the limit of one third against the sigma at zero bias.

@@ -265,14 +265,21 @@ def main(argv=None):
     if unknown:
         print(f"sweep: unknown sizing {', '.join(unknown)}", file=sys.stderr)
         return 2
-    try:
-        rows = [point(name, SIZINGS[name], out) for name in args.names or SIZINGS]
-    except (SweepError, chain.ChainError, spice.SpiceError, OSError) as error:
-        print(f"sweep: {error}", file=sys.stderr)
-        return 1
+    # a sizing that fails is named and left out of the table, and the others still run
+    rows, failed = [], []
+    for name in args.names or SIZINGS:
+        try:
+            rows.append(point(name, SIZINGS[name], out))
+        except (SweepError, chain.ChainError, spice.SpiceError, OSError) as error:
+            print(f"sweep: {error}", file=sys.stderr)
+            failed.append(name)
+    out.mkdir(parents=True, exist_ok=True)
     text = table(rows)
     (out / "table.md").write_text(text)
     print(text, end="")
+    if failed:
+        print(f"sweep: {len(failed)} of {len(failed) + len(rows)} sizings failed: {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -122,3 +122,18 @@ def test_missing_bench_figure_fails(sweep):
 def test_garbled_bench_figure_fails(sweep):
     with pytest.raises(sweep.SweepError, match="cannot read"):
         sweep.read_figures("alt8_sta_worst_ps = fast\n", sweep.PATH_FIGURES)
+
+
+def test_a_failed_sizing_is_named_and_the_others_still_run(sweep, monkeypatch, tmp_path, capsys):
+    def point(name, changes, out):
+        if name == "small_sum":
+            raise sweep.SweepError("small_sum: no build")
+        return {"sizing": name, "width_um": 14.4} | {column: 1.0 for column in
+                                                     sweep.SPOT_FIGURES + sweep.PATH_FIGURES} | {
+            f"{label}_{figure}": 1.0 for label in sweep.CORNERS for figure in sweep.FIGURES}
+    monkeypatch.setattr(sweep, "point", point)
+    assert sweep.main(["first", "small_sum", "wide_carry", "--out", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "1 of 3 sizings failed: small_sum" in captured.err
+    table = (tmp_path / "table.md").read_text()
+    assert "| first |" in table and "| wide_carry |" in table and "small_sum" not in table

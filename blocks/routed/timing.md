@@ -6,9 +6,9 @@ The parasitics are extracted by OpenRCX with the platform's `rcx_patterns.rules`
 
 | Corner | Rise (ps) | Fall (ps) |
 | --- | --- | --- |
-| typ_1p20V_25C | 46.9 | 33.4 |
-| slow_1p08V_125C | 69.9 | 53.1 |
-| fast_1p32V_m40C | 31.5 | 23.6 |
+| typ_1p20V_25C | 44.5 | 31.3 |
+| slow_1p08V_125C | 66.0 | 50.0 |
+| fast_1p32V_m40C | 29.8 | 22.5 |
 
 ## Carry paths against the chain bench
 
@@ -16,38 +16,38 @@ STA with a = ma = 1 and b = mb = 0 and the operand arcs of the carry outputs dis
 
 | Corner | Path | Edge | STA (ps) | STA, no wires (ps) | Simulated (ps) | Difference (ps) | Difference (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | ci-co | rise | 677.8 | 635.7 | 651.0 | +26.8 | +4.1 |
-| typ_1p20V_25C | ci-co | fall | 692.3 | 649.4 | 663.0 | +29.3 | +4.4 |
-| typ_1p20V_25C | mci-mco | rise | 389.9 | 379.7 | 391.3 | -1.4 | -0.4 |
-| typ_1p20V_25C | mci-mco | fall | 467.0 | 455.2 | 451.2 | +15.8 | +3.5 |
-| slow_1p08V_125C | ci-co | rise | 1068.7 | 1001.9 | 1038.6 | +30.1 | +2.9 |
-| slow_1p08V_125C | ci-co | fall | 1086.8 | 1018.7 | 1056.5 | +30.3 | +2.9 |
-| slow_1p08V_125C | mci-mco | rise | 624.5 | 608.9 | 628.1 | -3.6 | -0.6 |
-| slow_1p08V_125C | mci-mco | fall | 747.4 | 728.9 | 724.3 | +23.1 | +3.2 |
-| fast_1p32V_m40C | ci-co | rise | 451.8 | 422.0 | 428.7 | +23.1 | +5.4 |
-| fast_1p32V_m40C | ci-co | fall | 457.3 | 427.1 | 435.8 | +21.5 | +4.9 |
-| fast_1p32V_m40C | mci-mco | rise | 260.7 | 253.5 | 259.6 | +1.1 | +0.4 |
-| fast_1p32V_m40C | mci-mco | fall | 298.9 | 290.7 | 291.6 | +7.3 | +2.5 |
+| typ_1p20V_25C | ci-co | rise | 715.6 | 672.3 | 664.5 | +51.1 | +7.7 |
+| typ_1p20V_25C | ci-co | fall | 731.7 | 687.7 | 682.0 | +49.7 | +7.3 |
+| typ_1p20V_25C | mci-mco | rise | 404.3 | 396.1 | 397.3 | +7.0 | +1.8 |
+| typ_1p20V_25C | mci-mco | fall | 487.6 | 477.7 | 462.7 | +24.9 | +5.4 |
+| slow_1p08V_125C | ci-co | rise | 1131.0 | 1060.0 | 1058.7 | +72.3 | +6.8 |
+| slow_1p08V_125C | ci-co | fall | 1152.4 | 1080.6 | 1084.4 | +68.0 | +6.3 |
+| slow_1p08V_125C | mci-mco | rise | 647.1 | 634.6 | 638.8 | +8.3 | +1.3 |
+| slow_1p08V_125C | mci-mco | fall | 778.2 | 762.6 | 740.5 | +37.7 | +5.1 |
+| fast_1p32V_m40C | ci-co | rise | 478.8 | 448.0 | 437.5 | +41.3 | +9.4 |
+| fast_1p32V_m40C | ci-co | fall | 485.1 | 453.9 | 450.0 | +35.1 | +7.8 |
+| fast_1p32V_m40C | mci-mco | rise | 272.5 | 266.6 | 263.6 | +8.9 | +3.4 |
+| fast_1p32V_m40C | mci-mco | fall | 311.9 | 305.2 | 299.4 | +12.5 | +4.2 |
 
 ## Worst paths with every input switching
 
 | Corner | Path | From | To | Delay (ps) |
 | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | ci-co | ci rise | co rise | 1045.9 |
-| typ_1p20V_25C | ci-co | ci fall | co fall | 1079.2 |
-| typ_1p20V_25C | mci-mco | mci rise | mco rise | 415.5 |
-| typ_1p20V_25C | mci-mco | mci fall | mco fall | 499.3 |
-| typ_1p20V_25C | block | b[0] fall | s[7] rise | 1506.4 |
-| typ_1p20V_25C | block | b[0] fall | s[6] fall | 1385.7 |
-| slow_1p08V_125C | ci-co | ci rise | co rise | 1709.3 |
-| slow_1p08V_125C | ci-co | ci fall | co fall | 1734.9 |
-| slow_1p08V_125C | mci-mco | mci rise | mco rise | 666.5 |
-| slow_1p08V_125C | mci-mco | mci fall | mco fall | 798.9 |
-| slow_1p08V_125C | block | b[0] fall | s[7] rise | 2409.7 |
-| slow_1p08V_125C | block | b[0] fall | s[7] fall | 2220.1 |
-| fast_1p32V_m40C | ci-co | ci rise | co rise | 660.6 |
-| fast_1p32V_m40C | ci-co | ci fall | co fall | 673.3 |
-| fast_1p32V_m40C | mci-mco | mci rise | mco rise | 277.2 |
-| fast_1p32V_m40C | mci-mco | mci fall | mco fall | 318.0 |
-| fast_1p32V_m40C | block | b[0] fall | s[7] rise | 939.2 |
-| fast_1p32V_m40C | block | b[0] fall | s[6] fall | 868.8 |
+| typ_1p20V_25C | ci-co | ci rise | co rise | 715.6 |
+| typ_1p20V_25C | ci-co | ci fall | co fall | 739.7 |
+| typ_1p20V_25C | mci-mco | mci rise | mco rise | 404.3 |
+| typ_1p20V_25C | mci-mco | mci fall | mco fall | 487.6 |
+| typ_1p20V_25C | block | b[0] fall | s[7] rise | 1065.5 |
+| typ_1p20V_25C | block | b[0] fall | s[6] fall | 976.6 |
+| slow_1p08V_125C | ci-co | ci rise | co rise | 1131.5 |
+| slow_1p08V_125C | ci-co | ci fall | co fall | 1162.6 |
+| slow_1p08V_125C | mci-mco | mci rise | mco rise | 647.1 |
+| slow_1p08V_125C | mci-mco | mci fall | mco fall | 778.2 |
+| slow_1p08V_125C | block | b[0] fall | s[7] rise | 1708.8 |
+| slow_1p08V_125C | block | b[0] fall | s[6] fall | 1563.7 |
+| fast_1p32V_m40C | ci-co | ci rise | co rise | 478.9 |
+| fast_1p32V_m40C | ci-co | ci fall | co fall | 488.0 |
+| fast_1p32V_m40C | mci-mco | mci rise | mco rise | 272.5 |
+| fast_1p32V_m40C | mci-mco | mci fall | mco fall | 311.9 |
+| fast_1p32V_m40C | block | b[0] fall | s[7] rise | 694.4 |
+| fast_1p32V_m40C | block | b[0] fall | s[6] fall | 632.8 |
