@@ -255,11 +255,74 @@ def table(rows):
     return "\n".join(lines) + "\n"
 
 
+def read_table(text):
+    """Rows of a table that table() wrote."""
+    lines = [line for line in text.splitlines() if line.startswith("|")]
+    if len(lines) < 2:
+        raise SweepError("no table")
+    columns = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(columns):
+            raise SweepError(f"{len(cells)} cells where {len(columns)} were expected: {line}")
+        row = {}
+        for column, cell in zip(columns, cells):
+            try:
+                row[column] = cell if column == "sizing" else float(cell)
+            except ValueError:
+                raise SweepError(f"cannot read '{cell}' in column {column}") from None
+        rows.append(row)
+    return rows
+
+
+def devices(name):
+    """Ripple, generate and sum widths of a sizing, as NMOS/PMOS per finger x fingers."""
+    size = sizing(SIZINGS[name])
+    generate = size.generate
+    pair = lambda n, p, f=1: f"{n:g}/{p:g} x{f}"
+    return (pair(size.carry_n, size.carry_p, size.carry_fingers),
+            "as ripple" if not size.split_carry else pair(*generate),
+            pair(size.sum_n, size.sum_p) + ("" if not size.split_sum else f", pairs 6, 9, 12 {pair(*size.sum_carry)}"))
+
+
+def rst(rows):
+    """The table of doc/cells.rst."""
+    header = ["Sizing", "Ripple pairs", "Generate pairs", "Sum stage", "Width (um)", "Carry-slew ratio",
+              "S load growth, jumper (%)", "typ rise / fall (ps)", "slow rise / fall (ps)", "Energy ratio",
+              "Operand to S7, typ rise / fall (ps)", "STA worst, routed (ps)", "STA over ngspice"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - " + "\n     - ".join(header)]
+    for row in rows:
+        cells = [row["sizing"], *devices(row["sizing"]), f"{row['width_um']:.2f}", f"{row['carry_slew_ratio']:.2f}",
+                 f"{row['s_carry_load_pct']:.0f}, {row['s_jumper_pct']:.0f}",
+                 f"{row['typ_alt8_stage_rise_max_ps']:.1f} / {row['typ_alt8_stage_fall_max_ps']:.1f}",
+                 f"{row['slow_alt8_stage_rise_max_ps']:.1f} / {row['slow_alt8_stage_fall_max_ps']:.1f}",
+                 f"{row['typ_alt8_energy_ratio']:.2f}",
+                 f"{row['typ_alt8_operand_to_s7_rise_ps']:.0f} / {row['typ_alt8_operand_to_s7_fall_ps']:.0f}",
+                 f"{row['alt8_sta_worst_ps']:.0f}",
+                 f"{row['alt8_sta_over_sim_min']:.2f} to {row['alt8_sta_over_sim_max']:.2f}"]
+        lines.append("   * - " + "\n     - ".join(cells))
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/sweep_layout.py")
     parser.add_argument("--out", default="build/sweep_layout")
+    parser.add_argument("--rst", nargs="+", metavar="TABLE", help="write the table of doc/cells.rst from the "
+                        "table.md of earlier runs, in sizing order, and run nothing")
     parser.add_argument("names", nargs="*", help=f"sizings (default: all of {', '.join(SIZINGS)})")
     args = parser.parse_args(argv)
+    if args.rst:
+        try:
+            found = {row["sizing"]: row for path in args.rst for row in read_table(Path(path).read_text())}
+            unknown = sorted(set(found) - set(SIZINGS))
+            if unknown:
+                raise SweepError(f"unknown sizing {', '.join(unknown)} in the tables")
+        except (SweepError, OSError) as error:
+            print(f"sweep: {error}", file=sys.stderr)
+            return 1
+        print(rst([found[name] for name in SIZINGS if name in found]), end="")
+        return 0
     out = Path(args.out).resolve()
     unknown = sorted(set(args.names) - set(SIZINGS))
     if unknown:

@@ -535,12 +535,7 @@ def bench_main(argv=None):
     parser.add_argument("--folder", default=environment.get("SIGNOFF_DIR", "build/block_timing"))
     args = parser.parse_args(argv)
 
-    if args.netlist:
-        paths = args.netlist
-    elif environment.get("SIGNOFF_NETLIST"):
-        paths = [environment["SIGNOFF_NETLIST"]]
-    else:
-        paths = [f"build/extracted/{cell}.spice" for cell in chain.SLICES.values()]
+    paths = chain.netlist_paths(args.netlist)
     try:
         found = {corner.name: (corner, liberty) for corner, liberty in corners()}
         if args.corner not in found:

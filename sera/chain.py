@@ -484,6 +484,15 @@ def measure(netlist, cells=SLICES, corner=Corner(), folder="build/chain", header
     return figures
 
 
+def netlist_paths(given=None):
+    """The slices' netlists: those given, else $SIGNOFF_NETLIST, else the extracted netlists of the build."""
+    if given:
+        return given
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return [os.environ["SIGNOFF_NETLIST"]]
+    return [f"build/extracted/{cell}.spice" for cell in SLICES.values()]
+
+
 def main(argv=None):
     environment = os.environ
     parser = argparse.ArgumentParser(prog="python3 -m sera.chain")
@@ -497,12 +506,7 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, help="ngspice runs at once (default: one for each core)")
     args = parser.parse_args(argv)
 
-    if args.netlist:
-        paths = args.netlist
-    elif environment.get("SIGNOFF_NETLIST"):
-        paths = [environment["SIGNOFF_NETLIST"]]
-    else:
-        paths = [f"build/extracted/{cell}.spice" for cell in SLICES.values()]
+    paths = netlist_paths(args.netlist)
     corner = Corner(args.corner, args.process, args.vdd, args.temp)
     try:
         netlist = "".join(Path(path).read_text() for path in paths)

@@ -1,5 +1,3 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -333,18 +331,6 @@ def test_path_delay_without_the_start_net_fails():
 
 
 # adder bench: simulation against the chain bench
-
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    """The slices' extracted netlists, built and extracted as make test does where they are missing."""
-    paths = [REPO / "build" / "extracted" / f"{cell}.spice" for cell in chain.SLICES.values()]
-    if not all(path.is_file() for path in paths):
-        logs = tmp_path_factory.mktemp("extract")
-        subprocess.run([sys.executable, "-m", "sera", "build"], cwd=REPO, check=True)
-        subprocess.run(["signoff", "extract", "signoff/sera.toml", *chain.SLICES.values(), "--out", str(logs)],
-                       cwd=REPO, check=True)
-    return "".join(path.read_text() for path in paths)
-
 
 def test_pair_simulation_matches_the_chain_bench(tmp_path, extracted):
     # ci rising with a = 1 and b = 0 in every bit is the chain bench's first delay window, so the two runs must

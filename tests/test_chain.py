@@ -1,7 +1,5 @@
 import re
 import shutil
-import subprocess
-import sys
 from itertools import product
 from pathlib import Path
 
@@ -45,18 +43,6 @@ def run_case(folder, name):
     shutil.copy(CASES / name, folder / name)
     spice.run(folder / name)
     return printed((folder / name).with_suffix(".log").read_text())
-
-
-@pytest.fixture(scope="session")
-def extracted(tmp_path_factory):
-    """The slices' extracted netlists, built and extracted as make test does where they are missing."""
-    paths = [REPO / "build" / "extracted" / f"{cell}.spice" for cell in chain.SLICES.values()]
-    if not all(path.is_file() for path in paths):
-        logs = tmp_path_factory.mktemp("extract")
-        subprocess.run([sys.executable, "-m", "sera", "build"], cwd=REPO, check=True)
-        subprocess.run(["signoff", "extract", "signoff/sera.toml", *chain.SLICES.values(), "--out", str(logs)],
-                       cwd=REPO, check=True)
-    return "".join(path.read_text() for path in paths)
 
 
 # failed runs
