@@ -2,6 +2,7 @@
 set out $env(TIMING_DIR)
 set corner $env(TIMING_CORNER)
 set rules $env(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
+source [file join [file dirname [info script]] parasitics.tcl]
 file mkdir $out
 set paths [open $out/paths.txt w]
 puts $paths "parasitics openrcx [file tail $rules]"
@@ -73,16 +74,7 @@ foreach port $outputs {
 }
 
 # routed parasitics
-extract_parasitics -ext_model_file $rules
-write_spef $out/sera_routed.spef
-read_spef -corner $corner $out/sera_routed.spef
-sta::redirect_string_begin
-report_parasitic_annotation
-set annotation [sta::redirect_string_end]
-if {![regexp {Found 0 unannotated drivers} $annotation] ||
-    ![regexp {Found 0 partially unannotated drivers} $annotation]} {
-  error "adder: the spef leaves drivers unannotated\n$annotation"
-}
+routed_parasitics $rules $out/sera_routed.spef [list $corner] adder
 
 # every output with wires
 record routed outputs $outputs

@@ -5,6 +5,7 @@ set out $env(TIMING_DIR)
 set corners $env(TIMING_CORNERS)
 set load $env(TIMING_LOAD)
 set rules $env(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
+source [file join [file dirname [info script]] parasitics.tcl]
 file mkdir $out
 set paths [open $out/paths.txt w]
 puts $paths "parasitics openrcx [file tail $rules]"
@@ -105,18 +106,7 @@ hold 1
 carry_paths unwired
 
 # routed parasitics
-extract_parasitics -ext_model_file $rules
-write_spef $out/sera_routed.spef
-foreach {name liberty rise fall} $corners {
-  read_spef -corner $name $out/sera_routed.spef
-}
-sta::redirect_string_begin
-report_parasitic_annotation
-set annotation [sta::redirect_string_end]
-if {![regexp {Found 0 unannotated drivers} $annotation] ||
-    ![regexp {Found 0 partially unannotated drivers} $annotation]} {
-  error "timing: the spef leaves drivers unannotated\n$annotation"
-}
+routed_parasitics $rules $out/sera_routed.spef [lmap {name liberty rise fall} $corners {set name}] timing
 
 # carry paths with wires
 carry_paths held
