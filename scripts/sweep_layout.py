@@ -169,7 +169,11 @@ def point(name, changes, out):
 
     row = {"sizing": name, "width_um": build.default_pitch(size=size)}
     row |= spot_figures(folder, name)
-    row |= path_figures(folder, name)
+    # a block that cannot be placed or timed at this sizing leaves its columns failed, and the run fails at the end
+    try:
+        row |= path_figures(folder, name)
+    except SweepError as error:
+        row |= {figure: None for figure in PATH_FIGURES} | {"failed": str(error).splitlines()[-1]}
     for label, corner in CORNERS.items():
         figures = chain.measure(netlist, chain.SLICES, corner, folder / "chain" / label)
         for figure in FIGURES:
@@ -250,8 +254,8 @@ def table(rows):
                + [f"{label}_{figure}" for label in CORNERS for figure in FIGURES])
     lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for row in rows:
-        lines.append("| " + " | ".join(f"{row[c]:.4g}" if isinstance(row[c], float) else str(row[c])
-                                       for c in columns) + " |")
+        lines.append("| " + " | ".join(f"{row[c]:.4g}" if isinstance(row[c], float) else
+                                       "failed" if row[c] is None else str(row[c]) for c in columns) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -269,7 +273,7 @@ def read_table(text):
         row = {}
         for column, cell in zip(columns, cells):
             try:
-                row[column] = cell if column == "sizing" else float(cell)
+                row[column] = cell if column == "sizing" else None if cell == "failed" else float(cell)
             except ValueError:
                 raise SweepError(f"cannot read '{cell}' in column {column}") from None
         rows.append(row)
@@ -299,7 +303,8 @@ def rst(rows):
                  f"{row['slow_alt8_stage_rise_max_ps']:.1f} / {row['slow_alt8_stage_fall_max_ps']:.1f}",
                  f"{row['typ_alt8_energy_ratio']:.2f}",
                  f"{row['typ_alt8_operand_to_s7_rise_ps']:.0f} / {row['typ_alt8_operand_to_s7_fall_ps']:.0f}",
-                 f"{row['alt8_sta_worst_ps']:.0f}",
+                 "failed" if row["alt8_sta_worst_ps"] is None else f"{row['alt8_sta_worst_ps']:.0f}",
+                 "failed" if row["alt8_sta_over_sim_min"] is None else
                  f"{row['alt8_sta_over_sim_min']:.2f} to {row['alt8_sta_over_sim_max']:.2f}"]
         lines.append("   * - " + "\n     - ".join(cells))
     return "\n".join(lines) + "\n"
@@ -336,12 +341,17 @@ def main(argv=None):
         except (SweepError, chain.ChainError, spice.SpiceError, OSError) as error:
             print(f"sweep: {error}", file=sys.stderr)
             failed.append(name)
+            continue
+        if "failed" in rows[-1]:
+            print(f"sweep: {name}: the block-timing bench failed: {rows[-1]['failed']}", file=sys.stderr)
+            failed.append(name)
     out.mkdir(parents=True, exist_ok=True)
     text = table(rows)
     (out / "table.md").write_text(text)
     print(text, end="")
     if failed:
-        print(f"sweep: {len(failed)} of {len(failed) + len(rows)} sizings failed: {', '.join(failed)}", file=sys.stderr)
+        print(f"sweep: {len(failed)} of {len(args.names or SIZINGS)} sizings failed: {', '.join(failed)}",
+              file=sys.stderr)
         return 1
     return 0
 

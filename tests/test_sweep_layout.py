@@ -137,3 +137,23 @@ def test_a_failed_sizing_is_named_and_the_others_still_run(sweep, monkeypatch, t
     assert "1 of 3 sizings failed: small_sum" in captured.err
     table = (tmp_path / "table.md").read_text()
     assert "| first |" in table and "| wide_carry |" in table and "small_sum" not in table
+
+
+def test_a_block_that_fails_leaves_its_columns_failed(sweep, monkeypatch, tmp_path, capsys):
+    def copy(folder):
+        (folder / "build" / "extracted").mkdir(parents=True)
+        for cell in sweep.CELLS:
+            (folder / "build" / "extracted" / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+
+    def no_block(folder, name):
+        raise sweep.SweepError(f"{name}: openroad failed:\nError: flow.tcl, 44 DPL-0036")
+    monkeypatch.setattr(sweep, "project_copy", copy)
+    monkeypatch.setattr(sweep.subprocess, "run", finished(0))
+    monkeypatch.setattr(sweep, "spot_figures", lambda folder, name: {f: 1.0 for f in sweep.SPOT_FIGURES})
+    monkeypatch.setattr(sweep, "path_figures", no_block)
+    monkeypatch.setattr(sweep.chain, "measure", lambda *args: {f: 2.0 for f in sweep.FIGURES})
+    assert sweep.main(["first", "--out", str(tmp_path)]) == 1
+    assert "first: the block-timing bench failed: Error: flow.tcl, 44 DPL-0036" in capsys.readouterr().err
+    row, = sweep.read_table((tmp_path / "table.md").read_text())
+    assert row["alt8_sta_worst_ps"] is None and row["typ_alt8_stage_rise_max_ps"] == 2.0
+    assert "     - failed" in sweep.rst([row])
