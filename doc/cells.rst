@@ -178,7 +178,7 @@ A new cell is added in ``sera/cells.py`` alone. Its circuit builder fills the de
 Device sizes
 ------------
 
-All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. The sizes are held in the sizing record (``Sizing`` in ``sera/circuits.py``) as widths per finger. The carry path sets the worth of a slice. When A and B differ, the carry ripples through pair 3 (gate C) in series with pair 4 or 5. When A and B are equal, pairs 1 and 2 generate or kill it. All five carry pairs have one width, so the carry stage is one diffusion run and pairs 1 and 3 share the drain strip of the carry output. OpenSTA keeps one slew for each pin and edge, the slowest of all arcs that reach it, so an A or B arc into the carry output that is slower than the carry-input arc sets the input transition of every carry arc after it. With the generate pairs as large as the ripple pairs, those arcs are no slower than the carry-input arc (the carry-slew ratio below). The sum stage is at the least finger, because three of its gates (pairs 6, 9 and 12) load the carry nets, and pairs of another width on those three would need runs of their own and a wider slice. In the mirror slice, pair 14 drives the next slice's carry in and is larger than the other inverters.
+All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. The sizes are held in the sizing record (``Sizing`` in ``sera/circuits.py``) as widths per finger. The carry path sets the worth of a slice. When A and B differ, the carry ripples through pair 3 (gate C) in series with pair 4 or 5. When A and B are equal, pairs 1 and 2 generate or kill it. All five carry pairs have one width, so the carry stage is one diffusion run and pairs 1 and 3 share the drain strip of the carry output. OpenSTA keeps one slew for each pin and edge, the slowest of all arcs that reach it, so an A or B arc into the carry output that is slower than the carry-input arc sets the input transition of every carry arc after it. With the generate pairs as large as the ripple pairs, those arcs are no slower than the carry-input arc (the carry-slew ratio below). Three gates of the sum stage (pairs 6, 9 and 12) load the carry nets, so these pairs are at the least finger, and the other four sum pairs are a little wider, which speeds the sum stage and makes S less sensitive to the carry output's load. The inverters are all 1.00/2.00 um, so the mirror slice's two output inverters share one run and the slice keeps the 14.40 um pitch. Pair 14 of the mirror slice drives the next slice's carry in.
 
 .. list-table::
    :header-rows: 1
@@ -191,15 +191,15 @@ All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. The sizes 
      - 1.48
      - 2.60
      - 1
-   * - sum stage (pairs 6 to 12)
+   * - sum stage on the carry nets (pairs 6, 9, 12)
      - 0.30
      - 0.30
      - 1
-   * - inverters (pair 13; pair 14 of the odd slice)
-     - 0.74
-     - 1.12
+   * - sum stage on A and B (pairs 7, 8, 10, 11)
+     - 0.40
+     - 0.50
      - 1
-   * - carry inverter (pair 14 of the mirror slice)
+   * - inverters (pairs 13 and 14)
      - 1.00
      - 2.00
      - 1
@@ -208,7 +208,9 @@ A drive of N multiplies the finger count of the carry stage and of the inverters
 
 The frame bounds a finger. The NMOS Activ starts at 1.24 um (nmosi.b) and must stay clear of the lower gate contact row, and the PMOS Activ starts above the upper gate contact row and its strips must keep M1.b from the VDD rail. The frame exports the largest fingers (``Frame.finger_limits``), 1.48 um NMOS and 3.65 um PMOS, and ``Frame.check`` refuses a sizing past them or below the least finger of 0.30 um (one contact and its Activ enclosure).
 
-The sizes were chosen by ``scripts/sweep_layout.py``, which builds each sizing in a copy of the project, extracts it with ``signoff extract`` and runs the chain bench (the chain document) at the typical and slow corners. The table is from one run of the script (``.venv/bin/python scripts/sweep_layout.py``) over its list, which then lacked ``one_finger_pmos_2p6_generate_0p74``. Widths are NMOS/PMOS per finger in um, with the finger count after x, and the delays are the largest inner stage of the 8-bit alternating chain by output edge. The energy ratio is against the kit-gate chain of the same run at typ.
+The sizes were chosen by ``scripts/sweep_layout.py``. For each sizing it builds a copy of the project, extracts it with ``signoff extract``, measures the carry-slew ratio (doc/characterisation.rst) and the S delay that the carry load adds on the extracted slices at typ, characterises the three slices at typ, places and routes the routed block with them and runs the block-timing bench on it (doc/block.rst), and runs the chain bench (doc/chain.rst) at the typical and slow corners. Widths are NMOS/PMOS per finger in um, with the finger count after x. The delays are the largest inner stage of the 8-bit alternating chain by output edge, and the energy ratio is against the kit-gate chain of the same run at typ. The S load growth is the largest increase of an S delay of the even and odd slices, at 0.0966 ns and 1 fF on S, from 1 fF to the carry output's max_capacitance, and then from the max_capacitance less the 50 um jumper to the max_capacitance. The operand path is the chain bench's b0 to S7 in ngspice, and the last two columns are the bench's ``alt8_sta_worst_ps`` and the range of its STA over ngspice ratios at typ.
+
+The table was written by ``.venv/bin/python scripts/sweep_layout.py --rst TABLE ...`` from the tables of the runs that made it, which were ``.venv/bin/python scripts/sweep_layout.py --out FOLDER SIZING ...`` over all the sizings in six processes on one 8-core machine. Where the block-timing bench failed, its columns say so. The bench stopped on ``light_generate``, ``least_generate`` and ``one_finger`` because the transition at bit 1's B pin was 35 to 36% slower in STA than in ngspice, past the 25% that it allows, and on ``two_fingers_shared_thin`` because a 17.28 um slice left two of the adder's slices unplaced in the block's rows.
 
 .. list-table::
    :header-rows: 1
@@ -217,128 +219,499 @@ The sizes were chosen by ``scripts/sweep_layout.py``, which builds each sizing i
      - Ripple pairs
      - Generate pairs
      - Sum stage
+     - Inverters
      - Width (um)
+     - Carry-slew ratio
+     - S load growth, jumper (%)
      - typ rise / fall (ps)
      - slow rise / fall (ps)
      - Energy ratio
+     - Operand to S7, typ rise / fall (ps)
+     - STA worst, routed (ps)
+     - STA over ngspice
    * - first
      - 1/2 x1
-     - 1/2 x1
-     - 0.74/1.48
+     - as ripple
+     - 0.74/1.48 x1
+     - 0.74/1.12 x1
      - 12.96
-     - 125.3 / 131.6
-     - 198.6 / 209.1
+     - 0.92
+     - 66, 20
+     - 124.0 / 130.2
+     - 196.5 / 206.3
      - 1.23
+     - 1048 / 1051
+     - 1165
+     - 0.96 to 1.72
    * - small_sum
      - 1/2 x1
-     - 1/2 x1
-     - 0.5/0.5
+     - as ripple
+     - 0.5/0.5 x1
+     - 0.74/1.12 x1
      - 12.96
-     - 106.3 / 114.8
-     - 169.1 / 183.0
+     - 0.92
+     - 63, 22
+     - 105.2 / 113.7
+     - 167.3 / 181.0
      - 0.99
+     - 924 / 972
+     - 1137
+     - 0.99 to 1.24
    * - wide_carry
      - 1.48/2.96 x1
-     - 1.48/2.96 x1
-     - 0.74/1.48, pairs 6, 9, 12 at 0.5/0.5
+     - as ripple
+     - 0.74/1.48 x1, pairs 6, 9, 12 0.5/0.5 x1
+     - 0.74/1.12 x1
      - 14.40
+     - 0.93
+     - 55, 17
      - 90.0 / 95.3
      - 142.9 / 151.0
      - 1.23
+     - 800 / 817
+     - 962
+     - 1.01 to 1.39
    * - two_fingers
      - 1.48/2.96 x2
-     - 1.48/2.96 x2
-     - 0.5/0.74
+     - as ripple
+     - 0.5/0.74 x1
+     - 0.74/1.12 x1
      - 15.84
-     - 81.3 / 86.2
-     - 130.2 / 137.5
-     - 1.73
+     - 0.83
+     - 39, 9
+     - 79.2 / 84.2
+     - 126.0 / 134.3
+     - 1.71
+     - 741 / 747
+     - 866
+     - 1.03 to 1.14
    * - two_fingers_narrow
      - 1.2/2.4 x2
-     - 1.2/2.4 x2
-     - 0.5/0.74
+     - as ripple
+     - 0.5/0.74 x1
+     - 0.74/1.12 x1
      - 15.84
-     - 88.3 / 93.5
-     - 141.4 / 149.5
-     - 1.56
+     - 0.83
+     - 41, 11
+     - 85.6 / 90.9
+     - 136.3 / 145.3
+     - 1.55
+     - 789 / 795
+     - 911
+     - 1.02 to 1.19
    * - light_generate
      - 1.48/2.96 x2
      - 0.74/1.48 x1
-     - 0.5/0.74
+     - 0.5/0.74 x1
+     - 0.74/1.12 x1
      - 15.84
+     - 2.05
+     - 59, 13
      - 63.0 / 64.8
      - 100.1 / 102.8
      - 1.48
+     - 790 / 587
+     - failed
+     - failed
    * - least_generate
      - 1.48/2.96 x2
      - 0.5/0.74 x1
-     - 0.5/0.74
+     - 0.5/0.74 x1
+     - 0.74/1.12 x1
      - 15.84
-     - 63.5 / 64.5
-     - 100.9 / 102.3
-     - 1.47
+     - 3.49
+     - 71, 15
+     - 61.6 / 62.9
+     - 97.9 / 99.7
+     - 1.48
+     - 907 / 571
+     - failed
+     - failed
    * - two_light_fingers
      - 1/1.8 x2
      - 0.5/0.74 x1
-     - 0.5/0.5
+     - 0.5/0.5 x1
+     - 0.74/1.12 x1
      - 15.84
-     - 75.3 / 76.8
-     - 119.9 / 122.7
-     - 1.21
+     - 2.43
+     - 70, 18
+     - 73.3 / 74.3
+     - 116.3 / 118.5
+     - 1.20
+     - 887 / 693
+     - 1544
+     - 1.09 to 3.47
    * - two_lighter_fingers
      - 0.9/1.6 x2
      - 0.5/0.74 x1
-     - 0.5/0.5
+     - 0.5/0.5 x1
+     - 0.74/1.12 x1
      - 15.84
-     - 80.3 / 82.0
-     - 127.9 / 131.1
-     - 1.17
+     - 2.23
+     - 70, 19
+     - 78.0 / 79.2
+     - 123.8 / 126.4
+     - 1.16
+     - 903 / 733
+     - 1545
+     - 1.09 to 3.16
    * - one_finger
      - 1.48/2.96 x1
      - 0.5/0.74 x1
-     - 0.5/0.74
+     - 0.5/0.74 x1
+     - 0.74/1.12 x1
      - 14.40
-     - 88.8 / 90.8
-     - 141.6 / 144.3
-     - 1.24
+     - 2.12
+     - 67, 20
+     - 85.3 / 87.3
+     - 135.9 / 138.9
+     - 1.27
+     - 949 / 767
+     - failed
+     - failed
    * - one_finger_small_sum
      - 1.48/2.96 x1
      - 0.5/0.74 x1
-     - 0.5/0.5
+     - 0.5/0.5 x1
+     - 0.74/1.12 x1
      - 14.40
-     - 86.5 / 89.0
-     - 137.9 / 141.7
-     - 1.20
+     - 2.10
+     - 67, 20
+     - 83.0 / 85.6
+     - 132.2 / 136.3
+     - 1.22
+     - 926 / 783
+     - 1573
+     - 1.09 to 3.11
    * - one_finger_pmos_2p4
      - 1.48/2.4 x1
      - 0.5/0.74 x1
-     - 0.5/0.5
+     - 0.5/0.5 x1
+     - 0.74/1.12 x1
      - 14.40
+     - 1.89
+     - 67, 21
      - 90.5 / 86.5
      - 143.7 / 137.7
      - 1.12
+     - 934 / 807
+     - 1523
+     - 1.09 to 3.04
    * - one_finger_pmos_2p6_generate_0p74
      - 1.48/2.6 x1
      - 0.74/1.12 x1
-     - 0.5/0.5
+     - 0.5/0.5 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
      - 14.40
+     - 1.46
+     - 58, 19
      - 90.0 / 88.8
      - 143.4 / 141.5
      - 1.14
-   * - one_finger_pmos_2p6 (chosen)
+     - 866 / 821
+     - 1283
+     - 1.06 to 2.36
+   * - one_finger_pmos_2p6
      - 1.48/2.6 x1
      - 0.5/0.74 x1
-     - 0.5/0.5
+     - 0.5/0.5 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
      - 14.40
+     - 1.97
+     - 67, 21
      - 87.5 / 86.0
      - 139.1 / 136.9
      - 1.14
+     - 930 / 798
+     - 1540
+     - 1.09 to 3.08
+   * - generate_1p0
+     - 1.48/2.6 x1
+     - 1/1.7 x1
+     - 0.5/0.5 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 14.40
+     - 1.15
+     - 55, 18
+     - 93.6 / 92.8
+     - 149.2 / 147.9
+     - 1.14
+     - 850 / 854
+     - 1132
+     - 1.08 to 1.15
+   * - generate_two_fingers
+     - 1.48/2.6 x1
+     - 0.5/0.85 x2
+     - 0.5/0.5 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 15.84
+     - 1.13
+     - 56, 17
+     - 98.3 / 97.9
+     - 156.3 / 155.9
+     - 1.21
+     - 908 / 898
+     - 1164
+     - 1.08 to 1.14
+   * - generate_1p0_thin_sum
+     - 1.48/2.6 x1
+     - 1/1.7 x1
+     - 0.5/0.5 x1, pairs 6, 9, 12 0.3/0.3 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 15.84
+     - 1.14
+     - 50, 17
+     - 91.0 / 89.8
+     - 145.3 / 143.7
+     - 1.10
+     - 850 / 861
+     - 1165
+     - 1.08 to 1.16
+   * - generate_0p9_thin_sum
+     - 1.48/2.6 x1
+     - 0.9/1.5 x1
+     - 0.5/0.5 x1, pairs 6, 9, 12 0.3/0.3 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 15.84
+     - 1.22
+     - 50, 17
+     - 89.6 / 88.3
+     - 143.0 / 141.1
+     - 1.09
+     - 852 / 848
+     - 1200
+     - 1.09 to 1.18
+   * - shared_carry
+     - 1.48/2.6 x1
+     - as ripple
+     - 0.5/0.5 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 14.40
+     - 0.90
+     - 55, 18
+     - 93.7 / 93.9
+     - 148.5 / 148.7
+     - 1.14
+     - 810 / 862
+     - 1016
+     - 1.01 to 1.15
+   * - shared_carry_light
+     - 1.3/2.3 x1
+     - as ripple
+     - 0.5/0.5 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 14.40
+     - 0.90
+     - 59, 20
+     - 98.5 / 99.5
+     - 156.1 / 158.0
+     - 1.07
+     - 845 / 894
+     - 1053
+     - 1.00 to 1.16
+   * - generate_1p0_thin_all
+     - 1.48/2.6 x1
+     - 1/1.7 x1
+     - 0.3/0.3 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 14.40
+     - 1.14
+     - 49, 17
+     - 89.2 / 88.1
+     - 142.4 / 140.9
+     - 1.06
+     - 840 / 862
+     - 1177
+     - 1.06 to 1.16
+   * - generate_1p0_sum_0p4
+     - 1.48/2.6 x1
+     - 1/1.7 x1
+     - 0.4/0.4 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 14.40
+     - 1.15
+     - 53, 18
+     - 91.4 / 90.4
+     - 145.8 / 144.3
+     - 1.10
+     - 843 / 853
+     - 1143
+     - 1.08 to 1.15
+   * - generate_1p0_sum_0p3_0p4
+     - 1.48/2.6 x1
+     - 1/1.7 x1
+     - 0.3/0.4 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 14.40
+     - 1.14
+     - 49, 17
+     - 90.2 / 88.8
+     - 144.0 / 142.0
+     - 1.07
+     - 850 / 836
+     - 1126
+     - 1.08 to 1.56
+   * - generate_1p1_thin_all
+     - 1.48/2.6 x1
+     - 1.1/1.9 x1
+     - 0.3/0.3 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 14.40
+     - 1.07
+     - 49, 17
+     - 90.2 / 89.5
+     - 144.2 / 143.2
+     - 1.06
+     - 838 / 873
+     - 1147
+     - 1.08 to 1.13
+   * - generate_1p0_thin_pmos_2p4
+     - 1.48/2.4 x1
+     - 1/1.7 x1
+     - 0.3/0.3 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 14.40
+     - 1.13
+     - 51, 18
+     - 92.3 / 88.5
+     - 147.2 / 141.7
+     - 1.04
+     - 850 / 876
+     - 1177
+     - 1.09 to 1.15
+   * - shared_carry_thin_all
+     - 1.48/2.6 x1
+     - as ripple
+     - 0.3/0.3 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 14.40
+     - 0.90
+     - 50, 17
+     - 89.4 / 89.2
+     - 141.7 / 141.6
+     - 1.06
+     - 803 / 871
+     - 1078
+     - 1.02 to 1.20
+   * - shared_carry_thin_pmos_2p4
+     - 1.48/2.4 x1
+     - as ripple
+     - 0.3/0.3 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 14.40
+     - 0.89
+     - 51, 18
+     - 92.4 / 88.8
+     - 146.3 / 141.2
+     - 1.04
+     - 810 / 881
+     - 1092
+     - 1.02 to 1.21
+   * - generate_1p2_thin_all
+     - 1.48/2.6 x1
+     - 1.2/2.1 x1
+     - 0.3/0.3 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 14.40
+     - 1.02
+     - 49, 17
+     - 91.7 / 91.2
+     - 146.5 / 145.8
+     - 1.07
+     - 841 / 886
+     - 1126
+     - 1.06 to 1.14
+   * - two_fingers_generate_1p0_thin
+     - 1/1.8 x2
+     - 1/1.7 x1
+     - 0.3/0.3 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 15.84
+     - 1.37
+     - 47, 14
+     - 74.8 / 76.1
+     - 119.0 / 121.7
+     - 1.13
+     - 765 / 747
+     - 1146
+     - 1.03 to 1.24
+   * - two_fingers_shared_thin
+     - 1/1.8 x2
+     - as ripple
+     - 0.3/0.3 x1
+     - 0.74/1.12 x1, mirror pair 14 1/2 x1
+     - 17.28
+     - 0.84
+     - 37, 12
+     - 90.1 / 93.6
+     - 144.3 / 150.2
+     - 1.32
+     - 854 / 933
+     - failed
+     - failed
+   * - shared_split_sum
+     - 1.48/2.6 x1
+     - as ripple
+     - 0.5/0.5 x1, pairs 6, 9, 12 0.3/0.3 x1
+     - 0.74/1.12 x1
+     - 14.40
+     - 0.92
+     - 53, 18
+     - 90.0 / 89.8
+     - 142.9 / 142.7
+     - 1.07
+     - 792 / 838
+     - 1031
+     - 1.03 to 1.10
+   * - shared_split_sum_0p4
+     - 1.48/2.6 x1
+     - as ripple
+     - 0.4/0.5 x1, pairs 6, 9, 12 0.3/0.3 x1
+     - 0.74/1.12 x1
+     - 14.40
+     - 0.92
+     - 51, 18
+     - 90.0 / 89.7
+     - 142.8 / 142.6
+     - 1.06
+     - 796 / 840
+     - 1027
+     - 1.03 to 1.10
+   * - shared_split_sum_wide_inverters
+     - 1.48/2.6 x1
+     - as ripple
+     - 0.4/0.5 x1, pairs 6, 9, 12 0.3/0.3 x1
+     - 1/2 x1
+     - 14.40
+     - 0.90
+     - 49, 17
+     - 89.7 / 89.6
+     - 142.4 / 142.3
+     - 1.09
+     - 803 / 851
+     - 1033
+     - 1.02 to 1.10
+   * - shared_split_sum_inverters_0p74_1p5
+     - 1.48/2.6 x1
+     - as ripple
+     - 0.4/0.5 x1, pairs 6, 9, 12 0.3/0.3 x1
+     - 0.74/1.5 x1
+     - 14.40
+     - 0.90
+     - 51, 17
+     - 89.9 / 89.8
+     - 142.6 / 142.6
+     - 1.08
+     - 797 / 840
+     - 1024
+     - 1.02 to 1.10
 
-The sizing ``one_finger_pmos_2p6_generate_0p74`` was run alone (``.venv/bin/python scripts/sweep_layout.py one_finger_pmos_2p6_generate_0p74``) after the others. The chosen sizing also has the mirror slice's wider carry inverter (1.00/2.00 um), which only the mirror chain sees.
+The chosen sizing is ``shared_split_sum_wide_inverters``.
 
-The rows read as follows. Only 15.84 um with the second carry finger met both delay targets while pairs 1 and 2 were as large as the ripple pairs, and it cost 1.73 times the kit chain's energy. Pairs 1 and 2 are off the ripple path, and shrinking them took 18 to 22 ps a stage and 15% of the energy off the two-finger slice. The rest of the energy follows the size of the ripple pairs. A single finger of 1.48/2.6 um with the least generate pairs and sum stage meets all three rows at 14.40 um, one site more than the first sizing, and that site holds the carry stage's second run and the mirror slice's split inverters. A second site (two_lighter_fingers) would buy 4 to 7 ps at typ and 6 to 11 ps at slow for 2.5% more energy. The chosen sizing meets 90 ps at typ with 2.5 ps to spare, and a larger generate pair (0.74/1.12 um) already puts it over.
+The rows read as follows. With generate pairs of 0.50/0.74 um, as in the sizings of the first release, an A or B arc into the carry output left an edge 1.9 to 3.5 times slower than the carry-input arc, and OpenSTA timed every later carry arc with it. The block's worst path then came out at 1.52 to 1.57 ns, and the STA over ngspice ratio reached 3.0 to 3.5. The merged non-unate S arcs (doc/characterisation.rst) account for the largest of these ratios. Generate pairs of 1.0/1.7 um bring the ratio to 1.14 but cost 6 to 7 ps a stage, so they meet 90 ps only with a sum stage of 0.30 um. Generate pairs as large as the ripple pairs share the carry output's drain strip with pair 3 in one run, bring the ratio to 0.90 and shorten the operand path, and with the sum pairs on the carry nets at 0.30 um they meet every chain row. Wider sum pairs on A and B (0.40/0.50 um) then lower the STA over ngspice ratio from 1.20 to 1.10 at s[0] for 0.3 to 0.6 ps a stage, and inverters of 1.00/2.00 um keep the mirror slice's carry inverter in one run with its S inverter within the 14.40 um pitch.
 
-The small generate pairs make the generate and kill paths slow into a heavy load. A rising A with B = 1 and CI = 0 reaches S of the even slice in 358 ps at typ with 1 fF on CON, against 192 ps on the first layout (bench ``even_s_carry_load``), because CON then falls through pairs 1 and 2 alone.
+Only the two-finger sizings with the generate pairs at the ripple pairs' size meet the 910 ps of ``adder8_sta_worst_typ`` (866 ps) or come within 1 ps of it (911 ps), at 15.84 um and with 1.71 and 1.55 times the kit chain's energy against the 1.2 of ``chain_energy_ratio``. No sizing tried meets both.
+
 Layout
 ------
 
@@ -352,11 +725,11 @@ The NMOS devices form the lower row, in the iso p-well, and the PMOS devices the
    * - carry stage
      - 2, 1, 3, 4, 5 (gates B A C A B)
    * - sum stage
-     - 8, 7, 6, 9, 12, 11, 10 (gates A B C COB C B A)
+     - 8, 7 (gates A B), then 6, 9, 12 (gates C COB C), then 10, 11 (gates A B)
    * - inverters
-     - 13, 14 in one run (odd slice), 13 and 14 apart (mirror slice, whose pair 14 is wider), 13 alone (even slice)
+     - 13, 14 in one run (mirror and odd slices), 13 alone (even slice)
 
-Pairs of other widths cannot share diffusion. The carry stage is one run because its five pairs have one width, and a sizing whose generate pairs differ from the ripple pairs splits it in two (2, 1 and 3, 4, 5). The sum run places the three gates on the carry nets (6, 9 and 12) side by side. The mirror slice places the carry run, the sum run and the inverters from left to right, the even slice the same with its one inverter, and the odd slice its input inverters first.
+Pairs of other widths cannot share diffusion. The carry stage is one run because its five pairs have one width, and a sizing whose generate pairs differ from the ripple pairs splits it in two (2, 1 and 3, 4, 5). The sum stage forms three runs because its pairs on the carry nets are narrower than the others, and the middle run holds the three gates on the carry nets (6, 9 and 12) side by side. A sizing with one sum width makes it one run (8, 7, 6, 9, 12, 11, 10). The mirror slice places the carry run, the sum runs and the inverters from left to right, the even slice the same with its one inverter, and the odd slice its input inverters first.
 
 Every device is drawn by the kit's Magic device generator, without gate contacts and without vias, and neighbouring legs of a run overlap on their shared strip. The layout joins each NMOS gate to its PMOS gate in poly across the well edge and puts one poly contact on it at the height of Metal3 row 7 or 8, in turn along the row, with Metal1 to a Via1 on one of the two columns beside the gate. Source and drain strips are on Metal1. A strip on VSS or VDD runs on Metal1 straight to its rail, and every other strip reaches a Metal2 column through a Via1. The signal nets are then wired on Metal2 columns and Metal3 rows by the generator's grid router (``sera/router.py``), which keeps one free node between two nets on a track.
 

@@ -75,6 +75,10 @@ SIZINGS = {
     "generate_1p2_thin_all": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, carry_inverter_n=1.0, carry_inverter_p=2.0, generate_n=1.2, generate_p=2.1, generate_fingers=1, sum_n=0.3, sum_p=0.3),
     "two_fingers_generate_1p0_thin": dict(carry_inverter_n=1.0, carry_inverter_p=2.0, carry_n=1.0, carry_p=1.8, carry_fingers=2, generate_n=1.0, generate_p=1.7, generate_fingers=1, sum_n=0.3, sum_p=0.3),
     "two_fingers_shared_thin": dict(carry_inverter_n=1.0, carry_inverter_p=2.0, carry_n=1.0, carry_p=1.8, carry_fingers=2, sum_n=0.3, sum_p=0.3),
+    "shared_split_sum": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, sum_n=0.5, sum_p=0.5, sum_carry_n=0.3, sum_carry_p=0.3),
+    "shared_split_sum_0p4": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, sum_n=0.4, sum_p=0.5, sum_carry_n=0.3, sum_carry_p=0.3),
+    "shared_split_sum_wide_inverters": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, sum_n=0.4, sum_p=0.5, sum_carry_n=0.3, sum_carry_p=0.3, inverter_n=1.0, inverter_p=2.0),
+    "shared_split_sum_inverters_0p74_1p5": dict(carry_n=1.48, carry_p=2.6, carry_fingers=1, sum_n=0.4, sum_p=0.5, sum_carry_n=0.3, sum_carry_p=0.3, inverter_n=0.74, inverter_p=1.5),
 }
 FIGURES = ("alt8_stage_rise_max_ps", "alt8_stage_fall_max_ps", "alt8_energy_fj", "alt8_energy_ratio",
            "mirror8_stage_rise_max_ps", "mirror8_stage_fall_max_ps", "alt8_operand_to_s7_rise_ps",
@@ -285,14 +289,17 @@ def devices(name):
     size = sizing(SIZINGS[name])
     generate = size.generate
     pair = lambda n, p, f=1: f"{n:g}/{p:g} x{f}"
+    carry_inverter = size.carry_inverter
     return (pair(size.carry_n, size.carry_p, size.carry_fingers),
             "as ripple" if not size.split_carry else pair(*generate),
-            pair(size.sum_n, size.sum_p) + ("" if not size.split_sum else f", pairs 6, 9, 12 {pair(*size.sum_carry)}"))
+            pair(size.sum_n, size.sum_p) + ("" if not size.split_sum else f", pairs 6, 9, 12 {pair(*size.sum_carry)}"),
+            pair(size.inverter_n, size.inverter_p) + (
+                "" if carry_inverter == (size.inverter_n, size.inverter_p) else f", mirror pair 14 {pair(*carry_inverter)}"))
 
 
 def rst(rows):
     """The table of doc/cells.rst."""
-    header = ["Sizing", "Ripple pairs", "Generate pairs", "Sum stage", "Width (um)", "Carry-slew ratio",
+    header = ["Sizing", "Ripple pairs", "Generate pairs", "Sum stage", "Inverters", "Width (um)", "Carry-slew ratio",
               "S load growth, jumper (%)", "typ rise / fall (ps)", "slow rise / fall (ps)", "Energy ratio",
               "Operand to S7, typ rise / fall (ps)", "STA worst, routed (ps)", "STA over ngspice"]
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - " + "\n     - ".join(header)]

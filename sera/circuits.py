@@ -61,16 +61,16 @@ class Sizing:
     generate_p: float = None
     generate_fingers: int = None
     # pairs 7, 8, 10 and 11, driven by A and B
-    sum_n: float = 0.3
-    sum_p: float = 0.3
+    sum_n: float = 0.4
+    sum_p: float = 0.5
     # pairs 6, 9 and 12, whose gates load the carry nets; default as the other sum pairs
-    sum_carry_n: float = None
-    sum_carry_p: float = None
-    inverter_n: float = 0.74
-    inverter_p: float = 1.12
+    sum_carry_n: float = 0.3
+    sum_carry_p: float = 0.3
+    inverter_n: float = 1.0
+    inverter_p: float = 2.0
     # pair 14 of the mirror slice, which drives the next slice's carry in; default as the other inverters
-    carry_inverter_n: float = 1.0
-    carry_inverter_p: float = 2.0
+    carry_inverter_n: float = None
+    carry_inverter_p: float = None
 
     @property
     def generate(self):

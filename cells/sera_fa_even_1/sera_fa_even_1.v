@@ -17,12 +17,12 @@ module sera_fa_even_1 (A, B, CI, S, CON, VDD, VSS, VNW, VPW);
 
   specify
     // sera_typ_1p20V_25C tables at input transition 0.3294 ns
-    // load S 64.80 fF with CON at 19.89 fF, CON 4.30 fF
-    (A => S) = (0.609, 0.705);
-    (B => S) = (0.595, 0.727);
-    (CI => S) = (0.599, 0.709);
-    (A => CON) = (0.150, 0.144);
-    (B => CON) = (0.145, 0.141);
-    (CI => CON) = (0.138, 0.134);
+    // load S 64.80 fF with CON at 20.00 fF, CON 4.32 fF
+    (A => S) = (0.551, 0.679);
+    (B => S) = (0.532, 0.659);
+    (CI => S) = (0.527, 0.631);
+    (A => CON) = (0.149, 0.145);
+    (B => CON) = (0.143, 0.138);
+    (CI => CON) = (0.139, 0.134);
   endspecify
 endmodule

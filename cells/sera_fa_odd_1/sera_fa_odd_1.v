@@ -17,12 +17,12 @@ module sera_fa_odd_1 (A, B, CIN, S, CO, VDD, VSS, VNW, VPW);
 
   specify
     // sera_typ_1p20V_25C tables at input transition 0.3294 ns
-    // load S 11.71 fF with CO at 19.89 fF, CO 4.30 fF
-    (A => S) = (0.776, 0.543);
-    (B => S) = (0.808, 0.563);
-    (CIN => S) = (0.685, 0.447);
-    (A => CO) = (0.261, 0.270);
-    (B => CO) = (0.279, 0.287);
-    (CIN => CO) = (0.137, 0.132);
+    // load S 15.90 fF with CO at 20.00 fF, CO 4.32 fF
+    (A => S) = (0.744, 0.570);
+    (B => S) = (0.754, 0.579);
+    (CIN => S) = (0.647, 0.478);
+    (A => CO) = (0.237, 0.218);
+    (B => CO) = (0.241, 0.217);
+    (CIN => CO) = (0.138, 0.133);
   endspecify
 endmodule

@@ -6,8 +6,8 @@ The parasitics are extracted by OpenRCX with the platform's `rcx_patterns.rules`
 
 | Corner | Rise (ps) | Fall (ps) |
 | --- | --- | --- |
-| typ_1p20V_25C | 44.5 | 31.3 |
-| slow_1p08V_125C | 66.0 | 50.0 |
+| typ_1p20V_25C | 44.5 | 31.2 |
+| slow_1p08V_125C | 65.9 | 50.0 |
 | fast_1p32V_m40C | 29.8 | 22.5 |
 
 ## Carry paths against the chain bench
@@ -16,38 +16,38 @@ STA with a = ma = 1 and b = mb = 0 and the operand arcs of the carry outputs dis
 
 | Corner | Path | Edge | STA (ps) | STA, no wires (ps) | Simulated (ps) | Difference (ps) | Difference (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | ci-co | rise | 715.6 | 672.3 | 664.5 | +51.1 | +7.7 |
-| typ_1p20V_25C | ci-co | fall | 731.7 | 687.7 | 682.0 | +49.7 | +7.3 |
-| typ_1p20V_25C | mci-mco | rise | 404.3 | 396.1 | 397.3 | +7.0 | +1.8 |
-| typ_1p20V_25C | mci-mco | fall | 487.6 | 477.7 | 462.7 | +24.9 | +5.4 |
-| slow_1p08V_125C | ci-co | rise | 1131.0 | 1060.0 | 1058.7 | +72.3 | +6.8 |
-| slow_1p08V_125C | ci-co | fall | 1152.4 | 1080.6 | 1084.4 | +68.0 | +6.3 |
-| slow_1p08V_125C | mci-mco | rise | 647.1 | 634.6 | 638.8 | +8.3 | +1.3 |
-| slow_1p08V_125C | mci-mco | fall | 778.2 | 762.6 | 740.5 | +37.7 | +5.1 |
-| fast_1p32V_m40C | ci-co | rise | 478.8 | 448.0 | 437.5 | +41.3 | +9.4 |
-| fast_1p32V_m40C | ci-co | fall | 485.1 | 453.9 | 450.0 | +35.1 | +7.8 |
-| fast_1p32V_m40C | mci-mco | rise | 272.5 | 266.6 | 263.6 | +8.9 | +3.4 |
-| fast_1p32V_m40C | mci-mco | fall | 311.9 | 305.2 | 299.4 | +12.5 | +4.2 |
+| typ_1p20V_25C | ci-co | rise | 720.8 | 678.6 | 669.0 | +51.8 | +7.7 |
+| typ_1p20V_25C | ci-co | fall | 736.3 | 693.6 | 686.5 | +49.8 | +7.3 |
+| typ_1p20V_25C | mci-mco | rise | 405.3 | 397.0 | 397.4 | +7.9 | +2.0 |
+| typ_1p20V_25C | mci-mco | fall | 488.9 | 478.9 | 463.5 | +25.4 | +5.5 |
+| slow_1p08V_125C | ci-co | rise | 1139.1 | 1069.9 | 1065.9 | +73.2 | +6.9 |
+| slow_1p08V_125C | ci-co | fall | 1159.9 | 1090.2 | 1091.3 | +68.6 | +6.3 |
+| slow_1p08V_125C | mci-mco | rise | 648.7 | 636.1 | 639.2 | +9.5 | +1.5 |
+| slow_1p08V_125C | mci-mco | fall | 780.2 | 764.5 | 741.7 | +38.5 | +5.2 |
+| fast_1p32V_m40C | ci-co | rise | 483.1 | 452.8 | 440.5 | +42.6 | +9.7 |
+| fast_1p32V_m40C | ci-co | fall | 488.8 | 458.3 | 453.0 | +35.8 | +7.9 |
+| fast_1p32V_m40C | mci-mco | rise | 273.2 | 267.3 | 263.6 | +9.6 | +3.6 |
+| fast_1p32V_m40C | mci-mco | fall | 312.7 | 305.9 | 299.7 | +13.0 | +4.3 |
 
 ## Worst paths with every input switching
 
 | Corner | Path | From | To | Delay (ps) |
 | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | ci-co | ci rise | co rise | 715.6 |
-| typ_1p20V_25C | ci-co | ci fall | co fall | 739.7 |
-| typ_1p20V_25C | mci-mco | mci rise | mco rise | 404.3 |
-| typ_1p20V_25C | mci-mco | mci fall | mco fall | 487.6 |
-| typ_1p20V_25C | block | b[0] fall | s[7] rise | 1065.5 |
-| typ_1p20V_25C | block | b[0] fall | s[6] fall | 976.6 |
-| slow_1p08V_125C | ci-co | ci rise | co rise | 1131.5 |
-| slow_1p08V_125C | ci-co | ci fall | co fall | 1162.6 |
-| slow_1p08V_125C | mci-mco | mci rise | mco rise | 647.1 |
-| slow_1p08V_125C | mci-mco | mci fall | mco fall | 778.2 |
-| slow_1p08V_125C | block | b[0] fall | s[7] rise | 1708.8 |
-| slow_1p08V_125C | block | b[0] fall | s[6] fall | 1563.7 |
-| fast_1p32V_m40C | ci-co | ci rise | co rise | 478.9 |
-| fast_1p32V_m40C | ci-co | ci fall | co fall | 488.0 |
-| fast_1p32V_m40C | mci-mco | mci rise | mco rise | 272.5 |
-| fast_1p32V_m40C | mci-mco | mci fall | mco fall | 311.9 |
-| fast_1p32V_m40C | block | b[0] fall | s[7] rise | 694.4 |
-| fast_1p32V_m40C | block | b[0] fall | s[6] fall | 632.8 |
+| typ_1p20V_25C | ci-co | ci rise | co rise | 720.8 |
+| typ_1p20V_25C | ci-co | ci fall | co fall | 738.0 |
+| typ_1p20V_25C | mci-mco | mci rise | mco rise | 405.3 |
+| typ_1p20V_25C | mci-mco | mci fall | mco fall | 488.9 |
+| typ_1p20V_25C | block | a[0] fall | s[7] rise | 1021.4 |
+| typ_1p20V_25C | block | a[0] fall | s[7] fall | 960.9 |
+| slow_1p08V_125C | ci-co | ci rise | co rise | 1139.8 |
+| slow_1p08V_125C | ci-co | ci fall | co fall | 1159.9 |
+| slow_1p08V_125C | mci-mco | mci rise | mco rise | 648.7 |
+| slow_1p08V_125C | mci-mco | mci fall | mco fall | 780.2 |
+| slow_1p08V_125C | block | b[0] fall | s[7] rise | 1626.2 |
+| slow_1p08V_125C | block | b[0] fall | s[7] fall | 1530.8 |
+| fast_1p32V_m40C | ci-co | ci rise | co rise | 483.2 |
+| fast_1p32V_m40C | ci-co | ci fall | co fall | 488.8 |
+| fast_1p32V_m40C | mci-mco | mci rise | mco rise | 273.2 |
+| fast_1p32V_m40C | mci-mco | mci fall | mco fall | 312.7 |
+| fast_1p32V_m40C | block | a[0] fall | s[7] rise | 667.9 |
+| fast_1p32V_m40C | block | a[0] rise | s[6] fall | 629.7 |
