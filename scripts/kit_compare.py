@@ -44,6 +44,15 @@ def interpolate(group, slew, load, carry=None):
             + corners[3] * u * v)
 
 
+def own_arcs(library, cell, output, pin):
+    """Every arc of a SERA cell from pin to output: one, or one of each sense."""
+    group = library.one("cell", cell).one("pin", output)
+    timing = [t for t in group.find("timing") if t.attributes.get("related_pin") == pin]
+    if len(timing) not in (1, 2):
+        raise ValueError(f"{cell}: {len(timing)} arcs from {pin} to {output}")
+    return timing
+
+
 def default_arc(library, cell, output, pin):
     group = library.one("cell", cell).one("pin", output)
     timing = [t for t in group.find("timing") if t.attributes.get("related_pin") == pin and "when" not in t.attributes]
@@ -63,14 +72,14 @@ def main(argv=None):
     print("| arc | kit arc | load (fF) | rise (ps) | kit rise (ps) | fall (ps) | kit fall (ps) |")
     print("| --- | --- | --- | --- | --- | --- | --- |")
     for (cell, output, pin), (kit_cell, kit_output, kit_pin) in ARCS:
-        arc = default_arc(ours, cell, output, pin)
-        index, _ = libread.table(arc.one("cell_rise"))
+        arcs = own_arcs(ours, cell, output, pin)
+        index, _ = libread.table(arcs[0].one("cell_rise"))
         load = index[1][2]
         carry = index[2][0] if len(index) == 3 else None
         kit_arc = default_arc(kit, kit_cell, kit_output, kit_pin)
         row = [f"{cell} {pin} to {output}", f"{kit_cell} {kit_pin} to {kit_output}", f"{load * 1e3:.1f}"]
         for name in ("cell_rise", "cell_fall"):
-            row.append(f"{interpolate(arc.one(name), args.slew, load, carry) * 1e3:.1f}")
+            row.append(f"{max(interpolate(arc.one(name), args.slew, load, carry) for arc in arcs) * 1e3:.1f}")
             row.append(f"{interpolate(kit_arc.one(name), args.slew, load) * 1e3:.1f}")
         print("| " + " | ".join(row) + " |")
     return 0

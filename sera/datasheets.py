@@ -199,17 +199,21 @@ def arcs(cell, liberties, point):
         for output in cell.outputs:
             where = f"{liberty.path}: {cell.name}"
             pin = one(group, "pin", where, output)
-            timings = {timing.attributes.get("related_pin"): timing for timing in pin.find("timing")}
+            timings = {}
+            for timing in pin.find("timing"):
+                timings.setdefault(timing.attributes.get("related_pin"), []).append(timing)
             powers = {power.attributes.get("related_pin"): power for power in pin.find("internal_power")}
             for related in depends_on(cell, output):
                 what = f"{where} {related} to {output}"
                 if related not in timings:
                     raise DatasheetError(f"{what}: no timing group")
                 arc = found.setdefault((related, output), Arc(related, output, {}, {}))
-                timing = timings[related]
-                arc.delay[liberty.corner] = pair(library, timing, ("cell_rise", "cell_fall"), point, what)
-                arc.transition[liberty.corner] = pair(library, timing, ("rise_transition", "fall_transition"),
-                                                      point, what)
+                # an arc split by sense shows the later delay and the slower transition of its two arcs
+                delays = [pair(library, timing, ("cell_rise", "cell_fall"), point, what) for timing in timings[related]]
+                slews = [pair(library, timing, ("rise_transition", "fall_transition"), point, what)
+                         for timing in timings[related]]
+                arc.delay[liberty.corner] = tuple(max(values) for values in zip(*delays))
+                arc.transition[liberty.corner] = tuple(max(values) for values in zip(*slews))
                 if liberty is liberties[0]:
                     if related not in powers:
                         raise DatasheetError(f"{what}: no internal_power group")
@@ -300,6 +304,8 @@ def page(cell, liberties, size, point):
     for output, other in cell.related_output.items():
         text += (f" The tables of {output} hold one point of {other} load, its max_capacitance, which is read "
                  f"whatever {other} drives.")
+    text += (" Where an output is not unate in an input, the Liberty holds one arc of each sense, and the later delay"
+             " and the slower transition of the two are shown.")
     lines += [text + " Rise and fall name the edge of the output.", ""]
     rows = [[arc.pin, arc.output, liberty.corner]
             + [f"{value * 1e3:.1f}" for value in arc.delay[liberty.corner] + arc.transition[liberty.corner]]

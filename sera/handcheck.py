@@ -103,11 +103,17 @@ def cell_group(library, cell):
 
 
 def arc(library, cell, output, pin, name):
+    """The tables of one kind of every arc from pin to output: one, or one of each sense."""
     pin_group = cell_group(library, cell).one("pin", output)
     timing = [group for group in pin_group.find("timing") if group.attributes.get("related_pin") == pin]
-    if len(timing) != 1:
+    if len(timing) not in (1, 2):
         raise CheckError(f"{cell}: {len(timing)} arcs from {pin} to {output}")
-    return timing[0].one(name)
+    return [group.one(name) for group in timing]
+
+
+def latest(tables, *position):
+    """The latest of the arcs' values at a grid position, as OpenSTA times the path."""
+    return max(libread.lookup(table, *position) for table in tables)
 
 
 def capacitance(library, cell, pin):
@@ -126,14 +132,14 @@ def max_capacitance(library, cell, pin):
 def slowest_state(library, header, netlist, vdd, folder, workers):
     """Odd slice, A to S rising at the lightest carry load: the table against the latest side state of a second
     simulation. Its rise and fall differ by about a fifth, so a swapped edge shows as well."""
-    table = arc(library, "sera_fa_odd_1", "S", "A", "cell_rise")
-    index, _ = libread.table(table)
+    tables = arc(library, "sera_fa_odd_1", "S", "A", "cell_rise")
+    index, _ = libread.table(tables[0])
     slew, load, carry = index[0][SLEWS_AT], index[1][LOADS_AT], index[2][0]
     found = simulate("sera_fa_odd_1", ["A"], {"S": load, "CO": carry}, slew, header, netlist, vdd, folder, workers)
     delays = [item["delay"] for item in found if item["output"] == "S" and item["direction"] == "rise"]
     if len(delays) != 4:
         raise CheckError(f"{len(delays)} side states move S up from A, not 4")
-    value = libread.lookup(table, SLEWS_AT, LOADS_AT, 0)
+    value = latest(tables, SLEWS_AT, LOADS_AT, 0)
     try:
         specify = views.read_specify(Path(VERILOG.format(cell="sera_fa_odd_1")).read_text())[("A", "S")][0]
     except (ValueError, KeyError) as error:
@@ -149,8 +155,7 @@ def carry_load(library, header, netlist, vdd, folder, workers):
     of S whose slowest side state waits for CON."""
     figures, simulated = {}, {}
     for name, carry in (("heavy", None), ("light", LEAST_LOAD_PF)):
-        table = arc(library, "sera_fa_even_1", "S", "A", "cell_fall")
-        index, _ = libread.table(table)
+        index, _ = libread.table(arc(library, "sera_fa_even_1", "S", "A", "cell_fall")[0])
         if len(index) != 3 or len(index[2]) != 1:
             raise CheckError("the even slice's A to S table must have a third index of one point")
         slew, load = index[0][SLEWS_AT], index[1][LOADS_AT]
@@ -161,7 +166,7 @@ def carry_load(library, header, netlist, vdd, folder, workers):
             if not delays:
                 raise CheckError(f"A never moves S {edge}")
             simulated[(name, edge)] = max(delays)
-    tables = {edge: libread.lookup(arc(library, "sera_fa_even_1", "S", "A", f"cell_{edge}"), SLEWS_AT, LOADS_AT, 0)
+    tables = {edge: latest(arc(library, "sera_fa_even_1", "S", "A", f"cell_{edge}"), SLEWS_AT, LOADS_AT, 0)
               for edge in ("rise", "fall")}
     figures["even_s_carry_load_ratio"] = tables["fall"] / simulated[("heavy", "fall")]
     ratio, added = added_ratio(tables, simulated)

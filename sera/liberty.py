@@ -9,6 +9,7 @@ from .arcs import (
     CharacteriseError,
     liberty_function,
     loads_key,
+    events,
     sense,
     when,
 )
@@ -46,14 +47,23 @@ def index(model, output):
     return found
 
 
-def slowest(model, pin, output, edge):
-    """Delay and slew tables of one arc and edge: at each point the latest of the side states."""
+SENSES = {"positive_unate": True, "negative_unate": False}
+
+
+def follows(event, edge, timing_sense):
+    """Whether an event that moves an output to edge belongs to an arc of this sense."""
+    return timing_sense not in SENSES or (event.edge == edge) == SENSES[timing_sense]
+
+
+def slowest(model, pin, output, edge, timing_sense=None):
+    """Delay and slew tables of one arc and edge: at each point the latest of the side states, those of one
+    sense where it is given."""
     keys = grid(model, output)
     delay, slew, states = {}, {}, {}
     for position, key in keys.items():
         chosen = None
         for event, points in model.points.items():
-            if event.pin != pin or (output, edge) not in event.outputs:
+            if event.pin != pin or (output, edge) not in event.outputs or not follows(event, edge, timing_sense):
                 continue
             point = points.get(key)
             if point is None:
@@ -86,6 +96,24 @@ def energy(model, pin, output, edge):
                 return None
             values[(i, j)] = sum(found) / len(found)
     return Table([list(SLEWS_NS), plan.loads[output]], values)
+
+
+def arcs_of(record, pin, output, kind):
+    """(timing_sense, side states) of the arcs from pin to output; the side states are empty for a unate arc."""
+    if kind != "non_unate":
+        return [(kind, ())]
+    found = []
+    for timing_sense in SENSES:
+        states = []
+        for event in events(record):
+            for name, edge in event.outputs:
+                if event.pin == pin and name == output and follows(event, edge, timing_sense) \
+                        and event.side not in states:
+                    states.append(event.side)
+        if not states:
+            raise CharacteriseError(f"{record.name}: no side state gives a {timing_sense} arc from {pin} to {output}")
+        found.append((timing_sense, sorted(states)))
+    return found
 
 
 # text
@@ -157,18 +185,23 @@ def cell_text(model):
             kind = sense(record, pin, output)
             if kind is None:
                 continue
-            lines += ["      timing () {", f'        related_pin : "{pin}";']
-            if related:
-                lines.append(f'        related_output_pin : "{related[0]}";')
-            lines += [f"        timing_sense : {kind};", "        timing_type : combinational;"]
-            for edge, (delay_name, slew_name) in EDGES.items():
-                found = slowest(model, pin, output, edge)
-                if found is None:
-                    continue
-                delay, slew, _ = found
-                lines += table_text(delay_name, template, delay, 8)
-                lines += table_text(slew_name, template, slew, 8)
-            lines.append("      }")
+            # a non-unate arc is written as one arc of each sense, each under the side states that give it,
+            # because opensta reads a non-unate table for either input edge
+            for timing_sense, states in arcs_of(record, pin, output, kind):
+                lines += ["      timing () {", f'        related_pin : "{pin}";']
+                if related:
+                    lines.append(f'        related_output_pin : "{related[0]}";')
+                lines += [f"        timing_sense : {timing_sense};", "        timing_type : combinational;"]
+                if states:
+                    lines.append(f'        when : "{" | ".join(when(dict(side)) for side in states)}";')
+                for edge, (delay_name, slew_name) in EDGES.items():
+                    found = slowest(model, pin, output, edge, timing_sense if states else None)
+                    if found is None:
+                        continue
+                    delay, slew, _ = found
+                    lines += table_text(delay_name, template, delay, 8)
+                    lines += table_text(slew_name, template, slew, 8)
+                lines.append("      }")
         for pin in record.inputs:
             powers = {edge: energy(model, pin, output, edge) for edge in EDGES}
             if not any(powers.values()):

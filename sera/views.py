@@ -276,7 +276,9 @@ def specify_delays(liberty, cell):
                 table = timing.one(name)
                 index, _ = libread.table(table)
                 values.append(libread.lookup(table, *SPECIFY_POINT[:len(index)]))
-            delays[(pin, output)] = tuple(values)
+            # an arc split by sense takes the later of its two arcs, as the one delay of the path
+            known = delays.get((pin, output), values)
+            delays[(pin, output)] = tuple(max(pair) for pair in zip(known, values))
     return delays
 
 

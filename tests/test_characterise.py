@@ -346,17 +346,21 @@ def test_committed_specify_is_the_typical_table_at_its_stated_point(cell):
     library = libread.parse((REPO / "lib" / "sera_typ_1p20V_25C.lib").read_text())
     timing = [group for group in library.one("cell", cell).one("pin", output).find("timing")
               if group.attributes["related_pin"] == pin]
-    assert len(timing) == 1
+    # an S arc is split by sense, and the specify delay is the later of its two arcs
+    assert len(timing) == (2 if output == "S" else 1)
     for name, value in (("cell_rise", rise), ("cell_fall", fall)):
-        table = timing[0].one(name)
-        index, _ = libread.table(table)
-        position = []
-        for points, wanted in zip(index, point):
-            near = [k for k, at in enumerate(points) if abs(at - wanted) <= 5e-6 + 1e-3 * wanted]
-            assert len(near) == 1, (name, points, wanted)
-            position += near
-        assert len(position) == len(index)
-        assert libread.lookup(table, *position) == pytest.approx(value, abs=5e-4)
+        found = []
+        for group in timing:
+            table = group.one(name)
+            index, _ = libread.table(table)
+            position = []
+            for points, wanted in zip(index, point):
+                near = [k for k, at in enumerate(points) if abs(at - wanted) <= 5e-6 + 1e-3 * wanted]
+                assert len(near) == 1, (name, points, wanted)
+                position += near
+            assert len(position) == len(index)
+            found.append(libread.lookup(table, *position))
+        assert max(found) == pytest.approx(value, abs=5e-4)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -462,3 +466,29 @@ def test_handcheck_added_delay_too_small_to_compare():
         handcheck.added_ratio({"rise": 0.505, "fall": 0.7}, simulated)
     simulated[("heavy", "rise")] = 0.5051
     assert handcheck.added_ratio({"rise": 0.5051, "fall": 0.7}, simulated)[0] == pytest.approx(1.0)
+
+
+def test_s_arcs_split_by_sense_worked_by_hand():
+    from sera import liberty
+    record = cells.record("sera_fa_even_1")
+    # S = A ^ B ^ CI rises with A where B and CI are equal, and falls with A where they differ
+    assert liberty.arcs_of(record, "A", "S", "non_unate") == [
+        ("positive_unate", [(("B", 0), ("CI", 0)), (("B", 1), ("CI", 1))]),
+        ("negative_unate", [(("B", 0), ("CI", 1)), (("B", 1), ("CI", 0))])]
+    assert liberty.arcs_of(record, "A", "CON", "negative_unate") == [("negative_unate", ())]
+    rise = Event("A", "rise", (("B", 0), ("CI", 0)), (("S", "rise"),))
+    fall = Event("A", "fall", (("B", 0), ("CI", 1)), (("S", "rise"),))
+    assert liberty.follows(rise, "rise", "positive_unate") and not liberty.follows(rise, "rise", "negative_unate")
+    assert liberty.follows(fall, "rise", "negative_unate") and not liberty.follows(fall, "rise", "positive_unate")
+    assert liberty.follows(rise, "rise", "non_unate") and liberty.follows(fall, "rise", "non_unate")
+
+
+@pytest.mark.parametrize("cell", ["sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1"])
+def test_committed_s_arcs_are_one_of_each_sense(cell):
+    from sera import libread
+    library = libread.parse((REPO / "lib" / "sera_typ_1p20V_25C.lib").read_text())
+    pin = library.one("cell", cell).one("pin", "S")
+    for related in cells.record(cell).inputs:
+        timing = [group for group in pin.find("timing") if group.attributes["related_pin"] == related]
+        assert sorted(group.attributes["timing_sense"] for group in timing) == ["negative_unate", "positive_unate"]
+        assert all(len(group.attributes["when"].split("|")) == 2 for group in timing)

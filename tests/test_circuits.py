@@ -92,14 +92,15 @@ def test_truth_table(name, carry_in, inverted_in, outputs):
 
 LIGHT = circuits.Sizing(carry_n=1.48, carry_p=2.96, carry_fingers=2, generate_n=0.5, generate_p=0.74,
                         generate_fingers=1, sum_n=0.5, sum_p=0.74, sum_carry_n=0.5, sum_carry_p=0.5,
-                        carry_inverter_n=1.0, carry_inverter_p=2.0)
+                        inverter_n=0.74, inverter_p=1.12, carry_inverter_n=1.0, carry_inverter_p=2.0)
 
 
 def widths(circuit):
     return {t.name: (t.width, t.fingers) for t in circuit.transistors()}
 
 
-UNIFORM = dict(generate_n=None, generate_p=None, generate_fingers=None, carry_inverter_n=None, carry_inverter_p=None)
+UNIFORM = dict(generate_n=None, generate_p=None, generate_fingers=None, sum_carry_n=None, sum_carry_p=None,
+               carry_inverter_n=None, carry_inverter_p=None)
 
 
 def test_sizing_defaults_follow_their_group():

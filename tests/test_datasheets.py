@@ -87,6 +87,12 @@ def liberty_table(corner, name, output, related, group, table):
     return next(g for g in pin.find(group) if g.attributes["related_pin"] == related).one(table)
 
 
+def liberty_tables(corner, name, output, related, table):
+    """The tables of every arc from related to output: one, or one of each sense."""
+    pin = liberty_cell(corner, name).one("pin", output)
+    return [g.one(table) for g in pin.find("timing") if g.attributes["related_pin"] == related]
+
+
 def cdl_transistors(name):
     found = []
     for line in (REPO / "cells" / name / f"{name}.cdl").read_text().splitlines():
@@ -99,11 +105,13 @@ def cdl_transistors(name):
 # figures against their sources
 
 def test_delay_and_transition_at_a_grid_point(grid_page):
-    delay = liberty_table(SLOW, "sera_fa_even_1", "S", "A", "timing", "cell_rise")
-    index, _ = libread.table(delay)
+    delays = liberty_tables(SLOW, "sera_fa_even_1", "S", "A", "cell_rise")
+    assert len(delays) == 2
+    index, _ = libread.table(delays[0])
     assert (index[0][1], index[1][0]) == (GRID.slew, GRID.load) and len(index[2]) == 1
     row, = rows(grid_page, "Rise delay (ps)", From="A", To="S", Corner=SLOW)
-    assert float(row["Rise delay (ps)"]) == pytest.approx(libread.lookup(delay, 1, 0, 0) * 1e3, abs=PS)
+    latest = max(libread.lookup(delay, 1, 0, 0) for delay in delays)
+    assert float(row["Rise delay (ps)"]) == pytest.approx(latest * 1e3, abs=PS)
 
     transition = liberty_table(FAST, "sera_fa_even_1", "CON", "B", "timing", "fall_transition")
     row, = rows(grid_page, "Fall transition (ps)", From="B", To="CON", Corner=FAST)
@@ -111,14 +119,15 @@ def test_delay_and_transition_at_a_grid_point(grid_page):
 
 
 def test_interpolated_delay(pages):
-    table = liberty_table(TYP, "sera_fa_even_1", "S", "A", "timing", "cell_rise")
-    (slews, loads, carry_loads), _ = libread.table(table)
+    tables = liberty_tables(TYP, "sera_fa_even_1", "S", "A", "cell_rise")
+    (slews, loads, carry_loads), _ = libread.table(tables[0])
     assert slews[1] == 0.0966 and loads[0] < 0.010 < loads[1] and len(carry_loads) == 1
-    value = lambda j: libread.lookup(table, 1, j, 0)
 
-    # 10 fF on S between the first two loads; the one carry load is read whatever CON drives
+    # 10 fF on S between the first two loads of each arc, the later arc shown; the one carry load is read
+    # whatever CON drives
     load = (0.010 - loads[0]) / (loads[1] - loads[0])
-    expected = (value(0) + load * (value(1) - value(0))) * 1e3
+    value = lambda table, j: libread.lookup(table, 1, j, 0)
+    expected = max(value(table, 0) + load * (value(table, 1) - value(table, 0)) for table in tables) * 1e3
 
     row, = rows(pages / "sera_fa_even_1.rst", "Rise delay (ps)", From="A", To="S", Corner=TYP)
     assert float(row["Rise delay (ps)"]) == pytest.approx(expected, abs=PS)

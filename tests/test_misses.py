@@ -51,11 +51,12 @@ def source_strip_x(cache):
 def test_case_drops_one_source_contact(source_contacts, built_cells):
     clean = contacts(built_cells / "gds" / f"{MIRROR}.gds")
     patched = contacts(source_contacts / "patched.gds")
-    assert patched < clean and len(clean - patched) == 1
     x = source_strip_x(built_cells / "devices")
-    assert [box.center().x for box in clean - patched] == [x]
+    before = [box for box in clean if box.center().x == x and box.top < 3 * UM]
+    assert len(before) > 1 and patched < clean
+    assert {box.center().x for box in clean - patched} == {x}
     strip = [box for box in patched if box.center().x == x and box.top < 3 * UM]
-    assert len(strip) == 1
+    assert len(strip) == 1 and strip[0].center().y == min(box.center().y for box in before)
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
