@@ -151,7 +151,7 @@ Every path is timed to a rising and a falling end. The chain testbench files ``c
 Results
 ~~~~~~~
 
-Figures of ``make block-timing`` on this tree, as in ``blocks/routed/timing.md``. The input transitions were 44.5 / 31.3 ps (rise / fall) at typ_1p20V_25C, 66.0 / 50.0 ps at slow_1p08V_125C and 29.8 / 22.5 ps at fast_1p32V_m40C. The difference is that of the held STA over the simulation.
+Figures of ``make block-timing`` on this tree, as in ``blocks/routed/timing.md``. The input transitions were 44.5 / 31.2 ps (rise / fall) at typ_1p20V_25C, 65.9 / 50.0 ps at slow_1p08V_125C and 29.8 / 22.5 ps at fast_1p32V_m40C. The difference is that of the held STA over the simulation.
 
 .. list-table::
    :header-rows: 1
@@ -167,99 +167,99 @@ Figures of ``make block-timing`` on this tree, as in ``blocks/routed/timing.md``
    * - typ_1p20V_25C
      - ci to co
      - rise
-     - 715.6
-     - 672.3
-     - 664.5
-     - +51.1
+     - 720.8
+     - 678.6
+     - 669.0
+     - +51.8
      - +7.7
    * - typ_1p20V_25C
      - ci to co
      - fall
-     - 731.7
-     - 687.7
-     - 682.0
-     - +49.7
+     - 736.3
+     - 693.6
+     - 686.5
+     - +49.8
      - +7.3
    * - typ_1p20V_25C
      - mci to mco
      - rise
-     - 404.3
-     - 396.1
-     - 397.3
-     - +7.0
-     - +1.8
+     - 405.3
+     - 397.0
+     - 397.4
+     - +7.9
+     - +2.0
    * - typ_1p20V_25C
      - mci to mco
      - fall
-     - 487.6
-     - 477.7
-     - 462.7
-     - +24.9
-     - +5.4
+     - 488.9
+     - 478.9
+     - 463.5
+     - +25.4
+     - +5.5
    * - slow_1p08V_125C
      - ci to co
      - rise
-     - 1131.0
-     - 1060.0
-     - 1058.7
-     - +72.3
-     - +6.8
+     - 1139.1
+     - 1069.9
+     - 1065.9
+     - +73.2
+     - +6.9
    * - slow_1p08V_125C
      - ci to co
      - fall
-     - 1152.4
-     - 1080.6
-     - 1084.4
-     - +68.0
+     - 1159.9
+     - 1090.2
+     - 1091.3
+     - +68.6
      - +6.3
    * - slow_1p08V_125C
      - mci to mco
      - rise
-     - 647.1
-     - 634.6
-     - 638.8
-     - +8.3
-     - +1.3
+     - 648.7
+     - 636.1
+     - 639.2
+     - +9.5
+     - +1.5
    * - slow_1p08V_125C
      - mci to mco
      - fall
-     - 778.2
-     - 762.6
-     - 740.5
-     - +37.7
-     - +5.1
+     - 780.2
+     - 764.5
+     - 741.7
+     - +38.5
+     - +5.2
    * - fast_1p32V_m40C
      - ci to co
      - rise
-     - 478.8
-     - 448.0
-     - 437.5
-     - +41.3
-     - +9.4
+     - 483.1
+     - 452.8
+     - 440.5
+     - +42.6
+     - +9.7
    * - fast_1p32V_m40C
      - ci to co
      - fall
-     - 485.1
-     - 453.9
-     - 450.0
-     - +35.1
-     - +7.8
+     - 488.8
+     - 458.3
+     - 453.0
+     - +35.8
+     - +7.9
    * - fast_1p32V_m40C
      - mci to mco
      - rise
-     - 272.5
-     - 266.6
+     - 273.2
+     - 267.3
      - 263.6
-     - +8.9
-     - +3.4
+     - +9.6
+     - +3.6
    * - fast_1p32V_m40C
      - mci to mco
      - fall
-     - 311.9
-     - 305.2
-     - 299.4
-     - +12.5
-     - +4.2
+     - 312.7
+     - 305.9
+     - 299.7
+     - +13.0
+     - +4.3
 
 Worst paths of the free analysis, from the same run:
 
@@ -275,103 +275,103 @@ Worst paths of the free analysis, from the same run:
      - ci to co
      - ci rise
      - co rise
-     - 715.6
+     - 720.8
    * - typ_1p20V_25C
      - ci to co
      - ci fall
      - co fall
-     - 739.7
+     - 738.0
    * - typ_1p20V_25C
      - mci to mco
      - mci rise
      - mco rise
-     - 404.3
+     - 405.3
    * - typ_1p20V_25C
      - mci to mco
      - mci fall
      - mco fall
-     - 487.6
+     - 488.9
    * - typ_1p20V_25C
      - block
-     - b[0] fall
+     - a[0] fall
      - s[7] rise
-     - 1065.5
+     - 1021.4
    * - typ_1p20V_25C
      - block
-     - b[0] fall
+     - a[0] rise
      - s[6] fall
-     - 976.6
+     - 955.5
    * - slow_1p08V_125C
      - ci to co
      - ci rise
      - co rise
-     - 1131.5
+     - 1139.8
    * - slow_1p08V_125C
      - ci to co
      - ci fall
      - co fall
-     - 1162.6
+     - 1159.9
    * - slow_1p08V_125C
      - mci to mco
      - mci rise
      - mco rise
-     - 647.1
+     - 648.7
    * - slow_1p08V_125C
      - mci to mco
      - mci fall
      - mco fall
-     - 778.2
+     - 780.2
    * - slow_1p08V_125C
      - block
      - b[0] fall
      - s[7] rise
-     - 1708.8
+     - 1626.2
    * - slow_1p08V_125C
      - block
-     - b[0] fall
+     - a[0] rise
      - s[6] fall
-     - 1563.7
+     - 1525.2
    * - fast_1p32V_m40C
      - ci to co
      - ci rise
      - co rise
-     - 478.9
+     - 483.2
    * - fast_1p32V_m40C
      - ci to co
      - ci fall
      - co fall
-     - 488.0
+     - 488.8
    * - fast_1p32V_m40C
      - mci to mco
      - mci rise
      - mco rise
-     - 272.5
+     - 273.2
    * - fast_1p32V_m40C
      - mci to mco
      - mci fall
      - mco fall
-     - 311.9
+     - 312.7
    * - fast_1p32V_m40C
      - block
-     - b[0] fall
+     - a[0] fall
      - s[7] rise
-     - 694.4
+     - 667.8
    * - fast_1p32V_m40C
      - block
-     - b[0] fall
+     - a[0] rise
      - s[6] fall
-     - 632.8
+     - 629.7
 
-The run takes about 30 s for ``python3 -m sera.blocktiming`` on an 8-core machine shared with other runs.
+The run takes about 15 s for ``python3 -m sera.blocktiming`` on an 8-core machine.
 
 Difference from the simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The routed carry path from ci to co is 6.3% to 9.4% slower in STA than in the chain testbench. Most of it is the routed wiring, because the testbench joins its slices without wire: the SPEF adds 43 to 44 ps at typ_1p20V_25C, 71 to 72 ps at slow_1p08V_125C and 31 ps at fast_1p32V_m40C. Without parasitics the STA is within -0.4% and +2.4% of the simulation. The differences that remain come from the linear interpolation of the tables, the straight ramp of the characterisation against the real waveform of each carry net, the slowest side state that every carry arc holds, and the table's load on every output of a slice where the testbench loads each S with 2 fF. This run does not separate them.
+The routed carry path from ci to co is 6.3% to 9.7% slower in STA than in the chain testbench. Most of it is the routed wiring, because the testbench joins its slices without wire: the SPEF adds 42 to 43 ps at typ_1p20V_25C, 69 to 70 ps at slow_1p08V_125C and 30 ps at fast_1p32V_m40C. Without parasitics the STA is within -0.1% and +2.8% of the simulation. The differences that remain come from the linear interpolation of the tables, the straight ramp of the characterisation against the real waveform of each carry net, the slowest side state that every carry arc holds, and the table's load on every output of a slice where the testbench loads each S with 2 fF. This run does not separate them.
 
-The mirror chain from mci to mco lies within +1.3% and +5.4% of its simulation. Its inner jumpers are short (0.2 to 1.5 fF), so the SPEF adds only 6 to 16 ps.
+The mirror chain from mci to mco lies within +1.5% and +5.5% of its simulation. Its inner jumpers are short (0.2 to 1.5 fF), so the SPEF adds only 6 to 16 ps.
 
-With every input switching, the ci to co path is at most 1.1% slower than held at typ_1p20V_25C (739.7 against 731.7 ps falling). Every arc into a carry output now leaves an edge no slower than the carry-input arc (doc/characterisation.rst, Carry slew), so the one slew that OpenSTA keeps at a carry pin is the carry path's own. With generate pairs of 0.50/0.74 um the free analysis was 54% to 56% slower than the held one.
+With every input switching, the ci to co path is at most 0.2% slower than held at typ_1p20V_25C (738.0 against 736.3 ps falling). Every arc into a carry output leaves an edge no slower than the carry-input arc (doc/characterisation.rst, Carry slew), so the one slew that OpenSTA keeps at a carry pin is the carry path's own. With generate pairs of 0.50/0.74 um the free analysis was 54% to 56% slower than the held one.
 
 Adder timing bench
 ------------------
@@ -488,7 +488,7 @@ The simulated delays are checked against a second simulation by ``tests/test_blo
 Results
 ~~~~~~~
 
-Figures of a whole ``signoff run signoff/sera.toml`` on the slices of this release. ``adder8_sta_never_fast`` passes at every corner. ``adder8_sta_worst_typ`` and ``adder8_sta_pessimism`` fail and stand in ``signoff/pending``.
+Figures of a whole ``signoff run signoff/sera.toml`` on the slices and Liberty of this release. ``adder8_sta_never_fast`` passes at every corner, and ``adder8_sta_pessimism`` at typ_1p20V_25C and slow_1p08V_125C. ``adder8_sta_worst_typ`` and ``adder8_sta_pessimism`` at fast_1p32V_m40C fail and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -497,100 +497,100 @@ Figures of a whole ``signoff run signoff/sera.toml`` on the slices of this relea
      - typ_1p20V_25C
      - slow_1p08V_125C
      - fast_1p32V_m40C
-   * - alt8_sta_worst_ps (b[0] falling to s[7] rising, routed)
-     - 1078.0
-     - 1731.0
-     - 702.1
+   * - alt8_sta_worst_ps (a[0] falling to s[7] rising, routed)
+     - 1033.0
+     - 1643.9
+     - 676.1
    * - alt8_sta_over_sim_min (co)
-     - 1.022
-     - 1.009
+     - 1.019
+     - 1.006
      - 1.017
-   * - alt8_sta_over_sim_max (s[0])
-     - 1.201
-     - 1.203
-     - 1.166
+   * - alt8_sta_over_sim_max (s[1])
+     - 1.098
+     - 1.096
+     - 1.111
 
-Every path starts at b[0], at every corner. The delays are unwired STA / simulated in ps, and the last column is the ratio at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C.
+The delays are unwired STA / simulated in ps, and the last column is the ratio at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Where the corners took different paths to an output, each is given.
 
 .. list-table::
    :header-rows: 1
 
    * - Output
      - Path
-     - a, b, ci after the edge
+     - a, b before and after the edge, ci
      - typ_1p20V_25C
      - slow_1p08V_125C
      - fast_1p32V_m40C
      - Ratio
    * - s[0]
-     - b[0] rise, s[0] fall
-     - 00000001, 00000001, 0
-     - 428.8 / 357.0
-     - 703.9 / 585.0
-     - 261.5 / 224.2
-     - 1.201 / 1.203 / 1.166
+     - a[0] rise, s[0] fall
+     - 00000000 to 00000001, 00000001 to 00000001, ci 0
+     - 412.2 / 387.5
+     - 668.3 / 626.3
+     - 266.3 / 248.1
+     - 1.064 / 1.067 / 1.073
    * - s[1]
-     - b[0] fall, s[1] rise
-     - 00000010, 00000000, 1
-     - 418.4 / 383.2
-     - 673.4 / 621.3
-     - 268.0 / 241.7
-     - 1.092 / 1.084 / 1.109
+     - a[0] fall, s[1] rise
+     - 00000011 to 00000010, 00000000 to 00000000, ci 1
+     - 400.0 / 364.3
+     - 643.8 / 587.5
+     - 256.7 / 231.1
+     - 1.098 / 1.096 / 1.111
    * - s[2]
-     - b[0] rise, s[2] fall
-     - 00000111, 00000001, 0
-     - 587.0 / 542.6
-     - 951.9 / 880.2
-     - 374.4 / 346.8
-     - 1.082 / 1.082 / 1.080
+     - a[0] rise, s[2] fall
+     - 00000110 to 00000111, 00000001 to 00000001, ci 0
+     - 573.5 / 536.5
+     - 920.9 / 860.4
+     - 372.9 / 347.4
+     - 1.069 / 1.070 / 1.073
    * - s[3]
-     - b[0] fall, s[3] rise
-     - 00001110, 00000000, 1
-     - 600.6 / 559.9
-     - 960.1 / 902.0
-     - 388.6 / 358.8
-     - 1.073 / 1.064 / 1.083
+     - a[0] fall, s[3] rise
+     - 00001111 to 00001110, 00000000 to 00000000, ci 1
+     - 581.6 / 541.9
+     - 929.2 / 869.6
+     - 377.4 / 348.8
+     - 1.073 / 1.069 / 1.082
    * - s[4]
-     - b[0] rise, s[4] fall
-     - 00011111, 00000001, 0
-     - 765.7 / 719.2
-     - 1233.6 / 1161.2
-     - 493.9 / 462.9
-     - 1.065 / 1.062 / 1.067
+     - a[0] rise, s[4] fall
+     - 00011110 to 00011111, 00000001 to 00000001, ci 0
+     - 753.9 / 714.3
+     - 1205.3 / 1143.3
+     - 493.7 / 464.3
+     - 1.055 / 1.054 / 1.063
    * - s[5]
-     - b[0] fall, s[5] rise
-     - 00111110, 00000000, 1
-     - 782.9 / 736.6
-     - 1246.6 / 1182.7
-     - 509.2 / 475.9
-     - 1.063 / 1.054 / 1.070
+     - a[0] fall, s[5] rise
+     - 00111111 to 00111110, 00000000 to 00000000, ci 1
+     - 763.3 / 719.6
+     - 1214.6 / 1151.8
+     - 498.3 / 466.6
+     - 1.061 / 1.054 / 1.068
    * - s[6]
-     - b[0] rise, s[6] fall
-     - 01111111, 00000001, 0
-     - 944.4 / 895.9
-     - 1515.3 / 1442.3
-     - 613.4 / 579.1
-     - 1.054 / 1.051 / 1.059
+     - a[0] rise, s[6] fall
+     - 01111110 to 01111111, 00000001 to 00000001, ci 0
+     - 934.3 / 892.1
+     - 1489.7 / 1426.1
+     - 614.4 / 581.4
+     - 1.047 / 1.045 / 1.057
    * - s[7]
-     - b[0] fall, s[7] rise
-     - 11111110, 00000000, 1
-     - 965.1 / 888.5
-     - 1533.2 / 1424.9
-     - 629.8 / 574.3
-     - 1.086 / 1.076 / 1.097
+     - a[0] fall, s[7] rise
+     - 11111111 to 11111110, 00000000 to 00000000, ci 1
+     - 944.9 / 872.1
+     - 1500.1 / 1395.2
+     - 619.1 / 565.3
+     - 1.083 / 1.075 / 1.095
    * - co
-     - b[0] fall, co fall
-     - 11111110, 00000000, 1
-     - 718.1 / 702.6
-     - 1130.0 / 1119.5
-     - 470.6 / 462.8
-     - 1.022 / 1.009 / 1.017
+     - a[0] fall, co fall
+     - 11111111 to 11111110, 00000000 to 00000000, ci 1
+     - 712.1 / 698.8
+     - 1116.9 / 1110.3
+     - 469.9 / 462.1
+     - 1.019 / 1.006 / 1.017
 
-Before the edge, b is 00000001 where b[0] falls and 00000000 where it rises, and a and ci are as after it.
+The routed worst path at typ_1p20V_25C is 1033.0 ps, of which the unwired STA path to s[7] is 944.9 ps and the simulation of that path 872.1 ps. The slices themselves are therefore short of the 910 ps target before OpenSTA's pessimism and the wiring are added. The path is made of the kill at bit 0, six carry stages of about 90 ps and the last odd slice's carry-in to S arc. In the sizing sweep (doc/cells.rst) only a two-finger carry stage at 1.71 times the kit chain's energy met the target.
 
-The routed worst path at typ_1p20V_25C is 1078.0 ps, of which the unwired STA path is 965.1 ps and the simulation of that path 888.5 ps. The slices themselves are therefore short of the 910 ps target before OpenSTA's pessimism and the wiring are added. The path is made of the kill at bit 0, six carry stages of about 89 ps and the last odd slice's carry-in to S arc, whose sum stage is at the least finger (doc/cells.rst, Device sizes).
+The greatest ratio is s[1] at every corner, a carry-in to S arc of the odd slice at bit 1 behind the kill at bit 0. Its table holds CO at the carry output's max_capacitance of 20.0 fF, a 50 um jumper and the largest carry input, while in the unwired adder bit 1's CO drives only bit 2's 9.8 fF carry input (doc/characterisation.rst). The carry paths do not grow pessimistic with their length (co at 1.006 to 1.019), because every arc into a carry output leaves an edge no slower than the carry-input arc, so the one slew that OpenSTA keeps at each carry pin is that of the carry path itself.
 
-The greatest ratio is always s[0], a single B to S arc of the even slice. Its table holds CON at the carry output's max_capacitance of 19.9 fF, a 50 um jumper and the largest carry input, while in the unwired adder bit 0's CON drives only bit 1's 10.0 fF carry input (doc/characterisation.rst). The carry paths no longer grow pessimistic with their length (1.022 at co, 1.054 to 1.092 at s[1] to s[7] at typ), because every arc into a carry output now leaves an edge no slower than the carry-input arc, so the one slew that OpenSTA keeps at each carry pin is that of the carry path itself. With the generate pairs at 0.50/0.74 um the same bench gave 1513.1 ps routed, 0.775 (s[0]) and 1.323 (s[7]) at typ, when the S tables still had a carry index from 1 fF.
+The first sized slices gave 1513.1 ps routed, 0.775 (s[0]) and 1.323 (s[7]) at typ with the same bench, when the carry arcs were looked up at the operand arcs' slew, the S tables had a carry index from 1 fF and the S arcs were not split by sense. On the slices of this release with merged S arcs, the fast corner's greatest ratio was 1.226 at s[1], against 1.111 with the split arcs.
 
 Faults
 ------

@@ -706,9 +706,9 @@ The table was written by ``.venv/bin/python scripts/sweep_layout.py --rst TABLE 
      - 1024
      - 1.02 to 1.10
 
-The chosen sizing is ``shared_split_sum_wide_inverters``.
+The chosen sizing is ``shared_split_sum_wide_inverters``. Every STA column of the table was taken on a Liberty whose S arcs were not yet split by sense (doc/characterisation.rst). The committed Liberty splits them, and the block-timing figures of the chosen sizing on it are in doc/block.rst.
 
-The rows read as follows. With generate pairs of 0.50/0.74 um, as in the sizings of the first release, an A or B arc into the carry output left an edge 1.9 to 3.5 times slower than the carry-input arc, and OpenSTA timed every later carry arc with it. The block's worst path then came out at 1.52 to 1.57 ns, and the STA over ngspice ratio reached 3.0 to 3.5. The merged non-unate S arcs (doc/characterisation.rst) account for the largest of these ratios. Generate pairs of 1.0/1.7 um bring the ratio to 1.14 but cost 6 to 7 ps a stage, so they meet 90 ps only with a sum stage of 0.30 um. Generate pairs as large as the ripple pairs share the carry output's drain strip with pair 3 in one run, bring the ratio to 0.90 and shorten the operand path, and with the sum pairs on the carry nets at 0.30 um they meet every chain row. Wider sum pairs on A and B (0.40/0.50 um) then lower the STA over ngspice ratio from 1.20 to 1.10 at s[0] for 0.3 to 0.6 ps a stage, and inverters of 1.00/2.00 um keep the mirror slice's carry inverter in one run with its S inverter within the 14.40 um pitch.
+The rows read as follows. With generate pairs of 0.50/0.74 um, as in the sizings of the first release, an A or B arc into the carry output left an edge 1.9 to 3.5 times slower than the carry-input arc, and OpenSTA timed every later carry arc with it. The block's worst path then came out at 1.52 to 1.57 ns, and the STA over ngspice ratio reached 3.0 to 3.5. The merged non-unate S arcs (doc/characterisation.rst) account for the largest of these ratios. Generate pairs of 1.0/1.7 um bring the ratio to 1.14 but cost 6 to 7 ps a stage, so they meet 90 ps only with a sum stage of 0.30 um. Generate pairs as large as the ripple pairs share the carry output's drain strip with pair 3 in one run, bring the ratio to 0.90 and shorten the operand path, and with the sum pairs on the carry nets at 0.30 um they meet every chain row. Wider sum pairs on A and B (0.40/0.50 um) then lower the greatest STA over ngspice ratio at typ from 1.20 to 1.10 for 0.3 to 0.6 ps a stage, and inverters of 1.00/2.00 um keep the mirror slice's carry inverter in one run with its S inverter within the 14.40 um pitch.
 
 Only the two-finger sizings with the generate pairs at the ripple pairs' size meet the 910 ps of ``adder8_sta_worst_typ`` (866 ps) or come within 1 ps of it (911 ps), at 15.84 um and with 1.71 and 1.55 times the kit chain's energy against the 1.2 of ``chain_energy_ratio``. No sizing tried meets both.
 
@@ -733,7 +733,7 @@ Pairs of other widths cannot share diffusion. The carry stage is one run because
 
 Every device is drawn by the kit's Magic device generator, without gate contacts and without vias, and neighbouring legs of a run overlap on their shared strip. The layout joins each NMOS gate to its PMOS gate in poly across the well edge and puts one poly contact on it at the height of Metal3 row 7 or 8, in turn along the row, with Metal1 to a Via1 on one of the two columns beside the gate. Source and drain strips are on Metal1. A strip on VSS or VDD runs on Metal1 straight to its rail, and every other strip reaches a Metal2 column through a Via1. The signal nets are then wired on Metal2 columns and Metal3 rows by the generator's grid router (``sera/router.py``), which keeps one free node between two nets on a track.
 
-The carry nets are wired first and kept short. They are the carry in and the carry out of the cell's record and, in the mirror slice, the carry stage's output COB. A cell without carry pins has fewer of them. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. The router keeps the carry nets ahead of every other net for the first half of its retries. Only after that may it route a failed net before them, and the build then names that net in a note, because the carry nets are not shielded from it. The drive-1 cells route without such a note, while at drive 2 and 3 and at other finger counts the odd slice, and at some the even slice, print one. On the extracted netlists of the even slice the wiring capacitance of the carry nets (the sum of the wiring capacitors on each net in the netlist of ``signoff extract``) was 7.7 fF (CON) and 4.6 fF (CI) at the first layout, 4.7 fF and 3.3 fF with the two carry runs, and is 4.25 fF and 3.52 fF with the one carry run of this release.
+The carry nets are wired first and kept short. They are the carry in and the carry out of the cell's record and, in the mirror slice, the carry stage's output COB. A cell without carry pins has fewer of them. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. The router keeps the carry nets ahead of every other net for the first half of its retries. Only after that may it route a failed net before them, and the build then names that net in a note, because the carry nets are not shielded from it. The drive-1 cells route without such a note, while at drive 2 and 3 and at other finger counts the odd slice, and at some the even slice, print one. On the extracted netlists of the even slice the wiring capacitance of the carry nets (the sum of the wiring capacitors on each net in the netlist of ``signoff extract``) was 7.7 fF (CON) and 4.6 fF (CI) at the first layout, 4.7 fF and 3.3 fF with the two carry runs, and is 4.23 fF and 3.51 fF with the one carry run of this release.
 
 Every layout that the build writes passes the ring check (``sera/ringcheck.py``), the tie check (``sera/tiecheck.py``) and the cut check (``sera/cutcheck.py``, doc/frame.rst) before it takes its name.
 
@@ -776,14 +776,14 @@ In the even and odd slices the carry output is the inverted carry node of the co
    * - typ_1p20V_25C
      - 397
      - 859
-     - 305.5
+     - 305.7
    * - slow_1p08V_125C
      - 667
      - 1464
-     - 509.8
+     - 509.3
    * - fast_1p32V_m40C
      - 263
      - 564
-     - 206.4
+     - 207.7
 
 The present figures are from a whole ``signoff run signoff/sera.toml`` on the slices of this release. In this case the carry is generated and CON falls through pairs 1 and 2, which now have the ripple pairs' width.

@@ -172,7 +172,7 @@ The ngspice runs, the log scan and the waveform reader are shared with the chara
 Results
 -------
 
-Figures of a whole ``signoff run signoff/sera.toml`` on the slices of this release (14.40 um, the carry stage in one run at 1.48/2.60 um and the sum stage at 0.30 um), each as typ_1p20V_25C / slow_1p08V_125C / fast_1p32V_m40C. The ratio is the figure over the kit-gate chain's.
+Figures of a whole ``signoff run signoff/sera.toml`` on the slices of this release (14.40 um, the carry stage in one run at 1.48/2.60 um, the sum pairs on the carry nets at 0.30 um), each as typ_1p20V_25C / slow_1p08V_125C / fast_1p32V_m40C. The ratio is the figure over the kit-gate chain's.
 
 .. list-table::
    :header-rows: 1
@@ -183,59 +183,59 @@ Figures of a whole ``signoff run signoff/sera.toml`` on the slices of this relea
      - kit8
      - alt8 ratio
    * - stage_rise_max_ps
-     - 89.4 / 141.7 / 58.3
-     - 101.5 / 163.1 / 67.7
+     - 89.7 / 142.4 / 58.6
+     - 101.6 / 163.2 / 67.7
      - 142.9 / 219.8 / 95.8
-     - 0.63 / 0.64 / 0.61
+     - 0.63 / 0.65 / 0.61
    * - stage_fall_max_ps
-     - 89.2 / 141.6 / 59.3
-     - 119.7 / 191.3 / 77.7
+     - 89.6 / 142.3 / 59.6
+     - 120.0 / 191.6 / 77.8
      - 110.5 / 171.8 / 75.7
-     - 0.81 / 0.82 / 0.78
+     - 0.81 / 0.83 / 0.79
    * - cin_rise_to_s7_ps
-     - 779 / 1252 / 511
-     - 1042 / 1682 / 682
+     - 785 / 1261 / 515
+     - 1040 / 1674 / 683
      - 946 / 1474 / 639
-     - 0.82 / 0.85 / 0.80
+     - 0.83 / 0.86 / 0.81
    * - cin_fall_to_s7_ps
-     - 850 / 1356 / 555
-     - 1073 / 1727 / 695
+     - 835 / 1329 / 547
+     - 1065 / 1714 / 690
      - 860 / 1367 / 565
-     - 0.99 / 0.99 / 0.98
+     - 0.97 / 0.97 / 0.97
    * - cin_rise_to_cout_ps
-     - 665 / 1059 / 438
+     - 669 / 1066 / 441
      - 803 / 1291 / 534
      - 936 / 1452 / 633
-     - 0.71 / 0.73 / 0.69
+     - 0.71 / 0.73 / 0.70
    * - cin_fall_to_cout_ps
-     - 682 / 1084 / 450
-     - 942 / 1505 / 610
+     - 686 / 1091 / 453
+     - 943 / 1508 / 611
      - 822 / 1308 / 539
-     - 0.83 / 0.83 / 0.84
+     - 0.84 / 0.83 / 0.84
    * - carry_to_s7_rise_ps
-     - 240 / 386 / 153
-     - 235 / 389 / 152
+     - 221 / 354 / 142
+     - 226 / 373 / 146
      - 114 / 183 / 74
-     - 2.11 / 2.11 / 2.07
+     - 1.95 / 1.93 / 1.93
    * - carry_to_s7_fall_ps
-     - 182 / 303 / 117
-     - 326 / 532 / 206
+     - 185 / 306 / 119
+     - 323 / 523 / 206
      - 115 / 187 / 75
-     - 1.59 / 1.62 / 1.56
+     - 1.61 / 1.64 / 1.58
    * - operand_to_s7_rise_ps
-     - 803 / 1292 / 525
-     - 1065 / 1722 / 696
+     - 803 / 1291 / 526
+     - 1058 / 1704 / 694
      - 952 / 1486 / 643
      - 0.84 / 0.87 / 0.82
    * - operand_to_s7_fall_ps
-     - 871 / 1392 / 568
-     - 1093 / 1762 / 707
+     - 851 / 1356 / 557
+     - 1081 / 1741 / 699
      - 861 / 1369 / 565
-     - 1.01 / 1.02 / 1.00
+     - 0.99 / 0.99 / 0.98
    * - energy_fj
-     - 177 / 142 / 219
-     - 169 / 132 / 210
+     - 183 / 145 / 227
+     - 178 / 139 / 224
      - 167 / 133 / 209
-     - 1.06 / 1.06 / 1.05
+     - 1.09 / 1.09 / 1.08
 
-The alternating chain ripples its carry about 37% faster than the kit-gate chain on the rising carry and 19% faster on the falling one, and its energy per add is 6% higher. The last bit's carry-to-S delay is 1.6 to 2.1 times the kit's xor2, because the sum stage is kept at the least finger to unload the carry nets. The generate pairs have the ripple pairs' size, so a rising B0 reaches S7 16% sooner than in the kit-gate chain at typ_1p20V_25C. A falling B0 kills the carry and S7 rises through the last sum stage's series PMOS, and that path is about as slow as the kit-gate chain's. The delay and operand runs drive these two patterns only, so the worst paths are those of these patterns and edges.
+The alternating chain ripples its carry about 37% faster than the kit-gate chain on the rising carry and 19% faster on the falling one, and its energy per add is 8 to 9% higher. The last bit's carry-to-S delay is 1.6 to 1.9 times the kit's xor2, because the sum pairs on the carry nets are kept at the least finger to unload them. The generate pairs have the ripple pairs' size, so a rising B0 reaches S7 13 to 18% sooner than in the kit-gate chain. A falling B0 kills the carry, and S7 rises about as late as in the kit-gate chain. The delay and operand runs drive these two patterns only, so the worst paths are those of these patterns and edges.

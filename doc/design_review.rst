@@ -102,7 +102,7 @@ Findings
      - OpenSTA reads the related-output axis of a three-dimensional table at zero load, so with an index from 1 fF the even slice's A to S falling arc was timed at 362 ps where the table gives 564 ps at 20.4 fF, and S about 30% fast in a chain.
      - high
      - The third index holds one point, the carry output's max_capacitance. The block-timing bench compares OpenSTA with ngspice on the worst path to each of the adder's nine outputs, and a spec row holds the least ratio at 0.95 or more.
-     - ``characterise.plan`` writes one carry load (``tests/test_characterise.py::test_related_output_index_is_the_carry_max_capacitance_alone``). Signoff's ``liberty`` (OpenSTA and Yosys read the files with no complaint) and ``arcs`` at every corner. The ``block_timing`` bench (doc/block.rst) and its row ``adder8_sta_never_fast``: the least ratio of OpenSTA over ngspice is 1.022, 1.009 and 1.017 at typ, slow and fast, where the two-point index gave 0.77. The pessimism of the single point is measured in doc/characterisation.rst, and the row ``adder8_sta_pessimism`` stays pending at 1.166 to 1.203 (s[0]).
+     - ``characterise.plan`` writes one carry load (``tests/test_characterise.py::test_related_output_index_is_the_carry_max_capacitance_alone``). Signoff's ``liberty`` (OpenSTA and Yosys read the files with no complaint) and ``arcs`` at every corner. The ``block_timing`` bench (doc/block.rst) and its row ``adder8_sta_never_fast``: the least ratio of OpenSTA over ngspice is 1.019, 1.006 and 1.017 at typ, slow and fast, where the two-point index gave 0.77. The pessimism of the single point is measured in doc/characterisation.rst. The row ``adder8_sta_pessimism`` passes at typ and slow (1.098 and 1.096) and stays pending at fast (1.111, s[1]).
    * - R18
      - The fitted t_carry of the alternating chain is the mean of its NMOS- and PMOS-driven stage edges, so a tolerance below half their gap fails a correct build, and a swapped edge moves the fit by the same amount.
      - high
@@ -117,7 +117,7 @@ Findings
      - Sizing the odd slice's sum stage for the last stage of the worst path slows every odd carry stage, because its gates hang on the carry net.
      - medium
      - The sum stage is not sized for the last stage, and the worst-path target is met through the generate slews and whatever else holds every chain row.
-     - The sum stage is at the least finger (0.30 um) in every slice (doc/cells.rst), and the sweep's table there gives the carry-stage cost of 0.40 and 0.50 um sum stages. The chain rows ``chain_stage_rise_typ`` and ``chain_stage_fall_typ`` (89.4 and 89.2 ps against 90) and their slow-corner rows pass. The worst-path row ``adder8_sta_worst_typ`` is not met and stays pending.
+     - The sum pairs on the carry nets (6, 9 and 12) are at the least finger (0.30 um) in every slice, and the other four at 0.40/0.50 um (doc/cells.rst), whose sweep table gives the carry-stage cost of each sum sizing tried. The chain rows ``chain_stage_rise_typ`` and ``chain_stage_fall_typ`` (89.7 and 89.6 ps against 90) and their slow-corner rows (142.4 and 142.3 ps against 145) pass. The worst-path row ``adder8_sta_worst_typ`` is not met and stays pending.
    * - R21
      - A filler pass places only the spacer widths that its gaps need, so the routed block can lack a spacer width and any placement change can flip the ``routed`` item.
      - medium
@@ -140,7 +140,7 @@ A second review of the architecture worked three cases from the specification by
    * - 1
      - In the even and odd slices the carry output also drives the sum stage, so the delay to S depends on the load on the carry output.
      - S is characterised at the heaviest permitted carry load, and that load is written as the max_capacitance of the carry output.
-     - The fixes of R12 and R17: S tables at the carry output's max_capacitance, set for a routed jumper (doc/characterisation.rst). The bench ``even_s_carry_load`` measures the added S delay of the even slice when CON carries 100 fF rather than 1 fF (A rises, B = 1, CI = 0, S at 1 fF). With the generate pairs at the ripple pairs' size it is 305.5 ps at typ_1p20V_25C, 509.8 ps at slow_1p08V_125C and 206.4 ps at fast_1p32V_m40C (a whole ``signoff run signoff/sera.toml``), against 397, 667 and 263 ps on the first layout and 859, 1464 and 564 ps with generate pairs of 0.50/0.74 um. The spec row ``even_s_delay_carry_load`` prints it in every run and does not gate.
+     - The fixes of R12 and R17: S tables at the carry output's max_capacitance, set for a routed jumper (doc/characterisation.rst). The bench ``even_s_carry_load`` measures the added S delay of the even slice when CON carries 100 fF rather than 1 fF (A rises, B = 1, CI = 0, S at 1 fF). With the generate pairs at the ripple pairs' size it is 305.7 ps at typ_1p20V_25C, 509.3 ps at slow_1p08V_125C and 207.7 ps at fast_1p32V_m40C (a whole ``signoff run signoff/sera.toml``), against 397, 667 and 263 ps on the first layout and 859, 1464 and 564 ps with generate pairs of 0.50/0.74 um. The spec row ``even_s_delay_carry_load`` prints it in every run and does not gate.
    * - 2
      - The trim range of the architecture reaches VPW = -0.3 V, which needs a negative supply that release one does not have.
      - The trim searches VPW from 0 to +0.3 V only, trims to the delay of the nominal chain biased at about +0.15 V, and keeps the limit of one third against the sigma at zero bias.
