@@ -130,7 +130,7 @@ def max_capacitance(library, cell, pin):
 # figures
 
 def slowest_state(library, header, netlist, vdd, folder, workers):
-    """Odd slice, A to S rising at the lightest carry load: the table against the latest side state of a second
+    """Odd slice, A to S rising at the table's carry load: the later arc against the latest side state of a second
     simulation. Its rise and fall differ by about a fifth, so a swapped edge shows as well."""
     tables = arc(library, "sera_fa_odd_1", "S", "A", "cell_rise")
     index, _ = libread.table(tables[0])
@@ -153,14 +153,14 @@ def carry_load(library, header, netlist, vdd, folder, workers):
     """Even slice, A to S with CON at the table's one carry load and at the least load. The table holds no
     light point, so the delay that the carry load adds is the table's less the light simulation, on the edge
     of S whose slowest side state waits for CON."""
+    index, _ = libread.table(arc(library, "sera_fa_even_1", "S", "A", "cell_fall")[0])
+    if len(index) != 3 or len(index[2]) != 1:
+        raise CheckError("the even slice's A to S table must have a third index of one point")
+    slew, load = index[0][SLEWS_AT], index[1][LOADS_AT]
     figures, simulated = {}, {}
-    for name, carry in (("heavy", None), ("light", LEAST_LOAD_PF)):
-        index, _ = libread.table(arc(library, "sera_fa_even_1", "S", "A", "cell_fall")[0])
-        if len(index) != 3 or len(index[2]) != 1:
-            raise CheckError("the even slice's A to S table must have a third index of one point")
-        slew, load = index[0][SLEWS_AT], index[1][LOADS_AT]
-        found = simulate("sera_fa_even_1", ["A"], {"S": load, "CON": carry or index[2][0]}, slew, header, netlist,
-                         vdd, Path(folder) / name, workers)
+    for name, carry in (("heavy", index[2][0]), ("light", LEAST_LOAD_PF)):
+        found = simulate("sera_fa_even_1", ["A"], {"S": load, "CON": carry}, slew, header, netlist, vdd,
+                         Path(folder) / name, workers)
         for edge in ("rise", "fall"):
             delays = [item["delay"] for item in found if item["output"] == "S" and item["direction"] == edge]
             if not delays:

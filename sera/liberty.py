@@ -7,9 +7,9 @@ from .arcs import (
     MID,
     SLEWS_NS,
     CharacteriseError,
+    events,
     liberty_function,
     loads_key,
-    events,
     sense,
     when,
 )
