@@ -708,7 +708,7 @@ The table was written by ``.venv/bin/python scripts/sweep_layout.py --rst TABLE 
 
 The chosen sizing is ``shared_split_sum_wide_inverters``. Every STA column of the table was taken on a Liberty whose S arcs were not yet split by sense (doc/characterisation.rst). The committed Liberty splits them, and the block-timing figures of the chosen sizing on it are in doc/block.rst.
 
-The rows read as follows. With generate pairs of 0.50/0.74 um, as in the sizings of the first release, an A or B arc into the carry output left an edge 1.9 to 3.5 times slower than the carry-input arc, and OpenSTA timed every later carry arc with it. The block's worst path then came out at 1.52 to 1.57 ns, and the STA over ngspice ratio reached 3.0 to 3.5. The merged non-unate S arcs (doc/characterisation.rst) account for the largest of these ratios. Generate pairs of 1.0/1.7 um bring the ratio to 1.14 but cost 6 to 7 ps a stage, so they meet 90 ps only with a sum stage of 0.30 um. Generate pairs as large as the ripple pairs share the carry output's drain strip with pair 3 in one run, bring the ratio to 0.90 and shorten the operand path, and with the sum pairs on the carry nets at 0.30 um they meet every chain row. Wider sum pairs on A and B (0.40/0.50 um) then lower the greatest STA over ngspice ratio at typ from 1.20 to 1.10 for 0.3 to 0.6 ps a stage, and inverters of 1.00/2.00 um keep the mirror slice's carry inverter in one run with its S inverter within the 14.40 um pitch.
+The rows read as follows. With generate pairs of 0.50/0.74 um, as in the previous sizing ``one_finger_pmos_2p6``, an A or B arc into the carry output left an edge 1.9 to 3.5 times slower than the carry-input arc, and OpenSTA timed every later carry arc with it. The block's worst path then came out at 1.52 to 1.57 ns, and the STA over ngspice ratio reached 3.0 to 3.5. The merged non-unate S arcs (doc/characterisation.rst) account for the largest of these ratios. Generate pairs of 1.0/1.7 um bring the ratio to 1.14 but cost 6 to 7 ps a stage, so they meet 90 ps only with a sum stage of 0.30 um. Generate pairs as large as the ripple pairs share the carry output's drain strip with pair 3 in one run, bring the ratio to 0.90 and shorten the operand path, and with the sum pairs on the carry nets at 0.30 um they meet every chain row. Wider sum pairs on A and B (0.40/0.50 um) then lower the greatest STA over ngspice ratio at typ from 1.20 to 1.10 for 0.3 to 0.6 ps a stage, and inverters of 1.00/2.00 um keep the mirror slice's carry inverter in one run with its S inverter within the 14.40 um pitch.
 
 Only the two-finger sizings with the generate pairs at the ripple pairs' size meet the 910 ps of ``adder8_sta_worst_typ`` (866 ps) or come within 1 ps of it (911 ps), at 15.84 um and with 1.71 and 1.55 times the kit chain's energy against the 1.2 of ``chain_energy_ratio``. No sizing tried meets both.
 
