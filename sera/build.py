@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import time
@@ -12,9 +13,19 @@ class BuildError(Exception):
     pass
 
 
-def least_width(circuit, frame=FRAME):
+def least_width(circuit, frame=FRAME, right_columns=None):
     tracks = sum(sum(nmos.fingers for nmos, _ in strip) + 1 for strip in circuit.strips)
-    return frame.least_width(tracks)
+    return frame.least_width(tracks, right_columns)
+
+
+def cell_width(cell, circuit, pitch):
+    """Width of a cell: its own sites, whole pitches for a slice, else the least width that holds it."""
+    if cell.sites is not None:
+        return round(cell.sites * FRAME.site_width, 3)
+    least = least_width(circuit, right_columns=cell.right_columns)
+    if not cell.pitched:
+        return least
+    return round(math.ceil(least / pitch - 1e-9) * pitch, 3)
 
 
 def default_pitch(drive=1, fingers=None, size=None):
@@ -26,14 +37,22 @@ def cell_names(cells, drive):
     if drive < 1:
         raise BuildError(f"drive {drive} is below the least drive, 1")
     names = []
-    for name in cells or CELLS:
+    # the default library holds cells of other drives, which a build at another drive leaves out
+    default = CELLS if drive == 1 else [name for name in CELLS if parse_name(name)[1] == 1]
+    for name in cells or default:
         try:
             kind, given = parse_name(name)
         except ValueError as error:
             raise BuildError(str(error)) from None
+        if drive == 1:
+            names.append(name if given != 1 else cell_name(kind, 1))
+            continue
         if given != 1 and given != drive:
             raise BuildError(f"{name} is a drive-{given} cell, but the drive is {drive}")
         names.append(cell_name(kind, drive))
+    if len(set(names)) != len(names):
+        twice = sorted({name for name in names if names.count(name) > 1})
+        raise BuildError(f"{', '.join(twice)} named twice at drive {drive}")
     return names
 
 
@@ -46,7 +65,8 @@ def check_parameters(cells, pitch, drive, fingers):
         raise BuildError(f"pitch {pitch:g} um is not a multiple of the {FRAME.site_width:g} um site")
     for name in cells:
         cell = record(name)
-        if cell.sites is None:
+        # the slices of the build's own drive set the pitch; a slice of another drive takes whole pitches
+        if cell.pitched and cell.drive == drive:
             least = least_width(cell.circuit(fingers))
             if pitch < least - 1e-9:
                 raise BuildError(f"pitch {pitch:g} um is too small for {name}; the least pitch is {least:g} um")
@@ -67,7 +87,7 @@ def build_cell(name, out, pitch, fingers=None):
     out = Path(out)
     cell = record(name)
     circuit = cell.circuit(fingers)
-    canvas, ahead = cell.draw(circuit, pitch, out / "devices")
+    canvas, ahead = cell.draw(circuit, cell_width(cell, circuit, pitch), out / "devices")
     if ahead:
         print(f"note: {name}: {', '.join(ahead)} routed ahead of the carry nets, which are not shielded from them")
 

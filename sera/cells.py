@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from typing import Callable
 
 from . import circuits, layout
-from .circuits import Circuit, core_strips, inverter, mirror_core
+from .circuits import Circuit, core_strips, inverter, mirror_core, pair
 from .frame import FRAME
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
@@ -79,6 +79,12 @@ class Kind:
     sized: bool = True
     # width of its own in sites; a slice takes the pitch
     sites: int = None
+    # takes whole slice pitches; otherwise the least width in sites that holds it
+    pitched: bool = False
+    # end columns at the right edge for pins; none lets the devices run up to the iso margin
+    right_columns: int = 3
+    # carry nets routed first keep the Metal3 rows beside them free
+    shield_carry: bool = True
     lef_class: str = "CORE"
     # what the cell does, in one line
     about: str = ""
@@ -177,6 +183,18 @@ class Record:
     def lef_class(self):
         return self.definition.lef_class
 
+    @property
+    def pitched(self):
+        return self.definition.pitched
+
+    @property
+    def right_columns(self):
+        return self.definition.right_columns
+
+    @property
+    def shield_carry(self):
+        return self.definition.shield_carry
+
     def circuit(self, fingers=None, size=None):
         """Circuit at this drive; fingers sets the carry stage's count."""
         circuit = Circuit(self.name, self.inputs, self.outputs, supplies=tuple(self.supplies))
@@ -229,27 +247,99 @@ def odd_slice(circuit, drive, fingers, size):
     circuit.carry_stage = "CO"
 
 
+def minterm_slice(circuit, drive, fingers, size):
+    # every device at the unit width: the lecture's circuit carries no sizes
+    n, p = MINTERM_UNIT[0] * drive, MINTERM_UNIT[1] * drive
+    unit = lambda name, gate, n_drain, n_source, p_drain, p_source: pair(
+        name, gate, n_drain, n_source, p_drain, p_source, n, p, drive)
+    inputs = [unit("14", "A", "AN", "VSS", "AN", "VDD"), unit("15", "B", "BN", "VSS", "BN", "VDD"),
+              unit("16", "CI", "CN", "VSS", "CN", "VDD")]
+    # carry: the mirror carry stage fed with inverted inputs gives CO true
+    carry = [unit("1", "AN", "CO", "nc1", "CO", "pc1"), unit("2", "BN", "nc1", "VSS", "pc1", "VDD"),
+             unit("3", "CN", "CO", "nc2", "CO", "pc2"), unit("4", "AN", "nc2", "VSS", "pc2", "VDD"),
+             unit("5", "BN", "nc2", "VSS", "pc2", "VDD")]
+    # sum: the four minterms of S = 0 in the pull-down, the same tree in the pull-up
+    tree = [unit("6", "CI", "S", "nx1", "S", "px1"), unit("7", "CN", "S", "nx2", "S", "px2"),
+            unit("8", "BN", "nx2", "np", "px2", "pp"), unit("9", "B", "nx2", "nq", "px2", "pq"),
+            unit("10", "B", "nx1", "np", "px1", "pp"), unit("11", "BN", "nx1", "nq", "px1", "pq"),
+            unit("12", "AN", "np", "VSS", "pp", "VDD"), unit("13", "A", "nq", "VSS", "pq", "VDD")]
+    circuit.columns = inputs + carry + tree
+    circuit.order = [[inputs[0], carry[1], carry[0], carry[2], carry[3], carry[4]], inputs[1:],
+                     [tree[index] for index in (0, 1, 2, 6, 7, 5, 4)], [tree[3]]]
+    circuit.carry_stage = "CO"
+
+
+def half_adder(circuit, drive, fingers, size):
+    scaled = lambda name, gate, nets, n, p: pair(name, gate, *nets, n * drive, p * drive, drive)
+    circuit.columns = [
+        # n1 = ~(A | B)
+        scaled("1", "A", ("N1", "VSS", "N1", "pn1"), *HALF_ADDER["nor"]),
+        scaled("2", "B", ("N1", "VSS", "pn1", "VDD"), *HALF_ADDER["nor"]),
+        # S = ~(A & B | n1)
+        scaled("3", "A", ("S", "ns1", "ps1", "VDD"), *HALF_ADDER["xor"]),
+        scaled("4", "B", ("ns1", "VSS", "ps1", "VDD"), *HALF_ADDER["xor"]),
+        scaled("5", "N1", ("S", "VSS", "S", "ps1"), *HALF_ADDER["xor"]),
+        # CO = A & B
+        scaled("6", "A", ("CON", "na1", "CON", "VDD"), *HALF_ADDER["nand"]),
+        scaled("7", "B", ("na1", "VSS", "CON", "VDD"), *HALF_ADDER["nand"]),
+        scaled("8", "CON", ("CO", "VSS", "CO", "VDD"), *HALF_ADDER["inverter"]),
+    ]
+    columns = circuit.columns
+    circuit.order = [columns[0:2], columns[2:5], columns[5:7], columns[7:8]]
+
+
+def single_inverter(circuit, drive, fingers, size):
+    circuit.columns = [inverter("1", "A", "Y", size, drive)]
+    circuit.order = [circuit.columns]
+
+
+# unit (nmos, pmos) width of the 32-transistor reference, um
+MINTERM_UNIT = (0.74, 1.12)
+
+# (nmos, pmos) widths of the half adder's gates at drive 1, um; both outputs drive as a 0.5/1.0 inverter
+HALF_ADDER = {"nor": (0.4, 0.8), "xor": (1.0, 2.0), "nand": (1.0, 1.0), "inverter": (0.5, 1.0)}
+
+
 # cells
 
 MIRROR = Kind(
     "sera_fa_mirror", ("A", "B", "CI"), ("S", "CO"),
     {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"},
     {"CI": 0, "A": 2, "B": -3, "S": -2, "CO": -1},
-    mirror_slice, carry_in="CI", carry_out="CO",
+    mirror_slice, carry_in="CI", carry_out="CO", pitched=True,
     about="Full adder with true sum and carry outputs, each restored by an output inverter.")
+
+MINTERM = Kind(
+    "sera_fa_minterm", ("A", "B", "CI"), ("S", "CO"),
+    {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"},
+    {"CI": 0, "A": 2, "B": -3, "S": -2, "CO": -1},
+    minterm_slice, carry_in="CI", carry_out="CO", shield_carry=False,
+    about="32-transistor sum-of-minterms full adder, the reference that the mirror slice improves on.")
+
+HALF = Kind(
+    "sera_ha", ("A", "B"), ("S", "CO"),
+    {"S": "A ^ B", "CO": "A & B"},
+    {"A": 2, "B": -3, "S": -2, "CO": -1},
+    half_adder,
+    about="Half adder with a static complementary XOR sum and an AND carry.")
+
+INVERTER = Kind(
+    "sera_inv", ("A",), ("Y",), {"Y": "~A"}, {"A": 0, "Y": 2},
+    single_inverter, right_columns=0,
+    about="Inverter in the slice frame, with its own VPW and VNW.")
 
 EVEN = Kind(
     "sera_fa_even", ("A", "B", "CI"), ("S", "CON"),
     {"S": "A ^ B ^ CI", "CON": "~((A & B) | (CI & (A ^ B)))"},
     {"CI": 0, "A": 2, "B": -3, "S": -2, "CON": -1},
-    even_slice, carry_in="CI", carry_out="CON", related_output={"S": "CON"},
+    even_slice, carry_in="CI", carry_out="CON", related_output={"S": "CON"}, pitched=True,
     about="Full adder with a true sum and an inverted carry out, the even bit of an alternating carry chain.")
 
 ODD = Kind(
     "sera_fa_odd", ("A", "B", "CIN"), ("S", "CO"),
     {"S": "A ^ B ^ ~CIN", "CO": "(A & B) | (~CIN & (A ^ B))"},
     {"CIN": 0, "A": 2, "B": -3, "S": -2, "CO": -1},
-    odd_slice, carry_in="CIN", carry_out="CO", related_output={"S": "CO"},
+    odd_slice, carry_in="CIN", carry_out="CO", related_output={"S": "CO"}, pitched=True,
     about="Full adder with an inverted carry in and true sum and carry, the odd bit of an alternating carry chain.")
 
 END_CAP = Kind(
@@ -263,14 +353,15 @@ SPACERS = tuple(
          about=f"Spacer of {sites} site{'s' if sites > 1 else ''} that fills a gap in a row and carries its wells, rails and VNW strap across.")
     for sites in (1, 2, 4))
 
-KINDS = {kind.name: kind for kind in (MIRROR, EVEN, ODD, END_CAP, *SPACERS)}
+KINDS = {kind.name: kind for kind in (MIRROR, EVEN, ODD, MINTERM, HALF, INVERTER, END_CAP, *SPACERS)}
 
-# the library as built by default, at drive 1
+# the library as built by default; the central slices set the pitch at the build's drive
 SLICE_KINDS = (MIRROR.name, EVEN.name, ODD.name)
 ENDCAP = END_CAP.name
 SPACER_CELLS = tuple(kind.name for kind in SPACERS)
-CELLS = tuple(f"{kind}_1" for kind in SLICE_KINDS) + (ENDCAP,) + SPACER_CELLS
-SLICES = CELLS[:3]
+SLICES = tuple(f"{kind}_1" for kind in SLICE_KINDS)
+LOGIC_CELLS = SLICES + ("sera_fa_mirror_2", "sera_fa_minterm_1", "sera_ha_1", "sera_inv_1")
+CELLS = LOGIC_CELLS + (ENDCAP,) + SPACER_CELLS
 
 
 def cell_name(kind, drive=1):

@@ -114,6 +114,8 @@ class Frame:
     # wells
     ring_width: float = 0.62
     iso_activ_margin: float = 1.24
+    # device Activ past the centre of its outer strip: half a contact and Cnt.c
+    strip_overhang: float = 0.15
     nmos_bottom: float = 1.24
     # straps and pins
     vnw_strap_y: float = 6.90
@@ -132,20 +134,24 @@ class Frame:
     endcap_vnw_tie_span: tuple = (1.0, 5.8)
     pin_rows: range = range(6, 10)
 
-    def column_positions(self, width):
+    def column_positions(self, width, right_columns=None):
+        """x of every Metal2 column; a cell with no right end columns runs its devices up to the iso margin."""
+        right_columns = self.end_columns if right_columns is None else right_columns
         left = [round((2 + index) * self.track_pitch, 3) for index in range(self.end_columns)]
         last = int(round((width - self.edge_clearance) * UM)) // round(self.track_pitch * UM) * self.track_pitch
-        right = [round(last - (self.end_columns - 1 - index) * self.track_pitch, 3) for index in range(self.end_columns)]
+        right = [round(last - (right_columns - 1 - index) * self.track_pitch, 3) for index in range(right_columns)]
+        limit = right[0] - self.track_pitch if right else width - self.iso_activ_margin - self.strip_overhang
         start = round(left[-1] + self.device_offset, 3)
         middle = []
-        while start + len(middle) * self.column_pitch <= right[0] - self.track_pitch + 1e-9:
+        while start + len(middle) * self.column_pitch <= limit + 1e-9:
             middle.append(round(start + len(middle) * self.column_pitch, 3))
         return left + middle + right
 
-    def least_width(self, device_tracks):
+    def least_width(self, device_tracks, right_columns=None):
         """Least multiple of the site that holds this many device columns."""
+        right_columns = self.end_columns if right_columns is None else right_columns
         width = self.site_width
-        while len(self.column_positions(width)) < self.device_column + device_tracks + self.end_columns:
+        while len(self.column_positions(width, right_columns)) < self.device_column + device_tracks + right_columns:
             width = round(width + self.site_width, 3)
         return width
 

@@ -150,7 +150,8 @@ class SliceLayout:
         self.seed = seed
         self.canvas = Canvas(circuit.name)
         self.rules = load_rules()
-        self.xs = frame.column_positions(width)
+        self.right_columns = getattr(cell, "right_columns", frame.end_columns)
+        self.xs = frame.column_positions(width, self.right_columns)
         self.columns = len(self.xs)
 
     def x(self, column):
@@ -168,7 +169,8 @@ class SliceLayout:
         grid = Grid(self.columns, f.m2_rows, f.rows)
         router = Router(grid, seed=self.seed)
         try:
-            owner, chosen = router.route(nets, fixed, first=self.carry_nets, shielded=self.carry_nets,
+            shielded = self.carry_nets if getattr(self.cell, "shield_carry", True) else []
+            owner, chosen = router.route(nets, fixed, first=self.carry_nets, shielded=shielded,
                                          pieces=self.pieces)
         except RouteError as error:
             raise LayoutError(f"{self.circuit.name}: {error}") from None
@@ -207,7 +209,11 @@ class SliceLayout:
         self.tracks = {}  # column -> {"nmos": (net, low, high), "pmos": (...)}
         self.gates = []  # (x, net, left column, n top, p bottom, device)
         column = f.device_column
-        for run in runs:
+        # spare columns go between the runs, as room for the wiring
+        spare = self.columns - self.right_columns - f.device_column - sum(len(run) + 1 for run in runs)
+        gaps = [spare * (index + 1) // max(len(runs) - 1, 1) - spare * index // max(len(runs) - 1, 1)
+                for index in range(len(runs))] if getattr(getattr(self.cell, "definition", None), "spread", False) and spare > 0 else [0] * len(runs)
+        for run, gap in zip(runs, gaps):
             for nmos, pmos, flip_n, flip_p in run:
                 span = {}
                 for kind, t, flip in (("nmos", nmos, flip_n), ("pmos", pmos, flip_p)):
@@ -229,11 +235,11 @@ class SliceLayout:
                 x = shape.gates[0] + self.x(column) - shape.strips[0]
                 self.gates.append((x, nmos.gate, column, span["nmos"][1], span["pmos"][0], nmos.name))
                 column += 1
-            column += 1
-        last = column - 1
-        if last > self.columns - 1 - f.end_columns:
+            column += 1 + gap
+        last = column - 1 - gaps[-1]
+        if last > self.columns - 1 - self.right_columns:
             raise LayoutError(f"{self.circuit.name} needs {last - f.device_column + 1} device columns; "
-                              f"the width {self.width:g} um holds {self.columns - f.device_column - f.end_columns}")
+                              f"the width {self.width:g} um holds {self.columns - f.device_column - self.right_columns}")
 
         # one pSD box over the pmos row closes the notches between the devices' own implants
         implant = db.Region(self.canvas.cell.shapes(self.canvas.index["pSD"])).bbox()
@@ -290,7 +296,7 @@ class SliceLayout:
             if row >= f.vnw_tie_row:
                 fixed[(M2, tap, row)] = "VNW"
         self.pins = {}
-        ends = set(range(f.end_columns)) | set(range(self.columns - f.end_columns, self.columns))
+        ends = set(range(f.end_columns)) | set(range(self.columns - self.right_columns, self.columns))
         for name, index in self.cell.columns.items():
             column = index if index >= 0 else self.columns + index
             if column not in ends or column == tap or column in self.pins.values():
