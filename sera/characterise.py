@@ -17,7 +17,7 @@ from .spice import SpiceError, crossings, read_waveforms, subckt_ports
 LIMITS = "signoff/sera.limits.toml"
 EXTRACTED = "build/extracted/{cell}.spice"
 LIBRARY = "build/lib/sera_{corner}.lib"
-CELLS = ("sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1")
+CELLS = cells.LOGIC_CELLS
 
 LOAD_SHAPE = (0.078, 0.216, 0.6, 1.0)
 LEAST_LOAD_PF = 0.001
@@ -86,9 +86,24 @@ def load_index(max_capacitance):
 
 @dataclass
 class Plan:
-    """Load indices of one cell: each output's index and the index of the load it depends on."""
+    """Load indices of one cell: each output's index and the index of the load it depends on.
+
+    Outputs that are paired take the same position of their own indices in one transient, which only
+    holds where no output's delay depends on another's load (see cross_load).
+    """
     loads: dict  # output -> [pF]
     related: dict  # output -> (other output, [pF])
+    paired: bool = False
+
+    def loads_at(self, output, position, extra=None):
+        """Loads of the transient behind one point of an output's table."""
+        if self.paired:
+            return {name: index[position] for name, index in self.loads.items()}
+        found = {name: self.loads[output][position] for name in self.loads}
+        if output in self.related:
+            other, second = self.related[output]
+            found[other] = second[0] if extra is None else extra
+        return found
 
     def points(self, slew, outputs=None):
         """(slew, {output: load}) of every transient that the tables of outputs (default: all) need."""
@@ -98,15 +113,24 @@ class Plan:
                 continue
             if output in self.related:
                 other, second = self.related[output]
-                combos += [{**{name: load for name in self.loads}, output: load, other: extra}
-                           for load in index for extra in second]
+                combos += [self.loads_at(output, j, extra) for j in range(len(index)) for extra in second]
             else:
-                combos += [{name: load for name in self.loads} for load in index]
+                combos += [self.loads_at(output, j) for j in range(len(index))]
         unique = []
         for combo in combos:
             if combo not in unique:
                 unique.append(combo)
         return [(slew, combo) for combo in unique]
+
+    def cross_loads(self, output):
+        """One output at its largest load and every other output at the least."""
+        return {name: index[-1] if name == output else index[0] for name, index in self.loads.items()}
+
+    def cross_points(self, slew, outputs):
+        """Transients that show paired outputs independent, for an event that moves outputs."""
+        if not self.paired or len(outputs) < 2:
+            return []
+        return [(slew, self.cross_loads(output)) for output in self.loads if output in outputs]
 
 
 # decks
@@ -328,6 +352,7 @@ class Model:
     leakage: dict = field(default_factory=dict)  # state -> pW
     transients: int = 0
     seconds: float = 0.0
+    cross_load: tuple = None  # (shift ns, delay ns, event, output) of paired outputs
 
 
 def read_area(cell, folders=("build/cells", "cells")):
@@ -386,12 +411,12 @@ def probe_capacitance(models, out, workers):
             low, high = PROBE_LOADS_PF[1:]
             model.slopes[output] = max((second - first) / (high - low) for first, second in pairs)
 
-    # carry outputs also drive the next slice's carry input over a routed jumper
-    carry_inputs = [model.capacitance[model.record.carry_in]["most"] for model in models.values()
-                    if model.record.carry_in]
+    # carry outputs also drive the next slice's carry input over a routed jumper, in a chain of one drive
     for model in models.values():
         carry = model.record.carry_out
         if carry:
+            carry_inputs = [other.capacitance[other.record.carry_in]["most"] for other in models.values()
+                            if other.record.carry_in and other.record.drive == model.record.drive]
             model.max_capacitance[carry] = min(model.max_capacitance[carry], carry_load(carry_inputs))
 
 
@@ -436,7 +461,42 @@ def plan(model):
     # the one point that opensta and the re-simulation must share, the carry output's max_capacitance
     related = {output: (other, [loads[other][-1]])
                for output, other in model.record.related_output.items()}
-    return Plan(loads, related)
+    # outputs that no other output's load moves are swept together, each along its own index
+    return Plan(loads, related, paired=len(loads) > 1 and not related)
+
+
+# largest change of an output's delay when the other outputs go from their largest load to the least
+CROSS_LOAD_SHARE = 0.01
+CROSS_LOAD_NS = 0.001
+
+
+def cross_load(model, share=CROSS_LOAD_SHARE, floor=CROSS_LOAD_NS):
+    """Worst change of a paired output's delay with the other outputs' loads, from the cross points of the
+    middle input transition: (shift ns, delay ns, event, output); fails past the bound."""
+    if not model.plan.paired:
+        return None
+    slew = SLEWS_NS[len(SLEWS_NS) // 2]
+    worst = None
+    for event, points in model.points.items():
+        moved = dict(event.outputs)
+        if len(moved) < 2:
+            continue
+        for output in moved:
+            full = points.get((slew, loads_key(model.plan.loads_at(output, -1))))
+            alone = points.get((slew, loads_key(model.plan.cross_loads(output))))
+            if full is None or alone is None:
+                raise CharacteriseError(f"{model.cell}: no cross-load transient of {output} for {event}")
+            shift = abs(full.delays[output] - alone.delays[output])
+            if worst is None or shift > worst[0]:
+                worst = (shift, full.delays[output], event, output)
+    if worst is None:
+        raise CharacteriseError(f"{model.cell}: no event moves two outputs, so the paired loads are not shown independent")
+    shift, delay, event, output = worst
+    if shift > max(share * delay, floor) + 1e-12:
+        raise CharacteriseError(
+            f"{model.cell}: {output} moves {shift * 1e3:.2f} ps of {delay * 1e3:.1f} ps with the other outputs' "
+            f"loads ({event.pin} {event.edge}), past {share:.0%} or {floor * 1e3:g} ps, so its loads cannot be paired")
+    return worst
 
 
 def tables(models, out, workers):
@@ -448,6 +508,7 @@ def tables(models, out, workers):
             # an event is run only at the loads of the tables of the outputs that it moves
             moved = dict(event.outputs)
             points = [point for slew in SLEWS_NS for point in model.plan.points(slew, moved)]
+            points += model.plan.cross_points(SLEWS_NS[len(SLEWS_NS) // 2], moved)
             deck = transient_deck(model.cell, netlist, model.corner, model.record, event, points, model.slopes)
             runs.append(Run(event_folder(out, model.corner, model.cell, "tables", event), deck, netlist))
             owners.append((model, event, points))
@@ -465,6 +526,8 @@ def tables(models, out, workers):
         model.points[event] = {
             (slew, loads_key(loads)): measure(run.folder / f"point{k}.txt", event, slew, loads, model.corner.vdd)
             for k, (slew, loads) in enumerate(points)}
+    for model in models.values():
+        model.cross_load = cross_load(model)
 
 
 def characterise(names, corner_names=None, workers=1, out="build/char", library=LIBRARY, limits=LIMITS):
@@ -492,8 +555,13 @@ def characterise(names, corner_names=None, workers=1, out="build/char", library=
         target.parent.mkdir(parents=True, exist_ok=True)
         liberty.write(target, corner, list(models.values()))
         for model in models.values():
-            summary.append({"corner": corner.name, "cell": model.cell, "transients": model.transients,
-                            "core_seconds": round(model.seconds, 1)})
+            entry = {"corner": corner.name, "cell": model.cell, "transients": model.transients,
+                     "core_seconds": round(model.seconds, 1)}
+            if model.cross_load is not None:
+                shift, delay, event, output = model.cross_load
+                entry["cross_load"] = {"output": output, "pin": event.pin, "edge": event.edge,
+                                       "shift_ps": round(shift * 1e3, 3), "delay_ps": round(delay * 1e3, 2)}
+            summary.append(entry)
             print(f"{model.cell} at {corner.name}: {model.transients} transients, "
                   f"{model.seconds / 60:.2f} core-minutes")
         print(f"wrote {target} in {time.monotonic() - started:.0f} s")

@@ -30,13 +30,12 @@ def grid(model, output):
     keys = {}
     for i, slew in enumerate(SLEWS_NS):
         for j, load in enumerate(plan.loads[output]):
-            base = {name: load for name in model.record.outputs}
             if output in plan.related:
                 other, second = plan.related[output]
                 for k, extra in enumerate(second):
-                    keys[(i, j, k)] = (slew, loads_key({**base, other: extra}))
+                    keys[(i, j, k)] = (slew, loads_key(plan.loads_at(output, j, extra)))
             else:
-                keys[(i, j)] = (slew, loads_key(base))
+                keys[(i, j)] = (slew, loads_key(plan.loads_at(output, j)))
     return keys
 
 
@@ -84,10 +83,7 @@ def energy(model, pin, output, edge):
     values = {}
     plan = model.plan
     for j, load in enumerate(plan.loads[output]):
-        loads = {name: load for name in model.record.outputs}
-        if output in plan.related:
-            other, second = plan.related[output]
-            loads[other] = second[0]
+        loads = plan.loads_at(output, j)
         for i, slew in enumerate(SLEWS_NS):
             found = [points[(slew, loads_key(loads))].energy / len(event.outputs)
                      for event, points in model.points.items()
