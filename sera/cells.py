@@ -85,6 +85,8 @@ class Kind:
     right_columns: int = 3
     # carry nets routed first keep the Metal3 rows beside them free
     shield_carry: bool = True
+    # spare columns of a cell drawn wider than it needs go between its runs
+    spread: bool = False
     lef_class: str = "CORE"
     # what the cell does, in one line
     about: str = ""
@@ -195,6 +197,10 @@ class Record:
     def shield_carry(self):
         return self.definition.shield_carry
 
+    @property
+    def spread(self):
+        return self.definition.spread
+
     def circuit(self, fingers=None, size=None):
         """Circuit at this drive; fingers sets the carry stage's count."""
         circuit = Circuit(self.name, self.inputs, self.outputs, supplies=tuple(self.supplies))
@@ -219,7 +225,8 @@ def carry_fingers(drive, fingers, size):
 
 def mirror_slice(circuit, drive, fingers, size):
     fingers, generate = carry_fingers(drive, fingers, size)
-    core = mirror_core("A", "B", "CI", "SB", "COB", size=size, fingers=fingers, generate_fingers=generate)
+    core = mirror_core("A", "B", "CI", "SB", "COB", size=size, fingers=fingers, generate_fingers=generate,
+                       sum_fingers=drive)
     outputs = [inverter("13", "SB", "S", size, drive),
                inverter("14", "COB", "CO", size, drive, size.carry_inverter)]
     circuit.columns = core + outputs
@@ -230,7 +237,8 @@ def mirror_slice(circuit, drive, fingers, size):
 
 def even_slice(circuit, drive, fingers, size):
     fingers, generate = carry_fingers(drive, fingers, size)
-    core = mirror_core("A", "B", "CI", "SB", "CON", size=size, fingers=fingers, generate_fingers=generate)
+    core = mirror_core("A", "B", "CI", "SB", "CON", size=size, fingers=fingers, generate_fingers=generate,
+                       sum_fingers=drive)
     output = [inverter("13", "SB", "S", size, drive)]
     circuit.columns = core + output
     circuit.order = core_strips(core, size) + [output]
@@ -241,7 +249,8 @@ def odd_slice(circuit, drive, fingers, size):
     fingers, generate = carry_fingers(drive, fingers, size)
     # self-dual core: fed with inverted operands and carry it gives true S and CO
     inputs = [inverter("13", "A", "AN", size, drive), inverter("14", "B", "BN", size, drive)]
-    core = mirror_core("AN", "BN", "CIN", "S", "CO", size=size, fingers=fingers, generate_fingers=generate)
+    core = mirror_core("AN", "BN", "CIN", "S", "CO", size=size, fingers=fingers, generate_fingers=generate,
+                       sum_fingers=drive)
     circuit.columns = inputs + core
     circuit.order = [inputs] + core_strips(core, size)
     circuit.carry_stage = "CO"
@@ -306,7 +315,7 @@ MIRROR = Kind(
     "sera_fa_mirror", ("A", "B", "CI"), ("S", "CO"),
     {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"},
     {"CI": 0, "A": 2, "B": -3, "S": -2, "CO": -1},
-    mirror_slice, carry_in="CI", carry_out="CO", pitched=True,
+    mirror_slice, carry_in="CI", carry_out="CO", pitched=True, spread=True,
     about="Full adder with true sum and carry outputs, each restored by an output inverter.")
 
 MINTERM = Kind(

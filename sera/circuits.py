@@ -110,14 +110,16 @@ def pair(name, gate, n_drain, n_source, p_drain, p_source, wn, wp, fingers):
             Transistor(f"MP{name}", "pmos", p_drain, gate, p_source, wp, fingers))
 
 
-def mirror_core(a, b, c, sum_bar, carry_bar, prefix="", size=SIZING, fingers=1, generate_fingers=None):
+def mirror_core(a, b, c, sum_bar, carry_bar, prefix="", size=SIZING, fingers=1, generate_fingers=None,
+                sum_fingers=1):
     """24-transistor mirror adder: carry stage then sum stage, both inverted."""
     n = lambda net: f"{prefix}{net}"
     cn, cp = size.carry_n * fingers, size.carry_p * fingers
     gf = generate_fingers or fingers
     gn, gp = size.generate[0] * gf, size.generate[1] * gf
-    sn, sp = size.sum_n, size.sum_p
-    kn, kp = size.sum_carry
+    sf = sum_fingers
+    sn, sp = size.sum_n * sf, size.sum_p * sf
+    kn, kp = size.sum_carry[0] * sf, size.sum_carry[1] * sf
     return [
         # carry stage
         pair("1", a, carry_bar, n("nc1"), carry_bar, n("pc1"), gn, gp, gf),
@@ -126,13 +128,13 @@ def mirror_core(a, b, c, sum_bar, carry_bar, prefix="", size=SIZING, fingers=1, 
         pair("4", a, n("nc2"), "VSS", n("pc2"), "VDD", cn, cp, fingers),
         pair("5", b, n("nc2"), "VSS", n("pc2"), "VDD", cn, cp, fingers),
         # sum stage
-        pair("6", c, sum_bar, n("ns1"), sum_bar, n("ps1"), kn, kp, 1),
-        pair("7", b, n("ns1"), n("ns2"), n("ps1"), n("ps2"), sn, sp, 1),
-        pair("8", a, n("ns2"), "VSS", n("ps2"), "VDD", sn, sp, 1),
-        pair("9", carry_bar, sum_bar, n("ns3"), sum_bar, n("ps3"), kn, kp, 1),
-        pair("10", a, n("ns3"), "VSS", n("ps3"), "VDD", sn, sp, 1),
-        pair("11", b, n("ns3"), "VSS", n("ps3"), "VDD", sn, sp, 1),
-        pair("12", c, n("ns3"), "VSS", n("ps3"), "VDD", kn, kp, 1),
+        pair("6", c, sum_bar, n("ns1"), sum_bar, n("ps1"), kn, kp, sf),
+        pair("7", b, n("ns1"), n("ns2"), n("ps1"), n("ps2"), sn, sp, sf),
+        pair("8", a, n("ns2"), "VSS", n("ps2"), "VDD", sn, sp, sf),
+        pair("9", carry_bar, sum_bar, n("ns3"), sum_bar, n("ps3"), kn, kp, sf),
+        pair("10", a, n("ns3"), "VSS", n("ps3"), "VDD", sn, sp, sf),
+        pair("11", b, n("ns3"), "VSS", n("ps3"), "VDD", sn, sp, sf),
+        pair("12", c, n("ns3"), "VSS", n("ps3"), "VDD", kn, kp, sf),
     ]
 
 

@@ -212,7 +212,7 @@ class SliceLayout:
         # spare columns go between the runs, as room for the wiring
         spare = self.columns - self.right_columns - f.device_column - sum(len(run) + 1 for run in runs)
         gaps = [spare * (index + 1) // max(len(runs) - 1, 1) - spare * index // max(len(runs) - 1, 1)
-                for index in range(len(runs))] if getattr(getattr(self.cell, "definition", None), "spread", False) and spare > 0 else [0] * len(runs)
+                for index in range(len(runs))] if getattr(self.cell, "spread", False) and spare > 0 else [0] * len(runs)
         for run, gap in zip(runs, gaps):
             for nmos, pmos, flip_n, flip_p in run:
                 span = {}

@@ -1,5 +1,6 @@
 import re
 from itertools import product
+from pathlib import Path
 
 import pytest
 
@@ -24,13 +25,37 @@ def core():
 
 # transistor counts
 
-@pytest.mark.parametrize("name, expected", [
-    ("sera_fa_mirror_1", 28),
-    ("sera_fa_even_1", 26),
-    ("sera_fa_odd_1", 28),
-])
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def half_adder_count():
+    """Transistor count of the half adder as its design note in the cells document states it."""
+    found = re.findall(r"``sera_ha_1`` has (\d+) transistors", (ROOT / "doc" / "cells.rst").read_text())
+    assert len(found) == 1, "the half adder's design note gives no single transistor count"
+    return int(found[0])
+
+
+COUNTS = [("sera_fa_mirror_1", 28), ("sera_fa_mirror_2", 28), ("sera_fa_minterm_1", 32), ("sera_fa_even_1", 26),
+          ("sera_fa_odd_1", 28), ("sera_ha_1", None), ("sera_inv_1", 2)]
+
+
+@pytest.mark.parametrize("name, expected", COUNTS)
 def test_transistor_count(name, expected):
-    assert count(record(name).circuit()) == expected
+    assert count(record(name).circuit()) == (expected or half_adder_count())
+
+
+@pytest.mark.parametrize("name, expected", COUNTS)
+def test_committed_cdl_count(name, expected):
+    path = ROOT / "cells" / name / f"{name}.cdl"
+    assert len(device_lines(path.read_text())) == (expected or half_adder_count())
+
+
+def test_count_refuses_a_missing_note(tmp_path, monkeypatch):
+    monkeypatch.setattr(__import__(__name__), "ROOT", tmp_path)
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "cells.rst").write_text("``sera_ha_1`` has 14 transistors. ``sera_ha_1`` has 16 transistors.\n")
+    with pytest.raises(AssertionError, match="no single transistor count"):
+        half_adder_count()
 
 
 def test_core_count():
@@ -72,6 +97,38 @@ def test_unknown_cell():
 
 def full_adder(a, b, c):
     return a ^ b ^ c, (a & b) | (c & (a ^ b))
+
+
+@pytest.mark.parametrize("name", ["sera_fa_mirror_2", "sera_fa_minterm_1"])
+def test_other_full_adders(name):
+    circuit = record(name).circuit()
+    for a, b, c in product((0, 1), repeat=3):
+        values = evaluate(circuit.transistors(), {"A": a, "B": b, "CI": c})
+        s, co = full_adder(a, b, c)
+        assert (values.get("S"), values.get("CO")) == (s, co), f"A={a} B={b} CI={c}"
+
+
+def test_half_adder_and_inverter():
+    half = record("sera_ha_1").circuit()
+    for a, b in product((0, 1), repeat=2):
+        values = evaluate(half.transistors(), {"A": a, "B": b})
+        assert (values.get("S"), values.get("CO")) == (a ^ b, a & b), f"A={a} B={b}"
+    inverter = record("sera_inv_1").circuit()
+    for a in (0, 1):
+        assert evaluate(inverter.transistors(), {"A": a}).get("Y") == 1 - a
+
+
+def test_minterm_devices_take_one_width():
+    found = {(t.kind, t.width, t.fingers) for t in record("sera_fa_minterm_1").circuit().transistors()}
+    assert found == {("nmos", 0.74, 1), ("pmos", 1.12, 1)}
+
+
+def test_mirror_two_doubles_every_device():
+    one = widths(record("sera_fa_mirror_1").circuit())
+    two = widths(record("sera_fa_mirror_2").circuit())
+    assert one.keys() == two.keys()
+    for name, (width, fingers) in one.items():
+        assert two[name] == (pytest.approx(2 * width), 2 * fingers), name
 
 
 @pytest.mark.parametrize("name, carry_in, inverted_in, outputs", [
