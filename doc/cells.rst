@@ -1,7 +1,7 @@
 Cells
 =====
 
-The library holds three full-adder slices, an end cap and three spacers in this release. All three slices are built around one 24-transistor mirror core and differ only in the inverters placed around it. Each cell is defined once, by its record in ``sera/cells.py``, and its CDL, layout, LEF and Verilog are all written from that record. The device generators that the slices share (the mirror core, the inverters and the sizing record) are in ``sera/circuits.py``.
+The library holds four full-adder slices (the mirror slice at drives 1 and 2, and the even and odd slices of the alternating chain), the 32-transistor reference adder, a half adder, an inverter, an end cap and three spacers in this release. The slices are built around one 24-transistor mirror core and differ only in the inverters placed around it. Each cell is defined once, by its record in ``sera/cells.py``, and its CDL, layout, LEF and Verilog are all written from that record. The device generators that the slices share (the mirror core, the inverters and the sizing record) are in ``sera/circuits.py``.
 
 Mirror core
 -----------
@@ -76,6 +76,8 @@ Slices
 
 ``sera_fa_odd_1`` has inverters on A and B (pairs 13 and 14) and takes the inverted carry CIN. Because S and Cout are self-dual, the core fed with inverted A, B and carry gives S and CO in true form on its own output nodes. It has 28 transistors.
 
+``sera_fa_mirror_2`` is the mirror slice with every device twice as wide, as two fingers of the drive-1 width. It has 28 transistors. Its 26 device columns do not fit the 14.40 um pitch, so the cell takes two pitches (doc/frame.rst), and its spare columns are spread between its diffusion runs.
+
 An alternating chain places even and odd slices in turn. CON of an even slice drives CIN of the next odd slice, and CO of an odd slice drives CI of the next even slice. An N-bit chain therefore has N*28-N transistors (108 for 4 bits). The arrays are not tiled yet.
 
 .. list-table::
@@ -111,6 +113,97 @@ An alternating chain places even and odd slices in turn. CON of an even slice dr
      - none
      - none
      - 0
+
+Reference adder
+---------------
+
+``sera_fa_minterm_1`` is the 32-transistor full adder of the lecture on the 1-bit adder (*Design and Analysis of VLSI Subsystems*, Lecture 85, slides at 11:47 and 15:32), kept as the reference that the mirror slice improves on. Three input inverters (pairs 14, 15 and 16) give AN, BN and CN. The carry gate (pairs 1 to 5, 5N + 5P) is the mirror carry stage fed with the inverted inputs, so its output is CO in true form. The sum tree (pairs 6 to 13, 8N + 8P) holds the four minterms of S = 0 in its pull-down, with CI and CN at the output, B and BN in the middle and AN and A at the rail, and the same tree in its pull-up, so its output is S in true form. Neither output has an inverter. The lecture gives no device widths, so every device takes one unit width, 0.74/1.12 um, and the cell is not tuned for speed. It has 32 transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Gate
+     - NMOS, drain to source
+     - PMOS, drain to source
+   * - 1, 3
+     - AN, CN
+     - CO to nc1, CO to nc2
+     - CO to pc1, CO to pc2
+   * - 2
+     - BN
+     - nc1 to VSS
+     - pc1 to VDD
+   * - 4, 5
+     - AN, BN
+     - nc2 to VSS
+     - pc2 to VDD
+   * - 6, 7
+     - CI, CN
+     - S to nx1, S to nx2
+     - S to px1, S to px2
+   * - 8, 9
+     - BN, B
+     - nx2 to np, nx2 to nq
+     - px2 to pp, px2 to pq
+   * - 10, 11
+     - B, BN
+     - nx1 to np, nx1 to nq
+     - px1 to pp, px1 to pq
+   * - 12, 13
+     - AN, A
+     - np to VSS, nq to VSS
+     - pp to VDD, pq to VDD
+   * - 14, 15, 16
+     - A, B, CI
+     - AN, BN, CN to VSS
+     - AN, BN, CN to VDD
+
+Half adder
+----------
+
+``sera_ha_1`` has 16 transistors and gives S = A xor B and CO = A B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pairs
+     - Gate
+     - Output
+     - NMOS, drain to source
+     - PMOS, drain to source
+     - Width N/P (um)
+   * - 1, 2
+     - NOR2 of A, B
+     - N1
+     - N1 to VSS (both)
+     - N1 to pn1 (A), pn1 to VDD (B)
+     - 0.40/0.80
+   * - 3, 4, 5
+     - AOI21 of A, B and N1
+     - S
+     - S to ns1 (A), ns1 to VSS (B), S to VSS (N1)
+     - ps1 to VDD (A, B), S to ps1 (N1)
+     - 1.00/2.00
+   * - 6, 7
+     - NAND2 of A, B
+     - CON
+     - CON to na1 (A), na1 to VSS (B)
+     - CON to VDD (both)
+     - 1.00/1.00
+   * - 8
+     - inverter of CON
+     - CO
+     - CO to VSS
+     - CO to VDD
+     - 0.50/1.00
+
+The sum is the static complementary XOR of a NOR2 and an AOI21, S = not (A B + not (A + B)). It needs no inverted inputs, so A and B see three gate pairs each and no input inverter adds a stage. Every output is restored by a complementary gate with full swing whatever the body bias, which a pass-transistor or transmission-gate XOR would not give: its NMOS pass devices sit on VPW, so their threshold, and with it the output level and drive, would move as VPW is trimmed. The carry is a NAND2 and an inverter rather than a NOR2 of N1 and S, which would save two transistors but put CO behind the whole XOR. Both outputs pull down and up as a 0.50/1.00 um inverter does at their worst input state.
+
+Inverter
+--------
+
+``sera_inv_1`` is one 1.00/2.00 um pair, the library's inverter size. It has 2 transistors. It is 4.32 um (three sites) wide, the least that the iso well allows: nmosi.b keeps every iso-well Activ 1.24 um from both side edges, and the VPW tap, the space to the NMOS and the NMOS itself need at least 0.83 um between them, so two sites (2.88 um) cannot hold any iso-well device. To reach three sites the inverter has no end columns on its right: A is on column 0 and Y on column 2, and the device strips run up to 1.24 um plus the strip's own overhang from the right edge.
 
 The supply ports are the same for every slice. The end cap and the spacers have VDD, VSS and VNW, and no VPW because they have no iso well.
 

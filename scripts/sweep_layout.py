@@ -179,7 +179,8 @@ def point(name, changes, out):
     except SweepError as error:
         row |= {figure: None for figure in PATH_FIGURES} | {"failed": str(error).splitlines()[-1]}
     for label, corner in CORNERS.items():
-        figures = chain.measure(netlist, chain.SLICES, corner, folder / "chain" / label)
+        slices = {kind: cell for kind, cell in chain.SLICES.items() if cell in CELLS}
+        figures = chain.measure(netlist, slices, corner, folder / "chain" / label)
         for figure in FIGURES:
             if figure not in figures:
                 raise SweepError(f"{name}: the chain bench gave no {figure}")

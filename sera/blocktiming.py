@@ -566,7 +566,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     start = time.monotonic()
-    paths = args.netlist or [f"build/extracted/{cell}.spice" for cell in chain.SLICES.values()]
+    paths = args.netlist or [f"build/extracted/{chain.SLICES[kind]}.spice" for kind in ("even", "odd", "mirror")]
     folder = Path(args.folder)
     try:
         missing = [path for path in paths if not Path(path).is_file()]

@@ -23,7 +23,8 @@ ENERGY_STEP_PS = 200.0
 DELAY = "delay"
 OPERAND = "operand"
 
-SLICES = {"even": "sera_fa_even_1", "odd": "sera_fa_odd_1", "mirror": "sera_fa_mirror_1"}
+SLICES = {"even": "sera_fa_even_1", "odd": "sera_fa_odd_1", "mirror": "sera_fa_mirror_1",
+          "minterm": "sera_fa_minterm_1"}
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 PORT_NETS = {
@@ -103,8 +104,8 @@ def alternating(name, bits, netlist, cells=SLICES):
     return slice_chain(name, ["even", "odd"] * (bits // 2) + ["even"] * (bits % 2), netlist, cells, True)
 
 
-def mirror(name, bits, netlist, cells=SLICES):
-    return slice_chain(name, ["mirror"] * bits, netlist, cells, False)
+def mirror(name, bits, netlist, cells=SLICES, kind="mirror"):
+    return slice_chain(name, [kind] * bits, netlist, cells, False)
 
 
 def kit_chain(name, bits):
@@ -466,8 +467,11 @@ def measure(netlist, cells=SLICES, corner=Corner(), folder="build/chain", header
     alt4 = alternating("alt4", 4, netlist, cells)
     alt8 = alternating("alt8", 8, netlist, cells)
     mirror8 = mirror("mirror8", 8, netlist, cells)
+    eights = (alt8, mirror8)
+    if "minterm" in cells:
+        eights += (mirror("minterm8", 8, netlist, cells, "minterm"),)
     kit8 = kit_chain("kit8", 8)
-    eights = (alt8, mirror8, kit8)
+    eights += (kit8,)
     # the energy runs are the longest, so they go ahead of the operand runs
     jobs = [(chain, DELAY) for chain in (alt4, *eights)] + [(chain, vectors) for chain in eights]
     jobs += [(chain, OPERAND) for chain in eights]
