@@ -24,6 +24,7 @@ from sera.characterise import (
     Point,
     capacitance_summary,
     carry_load,
+    cross_load,
     load_index,
     measure,
     read_corners,
@@ -122,6 +123,88 @@ def test_plan_points_of_a_related_output():
     alone = plan.points(0.1, {"S": "rise"})
     assert len(alone) == 10
     assert (0.1, {"S": 7, "CON": 7}) not in alone
+
+
+def test_paired_plan_runs_each_position_once():
+    plan = Plan({"S": [1, 2, 3, 4, 5], "CO": [1, 6, 7, 8, 9]}, {}, paired=True)
+    points = plan.points(0.1)
+    assert [loads for _, loads in points] == [{"S": 1, "CO": 1}, {"S": 2, "CO": 6}, {"S": 3, "CO": 7},
+                                             {"S": 4, "CO": 8}, {"S": 5, "CO": 9}]
+    assert plan.points(0.1, {"S": "rise"}) == points
+    assert plan.loads_at("CO", 3) == {"S": 4, "CO": 8}
+    assert plan.cross_points(0.1, {"S": "rise", "CO": "fall"}) == [(0.1, {"S": 5, "CO": 1}), (0.1, {"S": 1, "CO": 9})]
+    assert plan.cross_points(0.1, {"S": "rise"}) == []
+
+
+def test_plan_pairs_only_outputs_that_no_load_moves():
+    from sera import characterise
+    for name, paired in (("sera_fa_mirror_1", True), ("sera_ha_1", True), ("sera_fa_even_1", False),
+                         ("sera_inv_1", False)):
+        record = cells.record(name)
+        model = characterise.Model(name, record, Corner("typ", "tt", 1.2, 25.0))
+        model.max_capacitance = {output: 0.02 for output in record.outputs}
+        assert characterise.plan(model).paired is paired, name
+
+
+MIDDLE = SLEWS_NS[len(SLEWS_NS) // 2]
+
+
+def paired_model(s_shift, co_shift, delay=0.2):
+    """Mirror-like model whose S and CO delays move by the given shifts, ns, with the other output's load."""
+    plan = Plan({"S": [0.001, 0.01], "CO": [0.001, 0.02]}, {}, paired=True)
+    model = Model("adder", None, Corner("typ", "tt", VDD, 25), plan=plan)
+    both = Event("A", "rise", (("B", 0), ("CI", 0)), (("S", "rise"), ("CO", "fall")))
+    full = plan.loads_at("S", -1)
+    model.points[both] = {
+        (MIDDLE, loads_key(full)): Point(MIDDLE, full, {"S": delay, "CO": delay}),
+        (MIDDLE, loads_key(plan.cross_loads("S"))): Point(MIDDLE, plan.cross_loads("S"), {"S": delay + s_shift, "CO": delay}),
+        (MIDDLE, loads_key(plan.cross_loads("CO"))): Point(MIDDLE, plan.cross_loads("CO"), {"S": delay, "CO": delay - co_shift}),
+    }
+    return model
+
+
+@pytest.mark.parametrize("shifts, output", [((0.0005, 0.0009), "CO"), ((0.0009, 0.0005), "S")])
+def test_cross_load_takes_the_worst_output_in_both_orders(shifts, output):
+    shift, delay, event, found = cross_load(paired_model(*shifts))
+    assert (found, shift, delay) == (output, pytest.approx(0.0009), 0.2)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.002, True), (0.00201, False)])
+def test_cross_load_bound_is_one_percent(shift, passes):
+    model = paired_model(shift, 0.0)
+    if passes:
+        assert cross_load(model)[0] == pytest.approx(shift)
+    else:
+        with pytest.raises(CharacteriseError, match="cannot be paired"):
+            cross_load(model)
+
+
+def test_cross_load_floor_for_a_fast_output():
+    assert cross_load(paired_model(0.001, 0.0, delay=0.05))[0] == pytest.approx(0.001)
+    with pytest.raises(CharacteriseError, match="cannot be paired"):
+        cross_load(paired_model(0.00101, 0.0, delay=0.05))
+
+
+def test_cross_load_refuses_a_missing_transient():
+    model = paired_model(0.0, 0.0)
+    points = next(iter(model.points.values()))
+    points.pop((MIDDLE, loads_key(model.plan.cross_loads("CO"))))
+    with pytest.raises(CharacteriseError, match="no cross-load transient of CO"):
+        cross_load(model)
+
+
+def test_cross_load_refuses_a_cell_that_never_moves_two_outputs():
+    model = paired_model(0.0, 0.0)
+    event, points = model.points.popitem()
+    model.points[Event("A", "rise", event.side, (("S", "rise"),))] = points
+    with pytest.raises(CharacteriseError, match="not shown independent"):
+        cross_load(model)
+
+
+def test_cross_load_is_none_for_an_unpaired_plan():
+    model = paired_model(0.0, 0.0)
+    model.plan.paired = False
+    assert cross_load(model) is None
 
 
 def test_related_output_index_is_the_carry_max_capacitance_alone():
