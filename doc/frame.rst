@@ -99,6 +99,13 @@ Each signal pin lies on one of the end columns, which the cell's record gives (`
 
 The build refuses a slice whose devices do not fit between the end columns.
 
+Cells of other widths
+---------------------
+
+The mirror, even and odd slices take whole slice pitches. At drive 1 each fits one pitch, and the build refuses a pitch that one of them does not fit. ``sera_fa_mirror_2`` needs 26 device columns, 21.60 um at the least, against the 19 of a 14.40 um slice, so it takes two pitches (28.80 um) and spreads its spare columns between its diffusion runs. The pitch does not grow for every slice, because that would cost every drive-1 slice of every array 30% of its area (18.72 um rather than 14.40 um) for a cell that a chain uses at most at its ends. At two pitches its pins stay on the tracks of a slice row: a drive-2 slice placed in a row of slices keeps every later slice on the pitch and takes the bus columns of one bit and leaves those of the next free. CI and A keep their columns from the left edge, and B, S and CO from the right edge.
+
+The other logic cells are not pitch-matched and take the least whole number of sites that holds them: ``sera_fa_minterm_1``, the reference adder, which no array uses, and ``sera_ha_1`` at 11.52 um. The inverter ``sera_inv_1`` has no right end columns (A on column 0, Y on column 2), and its device columns run up to 1.24 um (nmosi.b) plus the outer strip's Activ overhang of 0.15 um from the right edge, so it fits 4.32 um.
+
 End cap
 -------
 

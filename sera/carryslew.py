@@ -10,7 +10,8 @@ from .spice import SpiceError
 
 SLEW_AT = 2
 LOAD_AT = 2
-SLICES = ("sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1")
+# the minterm reference is not tuned for speed and stays out
+SLICES = ("sera_fa_mirror_1", "sera_fa_even_1", "sera_fa_odd_1", "sera_fa_mirror_2")
 EDGES = {"rise": "rise_transition", "fall": "fall_transition"}
 
 

@@ -575,3 +575,60 @@ def test_committed_s_arcs_are_one_of_each_sense(cell):
         timing = [group for group in pin.find("timing") if group.attributes["related_pin"] == related]
         assert sorted(group.attributes["timing_sense"] for group in timing) == ["negative_unate", "positive_unate"]
         assert all(len(group.attributes["when"].split("|")) == 2 for group in timing)
+
+
+# cross-load shift against a second simulation
+
+HAND_DECK = """* {cell}, S delay with CO at {co:g} pF
+.lib {models} mos_tt
+.temp 25
+.include cell.spice
+xdut {nodes} {cell}
+vvdd vdd 0 1.2
+vvss vss 0 0
+vvnw vnw 0 1.2
+vvpw vpw 0 0
+va a 0 pwl(0 0 5p 0 {end:.6g} 1.2)
+vb b 0 1.2
+vci ci 0 0
+cs s 0 {s:g}p
+cco co 0 {co:g}p
+.option method=gear reltol=1e-4
+.tran 0.5p 3n
+.meas tran delay trig v(a) val=0.6 rise=1 targ v(s) val=0.6 fall=1
+.end
+"""
+
+
+def hand_delay(folder, netlist, s_load, co_load, slew):
+    from sera import characterise, spice
+    folder.mkdir(parents=True)
+    spice.write_spiceinit(folder)
+    (folder / "cell.spice").write_text(netlist)
+    nodes = " ".join(port.lower() for port in spice.subckt_ports(netlist, "sera_fa_mirror_1"))
+    deck = folder / "deck.sp"
+    deck.write_text(HAND_DECK.format(cell="sera_fa_mirror_1", models=Path(spice.pdk_root()) / spice.MODELS,
+                                     nodes=nodes, end=5e-12 + characterise.ramp(slew), s=s_load, co=co_load))
+    text = spice.run_all([deck], 1)[0].log
+    found = re.search(r"^delay\s*=\s*([-+\d.eE]+)", text, re.MULTILINE)
+    assert found, text[-500:]
+    return float(found.group(1)) * 1e9
+
+
+def test_cross_load_shift_matches_a_second_simulation(tmp_path, extracted):
+    from sera import characterise
+    record = cells.record("sera_fa_mirror_1")
+    corner = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+    event = Event("A", "rise", (("B", 1), ("CI", 0)), (("S", "fall"), ("CO", "rise")))
+    slew, s_load = MIDDLE, 0.06
+    points = [(slew, {"S": s_load, "CO": 0.02}), (slew, {"S": s_load, "CO": 0.001})]
+    deck = characterise.transient_deck("sera_fa_mirror_1", extracted, corner, record, event, points)
+    run = characterise.Run(tmp_path / "tables", deck, extracted)
+    characterise.run_all([run], 1)
+    table = [measure(run.folder / f"point{k}.txt", event, slew, loads, 1.2).delays["S"]
+             for k, (_, loads) in enumerate(points)]
+    hand = [hand_delay(tmp_path / f"hand{k}", extracted, s_load, loads["CO"], slew)
+            for k, (_, loads) in enumerate(points)]
+    for found, second in zip(table, hand):
+        assert found == pytest.approx(second, rel=0.01)
+    assert abs(table[0] - table[1]) == pytest.approx(abs(hand[0] - hand[1]), abs=3e-4)
