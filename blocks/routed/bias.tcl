@@ -71,7 +71,7 @@ proc vnw_grid {} {
   }
 }
 
-# vpw: a metal5 stripe through the middle of every row, with a via4 onto each slice's metal4 strap,
+# vpw: a metal5 stripe through the middle of every row, with a via4 onto each cell's metal4 strap,
 # and one topmetal1 strap down to a pin on the bottom edge
 proc vpw_grid {} {
   global vpw_stripe_width vpw_strap_x vpw_strap_width
@@ -116,7 +116,7 @@ proc vpw_grid {} {
   }
   odb::dbSBox_create $swire $top [expr {$strap_x - $strap_half}] 0 [expr {$strap_x + $strap_half}] [$core yMax] STRIPE
   bias_pin VPW $top [expr {$strap_x - $strap_half}] 0 [expr {$strap_x + $strap_half}] [expr {2 * $strap_half}]
-  puts "bias: vpw reaches $reached slices"
+  puts "bias: vpw reaches $reached cells"
 }
 
 proc bias_grids {} {

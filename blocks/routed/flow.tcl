@@ -39,6 +39,21 @@ add_global_connection -net VNW -pin_pattern {^VNW$} -power
 add_global_connection -net VPW -pin_pattern {^VPW$} -ground
 global_connect
 
+# fixed spacers
+# One of each width is fixed beside the left end cap of a row before placement, because filler_placement
+# uses only the widths that the gaps need. detailed_placement then warns DPL-0037 about these spacers and
+# leaves them where they are.
+set block [ord::get_db_block]
+set row [lindex [$block getRows] $spacer_row]
+set x [expr {[[$row getBBox] xMin] + [[[ord::get_db] findMaster sera_endcap] getWidth]}]
+foreach name $fixed_spacers {
+  set inst [$block findInst $name]
+  $inst setOrient [$row getOrient]
+  $inst setLocation $x [[$row getBBox] yMin]
+  $inst setPlacementStatus FIRM
+  set x [expr {$x + [[$inst getMaster] getWidth]}]
+}
+
 # placement
 global_placement -density $density -skip_io
 detailed_placement

@@ -1,4 +1,5 @@
-module sera_routed (a, b, ci, s, co, ma, mb, mci, ms, mco, VDD, VSS, VNW, VPW);
+module sera_routed (a, b, ci, s, co, ma, mb, mci, ms, mco, m2a, m2b, m2ci, m2s, m2co, ha, hb, hs, hco, ia, iy,
+  VDD, VSS, VNW, VPW);
   input [7:0] a;
   input [7:0] b;
   input ci;
@@ -9,6 +10,17 @@ module sera_routed (a, b, ci, s, co, ma, mb, mci, ms, mco, VDD, VSS, VNW, VPW);
   input mci;
   output [3:0] ms;
   output mco;
+  input m2a;
+  input m2b;
+  input m2ci;
+  output m2s;
+  output m2co;
+  input ha;
+  input hb;
+  output hs;
+  output hco;
+  input ia;
+  output iy;
   inout VDD;
   inout VSS;
   inout VNW;
@@ -33,5 +45,15 @@ module sera_routed (a, b, ci, s, co, ma, mb, mci, ms, mco, VDD, VSS, VNW, VPW);
   sera_fa_mirror_1 mirror1 (.A(ma[1]), .B(mb[1]), .CI(mc[0]), .S(ms[1]), .CO(mc[1]), .VDD(VDD), .VSS(VSS), .VNW(VNW), .VPW(VPW));
   sera_fa_mirror_1 mirror2 (.A(ma[2]), .B(mb[2]), .CI(mc[1]), .S(ms[2]), .CO(mc[2]), .VDD(VDD), .VSS(VSS), .VNW(VNW), .VPW(VPW));
   sera_fa_mirror_1 mirror3 (.A(ma[3]), .B(mb[3]), .CI(mc[2]), .S(ms[3]), .CO(mco), .VDD(VDD), .VSS(VSS), .VNW(VNW), .VPW(VPW));
+
+  // one of each other row cell
+  sera_fa_mirror_2 mirror_drive2 (.A(m2a), .B(m2b), .CI(m2ci), .S(m2s), .CO(m2co), .VDD(VDD), .VSS(VSS), .VNW(VNW), .VPW(VPW));
+  sera_ha_1 half (.A(ha), .B(hb), .S(hs), .CO(hco), .VDD(VDD), .VSS(VSS), .VNW(VNW), .VPW(VPW));
+  sera_inv_1 inverter (.A(ia), .Y(iy), .VDD(VDD), .VSS(VSS), .VNW(VNW), .VPW(VPW));
+
+  // one spacer of each width, fixed in place by flow.tcl
+  sera_spacer_1 spacer1 (.VDD(VDD), .VSS(VSS), .VNW(VNW));
+  sera_spacer_2 spacer2 (.VDD(VDD), .VSS(VSS), .VNW(VNW));
+  sera_spacer_4 spacer4 (.VDD(VDD), .VSS(VSS), .VNW(VNW));
 endmodule
 
