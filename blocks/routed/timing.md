@@ -16,38 +16,38 @@ STA with a = ma = 1 and b = mb = 0 and the operand arcs of the carry outputs dis
 
 | Corner | Path | Edge | STA (ps) | STA, no wires (ps) | Simulated (ps) | Difference (ps) | Difference (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | ci-co | rise | 720.8 | 678.6 | 669.0 | +51.8 | +7.7 |
-| typ_1p20V_25C | ci-co | fall | 736.3 | 693.6 | 686.5 | +49.8 | +7.3 |
-| typ_1p20V_25C | mci-mco | rise | 405.3 | 397.0 | 397.4 | +7.9 | +2.0 |
-| typ_1p20V_25C | mci-mco | fall | 488.9 | 478.9 | 463.5 | +25.4 | +5.5 |
-| slow_1p08V_125C | ci-co | rise | 1139.1 | 1069.9 | 1065.9 | +73.2 | +6.9 |
-| slow_1p08V_125C | ci-co | fall | 1159.9 | 1090.2 | 1091.3 | +68.6 | +6.3 |
-| slow_1p08V_125C | mci-mco | rise | 648.7 | 636.1 | 639.2 | +9.5 | +1.5 |
-| slow_1p08V_125C | mci-mco | fall | 780.2 | 764.5 | 741.7 | +38.5 | +5.2 |
-| fast_1p32V_m40C | ci-co | rise | 483.1 | 452.8 | 440.5 | +42.6 | +9.7 |
-| fast_1p32V_m40C | ci-co | fall | 488.8 | 458.3 | 453.0 | +35.8 | +7.9 |
-| fast_1p32V_m40C | mci-mco | rise | 273.2 | 267.3 | 263.6 | +9.6 | +3.6 |
-| fast_1p32V_m40C | mci-mco | fall | 312.7 | 305.9 | 299.7 | +13.0 | +4.3 |
+| typ_1p20V_25C | ci-co | rise | 706.9 | 678.6 | 669.0 | +37.9 | +5.7 |
+| typ_1p20V_25C | ci-co | fall | 724.5 | 693.6 | 686.5 | +38.0 | +5.5 |
+| typ_1p20V_25C | mci-mco | rise | 404.3 | 397.0 | 397.4 | +6.9 | +1.7 |
+| typ_1p20V_25C | mci-mco | fall | 487.8 | 478.9 | 463.5 | +24.3 | +5.2 |
+| slow_1p08V_125C | ci-co | rise | 1116.4 | 1069.9 | 1065.9 | +50.5 | +4.7 |
+| slow_1p08V_125C | ci-co | fall | 1140.1 | 1090.2 | 1091.3 | +48.8 | +4.5 |
+| slow_1p08V_125C | mci-mco | rise | 647.1 | 636.1 | 639.2 | +7.9 | +1.2 |
+| slow_1p08V_125C | mci-mco | fall | 778.4 | 764.5 | 741.7 | +36.7 | +5.0 |
+| fast_1p32V_m40C | ci-co | rise | 473.6 | 452.8 | 440.5 | +33.1 | +7.5 |
+| fast_1p32V_m40C | ci-co | fall | 480.1 | 458.3 | 453.0 | +27.1 | +6.0 |
+| fast_1p32V_m40C | mci-mco | rise | 272.6 | 267.3 | 263.6 | +9.0 | +3.4 |
+| fast_1p32V_m40C | mci-mco | fall | 311.9 | 305.9 | 299.7 | +12.2 | +4.1 |
 
 ## Worst paths with every input switching
 
 | Corner | Path | From | To | Delay (ps) |
 | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | ci-co | ci rise | co rise | 720.8 |
-| typ_1p20V_25C | ci-co | ci fall | co fall | 738.0 |
-| typ_1p20V_25C | mci-mco | mci rise | mco rise | 405.3 |
-| typ_1p20V_25C | mci-mco | mci fall | mco fall | 488.9 |
-| typ_1p20V_25C | block | a[0] fall | s[7] rise | 1021.4 |
-| typ_1p20V_25C | block | a[0] rise | s[6] fall | 955.5 |
-| slow_1p08V_125C | ci-co | ci rise | co rise | 1139.8 |
-| slow_1p08V_125C | ci-co | ci fall | co fall | 1159.9 |
-| slow_1p08V_125C | mci-mco | mci rise | mco rise | 648.7 |
-| slow_1p08V_125C | mci-mco | mci fall | mco fall | 780.2 |
-| slow_1p08V_125C | block | b[0] fall | s[7] rise | 1626.2 |
-| slow_1p08V_125C | block | a[0] rise | s[6] fall | 1525.2 |
-| fast_1p32V_m40C | ci-co | ci rise | co rise | 483.2 |
-| fast_1p32V_m40C | ci-co | ci fall | co fall | 488.8 |
-| fast_1p32V_m40C | mci-mco | mci rise | mco rise | 273.2 |
-| fast_1p32V_m40C | mci-mco | mci fall | mco fall | 312.7 |
-| fast_1p32V_m40C | block | a[0] fall | s[7] rise | 667.8 |
-| fast_1p32V_m40C | block | a[0] rise | s[6] fall | 629.7 |
+| typ_1p20V_25C | ci-co | ci rise | co rise | 706.9 |
+| typ_1p20V_25C | ci-co | ci fall | co fall | 725.9 |
+| typ_1p20V_25C | mci-mco | mci rise | mco rise | 404.3 |
+| typ_1p20V_25C | mci-mco | mci fall | mco fall | 487.8 |
+| typ_1p20V_25C | block | a[0] fall | s[7] rise | 994.5 |
+| typ_1p20V_25C | block | a[0] rise | s[6] fall | 946.1 |
+| slow_1p08V_125C | ci-co | ci rise | co rise | 1117.1 |
+| slow_1p08V_125C | ci-co | ci fall | co fall | 1140.1 |
+| slow_1p08V_125C | mci-mco | mci rise | mco rise | 647.1 |
+| slow_1p08V_125C | mci-mco | mci fall | mco fall | 778.4 |
+| slow_1p08V_125C | block | b[0] fall | s[7] rise | 1582.3 |
+| slow_1p08V_125C | block | a[0] rise | s[6] fall | 1509.8 |
+| fast_1p32V_m40C | ci-co | ci rise | co rise | 473.8 |
+| fast_1p32V_m40C | ci-co | ci fall | co fall | 480.1 |
+| fast_1p32V_m40C | mci-mco | mci rise | mco rise | 272.6 |
+| fast_1p32V_m40C | mci-mco | mci fall | mco fall | 311.9 |
+| fast_1p32V_m40C | block | a[0] fall | s[7] rise | 650.5 |
+| fast_1p32V_m40C | block | a[0] rise | s[6] fall | 623.5 |
