@@ -3,7 +3,7 @@ Design review
 
 *Design review of the architecture* lists eleven findings (R1 to R11), five more from its review of the carry-path changes (R12 to R16) and five from its review of the timing, budget and release-one changes (R17 to R21), each with a failing case and the fix that the architecture took up. The table below keeps every finding with the check or test that covers it in this release. A finding covered by a row of ``signoff/pending`` stays open until that row is removed, and ``make test`` prints the list at the end of every run.
 
-The signoff items named below are those of ``signoff run signoff/sera.toml``. The drawn cells of this release are ``sera_fa_mirror_1``, ``sera_fa_even_1``, ``sera_fa_odd_1``, ``sera_endcap`` and the spacers ``sera_spacer_1``, ``sera_spacer_2`` and ``sera_spacer_4``.
+The signoff items named below are those of ``signoff run signoff/sera.toml``. The drawn cells of this release are ``sera_fa_mirror_1``, ``sera_fa_mirror_2``, ``sera_fa_minterm_1``, ``sera_fa_even_1``, ``sera_fa_odd_1``, ``sera_ha_1``, ``sera_inv_1``, ``sera_endcap`` and the spacers ``sera_spacer_1``, ``sera_spacer_2`` and ``sera_spacer_4``.
 
 Findings
 --------
@@ -122,7 +122,7 @@ Findings
      - A filler pass places only the spacer widths that its gaps need, so the routed block can lack a spacer width and any placement change can flip the ``routed`` item.
      - medium
      - One of each spacer is a fixed instance in the routed block's netlist.
-     - pending (``review:R21``). The routed block still places its spacers by ``filler_placement`` alone and holds all three widths in its present placement.
+     - ``routed`` items ``uses/sera_spacer_1``, ``uses/sera_spacer_2`` and ``uses/sera_spacer_4``. ``blocks/routed/routed.v`` holds ``spacer1``, ``spacer2`` and ``spacer4``, which ``blocks/routed/flow.tcl`` places FIRM in the first row before global placement, so each width is in the block whatever the gaps; ``filler_placement`` fills the rest.
 
 Second review
 -------------
