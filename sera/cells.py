@@ -264,8 +264,10 @@ def minterm_slice(circuit, drive, fingers, size):
             unit("10", "B", "nx1", "np", "px1", "pp"), unit("11", "BN", "nx1", "nq", "px1", "pq"),
             unit("12", "AN", "np", "VSS", "pp", "VDD"), unit("13", "A", "nq", "VSS", "pq", "VDD")]
     circuit.columns = inputs + carry + tree
-    circuit.order = [[inputs[0], carry[1], carry[0], carry[2], carry[3], carry[4]], inputs[1:],
-                     [tree[index] for index in (0, 1, 2, 6, 7, 5, 4)], [tree[3]]]
+    # four runs, the least for the eight odd nodes of the n network; most such splits leave the router
+    # short of a track at 15.84 um, and this one routes there at the first attempt
+    circuit.order = [[tree[index] for index in (5, 4, 2, 3, 7)] + [inputs[0]], [tree[6], inputs[1]], tree[:2],
+                     [inputs[2]] + [carry[index] for index in (4, 3, 1, 0, 2)]]
     circuit.carry_stage = "CO"
 
 

@@ -12,6 +12,8 @@ from sera.frame import FRAME, UM
 WIDTH = 14.4
 HEIGHT = 7.56
 ENDCAP_WIDTH = 3 * 1.44
+# 20 device tracks in four diffusion runs
+MINTERM_WIDTH = 11 * 1.44
 SPACERS = ("sera_spacer_1", "sera_spacer_2", "sera_spacer_4")
 PIN_EDGE = 0.3
 VPW_EDGE = 0.5
@@ -56,6 +58,7 @@ def outline(region):
 
 
 @pytest.mark.parametrize("name, width", [(name, WIDTH) for name in SLICES] + [("sera_endcap", ENDCAP_WIDTH)]
+                         + [("sera_fa_minterm_1", MINTERM_WIDTH)]
                          + [(f"sera_spacer_{sites}", sites * 1.44) for sites in (1, 2, 4)])
 def test_outline(read, name, width):
     assert outline(read(name)) == db.Box(0, 0, um(width), um(HEIGHT))
