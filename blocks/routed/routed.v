@@ -1,5 +1,5 @@
 module sera_routed (a, b, ci, s, co, ma, mb, mci, ms, mco, m2a, m2b, m2ci, m2s, m2co, ha, hb, hs, hco, ia, iy,
-  VDD, VSS, VNW, VPW);
+  mta, mtb, mtci, mts, mtco, VDD, VSS, VNW, VPW);
   input [7:0] a;
   input [7:0] b;
   input ci;
@@ -21,6 +21,11 @@ module sera_routed (a, b, ci, s, co, ma, mb, mci, ms, mco, m2a, m2b, m2ci, m2s, 
   output hco;
   input ia;
   output iy;
+  input mta;
+  input mtb;
+  input mtci;
+  output mts;
+  output mtco;
   inout VDD;
   inout VSS;
   inout VNW;
@@ -50,6 +55,7 @@ module sera_routed (a, b, ci, s, co, ma, mb, mci, ms, mco, m2a, m2b, m2ci, m2s, 
   sera_fa_mirror_2 mirror_drive2 (.A(m2a), .B(m2b), .CI(m2ci), .S(m2s), .CO(m2co), .VDD(VDD), .VSS(VSS), .VNW(VNW), .VPW(VPW));
   sera_ha_1 half (.A(ha), .B(hb), .S(hs), .CO(hco), .VDD(VDD), .VSS(VSS), .VNW(VNW), .VPW(VPW));
   sera_inv_1 inverter (.A(ia), .Y(iy), .VDD(VDD), .VSS(VSS), .VNW(VNW), .VPW(VPW));
+  sera_fa_minterm_1 minterm (.A(mta), .B(mtb), .CI(mtci), .S(mts), .CO(mtco), .VDD(VDD), .VSS(VSS), .VNW(VNW), .VPW(VPW));
 
   // one spacer of each width, fixed in place by flow.tcl
   sera_spacer_1 spacer1 (.VDD(VDD), .VSS(VSS), .VNW(VNW));
