@@ -1,7 +1,7 @@
 Routed block
 ============
 
-The routed block ``sera_routed`` proves that the row cells place, abut, fill and route in a real flow. It holds SERA cells only, because a slice row never abuts a kit row rail to rail. Its netlist (``blocks/routed/routed.v``) is an 8-bit adder of alternating slices (``add0`` to ``add7``, even slices at the even bits) and a 4-bit chain of mirror slices (``mirror0`` to ``mirror3``). OpenROAD places them on three rows of ``sera_slice`` sites, closes every row with end caps and fills the gaps with spacers. Every row cell drawn so far is therefore used. The cells that are not drawn yet join the block when they are drawn, and until then they stand in ``signoff/pending`` (``sera:routed:CELL``).
+The routed block ``sera_routed`` proves that the row cells place, abut, fill and route in a real flow. It holds SERA cells only, because a slice row never abuts a kit row rail to rail. Its netlist (``blocks/routed/routed.v``) is an 8-bit adder of alternating slices (``add0`` to ``add7``, even slices at the even bits), a 4-bit chain of mirror slices (``mirror0`` to ``mirror3``), one each of the drive-2 mirror slice (``mirror_drive2``), the minterm reference (``minterm``), the half adder (``half``) and the inverter (``inverter``), and one spacer of each width (``spacer1``, ``spacer2`` and ``spacer4``). OpenROAD places them on four rows of ``sera_slice`` sites, closes every row with end caps and fills the other gaps with spacers. Every row cell drawn so far is therefore used. The bias feed is not drawn yet and stands in ``signoff/pending`` (``sera:routed:sera_biasfeed*``) until it joins the block.
 
 ``make block`` (``blocks/routed/build.sh``) runs ``blocks/routed/flow.tcl`` in OpenROAD into ``build/block/``, and writes the GDS with ``python3 -m sera.blockgds``. ``make test`` runs it before the sign-off run, whose ``[routed]`` entry names ``build/block/sera_routed.odb`` and ``build/block/sera_routed.gds``.
 
@@ -35,6 +35,22 @@ Ports
      - output
      - Metal2, top or bottom
      - sum and carry of the mirror chain
+   * - m2a, m2b, m2ci / m2s, m2co
+     - input / output
+     - Metal2, top or bottom
+     - the drive-2 mirror slice
+   * - mta, mtb, mtci / mts, mtco
+     - input / output
+     - Metal2, top or bottom
+     - the minterm reference
+   * - ha, hb / hs, hco
+     - input / output
+     - Metal2, top or bottom
+     - the half adder
+   * - ia / iy
+     - input / output
+     - Metal2, top or bottom
+     - the inverter
    * - VDD, VSS
      - inout
      - Metal4 ring, bottom and top
@@ -53,9 +69,9 @@ Flow
 
 The script reads the kit's technology LEF, the cell LEFs in ``cells/`` and the typical Liberty, and runs these steps.
 
-1. The floorplan has three rows of 58 sites (83.52 um) with a margin of 10.08 um at the sides and 7.56 um at the top and bottom. The core origin is a multiple of the site, of the 0.48 um Metal2 pitch and of the 0.42 um Metal3 pitch, so every cell pin lies on a routing track. Metal2 and Metal4 tracks are 0.48 um apart and Metal3 and Metal5 tracks 0.42 um apart.
+1. The floorplan has four rows of 62 sites (89.28 um) with a margin of 10.08 um at the sides and 7.56 um at the top and bottom. The core origin is a multiple of the site, of the 0.48 um Metal2 pitch and of the 0.42 um Metal3 pitch, so every cell pin lies on a routing track. Metal2 and Metal4 tracks are 0.48 um apart and Metal3 and Metal5 tracks 0.42 um apart.
 2. ``tapcell`` places ``sera_endcap`` at both ends of every row, and mirrors it at the right end, so the guard always faces outward.
-3. Global and detailed placement follow. ``filler_placement`` then fills every gap with ``sera_spacer_4``, ``sera_spacer_2`` and ``sera_spacer_1``.
+3. The three spacers of the netlist are placed FIRM in the first row, against its left end cap, before global placement, so the block holds every spacer width whatever gaps the placer leaves (design review R21). Global and detailed placement follow. ``filler_placement`` then fills every other gap with ``sera_spacer_4``, ``sera_spacer_2`` and ``sera_spacer_1``.
 4. The power grid and the bias grids are added (next section).
 5. The signal pins are placed on the top and bottom edges on Metal2, after the grids, because the supply and bias nets are special by then and take no signal slot.
 6. The block is routed on Metal2 to Metal5 and written as ODB, DEF and Verilog. ``build.sh`` fails if the detailed router's last iteration leaves a violation.
@@ -79,7 +95,7 @@ Supply and bias grids
      - a Metal4 stripe, 0.6 um wide, over each column of end caps, with a Via3 onto the strap of every row
    * - VPW
      - Metal4 strap in every slice, one per slice
-     - a Metal5 stripe, 0.8 um wide, through the middle of every row, with a Via4 onto the strap of every slice, and a TopMetal1 strap at x = 52 um with a TopVia1 onto every stripe
+     - a Metal5 stripe, 0.8 um wide, through the middle of every row, with a Via4 onto the strap of every slice, and a TopMetal1 strap at x = 54.72 um with a TopVia1 onto every stripe
 
 The VDD and VSS straps are kept outside the core. A via stack onto a rail inside the core put its Metal2 pad 0.115 um from the slices' own Metal2 next to the rail. That broke M2.b (0.21 um), which the first sign-off run found at two places. The ring joins the rails at the row ends, where no cell lies. No bias net touches a rail. The grids are drawn by ``blocks/routed/bias.tcl`` as special wires in the database, so the router keeps clear of them and the DEF and GDS hold them.
 
@@ -94,21 +110,21 @@ The figures are from ``make block`` on the committed tree, and the sign-off figu
    * - Item
      - Value
    * - die
-     - 103.68 x 37.80 um
+     - 109.44 x 45.36 um
    * - core
-     - 83.52 x 22.68 um, three rows
+     - 89.28 x 30.24 um, four rows
    * - cell area in the core
-     - 1502 um2 (79%), slices and end caps
-   * - slices
-     - 4 even, 4 odd and 4 mirror
+     - 2025 um2 (75%), logic cells, end caps and the three fixed spacers
+   * - logic cells
+     - 4 even, 4 odd and 4 mirror slices, one drive-2 mirror slice, the minterm reference, the half adder and the inverter
    * - end caps
-     - 6
+     - 8
    * - spacers
-     - 5 of four sites, 6 of two and 4 of one
+     - 10 of four sites, 8 of two and 6 of one, one of each width fixed
    * - signal wiring
-     - 743 um, mostly Metal2
+     - 997 um, 751 um of it on Metal2
    * - run time
-     - 5 s for ``build.sh`` (OpenROAD and the merge)
+     - 14 s for ``build.sh`` (OpenROAD and the merge)
    * - sign-off ``routed``
      - every drawn row cell used as drawn, KLayout DRC clean, LVS 328 devices matched
 

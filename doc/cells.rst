@@ -103,6 +103,26 @@ An alternating chain places even and odd slices in turn. CON of an even slice dr
      - S, CO
      - S = A xor B xor not CIN, CO = A B + not CIN (A xor B)
      - 28
+   * - sera_fa_mirror_2
+     - A, B, CI
+     - S, CO
+     - as sera_fa_mirror_1
+     - 28
+   * - sera_fa_minterm_1
+     - A, B, CI
+     - S, CO
+     - as sera_fa_mirror_1
+     - 32
+   * - sera_ha_1
+     - A, B
+     - S, CO
+     - S = A xor B, CO = A B
+     - 16
+   * - sera_inv_1
+     - A
+     - Y
+     - Y = not A
+     - 2
    * - sera_endcap
      - none
      - none
@@ -263,6 +283,12 @@ A cell kind is defined by a ``Kind`` in ``sera/cells.py``, which holds its ports
      - false for the end cap
    * - circuit(fingers, size)
      - the circuit at the record's drive; fingers sets the carry stage's finger count and size the device sizes (``circuits.SIZING`` when not given)
+   * - pitched
+     - true for the mirror, even and odd slices, which take whole slice pitches; the other cells take their least width in sites
+   * - right_columns
+     - end columns at the right edge, 3 but for the inverter, which has none
+   * - shield_carry, spread
+     - whether the router keeps Metal3 rows free beside the carry nets (not in the minterm reference), and whether spare columns go between the runs (mirror slice)
 
 A definition is checked when it is made. It is refused when an output has no function, a function reads a name that is not an input, a signal pin has no column, two pins share a column, the carry in is not an input or the carry out not an output, or a bias pin is not a supply. The layout refuses a pin column that is not a free end column, because column 1 carries the VPW and VNW taps.
 
@@ -821,12 +847,18 @@ The NMOS devices form the lower row, in the iso p-well, and the PMOS devices the
      - 8, 7 (gates A B), then 6, 9, 12 (gates C COB C), then 10, 11 (gates A B)
    * - inverters
      - 13, 14 in one run (mirror and odd slices), 13 alone (even slice)
+   * - minterm reference
+     - 11, 10, 8, 9, 13, 14, then 12, 15, then 6, 7, then 16, 5, 4, 2, 1, 3
+   * - half adder
+     - 1, 2, then 3, 4, 5, then 6, 7, then 8
+   * - inverter
+     - 1
 
-Pairs of other widths cannot share diffusion. The carry stage is one run because its five pairs have one width, and a sizing whose generate pairs differ from the ripple pairs splits it in two (2, 1 and 3, 4, 5). The sum stage forms three runs because its pairs on the carry nets are narrower than the others, and the middle run holds the three gates on the carry nets (6, 9 and 12) side by side. A sizing with one sum width makes it one run (8, 7, 6, 9, 12, 11, 10). The mirror slice places the carry run, the sum runs and the inverters from left to right, the even slice the same with its one inverter, and the odd slice its input inverters first.
+Pairs of other widths cannot share diffusion. The carry stage is one run because its five pairs have one width, and a sizing whose generate pairs differ from the ripple pairs splits it in two (2, 1 and 3, 4, 5). The sum stage forms three runs because its pairs on the carry nets are narrower than the others, and the middle run holds the three gates on the carry nets (6, 9 and 12) side by side. A sizing with one sum width makes it one run (8, 7, 6, 9, 12, 11, 10). The mirror slice places the carry run, the sum runs and the inverters from left to right, the even slice the same with its one inverter, and the odd slice its input inverters first. At drive 2 every leg of the mirror slice is one finger of the drive-1 width, and the slice spreads the spare columns of its two pitches evenly between its runs. The minterm reference has the least number of runs that its networks allow, four for 20 device columns, because its n network has eight nodes of odd degree. Most orders of such runs leave the router short of a track at 15.84 um, and the one in the table routes at the first attempt with the carry nets first.
 
 Every device is drawn by the kit's Magic device generator, without gate contacts and without vias, and neighbouring legs of a run overlap on their shared strip. The layout joins each NMOS gate to its PMOS gate in poly across the well edge and puts one poly contact on it at the height of Metal3 row 7 or 8, in turn along the row, with Metal1 to a Via1 on one of the two columns beside the gate. Source and drain strips are on Metal1. A strip on VSS or VDD runs on Metal1 straight to its rail, and every other strip reaches a Metal2 column through a Via1. The signal nets are then wired on Metal2 columns and Metal3 rows by the generator's grid router (``sera/router.py``), which keeps one free node between two nets on a track.
 
-The carry nets are wired first and kept short. They are the carry in and the carry out of the cell's record and, in the mirror slice, the carry stage's output COB. A cell without carry pins has fewer of them. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. The router keeps the carry nets ahead of every other net for the first half of its retries. Only after that may it route a failed net before them, and the build then names that net in a note, because the carry nets are not shielded from it. The drive-1 cells route without such a note, while at drive 2 and 3 and at other finger counts the odd slice, and at some the even slice, print one. On the extracted netlists of the even slice the wiring capacitance of the carry nets (the sum of the wiring capacitors on each net in the netlist of ``signoff extract``) was 7.7 fF (CON) and 4.6 fF (CI) at the first layout, 4.7 fF and 3.3 fF with the two carry runs, and is 4.23 fF and 3.51 fF with the one carry run of this release.
+The carry nets are wired first and kept short. They are the carry in and the carry out of the cell's record and, in the mirror slice, the carry stage's output COB. A cell without carry pins has fewer of them. The carry stage's NMOS and PMOS strips of its output are joined on one Metal2 column that no gate contact uses, so the output leaves the carry run as one wire. No net routed after a carry net may take a Metal3 node directly above or below it, which keeps A, B and the other carry net one track away. The router keeps the carry nets ahead of every other net for the first half of its retries. Only after that may it route a failed net before them, and the build then names that net in a note, because the carry nets are not shielded from it. The cells of the library route without such a note, ``sera_fa_mirror_2`` because its runs are spread over two pitches (packed to the left, its nc1 net was routed ahead). Builds of the even and odd slices at drive 2 and 3 and at other finger counts still print one. The minterm reference routes its carry nets first but does not keep rows free beside them, because it is not tuned for speed and its 15.84 um have no track to spare. On the extracted netlists of the even slice the wiring capacitance of the carry nets (the sum of the wiring capacitors on each net in the netlist of ``signoff extract``) was 7.7 fF (CON) and 4.6 fF (CI) at the first layout, 4.7 fF and 3.3 fF with the two carry runs, and is 4.23 fF and 3.51 fF with the one carry run of this release.
 
 Every layout that the build writes passes the ring check (``sera/ringcheck.py``), the tie check (``sera/tiecheck.py``) and the cut check (``sera/cutcheck.py``, doc/frame.rst) before it takes its name.
 
@@ -848,11 +880,31 @@ Measured from ``python3 -m sera build`` at the default pitch.
      - 7.56
      - 108.86
      - 10
-   * - sera_endcap
+   * - sera_fa_mirror_2
+     - 28.80
+     - 7.56
+     - 217.73
+     - 20
+   * - sera_fa_minterm_1
+     - 15.84
+     - 7.56
+     - 119.75
+     - 11
+   * - sera_ha_1
+     - 11.52
+     - 7.56
+     - 87.09
+     - 8
+   * - sera_inv_1, sera_endcap
      - 4.32
      - 7.56
      - 32.66
      - 3
+   * - sera_spacer_1, sera_spacer_2, sera_spacer_4
+     - 1.44, 2.88, 5.76
+     - 7.56
+     - 10.89, 21.77, 43.55
+     - 1, 2, 4
 
 Carry load on the sum
 ---------------------

@@ -87,6 +87,8 @@ class Kind:
     shield_carry: bool = True
     # spare columns of a cell drawn wider than it needs go between its runs
     spread: bool = False
+    # outputs whose delays no other output's load moves; their tables are swept together
+    paired_loads: bool = False
     lef_class: str = "CORE"
     # what the cell does, in one line
     about: str = ""
@@ -200,6 +202,10 @@ class Record:
     @property
     def spread(self):
         return self.definition.spread
+
+    @property
+    def paired_loads(self):
+        return self.definition.paired_loads
 
     def circuit(self, fingers=None, size=None):
         """Circuit at this drive; fingers sets the carry stage's count."""
@@ -317,7 +323,7 @@ MIRROR = Kind(
     "sera_fa_mirror", ("A", "B", "CI"), ("S", "CO"),
     {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"},
     {"CI": 0, "A": 2, "B": -3, "S": -2, "CO": -1},
-    mirror_slice, carry_in="CI", carry_out="CO", pitched=True, spread=True,
+    mirror_slice, carry_in="CI", carry_out="CO", pitched=True, spread=True, paired_loads=True,
     about="Full adder with true sum and carry outputs, each restored by an output inverter.")
 
 MINTERM = Kind(
@@ -331,7 +337,7 @@ HALF = Kind(
     "sera_ha", ("A", "B"), ("S", "CO"),
     {"S": "A ^ B", "CO": "A & B"},
     {"A": 2, "B": -3, "S": -2, "CO": -1},
-    half_adder,
+    half_adder, paired_loads=True,
     about="Half adder with a static complementary XOR sum and an AND carry.")
 
 INVERTER = Kind(

@@ -462,7 +462,8 @@ def plan(model):
     related = {output: (other, [loads[other][-1]])
                for output, other in model.record.related_output.items()}
     # outputs that no other output's load moves are swept together, each along its own index
-    return Plan(loads, related, paired=len(loads) > 1 and not related)
+    paired = bool(getattr(model.record, "paired_loads", False)) and len(loads) > 1 and not related
+    return Plan(loads, related, paired=paired)
 
 
 # largest change of an output's delay when the other outputs go from their largest load to the least

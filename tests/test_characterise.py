@@ -138,8 +138,8 @@ def test_paired_plan_runs_each_position_once():
 
 def test_plan_pairs_only_outputs_that_no_load_moves():
     from sera import characterise
-    for name, paired in (("sera_fa_mirror_1", True), ("sera_ha_1", True), ("sera_fa_even_1", False),
-                         ("sera_inv_1", False)):
+    for name, paired in (("sera_fa_mirror_1", True), ("sera_fa_mirror_2", True), ("sera_ha_1", True),
+                         ("sera_fa_even_1", False), ("sera_fa_minterm_1", False), ("sera_inv_1", False)):
         record = cells.record(name)
         model = characterise.Model(name, record, Corner("typ", "tt", 1.2, 25.0))
         model.max_capacitance = {output: 0.02 for output in record.outputs}
