@@ -25,6 +25,10 @@ Chains
      - 8-bit mirror chain
      - sera_fa_mirror_1
      - true
+   * - minterm8
+     - 8-bit chain of the 32-transistor reference
+     - sera_fa_minterm_1
+     - true
    * - kit8
      - 8-bit ripple adder of ``sg13g2_stdcell`` gates
      - even and odd kit-gate bits in turn
@@ -49,7 +53,7 @@ Each stage is timed from its own input crossing to its own output crossing at VD
 Operand run
 -----------
 
-The operand run times a carry that is generated in bit 0 instead of one that enters at the carry in. It is made for alt8, mirror8 and kit8, in the windows and with the time step of the delay run. A is 1 in every bit, every B bit other than B0 is 0 and the carry in is 0. B0 rises at 0.5 ns, so A + B = 256, the carry generated in bit 0 ripples to the top, S7 falls and the last carry rises. B0 falls at 3.5 ns, which kills the carry, and S7 rises again.
+The operand run times a carry that is generated in bit 0 instead of one that enters at the carry in. It is made for alt8, mirror8, minterm8 and kit8, in the windows and with the time step of the delay run. A is 1 in every bit, every B bit other than B0 is 0 and the carry in is 0. B0 rises at 0.5 ns, so A + B = 256, the carry generated in bit 0 ripples to the top, S7 falls and the last carry rises. B0 falls at 3.5 ns, which kills the carry, and S7 rises again.
 
 The path is timed from the crossing of b0 (the output of its driver inverter) at VDD/2 to that of S7, and the delay is filed under the edge of B0. B0 and S7 must each cross VDD/2 exactly once in each window. At 1 ps before the end of each window, every S and the last carry must be within 10% of a rail and hold A + B + carry in, otherwise the run fails.
 
@@ -81,11 +85,11 @@ Delays are in ps and energies in fJ. PREFIX is a chain of the table above, EDGE 
    * - PREFIX_carry_to_sN_EDGE_ps
      - carry into the last bit to its S, by the edge of S
    * - PREFIX_operand_to_s7_EDGE_ps
-     - B0 switching with EDGE to S7 in the operand run (alt8, mirror8 and kit8)
+     - B0 switching with EDGE to S7 in the operand run (alt8, mirror8, minterm8 and kit8)
    * - PREFIX_energy_fj
-     - energy per add (alt8, mirror8 and kit8)
+     - energy per add (alt8, mirror8, minterm8 and kit8)
    * - PREFIX_NAME_ratio
-     - PREFIX_NAME over kit8_NAME (alt8 and mirror8, and alt4 for the stage figures)
+     - PREFIX_NAME over kit8_NAME (alt8, mirror8 and minterm8, and alt4 for the stage figures)
 
 Specification rows
 ------------------
@@ -128,11 +132,11 @@ Signoff runs the bench once for each corner with this entry of ``signoff/sera.to
    [[bench]]
    name = "chain"
    command = "python3 -m sera.chain"
-   cell = ["sera_fa_even_1", "sera_fa_odd_1", "sera_fa_mirror_1"]
+   cell = ["sera_fa_even_1", "sera_fa_odd_1", "sera_fa_mirror_1", "sera_fa_minterm_1"]
 
-The three extracted netlists reach the bench in ``$SIGNOFF_NETLIST`` and the models in ``$SIGNOFF_HEADER``. The decks, logs and waveform files are written to ``$SIGNOFF_DIR``. ``signoff sim signoff/sera.toml chain`` prints every figure. The ten ngspice runs of a corner (four delay runs, three energy runs and three operand runs) take about 35 core-seconds at typ_1p20V_25C. Each run uses one thread, and as many runs go at once as there are cores. The energy runs are the longest, so they are started ahead of the operand runs.
+The four extracted netlists reach the bench in ``$SIGNOFF_NETLIST`` and the models in ``$SIGNOFF_HEADER``. The decks, logs and waveform files are written to ``$SIGNOFF_DIR``. ``signoff sim signoff/sera.toml chain`` prints every figure. The thirteen ngspice runs of a corner (five delay runs, four energy runs and four operand runs) take about 35 core-seconds at typ_1p20V_25C. Each run uses one thread, and as many runs go at once as there are cores. The energy runs are the longest, so they are started ahead of the operand runs.
 
-Outside signoff, ``python3 -m sera.chain --corner NAME --process ss --vdd 1.08 --temp 125`` reads ``build/extracted/CELL.spice`` (or the files given with ``--netlist``) and writes its runs to ``build/chain``. ``-j N`` limits the runs that go at once. A sizing sweep can call ``sera.chain.measure(netlist, cells, corner, folder)`` with the subcircuit text, the cell names by kind (``even``, ``odd``, ``mirror``) and a ``Corner``, and gets the figures back by name. The kit's MOS devices are subcircuits, so a netlist taken from the CDL views must call them as ``X`` instances.
+Outside signoff, ``python3 -m sera.chain --corner NAME --process ss --vdd 1.08 --temp 125`` reads ``build/extracted/CELL.spice`` (or the files given with ``--netlist``) and writes its runs to ``build/chain``. ``-j N`` limits the runs that go at once. A sizing sweep can call ``sera.chain.measure(netlist, cells, corner, folder)`` with the subcircuit text, the cell names by kind (``even``, ``odd``, ``mirror`` and, where minterm8 is wanted, ``minterm``) and a ``Corner``, and gets the figures back by name. The kit's MOS devices are subcircuits, so a netlist taken from the CDL views must call them as ``X`` instances.
 
 Tests
 -----
