@@ -632,3 +632,37 @@ def test_cross_load_shift_matches_a_second_simulation(tmp_path, extracted):
     for found, second in zip(table, hand):
         assert found == pytest.approx(second, rel=0.01)
     assert abs(table[0] - table[1]) == pytest.approx(abs(hand[0] - hand[1]), abs=3e-4)
+
+
+def kit_compare_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("kit_compare", Path(__file__).parent.parent / "scripts" / "kit_compare.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_kit_compare_cell_rows_worked_by_hand():
+    from sera import libread
+    module = kit_compare_module()
+    cases = Path(__file__).parent / "cases" / "kitcompare"
+    ours, kit = (libread.parse((cases / name).read_text()) for name in ("ours.lib", "kit.lib"))
+    rows = {item: (mine, reference) for item, mine, reference in module.cell_rows(ours, kit, "sera_inv_1", 0.3, 0.021)}
+    assert rows["area (um2)"] == (32.0, 8.0)
+    assert rows["leakage (pW)"] == (90.0, 60.0)
+    assert rows["A capacitance (fF)"] == (pytest.approx(5.0), pytest.approx(2.5))
+    # the middle of both indices: the mean of the four corners
+    assert rows["A to Y rise (ps)"] == (pytest.approx(50.0), pytest.approx(25.0))
+    assert rows["A to Y fall (ps)"] == (pytest.approx(60.0), pytest.approx(120.0))
+
+
+def test_kit_compare_cells_refuses_a_missing_cell_or_number(tmp_path, capsys):
+    from sera import libread
+    module = kit_compare_module()
+    cases = Path(__file__).parent / "cases" / "kitcompare"
+    ours, kit = (libread.parse((cases / name).read_text()) for name in ("ours.lib", "kit.lib"))
+    assert module.print_cells(ours, kit, 0.3, 0.021) == 1
+    assert "is not in the Liberty" in capsys.readouterr().err
+    broken = libread.parse((cases / "ours.lib").read_text().replace("area : 32.0;", ""))
+    with pytest.raises(ValueError, match="no number area"):
+        module.cell_rows(broken, kit, "sera_inv_1", 0.3, 0.021)
