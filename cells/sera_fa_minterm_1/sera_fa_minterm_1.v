@@ -14,4 +14,15 @@ module sera_fa_minterm_1 (A, B, CI, S, CO, VDD, VSS, VNW, VPW);
 
   assign S = A ^ B ^ CI;
   assign CO = (A & B) | (CI & (A ^ B));
+
+  specify
+    // sera_typ_1p20V_25C tables at input transition 0.3294 ns
+    // load S 42.36 fF, CO 4.32 fF
+    (A => S) = (0.727, 0.577);
+    (B => S) = (0.724, 0.582);
+    (CI => S) = (0.644, 0.514);
+    (A => CO) = (0.270, 0.266);
+    (B => CO) = (0.278, 0.274);
+    (CI => CO) = (0.231, 0.226);
+  endspecify
 endmodule

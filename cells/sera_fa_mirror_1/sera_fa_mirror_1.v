@@ -18,9 +18,9 @@ module sera_fa_mirror_1 (A, B, CI, S, CO, VDD, VSS, VNW, VPW);
   specify
     // sera_typ_1p20V_25C tables at input transition 0.3294 ns
     // load S 64.80 fF, CO 4.32 fF
-    (A => S) = (0.474, 0.623);
-    (B => S) = (0.460, 0.613);
-    (CI => S) = (0.446, 0.624);
+    (A => S) = (0.476, 0.624);
+    (B => S) = (0.461, 0.613);
+    (CI => S) = (0.448, 0.624);
     (A => CO) = (0.188, 0.199);
     (B => CO) = (0.178, 0.192);
     (CI => CO) = (0.177, 0.190);

@@ -14,4 +14,15 @@ module sera_fa_mirror_2 (A, B, CI, S, CO, VDD, VSS, VNW, VPW);
 
   assign S = A ^ B ^ CI;
   assign CO = (A & B) | (CI & (A ^ B));
+
+  specify
+    // sera_typ_1p20V_25C tables at input transition 0.3294 ns
+    // load S 64.80 fF, CO 6.40 fF
+    (A => S) = (0.393, 0.535);
+    (B => S) = (0.391, 0.526);
+    (CI => S) = (0.388, 0.529);
+    (A => CO) = (0.179, 0.192);
+    (B => CO) = (0.183, 0.195);
+    (CI => CO) = (0.175, 0.193);
+  endspecify
 endmodule

@@ -13,4 +13,13 @@ module sera_ha_1 (A, B, S, CO, VDD, VSS, VNW, VPW);
 
   assign S = A ^ B;
   assign CO = A & B;
+
+  specify
+    // sera_typ_1p20V_25C tables at input transition 0.3294 ns
+    // load S 64.80 fF, CO 64.80 fF
+    (A => S) = (0.437, 0.372);
+    (B => S) = (0.440, 0.360);
+    (A => CO) = (0.347, 0.387);
+    (B => CO) = (0.351, 0.402);
+  endspecify
 endmodule

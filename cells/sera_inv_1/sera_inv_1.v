@@ -10,4 +10,10 @@ module sera_inv_1 (A, Y, VDD, VSS, VNW, VPW);
   inout VPW;
 
   assign Y = ~A;
+
+  specify
+    // sera_typ_1p20V_25C tables at input transition 0.3294 ns
+    // load Y 64.80 fF
+    (A => Y) = (0.252, 0.262);
+  endspecify
 endmodule
