@@ -349,14 +349,14 @@ EVEN = Kind(
     "sera_fa_even", ("A", "B", "CI"), ("S", "CON"),
     {"S": "A ^ B ^ CI", "CON": "~((A & B) | (CI & (A ^ B)))"},
     {"CI": 0, "A": 2, "B": -3, "S": -2, "CON": -1},
-    even_slice, carry_in="CI", carry_out="CON", related_output={"S": "CON"}, pitched=True,
+    even_slice, carry_in="CI", carry_out="CON", related_output={"S": "CON"}, pitched=True, spread=True,
     about="Full adder with a true sum and an inverted carry out, the even bit of an alternating carry chain.")
 
 ODD = Kind(
     "sera_fa_odd", ("A", "B", "CIN"), ("S", "CO"),
     {"S": "A ^ B ^ ~CIN", "CO": "(A & B) | (~CIN & (A ^ B))"},
     {"CIN": 0, "A": 2, "B": -3, "S": -2, "CO": -1},
-    odd_slice, carry_in="CIN", carry_out="CO", related_output={"S": "CO"}, pitched=True,
+    odd_slice, carry_in="CIN", carry_out="CO", related_output={"S": "CO"}, pitched=True, spread=True,
     about="Full adder with an inverted carry in and true sum and carry, the odd bit of an alternating carry chain.")
 
 END_CAP = Kind(

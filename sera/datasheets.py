@@ -1,5 +1,6 @@
 import argparse
 import itertools
+import math
 import os
 import sys
 import tomllib
@@ -18,6 +19,8 @@ LIMITS = "signoff/sera.limits.toml"
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 PR_BOUNDARY = 189
 PIXELS_PER_UM = 32
+# a wide cell is drawn at a smaller scale, so that no picture is wider than this
+MOST_PIXELS = 600
 MARGIN_UM = 0.4
 
 # the units that the page's conversions assume
@@ -258,6 +261,11 @@ def sources(cell, liberties):
     return ", ".join(names[:-1]) + " and " + names[-1]
 
 
+def scale(width):
+    """Pixels per um of a cell's picture."""
+    return min(PIXELS_PER_UM, math.floor(MOST_PIXELS / (width + 2 * MARGIN_UM)))
+
+
 def page(cell, liberties, size, point):
     if not cell.definition.about:
         raise DatasheetError(f"{cell.name}: its kind {cell.kind} has no about line")
@@ -267,7 +275,7 @@ def page(cell, liberties, size, point):
     lines += [cell.definition.about, ""]
     lines += [f".. figure:: {cell.name}.png", f"   :alt: layout of {cell.name}", "",
               f"   Layout of {cell.name}.gds in the kit's layer colours, drawn by ``{GENERATOR}`` "
-              f"at {PIXELS_PER_UM} pixels per um.", ""]
+              f"at {scale(size[0]):g} pixels per um.", ""]
 
     if cell.has_logic:
         lines += heading("Function", "-")
@@ -374,7 +382,8 @@ def draw(gds, name, path):
     view.zoom_box(box)
     temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp.png")
     try:
-        view.save_image(str(temporary), round(box.width() * PIXELS_PER_UM), round(box.height() * PIXELS_PER_UM))
+        pixels = scale(box.width() - 2 * MARGIN_UM)
+        view.save_image(str(temporary), round(box.width() * pixels), round(box.height() * pixels))
         os.replace(temporary, path)
     finally:
         temporary.unlink(missing_ok=True)

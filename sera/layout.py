@@ -209,10 +209,12 @@ class SliceLayout:
         self.tracks = {}  # column -> {"nmos": (net, low, high), "pmos": (...)}
         self.gates = []  # (x, net, left column, n top, p bottom, device)
         column = f.device_column
-        # spare columns go between the runs, as room for the wiring
+        # spare columns go between the runs as room for the wiring, where every gap gets at least one
         spare = self.columns - self.right_columns - f.device_column - sum(len(run) + 1 for run in runs)
-        gaps = [spare * (index + 1) // max(len(runs) - 1, 1) - spare * index // max(len(runs) - 1, 1)
-                for index in range(len(runs))] if getattr(self.cell, "spread", False) and spare > 0 else [0] * len(runs)
+        gaps = [0] * len(runs)
+        if getattr(self.cell, "spread", False) and len(runs) > 1 and spare >= len(runs) - 1:
+            gaps = [spare * (index + 1) // (len(runs) - 1) - spare * index // (len(runs) - 1)
+                    for index in range(len(runs) - 1)] + [0]
         for run, gap in zip(runs, gaps):
             for nmos, pmos, flip_n, flip_p in run:
                 span = {}

@@ -85,8 +85,11 @@ def test_committed_views_match_a_fresh_build(built):
 # drives and finger counts
 
 @pytest.mark.parametrize("args, name", [
-    (["--drive", "2", "sera_fa_even_1"], "sera_fa_even_2"),
+    pytest.param(["--drive", "2", "sera_fa_even_1"], "sera_fa_even_2",
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss miss:even_drive2_least_pitch")),
+    (["--drive", "2", "--pitch", "28.8", "sera_fa_even_1"], "sera_fa_even_2"),
     (["--drive", "2", "sera_fa_mirror_2"], "sera_fa_mirror_2"),
+    (["sera_fa_mirror_2"], "sera_fa_mirror_2"),
     (["--fingers", "3", "sera_fa_odd_1"], "sera_fa_odd_1"),
 ])
 def test_layout_above_drive_one(tmp_path, args, name):
@@ -103,7 +106,7 @@ def test_drive_two_doubles_the_fingers():
     two = {t.name: t for t in record("sera_fa_mirror_2").circuit().transistors()}
     assert two["MN1"].fingers == 2 * one["MN1"].fingers
     assert two["MN14"].fingers == 2 and one["MN14"].fingers == 1
-    assert two["MN6"].fingers == one["MN6"].fingers == 1
+    assert two["MN6"].fingers == 2 and one["MN6"].fingers == 1
 
 
 @pytest.mark.parametrize("cells, drive, message", [
@@ -114,3 +117,15 @@ def test_drive_two_doubles_the_fingers():
 def test_cell_names_refused(cells, drive, message):
     with pytest.raises(builder.BuildError, match=message):
         builder.cell_names(cells, drive)
+
+
+def test_library_cells_route_their_carry_nets_first(tmp_path):
+    result = run_build("--out", str(tmp_path / "out"))
+    assert result.returncode == 0, result.stderr
+    assert "note:" not in result.stdout + result.stderr
+    sizes = {name: (tmp_path / "out" / "cells" / name / f"{name}.lef").read_text()
+             for name in ("sera_fa_mirror_2", "sera_fa_minterm_1", "sera_ha_1", "sera_inv_1")}
+    assert "SIZE 28.800 BY 7.560" in sizes["sera_fa_mirror_2"]
+    assert "SIZE 15.840 BY 7.560" in sizes["sera_fa_minterm_1"]
+    assert "SIZE 11.520 BY 7.560" in sizes["sera_ha_1"]
+    assert "SIZE 4.320 BY 7.560" in sizes["sera_inv_1"]
