@@ -225,6 +225,101 @@ Inverter
 
 ``sera_inv_1`` is one 1.00/2.00 um pair, the library's inverter size. It has 2 transistors. It is 4.32 um (three sites) wide, the least that the iso well allows: nmosi.b keeps every iso-well Activ 1.24 um from both side edges, and the VPW tap, the space to the NMOS and the NMOS itself need at least 0.83 um between them, so two sites (2.88 um) cannot hold any iso-well device. To reach three sites the inverter has no end columns on its right: A is on column 0 and Y on column 2, and the device strips run up to 1.24 um plus the strip's own overhang from the right edge.
 
+Against the kit's cells
+-----------------------
+
+The half adder and the inverter are set beside the kit cells that do the same work, from the committed typical Liberty (typ_1p20V_25C) at one point of the kit's grid, an input transition of 0.3294 ns and a load of 23.4 fF (``scripts/kit_compare.py --cells``). The half adder is compared with ``sg13g2_xor2_1`` and ``sg13g2_and2_1`` together: their areas and leakages are added, and each pin's capacitance is the sum of its two gates. Delays take the later of a cell's two S arcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sera_ha_1
+     - xor2_1 + and2_1
+     - sera_inv_1
+     - inv_1
+   * - area (um2)
+     - 87.09
+     - 23.59
+     - 32.66
+     - 5.44
+   * - leakage (pW)
+     - 353.7
+     - 322.4
+     - 92.5
+     - 63.0
+   * - A capacitance (fF)
+     - 11.33
+     - 8.29
+     - 5.52
+     - 2.87
+   * - B capacitance (fF)
+     - 12.67
+     - 7.67
+     -
+     -
+   * - A to S, rise / fall (ps)
+     - 302.6 / 300.5
+     - 300.7 / 262.0
+     -
+     -
+   * - B to S, rise / fall (ps)
+     - 304.4 / 288.1
+     - 290.4 / 271.7
+     -
+     -
+   * - A to CO, rise / fall (ps)
+     - 217.4 / 247.7
+     - 223.0 / 202.7
+     -
+     -
+   * - B to CO, rise / fall (ps)
+     - 222.5 / 262.2
+     - 226.6 / 216.7
+     -
+     -
+   * - A to Y, rise / fall (ps)
+     -
+     -
+     - 159.2 / 173.0
+     - 213.1 / 202.8
+
+The area is set by the frame, not by the devices. Every SERA cell is 7.56 um high, twice the kit's 3.78 um, and carries its iso-well ring, the nmosi.b margin of 1.24 um on each side and its own VPW and VNW taps, so the inverter is six times the kit's and the half adder 3.7 times the two kit cells. The half adder matches the two kit cells within 6% on S rising and on CO rising, and is 15% and 21% slower on the falling edges, where its AOI21 and NAND2 pull down through two NMOS in series. The inverter is larger than the kit's (1.00/2.00 against 0.74/1.12 um), so it is 25% and 15% faster at this load, with about twice the input capacitance. Leakage is 10% and 47% higher. In the typical leakage runs VNW draws less than 0.5 pA in every input state of either cell, so the difference comes from the devices (the inverter's are wider) and not from the iso well.
+
+The drive-2 mirror slice and the minterm reference are set against ``sera_fa_mirror_1`` in the same way, at 10 fF, inside the carry output's max_capacitance of 20.00 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sera_fa_mirror_1
+     - sera_fa_mirror_2
+     - sera_fa_minterm_1
+   * - area (um2)
+     - 108.86
+     - 217.73
+     - 119.75
+   * - transistors
+     - 28
+     - 28
+     - 32
+   * - leakage (pW)
+     - 606
+     - 1212
+     - 578
+   * - A, B, CI capacitance (fF)
+     - 17.13, 16.95, 9.82
+     - 32.62, 34.14, 18.35
+     - 8.35, 14.16, 9.01
+   * - A to S, rise / fall (ps)
+     - 362.1 / 477.4
+     - 324.4 / 441.5
+     - 436.9 / 377.9
+   * - CI to CO, rise / fall (ps)
+     - 188.5 / 204.8
+     - 179.5 / 197.7
+     - 266.1 / 251.8
+
 The supply ports are the same for every slice. The end cap and the spacers have VDD, VSS and VNW, and no VPW because they have no iso well.
 
 .. list-table::
