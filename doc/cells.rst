@@ -179,6 +179,42 @@ Reference adder
      - AN, BN, CN to VSS
      - AN, BN, CN to VDD
 
+The chain testbench (doc/chain.rst) runs an 8-bit chain of the reference, minterm8, beside mirror8 in the same run. Figures of the ``chain`` bench in the ``signoff run`` of ``make test`` on this release, typ_1p20V_25C / slow_1p08V_125C / fast_1p32V_m40C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - mirror8
+     - minterm8
+     - minterm8 over mirror8
+   * - largest inner stage, carry rising (ps)
+     - 101.6 / 163.2 / 67.7
+     - 196.6 / 315.1 / 124.6
+     - 1.94 / 1.93 / 1.84
+   * - largest inner stage, carry falling (ps)
+     - 120.0 / 191.6 / 77.8
+     - 168.0 / 273.1 / 111.5
+     - 1.40 / 1.43 / 1.43
+   * - carry in to S7, rise / fall (ps), typ
+     - 1040.0 / 1065.1
+     - 1445.5 / 1253.2
+     - 1.39 / 1.18
+   * - energy per add (fJ)
+     - 178.2 / 139.3 / 224.0
+     - 282.8 / 227.8 / 350.0
+     - 1.59 / 1.64 / 1.56
+   * - area (um2)
+     - 108.86
+     - 119.75
+     - 1.10
+   * - transistors
+     - 28
+     - 32
+     - 1.14
+
+The mirror slice improves on the reference in every figure but its input capacitance (the table above). Both ripple the carry through two gates a stage, the mirror slice through its carry stage and carry inverter, and the reference through its CI inverter and its carry gate. The reference's devices are all at the unit width, against 1.48/2.60 um in the mirror slice's carry stage, and its CN also drives two gates of the S tree, so each of its stages is 1.4 to 1.9 times slower.
+
 Half adder
 ----------
 
