@@ -213,7 +213,7 @@ The chain testbench (doc/chain.rst) runs an 8-bit chain of the reference, minter
      - 32
      - 1.14
 
-The mirror slice improves on the reference in every figure but its input capacitance (the table above). Both ripple the carry through two gates a stage, the mirror slice through its carry stage and carry inverter, and the reference through its CI inverter and its carry gate. The reference's devices are all at the unit width, against 1.48/2.60 um in the mirror slice's carry stage, and its CN also drives two gates of the S tree, so each of its stages is 1.4 to 1.9 times slower.
+The mirror slice improves on the reference in every figure but its input capacitance (the table above). Both ripple the carry through two gates a stage, the mirror slice through its carry stage and carry inverter, and the reference through its CI inverter and its carry gate. The reference's devices are all at the unit width, against 1.48/2.60 um in the mirror slice's carry stage, and its CN also drives a gate of the S tree, so each of its stages is 1.4 to 1.9 times slower.
 
 Half adder
 ----------
