@@ -472,28 +472,28 @@ CROSS_LOAD_NS = 0.001
 
 
 def cross_load(model, share=CROSS_LOAD_SHARE, floor=CROSS_LOAD_NS):
-    """Worst change of a paired output's delay with the other outputs' loads, from the cross points of the
-    middle input transition: (shift ns, delay ns, event, output); fails past the bound."""
+    """Change of a paired output's delay with the other outputs' loads, from the cross points at the probe's
+    input transition: (shift ns, delay ns, event, output) of the event nearest its bound; fails past a bound."""
     if not model.plan.paired:
         return None
-    slew = SLEWS_NS[len(SLEWS_NS) // 2]
-    worst = None
+    worst, nearest = None, None
     for event, points in model.points.items():
         moved = dict(event.outputs)
         if len(moved) < 2:
             continue
         for output in moved:
-            full = points.get((slew, loads_key(model.plan.loads_at(output, -1))))
-            alone = points.get((slew, loads_key(model.plan.cross_loads(output))))
+            full = points.get((PROBE_SLEW_NS, loads_key(model.plan.loads_at(output, -1))))
+            alone = points.get((PROBE_SLEW_NS, loads_key(model.plan.cross_loads(output))))
             if full is None or alone is None:
                 raise CharacteriseError(f"{model.cell}: no cross-load transient of {output} for {event}")
             shift = abs(full.delays[output] - alone.delays[output])
-            if worst is None or shift > worst[0]:
-                worst = (shift, full.delays[output], event, output)
+            share_of_bound = shift / max(share * full.delays[output], floor)
+            if nearest is None or share_of_bound > nearest:
+                worst, nearest = (shift, full.delays[output], event, output), share_of_bound
     if worst is None:
         raise CharacteriseError(f"{model.cell}: no event moves two outputs, so the paired loads are not shown independent")
     shift, delay, event, output = worst
-    if shift > max(share * delay, floor) + 1e-12:
+    if nearest > 1 + 1e-9:
         raise CharacteriseError(
             f"{model.cell}: {output} moves {shift * 1e3:.2f} ps of {delay * 1e3:.1f} ps with the other outputs' "
             f"loads ({event.pin} {event.edge}), past {share:.0%} or {floor * 1e3:g} ps, so its loads cannot be paired")
@@ -509,7 +509,7 @@ def tables(models, out, workers):
             # an event is run only at the loads of the tables of the outputs that it moves
             moved = dict(event.outputs)
             points = [point for slew in SLEWS_NS for point in model.plan.points(slew, moved)]
-            points += model.plan.cross_points(SLEWS_NS[len(SLEWS_NS) // 2], moved)
+            points += model.plan.cross_points(PROBE_SLEW_NS, moved)
             deck = transient_deck(model.cell, netlist, model.corner, model.record, event, points, model.slopes)
             runs.append(Run(event_folder(out, model.corner, model.cell, "tables", event), deck, netlist))
             owners.append((model, event, points))

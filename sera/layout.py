@@ -238,7 +238,7 @@ class SliceLayout:
                 self.gates.append((x, nmos.gate, column, span["nmos"][1], span["pmos"][0], nmos.name))
                 column += 1
             column += 1 + gap
-        last = column - 1 - gaps[-1]
+        last = column - 1
         if last > self.columns - 1 - self.right_columns:
             raise LayoutError(f"{self.circuit.name} needs {last - f.device_column + 1} device columns; "
                               f"the width {self.width:g} um holds {self.columns - f.device_column - self.right_columns}")

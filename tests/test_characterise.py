@@ -179,6 +179,20 @@ def test_cross_load_bound_is_one_percent(shift, passes):
             cross_load(model)
 
 
+def test_cross_load_holds_each_event_to_its_own_bound():
+    model = paired_model(0.003, 0.0, delay=0.5)
+    plan = model.plan
+    fast = Event("B", "rise", (("A", 0), ("CI", 0)), (("S", "rise"), ("CO", "fall")))
+    full = plan.loads_at("S", -1)
+    model.points[fast] = {
+        (MIDDLE, loads_key(full)): Point(MIDDLE, full, {"S": 0.1, "CO": 0.1}),
+        (MIDDLE, loads_key(plan.cross_loads("S"))): Point(MIDDLE, plan.cross_loads("S"), {"S": 0.1, "CO": 0.1}),
+        (MIDDLE, loads_key(plan.cross_loads("CO"))): Point(MIDDLE, plan.cross_loads("CO"), {"S": 0.1, "CO": 0.1015}),
+    }
+    with pytest.raises(CharacteriseError, match="CO moves 1.50 ps of 100.0 ps"):
+        cross_load(model)
+
+
 def test_cross_load_floor_for_a_fast_output():
     assert cross_load(paired_model(0.001, 0.0, delay=0.05))[0] == pytest.approx(0.001)
     with pytest.raises(CharacteriseError, match="cannot be paired"):
