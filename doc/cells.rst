@@ -287,7 +287,7 @@ The half adder and the inverter are set beside the kit cells that do the same wo
    * - A capacitance (fF)
      - 11.33
      - 8.29
-     - 5.52
+     - 5.51
      - 2.87
    * - B capacitance (fF)
      - 12.67
@@ -295,29 +295,29 @@ The half adder and the inverter are set beside the kit cells that do the same wo
      -
      -
    * - A to S, rise / fall (ps)
-     - 302.6 / 300.5
+     - 302.7 / 300.4
      - 300.7 / 262.0
      -
      -
    * - B to S, rise / fall (ps)
-     - 304.4 / 288.1
+     - 304.6 / 288.3
      - 290.4 / 271.7
      -
      -
    * - A to CO, rise / fall (ps)
-     - 217.4 / 247.7
+     - 217.4 / 247.9
      - 223.0 / 202.7
      -
      -
    * - B to CO, rise / fall (ps)
-     - 222.5 / 262.2
+     - 222.8 / 262.4
      - 226.6 / 216.7
      -
      -
    * - A to Y, rise / fall (ps)
      -
      -
-     - 159.2 / 173.0
+     - 158.8 / 172.2
      - 213.1 / 202.8
 
 The area is set by the frame, not by the devices. Every SERA cell is 7.56 um high, twice the kit's 3.78 um, and carries its iso-well ring, the nmosi.b margin of 1.24 um on each side and its own VPW and VNW taps, so the inverter is six times the kit's and the half adder 3.7 times the two kit cells. The half adder matches the two kit cells within 6% on S rising and on CO rising, and is 15% and 21% slower on the falling edges, where its AOI21 and NAND2 pull down through two NMOS in series. The inverter is larger than the kit's (1.00/2.00 against 0.74/1.12 um), so it is 25% and 15% faster at this load, with about twice the input capacitance. Leakage is 10% and 47% higher. In the typical leakage runs VNW draws less than 0.5 pA in every input state of either cell, so the difference comes from the devices (the inverter's are wider) and not from the iso well.
@@ -345,16 +345,16 @@ The drive-2 mirror slice and the minterm reference are set against ``sera_fa_mir
      - 578
    * - A, B, CI capacitance (fF)
      - 17.13, 16.95, 9.82
-     - 32.62, 34.14, 18.35
+     - 32.62, 34.13, 18.34
      - 8.35, 14.16, 9.01
    * - A to S, rise / fall (ps)
-     - 362.1 / 477.4
-     - 324.4 / 441.5
-     - 436.9 / 377.9
+     - 362.2 / 477.5
+     - 324.3 / 441.6
+     - 436.5 / 377.5
    * - CI to CO, rise / fall (ps)
      - 188.5 / 204.8
-     - 179.5 / 197.7
-     - 266.1 / 251.8
+     - 179.4 / 197.6
+     - 266.1 / 251.9
 
 The supply ports are the same for every slice. The end cap and the spacers have VDD, VSS and VNW, and no VPW because they have no iso well.
 

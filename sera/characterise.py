@@ -31,7 +31,7 @@ WIRE_PF_PER_UM = 1.73072e-4
 RAMP_SHARE = HIGH - LOW
 START_S = 5e-12
 FIRST_STEP_S = 2e-12
-TRTOL = 0.3
+TRTOL = 1.0
 CHGTOL = 1e-16
 
 # output slew over load that sizes the step before the probe has measured it, ns/pF
@@ -352,6 +352,7 @@ class Model:
     leakage: dict = field(default_factory=dict)  # state -> pW
     transients: int = 0
     seconds: float = 0.0
+    probe_seconds: float = 0.0
     cross_load: tuple = None  # (shift ns, delay ns, event, output) of paired outputs
 
 
@@ -394,6 +395,7 @@ def probe_capacitance(models, out, workers):
     for run, (model, event, points) in zip(runs, owners):
         model.transients += len(points)
         model.seconds += run.seconds
+        model.probe_seconds += run.seconds
         measured = [measure(run.folder / f"point{k}.txt", event, slew, loads, model.corner.vdd)
                     for k, (slew, loads) in enumerate(points)]
         found.setdefault(model.cell, []).append((event, measured))
@@ -557,7 +559,7 @@ def characterise(names, corner_names=None, workers=1, out="build/char", library=
         liberty.write(target, corner, list(models.values()))
         for model in models.values():
             entry = {"corner": corner.name, "cell": model.cell, "transients": model.transients,
-                     "core_seconds": round(model.seconds, 1)}
+                     "core_seconds": round(model.seconds, 1), "probe_core_seconds": round(model.probe_seconds, 1)}
             if model.cross_load is not None:
                 shift, delay, event, output = model.cross_load
                 entry["cross_load"] = {"output": output, "pin": event.pin, "edge": event.edge,

@@ -17,12 +17,12 @@ module sera_fa_even_1 (A, B, CI, S, CON, VDD, VSS, VNW, VPW);
 
   specify
     // sera_typ_1p20V_25C tables at input transition 0.3294 ns
-    // load S 64.80 fF with CON at 20.00 fF, CON 4.32 fF
+    // load S 64.80 fF with CON at 19.98 fF, CON 4.32 fF
     (A => S) = (0.551, 0.679);
-    (B => S) = (0.532, 0.659);
-    (CI => S) = (0.527, 0.631);
+    (B => S) = (0.533, 0.659);
+    (CI => S) = (0.527, 0.632);
     (A => CON) = (0.149, 0.145);
     (B => CON) = (0.143, 0.138);
-    (CI => CON) = (0.139, 0.134);
+    (CI => CON) = (0.139, 0.133);
   endspecify
 endmodule

@@ -19,10 +19,10 @@ module sera_fa_mirror_1 (A, B, CI, S, CO, VDD, VSS, VNW, VPW);
     // sera_typ_1p20V_25C tables at input transition 0.3294 ns
     // load S 64.80 fF, CO 4.32 fF
     (A => S) = (0.476, 0.624);
-    (B => S) = (0.461, 0.613);
+    (B => S) = (0.462, 0.614);
     (CI => S) = (0.448, 0.624);
     (A => CO) = (0.188, 0.199);
     (B => CO) = (0.178, 0.192);
-    (CI => CO) = (0.177, 0.190);
+    (CI => CO) = (0.176, 0.190);
   endspecify
 endmodule

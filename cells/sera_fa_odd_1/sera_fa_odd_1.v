@@ -17,12 +17,12 @@ module sera_fa_odd_1 (A, B, CIN, S, CO, VDD, VSS, VNW, VPW);
 
   specify
     // sera_typ_1p20V_25C tables at input transition 0.3294 ns
-    // load S 15.90 fF with CO at 20.00 fF, CO 4.32 fF
-    (A => S) = (0.744, 0.570);
+    // load S 15.90 fF with CO at 19.98 fF, CO 4.32 fF
+    (A => S) = (0.745, 0.570);
     (B => S) = (0.754, 0.579);
-    (CIN => S) = (0.647, 0.478);
-    (A => CO) = (0.237, 0.218);
-    (B => CO) = (0.241, 0.217);
+    (CIN => S) = (0.646, 0.478);
+    (A => CO) = (0.237, 0.217);
+    (B => CO) = (0.240, 0.217);
     (CIN => CO) = (0.138, 0.133);
   endspecify
 endmodule

@@ -20,6 +20,6 @@ module sera_ha_1 (A, B, S, CO, VDD, VSS, VNW, VPW);
     (A => S) = (0.437, 0.372);
     (B => S) = (0.440, 0.360);
     (A => CO) = (0.347, 0.387);
-    (B => CO) = (0.351, 0.402);
+    (B => CO) = (0.352, 0.402);
   endspecify
 endmodule

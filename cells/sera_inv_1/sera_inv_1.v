@@ -14,6 +14,6 @@ module sera_inv_1 (A, Y, VDD, VSS, VNW, VPW);
   specify
     // sera_typ_1p20V_25C tables at input transition 0.3294 ns
     // load Y 64.80 fF
-    (A => Y) = (0.252, 0.262);
+    (A => Y) = (0.252, 0.261);
   endspecify
 endmodule

@@ -16,38 +16,38 @@ STA with a = ma = 1 and b = mb = 0 and the operand arcs of the carry outputs dis
 
 | Corner | Path | Edge | STA (ps) | STA, no wires (ps) | Simulated (ps) | Difference (ps) | Difference (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | ci-co | rise | 706.9 | 678.6 | 669.0 | +37.9 | +5.7 |
-| typ_1p20V_25C | ci-co | fall | 724.5 | 693.6 | 686.5 | +38.0 | +5.5 |
-| typ_1p20V_25C | mci-mco | rise | 404.3 | 397.0 | 397.4 | +6.9 | +1.7 |
-| typ_1p20V_25C | mci-mco | fall | 487.8 | 478.9 | 463.5 | +24.3 | +5.2 |
-| slow_1p08V_125C | ci-co | rise | 1116.4 | 1069.9 | 1065.9 | +50.5 | +4.7 |
-| slow_1p08V_125C | ci-co | fall | 1140.1 | 1090.2 | 1091.3 | +48.8 | +4.5 |
-| slow_1p08V_125C | mci-mco | rise | 647.1 | 636.1 | 639.2 | +7.9 | +1.2 |
-| slow_1p08V_125C | mci-mco | fall | 778.4 | 764.5 | 741.7 | +36.7 | +5.0 |
-| fast_1p32V_m40C | ci-co | rise | 473.6 | 452.8 | 440.5 | +33.1 | +7.5 |
-| fast_1p32V_m40C | ci-co | fall | 480.1 | 458.3 | 453.0 | +27.1 | +6.0 |
-| fast_1p32V_m40C | mci-mco | rise | 272.6 | 267.3 | 263.6 | +9.0 | +3.4 |
-| fast_1p32V_m40C | mci-mco | fall | 311.9 | 305.9 | 299.7 | +12.2 | +4.1 |
+| typ_1p20V_25C | ci-co | rise | 706.5 | 678.3 | 669.0 | +37.5 | +5.6 |
+| typ_1p20V_25C | ci-co | fall | 723.8 | 692.9 | 686.5 | +37.3 | +5.4 |
+| typ_1p20V_25C | mci-mco | rise | 415.7 | 397.7 | 397.4 | +18.3 | +4.6 |
+| typ_1p20V_25C | mci-mco | fall | 500.6 | 479.4 | 463.5 | +37.1 | +8.0 |
+| slow_1p08V_125C | ci-co | rise | 1115.1 | 1068.8 | 1065.9 | +49.2 | +4.6 |
+| slow_1p08V_125C | ci-co | fall | 1138.7 | 1089.0 | 1091.3 | +47.4 | +4.3 |
+| slow_1p08V_125C | mci-mco | rise | 664.9 | 637.2 | 639.2 | +25.7 | +4.0 |
+| slow_1p08V_125C | mci-mco | fall | 799.0 | 765.0 | 741.7 | +57.3 | +7.7 |
+| fast_1p32V_m40C | ci-co | rise | 473.4 | 452.7 | 440.5 | +32.9 | +7.5 |
+| fast_1p32V_m40C | ci-co | fall | 479.9 | 458.0 | 453.0 | +26.9 | +5.9 |
+| fast_1p32V_m40C | mci-mco | rise | 279.9 | 267.7 | 263.6 | +16.3 | +6.2 |
+| fast_1p32V_m40C | mci-mco | fall | 320.4 | 306.2 | 299.7 | +20.7 | +6.9 |
 
 ## Worst paths with every input switching
 
 | Corner | Path | From | To | Delay (ps) |
 | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | ci-co | ci rise | co rise | 706.9 |
-| typ_1p20V_25C | ci-co | ci fall | co fall | 725.9 |
-| typ_1p20V_25C | mci-mco | mci rise | mco rise | 404.3 |
-| typ_1p20V_25C | mci-mco | mci fall | mco fall | 487.8 |
-| typ_1p20V_25C | block | a[0] fall | s[7] rise | 994.5 |
-| typ_1p20V_25C | block | a[0] rise | s[6] fall | 946.1 |
-| slow_1p08V_125C | ci-co | ci rise | co rise | 1117.1 |
-| slow_1p08V_125C | ci-co | ci fall | co fall | 1140.1 |
-| slow_1p08V_125C | mci-mco | mci rise | mco rise | 647.1 |
-| slow_1p08V_125C | mci-mco | mci fall | mco fall | 778.4 |
-| slow_1p08V_125C | block | b[0] fall | s[7] rise | 1582.3 |
-| slow_1p08V_125C | block | a[0] rise | s[6] fall | 1509.8 |
-| fast_1p32V_m40C | ci-co | ci rise | co rise | 473.8 |
-| fast_1p32V_m40C | ci-co | ci fall | co fall | 480.1 |
-| fast_1p32V_m40C | mci-mco | mci rise | mco rise | 272.6 |
-| fast_1p32V_m40C | mci-mco | mci fall | mco fall | 311.9 |
-| fast_1p32V_m40C | block | a[0] fall | s[7] rise | 650.5 |
-| fast_1p32V_m40C | block | a[0] rise | s[6] fall | 623.5 |
+| typ_1p20V_25C | ci-co | ci rise | co rise | 706.6 |
+| typ_1p20V_25C | ci-co | ci fall | co fall | 725.4 |
+| typ_1p20V_25C | mci-mco | mci rise | mco rise | 415.7 |
+| typ_1p20V_25C | mci-mco | mci fall | mco fall | 500.6 |
+| typ_1p20V_25C | block | a[0] fall | s[7] rise | 994.0 |
+| typ_1p20V_25C | block | a[0] rise | s[6] fall | 945.6 |
+| slow_1p08V_125C | ci-co | ci rise | co rise | 1115.8 |
+| slow_1p08V_125C | ci-co | ci fall | co fall | 1138.7 |
+| slow_1p08V_125C | mci-mco | mci rise | mco rise | 664.9 |
+| slow_1p08V_125C | mci-mco | mci fall | mco fall | 799.0 |
+| slow_1p08V_125C | block | b[0] fall | s[7] rise | 1581.0 |
+| slow_1p08V_125C | block | a[0] rise | s[6] fall | 1508.2 |
+| fast_1p32V_m40C | ci-co | ci rise | co rise | 473.6 |
+| fast_1p32V_m40C | ci-co | ci fall | co fall | 479.9 |
+| fast_1p32V_m40C | mci-mco | mci rise | mco rise | 279.9 |
+| fast_1p32V_m40C | mci-mco | mci fall | mco fall | 320.4 |
+| fast_1p32V_m40C | block | a[0] fall | s[7] rise | 650.3 |
+| fast_1p32V_m40C | block | a[0] rise | s[6] fall | 623.3 |
