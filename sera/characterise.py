@@ -32,6 +32,7 @@ RAMP_SHARE = HIGH - LOW
 START_S = 5e-12
 FIRST_STEP_S = 2e-12
 TRTOL = 1.0
+CROSS_TRTOL = 0.3
 CHGTOL = 1e-16
 
 # output slew over load that sizes the step before the probe has measured it, ns/pF
@@ -127,10 +128,12 @@ class Plan:
         return {name: index[-1] if name == output else index[0] for name, index in self.loads.items()}
 
     def cross_points(self, slew, outputs):
-        """Transients that show paired outputs independent, for an event that moves outputs."""
+        """Transients that show paired outputs independent, for an event that moves outputs: every output at
+        its largest load, then each moved output there with the others at the least."""
         if not self.paired or len(outputs) < 2:
             return []
-        return [(slew, self.cross_loads(output)) for output in self.loads if output in outputs]
+        full = {name: index[-1] for name, index in self.loads.items()}
+        return [(slew, full)] + [(slew, self.cross_loads(output)) for output in self.loads if output in outputs]
 
 
 # decks
@@ -143,13 +146,13 @@ def ramp(slew_ns):
     return slew_ns * 1e-9 / RAMP_SHARE
 
 
-def analysis(slew_ns, loads, stop, slopes=None):
+def analysis(slew_ns, loads, stop, slopes=None, trtol=None):
     """Options and tran line of one point. Steps follow the truncation error, which needs a charge tolerance
     far below ngspice's default to see the small nodes of a cell: with the default a fast output edge inside
     a slow ramp is crossed in one step."""
     slowest = max(loads[output] * (slopes or {}).get(output, FIRST_SLOPE) for output in loads)
     window = ramp(slew_ns) + slowest * 1e-9
-    return [f"option method=gear trtol={TRTOL:g} chgtol={CHGTOL:g}",
+    return [f"option method=gear trtol={trtol or TRTOL:g} chgtol={CHGTOL:g}",
             f"tran {FIRST_STEP_S:.4g} {stop:.6g} 0 {window / STEPS_A_WINDOW:.4g}"]
 
 
@@ -171,7 +174,7 @@ def header(cell, netlist, corner, record):
     return lines
 
 
-def transient_deck(cell, netlist, corner, record, event, points, slopes=None):
+def transient_deck(cell, netlist, corner, record, event, points, slopes=None, trtol=None):
     """One deck for one event: a transient for each (slew, loads) point, each stopped after the input ramp
     and the last threshold crossing of the outputs that it moves."""
     vdd = corner.vdd
@@ -203,7 +206,7 @@ def transient_deck(cell, netlist, corner, record, event, points, slopes=None):
             lines.append(f"alter vd_{out} dc = {int(moved.get(output) == 'rise')}")
         lines.append(f"alter vtend dc = {stop_ramp:.6g}")
         lines.append("stop when v(done) > 0.5")
-        lines += analysis(slew, loads, stop_ramp + STOP_AFTER_S, slopes)
+        lines += analysis(slew, loads, stop_ramp + STOP_AFTER_S, slopes, trtol)
         lines.append(f"wrdata point{k}.txt {' '.join(probes)}")
         lines += ["destroy all", "delete all"]
     lines += [".endc", ".end"]
@@ -353,6 +356,7 @@ class Model:
     transients: int = 0
     seconds: float = 0.0
     probe_seconds: float = 0.0
+    cross: dict = field(default_factory=dict)  # event -> {(slew, loads key): Point} of the cross-load check
     cross_load: tuple = None  # (shift ns, delay ns, event, output) of paired outputs
 
 
@@ -479,10 +483,8 @@ def cross_load(model, share=CROSS_LOAD_SHARE, floor=CROSS_LOAD_NS):
     if not model.plan.paired:
         return None
     worst, nearest = None, None
-    for event, points in model.points.items():
+    for event, points in model.cross.items():
         moved = dict(event.outputs)
-        if len(moved) < 2:
-            continue
         for output in moved:
             full = points.get((PROBE_SLEW_NS, loads_key(model.plan.loads_at(output, -1))))
             alone = points.get((PROBE_SLEW_NS, loads_key(model.plan.cross_loads(output))))
@@ -511,10 +513,16 @@ def tables(models, out, workers):
             # an event is run only at the loads of the tables of the outputs that it moves
             moved = dict(event.outputs)
             points = [point for slew in SLEWS_NS for point in model.plan.points(slew, moved)]
-            points += model.plan.cross_points(PROBE_SLEW_NS, moved)
             deck = transient_deck(model.cell, netlist, model.corner, model.record, event, points, model.slopes)
             runs.append(Run(event_folder(out, model.corner, model.cell, "tables", event), deck, netlist))
             owners.append((model, event, points))
+            # the cross-load check compares delays a few ps apart, so its transients take finer steps
+            cross = model.plan.cross_points(PROBE_SLEW_NS, moved)
+            if cross:
+                deck = transient_deck(model.cell, netlist, model.corner, model.record, event, cross, model.slopes,
+                                      CROSS_TRTOL)
+                runs.append(Run(event_folder(out, model.corner, model.cell, "cross", event), deck, netlist))
+                owners.append((model, ("cross", event), cross))
         leak = Path(out) / model.corner.name / model.cell / "leakage"
         runs.append(Run(leak, leakage_deck(model.cell, netlist, model.corner, model.record), netlist))
         owners.append((model, None, None))
@@ -526,8 +534,11 @@ def tables(models, out, workers):
             model.leakage = read_leakage(text, model.record, model.corner.vdd)
             continue
         model.transients += len(points)
-        model.points[event] = {
-            (slew, loads_key(loads)): measure(run.folder / f"point{k}.txt", event, slew, loads, model.corner.vdd)
+        found, target = event, model.points
+        if isinstance(event, tuple):
+            found, target = event[1], model.cross
+        target[found] = {
+            (slew, loads_key(loads)): measure(run.folder / f"point{k}.txt", found, slew, loads, model.corner.vdd)
             for k, (slew, loads) in enumerate(points)}
     for model in models.values():
         model.cross_load = cross_load(model)

@@ -132,7 +132,8 @@ def test_paired_plan_runs_each_position_once():
                                              {"S": 4, "CO": 8}, {"S": 5, "CO": 9}]
     assert plan.points(0.1, {"S": "rise"}) == points
     assert plan.loads_at("CO", 3) == {"S": 4, "CO": 8}
-    assert plan.cross_points(0.1, {"S": "rise", "CO": "fall"}) == [(0.1, {"S": 5, "CO": 1}), (0.1, {"S": 1, "CO": 9})]
+    assert plan.cross_points(0.1, {"S": "rise", "CO": "fall"}) == [(0.1, {"S": 5, "CO": 9}), (0.1, {"S": 5, "CO": 1}),
+                                                                   (0.1, {"S": 1, "CO": 9})]
     assert plan.cross_points(0.1, {"S": "rise"}) == []
 
 
@@ -155,7 +156,7 @@ def paired_model(s_shift, co_shift, delay=0.2):
     model = Model("adder", None, Corner("typ", "tt", VDD, 25), plan=plan)
     both = Event("A", "rise", (("B", 0), ("CI", 0)), (("S", "rise"), ("CO", "fall")))
     full = plan.loads_at("S", -1)
-    model.points[both] = {
+    model.cross[both] = {
         (MIDDLE, loads_key(full)): Point(MIDDLE, full, {"S": delay, "CO": delay}),
         (MIDDLE, loads_key(plan.cross_loads("S"))): Point(MIDDLE, plan.cross_loads("S"), {"S": delay + s_shift, "CO": delay}),
         (MIDDLE, loads_key(plan.cross_loads("CO"))): Point(MIDDLE, plan.cross_loads("CO"), {"S": delay, "CO": delay - co_shift}),
@@ -184,7 +185,7 @@ def test_cross_load_holds_each_event_to_its_own_bound():
     plan = model.plan
     fast = Event("B", "rise", (("A", 0), ("CI", 0)), (("S", "rise"), ("CO", "fall")))
     full = plan.loads_at("S", -1)
-    model.points[fast] = {
+    model.cross[fast] = {
         (MIDDLE, loads_key(full)): Point(MIDDLE, full, {"S": 0.1, "CO": 0.1}),
         (MIDDLE, loads_key(plan.cross_loads("S"))): Point(MIDDLE, plan.cross_loads("S"), {"S": 0.1, "CO": 0.1}),
         (MIDDLE, loads_key(plan.cross_loads("CO"))): Point(MIDDLE, plan.cross_loads("CO"), {"S": 0.1, "CO": 0.1015}),
@@ -201,7 +202,7 @@ def test_cross_load_floor_for_a_fast_output():
 
 def test_cross_load_refuses_a_missing_transient():
     model = paired_model(0.0, 0.0)
-    points = next(iter(model.points.values()))
+    points = next(iter(model.cross.values()))
     points.pop((MIDDLE, loads_key(model.plan.cross_loads("CO"))))
     with pytest.raises(CharacteriseError, match="no cross-load transient of CO"):
         cross_load(model)
@@ -209,8 +210,7 @@ def test_cross_load_refuses_a_missing_transient():
 
 def test_cross_load_refuses_a_cell_that_never_moves_two_outputs():
     model = paired_model(0.0, 0.0)
-    event, points = model.points.popitem()
-    model.points[Event("A", "rise", event.side, (("S", "rise"),))] = points
+    model.cross.clear()
     with pytest.raises(CharacteriseError, match="not shown independent"):
         cross_load(model)
 
@@ -636,7 +636,8 @@ def test_cross_load_shift_matches_a_second_simulation(tmp_path, extracted):
     event = Event("A", "rise", (("B", 1), ("CI", 0)), (("S", "fall"), ("CO", "rise")))
     slew, s_load = MIDDLE, 0.06
     points = [(slew, {"S": s_load, "CO": 0.02}), (slew, {"S": s_load, "CO": 0.001})]
-    deck = characterise.transient_deck("sera_fa_mirror_1", extracted, corner, record, event, points)
+    deck = characterise.transient_deck("sera_fa_mirror_1", extracted, corner, record, event, points,
+                                       trtol=characterise.CROSS_TRTOL)
     run = characterise.Run(tmp_path / "tables", deck, extracted)
     characterise.run_all([run], 1)
     table = [measure(run.folder / f"point{k}.txt", event, slew, loads, 1.2).delays["S"]
