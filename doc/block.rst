@@ -504,7 +504,7 @@ The simulated delays are checked against a second simulation by ``tests/test_blo
 Results
 ~~~~~~~
 
-Figures of a whole ``signoff run signoff/sera.toml`` on the slices and Liberty of this release. ``adder8_sta_never_fast`` passes at every corner, and ``adder8_sta_pessimism`` at typ_1p20V_25C and slow_1p08V_125C. ``adder8_sta_worst_typ`` and ``adder8_sta_pessimism`` at fast_1p32V_m40C fail and stand in ``signoff/pending``.
+Figures of the ``signoff run signoff/sera.toml`` of a clean-clone ``.ci/run`` on the slices and Liberty of this release. ``adder8_sta_never_fast`` passes at every corner, and ``adder8_sta_pessimism`` at typ_1p20V_25C and slow_1p08V_125C. ``adder8_sta_worst_typ`` and ``adder8_sta_pessimism`` at fast_1p32V_m40C fail and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -514,17 +514,17 @@ Figures of a whole ``signoff run signoff/sera.toml`` on the slices and Liberty o
      - slow_1p08V_125C
      - fast_1p32V_m40C
    * - alt8_sta_worst_ps (a[0] falling to s[7] rising, routed)
-     - 1033.0
-     - 1643.9
-     - 676.1
+     - 1005.7
+     - 1598.6
+     - 658.5
    * - alt8_sta_over_sim_min (co)
-     - 1.019
-     - 1.006
+     - 1.018
+     - 1.005
      - 1.017
    * - alt8_sta_over_sim_max (s[1])
      - 1.098
-     - 1.096
-     - 1.111
+     - 1.095
+     - 1.110
 
 The delays are unwired STA / simulated in ps, and the last column is the ratio at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Where the corners took different paths to an output, each is given.
 
@@ -542,71 +542,71 @@ The delays are unwired STA / simulated in ps, and the last column is the ratio a
      - a[0] rise, s[0] fall
      - 00000000 to 00000001, 00000001 to 00000001, ci 0
      - 412.2 / 387.5
-     - 668.3 / 626.3
+     - 668.1 / 626.3
      - 266.3 / 248.1
      - 1.064 / 1.067 / 1.073
    * - s[1]
      - a[0] fall, s[1] rise
      - 00000011 to 00000010, 00000000 to 00000000, ci 1
-     - 400.0 / 364.3
-     - 643.8 / 587.5
-     - 256.7 / 231.1
-     - 1.098 / 1.096 / 1.111
+     - 399.8 / 364.3
+     - 643.3 / 587.5
+     - 256.6 / 231.1
+     - 1.098 / 1.095 / 1.110
    * - s[2]
      - a[0] rise, s[2] fall
      - 00000110 to 00000111, 00000001 to 00000001, ci 0
      - 573.5 / 536.5
-     - 920.9 / 860.4
+     - 920.4 / 860.4
      - 372.9 / 347.4
      - 1.069 / 1.070 / 1.073
    * - s[3]
      - a[0] fall, s[3] rise
      - 00001111 to 00001110, 00000000 to 00000000, ci 1
-     - 581.6 / 541.9
-     - 929.2 / 869.6
-     - 377.4 / 348.8
-     - 1.073 / 1.069 / 1.082
+     - 581.3 / 541.9
+     - 928.5 / 869.6
+     - 377.3 / 348.8
+     - 1.073 / 1.068 / 1.082
    * - s[4]
      - a[0] rise, s[4] fall
      - 00011110 to 00011111, 00000001 to 00000001, ci 0
      - 753.9 / 714.3
-     - 1205.3 / 1143.3
+     - 1204.6 / 1143.3
      - 493.7 / 464.3
      - 1.055 / 1.054 / 1.063
    * - s[5]
      - a[0] fall, s[5] rise
      - 00111111 to 00111110, 00000000 to 00000000, ci 1
-     - 763.3 / 719.6
-     - 1214.6 / 1151.8
-     - 498.3 / 466.6
-     - 1.061 / 1.054 / 1.068
+     - 762.9 / 719.6
+     - 1213.7 / 1151.8
+     - 498.1 / 466.6
+     - 1.060 / 1.054 / 1.067
    * - s[6]
      - a[0] rise, s[6] fall
      - 01111110 to 01111111, 00000001 to 00000001, ci 0
-     - 934.3 / 892.1
-     - 1489.7 / 1426.1
+     - 934.2 / 892.1
+     - 1488.8 / 1426.1
      - 614.4 / 581.4
-     - 1.047 / 1.045 / 1.057
+     - 1.047 / 1.044 / 1.057
    * - s[7]
      - a[0] fall, s[7] rise
      - 11111111 to 11111110, 00000000 to 00000000, ci 1
-     - 944.9 / 872.1
-     - 1500.1 / 1395.2
-     - 619.1 / 565.3
-     - 1.083 / 1.075 / 1.095
+     - 944.4 / 872.1
+     - 1498.8 / 1395.2
+     - 619.0 / 565.3
+     - 1.083 / 1.074 / 1.095
    * - co
      - a[0] fall, co fall
      - 11111111 to 11111110, 00000000 to 00000000, ci 1
-     - 712.1 / 698.8
-     - 1116.9 / 1110.3
-     - 469.9 / 462.1
-     - 1.019 / 1.006 / 1.017
+     - 711.6 / 698.8
+     - 1115.8 / 1110.3
+     - 469.7 / 462.1
+     - 1.018 / 1.005 / 1.017
 
-The routed worst path at typ_1p20V_25C is 1033.0 ps, of which the unwired STA path to s[7] is 944.9 ps and the simulation of that path 872.1 ps. The slices themselves are therefore short of the 910 ps target before OpenSTA's pessimism and the wiring are added. The path is made of the kill at bit 0, six carry stages of about 90 ps and the last odd slice's carry-in to S arc. In the sizing sweep (doc/cells.rst) only a two-finger carry stage at 1.71 times the kit chain's energy met the target.
+The routed worst path at typ_1p20V_25C is 1005.7 ps in the block of four rows (1033.0 ps in the earlier block of three), of which the unwired STA path to s[7] is 944.4 ps and the simulation of that path 872.1 ps. The slices themselves are therefore short of the 910 ps target before OpenSTA's pessimism and the wiring are added. The path is made of the kill at bit 0, six carry stages of about 90 ps and the last odd slice's carry-in to S arc. In the sizing sweep (doc/cells.rst) only a two-finger carry stage at 1.71 times the kit chain's energy met the target.
 
-The greatest ratio is s[1] at every corner, a carry-in to S arc of the odd slice at bit 1 behind the kill at bit 0. Its table holds CO at the carry output's max_capacitance of 20.0 fF, a 50 um jumper and the largest carry input, while in the unwired adder bit 1's CO drives only bit 2's 9.8 fF carry input (doc/characterisation.rst). The carry paths do not grow pessimistic with their length (co at 1.006 to 1.019), because every arc into a carry output leaves an edge no slower than the carry-input arc, so the one slew that OpenSTA keeps at each carry pin is that of the carry path itself.
+The greatest ratio is s[1] at every corner, a carry-in to S arc of the odd slice at bit 1 behind the kill at bit 0. Its table holds CO at the carry output's max_capacitance of 20.0 fF, a 50 um jumper and the largest carry input, while in the unwired adder bit 1's CO drives only bit 2's 9.8 fF carry input (doc/characterisation.rst). The carry paths do not grow pessimistic with their length (co at 1.005 to 1.018), because every arc into a carry output leaves an edge no slower than the carry-input arc, so the one slew that OpenSTA keeps at each carry pin is that of the carry path itself.
 
-The first sized slices gave 1513.1 ps routed, 0.775 (s[0]) and 1.323 (s[7]) at typ with the same bench, when the carry arcs were looked up at the operand arcs' slew, the S tables had a carry index from 1 fF and the S arcs were not split by sense. On the slices of this release with merged S arcs, the fast corner's greatest ratio was 1.226 at s[1], against 1.111 with the split arcs.
+The first sized slices gave 1513.1 ps routed, 0.775 (s[0]) and 1.323 (s[7]) at typ with the same bench, when the carry arcs were looked up at the operand arcs' slew, the S tables had a carry index from 1 fF and the S arcs were not split by sense. On the slices of this release with merged S arcs, the fast corner's greatest ratio was 1.226 at s[1], against 1.110 with the split arcs.
 
 Faults
 ------

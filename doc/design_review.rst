@@ -102,7 +102,7 @@ Findings
      - OpenSTA reads the related-output axis of a three-dimensional table at zero load, so with an index from 1 fF the even slice's A to S falling arc was timed at 362 ps where the table gives 564 ps at 20.4 fF, and S about 30% fast in a chain.
      - high
      - The third index holds one point, the carry output's max_capacitance. The block-timing bench compares OpenSTA with ngspice on the worst path to each of the adder's nine outputs, and a spec row holds the least ratio at 0.95 or more.
-     - ``characterise.plan`` writes one carry load (``tests/test_characterise.py::test_related_output_index_is_the_carry_max_capacitance_alone``). Signoff's ``liberty`` (OpenSTA and Yosys read the files with no complaint) and ``arcs`` at every corner. The ``block_timing`` bench (doc/block.rst) and its row ``adder8_sta_never_fast``: the least ratio of OpenSTA over ngspice is 1.019, 1.006 and 1.017 at typ, slow and fast, where the two-point index gave 0.77. The pessimism of the single point is measured in doc/characterisation.rst. The row ``adder8_sta_pessimism`` passes at typ and slow (1.098 and 1.096) and stays pending at fast (1.111, s[1]).
+     - ``characterise.plan`` writes one carry load (``tests/test_characterise.py::test_related_output_index_is_the_carry_max_capacitance_alone``). Signoff's ``liberty`` (OpenSTA and Yosys read the files with no complaint) and ``arcs`` at every corner. The ``block_timing`` bench (doc/block.rst) and its row ``adder8_sta_never_fast``: the least ratio of OpenSTA over ngspice is 1.018, 1.005 and 1.017 at typ, slow and fast, where the two-point index gave 0.77. The pessimism of the single point is measured in doc/characterisation.rst. The row ``adder8_sta_pessimism`` passes at typ and slow (1.098 and 1.095) and stays pending at fast (1.110, s[1]).
    * - R18
      - The fitted t_carry of the alternating chain is the mean of its NMOS- and PMOS-driven stage edges, so a tolerance below half their gap fails a correct build, and a swapped edge moves the fit by the same amount.
      - high
