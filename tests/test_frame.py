@@ -69,6 +69,17 @@ def test_least_width_just_past_a_site():
     assert FRAME.least_width(29) == 20.16
 
 
+def test_columns_without_right_end_columns_stop_at_the_iso_margin():
+    # a strip's activ ends 0.15 um past its centre, and nmosi.b keeps it 1.24 um from the edge
+    assert FRAME.column_positions(4.32, 0) == [0.96, 1.44, 1.92, 2.4, 2.91]
+    assert 2.91 + FRAME.strip_overhang + FRAME.iso_activ_margin <= 4.32
+    assert FRAME.column_positions(4.30, 0)[-1] == 2.91
+    assert FRAME.column_positions(4.299, 0) == [0.96, 1.44, 1.92, 2.4]
+    assert FRAME.least_width(2, 0) == 4.32
+    assert FRAME.least_width(3, 0) == 5.76
+    assert FRAME.least_width(2) == 5.76
+
+
 # the largest of rule values that are equal in this kit, each raised alone
 
 @pytest.mark.parametrize("rule, value, words", [
