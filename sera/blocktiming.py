@@ -99,9 +99,9 @@ def corners(path=LIMITS):
 
 # path reports of timing.tcl and adder.tcl
 
-def read_paths(path, analyses=ANALYSES, slews=False):
+def read_paths(path, analyses=ANALYSES, slews=False, wired=True):
     """The rules file of the OpenRCX run that the report names, and its path lines (with the start slew in ps
-    after the delay where slews is set)."""
+    after the delay where slews is set); a report of paths without wires names no rules."""
     path = Path(path)
     if not path.is_file():
         raise TimingError(f"no path report {path}")
@@ -111,7 +111,7 @@ def read_paths(path, analyses=ANALYSES, slews=False):
         where = f"{path}:{number}"
         if ended:
             raise TimingError(f"{where}: text after the end line")
-        if words[:2] == ["parasitics", "openrcx"] and len(words) == 3 and parasitics is None:
+        if words[:2] == ["parasitics", "openrcx"] and len(words) == 3 and parasitics is None and wired:
             parasitics = words[2]
         elif words[:1] == ["path"] and len(words) == 9 + slews:
             paths.append(path_line(words[1:], where, analyses))
@@ -121,7 +121,7 @@ def read_paths(path, analyses=ANALYSES, slews=False):
             raise TimingError(f"{where}: not a line of a path report: '{line.strip()}'")
     if not ended:
         raise TimingError(f"{path}: no end line, the report is cut short")
-    if parasitics is None:
+    if parasitics is None and wired:
         raise TimingError(f"{path}: no parasitics line naming the openrcx rules")
     if not paths:
         raise TimingError(f"{path}: no path")

@@ -1,5 +1,4 @@
 import argparse
-import re
 import shutil
 import subprocess
 import sys
@@ -8,6 +7,7 @@ from pathlib import Path
 
 from . import cells
 from .arcs import SLEWS_NS, CharacteriseError, Event, events
+from .blocktiming import TimedPath, TimingError, read_paths, worst
 from .characterise import EXTRACTED, LIMITS, Run, measure, read_corners, read_netlist, run_all, transient_deck
 from .spice import SpiceError
 
@@ -25,15 +25,6 @@ LOAD_PF = 0.01
 
 class CellstaError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class TimedPath:
-    start: str
-    start_edge: str
-    end: str
-    end_edge: str
-    delay_ps: float
 
 
 @dataclass(frozen=True)
@@ -64,33 +55,42 @@ def verilog(cell, record):
     return "\n".join(lines) + "\n"
 
 
-def report_name(output, edge):
-    return f"{output}_{edge}.rpt"
-
-
-def sta_script(cell, record, liberty):
+def sta_script(cell, record, liberty, corner):
+    """Tcl that writes the worst path to each output and end edge as the path lines of sera.blocktiming."""
     lines = [f"read_liberty {{{Path(liberty).resolve()}}}",
              "read_verilog top.v",
              f"link_design {cell}_top",
              f"set_input_transition {SLEW_NS:g} [all_inputs]",
-             f"set_load {LOAD_PF:g} [all_outputs]"]
-    # the end edge is given by -rise_to or -fall_to alone, because opensta 3.1.0 given -to as well reports the
+             f"set_load {LOAD_PF:g} [all_outputs]",
+             "proc edge_name {point} {",
+             "  switch -- [$point edge] { ^ { return rise } v { return fall } }",
+             "  error \"cellsta: a path point has the edge '[$point edge]'\"",
+             "}",
+             "set paths [open paths.txt w]"]
+    # the end edge is given by -rise_to or -fall_to alone, because opensta 3.1.0 given -to as well times the
     # worst path of either edge
     for output in record.outputs:
         for edge in EDGES:
-            lines.append(f"report_checks -unconstrained -path_delay max -{edge}_to [get_ports {output}] "
-                         f"-digits 4 > {report_name(output, edge)}")
+            lines += [f"set ends [find_timing_paths -unconstrained -path_delay max -{edge}_to [get_ports {output}]]",
+                      "if {[llength $ends] == 0} { error \"cellsta: no path to " + f"{output} {edge}" + "\" }",
+                      "set points [get_property [lindex $ends 0] points]",
+                      "set first [lindex $points 0]",
+                      "set last [lindex $points end]",
+                      f"puts $paths [format \"path %s unwired {output} %s %s %s %s %.2f\" {corner} "
+                      "[get_full_name [get_property $first pin]] [edge_name $first] "
+                      "[get_full_name [get_property $last pin]] [edge_name $last] "
+                      "[expr {[get_property $last arrival] * 1e3}]]"]
+    lines += ["puts $paths end", "close $paths"]
     return "\n".join(lines) + "\n"
 
 
-def run_sta(cell, record, liberty, folder):
+def run_sta(cell, record, liberty, folder, corner):
     """Worst path to each output and end edge, by (output, edge)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.rpt"):
-        old.unlink()
+    (folder / "paths.txt").unlink(missing_ok=True)
     (folder / "top.v").write_text(verilog(cell, record))
-    (folder / "sta.tcl").write_text(sta_script(cell, record, liberty))
+    (folder / "sta.tcl").write_text(sta_script(cell, record, liberty, corner))
     log = folder / "sta.log"
     with log.open("w") as output:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", "sta.tcl"], cwd=folder,
@@ -98,68 +98,21 @@ def run_sta(cell, record, liberty, folder):
     if done.returncode != 0:
         tail = log.read_text(errors="replace").splitlines()[-3:]
         raise CellstaError(f"sta failed on {cell} (exit {done.returncode}, see {log}): " + " | ".join(tail))
-    found = {}
-    for output in record.outputs:
-        for edge in EDGES:
-            path = worst(read_report(folder / report_name(output, edge)))
-            if (path.end, path.end_edge) != (output, edge):
-                raise CellstaError(f"{cell}: the {output} {edge} report ends at {path.end} with a {path.end_edge}")
-            found[(output, edge)] = path
+    return read_sta(folder / "paths.txt", cell, record, corner)
+
+
+def read_sta(path, cell, record, corner):
+    """Worst path to each output and end edge of a cell's path lines, by (output, edge)."""
+    try:
+        _, paths = read_paths(path, ("unwired",), wired=False)
+        found = {(output, edge): worst(paths, corner, "unwired", output, edge)
+                 for output in record.outputs for edge in EDGES}
+    except TimingError as error:
+        raise CellstaError(f"{cell}: {error}") from None
+    for (output, edge), path in found.items():
+        if path.end != output:
+            raise CellstaError(f"{cell}: the {output} {edge} path ends at {path.end}")
     return found
-
-
-# report_checks text
-
-MARKS = {"^": "rise", "v": "fall"}
-STARTPOINT = re.compile(r"^Startpoint: (\S+) \(input port")
-ENDPOINT = re.compile(r"^Endpoint: (\S+) \(output port")
-POINT = re.compile(r"^\s*(?:-?\d+\.\d+\s+)+([\^v])\s+(\S+) \((in|out)\)\s*$")
-ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
-
-
-def read_report(path):
-    """Every path of a report_checks report of ports to ports."""
-    path = Path(path)
-    if not path.is_file():
-        raise CellstaError(f"no OpenSTA report {path}")
-    text = path.read_text(errors="replace")
-    if "No paths found." in text:
-        raise CellstaError(f"{path}: OpenSTA found no path")
-    blocks = re.split(r"^(?=Startpoint:)", text, flags=re.MULTILINE)
-    if blocks[0].strip():
-        raise CellstaError(f"{path}: text before the first Startpoint line")
-    paths = [read_path(block, path) for block in blocks[1:]]
-    if not paths:
-        raise CellstaError(f"{path}: no path in the report")
-    return paths
-
-
-def read_path(block, path):
-    start = end = start_edge = end_edge = arrival = None
-    for line in block.splitlines():
-        if found := STARTPOINT.match(line):
-            start = found.group(1)
-        elif found := ENDPOINT.match(line):
-            end = found.group(1)
-        elif found := POINT.match(line):
-            edge, name, side = MARKS[found.group(1)], found.group(2), found.group(3)
-            if side == "in" and name == start:
-                start_edge = edge
-            elif side == "out" and name == end:
-                end_edge = edge
-        elif found := ARRIVAL.match(line):
-            arrival = float(found.group(1))
-    missing = [label for label, value in (("start port", start), ("end port", end), ("start edge", start_edge),
-                                          ("end edge", end_edge), ("data arrival time", arrival)) if value is None]
-    if missing:
-        raise CellstaError(f"{path}: cannot read the {missing[0]} of a path")
-    if arrival <= 0:
-        raise CellstaError(f"{path}: data arrival time {arrival} ns")
-    return TimedPath(start, start_edge, end, end_edge, arrival * 1e3)
-
-
-def worst(paths):
-    return max(paths, key=lambda path: path.delay_ps)
 
 
 # ngspice
@@ -219,7 +172,7 @@ def bench(corner_name=CORNER, folder="build/cellsta", workers=WORKERS, names=CEL
     for cell in names:
         record = cells.record(cell)
         netlist = read_netlist(cell, netlists)
-        timed[cell] = run_sta(cell, record, liberty, folder / cell / "sta")
+        timed[cell] = run_sta(cell, record, liberty, folder / cell / "sta", corner.name)
         wanted = []
         for path in timed[cell].values():
             wanted += [event for event in side_states(record, path) if event not in wanted]

@@ -200,6 +200,7 @@ class Frame:
         least("row pitch", self.row_pitch, rules["Mn_a"] + rules["Mn_b"], "Mn.a + Mn.b")
         least("strip space", round(self.column_pitch - 2 * STRIP_HALF, 3), rules["M1_b"], "M1.b")
         least("run end", RUN_END, VIA / 2 + max(rules["Vn_c1"], rules["V1_c1"]), "Vn.c1, V1.c1")
+        least("strip overhang", self.strip_overhang, rules["Cnt_a"] / 2 + rules["Cnt_c"], "Cnt.a / 2 + Cnt.c")
         least("two-node Metal2 area", round((self.row_pitch + 2 * RUN_END) * 2 * RUN_WIDTH_HALF, 4), rules["Mn_d"], "Mn.d")
         least("two-node Metal3 area", round((min(self.column_pitch, self.track_pitch) + 2 * RUN_END) * 2 * RUN_WIDTH_HALF, 4), rules["Mn_d"], "Mn.d")
         least("end cap guard", self.endcap_guard, max(rules["NBL_c"], rules["NBL_d"], rules["NW_b1"]), "NBL.c, NBL.d, NW.b1")

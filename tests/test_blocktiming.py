@@ -371,3 +371,11 @@ def test_bench_at_an_unknown_corner_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(REPO)
     assert blocktiming.bench_main(["--corner", "tt", "--folder", str(tmp_path)]) == 1
     assert "tt is not a corner" in capsys.readouterr().err
+
+
+def test_paths_without_wires_name_no_rules(tmp_path):
+    (tmp_path / "paths.txt").write_text("path typ_1p20V_25C unwired Y A fall Y rise 58.05\nend\n")
+    rules, paths = blocktiming.read_paths(tmp_path / "paths.txt", ("unwired",), wired=False)
+    assert rules is None and paths[0].delay_ps == 58.05
+    with pytest.raises(blocktiming.TimingError, match="no parasitics line"):
+        blocktiming.read_paths(tmp_path / "paths.txt", ("unwired",))

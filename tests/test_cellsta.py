@@ -6,7 +6,8 @@ import pytest
 
 from sera import cellsta, cells, libread
 from sera.arcs import CharacteriseError, Event
-from sera.cellsta import CellstaError, TimedPath, read_report, side_states, slowest, worst
+from sera.blocktiming import TimedPath
+from sera.cellsta import CellstaError, read_sta, side_states, slowest
 from sera.characterise import EXTRACTED, LIMITS, Point
 from sera.spice import SpiceError
 
@@ -15,47 +16,58 @@ CASES = Path(__file__).parent / "cases" / "cellsta"
 TYPICAL_LIBERTY = ROOT / "lib" / "sera_typ_1p20V_25C.lib"
 
 
-# reports
+# path lines
 
-def test_report_of_two_paths_by_hand():
-    paths = read_report(CASES / "two_paths.rpt")
-    assert paths == [TimedPath("A", "rise", "S", "fall", pytest.approx(204.7)),
-                     TimedPath("B", "fall", "S", "fall", pytest.approx(188.3))]
-    assert worst(paths).start == "A"
-
-
-def test_report_of_one_path_with_default_fields():
-    assert read_report(CASES / "one_path.rpt") == [TimedPath("A", "fall", "Y", "rise", pytest.approx(61.3))]
+def test_worst_path_of_each_output_and_edge():
+    found = read_sta(CASES / "paths.txt", "sera_ha_1", cells.record("sera_ha_1"), "typ_1p20V_25C")
+    assert set(found) == {("S", "rise"), ("S", "fall"), ("CO", "rise"), ("CO", "fall")}
+    assert (found[("S", "fall")].start, found[("S", "fall")].delay_ps) == ("A", 191.59)
+    assert found[("CO", "rise")].start_edge == "rise"
 
 
-@pytest.mark.parametrize("name, message", [("garbled.rpt", "cannot read the end edge"),
-                                           ("no_path.rpt", "no path"), ("missing.rpt", "no OpenSTA report")])
-def test_bad_reports_fail(name, message):
+def test_worst_path_in_the_other_order(tmp_path):
+    lines = (CASES / "paths.txt").read_text().splitlines()
+    (tmp_path / "paths.txt").write_text("\n".join([lines[2], lines[1], lines[0]] + lines[3:]) + "\n")
+    found = read_sta(tmp_path / "paths.txt", "sera_ha_1", cells.record("sera_ha_1"), "typ_1p20V_25C")
+    assert (found[("S", "fall")].start, found[("S", "fall")].delay_ps) == ("A", 191.59)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("path typ_1p20V_25C unwired CO B fall CO fall 144.13\n", ""), "no unwired path CO"),
+    (lambda text: text.replace("191.59", "1g1.59"), "not a number"),
+    (lambda text: text.replace("end\n", ""), "cut short"),
+    (lambda text: "parasitics openrcx rules.rules\n" + text, "not a line of a path report"),
+    (lambda text: text.replace("unwired S A rise S rise", "unwired S A rise CO rise"), "path ends at CO"),
+])
+def test_bad_path_lines_fail(tmp_path, change, message):
+    (tmp_path / "paths.txt").write_text(change((CASES / "paths.txt").read_text()))
     with pytest.raises(CellstaError, match=message):
-        read_report(CASES / name)
+        read_sta(tmp_path / "paths.txt", "sera_ha_1", cells.record("sera_ha_1"), "typ_1p20V_25C")
 
 
-def test_report_without_an_edge_mark_fails(tmp_path):
-    path = tmp_path / "report.rpt"
-    path.write_text((CASES / "one_path.rpt").read_text().replace("^ Y (out)", "Y (out)"))
-    with pytest.raises(CellstaError, match="end edge"):
-        read_report(path)
+def test_missing_path_lines_fail(tmp_path):
+    with pytest.raises(CellstaError, match="no path report"):
+        read_sta(tmp_path / "paths.txt", "sera_ha_1", cells.record("sera_ha_1"), "typ_1p20V_25C")
 
 
 # side states
 
+def path(start, start_edge, end, end_edge, delay_ps):
+    return TimedPath("typ_1p20V_25C", "unwired", end, start, start_edge, end, end_edge, delay_ps)
+
+
 def test_side_states_follow_the_start_edge():
     record = cells.record("sera_ha_1")
-    assert side_states(record, TimedPath("A", "fall", "S", "rise", 190.0)) == [
+    assert side_states(record, path("A", "fall", "S", "rise", 190.0)) == [
         Event("A", "fall", (("B", 1),), (("S", "rise"), ("CO", "fall")))]
     mirror = cells.record("sera_fa_mirror_2")
-    found = side_states(mirror, TimedPath("CI", "rise", "CO", "rise", 120.0))
+    found = side_states(mirror, path("CI", "rise", "CO", "rise", 120.0))
     assert {event.side for event in found} == {(("A", 1), ("B", 0)), (("A", 0), ("B", 1))}
 
 
 def test_start_edge_that_no_side_state_gives_fails():
     with pytest.raises(CellstaError, match="no side state"):
-        side_states(cells.record("sera_inv_1"), TimedPath("A", "rise", "Y", "rise", 60.0))
+        side_states(cells.record("sera_inv_1"), path("A", "rise", "Y", "rise", 60.0))
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -73,10 +85,11 @@ def test_slowest_side_state_in_both_orders(edge, first, second):
 
 def test_script_sets_one_transition_and_one_load_without_cases():
     record = cells.record("sera_fa_mirror_2")
-    script = cellsta.sta_script("sera_fa_mirror_2", record, TYPICAL_LIBERTY)
+    script = cellsta.sta_script("sera_fa_mirror_2", record, TYPICAL_LIBERTY, "typ_1p20V_25C")
     assert "set_input_transition 0.0966 [all_inputs]" in script
     assert "set_load 0.01 [all_outputs]" in script
-    assert script.count("report_checks -unconstrained -path_delay max") == 4
+    assert script.count("find_timing_paths -unconstrained -path_delay max") == 4
+    assert "-rise_to [get_ports CO]" in script and "-fall_to [get_ports S]" in script and " -to " not in script
     assert "set_case_analysis" not in script and "set_disable_timing" not in script
     assert "  sera_fa_mirror_2 dut (.A(A), .B(B), .CI(CI), .S(S), .CO(CO));" in cellsta.verilog("sera_fa_mirror_2", record)
 

@@ -69,6 +69,13 @@ def test_least_width_just_past_a_site():
     assert FRAME.least_width(29) == 20.16
 
 
+def test_strip_overhang_below_the_contact_enclosure_is_refused():
+    rules = load_rules()
+    assert not FRAME.check(rules)
+    problems = dataclasses.replace(FRAME, strip_overhang=0.149).check(rules)
+    assert problems == ["strip overhang 0.149 um is below 0.15 um (Cnt.a / 2 + Cnt.c)"]
+
+
 def test_columns_without_right_end_columns_stop_at_the_iso_margin():
     # a strip's activ ends 0.15 um past its centre, and nmosi.b keeps it 1.24 um from the edge
     assert FRAME.column_positions(4.32, 0) == [0.96, 1.44, 1.92, 2.4, 2.91]
