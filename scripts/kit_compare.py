@@ -162,11 +162,10 @@ def main(argv=None):
         arcs = own_arcs(ours, cell, output, pin)
         index, _ = libread.table(arcs[0].one("cell_rise"))
         load = index[1][2]
-        carry = index[2][0] if len(index) == 3 else None
         kit_arc = default_arc(kit, kit_cell, kit_output, kit_pin)
         row = [f"{cell} {pin} to {output}", f"{kit_cell} {kit_pin} to {kit_output}", f"{load * 1e3:.1f}"]
         for name in ("cell_rise", "cell_fall"):
-            row.append(f"{max(interpolate(arc.one(name), args.slew, load, carry) for arc in arcs) * 1e3:.1f}")
+            row.append(f"{latest(arcs, name, args.slew, load) * 1e3:.1f}")
             row.append(f"{interpolate(kit_arc.one(name), args.slew, load) * 1e3:.1f}")
         print("| " + " | ".join(row) + " |")
     return 0
