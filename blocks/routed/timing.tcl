@@ -117,7 +117,7 @@ carry_paths free
 foreach {name liberty rise fall} $corners {
   set_input_transition -rise $rise [all_inputs]
   set_input_transition -fall $fall [all_inputs]
-  # Block paths start at the input ports, because every output pin of a cell without Liberty starts an
+  # Block paths start at the input ports, so that the output pin of a cell that has no Liberty yet starts no
   # untimed path of its own.
   foreach edge {-rise_to -fall_to} {
     record $name free block -from [all_inputs] $edge [all_outputs] -group_path_count 100 -endpoint_path_count 1
