@@ -46,7 +46,7 @@ Findings
      - Characterisation at the first grid needs about 79 minutes on 8 cores.
      - high
      - The budget is counted in core-minutes, slice tables are 5 x 5, and one transient serves both outputs and both edges.
-     - ``python3 -m sera characterise`` (doc/characterisation.rst): 5 x 5 tables, one ngspice process for each input edge and side state, each transient stopped after its last threshold crossing. Each point is a transient of one input edge, not of both, because a stopped run leaves the second edge no fixed start. ``make liberty`` took 37.18 core-minutes for the seven logic cells at three corners, within the 40 of the budget (30.71 in the run before, with the same tables).
+     - ``python3 -m sera characterise`` (doc/characterisation.rst): 5 x 5 tables, one ngspice process for each input edge and side state, each transient stopped after its last threshold crossing. Each point is a transient of one input edge, not of both, because a stopped run leaves the second edge no fixed start. For the seven logic cells at three corners, make liberty took 30.71 and 37.18 core-minutes and three clean-clone CI runs 33.93, 37.81 and 40.02 on the same decks, against the 40 of the budget, which is therefore still pending (``review2:case3``).
    * - R7
      - The trim search spends about 29 runs per sample with finite-difference Jacobians.
      - high
@@ -81,7 +81,7 @@ Findings
      - Characterisation of the release-one library at three corners needs 24 to 138 core-minutes against 25.
      - high
      - CI characterises every cell fully within 25 core-minutes by cutting simulated time, with the time per transient measured first.
-     - The time per transient was measured first (0.19 to 0.25 s on the drawn slices at typ), then the characteriser was built around it. ``make liberty`` reports core-minutes per cell and corner (doc/characterisation.rst). The seven logic cells took 37.18 core-minutes in the last ``make liberty`` against the budget of 40.
+     - The time per transient was measured first (0.19 to 0.25 s on the drawn slices at typ), then the characteriser was built around it. ``make liberty`` reports core-minutes per cell and corner (doc/characterisation.rst). For the seven logic cells, make liberty took 30.71 and 37.18 core-minutes and three clean-clone CI runs 33.93, 37.81 and 40.02 on the same decks, against the budget of 40, which stays pending (``review2:case3``).
    * - R14
      - The sweep's best sizing, 1.5/3.0 um a finger in two fingers, can't be drawn in the 7.56 um frame: the NMOS Activ comes within 0.16 um of the PMOS well (nmosi.c needs 0.39 um), and a 3.0 um PMOS finger runs into the VNW tap row.
      - medium
@@ -112,7 +112,7 @@ Findings
      - The re-balanced budget added up to 110 core-minutes against 100, and a trim sample of seven chain runs came to 10.15 core-minutes against 10.
      - high
      - The budget adds up to 100 with a line for installs and unit tests (characterisation 40, sign-off 20, macro blocks 15), and a trim sample is held to six chain runs.
-     - ``make test`` prints each step's time and ``python3 -m sera characterise`` its core-minutes (doc/characterisation.rst). The characterisation of the seven logic cells took 37.18 core-minutes against 40 in the last ``make liberty``. The six-run trim sample stays pending with ``study:trim``.
+     - ``make test`` prints each step's time and ``python3 -m sera characterise`` its core-minutes (doc/characterisation.rst). The characterisation budget of the seven logic cells stays pending (``review2:case3``): make liberty took 30.71 and 37.18 core-minutes and three clean-clone CI runs 33.93, 37.81 and 40.02 on the same decks, against 40. The six-run trim sample stays pending with ``study:trim``.
    * - R20
      - Sizing the odd slice's sum stage for the last stage of the worst path slows every odd carry stage, because its gates hang on the carry net.
      - medium
@@ -127,7 +127,7 @@ Findings
 Second review
 -------------
 
-A second review of the architecture worked three cases from the specification by reading alone. Each case was then run here where a drawn cell allowed it, and each held. The fix of case 1 is built. Case 3 is handled as R13 says, with every cell characterised in CI, and its budget is met. The fix of case 2 is not built.
+A second review of the architecture worked three cases from the specification by reading alone. Each case was then run here where a drawn cell allowed it, and each held. The fix of case 1 is built. Case 3 is handled as R13 says, with every cell characterised in CI, and its budget is not held with margin: one run of five went 0.02 core-minutes over. The fix of case 2 is not built.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ A second review of the architecture worked three cases from the specification by
    * - 3
      - Full characterisation and the re-simulation of every table do not fit the CI budget.
      - CI re-simulates a fixed list of grid points, and the full tables are made before each release.
-     - CI characterises every cell fully at every corner (``make test``), and ``[[rebuilt]]`` compares the fresh Liberty with the committed one. The seven logic cells take 37.18 core-minutes in the last ``make liberty`` against the budget of 40, with the outputs of the mirror slices and the half adder swept together and ``trtol=1.0`` (doc/characterisation.rst). Before the characteriser was built, one transient of the extracted mirror slice (``ngspice -b``, one thread, mos_tt, A ramping, S and CO loaded alike) took 0.57 s at 18.6 ps and 1 fF, 1.17 s at 0.3 ns and 30 fF and 4.17 s at 2.507 ns and 300 fF with a 20 ns window, each with about 0.4 s of model loading. At the heavy end of the grid a transient costs more than the 1.7 s that the budget assumes. These times were taken once and are not repeated in CI.
+     - CI characterises every cell fully at every corner (``make test``), and ``[[rebuilt]]`` compares the fresh Liberty with the committed one. The budget is pending (``review2:case3``): for the seven logic cells make liberty took 30.71 and 37.18 core-minutes and three clean-clone CI runs 33.93, 37.81 and 40.02 on the same decks, against 40, with the outputs of the mirror slices and the half adder swept together and ``trtol=1.0`` (doc/characterisation.rst). Before the characteriser was built, one transient of the extracted mirror slice (``ngspice -b``, one thread, mos_tt, A ramping, S and CO loaded alike) took 0.57 s at 18.6 ps and 1 fF, 1.17 s at 0.3 ns and 30 fF and 4.17 s at 2.507 ns and 300 fF with a 20 ns window, each with about 0.4 s of model loading. At the heavy end of the grid a transient costs more than the 1.7 s that the budget assumes. These times were taken once and are not repeated in CI.
 
 End cap in the signoff configuration
 ------------------------------------
