@@ -12,6 +12,8 @@ from .spice import SpiceError, crossings, read_waveforms, subckt_ports
 WIDTHS = (4, 8, 16)
 # propagate lengths of the chain bench's own chains, alt4 and alt8
 CHAIN_LENGTHS = (4, 8)
+# steps that the chain runs through ahead of those it is compared on
+LEAD = 2
 START_NS = 0.5
 # each vector is given SETTLE_NS and STAGE_NS more for every carry output it changes; at slow the
 # chain bench holds a stage to 145 ps, so the window keeps about a third to spare on the longest ripple
@@ -288,21 +290,23 @@ def compared(bits):
     return [length for length in CHAIN_LENGTHS if length <= bits]
 
 
-def reference_steps(bits, steps):
-    """The steps up to the last one of a compared length, which the chain runs through as well."""
-    last = max(index for index, step in enumerate(steps) if step.length in compared(bits))
-    return steps[:last + 1]
+def reference_block(bits, steps, length):
+    """The steps of one compared length with the LEAD steps ahead of them, timed afresh from START_NS."""
+    indices = [index for index, step in enumerate(steps) if step.length == length]
+    first = max(indices[0] - LEAD, 0)
+    return schedule(bits, [steps[first].before] + [step.after for step in steps[first:indices[-1] + 1]])
 
 
-def figures(array, reference):
-    """Figures of one width, named rcaN_..."""
+def figures(array, references):
+    """Figures of one width, named rcaN_...; references holds the chain's run for each compared length."""
     name = f"rca{array.bits}"
-    result = {f"{name}_wrong_bits": len(array.wrong) + len(reference.wrong)}
-    if array.wrong or reference.wrong:
+    runs = [array, *references.values()]
+    result = {f"{name}_wrong_bits": sum(len(run.wrong) for run in runs)}
+    if any(run.wrong for run in runs):
         return result
     for length, (delay, _) in array.worst.items():
         result[f"{name}_length{length}_ps"] = delay * 1e12
-    for length in compared(array.bits):
+    for length, reference in references.items():
         result[f"{name}_length{length}_ratio"] = array.worst[length][0] / reference.worst[length][0]
     result[f"{name}_energy_fj"] = array.energy * 1e15
     result[f"{name}_adds"] = len(array.steps)
@@ -324,29 +328,37 @@ def describe(run, label):
 
 def measure(netlist, widths=WIDTHS, corner=Corner(), folder="build/arraybench", header=None, processes=None):
     """(figures, wrong results, transients, core-seconds) of every width. The array runs through every
-    vector, and the chain bench's alternating chain of the same slices through those up to the last one
-    of a compared length."""
+    vector, and the chain bench's alternating chain of the same slices through the block of each compared
+    length."""
     folder = chain.prepare(folder, corner, header, netlist)
     jobs = []
     for bits in widths:
-        steps = schedule(bits, vectors(bits))
-        shorter = reference_steps(bits, steps)
         cell = ARRAY.format(bits=bits)
         title = f"{cell} array bench, {corner.name}"
-        array = write_deck(f"rca{bits}", title, [array_instance(netlist, bits)], bits, steps, corner.vdd, folder)
-        reference = write_deck(f"chain{bits}", f"{bits}-bit alternating chain for the {title}",
-                               chain_instances(netlist, bits), bits, shorter, corner.vdd, folder)
-        jobs.append((bits, steps, shorter, array, reference))
+        steps = schedule(bits, vectors(bits))
+        jobs.append((bits, None, steps, write_deck(f"rca{bits}", title, [array_instance(netlist, bits)], bits,
+                                                   steps, corner.vdd, folder)))
+        instances = chain_instances(netlist, bits)
+        for length in compared(bits):
+            block = reference_block(bits, steps, length)
+            deck = write_deck(f"chain{bits}_length{length}", f"{bits}-bit alternating chain for the {title}, "
+                              f"propagate length {length}", instances, bits, block, corner.vdd, folder)
+            jobs.append((bits, length, block, deck))
     # the longest runs go first
-    decks = [deck for job in sorted(jobs, key=lambda job: -job[0]) for deck in job[3:]]
-    results = spice.run_all(decks, processes)
+    order = sorted(jobs, key=lambda job: -job[2][-1].stop * job[0])
+    results = spice.run_all([job[3] for job in order], processes)
 
     found, problems = {}, []
-    for bits, steps, shorter, array_deck, reference_deck in jobs:
-        array = read_run(bits, steps, array_deck.with_suffix(".txt"), corner.vdd, range(bits + 1))
-        reference = read_run(bits, shorter, reference_deck.with_suffix(".txt"), corner.vdd, compared(bits))
-        found |= figures(array, reference)
-        problems += describe(array, ARRAY.format(bits=bits)) + describe(reference, f"chain{bits}")
+    for bits in widths:
+        mine = [job for job in jobs if job[0] == bits]
+        _, _, steps, deck = mine[0]
+        array = read_run(bits, steps, deck.with_suffix(".txt"), corner.vdd, range(bits + 1))
+        references = {length: read_run(bits, block, deck.with_suffix(".txt"), corner.vdd, [length])
+                      for _, length, block, deck in mine[1:]}
+        found |= figures(array, references)
+        problems += describe(array, ARRAY.format(bits=bits))
+        for length, run in references.items():
+            problems += describe(run, f"chain{bits} (length {length})")
     seconds = sum(result.seconds for result in results)
     return found, problems, len(results), seconds
 

@@ -101,8 +101,8 @@ def run_of(bits, worst, wrong=()):
 
 def test_ratio_is_the_array_over_the_chain_at_each_compared_length():
     array = run_of(8, {length: 100e-12 * (length + 1) for length in range(9)})
-    reference = run_of(8, {4: 400e-12, 8: 1000e-12})
-    figures = arraybench.figures(array, reference)
+    references = {4: run_of(8, {4: 400e-12, 3: 900e-12}), 8: run_of(8, {8: 1000e-12})}
+    figures = arraybench.figures(array, references)
     assert figures["rca8_length4_ratio"] == pytest.approx(500 / 400)
     assert figures["rca8_length8_ratio"] == pytest.approx(900 / 1000)
     assert figures["rca8_length8_ps"] == pytest.approx(900)
@@ -111,13 +111,23 @@ def test_ratio_is_the_array_over_the_chain_at_each_compared_length():
     assert "rca8_length2_ratio" not in figures
 
 
-def test_chain_runs_to_the_last_compared_length():
-    steps = arraybench.schedule(16, arraybench.vectors(16))
-    shorter = arraybench.reference_steps(16, steps)
-    assert shorter == steps[:len(shorter)]
-    assert shorter[-1].length in (4, 8)
-    assert not [step for step in steps[len(shorter):] if step.length in (4, 8)]
-    assert arraybench.reference_steps(8, arraybench.schedule(8, arraybench.vectors(8)))[-1].length == 8
+def test_wrong_bit_of_the_chain_counts():
+    array = run_of(4, {length: 100e-12 for length in range(5)})
+    assert arraybench.figures(array, {4: run_of(4, {}, wrong=[(3, "s2")])}) == {"rca4_wrong_bits": 1}
+
+
+@pytest.mark.parametrize("bits", arraybench.WIDTHS)
+def test_chain_blocks_repeat_the_arrays_steps(bits):
+    steps = arraybench.schedule(bits, arraybench.vectors(bits))
+    pairs = [(step.before, step.after, step.window) for step in steps]
+    for length in arraybench.compared(bits):
+        block = arraybench.reference_block(bits, steps, length)
+        mine = [(step.before, step.after, step.window) for step in block]
+        start = pairs.index(mine[0])
+        assert pairs[start:start + len(mine)] == mine
+        assert sum(step.length == length for step in block) == sum(step.length == length for step in steps)
+        assert [step.length for step in block[:arraybench.LEAD]] != [length] * arraybench.LEAD
+        assert block[0].start == pytest.approx(arraybench.START_NS * 1e-9)
 
 
 # waveforms drawn by hand
@@ -184,7 +194,7 @@ def test_wrong_bit_fails_the_run(tmp_path):
     array = arraybench.read_run(4, steps, path, VDD, range(5))
     good = write_waves(tmp_path / "chain4.txt", ideal_waves(4, steps, by_position))
     reference = arraybench.read_run(4, steps, good, VDD, [])
-    assert arraybench.figures(array, reference) == {"rca4_wrong_bits": 1}
+    assert arraybench.figures(array, {4: reference}) == {"rca4_wrong_bits": 1}
     assert arraybench.describe(array, "sera_rca4") == ["sera_rca4: vector 4 (a 1, b 1, ci 0) gives a wrong co"]
 
 
