@@ -87,6 +87,8 @@ The signoff bench `block_timing` (`.venv/bin/python -m sera.blocktiming bench`) 
 
 `.venv/bin/python -m sera.carryslew [--lib lib/sera_{corner}.lib] [--corner NAME] [--netlist FILE]` prints the carry-slew ratio of each slice from the Liberty, the output transition of the slowest A or B arc into the carry output over that of the carry-input arc at the tables' middle point. With a netlist it simulates the same point again. The signoff bench `carry_slew` runs it at every corner (doc/characterisation.rst).
 
+`.venv/bin/python -m sera.arraybench --netlist FILE ... [--bits 4 8 16] [--corner NAME] [--folder build/arraybench] [-j N]` runs the 4-, 8- and 16-bit arrays through a fixed list of vectors with every carry-propagate length, checks every sum against a + b + ci, and prints the worst delay for each length, its ratio to the chain testbench's alternating chain of the same slices and the energy per add. The signoff bench `array` runs it at typ and slow in place of the arrays' logic and arcs checks (doc/arraybench.rst).
+
 `.venv/bin/python -m sera.cellsta [--corner NAME] [--report FILE]` times each of the drive-2 mirror slice, the minterm reference, the half adder and the inverter alone in OpenSTA, every input switching, and holds each output's worst path against ngspice of the same edges on the extracted netlist (doc/characterisation.rst).
 
 `scripts/kit_compare.py` prints the delays of A to S and carry in to carry out at a grid point beside those of the kit's sg13g2_xor2_1 and sg13g2_a22oi_1. With `--cells` it prints the area, leakage, pin capacitance and delays of the half adder beside sg13g2_xor2_1 and sg13g2_and2_1, of the inverter beside sg13g2_inv_1, and of the drive-2 mirror and the minterm reference beside sera_fa_mirror_1, at one point of the kit's grid (doc/cells.rst).
@@ -98,6 +100,7 @@ The signoff bench `block_timing` (`.venv/bin/python -m sera.blocktiming bench`) 
 | doc/frame.rst | the slice frame: site, rails, pins, straps and wells, and the cut check of every layout |
 | doc/cells.rst | circuits and device sizes |
 | doc/chain.rst | the chain testbench: carry delay, the operand path from B0 and energy per add against a kit-gate adder |
+| doc/arraybench.rst | the array testbench: results, delay for each carry-propagate length and energy per add of the arrays |
 | doc/characterisation.rst | the Liberty: method, tables, figures and hand checks |
 | doc/block.rst | the routed block: flow, supply and bias grids, results, timing |
 | doc/datasheets/ | one page per cell, generated |
