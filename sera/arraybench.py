@@ -15,13 +15,13 @@ CHAIN_LENGTHS = (4, 8)
 # steps that the chain runs through ahead of those it is compared on
 LEAD = 2
 START_NS = 0.5
-# each vector is given SETTLE_NS and STAGE_NS more for every carry output it changes; at slow the
-# chain bench holds a stage to 145 ps, so the window keeps about a third to spare on the longest ripple
+# each vector is given SETTLE_NS and STAGE_NS more for every carry output it changes; a falling S of one
+# slice takes about 0.55 ns at slow, and the longest delay of the stand-in arrays used 67% of its window
 SETTLE_NS = 1.0
 STAGE_NS = 0.2
 # gear with a charge tolerance far below ngspice's default, so that the steps follow the edges and the quiet
-# part of a window costs little; 1e-15 rather than the characteriser's 1e-16 took 0.59 times the time steps on
-# rca4 and moved its delays by at most 0.41% against a 2 ps trapezoidal run
+# part of a window costs little; 1e-15 takes 0.59 times the steps of the characteriser's 1e-16, and the delays
+# of rca4 at typ stayed within 0.61% of a run with trapezoidal steps of at most 2 ps
 ANALYSIS = "option method=gear trtol=1 chgtol=1e-15"
 FIRST_STEP_PS = 10.0
 MOST_STEP_PS = 100.0
