@@ -1,3 +1,4 @@
+import re
 import sys
 from dataclasses import dataclass
 
@@ -144,6 +145,25 @@ def pins(layout, top, flat, net):
     return found, stray
 
 
+def pin_names(layout, top, net):
+    """Names of the net's pins in the top cell: the net itself, or the members of its bus (VPW[0], VPW[1], ...)."""
+    member = re.compile(rf"^{net}\[(\d+)\]$")
+    names = set()
+    for metal in METALS:
+        for name in label_layers(metal):
+            index = layout.find_layer(db.LayerInfo(*LAYERS[name]))
+            if index is None or index < 0:
+                continue
+            for shape in top.shapes(index).each(db.Shapes.STexts):
+                text = shape.text.string
+                if text == net or member.match(text):
+                    names.add(text)
+    if net in names and len(names) > 1:
+        raise BiasCheckError(f"{top.name}: {net} is labelled both as one pin and as a bus "
+                             f"({', '.join(sorted(names - {net}))})")
+    return sorted(names, key=lambda text: int(member.match(text)[1]) if member.match(text) else -1) or [net]
+
+
 def trace_pins(flat, found):
     """Everything joined to the pins, and the pins not joined to the first one."""
     reached, apart = None, []
@@ -157,6 +177,28 @@ def trace_pins(flat, found):
             apart.append(box)
             reached = {name: reached[name] | net[name] for name in STACK}
     return reached, apart
+
+
+def bus_trace(layout, top, flat, names, problems, where, at):
+    """Union of the nets of a bias bus, each member traced from its own pins; members joined in metal are problems."""
+    traced = []
+    for member in names:
+        found, _ = pins(layout, top, flat, member)
+        if not found:
+            raise BiasCheckError(f"{top.name}: no metal under the {member} label")
+        reached, apart = trace_pins(flat, found)
+        for box in apart:
+            problems.append(f"{where}: {member} pin at {at(box)} is not joined in metal to the {member} pin "
+                            f"at {at(found[0][0])}")
+        traced.append((member, found, reached))
+    for index, (member, _, reached) in enumerate(traced):
+        for other, found, _ in traced[index + 1:]:
+            if any(not seed.overlapping(reached[metal]).is_empty() for _, metal, seed in found):
+                problems.append(f"{where}: {member} and {other} are joined in metal")
+    union = {layer: db.Region() for layer in STACK}
+    for _, _, reached in traced:
+        union = {layer: union[layer] | reached[layer] for layer in STACK}
+    return union
 
 
 def trace_rail(layout, top, flat, rail):
@@ -179,7 +221,15 @@ def check_layout(layout, top):
     refuse_unknown_labels(layout, top)
     flat = {key: region(layout, top, key) for key in [*WELLS, *STACK]}
     placed = placements(layout, top, flat)
-    pinned = {net: pins(layout, top, flat, net) for net in NETS}
+    members = {net: pin_names(layout, top, net) for net in NETS}
+    pinned = {}
+    for net in NETS:
+        found, stray = [], []
+        for member in members[net]:
+            more, loose = pins(layout, top, flat, member)
+            found += more
+            stray += loose
+        pinned[net] = (found, stray)
 
     # every net in use needs a pin
     used = [net for net in NETS if any(pinned[net]) or any(place.holds(net) for place in placed)]
@@ -199,10 +249,13 @@ def check_layout(layout, top):
         found, stray = pinned[net]
         for box in stray:
             problems.append(f"{name}: {rule}: {net} label of {name} sits on no metal at {at(box)}")
-        reached[net], apart = trace_pins(flat, found)
-        for box in apart:
-            problems.append(f"{name}: {rule}: {net} pin at {at(box)} is not joined in metal to the {net} pin "
-                            f"at {at(found[0][0])}")
+        if len(members[net]) == 1:
+            reached[net], apart = trace_pins(flat, found)
+            for box in apart:
+                problems.append(f"{name}: {rule}: {net} pin at {at(box)} is not joined in metal to the {net} pin "
+                                f"at {at(found[0][0])}")
+        else:
+            reached[net] = bus_trace(layout, top, flat, members[net], problems, f"{name}: {rule}", at)
 
         # straps and ties the pins do not reach
         metal = NETS[net][1]

@@ -4,8 +4,8 @@ import shutil
 import time
 from pathlib import Path
 
-from . import circuits, cutcheck, ringcheck, tiecheck, views
-from .cells import CELLS, SLICE_KINDS, cell_name, parse_name, record
+from . import arrays, biascheck, circuits, cutcheck, ringcheck, tiecheck, views
+from .cells import CELLS, ENDCAP, SLICE_KINDS, cell_name, parse_name, record
 from .frame import FRAME, load_rules
 
 
@@ -33,13 +33,23 @@ def default_pitch(drive=1, fingers=None, size=None):
 
 
 def cell_names(cells, drive):
-    """Cell names at a drive: a slice named at drive 1 takes the drive's name."""
+    """Cell names at a drive: a slice named at drive 1 takes the drive's name; an array brings its slices."""
     if drive < 1:
         raise BuildError(f"drive {drive} is below the least drive, 1")
     names = []
     # the default library holds cells of other drives, which a build at another drive leaves out
-    default = CELLS if drive == 1 else [name for name in CELLS if parse_name(name)[1] == 1]
-    for name in cells or default:
+    default = CELLS + arrays.ARRAYS if drive == 1 else [name for name in CELLS if parse_name(name)[1] == 1]
+    given = list(cells or default)
+    wanted = [name for name in given if arrays.is_array(name)]
+    if wanted and drive != 1:
+        raise BuildError(f"the arrays are tiled from drive-1 slices, but the drive is {drive}")
+    for name in wanted:
+        try:
+            arrays.array(name)
+        except arrays.ArrayError as error:
+            raise BuildError(str(error)) from None
+    slices = [name for name in (arrays.EVEN, arrays.ODD, ENDCAP) if wanted and name not in given]
+    for name in slices + [name for name in given if not arrays.is_array(name)]:
         try:
             kind, given = parse_name(name)
         except ValueError as error:
@@ -50,6 +60,7 @@ def cell_names(cells, drive):
         if given != 1 and given != drive:
             raise BuildError(f"{name} is a drive-{given} cell, but the drive is {drive}")
         names.append(cell_name(kind, drive))
+    names += wanted
     if len(set(names)) != len(names):
         twice = sorted({name for name in names if names.count(name) > 1})
         raise BuildError(f"{', '.join(twice)} named twice at drive {drive}")
@@ -64,6 +75,8 @@ def check_parameters(cells, pitch, drive, fingers):
     if round(pitch * 1000) % site:
         raise BuildError(f"pitch {pitch:g} um is not a multiple of the {FRAME.site_width:g} um site")
     for name in cells:
+        if arrays.is_array(name):
+            continue
         cell = record(name)
         # the slices of the build's own drive set the pitch; a slice of another drive takes whole pitches
         if cell.pitched and cell.drive == drive:
@@ -83,20 +96,12 @@ def write_atomic(target, write):
         temporary.unlink(missing_ok=True)
 
 
-def build_cell(name, out, pitch, fingers=None):
-    out = Path(out)
-    cell = record(name)
-    circuit = cell.circuit(fingers)
-    canvas, ahead = cell.draw(circuit, cell_width(cell, circuit, pitch), out / "devices")
-    if ahead:
-        print(f"note: {name}: {', '.join(ahead)} routed ahead of the carry nets, which are not shielded from them")
-
-    # the ring, tie and cut checks run on the file as written, before it takes the real name
-    gds = out / "gds" / f"{name}.gds"
+def checked_write(write, gds, name):
+    """Write a layout through the ring, tie and cut checks, which run on the file before it takes its name."""
     gds.parent.mkdir(parents=True, exist_ok=True)
     temporary = gds.with_name(f".{name}.{os.getpid()}.tmp.gds")
     try:
-        canvas.layout.write(str(temporary))
+        write(temporary)
         problems = ringcheck.check_rings(temporary, name)
         if problems:
             raise BuildError("ring check failed:\n" + "\n".join(problems))
@@ -109,6 +114,44 @@ def build_cell(name, out, pitch, fingers=None):
         os.replace(temporary, gds)
     finally:
         temporary.unlink(missing_ok=True)
+
+
+def build_array(name, out, pitch, landings):
+    out = Path(out)
+    arr = arrays.array(name)
+    missing = [cell for cell in (arrays.EVEN, arrays.ODD) if cell not in landings]
+    if missing:
+        raise BuildError(f"{name}: {', '.join(missing)} not drawn in this build")
+    sources = {cell: out / "gds" / f"{cell}.gds" for cell in (arrays.EVEN, arrays.ODD, ENDCAP)}
+    gds = out / "gds" / f"{name}.gds"
+
+    def write(path):
+        arrays.draw(arr, pitch, sources, landings, path)
+        problems = biascheck.check_bias(path, name)
+        if problems:
+            raise BuildError("bias check failed:\n" + "\n".join(problems))
+
+    checked_write(write, gds, name)
+    views_dir = out / "cells" / name
+    write_atomic(views_dir / f"{name}.cdl", lambda path: path.write_text(arrays.cdl(arr)))
+    pins = {port.name: (port.direction.upper(), port.use.upper()) for port in arr.ports}
+    views.write_cell_lef(gds, name, views_dir / f"{name}.lef", pins, cell_class="BLOCK", site=None, symmetry=None)
+    write_atomic(views_dir / f"{name}.v", lambda path: path.write_text(arrays.verilog(arr)))
+    return gds
+
+
+def build_cell(name, out, pitch, fingers=None, landings=None):
+    out = Path(out)
+    cell = record(name)
+    circuit = cell.circuit(fingers)
+    canvas, ahead = cell.draw(circuit, cell_width(cell, circuit, pitch), out / "devices")
+    if landings is not None and hasattr(canvas, "landings"):
+        landings[name] = canvas.landings
+    if ahead:
+        print(f"note: {name}: {', '.join(ahead)} routed ahead of the carry nets, which are not shielded from them")
+
+    gds = out / "gds" / f"{name}.gds"
+    checked_write(lambda path: canvas.layout.write(str(path)), gds, name)
 
     views_dir = out / "cells" / name
     write_atomic(views_dir / f"{name}.cdl", lambda path: path.write_text(circuits.cdl(circuit, ports=cell.ports)))
@@ -126,8 +169,12 @@ def build(cells, out="build", pitch=None, drive=1, fingers=None, publish=None):
         raise BuildError("frame breaks the kit's rules:\n" + "\n".join(problems))
     out = Path(out)
     started = time.monotonic()
+    landings = {}
     for name in cells:
-        build_cell(name, out, pitch, fingers)
+        if arrays.is_array(name):
+            build_array(name, out, pitch, landings)
+        else:
+            build_cell(name, out, pitch, fingers, landings)
     views.write_site_lef(out / "cells" / "sera_slice.lef")
     if publish:
         target = Path(publish)

@@ -44,7 +44,9 @@ def check_functions(cell, inputs, outputs, functions):
 
 def draw_slice(cell, circuit, pitch, cache):
     drawn = layout.SliceLayout(cell, circuit, pitch, cache)
-    return drawn.draw(), drawn.ahead
+    canvas = drawn.draw()
+    canvas.landings = drawn.landings()
+    return canvas, drawn.ahead
 
 
 def draw_endcap(cell, circuit, pitch, cache):

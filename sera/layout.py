@@ -176,10 +176,17 @@ class SliceLayout:
             raise LayoutError(f"{self.circuit.name}: {error}") from None
         # nets that had to be routed ahead of the carry nets are not kept off their rows
         self.ahead = router.ahead
+        self.owner = owner
         self.wire(owner, chosen)
         self.canvas.box("prBoundary", 0, 0, self.width, f.height)
         self.canvas.merge()
         return self.canvas
+
+    def landings(self):
+        """{pin: [(x, y)]}, the nodes of a pin's own column that hold its Metal3."""
+        return {name: [(self.x(column), self.y(row)) for (layer, col, row), net in sorted(self.owner.items())
+                       if layer == M3 and col == column and net == name]
+                for name, column in self.pins.items()}
 
     # placement
     def place(self):
