@@ -70,6 +70,7 @@ test: install
 	@bash scripts/timed datasheets $(PYTHON) -m sera datasheets --lef build/cells --out build/datasheets
 	@bash scripts/timed block bash blocks/routed/build.sh
 	@bash scripts/timed biascheck $(PYTHON) -m sera.biascheck build/block/sera_routed.gds
+	@bash scripts/timed guard-trial $(PYTHON) scripts/guard_trial.py build/gds/sera_rca4.gds sera_rca4
 	@bash scripts/timed block-timing $(PYTHON) -m sera.blocktiming --folder build/timing --report build/timing/timing.md
 	@bash scripts/timed signoff $(SIGNOFF) run signoff/sera.toml
 	@echo "open items (signoff/pending):"

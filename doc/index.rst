@@ -9,6 +9,7 @@ SERA is a library of pitch-matched full-adder bit slices for IHP SG13G2, each wi
    frame
    biascheck
    cells
+   arrays
    chain
    characterisation
    block

@@ -1,6 +1,6 @@
 # SERA
 
-SERA generates pitch-matched full-adder bit slices for IHP SG13G2. Every slice has its NMOS in an isolated p-well, so the p-body (VPW) and the n-well (VNW) of each slice are ports of their own and can be biased apart from VSS and VDD. Slices abut left to right at a fixed pitch, and later releases tile them into 4-, 8- and 16-bit ripple-carry arrays placed as macros in OpenROAD blocks.
+SERA generates pitch-matched full-adder bit slices for IHP SG13G2. Every slice has its NMOS in an isolated p-well, so the p-body (VPW) and the n-well (VNW) of each slice are ports of their own and can be biased apart from VSS and VDD. Slices abut left to right at a fixed pitch, and the generator tiles them into 4-, 8- and 16-bit ripple-carry arrays (sera_rca4, sera_rca8, sera_rca16) that are placed as macros in OpenROAD blocks.
 
 ## Commands
 
@@ -41,7 +41,7 @@ Only a run of `signoff run signoff/sera.toml` whose last line is `SIGNOFF PASS` 
 
 | Option | Meaning | Default |
 | --- | --- | --- |
-| CELL | sera_fa_mirror_1, sera_fa_mirror_2, sera_fa_minterm_1, sera_fa_even_1, sera_fa_odd_1, sera_ha_1, sera_inv_1, sera_endcap, sera_spacer_1, sera_spacer_2, sera_spacer_4 | all |
+| CELL | sera_fa_mirror_1, sera_fa_mirror_2, sera_fa_minterm_1, sera_fa_even_1, sera_fa_odd_1, sera_ha_1, sera_inv_1, sera_endcap, sera_spacer_1, sera_spacer_2, sera_spacer_4, and the arrays sera_rca4, sera_rca8 and sera_rca16, which bring their slices and end caps into the build | all |
 | --pitch | slice pitch, a multiple of the 1.44 um site | least pitch that fits the mirror, even and odd slices (14.40 um at drive 1) |
 | --drive | drive strength of the cells named at drive 1; a cell's name ends in it (sera_fa_even_2 at drive 2), and a cell named at another drive keeps it at drive 1 | 1 |
 | --fingers | fingers of the carry-stage devices | the drive |
@@ -97,6 +97,7 @@ The signoff bench `block_timing` (`.venv/bin/python -m sera.blocktiming bench`) 
 | --- | --- |
 | doc/frame.rst | the slice frame: site, rails, pins, straps and wells, and the cut check of every layout |
 | doc/cells.rst | circuits and device sizes |
+| doc/arrays.rst | the 4-, 8- and 16-bit arrays: tiling, ports, guard bands and checks |
 | doc/chain.rst | the chain testbench: carry delay, the operand path from B0 and energy per add against a kit-gate adder |
 | doc/characterisation.rst | the Liberty: method, tables, figures and hand checks |
 | doc/block.rst | the routed block: flow, supply and bias grids, results, timing |
