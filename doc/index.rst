@@ -10,6 +10,7 @@ SERA is a library of pitch-matched full-adder bit slices for IHP SG13G2, each wi
    biascheck
    cells
    chain
+   studies
    characterisation
    block
    datasheets/index

@@ -91,6 +91,10 @@ The signoff bench `block_timing` (`.venv/bin/python -m sera.blocktiming bench`) 
 
 `scripts/kit_compare.py` prints the delays of A to S and carry in to carry out at a grid point beside those of the kit's sg13g2_xor2_1 and sg13g2_a22oi_1. With `--cells` it prints the area, leakage, pin capacitance and delays of the half adder beside sg13g2_xor2_1 and sg13g2_and2_1, of the inverter beside sg13g2_inv_1, and of the drive-2 mirror and the minterm reference beside sera_fa_mirror_1, at one point of the kit's grid (doc/cells.rst).
 
+## Studies
+
+`.venv/bin/python -m sera.truthtables [CELL ...] [--table FILE]` simulates every input vector of the adders on their extracted netlists and checks S, the carry, P and G against the lecture's tables in `tests/fixtures/lecture`, which `scripts/lecture_tables.py SOURCE tests/fixtures/lecture` copied from the lecture's transcript. `.venv/bin/python -m sera.devicecount CELL ... [--table FILE]` counts the devices of each cell in its CDL and its extracted netlist, with fingers merged. Both run as signoff benches (`truth_tables`, `device_counts`), and `--table` writes the result tables included by doc/studies.rst.
+
 ## Documents
 
 | Document | Contents |
@@ -98,6 +102,7 @@ The signoff bench `block_timing` (`.venv/bin/python -m sera.blocktiming bench`) 
 | doc/frame.rst | the slice frame: site, rails, pins, straps and wells, and the cut check of every layout |
 | doc/cells.rst | circuits and device sizes |
 | doc/chain.rst | the chain testbench: carry delay, the operand path from B0 and energy per add against a kit-gate adder |
+| doc/studies.rst | truth tables, P and G against the lecture's tables, and device counts |
 | doc/characterisation.rst | the Liberty: method, tables, figures and hand checks |
 | doc/block.rst | the routed block: flow, supply and bias grids, results, timing |
 | doc/datasheets/ | one page per cell, generated |
