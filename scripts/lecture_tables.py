@@ -25,7 +25,7 @@ Each file holds the lines of one table as the transcript gives them, tabs and ti
 {rows}
 
 The tables are kept as they stand. The propagate and generate table gives the inputs 0 1 1 in its second and
-fourth rows and never gives 0 0 1. Its propagate column reads A + B in every row but the second, where the
+fourth rows and never gives 0 0 1. Its propagate column reads A + B in every row but the second, while the
 lecture's spoken text defines propagate as A xor B. The truth-table study (doc/studies.rst) reports both.
 """
 
