@@ -11,6 +11,7 @@ SERA is a library of pitch-matched full-adder bit slices for IHP SG13G2, each wi
    cells
    arrays
    chain
+   studies
    characterisation
    block
    datasheets/index
