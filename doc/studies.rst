@@ -86,8 +86,8 @@ Magic writes each finger of a device as a device of its own, with the width of o
 
 The bench ``device_counts`` runs the counter once (``no_corners``) on the committed CDL and on the extracted netlists that signoff gives it, and its spec row ``device_count_misses`` allows no count that differs from the expected one. The expected count of an array is computed from the number of bits in its name, and its device count from its netlists. ``tests/test_devicecount.py`` flattens a two-level case of its own and a 4-bit array of the library's even and odd slices (``tests/cases/devicecount/rca4.cdl``, 2 x 26 + 2 x 28 = 108), merges a two-finger device written as Magic writes it, and holds each committed slice CDL to its count.
 
-Results, written by ``.venv/bin/python -m sera.devicecount sera_fa_mirror_1 sera_fa_mirror_2 sera_fa_minterm_1 sera_fa_even_1 sera_fa_odd_1 --table doc/device_counts.inc`` from ``cells/`` and ``build/extracted``:
+Results, written by ``.venv/bin/python -m sera.devicecount sera_fa_mirror_1 sera_fa_mirror_2 sera_fa_minterm_1 sera_fa_even_1 sera_fa_odd_1 sera_rca4 sera_rca8 sera_rca16 --table doc/device_counts.inc`` from ``cells/`` and ``build/extracted``:
 
 .. include:: device_counts.inc
 
-The arrays are not counted yet, because their netlists are not written yet (``study:device_counts`` in ``signoff/pending``).
+Each array's count, 108, 216 and 432, is the sum over its slice instances in the CDL and the device count of the flat extracted netlist, and equals N x 28 - N for N = 4, 8 and 16.
