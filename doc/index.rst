@@ -6,6 +6,7 @@ SERA is a library of pitch-matched full-adder bit slices for IHP SG13G2, each wi
 .. toctree::
    :maxdepth: 2
 
+   usage
    frame
    biascheck
    cells

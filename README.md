@@ -2,6 +2,8 @@
 
 SERA generates pitch-matched full-adder bit slices for IHP SG13G2. Every slice has its NMOS in an isolated p-well, so the p-body (VPW) and the n-well (VNW) of each slice are ports of their own and can be biased apart from VSS and VDD. Slices abut left to right at a fixed pitch, and the generator tiles them into 4-, 8- and 16-bit ripple-carry arrays (sera_rca4, sera_rca8, sera_rca16) that are placed as macros in OpenROAD blocks.
 
+A team that places an array or slices in its own OpenROAD block starts with doc/usage.rst.
+
 ## Commands
 
 Build the library (creates the virtual environment `.venv`, installs the package with `klayout` and `pytest` from PyPI, and writes every layout, netlist and view under `build/`):
@@ -99,6 +101,7 @@ The signoff bench `block_timing` (`.venv/bin/python -m sera.blocktiming bench`) 
 
 | Document | Contents |
 | --- | --- |
+| doc/usage.rst | using the library in an OpenROAD block: views, arrays as macros, slices in rows, supplies and bias |
 | doc/frame.rst | the slice frame: site, rails, pins, straps and wells, and the cut check of every layout |
 | doc/cells.rst | circuits and device sizes |
 | doc/arrays.rst | the 4-, 8- and 16-bit arrays: tiling, ports, guard bands and checks |
@@ -106,5 +109,7 @@ The signoff bench `block_timing` (`.venv/bin/python -m sera.blocktiming bench`) 
 | doc/studies.rst | truth tables, P and G against the lecture's tables, and device counts |
 | doc/characterisation.rst | the Liberty: method, tables, figures and hand checks |
 | doc/block.rst | the routed block: flow, supply and bias grids, results, timing |
+| doc/biascheck.rst | the bias-net check of the blocks and arrays |
 | doc/datasheets/ | one page per cell, generated |
 | doc/design_review.rst | the review findings and the test or run that covers each |
+| doc/index.rst | the table of contents of the manual |
