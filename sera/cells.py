@@ -55,6 +55,10 @@ def draw_spacer(cell, circuit, pitch, cache):
     return layout.spacer(cell.name, round(cell.sites * FRAME.site_width, 3)), []
 
 
+def draw_biasfeed(cell, circuit, pitch, cache):
+    return layout.biasfeed(cell.name, round(cell.sites * FRAME.site_width, 3)), []
+
+
 @dataclass(frozen=True, eq=False)
 class Kind:
     """Ports, logic and builders of one kind of cell, shared by all its drives."""
@@ -370,15 +374,20 @@ SPACERS = tuple(
          about=f"Spacer of {sites} site{'s' if sites > 1 else ''} that fills a gap in a row and carries its wells, rails and VNW strap across.")
     for sites in (1, 2, 4))
 
-KINDS = {kind.name: kind for kind in (MIRROR, EVEN, ODD, MINTERM, HALF, INVERTER, END_CAP, *SPACERS)}
+BIAS_FEED = Kind(
+    "sera_biasfeed", (), (), {}, {}, draw=draw_biasfeed, sized=False, sites=FRAME.biasfeed_sites,
+    about="Bias feed that brings VPW and VNW down from Metal5 lines to its own iso well and to the row's VNW strap.")
+
+KINDS = {kind.name: kind for kind in (MIRROR, EVEN, ODD, MINTERM, HALF, INVERTER, END_CAP, *SPACERS, BIAS_FEED)}
 
 # the library as built by default; the central slices set the pitch at the build's drive
 SLICE_KINDS = (MIRROR.name, EVEN.name, ODD.name)
 ENDCAP = END_CAP.name
 SPACER_CELLS = tuple(kind.name for kind in SPACERS)
+BIASFEED = BIAS_FEED.name
 SLICES = tuple(f"{kind}_1" for kind in SLICE_KINDS)
 LOGIC_CELLS = SLICES + ("sera_fa_mirror_2", "sera_fa_minterm_1", "sera_ha_1", "sera_inv_1")
-CELLS = LOGIC_CELLS + (ENDCAP,) + SPACER_CELLS
+CELLS = LOGIC_CELLS + (ENDCAP,) + SPACER_CELLS + (BIASFEED,)
 
 
 def cell_name(kind, drive=1):

@@ -133,6 +133,12 @@ class Frame:
     endcap_tie_span: tuple = (1.0, 6.0)
     endcap_vnw_tie_span: tuple = (1.0, 5.8)
     pin_rows: range = range(6, 10)
+    # bias feed: metal5 pins of both bias nets, stacked down beside the vpw strap
+    biasfeed_sites: int = 2
+    biasfeed_vnw_x: float = 2.16
+    metal5_pin_width: float = 0.40
+    metal5_pin_margin: float = 0.48
+    via_pad: float = 0.38
 
     def column_positions(self, width, right_columns=None):
         """x of every Metal2 column; a cell with no right end columns runs its devices up to the iso margin."""

@@ -505,3 +505,64 @@ def spacer(name, width, frame=FRAME):
     c.box("prBoundary", 0, 0, width, f.height)
     c.merge()
     return c
+
+
+def biasfeed(name, width, frame=FRAME):
+    """Iso well with its vpw tap, a vnw tap, and Metal5 pins of VPW and VNW stacked down to their straps."""
+    c = Canvas(name)
+    f = frame
+    rules = load_rules()
+    x = f.column_positions(width)[f.tap_column]
+    tap_half = rules["Cnt_a"] / 2 + rules["Cnt_c"]
+    if x - tap_half < f.iso_activ_margin - 1e-9 or x + tap_half > width - f.iso_activ_margin + 1e-9:
+        raise LayoutError(f"{name} needs its vpw tap {f.iso_activ_margin:g} um (nmosi.b) inside both side edges; "
+                          f"{width:g} um is too narrow")
+    tap_low = f.iso_activ_margin
+    tap_high = tap_low + f.tie_length
+    nwell_bottom = snap(tap_high + rules["nmosi_c"])
+
+    # wells: the ring of the slices around an iso well that holds only the tap
+    c.box("nBuLay", 0, 0, width, f.height)
+    c.box("NWell", 0, 0, width, f.ring_width)
+    c.box("NWell", 0, 0, f.ring_width, nwell_bottom)
+    c.box("NWell", width - f.ring_width, 0, width, nwell_bottom)
+    c.box("NWell", 0, nwell_bottom, width, f.height)
+    rails_and_strap(c, width, f)
+
+    # vpw tap up to the metal4 strap, as in the slices
+    tie(c, rules, x, tap_low, tap_high, p_type=True)
+    y = f.row_y(f.vpw_via_row)
+    for cut in ("Via1", "Via2", "Via3"):
+        c.via(cut, x, y)
+    c.box("Metal2", x - M2_HALF, f.row_y(f.vpw_via_row - 1) - RUN_END, x + M2_HALF, y + RUN_END)
+    c.box("Metal3", f.column_positions(width)[0] - RUN_END, y - M2_HALF, x + RUN_END, y + M2_HALF)
+    strap_half = f.vpw_strap_width / 2
+    c.pin("Metal4", "VPW", x - strap_half, f.vpw_strap_bottom, x + strap_half, f.vpw_strap_top)
+
+    # vnw tap up to the metal3 strap, as in the slices
+    y = f.row_y(f.vnw_tie_row)
+    tie(c, rules, x, y - f.vnw_tie_length / 2, y + f.vnw_tie_length / 2, p_type=False)
+    c.via("Via1", x, y)
+    c.box("Metal2", x - M2_HALF, y - RUN_END, x + M2_HALF, f.vnw_strap_y + RUN_END)
+    c.via("Via2", x, f.vnw_strap_y)
+
+    # metal5 pins; vpw drops onto its strap at the cell's middle, which a flip keeps at the row's middle
+    left, right = f.metal5_pin_margin, width - f.metal5_pin_margin
+    pin_half = f.metal5_pin_width / 2
+    middle = f.height / 2
+    c.via("Via4", x, middle)
+    c.pin("Metal5", "VPW", left, middle - pin_half, right, middle + pin_half)
+    vnw_x, vnw_y = f.biasfeed_vnw_x, f.vnw_strap_y
+    pad = f.via_pad / 2
+    gap = round(vnw_x - pad - x - strap_half, 3)
+    if gap < rules["Mn_b"] - 1e-9:
+        raise LayoutError(f"{name}: the vnw stack's Metal4 pad is {gap:g} um from the vpw strap (Mn.b {rules['Mn_b']:g} um)")
+    if vnw_x + VIA_HALF + rules["Vn_c1"] > right + 1e-9:
+        raise LayoutError(f"{name}: the vnw stack at x {vnw_x:g} um lies outside its Metal5 pin")
+    c.via("Via3", vnw_x, vnw_y)
+    c.box("Metal4", vnw_x - pad, vnw_y - pad, vnw_x + pad, vnw_y + pad)
+    c.via("Via4", vnw_x, vnw_y)
+    c.pin("Metal5", "VNW", left, vnw_y - pin_half, right, vnw_y + pin_half)
+    c.box("prBoundary", 0, 0, width, f.height)
+    c.merge()
+    return c

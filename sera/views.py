@@ -11,7 +11,7 @@ from sera.frame import FRAME, LAYERS, UM
 GENERATOR = "python3 -m sera build"
 TYPICAL = "lib/sera_typ_1p20V_25C.lib"
 SPECIFY_POINT = (2, 2, 0)
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 SUPPLIES = tuple(port.name for port in cells.SUPPLIES)
 
 
