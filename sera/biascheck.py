@@ -12,8 +12,8 @@ STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
 METALS = [name for name in STACK if "Metal" in name]
 WELLS = ["Activ", "GatPoly", "NWell", "nBuLay"]
 
-# bias net: rule, strap layer
-NETS = {"VNW": ("bias.vnw", "Metal3"), "VPW": ("bias.vpw", "Metal4")}
+# bias net: rule, strap layers; the bias feed also pins both nets on metal5
+NETS = {"VNW": ("bias.vnw", ("Metal3", "Metal5")), "VPW": ("bias.vpw", ("Metal4", "Metal5"))}
 RAILS = ["VDD", "VSS"]
 
 # KLayout's DEF reader keeps the instance name in this GDS property
@@ -32,12 +32,12 @@ class Placement:
     contacts: dict
 
     def holds(self, net):
-        return not (self.pieces[net].is_empty() and self.contacts[net].is_empty())
+        return not (all(piece.is_empty() for piece in self.pieces[net].values()) and self.contacts[net].is_empty())
 
     def meets(self, net, reached):
         """Box of this cell's strap pieces of net among the shapes reached, else of its tie contacts, or None."""
-        for hit in (self.pieces[net].overlapping(reached[NETS[net][1]]),
-                    self.contacts[net].overlapping(reached["Cont"])):
+        hits = [pieces.overlapping(reached[metal]) for metal, pieces in self.pieces[net].items()]
+        for hit in (*hits, self.contacts[net].overlapping(reached["Cont"])):
             if not hit.is_empty():
                 return hit.bbox()
         return None
@@ -67,9 +67,11 @@ def cell_view(layout, cell):
     layers = {name: region(layout, cell, name) for name in [*WELLS, "Cont"]}
     _, kinds, _ = classify(layers)
     pieces, contacts = {}, {}
-    for net, (_, metal) in NETS.items():
-        first, second = (labelled(layout, cell, metal, name, net) for name in label_layers(metal))
-        pieces[net] = first | second
+    for net, (_, metals) in NETS.items():
+        pieces[net] = {}
+        for metal in metals:
+            first, second = (labelled(layout, cell, metal, name, net) for name in label_layers(metal))
+            pieces[net][metal] = first | second
         contacts[net] = layers["Cont"].overlapping(kinds[net])
     return pieces, contacts
 
@@ -89,7 +91,8 @@ def placements(layout, top, flat):
             placed.append(Placement(
                 f"{name}[{index}]" if len(members) > 1 else name,
                 cell.bbox().transformed(trans),
-                {net: region.transformed(trans) for net, region in pieces.items()},
+                {net: {metal: region.transformed(trans) for metal, region in layers.items()}
+                 for net, layers in pieces.items()},
                 {net: region.transformed(trans) for net, region in contacts.items()},
             ))
     placed = [place for place in placed if any(place.holds(net) for net in NETS)]
@@ -104,7 +107,8 @@ def placements(layout, top, flat):
             covered += place.contacts[net]
         leftover[net] = flat["Cont"].overlapping(kinds[net]).not_overlapping(covered)
     if any(not contacts.is_empty() for contacts in leftover.values()):
-        placed.append(Placement(top.name, top.bbox(), {net: db.Region() for net in NETS}, leftover))
+        placed.append(Placement(top.name, top.bbox(), {net: {metal: db.Region() for metal in NETS[net][1]}
+                                                       for net in NETS}, leftover))
     return placed
 
 
@@ -204,12 +208,12 @@ def check_layout(layout, top):
             problems.append(f"{name}: {rule}: {net} pin at {at(box)} is not joined in metal to the {net} pin "
                             f"at {at(found[0][0])}")
 
-        # straps and ties the pins do not reach
-        metal = NETS[net][1]
+        # straps, feed pins and ties the pins do not reach
         for place in placed:
-            for polygon in place.pieces[net].not_overlapping(reached[net][metal]).each():
-                problems.append(f"{name}: {rule}: {place.name}: {net} strap piece is not reached from the "
-                                f"{net} pin through metal and vias at {at(polygon.bbox())}")
+            for metal, pieces in place.pieces[net].items():
+                for polygon in pieces.not_overlapping(reached[net][metal]).each():
+                    problems.append(f"{name}: {rule}: {place.name}: {net} {metal} strap piece is not reached "
+                                    f"from the {net} pin through metal and vias at {at(polygon.bbox())}")
             missed = place.contacts[net].not_overlapping(reached[net]["Cont"])
             if not missed.is_empty():
                 problems.append(f"{name}: {rule}: {place.name}: {missed.count()} of "
