@@ -21,3 +21,12 @@ set vpw_strap_width 2.2
 # bias grid: vnw on metal4 over the end caps, vpw on one metal5 stripe a row
 set vnw_stripe_width 0.6
 set vpw_stripe_width 0.8
+
+# the fed row takes both bias nets through the bias feed, placed against its left end cap: vnw on a metal5 line
+# from the left vnw stripe, vpw on a metal5 line from the topmetal1 strap and a metal4 line across the row's straps,
+# this far above the row's lower edge
+set feed_row 3
+set feed_instance biasfeed
+set vnw_line_width 0.4
+set vpw_row_line_y 5.46
+set vpw_row_line_width 0.4

@@ -54,6 +54,14 @@ foreach name $fixed_spacers {
   set x [expr {$x + [[$inst getMaster] getWidth]}]
 }
 
+# bias feed against the left end cap of the fed row
+set row [lindex [$block getRows] $feed_row]
+set inst [$block findInst $feed_instance]
+$inst setOrient [$row getOrient]
+$inst setLocation [expr {[[$row getBBox] xMin] + [[[ord::get_db] findMaster sera_endcap] getWidth]}] \
+  [[$row getBBox] yMin]
+$inst setPlacementStatus FIRM
+
 # placement
 global_placement -density $density -skip_io
 detailed_placement

@@ -61,5 +61,8 @@ module sera_routed (a, b, ci, s, co, ma, mb, mci, ms, mco, m2a, m2b, m2ci, m2s, 
   sera_spacer_1 spacer1 (.VDD(VDD), .VSS(VSS), .VNW(VNW));
   sera_spacer_2 spacer2 (.VDD(VDD), .VSS(VSS), .VNW(VNW));
   sera_spacer_4 spacer4 (.VDD(VDD), .VSS(VSS), .VNW(VNW));
+
+  // bias feed of the fed row, fixed in place by flow.tcl
+  sera_biasfeed biasfeed (.VDD(VDD), .VSS(VSS), .VNW(VNW), .VPW(VPW));
 endmodule
 
