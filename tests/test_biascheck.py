@@ -15,6 +15,9 @@ CASES = Path(__file__).parent / "cases" / "bias"
 ROW = 7.56
 VIA = 0.19
 TOP_VIA = 0.42
+# the routed block's fed row: metal4 vpw line above the row's lower edge, line widths
+VPW_ROW_LINE = 5.46
+LINE = 0.4
 
 
 def load(name):
@@ -33,8 +36,8 @@ def square(x, y, size):
     return box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def strap(layout, cell, net):
-    metal = {"VNW": "Metal3", "VPW": "Metal4"}[net]
+def strap(layout, cell, net, metal=None):
+    metal = metal or {"VNW": "Metal3", "VPW": "Metal4"}[net]
     return labelled(layout, cell, metal, f"{metal}.text", net)
 
 
@@ -61,11 +64,18 @@ def block(case, cells, path):
             cell = layout.cell(extra["cell"])
             for name in ["Metal3", "Metal3.pin", "Metal3.text"]:
                 cell.shapes(layout.layer(*LAYERS[name])).clear()
+        elif extra["kind"] == "feed_cut":
+            shapes = layout.cell("sera_biasfeed").shapes(layout.layer(*LAYERS[extra["layer"]]))
+            for shape in list(shapes.each()):
+                if shape.bbox().center().y == dbu(extra["y"]):
+                    shapes.erase(shape)
+    fed = case.get("fed")
 
     # rows alternate R0 and MX about the shared rails; the vnw stripes of the bottom row join on metal5 below it
     for r, row in enumerate(case["rows"]):
         bottom, x = r * ROW, 0.0
         middle = bottom + ROW / 2
+        caps = []
         for c, entry in enumerate(row):
             name, *mirror = entry.split("/")
             cell = layout.cell(name)
@@ -76,9 +86,10 @@ def block(case, cells, path):
             instance = top.insert(db.CellInstArray(cell.cell_index(), trans))
             instance.set_property(1, f"r{r}c{c}")
 
-            # vnw stripe over each end cap, via3 onto the row's strap
+            # vnw stripe over each end cap, via3 onto the row's strap but in the fed row
             if name == "sera_endcap":
                 centre = x + size / 2
+                caps.append((x, x + size, centre))
                 draw("Metal4", box(centre - 0.66, bottom, centre + 0.66, bottom + ROW))
                 if r == 0:
                     draw("Metal4", box(centre - 0.66, -1.5, centre + 0.66, 0))
@@ -88,7 +99,7 @@ def block(case, cells, path):
                 if overlap is not None:
                     low = piece.top / UM - overlap["overlap"]
                     draw("Via3", box(centre - VIA / 2, low, centre + VIA / 2, low + VIA))
-                elif not fault(kind="leave_out", layer="Via3", row=r):
+                elif not fault(kind="leave_out", layer="Via3", row=r) and r != fed:
                     draw("Via3", square(centre, piece.center().y / UM, VIA))
                 if fault(kind="short", row=r) and c == 0:
                     draw("Via4", square(centre, middle, VIA))
@@ -98,12 +109,25 @@ def block(case, cells, path):
                     for layer, side in [("Via1", VIA), ("Metal2", 0.5), ("Via2", VIA), ("Metal3", 0.5), ("Via3", VIA)]:
                         draw(layer, square(centre, level, side))
 
+            if name == "sera_biasfeed":
+                feed = {net: strap(layout, cell, net, "Metal5").transformed(trans).bbox() for net in ("VPW", "VNW")}
+
             # via4 from the row's vpw stripe onto each slice's strap
             piece = strap(layout, cell, "VPW")
-            if not piece.is_empty() and not fault(kind="leave_out", layer="Via4", row=r, column=c):
+            if not piece.is_empty() and not fault(kind="leave_out", layer="Via4", row=r, column=c) and r != fed:
                 draw("Via4", square(piece.transformed(trans).bbox().center().x / UM, middle, VIA))
             x += size
-        draw("Metal5", box(0, middle - 0.5, x, middle + 0.5))
+        if r == fed:
+            # vnw on metal5 from the left stripe to the feed, vpw on metal5 from the topmetal1 stripe to the feed
+            # and on metal4 across the straps between the end caps
+            y = feed["VNW"].center().y / UM
+            draw("Metal5", box(caps[0][2] - 0.66, y - LINE / 2, feed["VNW"].right / UM, y + LINE / 2))
+            draw("Via4", square(caps[0][2], y, VIA))
+            draw("Metal5", box(feed["VPW"].left / UM, middle - 0.5, max(6.64, feed["VPW"].right / UM), middle + 0.5))
+            y = bottom + VPW_ROW_LINE
+            draw("Metal4", box(caps[0][1], y - LINE / 2, caps[-1][0], y + LINE / 2))
+        else:
+            draw("Metal5", box(0, middle - 0.5, x, middle + 0.5))
         if r == 0:
             draw("Metal5", box(0, -1.5, x, -0.5))
 
@@ -130,6 +154,8 @@ def block(case, cells, path):
         elif extra["kind"] == "tie":
             draw("Activ", square(*extra["at"], 0.3))
             draw("Cont", square(*extra["at"], 0.16))
+        elif extra["kind"] == "metal":
+            draw(extra["layer"], box(*extra["box"]))
     layout.write(str(path))
     return path
 
