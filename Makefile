@@ -3,7 +3,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
-EXTRACTED = sera_fa_mirror_1 sera_fa_even_1 sera_fa_odd_1 sera_fa_mirror_2 sera_fa_minterm_1 sera_ha_1 sera_inv_1 sera_endcap
+EXTRACTED = sera_fa_mirror_1 sera_fa_even_1 sera_fa_odd_1 sera_fa_mirror_2 sera_fa_minterm_1 sera_ha_1 sera_inv_1 sera_endcap sera_biasfeed
 
 .PHONY: install library views liberty datasheets block block-timing test unit clean
 
