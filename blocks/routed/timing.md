@@ -16,38 +16,38 @@ STA with a = ma = 1 and b = mb = 0 and the operand arcs of the carry outputs dis
 
 | Corner | Path | Edge | STA (ps) | STA, no wires (ps) | Simulated (ps) | Difference (ps) | Difference (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | ci-co | rise | 706.5 | 678.3 | 669.0 | +37.5 | +5.6 |
-| typ_1p20V_25C | ci-co | fall | 723.8 | 692.9 | 686.5 | +37.3 | +5.4 |
-| typ_1p20V_25C | mci-mco | rise | 415.7 | 397.7 | 397.4 | +18.3 | +4.6 |
-| typ_1p20V_25C | mci-mco | fall | 500.6 | 479.4 | 463.5 | +37.1 | +8.0 |
-| slow_1p08V_125C | ci-co | rise | 1115.1 | 1068.8 | 1065.9 | +49.2 | +4.6 |
-| slow_1p08V_125C | ci-co | fall | 1138.7 | 1089.0 | 1091.3 | +47.4 | +4.3 |
-| slow_1p08V_125C | mci-mco | rise | 664.9 | 637.2 | 639.2 | +25.7 | +4.0 |
-| slow_1p08V_125C | mci-mco | fall | 799.0 | 765.0 | 741.7 | +57.3 | +7.7 |
-| fast_1p32V_m40C | ci-co | rise | 473.4 | 452.7 | 440.5 | +32.9 | +7.5 |
-| fast_1p32V_m40C | ci-co | fall | 479.9 | 458.0 | 453.0 | +26.9 | +5.9 |
-| fast_1p32V_m40C | mci-mco | rise | 279.9 | 267.7 | 263.6 | +16.3 | +6.2 |
-| fast_1p32V_m40C | mci-mco | fall | 320.4 | 306.2 | 299.7 | +20.7 | +6.9 |
+| typ_1p20V_25C | ci-co | rise | 704.2 | 678.3 | 669.0 | +35.2 | +5.3 |
+| typ_1p20V_25C | ci-co | fall | 722.4 | 692.9 | 686.5 | +35.9 | +5.2 |
+| typ_1p20V_25C | mci-mco | rise | 403.1 | 397.7 | 397.4 | +5.7 | +1.4 |
+| typ_1p20V_25C | mci-mco | fall | 485.9 | 479.4 | 463.5 | +22.4 | +4.8 |
+| slow_1p08V_125C | ci-co | rise | 1111.2 | 1068.8 | 1065.9 | +45.3 | +4.3 |
+| slow_1p08V_125C | ci-co | fall | 1136.0 | 1089.0 | 1091.3 | +44.7 | +4.1 |
+| slow_1p08V_125C | mci-mco | rise | 645.2 | 637.2 | 639.2 | +6.0 | +0.9 |
+| slow_1p08V_125C | mci-mco | fall | 775.3 | 765.0 | 741.7 | +33.6 | +4.5 |
+| fast_1p32V_m40C | ci-co | rise | 471.9 | 452.7 | 440.5 | +31.4 | +7.1 |
+| fast_1p32V_m40C | ci-co | fall | 478.8 | 458.0 | 453.0 | +25.8 | +5.7 |
+| fast_1p32V_m40C | mci-mco | rise | 271.7 | 267.7 | 263.6 | +8.1 | +3.1 |
+| fast_1p32V_m40C | mci-mco | fall | 310.8 | 306.2 | 299.7 | +11.1 | +3.7 |
 
 ## Worst paths with every input switching
 
 | Corner | Path | From | To | Delay (ps) |
 | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | ci-co | ci rise | co rise | 706.6 |
-| typ_1p20V_25C | ci-co | ci fall | co fall | 725.4 |
-| typ_1p20V_25C | mci-mco | mci rise | mco rise | 415.7 |
-| typ_1p20V_25C | mci-mco | mci fall | mco fall | 500.6 |
-| typ_1p20V_25C | block | a[0] fall | s[7] rise | 994.0 |
-| typ_1p20V_25C | block | a[0] rise | s[6] fall | 945.6 |
-| slow_1p08V_125C | ci-co | ci rise | co rise | 1115.8 |
-| slow_1p08V_125C | ci-co | ci fall | co fall | 1138.7 |
-| slow_1p08V_125C | mci-mco | mci rise | mco rise | 664.9 |
-| slow_1p08V_125C | mci-mco | mci fall | mco fall | 799.0 |
-| slow_1p08V_125C | block | b[0] fall | s[7] rise | 1581.0 |
-| slow_1p08V_125C | block | a[0] rise | s[6] fall | 1508.2 |
-| fast_1p32V_m40C | ci-co | ci rise | co rise | 473.6 |
-| fast_1p32V_m40C | ci-co | ci fall | co fall | 479.9 |
-| fast_1p32V_m40C | mci-mco | mci rise | mco rise | 279.9 |
-| fast_1p32V_m40C | mci-mco | mci fall | mco fall | 320.4 |
-| fast_1p32V_m40C | block | a[0] fall | s[7] rise | 650.3 |
-| fast_1p32V_m40C | block | a[0] rise | s[6] fall | 623.3 |
+| typ_1p20V_25C | ci-co | ci rise | co rise | 704.2 |
+| typ_1p20V_25C | ci-co | ci fall | co fall | 723.9 |
+| typ_1p20V_25C | mci-mco | mci rise | mco rise | 403.1 |
+| typ_1p20V_25C | mci-mco | mci fall | mco fall | 485.9 |
+| typ_1p20V_25C | block | a[0] fall | s[7] rise | 992.7 |
+| typ_1p20V_25C | block | a[0] rise | s[6] fall | 946.5 |
+| slow_1p08V_125C | ci-co | ci rise | co rise | 1111.9 |
+| slow_1p08V_125C | ci-co | ci fall | co fall | 1136.0 |
+| slow_1p08V_125C | mci-mco | mci rise | mco rise | 645.2 |
+| slow_1p08V_125C | mci-mco | mci fall | mco fall | 775.3 |
+| slow_1p08V_125C | block | b[0] fall | s[7] rise | 1578.4 |
+| slow_1p08V_125C | block | a[0] rise | s[6] fall | 1509.4 |
+| fast_1p32V_m40C | ci-co | ci rise | co rise | 472.1 |
+| fast_1p32V_m40C | ci-co | ci fall | co fall | 478.8 |
+| fast_1p32V_m40C | mci-mco | mci rise | mco rise | 271.7 |
+| fast_1p32V_m40C | mci-mco | mci fall | mco fall | 310.8 |
+| fast_1p32V_m40C | block | a[0] fall | s[7] rise | 649.2 |
+| fast_1p32V_m40C | block | a[0] rise | s[6] fall | 623.9 |
