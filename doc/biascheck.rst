@@ -63,7 +63,7 @@ The GDS numbers of the upper layers were added to ``sera.frame.LAYERS`` and agre
 
 A block pin is a shape of the top cell itself, on a metal's drawing or pin layer, that carries a text of the net's name on that metal's text or pin layer. The trace starts from the metal under every pin. Pins of one net that are not joined in metal are reported, because the block would then rely on wiring outside it.
 
-Every instance of the top cell is a placed cell. Its strap pieces are the shapes that its cell labels VNW on Metal3 and VPW on Metal4, and its tie contacts are the contacts on its tie Activ, sorted by well as the tie check sorts them (a VNW tie lies in NWell, a VPW tie in an iso p-well, which is a hole of NWell over nBuLay). Both are found once per cell and moved to each placement. Ties drawn in the top cell itself are sorted in the whole block and reported under the top cell's name. A placed cell is named by its instance name where the GDS keeps one (property 1, as KLayout's DEF reader writes it), and by its cell name otherwise.
+Every instance of the top cell is a placed cell. Its strap pieces are the shapes that its cell labels VNW on Metal3 and VPW on Metal4, and the Metal5 pins of both nets that the bias feed carries. Its tie contacts are the contacts on its tie Activ, sorted by well as the tie check sorts them (a VNW tie lies in NWell, a VPW tie in an iso p-well, which is a hole of NWell over nBuLay). Both are found once per cell and moved to each placement. Ties drawn in the top cell itself are sorted in the whole block and reported under the top cell's name. A placed cell is named by its instance name where the GDS keeps one (property 1, as KLayout's DEF reader writes it), and by its cell name otherwise.
 
 VDD and VSS are traced in the same way, from every shape labelled with their names at any level.
 
@@ -80,7 +80,7 @@ Each line begins with the top cell's name and the rule (``bias.vnw`` or ``bias.v
 
    * - Problem
      - Place given
-   * - A strap piece of a placed cell is not reached from the net's pins.
+   * - A strap piece or Metal5 pin of a placed cell is not reached from the net's pins (with its layer).
      - The piece.
    * - Tie contacts of a placed cell are not reached (with their number out of the cell's ties of that net).
      - The middle of the contacts not reached.
@@ -98,4 +98,4 @@ A net that has straps or ties must have a pin. The check stops with exit 2 when 
 Tests
 -----
 
-``tests/test_biascheck.py`` places the built cells in blocks of two and three rows, flipped about the shared rails, with mirrored end caps and spacers. It draws grids like those of the routed block: a VNW Metal4 stripe over each end cap with a Via3 onto the row's strap, a VPW Metal5 stripe along each row with a Via4 onto each slice's strap, and a VPW TopMetal1 stripe with a TopVia1 on each row. The cases are listed in ``tests/cases/bias/README.txt``. The test also covers a missing, a garbled and a truncated file, a missing cell, a pin text on an unknown layer and a layout without bias nets. The check takes 0.04 s on the three-row block of 17 cells.
+``tests/test_biascheck.py`` places the built cells in blocks of two and three rows, flipped about the shared rails, with mirrored end caps and spacers. It draws grids like those of the routed block: a VNW Metal4 stripe over each end cap with a Via3 onto the row's strap, a VPW Metal5 stripe along each row with a Via4 onto each slice's strap, and a VPW TopMetal1 stripe with a TopVia1 on each row. A row fed through a bias feed is drawn as in the routed block's top row (doc/block.rst). The cases are listed in ``tests/cases/bias/README.txt``. The test also covers a missing, a garbled and a truncated file, a missing cell, a pin text on an unknown layer and a layout without bias nets. The check takes 0.04 s on the three-row block of 17 cells.

@@ -1,7 +1,7 @@
 Routed block
 ============
 
-The routed block ``sera_routed`` proves that the row cells place, abut, fill and route in a real flow. It holds SERA cells only, because a slice row never abuts a kit row rail to rail. Its netlist (``blocks/routed/routed.v``) is an 8-bit adder of alternating slices (``add0`` to ``add7``, even slices at the even bits), a 4-bit chain of mirror slices (``mirror0`` to ``mirror3``), one each of the drive-2 mirror slice (``mirror_drive2``), the minterm reference (``minterm``), the half adder (``half``) and the inverter (``inverter``), and one spacer of each width (``spacer1``, ``spacer2`` and ``spacer4``). OpenROAD places them on four rows of ``sera_slice`` sites, closes every row with end caps and fills the other gaps with spacers. Every row cell drawn so far is therefore used. The bias feed is not drawn yet and stands in ``signoff/pending`` (``sera:routed:sera_biasfeed*``) until it joins the block.
+The routed block ``sera_routed`` proves that the row cells place, abut, fill and route in a real flow. It holds SERA cells only, because a slice row never abuts a kit row rail to rail. Its netlist (``blocks/routed/routed.v``) is an 8-bit adder of alternating slices (``add0`` to ``add7``, even slices at the even bits), a 4-bit chain of mirror slices (``mirror0`` to ``mirror3``), one each of the drive-2 mirror slice (``mirror_drive2``), the minterm reference (``minterm``), the half adder (``half``) and the inverter (``inverter``), one spacer of each width (``spacer1``, ``spacer2`` and ``spacer4``) and one bias feed (``biasfeed``). OpenROAD places them on four rows of ``sera_slice`` sites, closes every row with end caps and fills the other gaps with spacers. Every row cell of the library is therefore used.
 
 ``make block`` (``blocks/routed/build.sh``) runs ``blocks/routed/flow.tcl`` in OpenROAD into ``build/block/``, and writes the GDS with ``python3 -m sera.blockgds``. ``make test`` runs it before the sign-off run, whose ``[routed]`` entry names ``build/block/sera_routed.odb`` and ``build/block/sera_routed.gds``.
 
@@ -62,7 +62,7 @@ Ports
    * - VPW
      - inout
      - TopMetal1, bottom
-     - iso p-well bias of every slice, one net in this block
+     - iso p-well bias of every slice and of the bias feed, one net in this block
 
 Flow
 ----
@@ -71,7 +71,7 @@ The script reads the kit's technology LEF, the cell LEFs in ``cells/`` and the t
 
 1. The floorplan has four rows of 62 sites (89.28 um) with a margin of 10.08 um at the sides and 7.56 um at the top and bottom. The core origin is a multiple of the site, of the 0.48 um Metal2 pitch and of the 0.42 um Metal3 pitch, so every cell pin lies on a routing track. Metal2 and Metal4 tracks are 0.48 um apart and Metal3 and Metal5 tracks 0.42 um apart.
 2. ``tapcell`` places ``sera_endcap`` at both ends of every row, and mirrors it at the right end, so the guard always faces outward.
-3. The three spacers of the netlist are placed FIRM in the first row, against its left end cap, before global placement, so the block holds every spacer width whatever gaps the placer leaves (design review R21). Global and detailed placement follow. ``filler_placement`` then fills every other gap with ``sera_spacer_4``, ``sera_spacer_2`` and ``sera_spacer_1``.
+3. The three spacers of the netlist are placed FIRM in the second row, against its left end cap, before global placement, so the block holds every spacer width whatever gaps the placer leaves (design review R21). The bias feed is placed FIRM in the top row against its left end cap in the same way. Global and detailed placement follow. ``filler_placement`` then fills every other gap with ``sera_spacer_4``, ``sera_spacer_2`` and ``sera_spacer_1``.
 4. The power grid and the bias grids are added (next section).
 5. The signal pins are placed on the top and bottom edges on Metal2, after the grids, because the supply and bias nets are special by then and take no signal slot.
 6. The block is routed on Metal2 to Metal5 and written as ODB, DEF and Verilog. ``build.sh`` fails if the detailed router's last iteration leaves a violation.
@@ -92,12 +92,46 @@ Supply and bias grids
      - pdngen extends the rails to a ring of Metal3 and Metal4 (2.0 um wide, 1.0 um apart) 1.0 um outside the core, with vias at the rail ends
    * - VNW
      - Metal3 strap at 6.90 um in every cell, joined along the row by abutment
-     - a Metal4 stripe, 0.6 um wide, over each column of end caps, with a Via3 onto the strap of every row
+     - a Metal4 stripe, 0.6 um wide, over each column of end caps, with a Via3 onto the strap of every row but the fed row
    * - VPW
      - Metal4 strap in every slice, one per slice
-     - a Metal5 stripe, 0.8 um wide, through the middle of every row, with a Via4 onto the strap of every slice, and a TopMetal1 strap at x = 54.72 um with a TopVia1 onto every stripe
+     - a Metal5 stripe, 0.8 um wide, through the middle of every row but the fed row, with a Via4 onto the strap of every slice, and a TopMetal1 strap at x = 54.72 um with a TopVia1 onto every stripe
 
 The VDD and VSS straps are kept outside the core. A via stack onto a rail inside the core put its Metal2 pad 0.115 um from the slices' own Metal2 next to the rail. That broke M2.b (0.21 um), which the first sign-off run found at two places. The ring joins the rails at the row ends, where no cell lies. No bias net touches a rail. The grids are drawn by ``blocks/routed/bias.tcl`` as special wires in the database, so the router keeps clear of them and the DEF and GDS hold them.
+
+Fed row
+~~~~~~~
+
+The top row (row 3, flipped) takes both bias nets from Metal5 lines through the bias feed, in place of the grid above. The feed is the row's only way to either net in metal: the end caps of the row get no Via3 and its slices no Via4.
+
+* VNW. A Via4 on the left VNW stripe, at the height of the feed's VNW Metal5 pin, starts a Metal5 line that ends on that pin. The feed's Via4 and Via3 take VNW down to its Metal3 strap, which joins the strap of the whole row by abutment.
+* VPW. The row's Metal5 line runs from the feed's VPW Metal5 pin to the TopMetal1 strap, with the TopVia1 of the row at its end, and has no Via4 onto the slices under it. The feed's Via4 takes VPW down to its Metal4 strap, and a Metal4 line across the row meets that strap and the strap of every other cell of the row directly, between the two end caps. The row's cells therefore run on one VPW, which reaches them only through the feed.
+
+``blocks/routed/bias.tcl`` finds the feed's pins from its LEF and placement, and stops when the feed is missing or outside the fed row, or when the Metal4 line misses the strap of a cell of the row. It prints how many cells take VPW through a Via4 and how many through the feed (12 and 5 in this block: the feed, ``add0``, ``add4``, ``add7`` and ``half``). The constants are in ``blocks/routed/config.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - Value
+     - Meaning
+   * - ``feed_row``
+     - 3
+     - index of the fed row, from the bottom
+   * - ``feed_instance``
+     - biasfeed
+     - instance of the bias feed, placed against the row's left end cap
+   * - ``vnw_line_width``
+     - 0.4 um
+     - width of the VNW Metal5 line
+   * - ``vpw_row_line_y``
+     - 5.46 um
+     - centre of the Metal4 VPW line above the row's lower edge (y = 2.10 um in the flipped cells, inside every VPW strap)
+   * - ``vpw_row_line_width``
+     - 0.4 um
+     - width of the Metal4 VPW line
+
+The Metal4 line lies away from the row's middle, so that a route which crosses the row on Metal4 can step over it on Metal5 outside the stretch of the Metal5 VPW line. It keeps 1.86 um from the VNW stripes, because it starts and ends at the inner edges of the end caps. The bias-net check traces both nets through the feed. With the feed's VPW Via4 removed it reports every VPW strap of the row, and with its VNW Via3 removed every VNW strap piece and tie of the row (``tests/cases/bias/fed_row_*.json``).
 
 Results
 -------
@@ -114,19 +148,21 @@ The figures are from ``make block`` on the committed tree, and the sign-off figu
    * - core
      - 89.28 x 30.24 um, four rows
    * - cell area in the core
-     - 2025 um2 (75%), logic cells, end caps and the three fixed spacers
+     - 2047 um2 (76%), logic cells, end caps, the three fixed spacers and the bias feed
    * - logic cells
      - 4 even, 4 odd and 4 mirror slices, one drive-2 mirror slice, the minterm reference, the half adder and the inverter
    * - end caps
      - 8
+   * - bias feed
+     - 1, fixed in the top row
    * - spacers
-     - 10 of four sites, 8 of two and 6 of one, one of each width fixed
+     - 11 of four sites, 5 of two and 6 of one, one of each width fixed
    * - signal wiring
-     - 997 um, 751 um of it on Metal2
+     - 1016 um, 745 um of it on Metal2
    * - run time
      - 14 s for ``build.sh`` (OpenROAD and the merge)
    * - sign-off ``routed``
-     - every drawn row cell used as drawn, KLayout DRC clean, LVS 328 devices matched
+     - every row cell used as drawn, KLayout DRC clean, LVS 406 devices matched
 
 Timing
 ------
@@ -613,6 +649,6 @@ Faults
 
 Two faults are planted in ``blocks/routed/bias.tcl``.
 
-``vpw_row_open`` (``tests/faults/vpw_row_open.patch``) drops the TopVia1 of the lowest row's VPW stripe. The slices of that row then share a VPW apart from the block's pin, and ``routed`` fails in LVS (port VPW lacks 52 NMOS bodies).
+``vpw_row_open`` (``tests/faults/vpw_row_open.patch``) drops the TopVia1 of the lowest row's VPW stripe. The slices of that row then share a VPW apart from the block's pin, and ``routed`` fails in LVS, where port VPW lacks the NMOS bodies of that row. The fed row is the top row, so neither fault touches it.
 
 ``vnw_row_open`` (``tests/faults/vnw_row_open.patch``) leaves out the Via3s of the lowest row's end caps. That row's VNW strap then reaches the pin only through the NWell bands merged under the shared rail. Signoff's ``routed`` item passes on this block (LVS finds one VNW net), and the bias-net check fails it, naming every cell of the row (``bias.vnw``).

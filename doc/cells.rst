@@ -1,7 +1,7 @@
 Cells
 =====
 
-The library holds four full-adder slices (the mirror slice at drives 1 and 2, and the even and odd slices of the alternating chain), the 32-transistor reference adder, a half adder, an inverter, an end cap and three spacers in this release. The slices are built around one 24-transistor mirror core and differ only in the inverters placed around it. Each cell is defined once, by its record in ``sera/cells.py``, and its CDL, layout, LEF and Verilog are all written from that record. The device generators that the slices share (the mirror core, the inverters and the sizing record) are in ``sera/circuits.py``.
+The library holds four full-adder slices (the mirror slice at drives 1 and 2, and the even and odd slices of the alternating chain), the 32-transistor reference adder, a half adder, an inverter, an end cap, three spacers and a bias feed in this release. The slices are built around one 24-transistor mirror core and differ only in the inverters placed around it. Each cell is defined once, by its record in ``sera/cells.py``, and its CDL, layout, LEF and Verilog are all written from that record. The device generators that the slices share (the mirror core, the inverters and the sizing record) are in ``sera/circuits.py``.
 
 Mirror core
 -----------
@@ -129,6 +129,11 @@ An alternating chain places even and odd slices in turn. CON of an even slice dr
      - none
      - 0
    * - sera_spacer_1, sera_spacer_2, sera_spacer_4
+     - none
+     - none
+     - none
+     - 0
+   * - sera_biasfeed
      - none
      - none
      - none
@@ -261,6 +266,28 @@ Inverter
 
 ``sera_inv_1`` is one 1.00/2.00 um pair, the library's inverter size. It has 2 transistors. It is 4.32 um (three sites) wide, the least that the iso well allows: nmosi.b keeps every iso-well Activ 1.24 um from both side edges, and the VPW tap, the space to the NMOS and the NMOS itself need at least 0.83 um between them, so two sites (2.88 um) cannot hold any iso-well device. To reach three sites the inverter has no end columns on its right: A is on column 0 and Y on column 2, and the device strips run up to 1.24 um plus the strip's own overhang from the right edge.
 
+Bias feed
+---------
+
+The bias feed (``sera_biasfeed``) has no devices. It carries the frame's ring around an iso well that holds only the VPW tap, the VNW tap, and a Metal5 pin for each bias net with a via stack down to that net's strap. A block whose rows run all their slices on one VPW places a bias feed in such a row and brings both nets to it on Metal5 lines. VNW then drops through the feed to the row's Metal3 strap, and VPW drops to the feed's Metal4 strap, from which the block joins the row's other VPW straps. The routed block feeds its top row this way (doc/block.rst). The geometry is given in doc/frame.rst.
+
+The feed is built by ``sera.layout.biasfeed`` and takes no circuit builder, so its CDL holds the four ports and nothing else. It passes the ring, tie and cut checks of the build, signoff's ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``original`` items, and the routed block. Because it has no logic, the ``biasfeed_leakage`` bench (``benches/biasfeed_leakage.sp``) stands in for ``logic`` and ``arcs``. It holds VNW at vdd, sweeps VPW from 0 to +0.3 V (the trim range) in steps of 50 mV, and prints the largest current through each bias source on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - biasfeed_vpw_leakage
+     - biasfeed_leakage.i_vpw_na
+     - at most 1 nA
+   * - biasfeed_vnw_leakage
+     - biasfeed_leakage.i_vnw_na
+     - at most 1 nA
+
+The rows are held at every corner. The extraction has no device and no resistor on VPW or VNW, only coupling capacitors, so both figures are 0 nA at every corner (``signoff sim signoff/sera.toml biasfeed_leakage``). A row fails when a resistive path joins VPW or VNW to VSS, to VDD or to each other. ``tests/test_biasfeed.py`` runs the deck on stand-in cells against hand figures: 1 MOhm from VPW to VSS gives 300 nA at the top of the sweep, 10 MOhm from VNW to VPW gives 120 nA at its bottom, and 1 GOhm from VNW to VSS gives 1.2 nA.
+
 Against the kit's cells
 -----------------------
 
@@ -356,7 +383,7 @@ The drive-2 mirror slice and the minterm reference are set against ``sera_fa_mir
      - 179.4 / 197.6
      - 266.1 / 251.9
 
-The supply ports are the same for every slice. The end cap and the spacers have VDD, VSS and VNW, and no VPW because they have no iso well.
+The supply ports are the same for every slice. The end cap and the spacers have VDD, VSS and VNW, and no VPW because they have no iso well. The bias feed has all four, and it also pins VNW and VPW on Metal5 (doc/frame.rst).
 
 .. list-table::
    :header-rows: 1
@@ -1036,6 +1063,11 @@ Measured from ``python3 -m sera build`` at the default pitch.
      - 7.56
      - 10.89, 21.77, 43.55
      - 1, 2, 4
+   * - sera_biasfeed
+     - 2.88
+     - 7.56
+     - 21.77
+     - 2
 
 Carry load on the sum
 ---------------------

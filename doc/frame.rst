@@ -160,6 +160,52 @@ The spacers fill the gaps that a placer leaves in a row. ``sera_spacer_1``, ``se
 
 The build refuses a spacer narrower than NBL.a (1.0 um), and a tie whose Metal1 comes within M1.b of the VDD rail. The spacers pass signoff's ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``original`` items, and the tie check of the build. Because they have no logic, the ``spacer_leakage`` bench stands in for ``logic``. It holds the current from VNW at VDD into VSS below 1 nA at each corner (``spacer_1_vnw_leakage`` to ``spacer_4_vnw_leakage`` in the specification).
 
+Bias feed
+---------
+
+The bias feed (``sera_biasfeed``) is 2.88 um (two sites) wide. It is drawn by ``sera.layout.biasfeed`` from the frame values, and ``Frame.biasfeed_sites``, ``biasfeed_vnw_x``, ``metal5_pin_width``, ``metal5_pin_margin`` and ``via_pad`` hold its own. Its wells are those of a slice. nBuLay covers the whole cell, and NWell bands 0.62 um wide run along the bottom and both sides up to the PMOS well, which starts 0.39 um (nmosi.c) above the tap's Activ, at y = 2.37 um. The iso well therefore holds only the VPW tap, so the ring, tie and cut checks of the build apply as they do to a slice.
+
+The width is set by nmosi.b. The tap's Activ is 0.30 um wide (one contact and its Cnt.c enclosure) on the tap column at x = 1.44 um, and it must keep 1.24 um from both side edges, because nBuLay reaches them. With the tap on its column that needs 2.83 um (its right edge at 1.59 um plus 1.24 um), so one site cannot hold it and two sites leave 0.05 um. The Metal5 pins and the VNW stack fit the same width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer and place
+   * - VDD, VSS
+     - inout
+     - Metal1 rails, as in every cell
+   * - VNW
+     - inout
+     - Metal3 strap at y = 6.90 um, full width; Metal5 pin from x = 0.48 to 2.40 um and y = 6.70 to 7.10 um
+   * - VPW
+     - inout
+     - Metal4 strap at x = 1.44 um, from y = 0.80 to 6.76 um, as in the slices; Metal5 pin from x = 0.48 to 2.40 um and y = 3.58 to 3.98 um
+
+The VPW Metal5 pin is centred on the cell's middle (y = 3.78 um), so a flip about either rail keeps it on the middle of the row, where the routed block runs its VPW lines. Both Metal5 pins keep 0.48 um (one track) from the side edges, and the VNW pin 0.46 um from the top edge. Only the rails and the VNW strap reach the cell edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stack
+     - Place (um)
+     - Layers
+   * - VPW tap
+     - x = 1.44, y = 1.68
+     - p+ Activ from y = 1.24 to 1.98 um with two contacts, Metal1, Via1, Metal2, Via2, a Metal3 pad and Via3 onto the Metal4 strap, as in the slices
+   * - VPW pin
+     - x = 1.44, y = 3.78
+     - Via4 from the Metal4 strap to the Metal5 pin
+   * - VNW tap
+     - x = 1.44, y = 3.78
+     - n+ Activ from y = 3.45 to 4.11 um, Metal1, Via1, Metal2 up to a Via2 on the Metal3 strap, as in the slices
+   * - VNW pin
+     - x = 2.16, y = 6.90
+     - Via3 from the Metal3 strap to a Metal4 pad of 0.38 x 0.38 um (Mn.d), and Via4 to the Metal5 pin
+
+The VNW stack lies beside the VPW strap, not above it, because the strap ends at y = 6.76 um, inside the Via3's Metal4 pad. The build refuses a VNW stack whose Metal4 pad comes closer than Mn.b (0.21 um) to the VPW strap (``biasfeed_vnw_x`` below 1.99 um) or whose Via4 and its Vn.c1 enclosure do not fit inside the Metal5 pin (above 2.255 um), and a width that does not keep the tap 1.24 um from both side edges (below 2.83 um). In the LEF the bias feed is ``CLASS CORE``, and its VNW and VPW pins list their Metal5 rectangles after their strap. ``sera/views.py`` writes pins and obstructions from Metal1 to Metal5, and every other cell's LEF is unchanged because none of them has Metal5.
+
 Cut check
 ---------
 

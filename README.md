@@ -41,7 +41,7 @@ Only a run of `signoff run signoff/sera.toml` whose last line is `SIGNOFF PASS` 
 
 | Option | Meaning | Default |
 | --- | --- | --- |
-| CELL | sera_fa_mirror_1, sera_fa_mirror_2, sera_fa_minterm_1, sera_fa_even_1, sera_fa_odd_1, sera_ha_1, sera_inv_1, sera_endcap, sera_spacer_1, sera_spacer_2, sera_spacer_4 | all |
+| CELL | sera_fa_mirror_1, sera_fa_mirror_2, sera_fa_minterm_1, sera_fa_even_1, sera_fa_odd_1, sera_ha_1, sera_inv_1, sera_endcap, sera_spacer_1, sera_spacer_2, sera_spacer_4, sera_biasfeed | all |
 | --pitch | slice pitch, a multiple of the 1.44 um site | least pitch that fits the mirror, even and odd slices (14.40 um at drive 1) |
 | --drive | drive strength of the cells named at drive 1; a cell's name ends in it (sera_fa_even_2 at drive 2), and a cell named at another drive keeps it at drive 1 | 1 |
 | --fingers | fingers of the carry-stage devices | the drive |
