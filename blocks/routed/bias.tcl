@@ -138,7 +138,7 @@ proc vnw_grid {} {
 # topmetal1 strap down to a pin on the bottom edge. The fed row's metal5 line runs from the strap to the bias
 # feed only, and a metal4 line across the row joins the feed's strap to every other strap of the row.
 proc vpw_grid {} {
-  global vpw_stripe_width vpw_strap_x vpw_strap_width vpw_row_line_y vpw_row_line_width feed_row
+  global vpw_stripe_width vpw_strap_x vpw_strap_width vpw_row_line_y vpw_row_line_width
   set block [ord::get_db_block]
   set tech [ord::get_db_tech]
   set metal5 [$tech findLayer Metal5]
