@@ -117,6 +117,8 @@ Supplies and bias
      - 54.72 um, 2.2 um
      - TopMetal1 strap down to the VPW pin, with a TopVia1 onto every Metal5 stripe
 
+A row whose slices run on one VPW can take both bias nets from Metal5 lines through ``sera_biasfeed`` (two sites), placed like any row cell. Its VPW pin (Metal5, x = 0.48 to 2.40 um, y = 3.58 to 3.98 um) drops to its own VPW tap and Metal4 strap, and its VNW pin (Metal5, y = 6.70 to 7.10 um) drops to the row's Metal3 strap. A Metal4 line across the row then joins the VPW straps of every cell between the end caps. The top row of the routed block is fed this way (doc/block.rst, fed row), and ``bias.tcl`` holds the recipe.
+
 For an array macro the same holds at the array's own coordinates. VNW is reached by a Metal4 stripe over either end cap (x = 2.16 um from the array's edge) with a Via3 onto the strap at y = 10.68 um. ``VPW[k]`` of bit k is the strap at x = 5.76 + 14.40 k um, from y = 4.58 to 10.54 um; a Metal5 stripe at y = 7.56 um with a Via4 onto each strap ties them to one net, or each is brought to a trim source of its own.
 
 The Liberty is valid at zero body bias only, VPW = 0 V and VNW = VDD, the bias that ``signoff/sera.toml`` states for every cell. The VPW trim studied by the project moves VPW from 0 to +0.3 V and makes the slices faster. Neither bias may be left floating, and neither may meet a rail in metal, because the bias-net check (doc/biascheck.rst) refuses that in the project's own blocks.
