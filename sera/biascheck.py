@@ -1,3 +1,4 @@
+import re
 import sys
 from dataclasses import dataclass
 
@@ -12,8 +13,8 @@ STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
 METALS = [name for name in STACK if "Metal" in name]
 WELLS = ["Activ", "GatPoly", "NWell", "nBuLay"]
 
-# bias net: rule, strap layer
-NETS = {"VNW": ("bias.vnw", "Metal3"), "VPW": ("bias.vpw", "Metal4")}
+# bias net: rule, strap layers; the bias feed also pins both nets on metal5
+NETS = {"VNW": ("bias.vnw", ("Metal3", "Metal5")), "VPW": ("bias.vpw", ("Metal4", "Metal5"))}
 RAILS = ["VDD", "VSS"]
 
 # KLayout's DEF reader keeps the instance name in this GDS property
@@ -32,12 +33,12 @@ class Placement:
     contacts: dict
 
     def holds(self, net):
-        return not (self.pieces[net].is_empty() and self.contacts[net].is_empty())
+        return not (all(piece.is_empty() for piece in self.pieces[net].values()) and self.contacts[net].is_empty())
 
     def meets(self, net, reached):
         """Box of this cell's strap pieces of net among the shapes reached, else of its tie contacts, or None."""
-        for hit in (self.pieces[net].overlapping(reached[NETS[net][1]]),
-                    self.contacts[net].overlapping(reached["Cont"])):
+        hits = [pieces.overlapping(reached[metal]) for metal, pieces in self.pieces[net].items()]
+        for hit in (*hits, self.contacts[net].overlapping(reached["Cont"])):
             if not hit.is_empty():
                 return hit.bbox()
         return None
@@ -67,9 +68,11 @@ def cell_view(layout, cell):
     layers = {name: region(layout, cell, name) for name in [*WELLS, "Cont"]}
     _, kinds, _ = classify(layers)
     pieces, contacts = {}, {}
-    for net, (_, metal) in NETS.items():
-        first, second = (labelled(layout, cell, metal, name, net) for name in label_layers(metal))
-        pieces[net] = first | second
+    for net, (_, metals) in NETS.items():
+        pieces[net] = {}
+        for metal in metals:
+            first, second = (labelled(layout, cell, metal, name, net) for name in label_layers(metal))
+            pieces[net][metal] = first | second
         contacts[net] = layers["Cont"].overlapping(kinds[net])
     return pieces, contacts
 
@@ -89,7 +92,8 @@ def placements(layout, top, flat):
             placed.append(Placement(
                 f"{name}[{index}]" if len(members) > 1 else name,
                 cell.bbox().transformed(trans),
-                {net: region.transformed(trans) for net, region in pieces.items()},
+                {net: {metal: region.transformed(trans) for metal, region in layers.items()}
+                 for net, layers in pieces.items()},
                 {net: region.transformed(trans) for net, region in contacts.items()},
             ))
     placed = [place for place in placed if any(place.holds(net) for net in NETS)]
@@ -104,7 +108,8 @@ def placements(layout, top, flat):
             covered += place.contacts[net]
         leftover[net] = flat["Cont"].overlapping(kinds[net]).not_overlapping(covered)
     if any(not contacts.is_empty() for contacts in leftover.values()):
-        placed.append(Placement(top.name, top.bbox(), {net: db.Region() for net in NETS}, leftover))
+        placed.append(Placement(top.name, top.bbox(), {net: {metal: db.Region() for metal in NETS[net][1]}
+                                                       for net in NETS}, leftover))
     return placed
 
 
@@ -144,6 +149,25 @@ def pins(layout, top, flat, net):
     return found, stray
 
 
+def pin_names(layout, top, net):
+    """Names of the net's pins in the top cell: the net itself, or the members of its bus (VPW[0], VPW[1], ...)."""
+    member = re.compile(rf"^{net}\[(\d+)\]$")
+    names = set()
+    for metal in METALS:
+        for name in label_layers(metal):
+            index = layout.find_layer(db.LayerInfo(*LAYERS[name]))
+            if index is None or index < 0:
+                continue
+            for shape in top.shapes(index).each(db.Shapes.STexts):
+                text = shape.text.string
+                if text == net or member.match(text):
+                    names.add(text)
+    if net in names and len(names) > 1:
+        raise BiasCheckError(f"{top.name}: {net} is labelled both as one pin and as a bus "
+                             f"({', '.join(sorted(names - {net}))})")
+    return sorted(names, key=lambda text: int(member.match(text)[1]) if member.match(text) else -1) or [net]
+
+
 def trace_pins(flat, found):
     """Everything joined to the pins, and the pins not joined to the first one."""
     reached, apart = None, []
@@ -157,6 +181,28 @@ def trace_pins(flat, found):
             apart.append(box)
             reached = {name: reached[name] | net[name] for name in STACK}
     return reached, apart
+
+
+def bus_trace(layout, top, flat, names, problems, where, at):
+    """Union of the nets of a bias bus, each member traced from its own pins; members joined in metal are problems."""
+    traced = []
+    for member in names:
+        found, _ = pins(layout, top, flat, member)
+        if not found:
+            raise BiasCheckError(f"{top.name}: no metal under the {member} label")
+        reached, apart = trace_pins(flat, found)
+        for box in apart:
+            problems.append(f"{where}: {member} pin at {at(box)} is not joined in metal to the {member} pin "
+                            f"at {at(found[0][0])}")
+        traced.append((member, found, reached))
+    for index, (member, _, reached) in enumerate(traced):
+        for other, found, _ in traced[index + 1:]:
+            if any(not seed.overlapping(reached[metal]).is_empty() for _, metal, seed in found):
+                problems.append(f"{where}: {member} and {other} are joined in metal")
+    union = {layer: db.Region() for layer in STACK}
+    for _, _, reached in traced:
+        union = {layer: union[layer] | reached[layer] for layer in STACK}
+    return union
 
 
 def trace_rail(layout, top, flat, rail):
@@ -179,7 +225,15 @@ def check_layout(layout, top):
     refuse_unknown_labels(layout, top)
     flat = {key: region(layout, top, key) for key in [*WELLS, *STACK]}
     placed = placements(layout, top, flat)
-    pinned = {net: pins(layout, top, flat, net) for net in NETS}
+    members = {net: pin_names(layout, top, net) for net in NETS}
+    pinned = {}
+    for net in NETS:
+        found, stray = [], []
+        for member in members[net]:
+            more, loose = pins(layout, top, flat, member)
+            found += more
+            stray += loose
+        pinned[net] = (found, stray)
 
     # every net in use needs a pin
     used = [net for net in NETS if any(pinned[net]) or any(place.holds(net) for place in placed)]
@@ -199,17 +253,20 @@ def check_layout(layout, top):
         found, stray = pinned[net]
         for box in stray:
             problems.append(f"{name}: {rule}: {net} label of {name} sits on no metal at {at(box)}")
-        reached[net], apart = trace_pins(flat, found)
-        for box in apart:
-            problems.append(f"{name}: {rule}: {net} pin at {at(box)} is not joined in metal to the {net} pin "
-                            f"at {at(found[0][0])}")
+        if len(members[net]) == 1:
+            reached[net], apart = trace_pins(flat, found)
+            for box in apart:
+                problems.append(f"{name}: {rule}: {net} pin at {at(box)} is not joined in metal to the {net} pin "
+                                f"at {at(found[0][0])}")
+        else:
+            reached[net] = bus_trace(layout, top, flat, members[net], problems, f"{name}: {rule}", at)
 
-        # straps and ties the pins do not reach
-        metal = NETS[net][1]
+        # straps, feed pins and ties the pins do not reach
         for place in placed:
-            for polygon in place.pieces[net].not_overlapping(reached[net][metal]).each():
-                problems.append(f"{name}: {rule}: {place.name}: {net} strap piece is not reached from the "
-                                f"{net} pin through metal and vias at {at(polygon.bbox())}")
+            for metal, pieces in place.pieces[net].items():
+                for polygon in pieces.not_overlapping(reached[net][metal]).each():
+                    problems.append(f"{name}: {rule}: {place.name}: {net} {metal} strap piece is not reached "
+                                    f"from the {net} pin through metal and vias at {at(polygon.bbox())}")
             missed = place.contacts[net].not_overlapping(reached[net]["Cont"])
             if not missed.is_empty():
                 problems.append(f"{name}: {rule}: {place.name}: {missed.count()} of "

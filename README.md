@@ -1,6 +1,8 @@
 # SERA
 
-SERA generates pitch-matched full-adder bit slices for IHP SG13G2. Every slice has its NMOS in an isolated p-well, so the p-body (VPW) and the n-well (VNW) of each slice are ports of their own and can be biased apart from VSS and VDD. Slices abut left to right at a fixed pitch, and later releases tile them into 4-, 8- and 16-bit ripple-carry arrays placed as macros in OpenROAD blocks.
+SERA generates pitch-matched full-adder bit slices for IHP SG13G2. Every slice has its NMOS in an isolated p-well, so the p-body (VPW) and the n-well (VNW) of each slice are ports of their own and can be biased apart from VSS and VDD. Slices abut left to right at a fixed pitch, and the generator tiles them into 4-, 8- and 16-bit ripple-carry arrays (sera_rca4, sera_rca8, sera_rca16) that are placed as macros in OpenROAD blocks.
+
+A team that places an array or slices in its own OpenROAD block starts with doc/usage.rst.
 
 ## Commands
 
@@ -41,7 +43,7 @@ Only a run of `signoff run signoff/sera.toml` whose last line is `SIGNOFF PASS` 
 
 | Option | Meaning | Default |
 | --- | --- | --- |
-| CELL | sera_fa_mirror_1, sera_fa_mirror_2, sera_fa_minterm_1, sera_fa_even_1, sera_fa_odd_1, sera_ha_1, sera_inv_1, sera_endcap, sera_spacer_1, sera_spacer_2, sera_spacer_4 | all |
+| CELL | sera_fa_mirror_1, sera_fa_mirror_2, sera_fa_minterm_1, sera_fa_even_1, sera_fa_odd_1, sera_ha_1, sera_inv_1, sera_endcap, sera_spacer_1, sera_spacer_2, sera_spacer_4, sera_biasfeed, and the arrays sera_rca4, sera_rca8 and sera_rca16, which bring their slices and end caps into the build | all |
 | --pitch | slice pitch, a multiple of the 1.44 um site | least pitch that fits the mirror, even and odd slices (14.40 um at drive 1) |
 | --drive | drive strength of the cells named at drive 1; a cell's name ends in it (sera_fa_even_2 at drive 2), and a cell named at another drive keeps it at drive 1 | 1 |
 | --fingers | fingers of the carry-stage devices | the drive |
@@ -93,15 +95,24 @@ The signoff bench `block_timing` (`.venv/bin/python -m sera.blocktiming bench`) 
 
 `scripts/kit_compare.py` prints the delays of A to S and carry in to carry out at a grid point beside those of the kit's sg13g2_xor2_1 and sg13g2_a22oi_1. With `--cells` it prints the area, leakage, pin capacitance and delays of the half adder beside sg13g2_xor2_1 and sg13g2_and2_1, of the inverter beside sg13g2_inv_1, and of the drive-2 mirror and the minterm reference beside sera_fa_mirror_1, at one point of the kit's grid (doc/cells.rst).
 
+## Studies
+
+`.venv/bin/python -m sera.truthtables [CELL ...] [--table FILE]` simulates every input vector of the adders on their extracted netlists and checks S, the carry, P and G against the lecture's tables in `tests/fixtures/lecture`, which `scripts/lecture_tables.py SOURCE tests/fixtures/lecture` copied from the lecture's transcript. `.venv/bin/python -m sera.devicecount CELL ... [--table FILE]` counts the devices of each cell in its CDL and its extracted netlist, with fingers merged. Both run as signoff benches (`truth_tables`, `device_counts`), and `--table` writes the result tables included by doc/studies.rst.
+
 ## Documents
 
 | Document | Contents |
 | --- | --- |
+| doc/usage.rst | using the library in an OpenROAD block: views, arrays as macros, slices in rows, supplies and bias |
 | doc/frame.rst | the slice frame: site, rails, pins, straps and wells, and the cut check of every layout |
 | doc/cells.rst | circuits and device sizes |
+| doc/arrays.rst | the 4-, 8- and 16-bit arrays: tiling, ports, guard bands and checks |
 | doc/chain.rst | the chain testbench: carry delay, the operand path from B0 and energy per add against a kit-gate adder |
 | doc/arraybench.rst | the array testbench: results, delay for each carry-propagate length and energy per add of the arrays |
+| doc/studies.rst | truth tables, P and G against the lecture's tables, and device counts |
 | doc/characterisation.rst | the Liberty: method, tables, figures and hand checks |
 | doc/block.rst | the routed block: flow, supply and bias grids, results, timing |
+| doc/biascheck.rst | the bias-net check of the blocks and arrays |
 | doc/datasheets/ | one page per cell, generated |
 | doc/design_review.rst | the review findings and the test or run that covers each |
+| doc/index.rst | the table of contents of the manual |
