@@ -55,7 +55,7 @@ The list starts with every input at 0. For each L from 0 to N, with A holding on
 
 The lengths are computed from the vectors, and the unit tests check that every length from 0 to N occurs with both edges of the carry in and both edges of B[0], and that every input switches both ways.
 
-Each add has a window of 1.0 ns plus 0.2 ns for each carry output that it changes, and the first window starts at 0.5 ns. A falling S of a single slice takes about 0.55 ns at slow_1p08V_125C, which sets the 1.0 ns.
+Each add has a window of 1.0 ns plus 0.2 ns for each carry output that it changes, and the first window starts at 0.5 ns. An add of length 0 takes up to 0.58 ns at slow_1p08V_125C, which sets the 1.0 ns.
 
 Measurement
 -----------
@@ -120,7 +120,7 @@ The rows are in ``signoff/sera.toml``, and each names its array as its cell. The
 Results
 -------
 
-The figures below come from stand-in arrays, not from the tiled arrays: netlists of sera_fa_even_1 and sera_fa_odd_1 instances in the array's port order, written by ``tests/arraystandin.py`` from the extracted slices, and run with ``.venv/bin/python -m sera.arraybench --netlist FILE -j 2`` at each corner. A stand-in has no wiring between its slices, so its ratios to the chain show only what the testbench itself adds. Every result was right at both corners.
+The figures below are from ``signoff sim signoff/sera.toml array --corner CORNER`` at each binding corner, on the arrays and slices extracted by ``signoff extract`` (merge commit 5ea5ccc, with ``-j 2`` added to the bench command for the run). Every result was right and every row was met at both corners.
 
 .. list-table:: Worst delay of sera_rca16 for each propagate length (ps)
    :header-rows: 1
@@ -129,80 +129,82 @@ The figures below come from stand-in arrays, not from the tiled arrays: netlists
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - 0
-     - 359
-     - 578
+     - 363
+     - 584
    * - 1
-     - 401
-     - 653
+     - 406
+     - 662
    * - 2
-     - 530
-     - 851
+     - 536
+     - 861
    * - 3
-     - 524
-     - 843
+     - 531
+     - 854
    * - 4
-     - 709
-     - 1135
+     - 717
+     - 1149
    * - 5
-     - 699
-     - 1122
+     - 708
+     - 1137
    * - 6
-     - 887
-     - 1420
+     - 898
+     - 1437
    * - 7
-     - 874
-     - 1402
+     - 885
+     - 1420
    * - 8
-     - 1066
-     - 1704
+     - 1079
+     - 1725
    * - 9
-     - 1050
-     - 1682
+     - 1063
+     - 1703
    * - 10
-     - 1245
-     - 1988
+     - 1260
+     - 2013
    * - 11
-     - 1225
-     - 1962
+     - 1240
+     - 1987
    * - 12
-     - 1424
-     - 2273
+     - 1441
+     - 2301
    * - 13
-     - 1401
-     - 2242
+     - 1418
+     - 2270
    * - 14
-     - 1603
-     - 2558
+     - 1622
+     - 2589
    * - 15
-     - 1576
-     - 2523
+     - 1596
+     - 2554
    * - 16
-     - 1583
-     - 2534
+     - 1649
+     - 2631
 
-For every length below its width, sera_rca4 and sera_rca8 gave the same delays within 2 ps. Delays do not grow evenly with the length, because the alternating slices pass a rising and a falling carry in turn.
+For every length below its width, sera_rca4 and sera_rca8 gave the same delays as sera_rca16 within 3 ps. Delays do not grow evenly with the length, because the alternating slices pass a rising and a falling carry in turn.
 
 .. list-table::
    :header-rows: 1
 
    * - Array
      - Length N (typ, slow)
-     - Ratios to the chain (typ, slow)
+     - Ratio to the chain (typ, slow)
      - Energy per add (typ, slow)
    * - sera_rca4
-     - 531 ps, 854 ps
-     - 4: 1.0002, 1.0003
-     - 48.3 fJ, 38.6 fJ
+     - 564 ps, 906 ps
+     - length 4: 1.063, 1.061
+     - 49.9 fJ, 40.0 fJ
    * - sera_rca8
-     - 881 ps, 1413 ps
-     - 4: 1.0000, 0.9998; 8: 1.0000, 0.9998
-     - 78.1 fJ, 62.5 fJ
+     - 926 ps, 1481 ps
+     - length 4: 1.012, 1.012; length 8: 1.051, 1.048
+     - 80.0 fJ, 64.1 fJ
    * - sera_rca16
-     - 1583 ps, 2534 ps
-     - 4: 1.0000, 0.9999; 8: 1.0000, 0.9999
-     - 134.7 fJ, 107.9 fJ
+     - 1649 ps, 2631 ps
+     - length 4: 1.012, 1.012; length 8: 1.012, 1.013
+     - 137.6 fJ, 110.2 fJ
 
-The energy per add grows with the width because the adds of an array are longer on average. The longest delay took at most 67% of its window, in sera_rca16 at slow_1p08V_125C. A corner took 410 core-seconds at typ_1p20V_25C and 405 at slow_1p08V_125C.
+A run that stops inside the array is 1.2% slower than in the chain, and one that reaches CO (length 4 of sera_rca4, length 8 of sera_rca8) 5 to 6% slower. The energy per add grows with the width because the adds of a wider array are longer on average. The longest delay took at most 68% of its window, in sera_rca16 at slow_1p08V_125C. A corner took 412 core-seconds at typ_1p20V_25C and 366 at slow_1p08V_125C.
+
+On stand-in arrays without wiring between slices (netlists of slice instances written by ``tests/arraystandin.py``), every ratio was within 0.04% of 1 at both corners, so the testbench itself adds nothing to the ratio.
 
 Running
 -------

@@ -15,8 +15,8 @@ CHAIN_LENGTHS = (4, 8)
 # steps that the chain runs through ahead of those it is compared on
 LEAD = 2
 START_NS = 0.5
-# each vector is given SETTLE_NS and STAGE_NS more for every carry output it changes; a falling S of one
-# slice takes about 0.55 ns at slow, and the longest delay of the stand-in arrays used 67% of its window
+# each vector is given SETTLE_NS and STAGE_NS more for every carry output it changes; an add of length 0
+# takes up to 0.58 ns at slow, and the longest delay of the extracted arrays used 68% of its window
 SETTLE_NS = 1.0
 STAGE_NS = 0.2
 # gear with a charge tolerance far below ngspice's default, so that the steps follow the edges and the quiet
