@@ -1,6 +1,5 @@
 import re
 from itertools import product
-from pathlib import Path
 
 import pytest
 
