@@ -64,9 +64,9 @@ Measurement
 
 **Delay.** Each add is timed from the crossing of the switched input net (the output of its driver inverter) at VDD/2 to the last crossing of any S or CO at VDD/2 within its window. The input must cross exactly once, with the edge of the change. No output may cross ahead of it, and at least one output must cross. A glitch that crosses VDD/2 counts as an output crossing. The worst delay for a length is the largest over the adds of that length.
 
-**Energy.** The energy per add is the energy drawn from ``varray`` from the start of the first window to the end of the last, divided by the number of adds. It includes the charge of the 2 fF output loads and the leakage of the array over the whole run. The drivers and VNW have their own sources and are not included. Each add switches one input, so the figure is lower than the chain testbench's, whose random vectors switch about half the inputs at once.
+**Energy.** The energy per add is the energy drawn from ``varray`` from the start of the first window to the end of the last, divided by the number of adds. It includes the charge of the 2 fF output loads and the leakage of the array over the whole run. The drivers and VNW have their own sources and are not included. Each add switches one input, so the figure cannot be set against the chain testbench's energy per add, whose random vectors switch about half the inputs at once.
 
-**Time steps.** ngspice uses Gear integration with ``trtol=1`` and ``chgtol=1e-15`` and steps of at most 100 ps, so the steps follow the edges and the quiet part of a window costs little. On the stand-in sera_rca4 at typ_1p20V_25C, the delays of all 36 adds were within 0.61% of a run with trapezoidal steps of at most 2 ps, which took 9.3 times the time steps. With ``chgtol=1e-14`` the difference grew to 3.0%.
+**Time steps.** ngspice uses Gear integration with ``trtol=1`` and ``chgtol=1e-15`` and steps of at most 100 ps, so the steps follow the edges and the quiet part of a window costs little. On a stand-in sera_rca4 of slice instances (see Results) at typ_1p20V_25C, the delays of all 36 adds were within 0.61% of a run with trapezoidal steps of at most 2 ps, which took 9.3 times the time steps. With ``chgtol=1e-14`` the difference grew to 3.0%.
 
 Chain comparison
 ----------------
