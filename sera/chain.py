@@ -488,13 +488,13 @@ def measure(netlist, cells=SLICES, corner=Corner(), folder="build/chain", header
     return figures
 
 
-def netlist_paths(given=None):
-    """The slices' netlists: those given, else $SIGNOFF_NETLIST, else the extracted netlists of the build."""
+def netlist_paths(given=None, cells=None):
+    """The cells' netlists: those given, else $SIGNOFF_NETLIST, else the extracted netlists of the build."""
     if given:
         return given
     if os.environ.get("SIGNOFF_NETLIST"):
         return [os.environ["SIGNOFF_NETLIST"]]
-    return [f"build/extracted/{cell}.spice" for cell in SLICES.values()]
+    return [f"build/extracted/{cell}.spice" for cell in (cells or SLICES.values())]
 
 
 def main(argv=None):

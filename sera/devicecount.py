@@ -1,10 +1,11 @@
 import argparse
 import glob
-import os
 import re
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
+
+from . import chain
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
@@ -230,14 +231,6 @@ def report(cell_names, figures):
     return "\n".join(lines) + "\n"
 
 
-def extracted_paths(given, cell_names):
-    if given:
-        return given
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return [os.environ["SIGNOFF_NETLIST"]]
-    return [f"build/extracted/{cell}.spice" for cell in cell_names]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sera.devicecount")
     parser.add_argument("cells", nargs="+", help="cells to count: the slices and the arrays sera_rcaN")
@@ -251,7 +244,7 @@ def main(argv=None):
         if not cdl:
             raise CountError("no CDL files")
         schematic = library(cdl)
-        extracted = library(extracted_paths(args.netlist, args.cells))
+        extracted = library(chain.netlist_paths(args.netlist, args.cells))
         figures = study(args.cells, schematic, extracted)
         if args.table:
             Path(args.table).write_text(report(args.cells, figures))

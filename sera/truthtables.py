@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, spice
+from . import cells, chain, spice
 from .chain import Corner, interpolate, prepare
 from .spice import SpiceError, read_waveforms, subckt_ports
 
@@ -352,14 +352,6 @@ def report(found, tables, corner):
         ""])
 
 
-def netlist_paths(given, cell_names):
-    if given:
-        return given
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return [os.environ["SIGNOFF_NETLIST"]]
-    return [f"build/extracted/{cell}.spice" for cell in cell_names]
-
-
 def main(argv=None):
     environment = os.environ
     parser = argparse.ArgumentParser(prog="python3 -m sera.truthtables")
@@ -383,7 +375,7 @@ def main(argv=None):
         if unknown:
             raise StudyError(f"{', '.join(unknown)} is not an adder of the study")
         tables = load_tables(args.tables)
-        netlist = "".join(Path(path).read_text() for path in netlist_paths(args.netlist, cell_names))
+        netlist = "".join(Path(path).read_text() for path in chain.netlist_paths(args.netlist, cell_names))
         levels = simulate(cell_names, netlist, corner, args.folder, environment.get("SIGNOFF_HEADER"), args.jobs)
         figures, found = study(levels, tables)
         if args.table:
