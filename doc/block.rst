@@ -136,7 +136,7 @@ The Metal4 line lies away from the row's middle, so that a route which crosses t
 Results
 -------
 
-The figures are from ``make block`` on the committed tree, and the sign-off figures from ``signoff run signoff/sera.toml``.
+The figures are from the clean-clone ``.ci/run`` of the block with its bias feed: the placement and wiring from its ``build/block/flow.log``, the run time from its ``make test`` step ``block``, and the sign-off figures from the ``routed`` item of its ``signoff run signoff/sera.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The figures are from ``make block`` on the committed tree, and the sign-off figu
    * - signal wiring
      - 1016 um, 745 um of it on Metal2
    * - run time
-     - 14 s for ``build.sh`` (OpenROAD and the merge)
+     - 11 s for ``build.sh`` (OpenROAD and the merge)
    * - sign-off ``routed``
      - every row cell used as drawn, KLayout DRC clean, LVS 406 devices matched
 
@@ -198,12 +198,12 @@ The block is timed by OpenSTA at the three corners of ``signoff/sera.limits.toml
 
 The held analysis sets the side inputs of the testbench's delay run. OpenSTA keeps one slew at each pin, the largest over every arc into it. Under ``set_case_analysis`` alone the A to CON slews (220 to 310 ps at typ_1p20V_25C) were still merged into the carry pins, so the operand arcs to the carry outputs are also disabled with ``set_disable_timing``.
 
-Every path is timed to a rising and a falling end. The chain testbench files ``cin_rise_to_cout_ps`` and ``cin_fall_to_cout_ps`` by the edge of its carry in. The even slice inverts the carry, so c[0], c[2], c[4] and c[6] carry its complement, and co has the edge of ci after eight inverting stages. The script pairs STA and simulation by both edges, and fails if the STA's worst path to an edge of co starts with the other edge of ci than the simulated one. It also fails when the held STA and the simulation of a row differ by more than 15%, which a lost corner, a swapped edge or a factor of 2 would exceed, while the routed wiring adds 3 to 6%. ``make test`` runs the same comparison into ``build/timing/`` after the block, and the committed ``blocks/routed/timing.md`` is not compared with it.
+Every path is timed to a rising and a falling end. The chain testbench files ``cin_rise_to_cout_ps`` and ``cin_fall_to_cout_ps`` by the edge of its carry in. The even slice inverts the carry, so c[0], c[2], c[4] and c[6] carry its complement, and co has the edge of ci after eight inverting stages. The script pairs STA and simulation by both edges, and fails if the STA's worst path to an edge of co starts with the other edge of ci than the simulated one. It also fails when the held STA and the simulation of a row differ by more than 15%, which a lost corner, a swapped edge or a factor of 2 would exceed, while the routed wiring adds 1 to 5%. ``make test`` runs the same comparison into ``build/timing/`` after the block, and the committed ``blocks/routed/timing.md`` is not compared with it.
 
 Results
 ~~~~~~~
 
-Figures of ``make block-timing`` on this tree, as in ``blocks/routed/timing.md``. The input transitions were 44.5 / 31.2 ps (rise / fall) at typ_1p20V_25C, 65.9 / 50.0 ps at slow_1p08V_125C and 29.8 / 22.5 ps at fast_1p32V_m40C. The difference is that of the held STA over the simulation.
+Figures of ``make block-timing`` on the block with its bias feed, as in ``blocks/routed/timing.md``. The clean-clone ``.ci/run`` of the same block wrote the same figures to ``build/timing/timing.md``. The input transitions were 44.5 / 31.2 ps (rise / fall) at typ_1p20V_25C, 65.9 / 50.0 ps at slow_1p08V_125C and 29.8 / 22.5 ps at fast_1p32V_m40C. The difference is that of the held STA over the simulation.
 
 .. list-table::
    :header-rows: 1
@@ -219,99 +219,99 @@ Figures of ``make block-timing`` on this tree, as in ``blocks/routed/timing.md``
    * - typ_1p20V_25C
      - ci to co
      - rise
-     - 720.8
-     - 678.6
+     - 704.2
+     - 678.3
      - 669.0
-     - +51.8
-     - +7.7
+     - +35.2
+     - +5.3
    * - typ_1p20V_25C
      - ci to co
      - fall
-     - 736.3
-     - 693.6
+     - 722.4
+     - 692.9
      - 686.5
-     - +49.8
-     - +7.3
-   * - typ_1p20V_25C
-     - mci to mco
-     - rise
-     - 405.3
-     - 397.0
-     - 397.4
-     - +7.9
-     - +2.0
-   * - typ_1p20V_25C
-     - mci to mco
-     - fall
-     - 488.9
-     - 478.9
-     - 463.5
-     - +25.4
-     - +5.5
-   * - slow_1p08V_125C
-     - ci to co
-     - rise
-     - 1139.1
-     - 1069.9
-     - 1065.9
-     - +73.2
-     - +6.9
-   * - slow_1p08V_125C
-     - ci to co
-     - fall
-     - 1159.9
-     - 1090.2
-     - 1091.3
-     - +68.6
-     - +6.3
-   * - slow_1p08V_125C
-     - mci to mco
-     - rise
-     - 648.7
-     - 636.1
-     - 639.2
-     - +9.5
-     - +1.5
-   * - slow_1p08V_125C
-     - mci to mco
-     - fall
-     - 780.2
-     - 764.5
-     - 741.7
-     - +38.5
+     - +35.9
      - +5.2
-   * - fast_1p32V_m40C
-     - ci to co
-     - rise
-     - 483.1
-     - 452.8
-     - 440.5
-     - +42.6
-     - +9.7
-   * - fast_1p32V_m40C
-     - ci to co
-     - fall
-     - 488.8
-     - 458.3
-     - 453.0
-     - +35.8
-     - +7.9
-   * - fast_1p32V_m40C
+   * - typ_1p20V_25C
      - mci to mco
      - rise
-     - 273.2
-     - 267.3
-     - 263.6
-     - +9.6
-     - +3.6
-   * - fast_1p32V_m40C
+     - 403.1
+     - 397.7
+     - 397.4
+     - +5.7
+     - +1.4
+   * - typ_1p20V_25C
      - mci to mco
      - fall
-     - 312.7
-     - 305.9
-     - 299.7
-     - +13.0
+     - 485.9
+     - 479.4
+     - 463.5
+     - +22.4
+     - +4.8
+   * - slow_1p08V_125C
+     - ci to co
+     - rise
+     - 1111.2
+     - 1068.8
+     - 1065.9
+     - +45.3
      - +4.3
+   * - slow_1p08V_125C
+     - ci to co
+     - fall
+     - 1136.0
+     - 1089.0
+     - 1091.3
+     - +44.7
+     - +4.1
+   * - slow_1p08V_125C
+     - mci to mco
+     - rise
+     - 645.2
+     - 637.2
+     - 639.2
+     - +6.0
+     - +0.9
+   * - slow_1p08V_125C
+     - mci to mco
+     - fall
+     - 775.3
+     - 765.0
+     - 741.7
+     - +33.6
+     - +4.5
+   * - fast_1p32V_m40C
+     - ci to co
+     - rise
+     - 471.9
+     - 452.7
+     - 440.5
+     - +31.4
+     - +7.1
+   * - fast_1p32V_m40C
+     - ci to co
+     - fall
+     - 478.8
+     - 458.0
+     - 453.0
+     - +25.8
+     - +5.7
+   * - fast_1p32V_m40C
+     - mci to mco
+     - rise
+     - 271.7
+     - 267.7
+     - 263.6
+     - +8.1
+     - +3.1
+   * - fast_1p32V_m40C
+     - mci to mco
+     - fall
+     - 310.8
+     - 306.2
+     - 299.7
+     - +11.1
+     - +3.7
 
 Worst paths of the free analysis, from the same run:
 
@@ -327,103 +327,103 @@ Worst paths of the free analysis, from the same run:
      - ci to co
      - ci rise
      - co rise
-     - 720.8
+     - 704.2
    * - typ_1p20V_25C
      - ci to co
      - ci fall
      - co fall
-     - 738.0
+     - 723.9
    * - typ_1p20V_25C
      - mci to mco
      - mci rise
      - mco rise
-     - 405.3
+     - 403.1
    * - typ_1p20V_25C
      - mci to mco
      - mci fall
      - mco fall
-     - 488.9
+     - 485.9
    * - typ_1p20V_25C
      - block
      - a[0] fall
      - s[7] rise
-     - 1021.4
+     - 992.7
    * - typ_1p20V_25C
      - block
      - a[0] rise
      - s[6] fall
-     - 955.5
+     - 946.5
    * - slow_1p08V_125C
      - ci to co
      - ci rise
      - co rise
-     - 1139.8
+     - 1111.9
    * - slow_1p08V_125C
      - ci to co
      - ci fall
      - co fall
-     - 1159.9
+     - 1136.0
    * - slow_1p08V_125C
      - mci to mco
      - mci rise
      - mco rise
-     - 648.7
+     - 645.2
    * - slow_1p08V_125C
      - mci to mco
      - mci fall
      - mco fall
-     - 780.2
+     - 775.3
    * - slow_1p08V_125C
      - block
      - b[0] fall
      - s[7] rise
-     - 1626.2
+     - 1578.4
    * - slow_1p08V_125C
      - block
      - a[0] rise
      - s[6] fall
-     - 1525.2
+     - 1509.4
    * - fast_1p32V_m40C
      - ci to co
      - ci rise
      - co rise
-     - 483.2
+     - 472.1
    * - fast_1p32V_m40C
      - ci to co
      - ci fall
      - co fall
-     - 488.8
+     - 478.8
    * - fast_1p32V_m40C
      - mci to mco
      - mci rise
      - mco rise
-     - 273.2
+     - 271.7
    * - fast_1p32V_m40C
      - mci to mco
      - mci fall
      - mco fall
-     - 312.7
+     - 310.8
    * - fast_1p32V_m40C
      - block
      - a[0] fall
      - s[7] rise
-     - 667.8
+     - 649.2
    * - fast_1p32V_m40C
      - block
      - a[0] rise
      - s[6] fall
-     - 629.7
+     - 623.9
 
-The run takes about 15 s for ``python3 -m sera.blocktiming`` on an 8-core machine.
+``python3 -m sera.blocktiming`` took 11.4 s in that CI run on an 8-core machine.
 
 Difference from the simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The routed carry path from ci to co is 6.3% to 9.7% slower in STA than in the chain testbench. Most of it is the routed wiring, because the testbench joins its slices without wire: the SPEF adds 42 to 43 ps at typ_1p20V_25C, 69 to 70 ps at slow_1p08V_125C and 30 ps at fast_1p32V_m40C. Without parasitics the STA is within -0.1% and +2.8% of the simulation. The differences that remain come from the linear interpolation of the tables, the straight ramp of the characterisation against the real waveform of each carry net, the slowest side state that every carry arc holds, and the table's load on every output of a slice where the testbench loads each S with 2 fF. This run does not separate them.
+The routed carry path from ci to co is 4.1% to 7.1% slower in STA than in the chain testbench. Most of it is the routed wiring, because the testbench joins its slices without wire. The SPEF adds 26 to 30 ps at typ_1p20V_25C, 42 to 47 ps at slow_1p08V_125C and 19 to 21 ps at fast_1p32V_m40C. Without parasitics the STA is within -0.2% and +2.8% of the simulation. The differences that remain come from the linear interpolation of the tables, the straight ramp of the characterisation against the real waveform of each carry net, the slowest side state that every carry arc holds, and the table's load on every output of a slice where the testbench loads each S with 2 fF. This run does not separate them.
 
-The mirror chain from mci to mco lies within +1.5% and +5.5% of its simulation. Its inner jumpers are short (0.2 to 1.5 fF), so the SPEF adds only 6 to 16 ps.
+The mirror chain from mci to mco lies within +0.9% and +4.8% of its simulation. Its inner jumpers are short (0.24 to 0.26 fF), so the SPEF adds only 4 to 10 ps.
 
-With every input switching, the ci to co path is at most 0.2% slower than held at typ_1p20V_25C (738.0 against 736.3 ps falling). Every arc into a carry output leaves an edge no slower than the carry-input arc (doc/characterisation.rst, Carry slew), so the one slew that OpenSTA keeps at a carry pin is the carry path's own. With generate pairs of 0.50/0.74 um the free analysis was 54% to 56% slower than the held one.
+With every input switching, the ci to co path is at most 0.2% slower than held at typ_1p20V_25C (723.9 against 722.4 ps falling). Every arc into a carry output leaves an edge no slower than the carry-input arc (doc/characterisation.rst, Carry slew), so the one slew that OpenSTA keeps at a carry pin is the carry path's own. With generate pairs of 0.50/0.74 um the free analysis was 54% to 56% slower than the held one.
 
 Adder timing bench
 ------------------
@@ -540,7 +540,7 @@ The simulated delays are checked against a second simulation by ``tests/test_blo
 Results
 ~~~~~~~
 
-Figures of the ``signoff run signoff/sera.toml`` of a clean-clone ``.ci/run`` on the slices and Liberty of this release. ``adder8_sta_never_fast`` passes at every corner, and ``adder8_sta_pessimism`` at typ_1p20V_25C and slow_1p08V_125C. ``adder8_sta_worst_typ`` and ``adder8_sta_pessimism`` at fast_1p32V_m40C fail and stand in ``signoff/pending``.
+Figures of the ``signoff run signoff/sera.toml`` of a clean-clone ``.ci/run`` on the block with its bias feed and the slices and Liberty of this release. ``adder8_sta_never_fast`` passes at every corner, and ``adder8_sta_pessimism`` at typ_1p20V_25C and slow_1p08V_125C. ``adder8_sta_worst_typ`` and ``adder8_sta_pessimism`` at fast_1p32V_m40C fail and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -550,9 +550,9 @@ Figures of the ``signoff run signoff/sera.toml`` of a clean-clone ``.ci/run`` on
      - slow_1p08V_125C
      - fast_1p32V_m40C
    * - alt8_sta_worst_ps (a[0] falling to s[7] rising, routed)
-     - 1005.7
-     - 1598.6
-     - 658.5
+     - 1004.3
+     - 1596.1
+     - 657.5
    * - alt8_sta_over_sim_min (co)
      - 1.018
      - 1.005
@@ -638,7 +638,7 @@ The delays are unwired STA / simulated in ps, and the last column is the ratio a
      - 469.7 / 462.1
      - 1.018 / 1.005 / 1.017
 
-The routed worst path at typ_1p20V_25C is 1005.7 ps in the block of four rows (1033.0 ps in the earlier block of three), of which the unwired STA path to s[7] is 944.4 ps and the simulation of that path 872.1 ps. The slices themselves are therefore short of the 910 ps target before OpenSTA's pessimism and the wiring are added. The path is made of the kill at bit 0, six carry stages of about 90 ps and the last odd slice's carry-in to S arc. In the sizing sweep (doc/cells.rst) only a two-finger carry stage at 1.71 times the kit chain's energy met the target.
+The routed worst path at typ_1p20V_25C is 1004.3 ps in the block with its bias feed (1005.7 ps in the block of four rows before the feed joined it, 1033.0 ps in the earlier block of three rows), of which the unwired STA path to s[7] is 944.4 ps and the simulation of that path 872.1 ps. The slices themselves are therefore short of the 910 ps target before OpenSTA's pessimism and the wiring are added. The path is made of the kill at bit 0, six carry stages of about 90 ps and the last odd slice's carry-in to S arc. In the sizing sweep (doc/cells.rst) only a two-finger carry stage at 1.71 times the kit chain's energy met the target.
 
 The greatest ratio is s[1] at every corner, a carry-in to S arc of the odd slice at bit 1 behind the kill at bit 0. Its table holds CO at the carry output's max_capacitance of 20.0 fF, a 50 um jumper and the largest carry input, while in the unwired adder bit 1's CO drives only bit 2's 9.8 fF carry input (doc/characterisation.rst). The carry paths do not grow pessimistic with their length (co at 1.005 to 1.018), because every arc into a carry output leaves an edge no slower than the carry-input arc, so the one slew that OpenSTA keeps at each carry pin is that of the carry path itself.
 
