@@ -460,7 +460,7 @@ Constraints
      - every input switching, no case analysis and no disabled arc
      - held by the vector pair
 
-Every delay runs from the input pin of the first slice on the path to the output, in STA and in the simulation alike. The driver's own delay is therefore in neither figure. The transition at that pin is measured in both and must agree within 25%. The kit's Liberty gives it 12% to 15% slower than the simulation at every corner, which moves the first stage by about 2 ps.
+Every delay runs from the input pin of the first slice on the path to the output, in STA and in the simulation alike. The driver's own delay is therefore in neither figure. The transition at that pin is measured in both and must agree within 25%. In the clean-clone CI run of the block with its bias feed the kit's Liberty gave it 10% to 18% slower than the simulation (62.1 against 52.6 ps at typ_1p20V_25C), which moves the first stage by a few ps.
 
 The script writes ``sta/paths.txt`` (one line for each path end, as ``timing.tcl`` does, with the transition at the first slice pin after the delay) and the ``report_checks`` text in ``sta/CORNER.rpt``.
 
