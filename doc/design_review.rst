@@ -66,7 +66,7 @@ Findings
      - The fitted t_carry averages a rising and a falling stage, so a swapped rise and fall table moves it by only 2 to 5 % and passes.
      - low
      - t_carry is compared edge by edge with a bench that drives one slice between fixed neighbours, with a tolerance below half the rise-fall gap.
-     - pending (``study:carry_chain``)
+     - The ``chain_fit`` bench (``sera/chainfit.py``, doc/studies.rst, Carry chain) fits t_carry of each edge over the extracted arrays and divides it by the mean of the matching even and odd one-slice delays, each slice between real neighbours. The rows ``carry_fit_slices_low`` and ``carry_fit_slices_high`` hold the ratio within 0.95 to 1.05 at every corner (1.0002 to 1.0144). ``tests/test_chainfit.py`` shows that swapping the slices' edges moves the ratio from 1.0 to below 0.8 and above 1.25 where the edges differ as in this finding.
    * - R11
      - The macro block times its macro at a slow and a fast corner, but only typical and slow Liberty were to be written.
      - medium
@@ -107,7 +107,7 @@ Findings
      - The fitted t_carry of the alternating chain is the mean of its NMOS- and PMOS-driven stage edges, so a tolerance below half their gap fails a correct build, and a swapped edge moves the fit by the same amount.
      - high
      - t_carry is compared with the mean of the matching even and odd one-slice delays within 5%, and swapped edges are caught by the chain bench's per-output-edge stage figures.
-     - pending (``study:carry_chain`` and the spec rows ``carry_fit_error``, ``carry_fit_slices_low`` and ``carry_fit_slices_high``). The per-output-edge stage figures are those of R15.
+     - The ``chain_fit`` bench (``sera/chainfit.py``, doc/studies.rst, Carry chain) with ``tests/test_chainfit.py``. Its rows ``carry_fit_error`` (at most 2%, 0.026 to 0.055% measured), ``carry_fit_slices_low`` and ``carry_fit_slices_high`` (0.95 to 1.05, 1.0002 to 1.0144 measured) pass at all three corners. The per-output-edge stage figures are those of R15.
    * - R19
      - The re-balanced budget added up to 110 core-minutes against 100, and a trim sample of seven chain runs came to 10.15 core-minutes against 10.
      - high

@@ -91,6 +91,8 @@ The signoff bench `block_timing` (`.venv/bin/python -m sera.blocktiming bench`) 
 
 `.venv/bin/python -m sera.arraybench --netlist FILE ... [--bits 4 8 16] [--corner NAME] [--folder build/arraybench] [-j N]` runs the 4-, 8- and 16-bit arrays through a fixed list of vectors with every carry-propagate length, checks every sum against a + b + ci, and prints the worst delay for each length, its ratio to the chain testbench's alternating chain of the same slices and the energy per add. The signoff bench `array` runs it at typ and slow in place of the arrays' logic and arcs checks (doc/arraybench.rst).
 
+`.venv/bin/python -m sera.chainfit --netlist FILE ... [--corner NAME] [--folder build/chainfit] [-j N] [--search-all]` fits t_D = (N-1) t_carry + t_sum over the extracted 4-, 8- and 16-bit arrays for each edge, from the worst input to the last sum, and compares t_carry with one even and one odd slice between real neighbours. The signoff bench `chain_fit` runs it at every corner (doc/studies.rst, Carry chain).
+
 `.venv/bin/python -m sera.cellsta [--corner NAME] [--report FILE]` times each of the drive-2 mirror slice, the minterm reference, the half adder and the inverter alone in OpenSTA, every input switching, and holds each output's worst path against ngspice of the same edges on the extracted netlist (doc/characterisation.rst).
 
 `scripts/kit_compare.py` prints the delays of A to S and carry in to carry out at a grid point beside those of the kit's sg13g2_xor2_1 and sg13g2_a22oi_1. With `--cells` it prints the area, leakage, pin capacitance and delays of the half adder beside sg13g2_xor2_1 and sg13g2_and2_1, of the inverter beside sg13g2_inv_1, and of the drive-2 mirror and the minterm reference beside sera_fa_mirror_1, at one point of the kit's grid (doc/cells.rst).
