@@ -126,7 +126,7 @@ The bench ``chain_fit`` (``sera/chainfit.py``) fits the delay of the extracted a
 
 Consecutive vectors differ in one input. Between launches, bit 0 is set up through the kill state, so no carry moves. Each ripple has a window of 1.0 ns plus 0.2 ns a bit, as in the array testbench, and every result is checked against a + b + ci at the end of its window.
 
-A ripple's delay depends on the ripples ahead of it. In sera_rca16 at typ_1p20V_25C, a0_gen rising from the operating point was 24 ps (1.5%) slower than after two ripples, and a0_prop falling after a rise from the operating point was 6 ps faster. Every run therefore starts with ci_a high, and every timed ripple has two ripples ahead of it. sera_rca4 runs ci_a falling, rising and falling, then every launch rising and falling, and all twelve are timed. The slowest launch of each edge there is the worst path. sera_rca8 and sera_rca16 then run ci_a falling, the worst fall's launch rising and falling, and the worst rise's launch rising, and only the last two ripples are timed. The launches differ in bit 0 alone, which is the same in every array. ``--search-all`` runs the sera_rca4 sequence through every array. At typ_1p20V_25C (``.venv/bin/python -m sera.chainfit --netlist FILE ... --corner typ_1p20V_25C --search-all -j 1`` on the netlists of ``signoff extract``) it found the same worst launches in all three arrays, their t_D within 0.7 ps of the bench's own, and took 154.6 core-seconds.
+A ripple's delay depends on the ripples ahead of it. In sera_rca16 at typ_1p20V_25C, a0_gen rising from the operating point was 24 ps (1.5%) slower than after two ripples, and a0_prop falling after a rise from the operating point was 6 ps faster. Every run therefore starts with ci_a high, and every timed ripple has two ripples ahead of it. sera_rca4 runs ci_a falling, rising and falling, then every launch rising and falling, and all twelve are timed. The slowest launch of each edge there is the worst path. sera_rca8 and sera_rca16 then run ci_a falling, the worst fall's launch rising and falling, and the worst rise's launch rising, and only the last two ripples are timed. The launches differ in bit 0 alone, which is the same in every array. ``--search-all`` runs the sera_rca4 sequence through every array. At typ_1p20V_25C (``.venv/bin/python -m sera.chainfit --netlist FILE ... --corner typ_1p20V_25C --search-all -j 1`` on the netlists of ``signoff extract``) it found the same worst launches in all three arrays, their t_D within 0.8 ps of the bench's own, and took 154.6 core-seconds.
 
 **Fit.** t_carry and t_sum of each edge are the least-squares line through t_D over N - 1 = 3, 7 and 15. A residual is the measured t_D less the line, in percent of t_D. Because N - 2 is even at every width, each input edge passes as many even as odd stages, so the fitted t_carry is the mean of an even and an odd stage (design review R18).
 
