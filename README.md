@@ -6,7 +6,7 @@ A team that places an array or slices in its own OpenROAD block starts with doc/
 
 ## Commands
 
-Build the library (creates the virtual environment `.venv`, installs the package with `klayout` and `pytest` from PyPI, and writes every layout, netlist and view under `build/`):
+Build the library (creates the virtual environment `.venv`, installs the package with `klayout`, `scipy` and `pytest` from PyPI, and writes every layout, netlist and view under `build/`):
 
     make library
 
