@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import chain, spice
-from .chain import ChainError, Corner, LOAD_FF, driver_wave, stage_delays
+from .chain import ChainError, Corner, LOAD_FF, driver_wave, single_crossing, stage_delays
 from .spice import SpiceError, crossings, read_waveforms, subckt_ports
 
 BITS = 8
@@ -115,7 +115,7 @@ def mismatch_section(header):
 
 def nominal_header(header):
     """The same models without mismatch."""
-    text = re.sub(r"(?im)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", header)
+    text = re.sub(r"(?im)^(\.lib[ \t]+\S+[ \t]+\w+?)_mismatch[ \t]*$", r"\1", header)
     sections = [(path, name) for path, name in lib_lines(text) if path.name == MODELS_FILE]
     if len(sections) != 1 or find_section(*sections[0]).mismatch:
         raise TrimError("no nominal section to go with the mismatch section")
@@ -258,6 +258,10 @@ def read_delays(path, windows, vdd):
         stages = stage_delays(carries, windows.edges, names)
     except ChainError as error:
         raise TrimError(f"{Path(path).name}: {error}") from None
+    launched = [single_crossing(carries[0], window, names[0])[1] for window in windows.edges]
+    if launched != ["rise", "fall"]:
+        raise TrimError(f"{Path(path).name}: the carry in goes {' then '.join(launched)}, where it should rise "
+                        "then fall")
     for k, stage in enumerate(stages):
         # an even slice inverts, so c1 falls where the carry in rises
         wanted = ["fall", "rise"] if k % 2 == 0 else ["rise", "fall"]
@@ -313,6 +317,11 @@ def secant(slopes, before, after, errors_before, errors_after, least_move=ON_BOU
 
 def on_bound(vpw, low=LOW, high=HIGH):
     return [k for k, value in enumerate(vpw) if value - low < ON_BOUND_V or high - value < ON_BOUND_V]
+
+
+def best(points, target):
+    """The point (vpw, delays, ...) whose worse 8-bit miss is least; the first of equals."""
+    return min(points, key=lambda point: max(map(abs, misses(point[1], target))))
 
 
 def met(delays, target, tolerance_ps=TOLERANCE_PS):
@@ -371,14 +380,13 @@ class Search:
         """Final VPW values, the best run of the search, and how the search ended (met, cap or scipy)."""
         try:
             least_squares(self.residuals, np.zeros(BITS), jac=self.jacobian, bounds=(LOW, HIGH),
-                          method="dogbox", x_scale=0.1, max_nfev=10 * self.budget)
+                          method="dogbox", x_scale=1.0, max_nfev=10 * self.budget)
             ending = "scipy"
         except Met:
             ending = "met"
         except Capped:
             ending = "cap"
-        best = min(self.points, key=lambda point: max(map(abs, misses(point[1], self.target))))
-        return list(best[0]), ending
+        return list(best(self.points, self.target)[0]), ending
 
 
 # runs
