@@ -1,3 +1,4 @@
+import json
 import re
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import numpy as np
 import pytest
 
 from arraystandin import slice_array
-from sera import pelgrom, spice, trim
+from sera import pelgrom, spice, trim, trimstudy
 from sera.chain import Corner
 from sera.spice import Result, SpiceError
 from sera.trim import BITS, Delays, Search, TrimError
@@ -426,3 +427,33 @@ def test_carry_stacks_follow_the_edge():
     rise, fall = pelgrom.carry_stacks("rise"), pelgrom.carry_stacks("fall")
     assert [stack[0].kind for stack in rise] == ["nmos", "pmos"] * 4
     assert [stack[0].kind for stack in fall] == ["pmos", "nmos"] * 4
+
+
+# study tables
+
+def study_record(folder, seed, extra):
+    folder.mkdir()
+    stages = {"rise": [80.0] * BITS, "fall": [80.0] * BITS}
+    final = {"rise": [80.0 + extra] + [80.0] * (BITS - 1), "fall": [80.0] * BITS}
+    record = {"seed": seed, "corner": "typ", "section": "cornerMOSlv.lib section mos_tt_mismatch, lines 1 to 2",
+              "vpw": [0.15] * BITS, "ending": "met", "unmet": 0, "runs": 5, "seconds": 15.0,
+              "zero": final, "target": stages, "final": final}
+    (folder / "trim.json").write_text(json.dumps(record))
+
+
+def test_study_sigma_at_each_node_by_hand(tmp_path):
+    study_record(tmp_path / "a", 1, 1.0)
+    study_record(tmp_path / "b", 2, 3.0)
+    samples = trimstudy.records(tmp_path)
+    nodes = trimstudy.node_sigmas(samples, "final")
+    # 81 and 83 ps at every node from c1 on: a sample sigma of root 2
+    assert nodes["rise"] == pytest.approx([2 ** 0.5] * BITS)
+    assert nodes["fall"] == pytest.approx([0.0] * BITS)
+    found = trimstudy.summary(samples)
+    assert found["runs"] == (5, 5, 10) and found["core_minutes"] == pytest.approx(0.5)
+
+
+def test_study_of_one_sample_fails(tmp_path):
+    study_record(tmp_path / "a", 1, 1.0)
+    with pytest.raises(TrimError, match="holds 1 samples"):
+        trimstudy.records(tmp_path)
