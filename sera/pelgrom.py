@@ -90,17 +90,23 @@ def estimate(parameters, delays_ps):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sera.pelgrom")
-    parser.add_argument("record", help="trim.json of a trim bench run, whose nominal stage delays are used")
+    parser.add_argument("folder", help="output folder of the trim bench's samples, whose mean zero-bias stage "
+                        "delays are used")
     args = parser.parse_args(argv)
     try:
         path = Path(spice.pdk_root()) / PARAMETERS
         parameters, (first, last) = read_parameters(path)
-        target = json.loads(Path(args.record).read_text())["target"]
-        sigmas = estimate(parameters, {edge: target[edge] for edge in ("rise", "fall")})
+        samples = [json.loads(record.read_text())["zero"] for record in sorted(Path(args.folder).rglob("trim.json"))]
+        if not samples:
+            raise PelgromError(f"no trim.json under {args.folder}")
+        means = {edge: [sum(sample[edge][k] for sample in samples) / len(samples) for k in range(len(samples[0][edge]))]
+                 for edge in ("rise", "fall")}
+        sigmas = estimate(parameters, means)
     except (PelgromError, spice.SpiceError, OSError, KeyError, ValueError) as error:
         print(f"pelgrom: {error}", file=sys.stderr)
         return 1
-    print(f"pelgrom: {path.name}, lines {first} to {last}", file=sys.stderr)
+    print(f"pelgrom: {path.name}, lines {first} to {last}; mean stage delays of {len(samples)} samples",
+          file=sys.stderr)
     for edge, sigma in sigmas.items():
         print(f"c8_{edge}_sigma_ps = {sigma:.4g}")
     return 0
