@@ -91,3 +91,199 @@ Results, written by ``.venv/bin/python -m sera.devicecount sera_fa_mirror_1 sera
 .. include:: device_counts.inc
 
 Each array's count, 108, 216 and 432, is the sum over its slice instances in the CDL and the device count of the flat extracted netlist, and equals N x 28 - N for N = 4, 8 and 16.
+
+Mismatch
+--------
+
+The bench ``trim`` (``sera/trim.py``) measures the 8-bit carry delay of the extracted ``sera_rca8`` over mismatch samples and then trims each sample with its VPW ports. Signoff runs it once for each sample with the sample's seed in ``SIGNOFF_SEED``. The kit draws its mismatch values with ``agauss`` when ngspice reads the netlist, so every deck of a sample carries ``.option seed`` with that seed. Two runs with one seed give equal delays and two seeds do not (``tests/test_trim.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Connection
+   * - A[k]
+     - VDD
+   * - B[k], VSS
+     - 0 V
+   * - CI
+     - ``sg13g2_inv_1`` on its own supply, driven by an ideal PWL source with 30 ps edges
+   * - S[k], CO
+     - 2 fF to ground
+   * - VDD, VNW
+     - ``varray`` at the corner's vdd
+   * - VPW[k]
+     - ``vpwk``, a source of its own for each slice
+
+With A all ones and B at zero every bit propagates. The carry in rises 0.1 ns after the start and falls one window later. The bench reads the 50% crossings of the carry in, the array's inner carries ``c0`` to ``c6`` and CO, which it names c0 to c8 in chain order, so c(k+1) is the carry out of bit k. Each stage delay is timed from its own crossings. Every node must cross exactly once in each window with the edge that the alternating chain gives it (c1 falls where the carry in rises), and a missing, garbled or short waveform fails the run. The 8-bit carry delay is the sum of the eight stage delays, from c0 to c8. It was checked against an ngspice ``meas`` of the same deck with trapezoidal steps of at most 2 ps, within 1% for both edges (``test_delay_matches_an_ngspice_measure``).
+
+A nominal run with a window of 2 ns an edge sets the windows of the sample's runs to 1.3 times its longer ripple plus 50 ps. The decks use trapezoidal integration with ``trtol=1`` and ``chgtol=1e-15``, steps of at most 50 ps, and ``.nodeset`` levels on the carry and sum nets for the operating point. On one sample these gave delays 0.4 ps (rise) and 1.4 ps (fall) longer than steps of at most 2 ps.
+
+Models
+~~~~~~
+
+The bench reads the model sections from ``$SIGNOFF_HEADER``. It names the section of ``cornerMOSlv.lib`` that the sample's netlist reads, with its line range, in its log and in ``trim.json`` of the sample's folder. A section counts as a mismatch section only if it includes the kit's mismatch parameters, and a run whose models hold none fails with "the models hold no mismatch section". The fault ``trim_no_mismatch`` (``tests/faults/trim_no_mismatch.patch``) points the bench's own header at ``mos_tt`` and must fail with that message. Every sample of the runs below read ``cornerMOSlv.lib`` section ``mos_tt_mismatch``, lines 118 to 160.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/sera.toml trim --samples 30 -j 2`` at typ_1p20V_25C, seeds 1 to 30:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carry in
+     - Mean at VPW = 0 (ps)
+     - Sigma at VPW = 0 (ps)
+     - Pelgrom estimate (ps)
+     - Spec row
+   * - rising
+     - 680.19
+     - 4.696
+     - 3.614
+     - ``mismatch_rise_sigma``, at most 8
+   * - falling
+     - 700.28
+     - 7.000
+     - 3.683
+     - ``mismatch_fall_sigma``, at most 8
+
+Pelgrom estimate
+~~~~~~~~~~~~~~~~
+
+``python3 -m sera.pelgrom FOLDER`` (``sera/pelgrom.py``) estimates the sigma from the kit's mismatch parameters in ``sg13g2_moslv_mismatch.lib``, lines 20 to 28, which ``sg13g2_moslv_mod_mismatch.lib`` applies to each device with ``agauss``. The estimate uses the mean zero-bias stage delays of the samples under FOLDER. The figures above are from ``python3 -m sera.pelgrom`` on the typ run's folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - NMOS
+     - PMOS
+   * - Threshold (``delvto_mm``)
+     - 3.9 mV um
+     - 2.2 mV um
+   * - Mobility (``factuo_mm``)
+     - 0.5% um
+     - 0.33% um
+   * - Width (``dw_mm``)
+     - 4 nm
+     - 4 nm
+   * - Length (``dl_mm``)
+     - 2 nm
+     - 2 nm
+
+With A = 1 and B = 0, each carry stage is pulled through a stack of two devices at the carry sizing, the carry-in device and the conducting device of the A or B pair (1.48/0.13 um NMOS, 2.6/0.13 um PMOS). A rising carry in is pulled down by NMOS in the even stages and up by PMOS in the odd stages, and a falling one the other way. The relative sigma of a device's current is the root sum of squares of the threshold term (the threshold sigma times alpha over the overdrive), the mobility term and the width and length terms. The estimate takes alpha = 1.3 and an overdrive of 0.8 V, which are assumptions and not kit parameters. For the NMOS that gives 8.89 mV, 1.445%, 1.140%, 0.270% and 1.538%, or 2.414% in all, and for the PMOS 1.758%. Each of two devices in series carries half of the stack's resistance, so a stage's delay varies by 1.707% (NMOS) or 1.243% (PMOS). The stages are taken as independent. ``test_pelgrom_estimate_by_hand`` checks the arithmetic on parameters of its own.
+
+The simulated sigma is 1.30 times the estimate with the carry in rising and 1.90 times with it falling. The estimate leaves out every device outside the two stacks and takes a device's current as inversely proportional to its length, while at 0.13 um the threshold also depends on the length.
+
+Trim
+----
+
+VPW moves only the NMOS of its slice. With the carry in rising, the even slices pull their carry outputs down through NMOS and the odd slices pull theirs up through PMOS, and with the carry in falling the roles swap. The even slices' VPW therefore sets the rising 8-bit delay and the odd slices' VPW the falling one (design review R4). The trim range is 0 to +0.3 V, because release one has no negative supply, and a fast sample can only be slowed from a forward bias. Every sample is therefore trimmed to the delay of the same array without mismatch with every VPW at +0.15 V, which the bench simulates in the same command (second review, case 2).
+
+Search
+~~~~~~
+
+Each chain run measures all eight stage delays of both edges. ``scipy.optimize.least_squares`` (method ``dogbox``, bounds 0 and 0.3 V) starts from the zero-bias run. Its residual for a slice is a quarter of its direction's 8-bit error (rise for an even slice, fall for an odd one), and its Jacobian is diagonal. Each slice's slope is taken from its own pair of stages, the stage that its NMOS drives and the next stage of the same direction, and is updated by a secant step after every run. The pairs of each direction cover its eight stages once. The first step uses a slope of -32 ps/V, measured on the nominal array between VPW = 0 and 0.3 V (-33 ps/V for the even slices, -30 ps/V for the odd). A slope that comes out positive is not taken.
+
+A sample is met when both 8-bit delays lie within 0.5 ps of their targets. The search stops there. A sample counts as unmet (``unmet = 1``) when its final run misses either target by more than 0.5 ps, or when any VPW ends within 0.1 mV of a bound, whether or not the targets were met. A sample is held to six chain runs in all: the nominal run, the zero-bias run, at most three steps and the final run. A fourth step is not simulated, and the search keeps its best run so far. The final run simulates the sample again at the final VPW values. Its delays must equal the search's run at the same values, or the bench fails, because a difference shows that the mismatch was not drawn alike.
+
+The trim assumes that each stage delay can be measured on the die. The trimmed sigma is the bound that such a measurement allows.
+
+Results
+~~~~~~~
+
+The same run as under Mismatch, ``signoff sim signoff/sera.toml trim --samples 30 -j 2`` at typ_1p20V_25C, seeds 1 to 30:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carry in
+     - Target (ps)
+     - Sigma at VPW = 0 (ps)
+     - Sigma trimmed (ps)
+     - Trimmed over zero-bias
+   * - rising
+     - 660.23
+     - 4.696
+     - 0.087
+     - 0.0185
+   * - falling
+     - 682.35
+     - 7.000
+     - 0.197
+     - 0.0281
+
+Every sample was met (``trim_unmet`` 0 of 30), with a largest final miss of 0.21 ps rising and 0.49 ps falling. The even slices' VPW ended between 0.068 and 0.221 V, and the odd slices' between 0.031 and 0.272 V. One sample took 4 chain runs, 24 took 5 and 5 took 6, 154 runs in all. ngspice used 9.60 core-minutes, 3.74 s a run, and the whole ``signoff sim`` process tree 10.28 core-minutes. The machine had a load average of 10 to 15 on 8 cores during the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spec row or goal
+     - Figure
+     - Limit
+   * - ``mismatch_rise_sigma``, ``mismatch_fall_sigma``
+     - sigma of ``trim.c8_rise_zero_ps``, ``trim.c8_fall_zero_ps``
+     - at most 8 ps
+   * - ``trim_rise_sigma``, ``trim_fall_sigma``
+     - sigma of ``trim.c8_rise_trimmed_ps``, ``trim.c8_fall_trimmed_ps``
+     - at most 8 ps
+   * - ``trim_unmet``
+     - mean of ``trim.unmet``
+     - at most 0
+   * - goals ``trim_rise_reduction``, ``trim_fall_reduction``
+     - trimmed sigma over zero-bias sigma
+     - at most 0.3333
+
+The trim holds only the 8-bit delay. The delays to the inner carry nodes keep much of their spread, as ``python3 -m sera.trimstudy FOLDER --rounded-mv 10 -j 2`` (``sera/trimstudy.py``) gave on the output folder of the run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Rising, VPW = 0 (ps)
+     - Rising, trimmed (ps)
+     - Falling, VPW = 0 (ps)
+     - Falling, trimmed (ps)
+   * - c1
+     - 1.311
+     - 1.030
+     - 1.560
+     - 1.605
+   * - c2
+     - 1.959
+     - 1.416
+     - 2.468
+     - 1.890
+   * - c3
+     - 2.760
+     - 1.694
+     - 3.327
+     - 2.250
+   * - c4
+     - 2.913
+     - 1.648
+     - 4.921
+     - 2.719
+   * - c5
+     - 3.372
+     - 1.953
+     - 5.316
+     - 2.514
+   * - c6
+     - 3.882
+     - 1.763
+     - 5.648
+     - 1.618
+   * - c7
+     - 4.308
+     - 1.017
+     - 6.484
+     - 1.594
+   * - c8
+     - 4.696
+     - 0.087
+     - 7.000
+     - 0.197
+
+A bias source that sets VPW in steps of 10 mV leaves a larger spread. The same command simulated every sample again with each VPW rounded to 10 mV and gave a sigma of 0.322 ps rising and 0.355 ps falling.
