@@ -51,7 +51,7 @@ Findings
      - The trim search spends about 29 runs per sample with finite-difference Jacobians.
      - high
      - Each chain run measures every stage delay of both directions, and every VPW is updated from its own stage. The iteration cap is a count.
-     - The bench ``trim`` reads all stage delays of both edges from each run, and ``least_squares`` takes a diagonal Jacobian whose slopes come from each slice's own pair of stages by secant steps. ``tests/test_trim.py``: ``test_secant_step_by_hand``, ``test_search_on_a_linear_chain_by_hand`` (three runs, checked against a hand calculation), ``test_cap_is_a_count_of_runs`` and ``test_whole_sample_holds_to_the_cap``. At typ a sample took 4 to 6 chain runs, 154 for 30 samples.
+     - The bench ``trim`` reads all stage delays of both edges from each run, and ``least_squares`` takes a diagonal Jacobian whose slopes come from each slice's own pair of stages by secant steps. ``tests/test_trim.py``: ``test_secant_step_by_hand``, ``test_search_on_a_linear_chain_by_hand`` (three runs, checked against a hand calculation), ``test_cap_is_a_count_of_runs`` and ``test_whole_sample_holds_to_its_run_budget``. At typ a sample took 4 to 6 chain runs, 154 for 30 samples.
    * - R8
      - A slice placed as a macro among kit rows meets a kit row of the opposite rail, and a kit NWell 0.39 um past its cell edge would merge VNW with VDD.
      - high
@@ -112,7 +112,7 @@ Findings
      - The re-balanced budget added up to 110 core-minutes against 100, and a trim sample of seven chain runs came to 10.15 core-minutes against 10.
      - high
      - The budget adds up to 100 with a line for installs and unit tests (characterisation 40, sign-off 20, macro blocks 15), and a trim sample is held to six chain runs.
-     - ``make test`` prints each step's time and ``python3 -m sera characterise`` its core-minutes (doc/characterisation.rst). The characterisation budget of the seven logic cells stays pending (``review2:case3``): make liberty took 30.71 and 37.18 core-minutes and three clean-clone CI runs 33.93, 37.81 and 40.02 on the same decks, against 40. A trim sample is held to six chain runs by count (``sera.trim.RUNS``, ``test_whole_sample_holds_to_the_cap``). 30 samples at typ took 9.60 ngspice core-minutes, 3.74 s a run against 2.9 s, and 10.28 core-minutes for the whole ``signoff sim``, on a machine at a load average of 10 to 15 on 8 cores, so the trim budget stays pending (``budget:trim``).
+     - ``make test`` prints each step's time and ``python3 -m sera characterise`` its core-minutes (doc/characterisation.rst). The characterisation budget of the seven logic cells stays pending (``review2:case3``): make liberty took 30.71 and 37.18 core-minutes and three clean-clone CI runs 33.93, 37.81 and 40.02 on the same decks, against 40. A trim sample is held to six chain runs by count (``sera.trim.RUNS``, ``test_whole_sample_holds_to_its_run_budget``). 30 samples at typ took 9.60 ngspice core-minutes, 3.74 s a run against 2.9 s, and 10.28 core-minutes for the whole ``signoff sim``, on a machine at a load average of 10 to 15 on 8 cores, so the trim budget stays pending (``budget:trim``).
    * - R20
      - Sizing the odd slice's sum stage for the last stage of the worst path slows every odd carry stage, because its gates hang on the carry net.
      - medium

@@ -32,7 +32,7 @@ DRIVER_NS = 0.05
 FIRST_STEP_PS = 10.0
 MOST_STEP_PS = 50.0
 # slope of a slice's pair delay over its VPW at typ, from the nominal array at VPW = 0 and 0.3 V (-33 ps/V for
-# the even slices, -30 ps/V for the odd); the secant steps replace it after the first move
+# the even slices, -30 ps/V for the odd); taken only by a slice whose zero-bias share is not positive
 SENSITIVITY_PS_PER_V = -32.0
 # a VPW within this of a bound is taken to be on it
 ON_BOUND_V = 1e-4
@@ -167,7 +167,7 @@ def carry_nets():
 
 @dataclass(frozen=True)
 class Windows:
-    """Carry in rising at START_NS and falling half s later."""
+    """Carry in rising at START_NS and falling one window later; half is the window in s."""
     half: float
 
     @property
@@ -315,6 +315,17 @@ def secant(slopes, before, after, errors_before, errors_after, least_move=ON_BOU
     return slopes
 
 
+def first_slopes(shares_ps, slopes):
+    """Slopes that send the first step to the nominal bias: a sample without mismatch loses its zero-bias
+    error at TARGET_VPW, and the secant steps then take up what the mismatch adds. A slice whose share is not
+    positive keeps its given slope."""
+    slopes = np.array(slopes, dtype=float)
+    for k, share in enumerate(shares_ps):
+        if share > 0:
+            slopes[k] = -share / TARGET_VPW
+    return slopes
+
+
 def on_bound(vpw, low=LOW, high=HIGH):
     return [k for k, value in enumerate(vpw) if value - low < ON_BOUND_V or high - value < ON_BOUND_V]
 
@@ -340,7 +351,8 @@ class Search:
 
     least_squares holds each VPW to the trim range. Its residuals are the slices' shares of the 8-bit errors
     and its Jacobian is diagonal, each slice's slope from its own pair, so a step moves every slice of one
-    direction by its share over its own slope and the four shares add up to the whole error."""
+    direction by its share over its own slope and the four shares add up to the whole error. The first step
+    goes to the nominal bias (first_slopes)."""
     simulate: object
     target: Delays
     budget: int
@@ -364,6 +376,8 @@ class Search:
         if self.points:
             before, _, errors_before = self.points[-1]
             self.slopes = secant(self.slopes, before, key, errors_before, errors)
+        else:
+            self.slopes = first_slopes(shares(delays, self.target), self.slopes)
         self.points.append((key, delays, errors))
         return delays
 

@@ -233,12 +233,18 @@ def test_search_on_a_linear_chain_by_hand():
     search = Search(lambda vpw: calls.append(vpw) or chain(vpw), TARGET, budget=4)
     vpw, ending = search.run()
 
-    # zero bias; then the prior slope: 8 / 32 = 0.25 V even and 6 / 32 = 0.1875 V odd; the secant slope is
-    # -40 ps/V, so -2 / 40 back to 0.2 V even and -1.5 / 40 back to 0.15 V odd
-    assert calls == [[0.0] * BITS, [0.25, 0.1875] * 4, [0.2, 0.15] * 4]
+    # zero bias, with shares of 8 ps (even) and 6 ps (odd), sends the first step to 0.15 V; there the even
+    # stages are 2 ps slow, a secant slope of (2 - 8) / 0.15 = -40 ps/V, so the even slices go on by
+    # 2 / 40 = 0.05 V and the odd ones stay
+    assert calls == [[0.0] * BITS, [0.15] * BITS, [0.2, 0.15] * 4]
     assert ending == "met"
     assert vpw == pytest.approx([0.2, 0.15] * 4)
     assert trim.unmet(vpw, chain(vpw), TARGET) == 0
+
+
+def test_first_slopes_aim_at_the_nominal_bias():
+    slopes = trim.first_slopes([6.0, -1.0, 0.0, 3.0], [-32.0] * 4)
+    assert slopes == pytest.approx([-40.0, -32.0, -32.0, -20.0])
 
 
 def test_search_that_ends_on_a_bound_is_unmet():
@@ -264,13 +270,22 @@ def test_tolerance_of_the_target():
     assert trim.unmet([0.15] * BITS, past, TARGET) == 1
 
 
-def test_cap_is_a_count_of_runs():
+def noisy(chain):
+    """chain with 1.5 ps more and less on stage 0 of the rise by turns, so that no run meets the target."""
     calls = []
-    # the slope is a tenth of the prior and bends at every step, so that the search needs many steps
-    chain = linear(extra_rise=3.0, slope=-3.2)
-    search = Search(lambda vpw: calls.append(vpw) or chain(vpw), TARGET, budget=3)
-    _, ending = search.run()
-    assert len(calls) == 3 and ending in ("cap", "scipy")
+
+    def simulate(vpw):
+        calls.append(vpw)
+        delays = chain(vpw)
+        delays.rise[0] += (1.5e-12 if len(calls) % 2 else -1.5e-12)
+        return delays
+    return simulate, calls
+
+
+def test_cap_is_a_count_of_runs():
+    simulate, calls = noisy(linear(extra_rise=2.0))
+    _, ending = Search(simulate, TARGET, budget=3).run()
+    assert len(calls) == 3 and ending == "cap"
 
 
 def test_best_point_in_both_orders():
@@ -300,20 +315,20 @@ def fake_runs(monkeypatch, chain, final_shift=0.0):
     monkeypatch.setattr(trim, "read_delays", read_delays)
 
 
-def sample(tmp_path):
+def sample(tmp_path, budget=trim.RUNS):
     slices = (CASES / "slices.spice").read_text()
     netlist = slices + slice_array(8, slices)
-    return trim.measure(netlist, TYPICAL, 1, tmp_path, trim.own_header(TYPICAL, 1), log=lambda text: None)
+    return trim.measure(netlist, TYPICAL, 1, tmp_path, trim.own_header(TYPICAL, 1), budget, log=lambda text: None)
 
 
-def test_whole_sample_holds_to_the_cap(monkeypatch, tmp_path):
-    # a chain that the range cannot trim, so the search goes on to its cap
-    fake_runs(monkeypatch, linear(extra_rise=3.0, slope=-3.2))
-    result = sample(tmp_path)
-    assert result.runs == trim.RUNS
-    assert result.unmet == 1
-    assert sorted(path.stem for path in tmp_path.glob("*.sp")) == ["final", "nominal", "step1", "step2", "step3",
-                                                                  "zero"]
+def test_whole_sample_holds_to_its_run_budget(monkeypatch, tmp_path):
+    # the chain needs zero bias, 0.15 V and 0.2 V; four runs leave the search two after the nominal run and
+    # before the final run
+    fake_runs(monkeypatch, linear(extra_rise=2.0))
+    result = sample(tmp_path, budget=4)
+    assert (result.runs, result.ending, result.unmet) == (4, "cap", 1)
+    assert sorted(path.stem for path in tmp_path.glob("*.sp")) == ["final", "nominal", "step1", "zero"]
+    assert trim.RUNS == 6
 
 
 def test_whole_sample_of_a_linear_chain(monkeypatch, tmp_path):
