@@ -57,8 +57,7 @@ def rounded_runs(samples, step_mv, processes):
     result = {}
     for seed, record in samples.items():
         windows = trim.ripple_windows(delays(record, "target"))
-        result[seed] = trim.read_delays(record["folder"] / "rounded.txt", windows, float(record.get("vdd", 0)) or
-                                        vdd_of(record["folder"] / "final.sp"))
+        result[seed] = trim.read_delays(record["folder"] / "rounded.txt", windows, vdd_of(record["folder"] / "final.sp"))
     return result
 
 
@@ -81,10 +80,17 @@ def summary(samples):
         "target": (target.rise_total * 1e12, target.fall_total * 1e12),
     }
     runs = [record["runs"] for record in samples.values()]
-    vpw = [value for record in samples.values() for value in record["vpw"]]
+    even = [value for record in samples.values() for value in record["vpw"][0::2]]
+    odd = [value for record in samples.values() for value in record["vpw"][1::2]]
+    missed = [trim.misses(delays(record, "final"), target) for record in samples.values()]
     return {"rows": rows, "unmet": sum(record["unmet"] for record in samples.values()), "samples": len(samples),
             "runs": (min(runs), max(runs), sum(runs)), "core_minutes": sum(r["seconds"] for r in samples.values()) / 60,
-            "vpw": (min(vpw), max(vpw)), "section": next(iter(samples.values()))["section"]}
+            "even": (min(even), max(even)), "odd": (min(odd), max(odd)),
+            "worst_miss": (max(abs(rise) for rise, _ in missed), max(abs(fall) for _, fall in missed)),
+            "endings": {ending: [record["ending"] for record in samples.values()].count(ending)
+                        for ending in ("met", "cap", "scipy")},
+            "run_counts": {count: runs.count(count) for count in sorted(set(runs))},
+            "section": next(iter(samples.values()))["section"]}
 
 
 def main(argv=None):
@@ -112,7 +118,10 @@ def main(argv=None):
     print(f"reduction: rise {rows['trimmed'][0] / rows['zero'][0]:.4f}, fall {rows['trimmed'][1] / rows['zero'][1]:.4f}")
     low, high, total = found["runs"]
     print(f"chain runs a sample {low} to {high}, {total} in all; ngspice {found['core_minutes']:.2f} core-minutes")
-    print(f"VPW from {found['vpw'][0]:.4f} to {found['vpw'][1]:.4f} V")
+    print(f"runs a sample: {found['run_counts']}; search ended by {found['endings']}")
+    print(f"VPW even {found['even'][0]:.4f} to {found['even'][1]:.4f} V, odd {found['odd'][0]:.4f} to "
+          f"{found['odd'][1]:.4f} V; worst final miss rise {found['worst_miss'][0]:.3f} ps, fall "
+          f"{found['worst_miss'][1]:.3f} ps")
     for k in range(BITS):
         print(f"c{k + 1}: zero {nodes['zero']['rise'][k]:.3f} {nodes['zero']['fall'][k]:.3f}  trimmed "
               f"{nodes['trimmed']['rise'][k]:.3f} {nodes['trimmed']['fall'][k]:.3f}")
