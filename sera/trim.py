@@ -32,7 +32,7 @@ DRIVER_NS = 0.05
 FIRST_STEP_PS = 10.0
 MOST_STEP_PS = 50.0
 # slope of a slice's pair delay over its VPW at typ, from the nominal array at VPW = 0 and 0.3 V (-33 ps/V for
-# the even slices, -30 ps/V for the odd); taken only by a slice whose zero-bias share is not positive
+# the even slices, -30 ps/V for the odd); the first step may take a steeper one (first_slopes)
 SENSITIVITY_PS_PER_V = -32.0
 # a VPW within this of a bound is taken to be on it
 ON_BOUND_V = 1e-4
@@ -316,13 +316,13 @@ def secant(slopes, before, after, errors_before, errors_after, least_move=ON_BOU
 
 
 def first_slopes(shares_ps, slopes):
-    """Slopes that send the first step to the nominal bias: a sample without mismatch loses its zero-bias
-    error at TARGET_VPW, and the secant steps then take up what the mismatch adds. A slice whose share is not
-    positive keeps its given slope."""
+    """Slopes of the first step: the given slope, or the share over TARGET_VPW where that is steeper. A sample
+    without mismatch loses its zero-bias share at TARGET_VPW, so the steeper slope keeps a corner whose body
+    effect is stronger than typ's from overshooting. A step that overshoots makes least_squares shrink its
+    trust region, which a search of three steps cannot afford."""
     slopes = np.array(slopes, dtype=float)
     for k, share in enumerate(shares_ps):
-        if share > 0:
-            slopes[k] = -share / TARGET_VPW
+        slopes[k] = min(slopes[k], -share / TARGET_VPW)
     return slopes
 
 
@@ -351,8 +351,7 @@ class Search:
 
     least_squares holds each VPW to the trim range. Its residuals are the slices' shares of the 8-bit errors
     and its Jacobian is diagonal, each slice's slope from its own pair, so a step moves every slice of one
-    direction by its share over its own slope and the four shares add up to the whole error. The first step
-    goes to the nominal bias (first_slopes)."""
+    direction by its share over its own slope and the four shares add up to the whole error."""
     simulate: object
     target: Delays
     budget: int

@@ -233,18 +233,20 @@ def test_search_on_a_linear_chain_by_hand():
     search = Search(lambda vpw: calls.append(vpw) or chain(vpw), TARGET, budget=4)
     vpw, ending = search.run()
 
-    # zero bias, with shares of 8 ps (even) and 6 ps (odd), sends the first step to 0.15 V; there the even
-    # stages are 2 ps slow, a secant slope of (2 - 8) / 0.15 = -40 ps/V, so the even slices go on by
-    # 2 / 40 = 0.05 V and the odd ones stay
+    # zero bias gives shares of 8 ps (even) and 6 ps (odd), and slopes of 8 / 0.15 and 6 / 0.15 ps/V, both
+    # steeper than 32, send the first step to 0.15 V; there the even stages are 2 ps slow, a secant slope of
+    # (2 - 8) / 0.15 = -40 ps/V, so the even slices go on by 2 / 40 = 0.05 V and the odd ones stay
     assert calls == [[0.0] * BITS, [0.15] * BITS, [0.2, 0.15] * 4]
     assert ending == "met"
     assert vpw == pytest.approx([0.2, 0.15] * 4)
     assert trim.unmet(vpw, chain(vpw), TARGET) == 0
 
 
-def test_first_slopes_aim_at_the_nominal_bias():
-    slopes = trim.first_slopes([6.0, -1.0, 0.0, 3.0], [-32.0] * 4)
-    assert slopes == pytest.approx([-40.0, -32.0, -32.0, -20.0])
+def test_first_slopes_take_the_steeper():
+    # 6 / 0.15 = 40 and 4.8 / 0.15 = 32 against 32; 3 / 0.15 = 20 is shallower
+    slopes = trim.first_slopes([6.0, -1.0, 0.0, 3.0, 4.8], [-32.0] * 5)
+    assert slopes == pytest.approx([-40.0, -32.0, -32.0, -32.0, -32.0])
+    assert trim.first_slopes([3.0], [-10.0]) == pytest.approx([-20.0])
 
 
 def test_search_that_ends_on_a_bound_is_unmet():
