@@ -36,6 +36,9 @@ MOST_STEP_PS = 50.0
 SENSITIVITY_PS_PER_V = -32.0
 # a VPW within this of a bound is taken to be on it
 ON_BOUND_V = 1e-4
+# a secant slope is taken only over a move of at least 10 mV: the delays move by about 0.1 ps from one step to
+# another with the time steps alone, which a move of 1 mV (0.03 ps a pair) would take for the slope
+SECANT_MOVE_V = 0.01
 # decks carry each VPW to 0.1 mV, so one value is one deck
 VPW_DIGITS = 4
 MODELS_FILE = "cornerMOSlv.lib"
@@ -301,13 +304,14 @@ def shares(delays, target):
     return np.array([rise / (BITS // 2) if k % 2 == 0 else fall / (BITS // 2) for k in range(BITS)])
 
 
-def secant(slopes, before, after, errors_before, errors_after, least_move=ON_BOUND_V):
-    """Diagonal secant update: each slice's slope from its own pair, kept where its VPW did not move or the
-    new slope has the wrong sign."""
+def secant(slopes, before, after, errors_before, errors_after, least_move=SECANT_MOVE_V):
+    """Diagonal secant update: each slice's slope from its own pair, kept where its VPW moved less than
+    least_move or the new slope has the wrong sign."""
     slopes = np.array(slopes, dtype=float)
     for k in range(len(slopes)):
         moved = after[k] - before[k]
-        if abs(moved) < least_move:
+        # rounding aside, so that exactly least_move counts
+        if abs(moved) < least_move - 1e-9:
             continue
         slope = (errors_after[k] - errors_before[k]) / moved
         if slope < 0:

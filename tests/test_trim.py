@@ -227,6 +227,12 @@ def test_secant_keeps_the_slope_of_a_slice_that_did_not_move_or_turned_positive(
     assert slopes == pytest.approx([-32.0, -30.0, -30.0])
 
 
+def test_secant_takes_a_move_of_10_mv_and_not_less():
+    # 0.3 ps over 10 mV is -30 ps/V; the same over 9.9 mV is kept out
+    slopes = trim.secant([-32.0, -32.0], [0.1, 0.1], [0.11, 0.1099], [1.0, 1.0], [0.7, 0.7])
+    assert slopes == pytest.approx([-30.0, -32.0])
+
+
 def test_search_on_a_linear_chain_by_hand():
     calls = []
     chain = linear(extra_rise=2.0)
