@@ -36,7 +36,7 @@ Findings
      - VPW moves only the NMOS, so a trim that brings each stage back to nominal left about half of the zero-bias sigma, and a search that stopped on a bound counted as trimmed.
      - high
      - The trim restores the 8-bit carry delay of each carry direction, even slices for one and odd slices for the other. A search that ends on a bound counts its sample as unmet.
-     - The bench ``trim`` (``sera/trim.py``, doc/studies.rst, Trim) trims the rising 8-bit delay with the even slices' VPW and the falling one with the odd slices', each slice taking its share of its direction's error. A sample whose VPW ends on a bound, or whose final run misses either target by more than 0.5 ps, prints ``unmet = 1``, and the row ``trim_unmet`` allows none. ``tests/test_trim.py``: ``test_search_that_ends_on_a_bound_is_unmet``, ``test_target_met_with_a_vpw_on_a_bound_is_still_unmet`` and ``test_tolerance_of_the_target``. Over seeds 1 to 30 at typ the trimmed sigma was 0.0185 (rising) and 0.0281 (falling) of the zero-bias sigma, and no sample was unmet.
+     - The bench ``trim`` (``sera/trim.py``, doc/studies.rst, Trim) trims the rising 8-bit delay with the even slices' VPW and the falling one with the odd slices', each slice taking its share of its direction's error. A sample whose VPW ends on a bound, or whose final run misses either target by more than 0.5 ps, prints ``unmet = 1``, and the row ``trim_unmet`` allows none. ``tests/test_trim.py``: ``test_search_that_ends_on_a_bound_is_unmet``, ``test_target_met_with_a_vpw_on_a_bound_is_still_unmet`` and ``test_tolerance_of_the_target``. Over seeds 1 to 30 at typ the trimmed sigma was 0.0339 (rising) and 0.0376 (falling) of the zero-bias sigma, and no sample was unmet.
    * - R5
      - Liberty tables for the arrays and their re-simulation in the arcs check do not fit CI (1,686 delay tables for rca4, rca8 and rca16).
      - high
@@ -51,7 +51,7 @@ Findings
      - The trim search spends about 29 runs per sample with finite-difference Jacobians.
      - high
      - Each chain run measures every stage delay of both directions, and every VPW is updated from its own stage. The iteration cap is a count.
-     - The bench ``trim`` reads all stage delays of both edges from each run, and ``least_squares`` takes a diagonal Jacobian whose slopes come from each slice's own pair of stages by secant steps. ``tests/test_trim.py``: ``test_secant_step_by_hand``, ``test_search_on_a_linear_chain_by_hand`` (three runs, checked against a hand calculation), ``test_cap_is_a_count_of_runs`` and ``test_whole_sample_holds_to_its_run_budget``. At typ a sample took 4 to 6 chain runs, 154 for 30 samples.
+     - The bench ``trim`` reads all stage delays of both edges from each run, and ``least_squares`` takes a diagonal Jacobian whose slopes come from each slice's own pair of stages by secant steps. ``tests/test_trim.py``: ``test_secant_step_by_hand``, ``test_search_on_a_linear_chain_by_hand`` (three runs, checked against a hand calculation), ``test_cap_is_a_count_of_runs`` and ``test_whole_sample_holds_to_its_run_budget``. At typ a sample took 5 or 6 chain runs, 154 for 30 samples.
    * - R8
      - A slice placed as a macro among kit rows meets a kit row of the opposite rail, and a kit NWell 0.39 um past its cell edge would merge VNW with VDD.
      - high
@@ -112,7 +112,7 @@ Findings
      - The re-balanced budget added up to 110 core-minutes against 100, and a trim sample of seven chain runs came to 10.15 core-minutes against 10.
      - high
      - The budget adds up to 100 with a line for installs and unit tests (characterisation 40, sign-off 20, macro blocks 15), and a trim sample is held to six chain runs.
-     - ``make test`` prints each step's time and ``python3 -m sera characterise`` its core-minutes (doc/characterisation.rst). The characterisation budget of the seven logic cells stays pending (``review2:case3``): make liberty took 30.71 and 37.18 core-minutes and three clean-clone CI runs 33.93, 37.81 and 40.02 on the same decks, against 40. A trim sample is held to six chain runs by count (``sera.trim.RUNS``, ``test_whole_sample_holds_to_its_run_budget``). 30 samples at typ took 9.60 ngspice core-minutes, 3.74 s a run against 2.9 s, and 10.28 core-minutes for the whole ``signoff sim``, on a machine at a load average of 10 to 15 on 8 cores, so the trim budget stays pending (``budget:trim``).
+     - ``make test`` prints each step's time and ``python3 -m sera characterise`` its core-minutes (doc/characterisation.rst). The characterisation budget of the seven logic cells stays pending (``review2:case3``): make liberty took 30.71 and 37.18 core-minutes and three clean-clone CI runs 33.93, 37.81 and 40.02 on the same decks, against 40. A trim sample is held to six chain runs by count (``sera.trim.RUNS``, ``test_whole_sample_holds_to_its_run_budget``). 30 samples at typ took 9.28 ngspice core-minutes, 3.62 s a run against 2.9 s, and 10.03 core-minutes for the whole ``signoff sim``, so the trim budget stays pending (``budget:trim``).
    * - R20
      - Sizing the odd slice's sum stage for the last stage of the worst path slows every odd carry stage, because its gates hang on the carry net.
      - medium
@@ -144,7 +144,7 @@ A second review of the architecture worked three cases from the specification by
    * - 2
      - The trim range of the architecture reaches VPW = -0.3 V, which needs a negative supply that release one does not have.
      - The trim searches VPW from 0 to +0.3 V only, trims to the delay of the nominal chain biased at about +0.15 V, and keeps the limit of one third against the sigma at zero bias.
-     - The bench ``trim`` bounds every VPW to 0 and +0.3 V and trims each sample to the array without mismatch at VPW = +0.15 V, simulated in the same command. The goals ``trim_rise_reduction`` and ``trim_fall_reduction`` hold the trimmed sigma to a third of the zero-bias sigma. Over seeds 1 to 30 at typ they were 0.0185 and 0.0281 (doc/studies.rst, Trim).
+     - The bench ``trim`` bounds every VPW to 0 and +0.3 V and trims each sample to the array without mismatch at VPW = +0.15 V, simulated in the same command. The goals ``trim_rise_reduction`` and ``trim_fall_reduction`` hold the trimmed sigma to a third of the zero-bias sigma. Over seeds 1 to 30 at typ they were 0.0339 and 0.0376 (doc/studies.rst, Trim).
    * - 3
      - Full characterisation and the re-simulation of every table do not fit the CI budget.
      - CI re-simulates a fixed list of grid points, and the full tables are made before each release.

@@ -122,7 +122,7 @@ A nominal run with a window of 2 ns an edge sets the windows of the sample's run
 Models
 ~~~~~~
 
-The bench reads the model sections from ``$SIGNOFF_HEADER``. It names the section of ``cornerMOSlv.lib`` that the sample's netlist reads, with its line range, in its log and in ``trim.json`` of the sample's folder. A section counts as a mismatch section only if it includes the kit's mismatch parameters, and a run whose models hold none fails with "the models hold no mismatch section". The fault ``trim_no_mismatch`` (``tests/faults/trim_no_mismatch.patch``) points the bench's own header at ``mos_tt`` and must fail with that message. Every sample of the runs below read ``cornerMOSlv.lib`` section ``mos_tt_mismatch``, lines 118 to 160.
+The bench reads the model sections from ``$SIGNOFF_HEADER``. Run on its own (``python3 -m sera.trim --seed N``), it writes a header of its own that reads ``mos_tt_mismatch``. It names the section of ``cornerMOSlv.lib`` that the sample's netlist reads, with its line range, in its log and in ``trim.json`` of the sample's folder. A section counts as a mismatch section only if it includes the kit's mismatch parameters, and a run whose models hold none fails with "the models hold no mismatch section". The fault ``trim_no_mismatch`` (``tests/faults/trim_no_mismatch.patch``) points the bench's own header at ``mos_tt`` and must fail with that message. Every sample of the runs below read ``cornerMOSlv.lib`` section ``mos_tt_mismatch``, lines 118 to 160.
 
 Results
 ~~~~~~~
@@ -184,7 +184,7 @@ VPW moves only the NMOS of its slice. With the carry in rising, the even slices 
 Search
 ~~~~~~
 
-Each chain run measures all eight stage delays of both edges. ``scipy.optimize.least_squares`` (method ``dogbox``, bounds 0 and 0.3 V) starts from the zero-bias run. Its residual for a slice is a quarter of its direction's 8-bit error (rise for an even slice, fall for an odd one), and its Jacobian is diagonal. Each slice's slope is taken from its own pair of stages, the stage that its NMOS drives and the next stage of the same direction, and is updated by a secant step after every run. The pairs of each direction cover its eight stages once. The first step uses a slope of -32 ps/V, measured on the nominal array between VPW = 0 and 0.3 V (-33 ps/V for the even slices, -30 ps/V for the odd). A slope that comes out positive is not taken.
+Each chain run measures all eight stage delays of both edges. ``scipy.optimize.least_squares`` (method ``dogbox``, bounds 0 and 0.3 V) starts from the zero-bias run. Its residual for a slice is a quarter of its direction's 8-bit error (rise for an even slice, fall for an odd one), and its Jacobian is diagonal. Each slice's slope is taken from its own pair of stages, the stage that its NMOS drives and the next stage of the same direction, and is updated by a secant step after every run. The pairs of each direction cover its eight stages once. The first step takes, for each slice, the steeper of two slopes: -32 ps/V, measured on the nominal array between VPW = 0 and 0.3 V at typ (-33 ps/V for the even slices, -30 ps/V for the odd), and the slice's zero-bias share over 0.15 V, which is the slope at which a sample without mismatch would meet its target at the nominal bias. A secant slope is taken only over a move of at least 10 mV, because the delays move by about 0.1 ps from run to run with the time steps alone, and a slope that comes out positive is not taken. The steeper slope keeps the first step short of the target. A step past it makes ``least_squares`` shrink its trust region, which three steps cannot make up. With -32 ps/V alone the first 8 samples at slow_1p08V_125C, where the slope is about twice as steep, overshot to the bound and left 2 unmet at the cap. With the share over 0.15 V alone, 2 of 30 samples at typ started from a slope far too shallow and ended unmet at the cap. Without the 10 mV rule, 1 of 30 samples at typ took a slope from a move of 2.4 mV and ended unmet at the cap.
 
 A sample is met when both 8-bit delays lie within 0.5 ps of their targets. The search stops there. A sample counts as unmet (``unmet = 1``) when its final run misses either target by more than 0.5 ps, or when any VPW ends within 0.1 mV of a bound, whether or not the targets were met. A sample is held to six chain runs in all: the nominal run, the zero-bias run, at most three steps and the final run. A fourth step is not simulated, and the search keeps its best run so far. The final run simulates the sample again at the final VPW values. Its delays must equal the search's run at the same values, or the bench fails, because a difference shows that the mismatch was not drawn alike.
 
@@ -206,15 +206,15 @@ The same run as under Mismatch, ``signoff sim signoff/sera.toml trim --samples 3
    * - rising
      - 660.23
      - 4.696
-     - 0.087
-     - 0.0185
+     - 0.159
+     - 0.0339
    * - falling
      - 682.35
      - 7.000
-     - 0.197
-     - 0.0281
+     - 0.263
+     - 0.0376
 
-Every sample was met (``trim_unmet`` 0 of 30), with a largest final miss of 0.21 ps rising and 0.49 ps falling. The even slices' VPW ended between 0.068 and 0.221 V, and the odd slices' between 0.031 and 0.272 V. One sample took 4 chain runs, 24 took 5 and 5 took 6, 154 runs in all. ngspice used 9.60 core-minutes, 3.74 s a run, and the whole ``signoff sim`` process tree 10.28 core-minutes. The machine had a load average of 10 to 15 on 8 cores during the run.
+Every sample was met (``trim_unmet`` 0 of 30), with a largest final miss of 0.43 ps rising and 0.48 ps falling. The even slices' VPW ended between 0.068 and 0.238 V, and the odd slices' between 0.031 and 0.290 V. 26 samples took 5 chain runs and 4 took 6, 154 runs in all. ngspice used 9.28 core-minutes, 3.62 s a run against the 2.9 s of the plan, and the whole ``signoff sim`` process tree 10.03 core-minutes against 10, so the budget is not met (``budget:trim`` in ``signoff/pending``). The machine had a load average of about 2 on 8 cores during the run, this run's two processes included.
 
 .. list-table::
    :header-rows: 1
@@ -247,43 +247,43 @@ The trim holds only the 8-bit delay. The delays to the inner carry nodes keep mu
      - Falling, trimmed (ps)
    * - c1
      - 1.311
-     - 1.030
+     - 1.026
      - 1.560
-     - 1.605
+     - 1.620
    * - c2
      - 1.959
-     - 1.416
+     - 1.383
      - 2.468
-     - 1.890
+     - 1.891
    * - c3
      - 2.760
-     - 1.694
+     - 1.705
      - 3.327
-     - 2.250
+     - 2.244
    * - c4
      - 2.913
-     - 1.648
+     - 1.661
      - 4.921
-     - 2.719
+     - 2.763
    * - c5
      - 3.372
-     - 1.953
+     - 1.983
      - 5.316
-     - 2.514
+     - 2.547
    * - c6
      - 3.882
-     - 1.763
+     - 1.790
      - 5.648
-     - 1.618
+     - 1.702
    * - c7
      - 4.308
-     - 1.017
+     - 1.080
      - 6.484
-     - 1.594
+     - 1.593
    * - c8
      - 4.696
-     - 0.087
+     - 0.159
      - 7.000
-     - 0.197
+     - 0.263
 
 A bias source that sets VPW in steps of 10 mV leaves a larger spread. The same command simulated every sample again with each VPW rounded to 10 mV and gave a sigma of 0.322 ps rising and 0.355 ps falling.
