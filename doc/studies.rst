@@ -286,4 +286,30 @@ The trim holds only the 8-bit delay. The delays to the inner carry nodes keep mu
      - 7.000
      - 0.263
 
-A bias source that sets VPW in steps of 10 mV leaves a larger spread. The same command simulated every sample again with each VPW rounded to 10 mV and gave a sigma of 0.322 ps rising and 0.355 ps falling.
+A bias source that sets VPW in steps of 10 mV leaves a larger spread. The same command simulated every sample again with each VPW rounded to 10 mV and gave a sigma of 0.320 ps rising and 0.378 ps falling.
+
+The same trim at the slow corner, ``signoff sim signoff/sera.toml trim --samples 30 -j 2 --corner slow_1p08V_125C``, read ``cornerMOSlv.lib`` section ``mos_ss_mismatch``, lines 253 to 295:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carry in
+     - Target (ps)
+     - Mean at VPW = 0 (ps)
+     - Sigma at VPW = 0 (ps)
+     - Sigma trimmed (ps)
+     - Trimmed over zero-bias
+   * - rising
+     - 1048.87
+     - 1083.58
+     - 7.649
+     - 0.219
+     - 0.0286
+   * - falling
+     - 1083.18
+     - 1114.31
+     - 10.913
+     - 0.276
+     - 0.0253
+
+29 of 30 samples were met. Seed 27 ended at the cap with the rising delay 0.92 ps short of its target, and counts as unmet. Its odd slices' VPW had gone to 0.3 V at the second step and back to 0.286 V at the third. The falling zero-bias sigma at slow, 10.91 ps, is above the 8 ps that the spec row allows at typ. The spec rows are judged at typ alone. 12 samples took 5 chain runs and 18 took 6, 168 in all, and ngspice used 10.28 core-minutes.
