@@ -241,7 +241,7 @@ Bits 1 to N-1 hold A = 1 and B = 0 in every vector. In sera_rca4 at typ_1p20V_25
      - Edge
      - t_carry
      - t_sum
-     - Even, odd slice met
+     - Even and odd slice (their edges)
      - Mean
      - Ratio
    * - typ_1p20V_25C
