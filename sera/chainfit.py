@@ -306,14 +306,6 @@ def measure(netlist, corner=Corner(), folder="build/chainfit", header=None, proc
     return figures, lines, len(results), sum(result.seconds for result in results)
 
 
-def netlist_paths(given=None):
-    if given:
-        return given
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return [os.environ["SIGNOFF_NETLIST"]]
-    raise FitError("no netlist: give --netlist or set SIGNOFF_NETLIST")
-
-
 def main(argv=None):
     environment = os.environ
     parser = argparse.ArgumentParser(prog="python3 -m sera.chainfit")
@@ -331,7 +323,7 @@ def main(argv=None):
 
     corner = Corner(args.corner, args.process, args.vdd, args.temp)
     try:
-        netlist = "".join(Path(path).read_text() for path in netlist_paths(args.netlist))
+        netlist = "".join(Path(path).read_text() for path in arraybench.netlist_paths(args.netlist))
         figures, lines, runs, seconds = measure(netlist, corner, args.folder, environment.get("SIGNOFF_HEADER"),
                                                 args.jobs, args.search_all)
     except (FitError, ArrayError, ChainError, SpiceError, OSError) as error:
