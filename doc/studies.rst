@@ -413,7 +413,7 @@ The same run as under Mismatch, ``signoff sim signoff/sera.toml trim --samples 3
      - 0.263
      - 0.0376
 
-Every sample was met (``trim_unmet`` 0 of 30), with a largest final miss of 0.43 ps rising and 0.48 ps falling. The even slices' VPW ended between 0.068 and 0.238 V, and the odd slices' between 0.031 and 0.290 V. 26 samples took 5 chain runs and 4 took 6, 154 runs in all. ngspice used 9.28 core-minutes, 3.62 s a run against the 2.9 s of the plan, and the whole ``signoff sim`` process tree 10.03 core-minutes against 10, so the budget is not met (``budget:trim`` in ``signoff/pending``). The machine had a load average of about 2 on 8 cores during the run, this run's two processes included. The nominal, zero-bias and first-step decks of seed 3, run again one at a time at a load average of about 1, took 2.42, 2.10 and 2.38 s of processor time.
+Every sample was met (``trim_unmet`` 0 of 30), with a largest final miss of 0.43 ps rising and 0.48 ps falling. The even slices' VPW ended between 0.068 and 0.238 V, and the odd slices' between 0.031 and 0.290 V. 26 samples took 5 chain runs and 4 took 6, 154 runs in all. ngspice used 9.28 core-minutes, 3.62 s a run against the 2.9 s that the budget of the SERA architecture (Budgets) allows, and the whole ``signoff sim`` process tree 10.03 core-minutes against 10, so the budget is not met (``budget:trim`` in ``signoff/pending``). The machine had a load average of about 2 on 8 cores during the run, this run's two processes included. The nominal, zero-bias and first-step decks of seed 3, run again one at a time at a load average of about 1, took 2.42, 2.10 and 2.38 s of processor time.
 
 .. list-table::
    :header-rows: 1
