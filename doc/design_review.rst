@@ -96,7 +96,7 @@ Findings
      - In a three-row block whose flow leaves one row's VNW strap unconnected, LVS still finds one VNW net through the NWell bands merged under the rails, and DRC's latch-up rule is met by the row's own taps, so routed passes while that row's ties sit on floating metal. A spacer missing its Metal3 strap passes the same way.
      - medium
      - A check of the project's own traces VNW and VPW through metal and vias only, from each block pin to every strap piece and tie contact, on the routed block and the arrays; a planted fault leaves one row's VNW strap unconnected.
-     - The bias-net check (``sera/biascheck.py``, doc/biascheck.rst) with ``tests/test_biascheck.py``. Its cases in ``tests/cases/bias/`` place the built cells in flipped rows with the grids of the routed block. ``row_floating`` leaves one row's Via3s out and must name every cell of that row, ``spacer_no_strap`` removes the one-site spacer's Metal3 strap, ``via4_missing``, ``vpw_short_vnw`` and ``vnw_on_vdd`` cover a slice's VPW, the two nets meeting and VNW on a rail, and ``via3_touch`` against ``via3_overlap_0005`` sets the limit of a via that only touches its metal. ``make test`` runs the check on the routed block (doc/block.rst) after it is built, and any problem fails the run. The fault ``vnw_row_open`` leaves the Via3s of the lowest row out: signoff's ``routed`` item still passes on that block, and the check names every cell of the row (``bias.vnw``). Inside one cell the tie check (below) traces every tie to its strap through metal and vias only.
+     - The bias-net check (``sera/biascheck.py``, doc/biascheck.rst) with ``tests/test_biascheck.py``. Its cases in ``tests/cases/bias/`` place the built cells in flipped rows with the grids of the routed block. ``row_floating`` leaves one row's Via3s out and must name every cell of that row, ``spacer_no_strap`` removes the one-site spacer's Metal3 strap, ``via4_missing``, ``vpw_short_vnw`` and ``vnw_on_vdd`` cover a slice's VPW, the two nets meeting and VNW on a rail, and ``via3_touch`` against ``via3_overlap_0005`` sets the limit of a via that only touches its metal. ``make test`` runs the check on the routed block (doc/block.rst) after it is built, and any problem fails the run. The fault ``vnw_row_open`` leaves the Via3s of the lowest row out: signoff's ``routed`` item still passes on that block, and the check names every cell of the row (``bias.vnw``). Inside one cell the tie check (below) traces every tie to its strap through metal and vias only. The build runs the same check on each array, whose VPW is a bus of one pin a slice: every ``VPW[k]`` must reach its own slice and no other, and ``tests/test_arrays.py`` plants a short from ``VPW[0]`` to ``VPW[1]`` and an unlabelled ``VPW[2]`` strap, both of which it must report.
 
    * - R17
      - OpenSTA reads the related-output axis of a three-dimensional table at zero load, so with an index from 1 fF the even slice's A to S falling arc was timed at 362 ps where the table gives 564 ps at 20.4 fF, and S about 30% fast in a chain.
