@@ -263,34 +263,10 @@ class SliceLayout:
                 self.canvas.cell.shapes(target).insert(item, move)
 
     def wells(self):
-        f, c, w = self.frame, self.canvas, self.width
-        c.box("nBuLay", 0, 0, w, f.height)
-        c.box("NWell", 0, 0, w, f.ring_width)
-        c.box("NWell", 0, 0, f.ring_width, self.nwell_bottom)
-        c.box("NWell", w - f.ring_width, 0, w, self.nwell_bottom)
-        c.box("NWell", 0, self.nwell_bottom, w, f.height)
-        rails_and_strap(c, w, f)
+        iso_wells(self.canvas, self.width, self.nwell_bottom, self.frame)
 
     def taps(self):
-        f, c, rules = self.frame, self.canvas, self.rules
-        x = self.x(f.tap_column)
-        # vpw tap in the iso well
-        low = f.iso_activ_margin
-        tie(c, rules, x, low, low + f.tie_length, p_type=True)
-        y = self.y(f.vpw_via_row)
-        c.via("Via1", x, y)
-        c.via("Via2", x, y)
-        c.via("Via3", x, y)
-        c.box("Metal2", x - M2_HALF, self.y(f.vpw_via_row - 1) - RUN_END, x + M2_HALF, y + RUN_END)
-        c.box("Metal3", self.x(0) - RUN_END, y - M2_HALF, x + RUN_END, y + M2_HALF)
-        half = f.vpw_strap_width / 2
-        c.pin("Metal4", "VPW", x - half, f.vpw_strap_bottom, x + half, f.vpw_strap_top)
-        # vnw tap in the pmos well
-        y = self.y(f.vnw_tie_row)
-        tie(c, rules, x, y - f.vnw_tie_length / 2, y + f.vnw_tie_length / 2, p_type=False)
-        c.via("Via1", x, y)
-        c.box("Metal2", x - M2_HALF, y - RUN_END, x + M2_HALF, f.vnw_strap_y + RUN_END)
-        c.via("Via2", x, f.vnw_strap_y)
+        bias_taps(self.canvas, self.rules, self.x(self.frame.tap_column), self.x(0), self.frame)
 
     def terminals(self):
         f, rules = self.frame, self.rules
@@ -421,6 +397,36 @@ class SliceLayout:
             c.label("Metal2.text", name, x, self.y(rows[len(rows) // 2]))
 
 
+def iso_wells(c, width, nwell_bottom, frame=FRAME):
+    """nBuLay edge to edge, the NWell ring up to nwell_bottom and the pmos well above it, rails and vnw strap."""
+    f = frame
+    c.box("nBuLay", 0, 0, width, f.height)
+    c.box("NWell", 0, 0, width, f.ring_width)
+    c.box("NWell", 0, 0, f.ring_width, nwell_bottom)
+    c.box("NWell", width - f.ring_width, 0, width, nwell_bottom)
+    c.box("NWell", 0, nwell_bottom, width, f.height)
+    rails_and_strap(c, width, f)
+
+
+def bias_taps(c, rules, x, left_x, frame=FRAME):
+    """vpw tap in the iso well up to its metal4 strap, and vnw tap in the pmos well up to the metal3 strap."""
+    f = frame
+    low = f.iso_activ_margin
+    tie(c, rules, x, low, low + f.tie_length, p_type=True)
+    y = f.row_y(f.vpw_via_row)
+    for cut in ("Via1", "Via2", "Via3"):
+        c.via(cut, x, y)
+    c.box("Metal2", x - M2_HALF, f.row_y(f.vpw_via_row - 1) - RUN_END, x + M2_HALF, y + RUN_END)
+    c.box("Metal3", left_x - RUN_END, y - M2_HALF, x + RUN_END, y + M2_HALF)
+    half = f.vpw_strap_width / 2
+    c.pin("Metal4", "VPW", x - half, f.vpw_strap_bottom, x + half, f.vpw_strap_top)
+    y = f.row_y(f.vnw_tie_row)
+    tie(c, rules, x, y - f.vnw_tie_length / 2, y + f.vnw_tie_length / 2, p_type=False)
+    c.via("Via1", x, y)
+    c.box("Metal2", x - M2_HALF, y - RUN_END, x + M2_HALF, f.vnw_strap_y + RUN_END)
+    c.via("Via2", x, f.vnw_strap_y)
+
+
 def rails_and_strap(c, width, frame=FRAME):
     """VSS and VDD rails and the VNW strap across the full width of a cell."""
     half = frame.rail_width / 2
@@ -528,30 +534,10 @@ def biasfeed(name, width, frame=FRAME):
     tap_high = tap_low + f.tie_length
     nwell_bottom = snap(tap_high + rules["nmosi_c"])
 
-    # wells: the ring of the slices around an iso well that holds only the tap
-    c.box("nBuLay", 0, 0, width, f.height)
-    c.box("NWell", 0, 0, width, f.ring_width)
-    c.box("NWell", 0, 0, f.ring_width, nwell_bottom)
-    c.box("NWell", width - f.ring_width, 0, width, nwell_bottom)
-    c.box("NWell", 0, nwell_bottom, width, f.height)
-    rails_and_strap(c, width, f)
-
-    # vpw tap up to the metal4 strap, as in the slices
-    tie(c, rules, x, tap_low, tap_high, p_type=True)
-    y = f.row_y(f.vpw_via_row)
-    for cut in ("Via1", "Via2", "Via3"):
-        c.via(cut, x, y)
-    c.box("Metal2", x - M2_HALF, f.row_y(f.vpw_via_row - 1) - RUN_END, x + M2_HALF, y + RUN_END)
-    c.box("Metal3", f.column_positions(width)[0] - RUN_END, y - M2_HALF, x + RUN_END, y + M2_HALF)
+    # the ring of the slices around an iso well that holds only the tap, and the slices' taps
+    iso_wells(c, width, nwell_bottom, f)
+    bias_taps(c, rules, x, f.column_positions(width)[0], f)
     strap_half = f.vpw_strap_width / 2
-    c.pin("Metal4", "VPW", x - strap_half, f.vpw_strap_bottom, x + strap_half, f.vpw_strap_top)
-
-    # vnw tap up to the metal3 strap, as in the slices
-    y = f.row_y(f.vnw_tie_row)
-    tie(c, rules, x, y - f.vnw_tie_length / 2, y + f.vnw_tie_length / 2, p_type=False)
-    c.via("Via1", x, y)
-    c.box("Metal2", x - M2_HALF, y - RUN_END, x + M2_HALF, f.vnw_strap_y + RUN_END)
-    c.via("Via2", x, f.vnw_strap_y)
 
     # metal5 pins; vpw drops onto its strap at the cell's middle, which a flip keeps at the row's middle
     left, right = f.metal5_pin_margin, width - f.metal5_pin_margin
