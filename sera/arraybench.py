@@ -378,15 +378,12 @@ def main(argv=None):
     parser.add_argument("--netlist", nargs="+", help="files with the arrays' and the slices' subcircuits "
                         "(default: $SIGNOFF_NETLIST)")
     parser.add_argument("--bits", type=int, nargs="+", default=list(WIDTHS), choices=WIDTHS)
-    parser.add_argument("--corner", default=environment.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--process", default=environment.get("SIGNOFF_PROCESS", "tt"))
-    parser.add_argument("--vdd", type=float, default=float(environment.get("SIGNOFF_VDD", 1.2)))
-    parser.add_argument("--temp", type=float, default=float(environment.get("SIGNOFF_TEMP", 25)))
+    chain.add_corner_arguments(parser, environment)
     parser.add_argument("--folder", default=environment.get("SIGNOFF_DIR", "build/arraybench"))
     parser.add_argument("-j", "--jobs", type=int, help="ngspice runs at once (default: one for each core)")
     args = parser.parse_args(argv)
 
-    corner = Corner(args.corner, args.process, args.vdd, args.temp)
+    corner = chain.corner_of(args)
     try:
         netlist = "".join(Path(path).read_text() for path in netlist_paths(args.netlist))
         found, problems, runs, seconds = measure(netlist, args.bits, corner, args.folder,

@@ -39,10 +39,23 @@ class ChainError(Exception):
 
 @dataclass(frozen=True)
 class Corner:
-    name: str = "tt"
+    name: str = "typ_1p20V_25C"
     process: str = "tt"
     vdd: float = 1.2
     temp: float = 25.0
+
+
+def add_corner_arguments(parser, environment=os.environ):
+    """--corner, --process, --vdd and --temp, from signoff's SIGNOFF_* variables where it sets them."""
+    typical = Corner()
+    parser.add_argument("--corner", default=environment.get("SIGNOFF_CORNER", typical.name))
+    parser.add_argument("--process", default=environment.get("SIGNOFF_PROCESS", typical.process))
+    parser.add_argument("--vdd", type=float, default=float(environment.get("SIGNOFF_VDD", typical.vdd)))
+    parser.add_argument("--temp", type=float, default=float(environment.get("SIGNOFF_TEMP", typical.temp)))
+
+
+def corner_of(args):
+    return Corner(args.corner, args.process, args.vdd, args.temp)
 
 
 @dataclass
@@ -502,16 +515,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sera.chain")
     parser.add_argument("--netlist", nargs="+", help="files with the slices' subcircuits "
                         "(default: $SIGNOFF_NETLIST, else build/extracted/CELL.spice)")
-    parser.add_argument("--corner", default=environment.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--process", default=environment.get("SIGNOFF_PROCESS", "tt"))
-    parser.add_argument("--vdd", type=float, default=float(environment.get("SIGNOFF_VDD", 1.2)))
-    parser.add_argument("--temp", type=float, default=float(environment.get("SIGNOFF_TEMP", 25)))
+    add_corner_arguments(parser, environment)
     parser.add_argument("--folder", default=environment.get("SIGNOFF_DIR", "build/chain"))
     parser.add_argument("-j", "--jobs", type=int, help="ngspice runs at once (default: one for each core)")
     args = parser.parse_args(argv)
 
     paths = netlist_paths(args.netlist)
-    corner = Corner(args.corner, args.process, args.vdd, args.temp)
+    corner = corner_of(args)
     try:
         netlist = "".join(Path(path).read_text() for path in paths)
         figures = measure(netlist, SLICES, corner, args.folder, environment.get("SIGNOFF_HEADER"), args.jobs)

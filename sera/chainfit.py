@@ -311,17 +311,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sera.chainfit")
     parser.add_argument("--netlist", nargs="+", help="files with the arrays' and the slices' subcircuits "
                         "(default: $SIGNOFF_NETLIST)")
-    parser.add_argument("--corner", default=environment.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--process", default=environment.get("SIGNOFF_PROCESS", "tt"))
-    parser.add_argument("--vdd", type=float, default=float(environment.get("SIGNOFF_VDD", 1.2)))
-    parser.add_argument("--temp", type=float, default=float(environment.get("SIGNOFF_TEMP", 25)))
+    chain.add_corner_arguments(parser, environment)
     parser.add_argument("--folder", default=environment.get("SIGNOFF_DIR", "build/chainfit"))
     parser.add_argument("-j", "--jobs", type=int, default=DEFAULT_JOBS, help="ngspice runs at once (default: 2)")
     parser.add_argument("--search-all", action="store_true",
                         help="run every launch through every array, not only through sera_rca4")
     args = parser.parse_args(argv)
 
-    corner = Corner(args.corner, args.process, args.vdd, args.temp)
+    corner = chain.corner_of(args)
     try:
         netlist = "".join(Path(path).read_text() for path in arraybench.netlist_paths(args.netlist))
         figures, lines, runs, seconds = measure(netlist, corner, args.folder, environment.get("SIGNOFF_HEADER"),

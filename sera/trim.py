@@ -495,15 +495,12 @@ def main(argv=None):
                         f"build/extracted/{CELL}.spice)")
     parser.add_argument("--seed", type=int, default=int(environment.get("SIGNOFF_SEED", 0) or 0),
                         help="mismatch sample (default: $SIGNOFF_SEED)")
-    parser.add_argument("--corner", default=environment.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--process", default=environment.get("SIGNOFF_PROCESS", "tt"))
-    parser.add_argument("--vdd", type=float, default=float(environment.get("SIGNOFF_VDD", 1.2)))
-    parser.add_argument("--temp", type=float, default=float(environment.get("SIGNOFF_TEMP", 25)))
+    chain.add_corner_arguments(parser, environment)
     parser.add_argument("--folder", default=environment.get("SIGNOFF_DIR", "build/trim"))
     parser.add_argument("--models-only", action="store_true", help="name the model section and stop")
     args = parser.parse_args(argv)
 
-    corner = Corner(args.corner, args.process, args.vdd, args.temp)
+    corner = chain.corner_of(args)
     log = lambda text: print(f"trim: {text}", file=sys.stderr)
     try:
         if args.seed < 1:

@@ -359,17 +359,14 @@ def main(argv=None):
     parser.add_argument("--netlist", nargs="+", help="files with the cells' subcircuits "
                         "(default: $SIGNOFF_NETLIST, else build/extracted/CELL.spice)")
     parser.add_argument("--tables", default=TABLES, help=f"folder of the lecture's tables (default: {TABLES})")
-    parser.add_argument("--corner", default=environment.get("SIGNOFF_CORNER", "typ_1p20V_25C"))
-    parser.add_argument("--process", default=environment.get("SIGNOFF_PROCESS", "tt"))
-    parser.add_argument("--vdd", type=float, default=float(environment.get("SIGNOFF_VDD", 1.2)))
-    parser.add_argument("--temp", type=float, default=float(environment.get("SIGNOFF_TEMP", 25)))
+    chain.add_corner_arguments(parser, environment)
     parser.add_argument("--folder", default=environment.get("SIGNOFF_DIR", "build/truthtables"))
     parser.add_argument("--table", metavar="FILE", help="also write the result tables for doc/ into FILE")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="ngspice runs at once (default: 2)")
     args = parser.parse_args(argv)
 
     cell_names = args.cells or list(FULL_ADDERS + HALF_ADDERS)
-    corner = Corner(args.corner, args.process, args.vdd, args.temp)
+    corner = chain.corner_of(args)
     try:
         unknown = [cell for cell in cell_names if cell not in FULL_ADDERS + HALF_ADDERS]
         if unknown:
