@@ -75,7 +75,9 @@ def test_build_writes_every_view(built):
 
 
 def test_committed_views_match_a_fresh_build(built):
-    committed = sorted(path.relative_to(COMMITTED) for path in COMMITTED.rglob("*") if path.is_file())
+    # the arrays' timing models are written by sera.macromodel, not by the build
+    committed = sorted(path.relative_to(COMMITTED) for path in COMMITTED.rglob("*")
+                       if path.is_file() and path.suffix != ".lib")
     fresh = sorted(path.relative_to(built / "cells") for path in (built / "cells").rglob("*") if path.is_file())
     assert committed == fresh
     for relative in committed:
