@@ -115,3 +115,100 @@ The build runs the ring, tie and cut checks on each array, and the bias-net chec
 ``scripts/guard_trial.py`` lays kit cells (inv_1, decap_4, fill_1, tielo, nand2_1, dfrbp_1) edge to edge around ``sera_rca4``, a kit row above, a flipped kit row below and two kit rows on each side, and runs the kit's KLayout deck with its extra rules over the whole. ``make test`` runs it, and it fails on any marker. It found none. The same arrangement around a bare ``sera_fa_even_1`` gave 40 markers (NBL.b, NBL.e, NW.c, NW.d, NW.f and pSD.c), so the trial does see a missing guard.
 
 The fault ``rca8_jumper_cut`` (``tests/faults/rca8_jumper_cut.patch``) leaves out the jumper from bit 3 to bit 4 of ``sera_rca8``, and ``lvs:sera_rca8`` must fail on it.
+
+Timing model
+------------
+
+The macro timing model of ``sera_rca8`` is written by OpenSTA (``write_timing_model``) from the slices' Liberty in ``lib/`` and a netlist of the array in slices, one model at each corner (``cells/sera_rca8/sera_rca8_CORNER.lib``). ``python3 -m sera.macromodel`` writes the netlist from the array's records (``Xbit0`` to ``Xbit7`` on carries ``c0`` to ``c6``, without supplies, which the slices' Liberty holds as pg pins), runs ``sta`` once at each corner and repairs what it writes. ``make liberty`` writes the committed models after the slices' Liberty. ``make test`` writes them into ``build/macromodel/`` from ``build/lib/`` and the fresh LEF, and signoff's ``rebuilt`` check compares the two.
+
+Each arc of the model is a table of the output load alone, timed at one input transition, which is therefore chosen. The array is meant to sit between kit registers, so every input has the transition of the Q output of ``sg13g2_dfrbp_1`` driving 17.0 fF (the largest input pin of the two slices, A of ``sera_fa_even_1``), taken from the kit's Liberty at the same corner with CLK at 96.6 ps. Q's transition changes by less than 0.1% over the kit's whole CLK index. The testbench loads every output with the capacitance of the register's D input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 26
+
+   * - Corner
+     - Input rise (ps)
+     - Input fall (ps)
+     - Output load (fF)
+   * - typ_1p20V_25C
+     - 79.7
+     - 61.1
+     - 1.550
+   * - slow_1p08V_125C
+     - 120.2
+     - 97.7
+     - 1.463
+   * - fast_1p32V_m40C
+     - 53.0
+     - 43.1
+     - 1.652
+
+An arc of the model gives the slowest of all paths through the slices, with the slices' worst side inputs, so that A[0] to S[7] holds the slower of the two A[0] edges for each S[7] edge.
+
+What OpenSTA 3.1.0 writes is changed as follows, and the generator then checks that the model reads, has the LEF's area and the LEF's signal pins with their directions, and gives a limit on every pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Written by OpenSTA
+     - In the model
+   * - ``area : 870.912`` with no semicolon, the slices' summed area
+     - the LEF's 123.84 x 15.12 um (1872.4608 um2)
+   * - no operating conditions
+     - ``operating_conditions`` of the corner, as the default
+   * - no supply pins
+     - ``voltage_map`` entries and pg pins VDD, VSS, VNW (nwell) and ``VPW[0]`` to ``VPW[7]`` (pwell), and VDD and VSS as every pin's related supplies
+   * - no limits
+     - ``default_max_transition`` and ``max_transition`` of the inputs from the slices' Liberty, ``max_capacitance`` of each output from the slice that drives it (73.6 fF on S, 20.0 fF on CO)
+   * - templates numbered in the order of the outputs met, which differs between runs
+     - templates numbered in the order of their load indices
+
+OpenROAD reads the model and the LEF without a warning. It shows the ``VPW[k]`` pg pins with escaped brackets, which is harmless because supplies are connected by the LEF.
+
+Two limits of the model are known. OpenSTA builds the load axis of each output's tables from the first arc into that output in the driving slice's Liberty, not from the arc on the path. For S[7] that is A to S of ``sera_fa_odd_1`` at A's input transition, so the model's S[7] delay rises faster with load than the path's. At zero load the model equals OpenSTA on the slices within 0.01%, and at the testbench's load CI to CO agrees within 0.06%, but A[0] to S[7] reads 1.1% high rising and 0.5% high falling. Further, the odd slice's S tables hold CO at its 20.0 fF max_capacitance, and a table of S[7]'s own load cannot follow the load on CO. S[7] falls 9.8% later in ngspice with CO at 20.0 fF than with CO at 1.55 fF, so the model is pessimistic for an array whose CO drives a register alone.
+
+The testbench ``macro_model`` (``python3 -m sera.macromodel bench``) writes the model afresh at each corner, looks its arcs up at the load above, and runs ngspice on the extracted array with the same input transitions as straight ramps between 20% and 80% and the same load on every output. CI to CO is timed with every bit propagating (A = 1, B = 0) for both edges. A[0] to S[7] is timed from both A[0] edges for each S[7] edge, with B[0] unlike the carry in so that A[0] moves the carry out of bit 0, bits 1 to 6 propagating (A = 1, B = 0), and bit 7 propagating for an S[7] edge opposite to the A[0] edge or with A[7] = B[7] otherwise. The slower launch of each S[7] edge is the one compared. Moving the propagating bits to A = 0, B = 1 changed the S[7] fall by less than 0.1%. ``signoff sim signoff/sera.toml macro_model --corner CORNER`` gave these ratios of the model's delay over ngspice's, against limits of 0.95 and 1.05:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Arc and output edge
+     - typ (ps)
+     - typ ratio
+     - slow (ps)
+     - slow ratio
+     - fast (ps)
+     - fast ratio
+   * - CI to CO, rise
+     - 678.2
+     - 1.019
+     - 1079.4
+     - 1.009
+     - 446.9
+     - 1.032
+   * - CI to CO, fall
+     - 697.3
+     - 1.010
+     - 1108.3
+     - 0.996
+     - 460.3
+     - 1.010
+   * - A[0] to S[7], rise
+     - 920.0
+     - 1.030
+     - 1470.9
+     - 1.019
+     - 595.5
+     - 1.047
+   * - A[0] to S[7], fall
+     - 830.2
+     - 1.067
+     - 1332.7
+     - 1.057
+     - 546.8
+     - 1.074
+
+The delays are those of ngspice. A[0] to S[7] falling misses the limit at every corner for the reasons above, and stands as an open item.
