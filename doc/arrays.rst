@@ -121,7 +121,7 @@ Timing model
 
 The macro timing model of ``sera_rca8`` is written by OpenSTA (``write_timing_model``) from the slices' Liberty in ``lib/`` and a netlist of the array in slices, one model at each corner (``cells/sera_rca8/sera_rca8_CORNER.lib``). ``python3 -m sera.macromodel`` writes the netlist from the array's records (``Xbit0`` to ``Xbit7`` on carries ``c0`` to ``c6``, without supplies, which the slices' Liberty holds as pg pins), runs ``sta`` once at each corner and repairs what it writes. ``make liberty`` writes the committed models after the slices' Liberty. ``make test`` writes them into ``build/macromodel/`` from ``build/lib/`` and the fresh LEF, and signoff's ``rebuilt`` check compares the two.
 
-Each arc of the model is a table of the output load alone, timed at one input transition, which is therefore chosen. The array is meant to sit between kit registers, so every input has the transition of the Q output of ``sg13g2_dfrbp_1`` driving 17.0 fF (the largest input pin of the two slices, A of ``sera_fa_even_1``), taken from the kit's Liberty at the same corner with CLK at 96.6 ps. Q's transition changes by less than 0.1% over the kit's whole CLK index. The testbench loads every output with the capacitance of the register's D input.
+Each arc of the model is a table of the output load alone, timed at one input transition, which is therefore chosen. The array is meant to sit between kit registers, so every input has the transition of the Q output of ``sg13g2_dfrbp_1`` driving the largest input pin of the two slices (A of ``sera_fa_even_1``, 16.5 to 17.6 fF over the corners), taken from the kit's Liberty at the same corner with CLK at 96.6 ps. Q's transition changes by at most 1.1% over the kit's whole CLK index. The testbench loads every output with the capacitance of the register's D input.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ What OpenSTA 3.1.0 writes is changed as follows, and the generator then checks t
    * - no supply pins
      - ``voltage_map`` entries and pg pins VDD, VSS, VNW (nwell) and ``VPW[0]`` to ``VPW[7]`` (pwell), and VDD and VSS as every pin's related supplies
    * - no limits
-     - ``default_max_transition`` and ``max_transition`` of the inputs from the slices' Liberty, ``max_capacitance`` of each output from the slice that drives it (73.6 fF on S, 20.0 fF on CO)
+     - ``default_max_transition`` and ``max_transition`` of the inputs from the slices' Liberty, ``max_capacitance`` of each output from the slice that drives it (300 fF on the even bits' S, 73.6 fF on the odd bits' S, 20.0 fF on CO)
    * - templates numbered in the order of the outputs met, which differs between runs
      - templates numbered in the order of their load indices
 

@@ -26,7 +26,7 @@ EDGES = ("rise", "fall")
 # the array sits between kit registers: its inputs have the edge of a flip-flop's Q driving the largest
 # input pin of the slices, and its outputs the load of a flip-flop's D
 FLOP = "sg13g2_dfrbp_1"
-# Q's transition moves by less than 0.1% over the kit's whole CLK index, so the clock's own edge is taken
+# Q's transition moves by at most 1.1% over the kit's whole CLK index, so the clock's own edge is taken
 # at a grid point of the index
 CLOCK_SLEW_NS = 0.0966
 
