@@ -183,32 +183,32 @@ The testbench ``macro_model`` (``python3 -m sera.macromodel bench``) writes the 
      - fast (ps)
      - fast ratio
    * - CI to CO, rise
-     - 678.2
+     - 678.3
      - 1.019
-     - 1079.4
+     - 1079.5
      - 1.009
-     - 446.9
-     - 1.032
+     - 447.2
+     - 1.031
    * - CI to CO, fall
      - 697.3
      - 1.010
      - 1108.3
      - 0.996
-     - 460.3
+     - 460.4
      - 1.010
    * - A[0] to S[7], rise
-     - 920.0
+     - 920.2
      - 1.030
-     - 1470.9
+     - 1471.0
      - 1.019
-     - 595.5
-     - 1.047
+     - 595.7
+     - 1.046
    * - A[0] to S[7], fall
-     - 830.2
+     - 830.3
      - 1.067
-     - 1332.7
+     - 1332.8
      - 1.057
-     - 546.8
+     - 547.0
      - 1.074
 
 The delays are those of ngspice. A[0] to S[7] falling misses the limit at every corner for the reasons above, and stands as an open item.
