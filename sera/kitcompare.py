@@ -174,8 +174,8 @@ class VerilogReader:
             else:
                 for index, net in enumerate(bits):
                     pins[f"{pin}[{len(bits) - 1 - index}]"] = net
-            if self.peek() == ("mark", ","):
-                self.take()
+            if self.peek() != ("mark", ")"):
+                self.take("mark", ",")
         self.take("mark", ")")
         self.take("mark", ";")
         return Instance(cell, name, pins)
