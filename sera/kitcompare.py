@@ -22,7 +22,9 @@ BLOCK = "build/adder8/{variant}/results/ihp-sg13g2/adder8_{variant}/base"
 PATH_SCRIPT = "blocks/kitcompare/paths.tcl"
 POWER_SCRIPT = "blocks/kitcompare/power.tcl"
 KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-VARIANTS = ("sera", "kit")
+# opensta's account of the kit adder's energy over ngspice's: the gate-level simulation has zero delay and
+# so no glitches, and read 0.87 to 0.89 of ngspice over the corners
+STA_AGREEMENT = (0.75, 1.05)
 
 # 32 random adds of the chain bench's seed, then an add that propagates through every bit, rising and falling
 PROPAGATE = [((1 << BITS) - 1, 0, 0), ((1 << BITS) - 1, 0, 1), ((1 << BITS) - 1, 0, 0)]
@@ -529,17 +531,17 @@ class Side:
     loads: dict
 
 
-def energy_deck(side, vectors, corner, folder, timing=Timing()):
+def energy_deck(side, adds, corner, folder, timing=Timing()):
     """The adder with one vector a period on the chain bench's drivers, on a supply of its own."""
     vdd = corner.vdd
     lines = [f"* {side.name} adder energy, {corner.name}", ".include chain_header.spice",
              ".include chain_cells.spice", f"vadder vdd 0 {vdd:g}", f"vdriver driver 0 {vdd:g}", *side.instances]
 
-    times = timing.vector_times(len(vectors))
-    waves = {"c0": [(time, carry) for time, (_, _, carry) in zip(times, vectors)]}
+    times = timing.vector_times(len(adds))
+    waves = {"c0": [(time, carry) for time, (_, _, carry) in zip(times, adds)]}
     for bit in range(BITS):
-        waves[f"a{bit}"] = [(time, a >> bit & 1) for time, (a, _, _) in zip(times, vectors)]
-        waves[f"b{bit}"] = [(time, b >> bit & 1) for time, (_, b, _) in zip(times, vectors)]
+        waves[f"a{bit}"] = [(time, a >> bit & 1) for time, (a, _, _) in zip(times, adds)]
+        waves[f"b{bit}"] = [(time, b >> bit & 1) for time, (_, b, _) in zip(times, adds)]
     for net, changes in waves.items():
         lines.append(f"xd{net} {net} n{net} driver 0 sg13g2_inv_1")
         lines.append(f"vd{net} n{net} 0 {chain.driver_wave(0, changes, vdd)}")
@@ -548,7 +550,7 @@ def energy_deck(side, vectors, corner, folder, timing=Timing()):
               if value > 0]
     probes = [f"v(s{bit})" for bit in range(BITS)] + [f"v(c{BITS})", "v(vdd)", "i(vadder)", "v(driver)",
                                                        "i(vdriver)"]
-    stop = timing.energy_window(len(vectors))[1]
+    stop = timing.energy_window(len(adds))[1]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {ENERGY_STEP_PS:g}p {stop:.6g}",
               f"wrdata {side.name}_energy.txt {' '.join(probes)}",
@@ -558,15 +560,16 @@ def energy_deck(side, vectors, corner, folder, timing=Timing()):
     return deck, stop
 
 
-def energy_of(side, vectors, path, stop, vdd, timing=Timing()):
+def energy_of(side, adds, path, stop, vdd, timing=Timing()):
     """(adder, driver) energy per add in J, once every result is found right."""
     waves = read_waveforms(path, stop)
     checked = chain.Chain(side.name, BITS, side.instances, inverting=False)
-    chain.check_sums(checked, vectors, waves, vdd, timing)
-    start, stop = timing.energy_window(len(vectors))
-    adder = chain.energy(waves["time"], waves["v(vdd)"], waves["i(vadder)"], start, stop)
-    driver = chain.energy(waves["time"], waves["v(driver)"], waves["i(vdriver)"], start, stop)
-    return adder / len(vectors), driver / len(vectors)
+    chain.check_sums(checked, adds, waves, vdd, timing)
+    start, stop = timing.energy_window(len(adds))
+    adder = chain.energy(waves["time"], chain.column(waves, "v(vdd)"), chain.column(waves, "i(vadder)"), start, stop)
+    driver = chain.energy(waves["time"], chain.column(waves, "v(driver)"), chain.column(waves, "i(vdriver)"),
+                          start, stop)
+    return adder / len(adds), driver / len(adds)
 
 
 def measure_energy(sides, corner, folder, header=None, netlist="", processes=2, timing=Timing()):
@@ -695,7 +698,7 @@ def run_paths(database, sdc, spef, liberty, folder, name):
 
 # openSTA power of the kit adder from a gate-level simulation of the same vectors
 
-def vcd_bench(netlist, vectors_list, period_ps, top="bench"):
+def vcd_bench(netlist, adds, period_ps, top="bench"):
     """Testbench of the registered block: the operands go in half a period ahead of each clock edge, and the
     dump covers the adds of every vector, from half a period ahead of the edge that launches the first."""
     clocks = [port for port in netlist.inputs if port not in INPUTS]
@@ -711,12 +714,12 @@ def vcd_bench(netlist, vectors_list, period_ps, top="bench"):
              f"  always #{half} {clock} = ~{clock};", "  initial begin"]
     # the first edge loads zeros; vector k is launched by edge k + 2
     lines.append(f"    #{period_ps};")
-    for a, b, carry in vectors_list:
+    for a, b, carry in adds:
         lines.append(f"    a = 8'd{a}; b = 8'd{b}; ci = 1'b{carry}; #{period_ps};")
     lines.append("  end")
     start = half + period_ps + half
     lines += ["  initial begin", f"    #{start};", '    $dumpfile("adder.vcd");', "    $dumpvars(0, dut);",
-              f"    #{len(vectors_list) * period_ps};", "    $finish;", "  end", "endmodule"]
+              f"    #{len(adds) * period_ps};", "    $finish;", "  end", "endmodule"]
     return "\n".join(lines) + "\n"
 
 
@@ -794,19 +797,20 @@ def sta_energy(files, netlist, adder, liberty, folder, timing=Timing()):
     return sum(power[instance.name] for instance in adder.cells) * timing.period_ns * 1e-9
 
 
+def agreement(estimated, simulated):
+    """OpenSTA's energy over ngspice's, which must lie in STA_AGREEMENT."""
+    low, high = STA_AGREEMENT
+    share = ratio(estimated, simulated, "kit energy")
+    if not low <= share <= high:
+        raise CompareError(f"opensta gives the kit adder {estimated * 1e15:.1f} fJ an add and ngspice "
+                           f"{simulated * 1e15:.1f} fJ, a ratio outside {low} to {high}")
+    return share
+
+
 # the comparison
 
-@dataclass
-class Block:
-    folder: Path
-
-    def file(self, name):
-        return self.folder / name
-
-
 def block_files(folder):
-    block = Block(Path(folder))
-    return {kind: block.file(f"6_final.{kind}") for kind in ("v", "spef", "odb", "sdc")}
+    return {kind: Path(folder) / f"6_final.{kind}" for kind in ("v", "spef", "odb", "sdc")}
 
 
 def compare(corner, sera_dir, kit_dir, macro_netlist, folder, header=None, lef=MACRO_LEF,
@@ -839,9 +843,9 @@ def compare(corner, sera_dir, kit_dir, macro_netlist, folder, header=None, lef=M
         for bench, block in sera_nets.items():
             sera_loads[bench] = sera_loads.get(bench, 0.0) + sera_wires[block]
 
-    text = Path(macro_netlist).read_text() if Path(macro_netlist).is_file() else None
-    if text is None:
+    if not Path(macro_netlist).is_file():
         raise CompareError(f"no netlist {macro_netlist}")
+    text = Path(macro_netlist).read_text()
     sides = [Side("sera", [sera_instance(text)], sera_loads), Side("kit", kit_lines, kit_loads)]
     energies = measure_energy(sides, corner, folder, header, text, processes)
 
@@ -853,6 +857,12 @@ def compare(corner, sera_dir, kit_dir, macro_netlist, folder, header=None, lef=M
     }
     figures["energy_ratio"] = ratio(figures["sera_energy_fj"], figures["kit_energy_fj"], "energy")
     figures["load_ff"] = flop_load * 1e15
+
+    # opensta's power of the same kit cells, as a second account of the kit's energy
+    power_files = dict(kit, spef=kit["spef"] if wires else None)
+    estimated = sta_energy(power_files, kit_netlist, adder, kit_liberty, Path(folder) / "power")
+    figures["kit_sta_energy_fj"] = estimated * 1e15
+    figures["kit_sta_over_spice"] = agreement(estimated, energies["kit"][0])
 
     # area
     figures["sera_area_um2"] = lef_area(lef)

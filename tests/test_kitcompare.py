@@ -290,6 +290,16 @@ def test_command_fails_without_the_blocks(tmp_path, capsys):
 
 # the kit adder against opensta's power
 
+def test_agreement_just_inside_and_outside_its_bounds():
+    low, high = kitcompare.STA_AGREEMENT
+    assert kitcompare.agreement(low * 1.001e-13, 1e-13) == pytest.approx(low * 1.001)
+    assert kitcompare.agreement(high * 0.999e-13, 1e-13) == pytest.approx(high * 0.999)
+    for estimated in (low * 0.999e-13, high * 1.001e-13, 2e-13, 0.5e-13):
+        with pytest.raises(CompareError, match="ratio outside"):
+            kitcompare.agreement(estimated, 1e-13)
+
+
+
 @pytest.mark.skipif(not all(shutil.which(tool) for tool in ("ngspice", "iverilog", "vvp", "sta")),
                     reason="needs ngspice, iverilog and sta")
 def test_kit_energy_against_opensta_power(tmp_path):
