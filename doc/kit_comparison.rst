@@ -67,7 +67,7 @@ As a second account of the kit adder's energy, the kit block's final netlist is 
 Results
 -------
 
-The figures come from ``python3 -m sera.kitcompare`` at each corner, with ``--sera`` and ``--kit`` set to the two blocks of one build and the macro's Liberty of the same change. Energy is in fJ per add, paths in ps and areas in um2.
+The figures come from ``python3 -m sera.kitcompare`` at each corner, with ``--sera`` and ``--kit`` set to copies of the two blocks of one run of ``blocks/adder8/build.sh sera kit`` and ``--macro-liberty`` set to the Liberty written by ``python3 -m sera.macromodel``. The row without wires comes from the same command with ``--no-wires``. Energy is in fJ per add, paths in ps and areas in um2.
 
 .. list-table::
    :header-rows: 1
@@ -89,19 +89,19 @@ The figures come from ``python3 -m sera.kitcompare`` at each corner, with ``--se
      - 1.339
    * - worst register-to-register path
      - typ_1p20V_25C
-     - 1790.2
+     - 1813.1
      - 1367.6
-     - 1.309
+     - 1.326
    * - worst register-to-register path
      - slow_1p08V_125C
-     - 2887.8
+     - 2922.9
      - 2161.1
-     - 1.336
+     - 1.352
    * - worst register-to-register path
      - fast_1p32V_m40C
-     - 1154.1
+     - 1171.4
      - 895.2
-     - 1.289
+     - 1.308
    * - energy per add
      - typ_1p20V_25C
      - 194.4
@@ -128,7 +128,9 @@ The figures come from ``python3 -m sera.kitcompare`` at each corner, with ``--se
      - 146.0
      - 0.691
 
-The worst path of both blocks at typical runs from a[0]'s register to s[7]'s register. In the sera block it holds 1099.8 ps of macro arc, and the capture register's setup time is 221.7 ps against 123.4 ps in the kit block, because the macro's S7 reaches it with a 369 ps transition against 67 ps from the kit adder's last gate.
+The worst path of both blocks at typical runs from a[0]'s register to s[7]'s register. In the sera block it holds 1122.6 ps of macro arc, and the capture register's setup time is 221.8 ps against 123.4 ps in the kit block, because the macro's S7 reaches it with a 369 ps transition against 67 ps from the kit adder's last gate.
+
+The core areas agree with the rows of each block's ``6_final.def``: 13 rows of 3.78 um by 133.44 um (the array and its two side halos of 4.80 um) in the sera block, and 18 rows by 150 sites of 0.48 um in the kit block.
 
 Specification rows
 ------------------
@@ -157,4 +159,4 @@ Specification rows
      - at most 1.0
      - typ_1p20V_25C
 
-The energy ratio is met. The area ratio (2.324) and the path ratio (1.309 at typical) are not, and stand in ``signoff/pending``.
+The energy ratio is met. The area ratio (2.324) and the path ratio (1.326 at typical) are not, and stand in ``signoff/pending``.

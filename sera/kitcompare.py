@@ -22,8 +22,8 @@ BLOCK = "build/adder8/{variant}/results/ihp-sg13g2/adder8_{variant}/base"
 PATH_SCRIPT = "blocks/kitcompare/paths.tcl"
 POWER_SCRIPT = "blocks/kitcompare/power.tcl"
 KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-# opensta's account of the kit adder's energy over ngspice's: the gate-level simulation has zero delay and
-# so no glitches, and read 0.87 to 0.89 of ngspice over the corners
+# opensta's account of the kit adder's energy over ngspice's; the gate-level simulation has zero delay and so
+# no glitches, and opensta gave 0.87 to 0.89 of ngspice's figure over the corners
 STA_AGREEMENT = (0.75, 1.05)
 
 # 32 random adds of the chain bench's seed, then an add that propagates through every bit, rising and falling

@@ -134,6 +134,20 @@ def test_block_without_registers_or_cell_fails(tmp_path):
         kitcompare.adder_cells(kitcompare.read_verilog(unknown), library, ONE_BIT_INPUTS, ONE_BIT_OUTPUTS)
 
 
+def test_missing_or_garbled_liberty_fails(tmp_path):
+    with pytest.raises(CompareError, match="no Liberty"):
+        kitcompare.read_liberty(tmp_path / "none.lib")
+    text = (CASES / "cells.lib").read_text()
+    unitless = text.replace("  capacitive_load_unit (1,pf);\n", "")
+    for name, changed, message in (("unit", unitless, "capacitive_load_unit"),
+                                   ("area", text.replace("area : 11.0;", "area : eleven;"), "sg13g2_xor2_1 lacks"),
+                                   ("cut", text[:len(text) // 2], "ends inside")):
+        broken = tmp_path / f"{name}.lib"
+        broken.write_text(changed)
+        with pytest.raises(CompareError, match=message):
+            kitcompare.read_liberty(broken)
+
+
 def test_missing_or_garbled_netlist_fails(tmp_path):
     with pytest.raises(CompareError, match="no netlist"):
         kitcompare.read_verilog(tmp_path / "none.v")
@@ -238,8 +252,12 @@ def test_path_figure_against_report_checks_by_hand():
     assert kitcompare.check_worst([worst], (arrival, setup)) is worst
     with pytest.raises(CompareError, match="report_checks gives"):
         kitcompare.check_worst([RegisterPath("a", "b", 1358.21 * 2, 125.86)], (arrival, setup))
-    with pytest.raises(CompareError, match="report_checks gives"):
-        kitcompare.check_worst([RegisterPath("a", "b", 1358.21, 125.86 + 1.0)], (arrival, setup))
+    # 0.5 ps either way
+    near = RegisterPath("a", "b", 1358.2 + 0.45, 125.9 - 0.45)
+    assert kitcompare.check_worst([near], (arrival, setup)) is near
+    for arrival_ps, setup_ps in ((1358.2 + 0.55, 125.9), (1358.2, 125.9 - 0.55)):
+        with pytest.raises(CompareError, match="report_checks gives"):
+            kitcompare.check_worst([RegisterPath("a", "b", arrival_ps, setup_ps)], (arrival, setup))
 
 
 def test_missing_or_garbled_path_report_fails(tmp_path):
