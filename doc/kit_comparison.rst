@@ -62,7 +62,7 @@ Each output (s0 to s7 and co) is loaded with the D capacitance of the capture re
 
 The adder's energy includes its own gates, the wires and pins that they drive and the leakage over the window. The registers, the clock tree and the port buffers are not counted in either adder. The charge into the adders' input pins and input wires comes from the driver supply, and is printed apart as ``sera_driver_energy_fj`` and ``kit_driver_energy_fj``.
 
-As a second account of the kit adder's energy, the kit block's final netlist is simulated in Icarus Verilog with the kit's cell models through the same vectors, and OpenSTA (``blocks/kitcompare/power.tcl``) reads the VCD and gives the power of the same cells. That power times the 3 ns period is ``kit_sta_energy_fj``. It is 0.878 of the ngspice figure at the typical corner, 0.870 at slow and 0.894 at fast, and 0.882 without wires. The kit's cell models have zero delay, so the gate-level simulation has no glitches on the carry and sum nets, which the transistor-level simulation has, and the Liberty's internal power tables are interpolated at the slews and loads of the routed block. ``tests/test_kitcompare.py`` holds the same comparison without wires on a netlist of its own to between 0.80 and 0.95.
+As a second account of the kit adder's energy, the kit block's final netlist is simulated in Icarus Verilog with the kit's cell models through the same vectors, and OpenSTA (``blocks/kitcompare/power.tcl``) reads the VCD and gives the power of the same cells. That power times the 3 ns period is ``kit_sta_energy_fj``. It is 0.878 of the ngspice figure at the typical corner, 0.870 at slow and 0.894 at fast, and 0.882 without wires. The kit's cell models have zero delay, so the gate-level simulation counts no glitches on the carry and sum nets, whose charge the transistor-level simulation does draw. OpenSTA's internal power also comes from Liberty tables rather than from the transistors. How the difference splits between the two was not measured. The bench fails when the ratio lies outside 0.75 to 1.05, and ``tests/test_kitcompare.py`` holds the same comparison without wires on a netlist of its own to between 0.80 and 0.95.
 
 Results
 -------
