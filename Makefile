@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 EXTRACTED = sera_fa_mirror_1 sera_fa_even_1 sera_fa_odd_1 sera_fa_mirror_2 sera_fa_minterm_1 sera_ha_1 sera_inv_1 sera_endcap sera_biasfeed
 
-.PHONY: install library views liberty datasheets block block-timing test unit clean
+.PHONY: install library views liberty datasheets block block-timing adder8 test unit clean
 
 # project environment
 # signoff/sera.toml runs the fault builds as .venv/bin/python, so the folder name is fixed.
@@ -59,6 +59,11 @@ block-timing: install
 	$(SIGNOFF) extract signoff/sera.toml $(EXTRACTED)
 	$(PYTHON) -m sera.blocktiming
 
+# macro block of sera_rca8 and its kit-gate twin, each through the OpenROAD flow scripts into build/adder8/
+adder8: install
+	$(PYTHON) -m sera build
+	bash blocks/adder8/build.sh sera kit
+
 unit: install
 	$(PYTHON) -m pytest -q tests
 
@@ -73,6 +78,9 @@ test: install
 	@bash scripts/timed guard-trial $(PYTHON) scripts/guard_trial.py build/gds/sera_rca4.gds sera_rca4
 	@bash scripts/timed block-timing $(PYTHON) -m sera.blocktiming --folder build/timing --report build/timing/timing.md
 	@bash scripts/timed signoff $(SIGNOFF) run signoff/sera.toml
+	@bash scripts/timed adder8-flows bash blocks/adder8/build.sh sera kit
+	@bash scripts/timed signoff-adder8-sera $(SIGNOFF) run signoff/adder8.toml
+	@bash scripts/timed signoff-adder8-kit $(SIGNOFF) run signoff/adder8.toml -D variant=kit
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
