@@ -652,3 +652,189 @@ Two faults are planted in ``blocks/routed/bias.tcl``.
 ``vpw_row_open`` (``tests/faults/vpw_row_open.patch``) drops the TopVia1 of the lowest row's VPW stripe. The slices of that row then share a VPW apart from the block's pin, and ``routed`` fails in LVS (port VPW lacks 56 NMOS bodies). The fed row is the top row, so neither fault touches it.
 
 ``vnw_row_open`` (``tests/faults/vnw_row_open.patch``) leaves out the Via3s of the lowest row's end caps. That row's VNW strap then reaches the pin only through the NWell bands merged under the shared rail. Signoff's ``routed`` item passes on this block (LVS finds one VNW net), and the bias-net check fails it, naming every cell of the row (``bias.vnw``).
+
+Macro block
+===========
+
+The macro block ``adder8`` registers two 8-bit operands and a carry in, adds them in ``sera_rca8`` placed as a hard macro, and registers the sum and the carry out. Its twin synthesises the same adder from ``sg13g2_stdcell`` gates and is the comparison point for the array. Both go through the OpenROAD flow scripts of the ihp-sg13g2 platform (``$FLOW_HOME``), and each is signed off with ``signoff/adder8.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - input
+     - clock, 4.0 ns
+   * - ``a[7:0]``, ``b[7:0]``, ``ci``
+     - input
+     - operands and carry in, registered at every rising edge
+   * - ``s[7:0]``, ``co``
+     - output
+     - registered sum and carry out of the operands of the previous edge
+   * - ``VDD``, ``VSS``
+     - supply
+     - the platform's TopMetal1 and TopMetal2 ring
+   * - ``VNW``
+     - supply
+     - the array's n-well bias, Metal3 pin on the left edge (sera variant only)
+   * - ``VPW``
+     - supply
+     - the p-body bias of all eight bits, Metal5 pin on the right edge (sera variant only)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Register
+     - Width
+     - Loads
+   * - ``a_q``, ``b_q``
+     - 8 each
+     - ``a``, ``b``
+   * - ``ci_q``
+     - 1
+     - ``ci``
+   * - ``s_q``, ``co_q``
+     - 8, 1
+     - the adder's sum and carry out
+
+The registers load at every edge and have no reset, because a datapath register holds nothing that outlives two cycles. Synthesis maps them to ``sg13g2_dfrbpq_1`` with the reset input tied high. A result therefore appears two rising edges after its operands.
+
+Sources
+-------
+
+``blocks/adder8/adder8.v`` holds the top and its registers. The adder is the module ``adder8_core``, and one of two files supplies it: ``core_sera.v`` instantiates ``sera_rca8`` with its signal ports alone, and ``core_kit.v`` is ``assign {co, s} = a + b + ci``. The array's supply and bias pins are left out of the RTL and joined by the flow, as below. The design JSON of each variant (``blocks/adder8/sera.json``, ``kit.json``) names the files, and ``signoff/adder8.toml`` takes the variant from ``[vars]`` (``-D variant=kit`` for the twin). The array's own view, lib and model are listed in ``signoff/adder8_sera.toml``. Its drc and lvs rest on the library's passing run (``build/signoff/sera/report.json``).
+
+The testbench ``blocks/adder8/adder8_tb.sv`` drives 1,098 vectors and checks both outputs at every falling edge against ``a + b + ci`` of the vectors two edges earlier. The vectors are the full carry propagate in both directions, a carry started at ``ci`` or generated at each bit and propagated over every length that fits, each followed by the same operands without the start so that the chain also discharges, and 1,000 vectors of a seeded xorshift generator. The run ``+test=workload`` prints ``FIGURE cycles 1100`` for the energy figures. ``tests/test_adder8.py`` runs the bench on the kit core and on a core that is wrong only where the carry in ripples through all eight bits (``tests/cases/adder8/``), which it must fail.
+
+Flow
+----
+
+``bash blocks/adder8/build.sh sera kit`` (``make adder8``) runs both flows side by side, with their work folders in ``build/adder8/sera`` and ``build/adder8/kit``, and copies ``1_2_yosys.v``, ``6_final.odb`` and ``6_final.gds`` to ``build/adder8/VARIANT/final/``. It stops on a flow error, a missing result or a detailed route with violations. ``blocks/adder8/common.mk`` holds the settings that both variants share, ``sera.mk`` and ``kit.mk`` the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Reason
+   * - ``CORNERS = slow fast``
+     - repair at both corners, with the array's slow and fast Liberty beside the kit's
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
+     - ``post_cts.tcl`` reads the SDC again once the tree is built, because the port budgets count from the mean clock arrival, and then repairs timing
+   * - ``CTS_CLUSTER_SIZE = 8``, ``CTS_BUF_DISTANCE = 100``
+     - the kit's fanout limit of 8 holds on the clock too
+   * - ``MAKE_TRACKS``, ``FASTROUTE_TCL``
+     - Metal1 to Metal5 at 0.48 um in x and 0.42 um in y, on the cells' pins and the array's bus lines, and a layer adjustment of 0.3
+   * - ``FILL_CELLS``
+     - ``sg13g2_fill_1`` and ``sg13g2_fill_2`` only, because decap cells break M1.b
+   * - ``PDN_TCL``
+     - ``grid.tcl``, the platform's grid without its TopMetal2 stripes, whose 75.6 um pitch does not fit a core 49 um high
+
+The period is 4.0 ns. The worst register-to-register path of the sera variant at slow_1p08V_125C is ``a_q[0]`` to ``s_q[7]`` through the array, 2.47 ns from the clock edge with the 5% derate, against which the capture register's setup time (0.40 ns) and the uncertainty (0.20 ns) count. A period of 4.0 ns leaves 1.28 ns of slack for a model of the array that comes out slower, and both port budgets of 2.0 ns are half the period. The kit adder meets the same period with about the same slack.
+
+Floorplan
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - 
+     - sera
+     - kit
+   * - Die (um)
+     - 168.00 x 86.94
+     - 107.63 x 107.63
+   * - Core (um)
+     - 133.44 x 49.14 at (17.28, 18.90)
+     - 72.00 x 68.04, from ``CORE_UTILIZATION = 40``
+   * - Kit rows
+     - 4 below the array, 2 above
+     - 18
+
+The core of the sera variant holds 13 kit rows. The array is placed FIRM at R0 by ``macro.tcl`` at (22.08, 41.58), on the 0.48 um tracks and the kit rows, so its lower guard band faces the rows below and its upper one the rows above. Its halo is 4.80 um on each side, two kit rows (7.56 um) below and one (3.78 um) above. The core is exactly as wide as the array and its side halos, so no kit row runs beside the array, and ``tapcell.tcl`` removes the seven rows under the array and its halos whole. The lower halo gives the 17 input lines room to reach the array's pins, and it is a row deeper than the upper one so that the kit rail at its lower edge is VSS and the one at the upper halo's top edge is VDD. The side halos hold the supply straps below.
+
+``antenna.tcl`` places an ``sg13g2_antennanp`` diode beside each of the array's 17 inputs and beside each of the 9 gates that its outputs drive before global routing, 26 in all, because the array's LEF has no antenna figures and OpenROAD's antenna check cannot see the gates and drivers behind them.
+
+Supplies and bias
+~~~~~~~~~~~~~~~~~
+
+The platform's grid reaches the kit rows only, because rows are removed under the array and its halo, and a via stack onto the rails inside the array would cut through its Metal2 to Metal4 wiring. ``supplies.tcl`` runs after ``pdngen`` (``POST_PDN_TCL``) and draws these special wires:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Net
+     - Wires
+   * - ``VSS``
+     - the array's Metal1 rail (y = 45.36 um) continued out of both side edges, and a Metal2 strap 0.80 um wide at 1.44 um from each edge down to the VSS rail of the top kit row below (y = 34.02 um), with two Via1 cuts at each end
+   * - ``VDD``
+     - the same for the array's VDD rail (y = 52.92 um), up to the VDD rail of the lowest kit row above (y = 60.48 um)
+   * - ``VNW``
+     - the array's Metal3 strap (y = 52.08 to 52.44 um) continued to the left edge of the die, where it is the block pin
+   * - ``VPW``
+     - a Metal5 line 0.40 um wide at the array's mid-height (y = 49.14 um), with a Via4 onto each ``VPW[k]`` strap, continued to the right edge of the die, where it is the block pin
+
+``pdn.tcl`` creates the nets VNW (power) and VPW (ground) with their block pins, and joins the array's ``VNW`` and every ``VPW[k]`` to them. VNW and VPW never meet VDD or VSS in metal. The script stops when a strap finds no kit rail of its net, or when the VPW line misses a bit's strap.
+
+VPW and VNW are supplied by the team that uses the block. The array's Liberty, and therefore every timing figure of the block, holds at zero body bias, VPW = 0 V and VNW = VDD, and the block is signed off there. The trim in doc/studies.rst moves VPW from 0 to +0.3 V, and at typ_1p20V_25C its trimmed samples ended between 0.031 and 0.290 V. With every bit on the one VPW pin of this block the trim can only move all eight bits together. A team that trims each bit must bring each ``VPW[k]`` to a pin of its own.
+
+Verdict
+~~~~~~~
+
+``signoff run signoff/adder8.toml`` and ``signoff run signoff/adder8.toml -D variant=kit`` both ended SIGNOFF PASS on the flows of this change. The array was timed by a macro model of its own written with OpenSTA's ``write_timing_model``, and its power is not counted, because that model has no power tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - slow_1p08V_125C
+     - typ_1p20V_25C
+     - fast_1p32V_m40C
+   * - Setup slack, sera (ns)
+     - 1.283
+     - 1.522
+     - 1.618
+   * - Setup slack, kit (ns)
+     - 1.319
+     - 1.503
+     - 1.608
+   * - Hold slack, sera (ns)
+     - 0.138
+     - 0.110
+     - 0.090
+   * - Hold slack, kit (ns)
+     - 0.128
+     - 0.105
+     - 0.087
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - sera
+     - kit
+   * - Logic cells of the netlist
+     - 26 and the array
+     - 101
+   * - Placed cells (no fill)
+     - 111
+     - 162
+   * - Cell area (um2)
+     - 1876.1
+     - 2540.2
+   * - Power of the workload at typ (mW)
+     - 0.637
+     - 0.731
+   * - Static drop (mV)
+     - 1.04
+     - 0.58
+
+Signoff's drc holds the array as a black box, since the library's run has passed it, and keeps its metal and NWell within 3 um of the rest of the layout. The kit's own deck with its extra rules (``run_drc.py --no_density``) also ran once on the whole of ``build/adder8/sera/final/6_final.gds``, the array's inside included, and found no marker. Together with ``scripts/guard_trial.py``, which abuts kit cells on all four sides of ``sera_rca4``, this closes design review R8.

@@ -83,6 +83,8 @@ It reads the extracted netlists from `build/extracted/`, so `signoff extract` ru
 
 `make block` places and routes `sera_routed`, a block of every row cell drawn so far, with OpenROAD (`blocks/routed/flow.tcl`) into `build/block/`, and merges its GDS from the cells' own layouts with `.venv/bin/python -m sera.blockgds`. `make test` builds it before the sign-off run, whose `routed` item judges it. The flow, the grids and the results are in doc/block.rst.
 
+`make adder8` builds the macro block `adder8` in two variants with the OpenROAD flow scripts of FLOW_HOME (`bash blocks/adder8/build.sh sera kit`): `sera_rca8` placed as a macro among kit rows, and the same adder synthesised from `sg13g2_stdcell` gates, into build/adder8/. `signoff run signoff/adder8.toml` signs off the first and `signoff run signoff/adder8.toml -D variant=kit` the second, and `make test` runs both after the library's run. The floorplan, the supply and bias wiring and the results are in doc/block.rst, Macro block.
+
 `make block-timing` times the block with OpenSTA at every corner, on parasitics extracted by OpenRCX, and sets its carry paths against the chain testbench's simulation of the same extracted slices (`.venv/bin/python -m sera.blocktiming [--folder build/timing] [--report blocks/routed/timing.md] [-j 2]`). It writes the generated blocks/routed/timing.md. FLOW_HOME must name the OpenROAD-flow-scripts folder whose platforms/ihp-sg13g2 holds rcx_patterns.rules.
 
 The signoff bench `block_timing` (`.venv/bin/python -m sera.blocktiming bench`) times the block's 8-bit alternating adder with OpenSTA at each corner and simulates the worst path to each of its nine outputs on the extracted slices with ngspice. It reads `build/block/sera_routed.odb`, so `make block` or `make test` builds the block before the sign-off run. Outside signoff, `.venv/bin/python -m sera.blocktiming bench [--corner NAME] [--folder build/block_timing]` runs one corner. The method and the figures are in doc/block.rst.
