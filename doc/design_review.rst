@@ -56,7 +56,7 @@ Findings
      - A slice placed as a macro among kit rows meets a kit row of the opposite rail, and a kit NWell 0.39 um past its cell edge would merge VNW with VDD.
      - high
      - The slice height is the frame's own. Arrays carry guard bands on all four sides (end caps left and right, guard rows top and bottom), and the macro block places the array with a halo.
-     - pending (``review:R8``) for the halo, which comes with the macro block. ``make test`` runs ``scripts/guard_trial.py`` on ``sera_rca4`` with kit cells abutting all four sides through the kit's deck, and fails on any marker (none on this tree; a bare slice gave 40). ``tests/test_guard_trial.py`` checks the arrangement and the report reader. ``tests/test_layout.py`` checks the end cap's own distances (``test_endcap_wells_clear_the_outer_edge`` for NBL.d, ``test_endcap_substrate_tie_clears_the_nbulay`` for NBL.f).
+     - The macro block ``adder8`` (doc/block.rst, Macro block) places ``sera_rca8`` at R0 between kit rows with a halo of 4.80 um on each side, two kit rows below and one above. ``signoff run signoff/adder8.toml`` passes drc with the array held as a black box whose metal and NWell near the kit cells are kept, and the kit's deck with its extra rules found no marker on the whole of that block's GDS, the array's inside included. ``make test`` runs ``scripts/guard_trial.py`` on ``sera_rca4`` with kit cells abutting all four sides through the kit's deck, and fails on any marker (none on this tree; a bare slice gave 40). ``tests/test_guard_trial.py`` checks the arrangement and the report reader. ``tests/test_layout.py`` checks the end cap's own distances (``test_endcap_wells_clear_the_outer_edge`` for NBL.d, ``test_endcap_substrate_tie_clears_the_nbulay`` for NBL.f).
    * - R9
      - A ring with a gap passes both the kit deck and Magic LVS, yet in silicon the gap ties VPW to the substrate.
      - medium
