@@ -734,7 +734,7 @@ Flow
    * - ``PDN_TCL``
      - ``grid.tcl``, the platform's grid without its TopMetal2 stripes, whose 75.6 um pitch does not fit a core 49 um high
 
-The period is 4.0 ns. The worst register-to-register path of the sera variant at slow_1p08V_125C is ``a_q[0]`` to ``s_q[7]`` through the array, 2.47 ns from the clock edge with the 5% derate, against which the capture register's setup time (0.40 ns) and the uncertainty (0.20 ns) count. A period of 4.0 ns leaves 1.28 ns of slack for a model of the array that comes out slower, and both port budgets of 2.0 ns are half the period. The kit adder meets the same period with about the same slack.
+The period is 4.0 ns. The worst register-to-register path of the sera variant at slow_1p08V_125C is ``a_q[0]`` to ``s_q[7]`` through the array, whose A[0] to S[7] arc takes 1.76 ns with the 5% derate. The data arrive 2.50 ns after the clock edge, against which the capture register's setup time (0.40 ns) and the uncertainty (0.20 ns) count. A period of 4.0 ns leaves 1.25 ns of slack, a third of the period, for the array's model and for the kit adder, and both port budgets of 2.0 ns are half the period. The kit adder meets the same period with about the same slack.
 
 Floorplan
 ~~~~~~~~~
@@ -787,7 +787,7 @@ VPW and VNW are supplied by the team that uses the block. The array's Liberty, a
 Verdict
 ~~~~~~~
 
-``signoff run signoff/adder8.toml`` and ``signoff run signoff/adder8.toml -D variant=kit`` both ended SIGNOFF PASS on the flows of this change. The array was timed by a macro model of its own written with OpenSTA's ``write_timing_model``, and its power is not counted, because that model has no power tables.
+The array was timed by its macro model (``cells/sera_rca8/sera_rca8_CORNER.lib``, doc/arrays.rst) as committed at a46912d. ``signoff run signoff/adder8.toml -D variant=kit`` ended SIGNOFF PASS. ``signoff run signoff/adder8.toml`` ended SIGNOFF OPEN with one item open, ``rtl``, which did not run: signoff writes a Verilog stub of the array from its Liberty, and names the stub's ports after the pg_pins ``VPW[0]`` to ``VPW[7]`` as they stand, which Yosys cannot read (``adder8:rtl`` in ``signoff/pending``). ``gatesim`` runs the testbench on the synthesised and the final netlist and passes. Every other item of both runs passed, and ``runs/signoff.csv`` holds the figures of both.
 
 .. list-table::
    :header-rows: 1
@@ -798,7 +798,7 @@ Verdict
      - typ_1p20V_25C
      - fast_1p32V_m40C
    * - Setup slack, sera (ns)
-     - 1.283
+     - 1.248
      - 1.522
      - 1.618
    * - Setup slack, kit (ns)
@@ -813,6 +813,8 @@ Verdict
      - 0.128
      - 0.105
      - 0.087
+
+At slow the worst setup path of the sera variant runs through the array, and at typ and fast it is an output port's budget. The kit variant's worst setup path is an output port's budget at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -831,10 +833,17 @@ Verdict
      - 1876.1
      - 2540.2
    * - Power of the workload at typ (mW)
-     - 0.637
+     - 0.640, of which the array 0.004
      - 0.731
    * - Static drop (mV)
      - 1.04
      - 0.58
+
+The array's share of the power is only what its Liberty states, which is its leakage. The power of its switching is left out, so the two variants' power does not compare the adders.
+
+Run time
+~~~~~~~~
+
+Both flows run with one thread (``NUM_CORES = 1``). ``/usr/bin/time -v bash blocks/adder8/build.sh sera kit`` from empty work folders took 2 min 24 s and 4.37 core-minutes (219.2 s user, 42.8 s system) for both flows side by side, with the array timed by a model of the same form written in a run folder. The sera flow alone, from an empty work folder with the committed model, took 2.03 core-minutes. Summed over the flow steps' own reports, the sera flow took 1.01 core-minutes and the kit flow 1.64. The whole ``signoff run`` took 3.87 core-minutes for the sera variant and 3.98 for the kit variant. The machine had a load average of about 7 on 8 cores during these runs, other work included. With eight threads a step, the two flows had taken 9.33 core-minutes, most of it in global placement.
 
 Signoff's drc holds the array as a black box, since the library's run has passed it, and keeps its metal and NWell within 3 um of the rest of the layout. The kit's own deck with its extra rules (``run_drc.py --no_density``) also ran once on the whole of ``build/adder8/sera/final/6_final.gds``, the array's inside included, and found no marker. Together with ``scripts/guard_trial.py``, which abuts kit cells on all four sides of ``sera_rca4``, this closes design review R8.

@@ -25,3 +25,7 @@ export CTS_BUF_DISTANCE = 100
 
 # decap cells break M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# one thread, so that the layout does not follow the machine's core count, and because on a block this small the
+# placer's threads spent more processor time waiting than working
+export NUM_CORES = 1
