@@ -79,6 +79,7 @@ test: install
 	@bash scripts/timed block-timing $(PYTHON) -m sera.blocktiming --folder build/timing --report build/timing/timing.md
 	@bash scripts/timed signoff $(SIGNOFF) run signoff/sera.toml
 	@bash scripts/timed adder8-flows bash blocks/adder8/build.sh sera kit
+	@bash scripts/timed adder8-equiv $(PYTHON) scripts/adder8_equiv.py build/adder8/sera/final/1_2_yosys.v
 	@bash scripts/timed signoff-adder8-sera $(SIGNOFF) run signoff/adder8.toml
 	@bash scripts/timed signoff-adder8-kit $(SIGNOFF) run signoff/adder8.toml -D variant=kit
 	@echo "open items (signoff/pending):"

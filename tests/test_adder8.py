@@ -1,5 +1,7 @@
+import importlib.util
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -7,6 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "blocks" / "adder8"
 CASES = ROOT / "tests" / "cases" / "adder8"
+spec = importlib.util.spec_from_file_location("adder8_equiv", ROOT / "scripts" / "adder8_equiv.py")
+adder8_equiv = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(adder8_equiv)
 
 
 def bench(tmp_path, core, plusargs):
@@ -43,3 +48,34 @@ def test_build_needs_the_flow(tmp_path):
                          env=environment)
     assert run.returncode != 0
     assert "FLOW_HOME is not set" in run.stdout + run.stderr
+
+
+def equiv(tmp_path, netlist):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "adder8_equiv.py"), str(netlist), "--folder",
+                           str(tmp_path / "equiv")], capture_output=True, text=True, timeout=600, cwd=ROOT)
+
+
+def test_equiv_proves_the_flow_netlist(tmp_path):
+    run = equiv(tmp_path, CASES / "synth_sera.v")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "at all 37 points" in run.stdout
+
+
+def test_equiv_fails_two_swapped_operand_bits(tmp_path):
+    run = equiv(tmp_path, CASES / "synth_sera_swapped_a.v")
+    assert run.returncode == 1
+    assert "unproven" in run.stdout
+
+
+@pytest.mark.parametrize("name, message", [("synth_sera_truncated.v", "yosys stopped"), ("missing.v", "no netlist")])
+def test_equiv_fails_an_unreadable_netlist(tmp_path, name, message):
+    run = equiv(tmp_path, CASES / name)
+    assert run.returncode == 2
+    assert message in run.stderr
+
+
+def test_equiv_summary_read_both_ways():
+    assert adder8_equiv.verdict("Of those cells 36 are proven and 1 are unproven.") == (36, 1)
+    assert adder8_equiv.verdict("Of those cells 1 are proven and 36 are unproven.") == (1, 36)
+    with pytest.raises(adder8_equiv.EquivError, match="no equivalence summary"):
+        adder8_equiv.verdict("Found 37 $equiv cells in equiv:")
