@@ -3,139 +3,98 @@
 
 (* hdlname = "adder8" *)
 (* top =  1  *)
-(* src = "/work/wt/block/blocks/adder8/adder8.v:2.1-30.10" *)
 module adder8(clk, a, b, ci, s, co);
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:3.9-3.12" *)
   input clk;
   wire clk;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:4.15-4.16" *)
   input [7:0] a;
   wire [7:0] a;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:5.15-5.16" *)
   input [7:0] b;
   wire [7:0] b;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:6.9-6.11" *)
   input ci;
   wire ci;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:7.16-7.17" *)
   output [7:0] s;
   wire [7:0] s;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:8.10-8.12" *)
   output co;
   wire co;
   wire _0_;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:10.13-10.16" *)
   wire \a_q[0] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:10.13-10.16" *)
   wire \a_q[1] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:10.13-10.16" *)
   wire \a_q[2] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:10.13-10.16" *)
   wire \a_q[3] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:10.13-10.16" *)
   wire \a_q[4] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:10.13-10.16" *)
   wire \a_q[5] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:10.13-10.16" *)
   wire \a_q[6] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:10.13-10.16" *)
   wire \a_q[7] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:11.13-11.16" *)
   wire \b_q[0] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:11.13-11.16" *)
   wire \b_q[1] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:11.13-11.16" *)
   wire \b_q[2] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:11.13-11.16" *)
   wire \b_q[3] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:11.13-11.16" *)
   wire \b_q[4] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:11.13-11.16" *)
   wire \b_q[5] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:11.13-11.16" *)
   wire \b_q[6] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:11.13-11.16" *)
   wire \b_q[7] ;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:16.8-16.13" *)
   wire carry;
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:12.7-12.11" *)
   wire ci_q;
   (* hdlname = "core s" *)
-  (* src = "/work/wt/block/blocks/adder8/core_sera.v:6.16-6.17" *)
   wire \core.s[0] ;
   (* hdlname = "core s" *)
-  (* src = "/work/wt/block/blocks/adder8/core_sera.v:6.16-6.17" *)
   wire \core.s[1] ;
   (* hdlname = "core s" *)
-  (* src = "/work/wt/block/blocks/adder8/core_sera.v:6.16-6.17" *)
   wire \core.s[2] ;
   (* hdlname = "core s" *)
-  (* src = "/work/wt/block/blocks/adder8/core_sera.v:6.16-6.17" *)
   wire \core.s[3] ;
   (* hdlname = "core s" *)
-  (* src = "/work/wt/block/blocks/adder8/core_sera.v:6.16-6.17" *)
   wire \core.s[4] ;
   (* hdlname = "core s" *)
-  (* src = "/work/wt/block/blocks/adder8/core_sera.v:6.16-6.17" *)
   wire \core.s[5] ;
   (* hdlname = "core s" *)
-  (* src = "/work/wt/block/blocks/adder8/core_sera.v:6.16-6.17" *)
   wire \core.s[6] ;
   (* hdlname = "core s" *)
-  (* src = "/work/wt/block/blocks/adder8/core_sera.v:6.16-6.17" *)
   wire \core.s[7] ;
   sg13g2_tiehi _1_ (
     .L_HI(_0_)
   );
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:18.3-24.6" *)
   sg13g2_dfrbpq_1 \a_q[0]$_DFF_P_  (
     .CLK(clk),
     .D(a[0]),
     .Q(\a_q[0] ),
     .RESET_B(_0_)
   );
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:18.3-24.6" *)
   sg13g2_dfrbpq_1 \a_q[1]$_DFF_P_  (
     .CLK(clk),
     .D(a[1]),
     .Q(\a_q[1] ),
     .RESET_B(_0_)
   );
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:18.3-24.6" *)
   sg13g2_dfrbpq_1 \a_q[2]$_DFF_P_  (
     .CLK(clk),
     .D(a[2]),
     .Q(\a_q[2] ),
     .RESET_B(_0_)
   );
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:18.3-24.6" *)
   sg13g2_dfrbpq_1 \a_q[3]$_DFF_P_  (
     .CLK(clk),
     .D(a[3]),
     .Q(\a_q[3] ),
     .RESET_B(_0_)
   );
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:18.3-24.6" *)
   sg13g2_dfrbpq_1 \a_q[4]$_DFF_P_  (
     .CLK(clk),
     .D(a[4]),
     .Q(\a_q[4] ),
     .RESET_B(_0_)
   );
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:18.3-24.6" *)
   sg13g2_dfrbpq_1 \a_q[5]$_DFF_P_  (
     .CLK(clk),
     .D(a[5]),
     .Q(\a_q[5] ),
     .RESET_B(_0_)
   );
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:18.3-24.6" *)
   sg13g2_dfrbpq_1 \a_q[6]$_DFF_P_  (
     .CLK(clk),
     .D(a[6]),
     .Q(\a_q[6] ),
     .RESET_B(_0_)
   );
-  (* src = "/work/wt/block/blocks/adder8/adder8.v:18.3-24.6" *)
   sg13g2_dfrbpq_1 \a_q[7]$_DFF_P_  (
     .CLK(clk),
