@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import arraybench, chain, libread, spice
 from .arraybench import ArrayError
-from .chain import ChainError, Corner, Timing
+from .chain import ChainError, Timing
 from .libread import LibertyError
 from .spice import SpiceError, read_waveforms
 
@@ -902,15 +902,12 @@ def main(argv=None):
                         "corner's name")
     parser.add_argument("--no-wires", action="store_true", help="leave the SPEF out: flip-flop loads alone, "
                         "and paths without wires")
-    parser.add_argument("--corner", default=environment.get("SIGNOFF_CORNER", "typ_1p20V_25C"))
-    parser.add_argument("--process", default=environment.get("SIGNOFF_PROCESS", "tt"))
-    parser.add_argument("--vdd", type=float, default=float(environment.get("SIGNOFF_VDD", 1.2)))
-    parser.add_argument("--temp", type=float, default=float(environment.get("SIGNOFF_TEMP", 25)))
+    chain.add_corner_arguments(parser, environment)
     parser.add_argument("--folder", default=environment.get("SIGNOFF_DIR", "build/kitcompare"))
     parser.add_argument("-j", "--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
 
-    corner = Corner(args.corner, args.process, args.vdd, args.temp)
+    corner = chain.corner_of(args)
     netlist = args.netlist or environment.get("SIGNOFF_NETLIST") or f"build/extracted/{MACRO}.spice"
     try:
         figures, notes = compare(corner, args.sera, args.kit, netlist, args.folder, environment.get("SIGNOFF_HEADER"),

@@ -32,10 +32,14 @@ Commands in `signoff/sera.toml` (fault builds, bench commands) must call the int
 | netgen | used by `signoff` |
 | OpenROAD | places and routes the routed block (`make block`), and is used by `signoff` |
 | Icarus Verilog (`iverilog`, `vvp`) | used by `signoff` to run the Verilog models |
+| OpenSTA (`sta`) | writes the timing model of `sera_rca8` (`write_timing_model`) |
+| Yosys | synthesis in the OpenROAD flow scripts, and the equivalence proof of the macro block |
+| Verilator | used by `signoff` to run the macro block's testbench |
+| OpenROAD flow scripts (`FLOW_HOME`) | place and route the macro block `adder8` in both variants |
 
-`PDK_ROOT` must be set to the folder that contains the ihp-sg13g2 kit (devices, rules and models). `FLOW_HOME` must name OpenROAD-flow-scripts' `flow` folder, whose ihp-sg13g2 platform gives the OpenRCX rules that time the routed block.
+`PDK_ROOT` must be set to the folder that contains the ihp-sg13g2 kit (devices, rules and models). `FLOW_HOME` must name OpenROAD-flow-scripts' `flow` folder, whose ihp-sg13g2 platform gives the OpenRCX rules that time the routed block and the flow that builds the macro block.
 
-Only a run of `signoff run signoff/sera.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is a row of `signoff/pending`, which lists with its reason everything of release one that is not built or not met yet. CI prints that list at the end of each run.
+Only a run of `signoff run signoff/sera.toml` or `signoff run signoff/adder8.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is a row of `signoff/pending`, which lists with its reason everything of release one that is not built or not met yet. CI prints that list at the end of each run.
 
 ## Generator
 
@@ -83,7 +87,11 @@ It reads the extracted netlists from `build/extracted/`, so `signoff extract` ru
 
 `make block` places and routes `sera_routed`, a block of every row cell drawn so far, with OpenROAD (`blocks/routed/flow.tcl`) into `build/block/`, and merges its GDS from the cells' own layouts with `.venv/bin/python -m sera.blockgds`. `make test` builds it before the sign-off run, whose `routed` item judges it. The flow, the grids and the results are in doc/block.rst.
 
+`.venv/bin/python -m sera.macromodel [--liberty lib] [--lef cells/sera_rca8/sera_rca8.lef] [--out build/macromodel]` writes the timing model of `sera_rca8` at every corner with OpenSTA's `write_timing_model` from the slices' Liberty and repairs what it writes. `make liberty` writes the committed models into cells/sera_rca8/, and `make test` writes fresh ones for the sign-off run to compare. The signoff bench `macro_model` (`.venv/bin/python -m sera.macromodel bench`) holds one arc per edge against ngspice on the extracted array (doc/arrays.rst, Timing model).
+
 `make adder8` builds the macro block `adder8` in two variants with the OpenROAD flow scripts of FLOW_HOME (`bash blocks/adder8/build.sh sera kit`): `sera_rca8` placed as a macro among kit rows, and the same adder synthesised from `sg13g2_stdcell` gates, into build/adder8/. `signoff run signoff/adder8.toml` signs off the first and `signoff run signoff/adder8.toml -D variant=kit` the second, and `make test` runs both after the library's run. The floorplan, the supply and bias wiring and the results are in doc/block.rst, Macro block.
+
+`.venv/bin/python -m sera.kitcompare [--sera DIR] [--kit DIR] [--corner NAME] [--no-wires]` compares the two variants of `adder8`: the adder's cell area, the worst register-to-register path in OpenSTA and the energy per add in ngspice on the extracted array and on the kit adder's cells, as ratios of SERA over kit. The signoff bench `kit_comparison` runs it, so `make test` builds both variants before the library's sign-off run (doc/block.rst, Comparison with the kit adder).
 
 `make block-timing` times the block with OpenSTA at every corner, on parasitics extracted by OpenRCX, and sets its carry paths against the chain testbench's simulation of the same extracted slices (`.venv/bin/python -m sera.blocktiming [--folder build/timing] [--report blocks/routed/timing.md] [-j 2]`). It writes the generated blocks/routed/timing.md. FLOW_HOME must name the OpenROAD-flow-scripts folder whose platforms/ihp-sg13g2 holds rcx_patterns.rules.
 
@@ -115,7 +123,7 @@ The signoff bench `block_timing` (`.venv/bin/python -m sera.blocktiming bench`) 
 | doc/arraybench.rst | the array testbench: results, delay for each carry-propagate length and energy per add of the arrays |
 | doc/studies.rst | truth tables, P and G against the lecture's tables, and device counts |
 | doc/characterisation.rst | the Liberty: method, tables, figures and hand checks |
-| doc/block.rst | the routed block: flow, supply and bias grids, results, timing |
+| doc/block.rst | the routed block: flow, supply and bias grids, results, timing; the macro block adder8 and its comparison with the kit adder |
 | doc/biascheck.rst | the bias-net check of the blocks and arrays |
 | doc/datasheets/ | one page per cell, generated |
 | doc/design_review.rst | the review findings and the test or run that covers each |
