@@ -97,6 +97,18 @@ def corners(path=LIMITS):
     return result
 
 
+def signoff_corner(name, environment=os.environ):
+    """A corner of the limits file and its liberty, with signoff's own process, vdd and temp where it sets them."""
+    found = {corner.name: (corner, liberty) for corner, liberty in corners()}
+    if name not in found:
+        raise TimingError(f"{name} is not a corner of {LIMITS}")
+    corner, liberty = found[name]
+    if environment.get("SIGNOFF_CORNER"):
+        corner = Corner(name, environment["SIGNOFF_PROCESS"], float(environment["SIGNOFF_VDD"]),
+                        float(environment["SIGNOFF_TEMP"]))
+    return corner, liberty
+
+
 # path reports of timing.tcl and adder.tcl
 
 def read_paths(path, analyses=ANALYSES, slews=False, wired=True):
@@ -537,13 +549,7 @@ def bench_main(argv=None):
 
     paths = chain.netlist_paths(args.netlist)
     try:
-        found = {corner.name: (corner, liberty) for corner, liberty in corners()}
-        if args.corner not in found:
-            raise TimingError(f"{args.corner} is not a corner of {LIMITS}")
-        corner, liberty = found[args.corner]
-        if environment.get("SIGNOFF_CORNER"):
-            corner = Corner(args.corner, environment["SIGNOFF_PROCESS"], float(environment["SIGNOFF_VDD"]),
-                            float(environment["SIGNOFF_TEMP"]))
+        corner, liberty = signoff_corner(args.corner, environment)
         netlist = "".join(Path(path).read_text() for path in paths)
         figures, lines = bench(corner, liberty, netlist, args.folder, environment.get("SIGNOFF_HEADER"))
     except (TimingError, ChainError, SpiceError, OSError, KeyError, ValueError) as error:

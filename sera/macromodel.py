@@ -11,7 +11,8 @@ from pathlib import Path
 from . import arraybench, arrays, chain, libread, spice
 from .arcs import HIGH, LOW
 from .arraybench import ArrayError
-from .blocktiming import DRIVER_LIBERTY, TimingError, corners, describe, path_delay, read_paths, vector_pair
+from .blocktiming import (DRIVER_LIBERTY, TimingError, corners, describe, path_delay, read_paths, signoff_corner,
+                          vector_pair)
 from .chain import ChainError, Corner
 from .libread import LibertyError
 from .spice import SpiceError
@@ -658,13 +659,7 @@ def bench_main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        found = {corner.name: (corner, liberty) for corner, liberty in corners()}
-        if args.corner not in found:
-            raise ModelError(f"{args.corner} is not a corner of the limits file")
-        corner, liberty = found[args.corner]
-        if environment.get("SIGNOFF_CORNER"):
-            corner = Corner(args.corner, environment["SIGNOFF_PROCESS"], float(environment["SIGNOFF_VDD"]),
-                            float(environment["SIGNOFF_TEMP"]))
+        corner, liberty = signoff_corner(args.corner, environment)
         lef_text = read_lef(args.lef or LEF.format(cell=CELL))
         paths = arraybench.netlist_paths(args.netlist)
         missing = [path for path in paths if not Path(path).is_file()]

@@ -62,16 +62,28 @@ def test_equiv_proves_the_flow_netlist(tmp_path):
 
 
 def test_equiv_fails_two_swapped_operand_bits(tmp_path):
-    run = equiv(tmp_path, CASES / "synth_sera_swapped_a.v")
+    text = (CASES / "synth_sera.v").read_text()
+    pins = r"\a_q[1] , \a_q[0]  })"
+    assert text.count(pins) == 1
+    swapped = tmp_path / "synth_sera_swapped_a.v"
+    swapped.write_text(text.replace(pins, r"\a_q[0] , \a_q[1]  })"))
+    run = equiv(tmp_path, swapped)
     assert run.returncode == 1
     assert "unproven" in run.stdout
 
 
-@pytest.mark.parametrize("name, message", [("synth_sera_truncated.v", "yosys stopped"), ("missing.v", "no netlist")])
-def test_equiv_fails_an_unreadable_netlist(tmp_path, name, message):
-    run = equiv(tmp_path, CASES / name)
+def test_equiv_fails_a_truncated_netlist(tmp_path):
+    truncated = tmp_path / "synth_sera_truncated.v"
+    truncated.write_text("\n".join((CASES / "synth_sera.v").read_text().splitlines()[:100]) + "\n")
+    run = equiv(tmp_path, truncated)
     assert run.returncode == 2
-    assert message in run.stderr
+    assert "yosys stopped" in run.stderr
+
+
+def test_equiv_fails_a_missing_netlist(tmp_path):
+    run = equiv(tmp_path, CASES / "missing.v")
+    assert run.returncode == 2
+    assert "no netlist" in run.stderr
 
 
 def test_equiv_summary_read_both_ways():
