@@ -894,7 +894,7 @@ The ports are traced through buffers to their registers, which gives the adder's
 Area
 ~~~~
 
-The SERA adder's area is the macro's LEF size, 123.84 um by 15.12 um (1872.46 um2), which holds the end caps and the guard bands above and below the row (doc/arrays.rst). The kit adder's area is the sum of the Liberty areas of its 77 cells. The core areas of both blocks come from their final databases and are given for reference. The guard bands take half of the macro's height and the end caps 8.64 um of its width, so the eight slices alone cover 115.20 um by 7.56 um (870.91 um2, the slices' summed Liberty area), 1.081 times the kit adder's cells. The guard bands are the price of the isolated p-well beside kit rows (design review R8), and a row of slices in a region of slice rows needs none.
+The SERA adder's area is the macro's LEF size, 123.84 um by 15.12 um (1872.46 um2), which holds the end caps and the guard bands above and below the row (doc/arrays.rst). The kit adder's area is the sum of the Liberty areas of its 77 cells. The core areas of both blocks come from their final databases and are given for reference. The guard bands take half of the macro's height and the end caps 8.64 um of its width, so the eight slices alone cover 115.20 um by 7.56 um (870.91 um2, the slices' summed Liberty area), 1.081 times the kit adder's cells. The guard bands are the price of the isolated p-well beside kit rows (design review R8), and slice rows in a region of their own need them only at the region's edge.
 
 Register-to-register paths
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
