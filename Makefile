@@ -32,14 +32,14 @@ library: install
 views: install
 	$(PYTHON) -m sera build --publish cells
 
-# liberty at every corner into lib/, from the extracted netlists; the verilog delays and the rca8 timing model follow it
+# liberty at every corner into lib/, from the extracted netlists; the verilog delays and the arrays' timing models follow it
 liberty: install
 	$(PYTHON) -m sera build
 	$(SIGNOFF) extract signoff/sera.toml $(EXTRACTED)
 	$(PYTHON) -m sera characterise -j $(JOBS)
 	mkdir -p lib && cp build/lib/*.lib lib/
 	$(PYTHON) -m sera build --publish cells
-	$(PYTHON) -m sera.macromodel --out cells/sera_rca8
+	$(PYTHON) -m sera.macromodel --out cells
 	$(PYTHON) -m sera datasheets
 
 # a page and a layout picture for every cell into doc/datasheets/, from the Liberty in lib/
@@ -73,7 +73,7 @@ test: install
 	@bash scripts/timed build $(PYTHON) -m sera build
 	@bash scripts/timed extract $(SIGNOFF) extract signoff/sera.toml $(EXTRACTED)
 	@bash scripts/timed characterise $(PYTHON) -m sera characterise -j $(JOBS)
-	@bash scripts/timed macromodel $(PYTHON) -m sera.macromodel --liberty build/lib --lef build/cells/sera_rca8/sera_rca8.lef
+	@bash scripts/timed macromodel $(PYTHON) -m sera.macromodel --liberty build/lib --views build/cells
 	@bash scripts/timed datasheets $(PYTHON) -m sera datasheets --lef build/cells --out build/datasheets
 	@bash scripts/timed block bash blocks/routed/build.sh
 	@bash scripts/timed biascheck $(PYTHON) -m sera.biascheck build/block/sera_routed.gds

@@ -119,7 +119,7 @@ The fault ``rca8_jumper_cut`` (``tests/faults/rca8_jumper_cut.patch``) leaves ou
 Timing model
 ------------
 
-The macro timing model of ``sera_rca8`` is written by OpenSTA (``write_timing_model``) from the slices' Liberty in ``lib/`` and a netlist of the array in slices, one model at each corner (``cells/sera_rca8/sera_rca8_CORNER.lib``). ``python3 -m sera.macromodel`` writes the netlist from the array's records (``Xbit0`` to ``Xbit7`` on carries ``c0`` to ``c6``, without supplies, which the slices' Liberty holds as pg pins), runs ``sta`` once at each corner and repairs what it writes. ``make liberty`` writes the committed models after the slices' Liberty. ``make test`` writes them into ``build/macromodel/`` from ``build/lib/`` and the fresh LEF, and signoff's ``rebuilt`` check compares the two.
+The macro timing model of each array is written by OpenSTA (``write_timing_model``) from the slices' Liberty in ``lib/`` and a netlist of the array in slices, one model at each corner (``cells/CELL/CELL_CORNER.lib``). ``python3 -m sera.macromodel [CELL ...]`` writes the netlist from the array's records (for ``sera_rca8``, ``Xbit0`` to ``Xbit7`` on carries ``c0`` to ``c6``, without supplies, which the slices' Liberty holds as pg pins), runs ``sta`` once at each corner and repairs what it writes. ``make liberty`` writes the committed models after the slices' Liberty. ``make test`` writes them into ``build/macromodel/CELL/`` from ``build/lib/`` and the fresh LEF, and signoff's ``rebuilt`` check compares the two. The testbench below holds the arcs of ``sera_rca8`` against ngspice. The models of ``sera_rca4`` and ``sera_rca16`` come from the same generator and are not simulated.
 
 Each arc of the model is a table of the output load alone, timed at one input transition, which is therefore chosen. The array is meant to sit between kit registers, so every input has the transition of the Q output of ``sg13g2_dfrbp_1`` driving the largest input pin of the two slices (A of ``sera_fa_even_1``, 16.5 to 17.6 fF over the corners), taken from the kit's Liberty at the same corner with CLK at 96.6 ps. Q's transition changes by at most 1.1% over the kit's whole CLK index. The testbench loads every output with the capacitance of the register's D input.
 

@@ -510,7 +510,7 @@ def generate(arr, corner, liberty, lef_text, folder):
     slices_text = liberty.read_text()
     conditions = conditions_at(corner.name, slices_text)
     raw = write_raw(arr, liberty, conditions, corner.name, folder)
-    return repair(raw, repairs(arr, corner, lef_text, slices_text, str(liberty))), conditions
+    return repair(raw, repairs(arr, corner, lef_text, slices_text, str(liberty)), arr.name), conditions
 
 
 def read_lef(path):
@@ -684,36 +684,38 @@ def bench_main(argv=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sera.macromodel")
-    parser.add_argument("--out", default=OUT, help=f"folder of the models (default: {OUT})")
+    parser.add_argument("cells", nargs="*", default=list(arrays.ARRAYS), help="arrays (default: all)")
+    parser.add_argument("--out", default=OUT, help=f"folder of the models, one folder a cell (default: {OUT})")
     parser.add_argument("--corner", nargs="+", help="corners of signoff/sera.limits.toml (default: all)")
-    parser.add_argument("--lef", help="the array's LEF (default: cells/CELL/CELL.lef)")
+    parser.add_argument("--views", default="cells", help="folder of the arrays' LEF, CELL/CELL.lef (default: cells)")
     parser.add_argument("--liberty", default="lib", help="folder of the slices' Liberty (default: lib)")
     parser.add_argument("--work", default=f"{OUT}/sta", help=f"folder of the sta runs (default: {OUT}/sta)")
     args = parser.parse_args(argv)
 
-    arr = arrays.array(CELL)
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
     try:
-        lef_text = read_lef(args.lef or LEF.format(cell=arr.name))
         found = corners()
         unknown = sorted(set(args.corner or []) - {corner.name for corner, _ in found})
         if unknown:
             raise ModelError(f"{', '.join(unknown)} is not a corner of the limits file")
-        for corner, liberty in found:
-            if args.corner and corner.name not in args.corner:
-                continue
-            liberty = Path(args.liberty) / Path(liberty).name
-            text, conditions = generate(arr, corner, liberty, lef_text, Path(args.work) / corner.name)
-            path = out / MODEL.format(cell=arr.name, corner=corner.name)
-            path.write_text(text)
-            print(f"macromodel: {path}, inputs {conditions.rise_ns * 1e3:.1f} ps rising and "
-                  f"{conditions.fall_ns * 1e3:.1f} ps falling, outputs at {conditions.load_pf * 1e3:.3f} fF")
-    except (ModelError, TimingError, SpiceError, OSError, subprocess.TimeoutExpired) as error:
+        for name in args.cells:
+            arr = arrays.array(name)
+            lef_text = read_lef(Path(args.views) / name / f"{name}.lef")
+            out = Path(args.out) / name
+            out.mkdir(parents=True, exist_ok=True)
+            for corner, liberty in found:
+                if args.corner and corner.name not in args.corner:
+                    continue
+                liberty = Path(args.liberty) / Path(liberty).name
+                text, conditions = generate(arr, corner, liberty, lef_text, Path(args.work) / name / corner.name)
+                path = out / MODEL.format(cell=name, corner=corner.name)
+                path.write_text(text)
+                print(f"macromodel: {path}, inputs {conditions.rise_ns * 1e3:.1f} ps rising and "
+                      f"{conditions.fall_ns * 1e3:.1f} ps falling, outputs at {conditions.load_pf * 1e3:.3f} fF")
+    except (ModelError, ArrayError, arrays.ArrayError, LibertyError, TimingError, SpiceError, OSError,
+            subprocess.TimeoutExpired) as error:
         print(f"macromodel: {error}", file=sys.stderr)
         return 1
     return 0
-
 
 if __name__ == "__main__":
     if sys.argv[1:2] == ["bench"]:

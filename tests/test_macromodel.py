@@ -146,8 +146,9 @@ def test_missing_model_fails(tmp_path):
         macromodel.model_delays("", Conditions(0.08, 0.06, 0.0015))
     with pytest.raises(ModelError):
         macromodel.model_delays((CASES / "raw.lib").read_text(), Conditions(0.08, 0.06, 0.0015))
-    assert macromodel.main(["--out", str(tmp_path), "--lef", str(tmp_path / "none.lef")]) == 1
-    assert macromodel.main(["--out", str(tmp_path), "--liberty", str(tmp_path)]) == 1
+    assert macromodel.main(["sera_rca8", "--out", str(tmp_path), "--views", str(tmp_path)]) == 1
+    assert macromodel.main(["sera_rca8", "--out", str(tmp_path), "--liberty", str(tmp_path)]) == 1
+    assert macromodel.main(["sera_rca5", "--out", str(tmp_path)]) == 1
 
 
 # register at the inputs
@@ -187,9 +188,10 @@ def test_structural_netlist_follows_the_array():
 def test_committed_models_match_a_fresh_generation(tmp_path):
     need("sta")
     assert macromodel.main(["--out", str(tmp_path), "--work", str(tmp_path / "sta")]) == 0
-    for corner, _ in corners():
-        name = f"sera_rca8_{corner.name}.lib"
-        assert (REPO / "cells" / "sera_rca8" / name).read_text() == (tmp_path / name).read_text(), name
+    for cell in arrays.ARRAYS:
+        for corner, _ in corners():
+            name = f"{cell}/{cell}_{corner.name}.lib"
+            assert (REPO / "cells" / name).read_text() == (tmp_path / name).read_text(), name
 
 
 # the model against OpenSTA on the slices, a second measurement of the same arcs
