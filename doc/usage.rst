@@ -53,6 +53,8 @@ An array is 15.12 um high, four kit rows, and a multiple of the 0.48 um Metal2 t
 
 The array's own pins are listed in doc/arrays.rst. ``A[k]``, ``B[k]`` and ``CI`` leave at the bottom edge, ``S[k]`` and ``CO`` at the top edge, all on Metal4 at the slice pitch. ``VDD`` and ``VSS`` are the Metal1 rails of the row inside the array, and ``VNW`` is its Metal3 strap. ``VPW[k]`` is the Metal4 strap of bit k.
 
+The platform's grid does not reach an array, because rows are cut under a macro and its halo, and a via stack dropped onto the rails inside the array would cut through its Metal2 to Metal4 wiring. Both rails reach the array's side edges, so they are continued on Metal1 into the side halos and taken to the nearest kit rail of the same net by a Metal2 strap. The VNW strap is continued on Metal3 and the VPW straps are joined by a Metal5 line, each to a block pin of its own. ``blocks/adder8/supplies.tcl`` draws these wires after ``pdngen`` in the macro block (doc/block.rst, Macro block), whose floorplan puts a VSS kit rail at the bottom of the lower halo and a VDD rail at the top of the upper one.
+
 Slices in rows
 --------------
 
