@@ -318,11 +318,12 @@ def test_agreement_just_inside_and_outside_its_bounds():
 
 
 
-@pytest.mark.skipif(not all(shutil.which(tool) for tool in ("ngspice", "iverilog", "vvp", "sta")),
-                    reason="needs ngspice, iverilog and sta")
 def test_kit_energy_against_opensta_power(tmp_path):
     """The same netlist and vectors, without wires, at typ; opensta's activity comes from a zero-delay
     simulation, which has no glitches, so it reads lower than ngspice."""
+    missing = [tool for tool in ("ngspice", "iverilog", "vvp", "sta") if shutil.which(tool) is None]
+    if missing:
+        pytest.fail(f"not on PATH: {', '.join(missing)}")
     root = Path(spice.pdk_root())
     liberty = root / kitcompare.KIT_LIBERTY.format(corner=TYPICAL.name)
     library = kitcompare.read_liberty(liberty)
