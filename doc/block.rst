@@ -787,7 +787,7 @@ VPW and VNW are supplied by the team that uses the block. The array's Liberty, a
 Verdict
 ~~~~~~~
 
-The array was timed by its macro model (``cells/sera_rca8/sera_rca8_CORNER.lib``, doc/arrays.rst) as committed at a46912d. ``signoff run signoff/adder8.toml -D variant=kit`` ended SIGNOFF PASS. ``signoff run signoff/adder8.toml`` ended SIGNOFF OPEN with one item open, ``rtl``, which did not run: signoff writes a Verilog stub of the array from its Liberty, and names the stub's ports after the pg_pins ``VPW[0]`` to ``VPW[7]`` as they stand, which Yosys cannot read (``adder8:rtl`` in ``signoff/pending``). ``scripts/adder8_equiv.py``, which ``make test`` runs after the flows, stands in: Yosys proves ``files.synth`` equal to the RTL at all 37 points, with the array's behavioural model on both sides, so that the proof holds the registers and the array's connections. Signoff's ``equiv`` holds the final netlist to ``files.synth``. ``tests/test_adder8.py`` shows that two swapped operand bits at the array fail the proof. Every other item of both runs passed, and ``runs/signoff.csv`` holds the figures of both.
+The array was timed by its macro model (``cells/sera_rca8/sera_rca8_CORNER.lib``, doc/arrays.rst) as committed at a46912d. ``signoff run signoff/adder8.toml -D variant=kit`` ended SIGNOFF PASS. ``signoff run signoff/adder8.toml`` ended SIGNOFF OPEN with one item open, ``rtl``, which did not run: signoff writes a Verilog stub of the array from its Liberty, and names the stub's ports after the pg_pins ``VPW[0]`` to ``VPW[7]`` as they stand, which Yosys cannot read (``adder8:rtl`` in ``signoff/pending``). ``scripts/adder8_equiv.py``, which ``make test`` runs after the flows, stands in: Yosys proves ``files.synth`` equal to the RTL at all 37 points, with the array's behavioural model on both sides, so that the proof holds the registers and the array's connections. Signoff's ``equiv`` holds the final netlist to ``files.synth``. ``tests/test_adder8.py`` shows that two swapped operand bits at the array fail the proof. Every other item of both runs passed, and ``runs/signoff.csv`` holds the figures of both. The fault ``vpw_bit3_via`` (``tests/faults/adder8_vpw_via.patch``, in ``signoff/adder8_sera.toml``) draws the VPW line without its Via4 onto the strap of bit 3 and builds the sera variant again from an empty work folder, and signoff's lvs then reports VPW in two pieces, the smaller with ``VPW[3]`` of the array (``signoff run signoff/adder8.toml --only faults``, 105 s).
 
 .. list-table::
    :header-rows: 1
