@@ -844,7 +844,7 @@ The array's share of the power is only what its Liberty states, which is its lea
 Run time
 ~~~~~~~~
 
-Both flows run with one thread (``NUM_CORES = 1``). ``/usr/bin/time -v bash blocks/adder8/build.sh sera kit`` from empty work folders took 2 min 24 s and 4.37 core-minutes (219.2 s user, 42.8 s system) for both flows side by side, with the array timed by a model of the same form written in a run folder. The sera flow alone, from an empty work folder with the committed model, took 2.03 core-minutes. Summed over the flow steps' own reports, the sera flow took 1.01 core-minutes and the kit flow 1.64. The whole ``signoff run`` took 3.87 core-minutes for the sera variant and 3.98 for the kit variant. The machine had a load average of about 7 on 8 cores during these runs, other work included. With eight threads a step, the two flows had taken 9.33 core-minutes, most of it in global placement. The flows, the rtl proof and both runs together come to 12.3 core-minutes, against the 15 that the SERA architecture (Budgets) gives the two blocks and their sign-off. In the clean-clone ``.ci/run`` at a2d1d6f the step ``adder8-flows`` took 177 s and 4.76 core-minutes, and the two sign-off runs 40 s and 47 s, 3.64 and 3.66 core-minutes, 12.07 core-minutes in all.
+Both flows run with one thread (``NUM_CORES = 1``). ``/usr/bin/time -v bash blocks/adder8/build.sh sera kit`` from empty work folders took 2 min 24 s and 4.37 core-minutes (219.2 s user, 42.8 s system) for both flows side by side, with the array timed by a model of the same form written in a run folder. The sera flow alone, from an empty work folder with the committed model, took 2.03 core-minutes. Summed over the flow steps' own reports, the sera flow took 1.01 core-minutes and the kit flow 1.64. The whole ``signoff run`` took 3.87 core-minutes for the sera variant and 3.98 for the kit variant. The machine had a load average of about 7 on 8 cores during these runs, other work included. With eight threads a step, the two flows had taken 9.33 core-minutes, most of it in global placement. The flows, the rtl proof and both runs together come to 12.3 core-minutes, against the 15 that the SERA architecture (Budgets) gives the two blocks and their sign-off. In the clean-clone ``.ci/run`` at 7484dfb, with nothing else running, the step ``adder8-flows`` took 98 s and 2.99 core-minutes, and the two sign-off runs 166 s and 38 s, 5.69 core-minutes for the sera variant with its fault and 3.23 for the kit variant, 11.91 core-minutes in all.
 
 Signoff's drc holds the array as a black box, since the library's run has passed it, and keeps its metal and NWell within 3 um of the rest of the layout. The kit's own deck with its extra rules (``run_drc.py --no_density``) also ran once on the whole of ``build/adder8/sera/final/6_final.gds``, the array's inside included, and found no marker. Together with ``scripts/guard_trial.py``, which abuts kit cells on all four sides of ``sera_rca4``, this closes design review R8.
 
