@@ -174,6 +174,25 @@ def driver_wave(initial, changes, vdd):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
+def driver_lines(inputs, vdd):
+    """An sg13g2_inv_1 from the driver supply ahead of each driven net, fed by its pwl source."""
+    lines = []
+    for net, (initial, changes) in inputs.items():
+        lines.append(f"xd{net} {net} n{net} driver 0 sg13g2_inv_1")
+        lines.append(f"vd{net} n{net} 0 {driver_wave(initial, changes, vdd)}")
+    return lines
+
+
+def vector_inputs(vectors, bits, timing=Timing()):
+    """Carry in and operands from 0, then one (a, b, carry) vector a period."""
+    times = timing.vector_times(len(vectors))
+    inputs = {"c0": (0, [(time, carry) for time, (_, _, carry) in zip(times, vectors)])}
+    for bit in range(bits):
+        inputs[f"a{bit}"] = (0, [(time, a >> bit & 1) for time, (a, _, _) in zip(times, vectors)])
+        inputs[f"b{bit}"] = (0, [(time, b >> bit & 1) for time, (_, b, _) in zip(times, vectors)])
+    return inputs
+
+
 def write_deck(chain, name, inputs, stop, step_ps, corner, folder, extra=()):
     """inputs maps each driven net to its first logic level and its (time, level) changes; extra names more
     nets to write out."""
@@ -186,9 +205,7 @@ def write_deck(chain, name, inputs, stop, step_ps, corner, folder, extra=()):
     lines += chain.instances
 
     # drivers on their own supply
-    for net, (initial, changes) in inputs.items():
-        lines.append(f"xd{net} {net} n{net} driver 0 sg13g2_inv_1")
-        lines.append(f"vd{net} n{net} 0 {driver_wave(initial, changes, vdd)}")
+    lines += driver_lines(inputs, vdd)
 
     # loads
     if chain.sums:
@@ -246,11 +263,7 @@ def operand_deck(chain, corner, folder, timing=Timing()):
 
 def energy_deck(chain, vectors, corner, folder, timing=Timing()):
     """Every input at 0, then one vector a period."""
-    times = timing.vector_times(len(vectors))
-    inputs = {"c0": (0, [(time, carry) for time, (_, _, carry) in zip(times, vectors)])}
-    for bit in range(chain.bits):
-        inputs[f"a{bit}"] = (0, [(time, a >> bit & 1) for time, (a, _, _) in zip(times, vectors)])
-        inputs[f"b{bit}"] = (0, [(time, b >> bit & 1) for time, (_, b, _) in zip(times, vectors)])
+    inputs = vector_inputs(vectors, chain.bits, timing)
     stop = timing.energy_window(len(vectors))[1]
     return write_deck(chain, f"{chain.name}_energy", inputs, stop, ENERGY_STEP_PS, corner, folder), stop
 

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import arraybench, chain, libread, spice
+from . import arraybench, chain, libread, macromodel, spice
 from .arraybench import ArrayError
 from .chain import ChainError, Timing
 from .libread import LibertyError
@@ -537,14 +537,7 @@ def energy_deck(side, adds, corner, folder, timing=Timing()):
     lines = [f"* {side.name} adder energy, {corner.name}", ".include chain_header.spice",
              ".include chain_cells.spice", f"vadder vdd 0 {vdd:g}", f"vdriver driver 0 {vdd:g}", *side.instances]
 
-    times = timing.vector_times(len(adds))
-    waves = {"c0": [(time, carry) for time, (_, _, carry) in zip(times, adds)]}
-    for bit in range(BITS):
-        waves[f"a{bit}"] = [(time, a >> bit & 1) for time, (a, _, _) in zip(times, adds)]
-        waves[f"b{bit}"] = [(time, b >> bit & 1) for time, (_, b, _) in zip(times, adds)]
-    for net, changes in waves.items():
-        lines.append(f"xd{net} {net} n{net} driver 0 sg13g2_inv_1")
-        lines.append(f"vd{net} n{net} 0 {chain.driver_wave(0, changes, vdd)}")
+    lines += chain.driver_lines(chain.vector_inputs(adds, BITS, timing), vdd)
 
     lines += [f"cl{index} {net} 0 {value * 1e15:.6g}f" for index, (net, value) in enumerate(side.loads.items())
               if value > 0]
@@ -586,12 +579,11 @@ def lef_area(path, cell=MACRO):
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"no LEF {path}")
-    text = path.read_text(errors="replace")
-    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
-    size = macro and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
-    if not size:
-        raise CompareError(f"{path}: no SIZE of {cell}")
-    return float(size[1]) * float(size[2])
+    try:
+        width, height, _ = macromodel.lef_macro(path.read_text(errors="replace"), cell)
+    except macromodel.ModelError as error:
+        raise CompareError(f"{path}: {error}") from None
+    return width * height
 
 
 def ratio(ours, theirs, name):

@@ -215,7 +215,7 @@ def test_macro_area_from_its_lef():
 def test_lef_without_the_macro_fails(tmp_path):
     lef = tmp_path / "other.lef"
     lef.write_text("MACRO other\n  SIZE 1 BY 2 ;\nEND other\n")
-    with pytest.raises(CompareError, match="no SIZE of sera_rca8"):
+    with pytest.raises(CompareError, match="no macro sera_rca8"):
         kitcompare.lef_area(lef)
 
 
