@@ -3,7 +3,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
-EXTRACTED = sera_fa_mirror_1 sera_fa_even_1 sera_fa_odd_1 sera_fa_mirror_2 sera_fa_minterm_1 sera_ha_1 sera_inv_1 sera_endcap sera_biasfeed
+EXTRACTED = sera_fa_mirror_1 sera_fa_even_1 sera_fa_odd_1 sera_fa_mirror_2 sera_fa_minterm_1 sera_ha_1 sera_inv_1 sera_endcap sera_biasfeed sera_rca4
 
 .PHONY: install library views liberty datasheets block block-timing adder8 test unit clean
 
@@ -32,14 +32,15 @@ library: install
 views: install
 	$(PYTHON) -m sera build --publish cells
 
-# liberty at every corner into lib/, from the extracted netlists; the verilog delays and the arrays' timing models follow it
+# liberty at every corner into lib/, from the extracted netlists; the verilog delays follow it, and the arrays'
+# timing models with the slices' context liberty, timed in the extracted sera_rca4
 liberty: install
 	$(PYTHON) -m sera build
 	$(SIGNOFF) extract signoff/sera.toml $(EXTRACTED)
 	$(PYTHON) -m sera characterise -j $(JOBS)
 	mkdir -p lib && cp build/lib/*.lib lib/
 	$(PYTHON) -m sera build --publish cells
-	$(PYTHON) -m sera.macromodel --out cells
+	$(PYTHON) -m sera.macromodel --out cells -j $(JOBS)
 	$(PYTHON) -m sera datasheets
 
 # a page and a layout picture for every cell into doc/datasheets/, from the Liberty in lib/
@@ -73,7 +74,7 @@ test: install
 	@bash scripts/timed build $(PYTHON) -m sera build
 	@bash scripts/timed extract $(SIGNOFF) extract signoff/sera.toml $(EXTRACTED)
 	@bash scripts/timed characterise $(PYTHON) -m sera characterise -j $(JOBS)
-	@bash scripts/timed macromodel $(PYTHON) -m sera.macromodel --liberty build/lib --views build/cells
+	@bash scripts/timed macromodel $(PYTHON) -m sera.macromodel --liberty build/lib --views build/cells -j $(JOBS)
 	@bash scripts/timed datasheets $(PYTHON) -m sera datasheets --lef build/cells --out build/datasheets
 	@bash scripts/timed block bash blocks/routed/build.sh
 	@bash scripts/timed biascheck $(PYTHON) -m sera.biascheck build/block/sera_routed.gds

@@ -119,7 +119,7 @@ The fault ``rca8_jumper_cut`` (``tests/faults/rca8_jumper_cut.patch``) leaves ou
 Timing model
 ------------
 
-The macro timing model of each array is written by OpenSTA (``write_timing_model``) from the slices' Liberty in ``lib/`` and a netlist of the array in slices, one model at each corner (``cells/CELL/CELL_CORNER.lib``). ``python3 -m sera.macromodel [CELL ...]`` writes the netlist from the array's records (for ``sera_rca8``, ``Xbit0`` to ``Xbit7`` on carries ``c0`` to ``c6``, without supplies, which the slices' Liberty holds as pg pins), runs ``sta`` once at each corner and repairs what it writes. ``make liberty`` writes the committed models after the slices' Liberty. ``make test`` writes them into ``build/macromodel/CELL/`` from ``build/lib/`` and the fresh LEF, and signoff's ``rebuilt`` check compares the two. The testbench below holds the arcs of ``sera_rca8`` against ngspice. The models of ``sera_rca4`` and ``sera_rca16`` come from the same generator and are not simulated.
+The macro timing model of each array is written by OpenSTA (``write_timing_model``) from a netlist of the array in slices, one model at each corner (``cells/CELL/CELL_CORNER.lib``). ``python3 -m sera.macromodel [CELL ...]`` writes the netlist from the array's records (for ``sera_rca8``, ``Xbit0`` to ``Xbit7`` on carries ``c0`` to ``c6``, without supplies, which the Liberty holds as pg pins), runs ``sta`` once at each corner and repairs what it writes. Each slice of the netlist is the cell of its class in the context Liberty (below), ``sera_rca_even``, ``sera_rca_odd`` or ``sera_rca_last``. ``make liberty`` writes the context Liberty and the committed models after the slices' Liberty. ``make test`` writes both into ``build/macromodel/`` from ``build/lib/``, the fresh LEF and the extracted ``sera_rca4``, and signoff's ``rebuilt`` check compares them with the committed ones. The testbench below holds twelve arcs of each of the three models against ngspice.
 
 Each arc of the model is a table of the output load alone, timed at one input transition, which is therefore chosen. The array is meant to sit between kit registers, so every input has the transition of the Q output of ``sg13g2_dfrbp_1`` driving the largest input pin of the two slices (A of ``sera_fa_even_1``, 16.5 to 17.6 fF over the corners), taken from the kit's Liberty at the same corner with CLK at 96.6 ps. Q's transition changes by at most 1.1% over the kit's whole CLK index. The testbench loads every output with the capacitance of the register's D input.
 
@@ -144,6 +144,10 @@ Each arc of the model is a table of the output load alone, timed at one input tr
      - 43.1
      - 1.652
 
+The slices' own Liberty times S with the carry output at its 20.0 fF max_capacitance, and without the array's wiring. In an array the carry output of an inner slice drives the next slice's carry input (about 10 fF), that of the last slice drives CO with the register's D, and the array adds wire: S[7] carries 5.28 fF of extracted capacitance in ``sera_rca8`` against 4.00 fF in the slice alone, and CO 5.78 fF against 4.13 fF, 1.65 fF of it to S[7]. The slices therefore fall into three classes that see the same wiring and carry load in every array: the even slices, the inner odd slices and the last slice. Apart from bit 0, whose carry input is the port CI, every bit of a class in the three extracted arrays has the net capacitances of that class's bit in ``sera_rca4`` (below) within 4 aF.
+
+The generator times each class in the extracted ``sera_rca4`` (bit 2 for the even slices, bit 1 for the inner odd ones, bit 3 for the last) at the model's input transitions and with the register's D load on every output. For each of A, B and the carry input, and each S edge, it takes the slowest launch over every state of the other inputs (A and B from both edges of the port; the carry input from both edges of CI with the bits below propagating, timed from the carry net) and subtracts the slice's Liberty, read at the same input transition and load, slowest ``when`` group first. The differences are added to that pin's S delay and transition tables, and nothing else, in a copy of the slice named for its class (``cells/sera_rca_context/sera_rca_context_CORNER.lib``, whose comments give each difference). The carry output's tables stay those of the slice. At typ the delay differences run from -41.3 ps (last slice, A to S falling) to +5.0 ps (last slice, B to S rising).
+
 An arc of the model gives the slowest of all paths through the slices, with the slices' worst side inputs, so that A[0] to S[7] holds the slower of the two A[0] edges for each S[7] edge.
 
 What OpenSTA 3.1.0 writes is changed as follows, and the generator then checks that the model reads, has the LEF's area and the LEF's signal pins with their directions, and gives a limit on every pin.
@@ -167,48 +171,289 @@ What OpenSTA 3.1.0 writes is changed as follows, and the generator then checks t
 
 OpenROAD reads the model and the LEF without a warning. It shows the ``VPW[k]`` pg pins with escaped brackets, which is harmless because supplies are connected by the LEF.
 
-Two limits of the model are known. OpenSTA builds the load axis of each output's tables from the first arc into that output in the driving slice's Liberty, not from the arc on the path. For S[7] that is A to S of ``sera_fa_odd_1`` at A's input transition, so the model's S[7] delay rises faster with load than the path's. At zero load the model equals OpenSTA on the slices within 0.01%, and at the testbench's load CI to CO agrees within 0.06%, but A[0] to S[7] reads 1.1% high rising and 0.5% high falling. Further, the odd slice's S tables hold CO at its 20.0 fF max_capacitance, and a table of S[7]'s own load cannot follow the load on CO. S[7] falls 9.8% later in ngspice with CO at 20.0 fF than with CO at 1.55 fF, so the model is pessimistic for an array whose CO drives a register alone.
+Two limits of the model are known. OpenSTA builds the load axis of each output's tables from the first arc into that output in the driving cell's Liberty, not from the arc on the path. For S[7] that is A to S of ``sera_rca_last`` at A's input transition, so the model's S[7] delay rises faster with load than the path's: at the testbench's load A[0] to S[7] reads 1.1% above OpenSTA on the same context slices rising and 0.5% falling, and the odd bits' own A to S arcs 0.8 to 1.1% above. CI to CO agrees within 0.01%. Further, the classes are timed with the register's D on CO, and a table of S[7]'s own load cannot follow the load on CO. S[7] falls 9.8% later in ngspice with CO at 20.0 fF than with CO at 1.55 fF, so the model is optimistic for an array whose CO drives more than a register.
 
-The testbench ``macro_model`` (``python3 -m sera.macromodel bench``) writes the model afresh at each corner, looks its arcs up at the load above, and runs ngspice on the extracted array with the same input transitions as straight ramps between 20% and 80% and the same load on every output. CI to CO is timed with every bit propagating (A = 1, B = 0) for both edges. A[0] to S[7] is timed from both A[0] edges for each S[7] edge, with B[0] unlike the carry in so that A[0] moves the carry out of bit 0, bits 1 to 6 propagating (A = 1, B = 0), and bit 7 propagating for an S[7] edge opposite to the A[0] edge or with A[7] = B[7] otherwise. The slower launch of each S[7] edge is the one compared. Moving the propagating bits to A = 0, B = 1 changed the S[7] fall by less than 0.1%. ``signoff sim signoff/sera.toml macro_model --corner CORNER`` gave these ratios of the model's delay over ngspice's, against limits of 0.95 and 1.05:
+The testbench ``macro_model`` (``python3 -m sera.macromodel bench``) writes each model afresh at each corner from ``lib/``, the committed context Liberty and the LEF, looks its arcs up at the load above, and runs ngspice on the extracted arrays with the same input transitions as straight ramps between 20% and 80% and the same load on every output. For an array of N bits it times CI to CO, A[0] and CI to S[N-1], and A to S of bits 1, N-2 and N-1, both output edges of each, the slowest launch of each edge being the one compared:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 30 70
 
-   * - Arc and output edge
-     - typ (ps)
+   * - Arc
+     - Launches
+   * - CI to CO
+     - both CI edges, every bit propagating (A = 1, B = 0)
+   * - A[0] to S[N-1]
+     - both A[0] edges with B[0] equal to A[0] after the edge and CI unlike it, bits 1 to N-2 propagating, bit N-1 in each of its four states
+   * - CI to S[N-1]
+     - both CI edges, bits 0 to N-2 propagating, bit N-1 in each of its four states
+   * - A[k] to S[k]
+     - both A[k] edges with B[k] at 0 and 1 and the carry into bit k at 0 and 1 (CI and the bits below with A = B), the bits above propagating
+
+That is 42 launches an array. The launches of an arc share one deck, each from its own DC state and stopped once the output has passed 95% of its swing, with a 10 ps step. Against 5 ps, the 10 ps step moved A[0] to S[7] falling by 0.05%. The A to S arcs of bits 1, 2 and 3 of ``sera_rca4`` are the launches from which their classes were timed, so those six rows are not independent of the model. The other arcs are timed on other bits or through the carry chain. ``python3 -m sera.macromodel bench --corner CORNER``, run at each corner on the arrays that ``signoff extract`` gave from this tree, printed these figures, model over ngspice, against limits of 0.95 and 1.05:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 13 13 12 12 12
+
+   * - Array
+     - Arc and output edge
+     - ngspice, typ (ps)
+     - model, typ (ps)
      - typ ratio
-     - slow (ps)
      - slow ratio
-     - fast (ps)
      - fast ratio
-   * - CI to CO, rise
-     - 678.3
-     - 1.019
-     - 1079.5
-     - 1.009
-     - 447.2
+   * - sera_rca4
+     - CI to CO, rise
+     - 320.2
+     - 330.4
+     - 1.032
+     - 1.021
+     - 1.037
+   * - sera_rca4
+     - CI to CO, fall
+     - 337.7
+     - 341.0
+     - 1.010
+     - 0.992
+     - 1.004
+   * - sera_rca4
+     - A[0] to S[3], rise
+     - 560.7
+     - 582.4
+     - 1.039
      - 1.031
-   * - CI to CO, fall
-     - 697.3
+     - 1.042
+   * - sera_rca4
+     - A[0] to S[3], fall
+     - 472.1
+     - 487.0
+     - 1.031
+     - 1.027
+     - 1.041
+   * - sera_rca4
+     - CI to S[3], rise
+     - 553.7
+     - 575.9
+     - 1.040
+     - 1.032
+     - 1.043
+   * - sera_rca4
+     - CI to S[3], fall
+     - 462.7
+     - 480.0
+     - 1.037
+     - 1.033
+     - 1.047
+   * - sera_rca4
+     - A[1] to S[1], rise
+     - 332.7
+     - 336.2
+     - 1.011
+     - 1.009
+     - 1.011
+   * - sera_rca4
+     - A[1] to S[1], fall
+     - 288.0
+     - 290.2
+     - 1.008
+     - 1.008
      - 1.010
-     - 1108.3
-     - 0.996
-     - 460.4
+   * - sera_rca4
+     - A[2] to S[2], rise
+     - 283.2
+     - 283.1
+     - 1.000
+     - 0.999
+     - 1.000
+   * - sera_rca4
+     - A[2] to S[2], fall
+     - 383.8
+     - 383.6
+     - 1.000
+     - 0.999
+     - 1.000
+   * - sera_rca4
+     - A[3] to S[3], rise
+     - 358.4
+     - 362.0
      - 1.010
-   * - A[0] to S[7], rise
-     - 920.2
+     - 1.008
+     - 1.010
+   * - sera_rca4
+     - A[3] to S[3], fall
+     - 282.3
+     - 284.5
+     - 1.008
+     - 1.008
+     - 1.010
+   * - sera_rca8
+     - CI to CO, rise
+     - 678.8
+     - 691.1
+     - 1.018
+     - 1.009
+     - 1.029
+   * - sera_rca8
+     - CI to CO, fall
+     - 697.6
+     - 704.2
+     - 1.009
+     - 0.995
+     - 1.009
+   * - sera_rca8
+     - A[0] to S[7], rise
+     - 920.6
+     - 945.5
+     - 1.027
+     - 1.018
      - 1.030
-     - 1471.0
+   * - sera_rca8
+     - A[0] to S[7], fall
+     - 830.7
+     - 847.7
+     - 1.020
+     - 1.014
+     - 1.033
+   * - sera_rca8
+     - CI to S[7], rise
+     - 913.6
+     - 939.1
+     - 1.028
      - 1.019
-     - 595.7
-     - 1.046
-   * - A[0] to S[7], fall
-     - 830.3
-     - 1.067
-     - 1332.8
-     - 1.057
-     - 547.0
-     - 1.074
+     - 1.031
+   * - sera_rca8
+     - CI to S[7], fall
+     - 821.3
+     - 840.7
+     - 1.024
+     - 1.017
+     - 1.036
+   * - sera_rca8
+     - A[1] to S[1], rise
+     - 332.7
+     - 336.2
+     - 1.010
+     - 1.009
+     - 1.011
+   * - sera_rca8
+     - A[1] to S[1], fall
+     - 288.0
+     - 290.2
+     - 1.008
+     - 1.008
+     - 1.010
+   * - sera_rca8
+     - A[6] to S[6], rise
+     - 283.2
+     - 283.1
+     - 1.000
+     - 0.999
+     - 1.000
+   * - sera_rca8
+     - A[6] to S[6], fall
+     - 383.8
+     - 383.6
+     - 1.000
+     - 0.999
+     - 1.000
+   * - sera_rca8
+     - A[7] to S[7], rise
+     - 358.4
+     - 362.0
+     - 1.010
+     - 1.008
+     - 1.010
+   * - sera_rca8
+     - A[7] to S[7], fall
+     - 282.3
+     - 284.5
+     - 1.008
+     - 1.008
+     - 1.010
+   * - sera_rca16
+     - CI to CO, rise
+     - 1396.1
+     - 1412.5
+     - 1.012
+     - 1.003
+     - 1.026
+   * - sera_rca16
+     - CI to CO, fall
+     - 1417.4
+     - 1430.5
+     - 1.009
+     - 0.997
+     - 1.011
+   * - sera_rca16
+     - A[0] to S[15], rise
+     - 1640.3
+     - 1671.8
+     - 1.019
+     - 1.010
+     - 1.023
+   * - sera_rca16
+     - A[0] to S[15], fall
+     - 1547.9
+     - 1569.1
+     - 1.014
+     - 1.006
+     - 1.028
+   * - sera_rca16
+     - CI to S[15], rise
+     - 1633.5
+     - 1665.4
+     - 1.020
+     - 1.010
+     - 1.023
+   * - sera_rca16
+     - CI to S[15], fall
+     - 1538.5
+     - 1562.1
+     - 1.015
+     - 1.008
+     - 1.030
+   * - sera_rca16
+     - A[1] to S[1], rise
+     - 332.7
+     - 336.2
+     - 1.010
+     - 1.009
+     - 1.011
+   * - sera_rca16
+     - A[1] to S[1], fall
+     - 288.0
+     - 290.2
+     - 1.008
+     - 1.008
+     - 1.010
+   * - sera_rca16
+     - A[14] to S[14], rise
+     - 283.2
+     - 283.1
+     - 1.000
+     - 0.999
+     - 1.000
+   * - sera_rca16
+     - A[14] to S[14], fall
+     - 383.8
+     - 383.6
+     - 1.000
+     - 0.999
+     - 1.000
+   * - sera_rca16
+     - A[15] to S[15], rise
+     - 358.4
+     - 362.0
+     - 1.010
+     - 1.008
+     - 1.010
+   * - sera_rca16
+     - A[15] to S[15], fall
+     - 282.3
+     - 284.5
+     - 1.008
+     - 1.008
+     - 1.010
 
-The delays are those of ngspice. A[0] to S[7] falling misses the limit at every corner for the reasons above, and stands as an open item.
+Every arc meets the limit at every corner. The closest are the arcs into S[3] of ``sera_rca4`` at fast_1p32V_m40C (1.041 to 1.047), where the carry chain's own pessimism (CI to CO rising, 1.037) is a larger share of a short path.

@@ -26,7 +26,7 @@ Views
      - ``lib/sera_typ_1p20V_25C.lib``, ``lib/sera_slow_1p08V_125C.lib``, ``lib/sera_fast_1p32V_m40C.lib``
      - ``make liberty``
    * - array timing model
-     - ``cells/CELL/CELL_CORNER.lib`` for ``sera_rca4``, ``sera_rca8`` and ``sera_rca16``
+     - ``cells/CELL/CELL_CORNER.lib`` for ``sera_rca4``, ``sera_rca8`` and ``sera_rca16``, from the slices' context Liberty ``cells/sera_rca_context/sera_rca_context_CORNER.lib``
      - ``make liberty``
    * - GDS
      - ``build/gds/CELL.gds``, the arrays with their slices as references
@@ -38,7 +38,7 @@ Views
      - ``cells/CELL/CELL.cdl``, the arrays as slice instances
      - ``make views``
 
-The Liberty in ``lib/`` holds the logic cells. Each array has a timing model of its own at each corner, written by OpenSTA from the slices' Liberty (``cells/CELL/CELL_CORNER.lib``, doc/arrays.rst, Timing model), which a block reads with the array's LEF. Its tables hold the transition of a kit register's output at every input, and the array's supply and bias pins are pg pins.
+The Liberty in ``lib/`` holds the logic cells. Each array has a timing model of its own at each corner, written by OpenSTA from the slices' Liberty with their sum tables timed in an extracted array (``cells/CELL/CELL_CORNER.lib``, doc/arrays.rst, Timing model), which a block reads with the array's LEF. Its tables hold the transition of a kit register's output at every input, and the array's supply and bias pins are pg pins.
 
 Arrays as macros
 ----------------

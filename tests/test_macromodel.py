@@ -7,9 +7,10 @@ from pathlib import Path
 import pytest
 
 from sera import arrays, libread, macromodel
-from sera.blocktiming import corners, vector_pair
+from sera.arraybench import carry_outs, switched_input
+from sera.blocktiming import TimingError, VectorPair, corners, port_value
 from sera.chain import Corner
-from sera.macromodel import Conditions, Launch, ModelError, Repairs
+from sera.macromodel import Conditions, ModelError, Repairs
 from sera.spice import pdk_root
 
 REPO = Path(__file__).resolve().parents[1]
@@ -17,6 +18,8 @@ CASES = Path(__file__).parent / "cases" / "macromodel"
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 RCA8 = arrays.array("sera_rca8")
 LEF = REPO / "cells" / "sera_rca8" / "sera_rca8.lef"
+CONTEXT = REPO / "cells" / "sera_rca_context"
+ARCS = {name: arc for name, arc in macromodel.bench_arcs(8).items() if name in ("ci_co", "a0_s7")}
 
 
 def tiny_repairs():
@@ -143,12 +146,16 @@ def test_arc_delay_refuses_a_missing_arc():
 
 def test_missing_model_fails(tmp_path):
     with pytest.raises(ModelError):
-        macromodel.model_delays("", Conditions(0.08, 0.06, 0.0015))
+        macromodel.model_delays("", Conditions(0.08, 0.06, 0.0015), ARCS)
     with pytest.raises(ModelError):
-        macromodel.model_delays((CASES / "raw.lib").read_text(), Conditions(0.08, 0.06, 0.0015))
-    assert macromodel.main(["sera_rca8", "--out", str(tmp_path), "--views", str(tmp_path)]) == 1
-    assert macromodel.main(["sera_rca8", "--out", str(tmp_path), "--liberty", str(tmp_path)]) == 1
-    assert macromodel.main(["sera_rca5", "--out", str(tmp_path)]) == 1
+        macromodel.model_delays((CASES / "raw.lib").read_text(), Conditions(0.08, 0.06, 0.0015), ARCS)
+    context = ["--context", str(CONTEXT)]
+    assert macromodel.main(["sera_rca8", "--out", str(tmp_path), "--views", str(tmp_path)] + context) == 1
+    assert macromodel.main(["sera_rca8", "--out", str(tmp_path), "--liberty", str(tmp_path)] + context) == 1
+    assert macromodel.main(["sera_rca8", "--out", str(tmp_path), "--context", str(tmp_path)]) == 1
+    assert macromodel.main(["sera_rca5", "--out", str(tmp_path)] + context) == 1
+    # without a context the slices are calibrated, which needs the extracted sera_rca4
+    assert macromodel.main(["sera_rca8", "--out", str(tmp_path), "--netlist", str(tmp_path / "none.spice")]) == 1
 
 
 # register at the inputs
@@ -180,18 +187,191 @@ def test_structural_netlist_follows_the_array():
     assert "module sera_rca8 (A, B, CI, S, CO);" in text
     assert "  input [7:0] A;" in text and "  output CO;" in text
     assert "  wire c0, c1, c2, c3, c4, c5, c6;" in text
-    assert "  sera_fa_even_1 Xbit0 (.A(A[0]), .B(B[0]), .CI(CI), .S(S[0]), .CON(c0));" in text
-    assert "  sera_fa_odd_1 Xbit7 (.A(A[7]), .B(B[7]), .CIN(c6), .S(S[7]), .CO(CO));" in text
+    assert "  sera_rca_even Xbit0 (.A(A[0]), .B(B[0]), .CI(CI), .S(S[0]), .CON(c0));" in text
+    assert "  sera_rca_odd Xbit5 (.A(A[5]), .B(B[5]), .CIN(c4), .S(S[5]), .CO(c5));" in text
+    assert "  sera_rca_last Xbit7 (.A(A[7]), .B(B[7]), .CIN(c6), .S(S[7]), .CO(CO));" in text
     assert "VDD" not in text and "VPW" not in text
+    plain = macromodel.structural(RCA8, context=False)
+    assert "  sera_fa_odd_1 Xbit7 (.A(A[7]), .B(B[7]), .CIN(c6), .S(S[7]), .CO(CO));" in plain
+
+
+def test_slice_classes():
+    assert [macromodel.slice_class(RCA8, bit) for bit in range(8)] == ["even", "odd"] * 3 + ["even", "last"]
+    rca4 = arrays.array("sera_rca4")
+    assert {cls: macromodel.slice_class(rca4, bit) for cls, bit in macromodel.CONTEXT_BITS.items()} == {
+        cls: cls for cls in macromodel.CONTEXT_BITS}
 
 
 def test_committed_models_match_a_fresh_generation(tmp_path):
     need("sta")
-    assert macromodel.main(["--out", str(tmp_path), "--work", str(tmp_path / "sta")]) == 0
+    assert macromodel.main(["--out", str(tmp_path), "--work", str(tmp_path / "work"), "--context", str(CONTEXT)]) == 0
     for cell in arrays.ARRAYS:
         for corner, _ in corners():
             name = f"{cell}/{cell}_{corner.name}.lib"
             assert (REPO / "cells" / name).read_text() == (tmp_path / name).read_text(), name
+
+
+# context liberty
+
+SLICES = REPO / "lib" / "sera_typ_1p20V_25C.lib"
+
+
+def odd_cell():
+    return macromodel.one_cell(SLICES.read_text(), arrays.ODD)
+
+
+def test_table_at_by_hand():
+    cell = odd_cell()
+    group = [g for g in macromodel.pins(cell)["S"].find("timing")
+             if g.attributes["related_pin"] == "A" and g.attributes["timing_sense"] == "positive_unate"][0]
+    table = group.find("cell_rise")[0]
+    # rows at 0.0186 and 0.0966 ns, each over loads 0.001 and 0.00574 pF: 0.247893 0.360081 / 0.282062 0.394329
+    low = 0.247893 + (0.002 - 0.001) / (0.00574 - 0.001) * (0.360081 - 0.247893)
+    high = 0.282062 + (0.002 - 0.001) / (0.00574 - 0.001) * (0.394329 - 0.282062)
+    wanted = low + (0.05 - 0.0186) / (0.0966 - 0.0186) * (high - low)
+    assert macromodel.table_at(table, 0.05, 0.002, "test") == pytest.approx(wanted)
+    # a swapped axis would read the load as a transition
+    assert macromodel.table_at(table, 0.002, 0.05, "test") != pytest.approx(wanted, rel=0.1)
+
+
+def test_table_at_refuses_a_related_axis_of_two_points():
+    group = libread.parse('library (x) { cell_rise (t) { index_1 ("0.1, 0.2"); index_2 ("0.001, 0.002"); '
+                          'index_3 ("0.01, 0.02"); values ("1, 2, 3, 4", "5, 6, 7, 8"); } }').one("cell_rise")
+    with pytest.raises(ModelError):
+        macromodel.table_at(group, 0.1, 0.001, "test")
+
+
+def test_input_edges_follow_the_sense():
+    group = lambda sense: libread.Group("timing", [], {"timing_sense": sense})
+    assert macromodel.input_edges(group("positive_unate"), "rise", "t") == ("rise",)
+    assert macromodel.input_edges(group("negative_unate"), "rise", "t") == ("fall",)
+    assert macromodel.input_edges(group("non_unate"), "fall", "t") == ("fall", "rise")
+    with pytest.raises(ModelError):
+        macromodel.input_edges(group("unate"), "rise", "t")
+
+
+def test_stage_takes_the_slower_group_at_its_own_edge():
+    cell = odd_cell()
+    slews = {"rise": 0.0797, "fall": 0.0611}
+    groups = {g.attributes["timing_sense"]: g for g in macromodel.pins(cell)["S"].find("timing")
+              if g.attributes["related_pin"] == "A"}
+    rising = {sense: macromodel.table_at(group.find("cell_rise")[0], slews["rise" if sense == "positive_unate"
+                                                                             else "fall"], 0.00155, "t")
+              for sense, group in groups.items()}
+    delay, _ = macromodel.stage(cell, "A", "S", "rise", slews, 0.00155)
+    assert delay == pytest.approx(max(rising.values()))
+    assert rising["positive_unate"] != pytest.approx(rising["negative_unate"], rel=0.05)
+    with pytest.raises(ModelError):
+        macromodel.stage(cell, "CI", "S", "rise", slews, 0.00155)
+    with pytest.raises(ModelError):
+        macromodel.stage(cell, "A", "S", "rise", {"rise": 0.0797}, 0.00155)
+
+
+@pytest.mark.parametrize("first, second", [(0.30, 0.20), (0.20, 0.30)])
+def test_stage_slowest_in_both_orders(first, second):
+    text = ('library (x) { cell (c) { pin (S) { direction : output; '
+            'timing () { related_pin : "A"; timing_sense : positive_unate; '
+            f'cell_rise (t) {{ index_1 ("0.1, 0.2"); index_2 ("0.001, 0.002"); values ("{first}, {first}", "{first}, {first}"); }} '
+            'rise_transition (t) { index_1 ("0.1, 0.2"); index_2 ("0.001, 0.002"); values ("0.05, 0.05", "0.05, 0.05"); } } '
+            'timing () { related_pin : "A"; timing_sense : negative_unate; '
+            f'cell_rise (t) {{ index_1 ("0.1, 0.2"); index_2 ("0.001, 0.002"); values ("{second}, {second}", "{second}, {second}"); }} '
+            'rise_transition (t) { index_1 ("0.1, 0.2"); index_2 ("0.001, 0.002"); values ("0.07, 0.07", "0.07, 0.07"); } } '
+            '} } }')
+    cell = libread.parse(text).one("cell", "c")
+    assert macromodel.stage(cell, "A", "S", "rise", {"rise": 0.15, "fall": 0.15}, 0.0015) == pytest.approx((0.30, 0.07))
+
+
+def test_shifted_values_by_hand():
+    text = 'cell_rise (t) { index_1 ("0.1, 0.2"); values ( \\\n "0.25, 0.5", \\\n "1e-1, 2" ); }'
+    shifted = macromodel.shifted_values(text, -0.05, "t")
+    assert 'values ( \\\n "0.2, 0.45", \\\n "0.05, 1.95" );' in shifted
+    assert 'index_1 ("0.1, 0.2")' in shifted
+    with pytest.raises(ModelError):
+        macromodel.shifted_values(text, -0.1, "t")
+    with pytest.raises(ModelError):
+        macromodel.shifted_values("cell_rise (t) { }", 0.01, "t")
+
+
+def offsets(delay=-0.03, transition=0.002):
+    return {(pin, edge): (delay, transition) for pin in ("A", "B", "CIN") for edge in ("rise", "fall")}
+
+
+def test_shifted_cell_moves_the_sum_tables_alone():
+    text = macromodel.cell_text(SLICES.read_text(), arrays.ODD)
+    shifted = macromodel.shifted_cell(text, "sera_rca_last", "S", offsets())
+    library = libread.parse(f"library (x) {{\n{shifted}\n}}\n")
+    cell, original = library.one("cell", "sera_rca_last"), odd_cell()
+    slews = {"rise": 0.0797, "fall": 0.0611}
+    for pin in ("A", "B", "CIN"):
+        for edge in ("rise", "fall"):
+            moved = macromodel.stage(cell, pin, "S", edge, slews, 0.00155)
+            before = macromodel.stage(original, pin, "S", edge, slews, 0.00155)
+            assert moved[0] == pytest.approx(before[0] - 0.03, abs=1e-6)
+            assert moved[1] == pytest.approx(before[1] + 0.002, abs=1e-6)
+    # the carry output keeps its tables
+    assert macromodel.stage(cell, "CIN", "CO", "rise", slews, 0.00155) == macromodel.stage(
+        original, "CIN", "CO", "rise", slews, 0.00155)
+
+
+def test_shifted_cell_refuses_missing_or_extra_offsets():
+    text = macromodel.cell_text(SLICES.read_text(), arrays.ODD)
+    found = offsets()
+    del found["B", "fall"]
+    with pytest.raises(ModelError):
+        macromodel.shifted_cell(text, "x", "S", found)
+    with pytest.raises(ModelError):
+        macromodel.shifted_cell(text, "x", "S", offsets() | {("CI", "rise"): (0.0, 0.0)})
+    with pytest.raises(ModelError):
+        macromodel.shifted_cell(text, "x", "Z", offsets())
+
+
+def test_calibration_offset_is_array_less_liberty():
+    item = macromodel.Calibration("last", "A", "fall", 282.2, 124.5, 323.6, 117.3)
+    assert item.offsets == pytest.approx((-0.0414, 0.0072))
+
+
+def calibrations(array_ps=300.0, liberty_ps=320.0):
+    found = []
+    for cls, bit in macromodel.CONTEXT_BITS.items():
+        carry = arrays.array("sera_rca4").slice(bit).carry_in
+        found += [macromodel.Calibration(cls, pin, edge, array_ps, 100.0, liberty_ps, 110.0)
+                  for pin in ("A", "B", carry) for edge in ("rise", "fall")]
+    return found
+
+
+def test_context_liberty_holds_one_cell_a_class():
+    text = macromodel.context_liberty(SLICES.read_text(), calibrations(), TYPICAL)
+    library = libread.parse(text)
+    assert text.startswith("/* generated by python3 -m sera.macromodel; do not edit */\n")
+    assert library.args == ["sera_rca_context_typ_1p20V_25C"]
+    assert sorted(cell.args[0] for cell in library.find("cell")) == sorted(macromodel.CONTEXT_CELLS.values())
+    assert library.find("lu_table_template")
+    with pytest.raises(ModelError):
+        macromodel.context_liberty(SLICES.read_text(), calibrations()[1:], TYPICAL)
+    with pytest.raises(ModelError):
+        # an offset past the smallest delay of a table
+        macromodel.context_liberty(SLICES.read_text(), calibrations(100.0, 2100.0), TYPICAL)
+
+
+def test_committed_context_follows_its_notes():
+    # each cell's notes give the array's and the Liberty's figures, and its S tables carry their difference
+    for corner, _ in corners():
+        text = macromodel.context_file(CONTEXT, corner.name).read_text()
+        slices = (REPO / "lib" / f"sera_{corner.name}.lib").read_text()
+        kit = macromodel.kit_liberty(corner.name).read_text()
+        conditions = macromodel.register_conditions(kit, macromodel.input_capacitance(slices))
+        for cls, name in macromodel.CONTEXT_CELLS.items():
+            cell = macromodel.one_cell(text, name)
+            base = macromodel.one_cell(slices, arrays.EVEN if cls == "even" else arrays.ODD)
+            notes = re.findall(rf"/\* {cls} (\w+) to S (\w+): delay ([\d.]+) less ([\d.]+)", text)
+            assert len(notes) == 6, (corner.name, cls)
+            for pin, edge, array_ps, liberty_ps in notes:
+                if pin in ("A", "B"):
+                    slews = {"rise": conditions.rise_ns, "fall": conditions.fall_ns}
+                    before = macromodel.stage(base, pin, "S", edge, slews, conditions.load_pf)[0]
+                    assert before * 1e3 == pytest.approx(float(liberty_ps), abs=0.06)
+                    after = macromodel.stage(cell, pin, "S", edge, slews, conditions.load_pf)[0]
+                    assert after * 1e3 == pytest.approx(float(array_ps), abs=0.1)
 
 
 # the model against OpenSTA on the slices, a second measurement of the same arcs
@@ -201,31 +381,32 @@ def typical(tmp_path_factory):
     need("sta")
     folder = tmp_path_factory.mktemp("macromodel")
     liberty = REPO / "lib" / "sera_typ_1p20V_25C.lib"
-    text, conditions = macromodel.generate(RCA8, TYPICAL, liberty, LEF.read_text(), folder / "model")
-    return text, conditions, liberty, folder
+    context = macromodel.context_file(CONTEXT, TYPICAL.name)
+    text, conditions = macromodel.generate(RCA8, TYPICAL, liberty, context, LEF.read_text(), folder / "model")
+    return text, conditions, context, folder
 
 
 def slices_against_model(typical, load_pf, arcs):
-    text, conditions, liberty, folder = typical
+    text, conditions, context, folder = typical
     at = Conditions(conditions.rise_ns, conditions.fall_ns, load_pf)
-    model = macromodel.model_delays(text, at)
-    sta = macromodel.slice_delays(RCA8, liberty, at, arcs, folder / f"slices_{load_pf:g}")
+    model = macromodel.model_delays(text, at, arcs)
+    sta = macromodel.slice_delays(RCA8, context, at, arcs, folder / f"slices_{load_pf:g}")
     return model, sta
 
 
 def test_model_equals_the_slices_at_no_load(typical):
     # opensta builds each table from the arrival with no load, so at zero load the two must agree
-    model, sta = slices_against_model(typical, 0.0, macromodel.ARCS)
+    model, sta = slices_against_model(typical, 0.0, ARCS)
     for key, (_, delay) in sta.items():
         assert model[key] == pytest.approx(delay, rel=0.005), key
     # a swapped rise and fall would show
-    for arc in macromodel.ARCS:
+    for arc in ARCS:
         assert abs(model[arc, "rise"] / sta[arc, "fall"][1] - 1) > 0.01 or arc == "ci_co"
     assert abs(model["a0_s7", "rise"] / model["a0_s7", "fall"] - 1) > 0.03
 
 
 def test_carry_arc_equals_the_slices_at_the_bench_load(typical):
-    model, sta = slices_against_model(typical, typical[1].load_pf, {"ci_co": macromodel.ARCS["ci_co"]})
+    model, sta = slices_against_model(typical, typical[1].load_pf, {"ci_co": ARCS["ci_co"]})
     for edge in macromodel.EDGES:
         assert sta["ci_co", edge][0] == edge
         assert model["ci_co", edge] == pytest.approx(sta["ci_co", edge][1], rel=0.005), edge
@@ -233,12 +414,10 @@ def test_carry_arc_equals_the_slices_at_the_bench_load(typical):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="write_timing_model takes the load slope of S[7]'s table from the first arc into S of "
-                          "the odd slice's Liberty (A to S, at A's input edge), not from CIN to S on the path, so "
-                          "at 1.55 fF the model reads 947.6 ps rising against 937.0 ps from OpenSTA on the slices "
-                          "(1.011) and 885.6 against 881.0 falling (1.005) (signoff/pending, "
-                          "miss:macro_model_s7_load_slope)")
+                          "the last slice's Liberty (A to S, at A's input edge), not from CIN to S on the path "
+                          "(signoff/pending, miss:macro_model_s7_load_slope)")
 def test_sum_arc_equals_the_slices_at_the_bench_load(typical):
-    model, sta = slices_against_model(typical, typical[1].load_pf, {"a0_s7": macromodel.ARCS["a0_s7"]})
+    model, sta = slices_against_model(typical, typical[1].load_pf, {"a0_s7": ARCS["a0_s7"]})
     for edge in macromodel.EDGES:
         assert model["a0_s7", edge] == pytest.approx(sta["a0_s7", edge][1], rel=0.005), edge
 
@@ -262,94 +441,187 @@ def test_model_reads_in_openroad_with_the_lef(typical, tmp_path):
     assert re.search(r"^co\s", done.stdout, re.M), done.stdout
 
 
-# bench
+# launches
 
-def test_launches_are_sensitised():
-    for launch in macromodel.launches():
-        start, end = macromodel.ARCS[launch.arc]
-        vector_pair(start.lower(), launch.start_edge, end.lower(), launch.end_edge, 8)
-    assert len(macromodel.launches()) == 6
+def moved(launch, bits):
+    return [port_value(pair, launch.end.lower(), bits) for pair in (launch.pair.before, launch.pair.after)]
 
 
-def test_ramp_has_the_asked_transition():
-    wave = macromodel.ramp(0, 1, 0.06, 1.2, 5e-10)
-    times = [float(word) for word in re.findall(r"[\d.e+-]+", wave)][::2]
+@pytest.mark.parametrize("bits", [4, 8, 16])
+def test_every_bench_launch_switches_its_start_alone_and_moves_its_end(bits):
+    for name, (start, end) in macromodel.bench_arcs(bits).items():
+        found = macromodel.arc_launches(name, start, end, bits)
+        assert len(found) == (2 if end == "CO" else 8), name
+        assert len({launch.pair for launch in found}) == len(found)
+        for launch in found:
+            net, edge = switched_input(bits, launch.pair.before, launch.pair.after)
+            assert (net, edge) == (macromodel.net(start), launch.start_edge)
+            assert moved(launch, bits) == ([0, 1] if launch.end_edge == "rise" else [1, 0])
+        for edge in macromodel.EDGES:
+            assert sum(launch.end_edge == edge for launch in found) == len(found) // 2
+
+
+def test_own_bit_launches_take_every_side_state():
+    found = macromodel.arc_launches("a6_s6", "A[6]", "S[6]", 8)
+    states = set()
+    for launch in found:
+        a, b, ci = launch.pair.after
+        carry = carry_outs(8, a, b, ci)[5]
+        states.add((launch.start_edge, b >> 6 & 1, carry))
+        assert a >> 7 & 1 == 1 and b >> 7 & 1 == 0
+    assert len(states) == 8
+
+
+def test_long_launches_propagate_between():
+    for launch in macromodel.arc_launches("ci_s7", "CI", "S[7]", 8):
+        a, b, _ = launch.pair.after
+        assert all(a >> bit & 1 == 1 and b >> bit & 1 == 0 for bit in range(7))
+        assert launch.start_net == "ci"
+    assert {launch.pair.after[0] >> 7 & 1 for launch in macromodel.arc_launches("a0_s7", "A[0]", "S[7]", 8)} == {0, 1}
+
+
+def test_an_impossible_arc_is_refused():
+    with pytest.raises(ModelError):
+        macromodel.arc_launches("x", "A[3]", "S[1]", 4)
+    with pytest.raises(TimingError):
+        macromodel.arc_launches("x", "A[4]", "S[4]", 4)
+
+
+def test_context_launches_time_the_carry_net():
+    found = macromodel.context_launches()
+    assert len(found) == 3 * 3 * 8
+    carry = [launch for launch in found if launch.arc == "odd_CIN"]
+    assert {launch.start_net for launch in carry} == {"xarray.c0"}
+    assert {launch.start for launch in carry} == {"CI"}
+    assert {launch.start_net for launch in found if launch.arc == "last_CIN"} == {"xarray.c2"}
+
+
+def test_pwl_has_the_asked_transition():
+    points = [float(word) for word in macromodel.pwl(0, 1, 0.06, 1.2, 5e-10, 4e-9).split()]
     # 20% to 80% of the ramp is 0.6 of it
-    assert times[-1] - times[-2] == pytest.approx(0.1e-9)
-    assert macromodel.ramp(1, 1, 0.06, 1.2, 5e-10) == "dc 1.2"
+    assert points[4] - points[2] == pytest.approx(0.1e-9)
+    assert points[-1] == 1.2
+    assert macromodel.pwl(1, 1, 0.06, 1.2, 5e-10, 4e-9) == "0 1.2 4e-09 1.2"
 
 
-def waves(start_edge, start_s, end_edge, end_s, slew_s=60e-12, vdd=1.2):
+def test_arc_deck_runs_each_launch_from_its_own_state(tmp_path):
+    found = macromodel.arc_launches("a7_s7", "A[7]", "S[7]", 8)
+    netlist = ".subckt sera_rca8 " + " ".join(port.name for port in RCA8.ports) + "\n.ends\n"
+    deck, window = macromodel.arc_deck(RCA8, found, netlist, Conditions(0.08, 0.06, 0.00155), TYPICAL, tmp_path)
+    text = deck.read_text()
+    assert text.count("tran 10p ") == 8 and text.count("stop when v(done) > 0.5") == 8
+    assert text.count("alter @va7[pwl]") == 8 and "wrdata a7_s7_7.txt v(a7) v(s7)" in text
+    assert "cls7 s7 0 1.55f" in text and "clco co 0 1.55f" in text
+    with pytest.raises(ModelError):
+        macromodel.arc_deck(RCA8, found + macromodel.arc_launches("ci_co", "CI", "CO", 8), netlist,
+                            Conditions(0.08, 0.06, 0.00155), TYPICAL, tmp_path)
+
+
+# measurement
+
+def waves(start_edge, start_s, end_edge, end_s, slew_s=60e-12, vdd=1.2, start="a0", end="s7"):
     full = slew_s / 0.6
-    times = [0.0, 0.1e-9, start_s, start_s + full, end_s, end_s + full, 5e-9]
-    start = [0.0, 0.0, 0.0, vdd, vdd, vdd, vdd] if start_edge == "rise" else [vdd, vdd, vdd, 0.0, 0.0, 0.0, 0.0]
-    end = [0.0, 0.0, 0.0, 0.0, 0.0, vdd, vdd] if end_edge == "rise" else [vdd, vdd, vdd, vdd, vdd, 0.0, 0.0]
-    return {"time": times, "v(a0)": start, "v(s7)": end}
+    times = [0.0, 0.1e-9, start_s, start_s + full, end_s, end_s + 2 * full, 5e-9]
+    start_wave = [0.0, 0.0, 0.0, vdd, vdd, vdd, vdd] if start_edge == "rise" else [vdd, vdd, vdd, 0.0, 0.0, 0.0, 0.0]
+    end_wave = [0.0, 0.0, 0.0, 0.0, 0.0, vdd, vdd] if end_edge == "rise" else [vdd, vdd, vdd, vdd, vdd, 0.0, 0.0]
+    return {"time": times, f"v({start})": start_wave, f"v({end})": end_wave}
+
+
+def launch(start_edge="rise", end_edge="fall", arc="a0_s7", start="A[0]", end="S[7]", measured=None):
+    return macromodel.Launch(arc, 0, start, end, VectorPair((0, 0, 0), (1, 0, 0)), start_edge, end_edge, measured)
 
 
 def test_simulated_delay_by_hand():
     found = waves("rise", 0.5e-9, "fall", 1.4e-9)
     conditions = Conditions(0.06, 0.04, 0.0015)
-    # half way up the 100 ps ramp at 0.55 ns, half way down the other at 1.45 ns
-    delay = macromodel.simulated_delay(Launch("a0_s7", "rise", "fall"), found, conditions, 1.2, (0.4e-9, 4e-9))
-    assert delay == pytest.approx(900.0)
+    # half way up the 100 ps ramp at 0.55 ns, half way down the 200 ps one at 1.5 ns; 20% to 80% of it is 120 ps
+    timed = macromodel.simulated(launch(), found, conditions, 1.2, (0.4e-9, 4e-9))
+    assert timed.delay_ps == pytest.approx(950.0)
+    assert timed.end_slew_ps == pytest.approx(120.0)
+    assert timed.slew_ps == pytest.approx(60.0)
+
+
+def test_simulated_delay_from_a_carry_net_by_hand():
+    found = waves("rise", 0.5e-9, "fall", 1.4e-9, start="ci", end="s3")
+    # c2 falls from 0.6 to 1.4 ns, half way at 1.0 ns
+    found["v(xarray.c2)"] = [1.2, 1.2, 1.2, 1.2, 0.0, 0.0, 0.0]
+    conditions = Conditions(0.06, 0.04, 0.0015)
+    timed = macromodel.simulated(launch("rise", "fall", "last_CIN", "CI", "S[3]", "c2"), found, conditions, 1.2,
+                                 (0.4e-9, 4e-9))
+    assert timed.start_edge == "fall" and timed.delay_ps == pytest.approx(500.0)
+    assert timed.slew_ps == pytest.approx(480.0)
 
 
 def test_simulated_delay_refuses_a_wrong_edge_or_slew():
     found = waves("rise", 0.5e-9, "fall", 1.4e-9)
     with pytest.raises(ModelError):
-        macromodel.simulated_delay(Launch("a0_s7", "rise", "rise"), found, Conditions(0.06, 0.04, 0.0015), 1.2,
-                                   (0.4e-9, 4e-9))
+        macromodel.simulated(launch("rise", "rise"), found, Conditions(0.06, 0.04, 0.0015), 1.2, (0.4e-9, 4e-9))
     with pytest.raises(ModelError):
-        macromodel.simulated_delay(Launch("a0_s7", "rise", "fall"), found, Conditions(0.09, 0.06, 0.0015), 1.2,
-                                   (0.4e-9, 4e-9))
+        macromodel.simulated(launch(), found, Conditions(0.09, 0.06, 0.0015), 1.2, (0.4e-9, 4e-9))
     with pytest.raises(ModelError):
-        macromodel.simulated_delay(Launch("a0_s7", "rise", "fall"), {"time": found["time"]},
-                                   Conditions(0.06, 0.04, 0.0015), 1.2, (0.4e-9, 4e-9))
+        macromodel.simulated(launch(), {"time": found["time"]}, Conditions(0.06, 0.04, 0.0015), 1.2, (0.4e-9, 4e-9))
+
+
+def timed(delay):
+    return macromodel.Timed("rise", delay, 60.0, 100.0)
 
 
 def delays(rise_from_rise, rise_from_fall):
-    return {Launch("a0_s7", "rise", "rise"): rise_from_rise, Launch("a0_s7", "fall", "rise"): rise_from_fall,
-            Launch("a0_s7", "rise", "fall"): 800.0, Launch("a0_s7", "fall", "fall"): 780.0,
-            Launch("ci_co", "rise", "rise"): 680.0, Launch("ci_co", "fall", "fall"): 700.0}
+    return {launch("rise", "rise"): timed(rise_from_rise),
+            macromodel.Launch("a0_s7", 1, "A[0]", "S[7]", VectorPair((1, 0, 0), (0, 0, 0)), "fall", "rise"):
+                timed(rise_from_fall),
+            launch("rise", "fall"): timed(800.0),
+            launch("rise", "rise", "ci_co", "CI", "CO"): timed(680.0),
+            launch("fall", "fall", "ci_co", "CI", "CO"): timed(700.0)}
 
 
 @pytest.mark.parametrize("rise_from_rise, rise_from_fall, slower", [(860.0, 920.0, "fall"), (920.0, 860.0, "rise")])
 def test_slowest_launch_in_both_orders(rise_from_rise, rise_from_fall, slower):
-    assert macromodel.slowest(delays(rise_from_rise, rise_from_fall), "a0_s7", "rise") == (slower, 920.0)
+    found, path = macromodel.slowest_path(delays(rise_from_rise, rise_from_fall), "a0_s7", "rise")
+    assert (found.start_edge, path.delay_ps) == (slower, 920.0)
 
 
 def test_slowest_refuses_a_missing_edge():
     with pytest.raises(ModelError):
-        macromodel.slowest({Launch("ci_co", "rise", "rise"): 680.0}, "ci_co", "fall")
+        macromodel.slowest_path({launch("rise", "rise", "ci_co", "CI", "CO"): timed(680.0)}, "ci_co", "fall")
 
 
 def test_ratios_are_model_over_simulation():
     model = {("ci_co", "rise"): 690.0, ("ci_co", "fall"): 700.0, ("a0_s7", "rise"): 966.0,
              ("a0_s7", "fall"): 760.0}
-    figures = macromodel.ratio_figures(model, delays(860.0, 920.0))
-    assert figures["a0_s7_rise_ratio"] == pytest.approx(966.0 / 920.0)
-    assert figures["a0_s7_fall_ratio"] == pytest.approx(760.0 / 800.0)
-    assert figures["ci_co_rise_sim_ps"] == 680.0
+    figures = macromodel.ratio_figures(model, delays(860.0, 920.0), ARCS, "rca8_")
+    assert figures["rca8_a0_s7_rise_ratio"] == pytest.approx(966.0 / 920.0)
+    assert figures["rca8_a0_s7_fall_ratio"] == pytest.approx(760.0 / 800.0)
+    assert figures["rca8_ci_co_rise_sim_ps"] == 680.0
     with pytest.raises(ModelError):
-        macromodel.ratio_figures(model | {("ci_co", "rise"): 0.0}, delays(860.0, 920.0))
+        macromodel.ratio_figures(model | {("ci_co", "rise"): 0.0}, delays(860.0, 920.0), ARCS)
 
 
 @pytest.mark.parametrize("value, out", [(0.9501, False), (0.9499, True), (1.0499, False), (1.0501, True)])
 def test_ratio_limits(value, out):
-    assert bool(macromodel.outside({"ci_co_rise_ratio": value, "ci_co_rise_sim_ps": 2.0})) == out
+    assert bool(macromodel.outside({"rca8_ci_co_rise_ratio": value, "rca8_ci_co_rise_sim_ps": 2.0})) == out
 
 
 def test_spec_rows_hold_every_ratio_at_every_corner():
     config = tomllib.loads((REPO / "signoff" / "sera.toml").read_text())
     rows = {row["figure"]: row for row in config["spec"] if row["figure"].startswith("macro_model.")}
-    assert sorted(rows) == sorted(f"macro_model.{arc}_{edge}_ratio" for arc in macromodel.ARCS
-                                  for edge in macromodel.EDGES)
-    for row in rows.values():
+    wanted = {f"macro_model.{cell.replace('sera_', '')}_{arc}_{edge}_ratio": cell for cell in arrays.ARRAYS
+              for arc in macromodel.bench_arcs(arrays.array(cell).bits) for edge in macromodel.EDGES}
+    assert sorted(rows) == sorted(wanted)
+    for figure, row in rows.items():
         assert (row["min"], row["max"]) == macromodel.RATIO_LIMITS
-        assert "corners" not in row and row["cell"] == "sera_rca8"
+        assert "corners" not in row and row["cell"] == wanted[figure]
+    bench = [entry for entry in config["bench"] if entry["name"] == "macro_model"][0]
+    assert bench["cell"] == list(arrays.ARRAYS)
 
 
 def test_missing_netlist_fails(tmp_path, capsys):
     assert macromodel.bench_main(["--netlist", str(tmp_path / "none.spice"), "--folder", str(tmp_path)]) == 1
     assert "no netlist" in capsys.readouterr().err
+
+
+def test_missing_array_in_the_netlist_fails(tmp_path, capsys):
+    netlist = tmp_path / "rca8.spice"
+    netlist.write_text(".subckt sera_rca8 " + " ".join(port.name for port in RCA8.ports) + "\n.ends\n")
+    assert macromodel.bench_main(["--netlist", str(netlist), "--folder", str(tmp_path), "--cells", "sera_rca4"]) == 1
+    assert "sera_rca4" in capsys.readouterr().err
