@@ -782,7 +782,7 @@ The platform's grid reaches the kit rows only, because rows are removed under th
 
 ``pdn.tcl`` creates the nets VNW (power) and VPW (ground) with their block pins, and joins the array's ``VNW`` and every ``VPW[k]`` to them. VNW and VPW never meet VDD or VSS in metal. The script stops when a strap finds no kit rail of its net, or when the VPW line misses a bit's strap.
 
-VPW and VNW are supplied by the team that uses the block. The array's Liberty, and therefore every timing figure of the block, holds at zero body bias, VPW = 0 V and VNW = VDD, and the block is signed off there. The trim in doc/studies.rst moves VPW from 0 to +0.3 V, and at typ_1p20V_25C its trimmed samples ended between 0.031 and 0.290 V. With every bit on the one VPW pin of this block the trim can only move all eight bits together. A team that trims each bit must bring each ``VPW[k]`` to a pin of its own.
+VPW and VNW are supplied by the team that uses the block, and VNW must come up no later than VDD and go down no earlier (doc/usage.rst, Supplies and bias). The array's Liberty, and therefore every timing figure of the block, holds at zero body bias, VPW = 0 V and VNW = VDD, and the block is signed off there. The trim in doc/studies.rst moves VPW from 0 to +0.3 V, and at typ_1p20V_25C its trimmed samples ended between 0.031 and 0.290 V. With every bit on the one VPW pin of this block the trim can only move all eight bits together. A team that trims each bit must bring each ``VPW[k]`` to a pin of its own.
 
 Verdict
 ~~~~~~~

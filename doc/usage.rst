@@ -103,6 +103,8 @@ Supplies and bias
      - Metal4 strap, 0.30 um wide, at x = 1.44 um from y = 0.80 to 6.76 um in every slice
      - tie every slice's strap to its VPW supply; slices that share one bias may share one net
 
+VNW must reach its level no later than VDD and leave it no earlier, because while VDD is up and VNW is low every PMOS source junction to the n-well is forward-biased.
+
 ``blocks/routed/bias.tcl`` is a Tcl recipe for both grids, drawn as special wires after ``pdngen``:
 
 .. list-table::
