@@ -171,7 +171,7 @@ What OpenSTA 3.1.0 writes is changed as follows, and the generator then checks t
 
 OpenROAD reads the model and the LEF without a warning. It shows the ``VPW[k]`` pg pins with escaped brackets, which is harmless because supplies are connected by the LEF.
 
-Two limits of the model are known. OpenSTA builds the load axis of each output's tables from the first arc into that output in the driving cell's Liberty, not from the arc on the path. For S[7] that is A to S of ``sera_rca_last`` at A's input transition, so the model's S[7] delay rises faster with load than the path's: at the testbench's load A[0] to S[7] reads 1.1% above OpenSTA on the same context slices rising and 0.5% falling, and the odd bits' own A to S arcs 0.8 to 1.1% above. CI to CO agrees within 0.01%. Further, the classes are timed with the register's D on CO, and a table of S[7]'s own load cannot follow the load on CO. S[7] falls 9.8% later in ngspice with CO at 20.0 fF than with CO at 1.55 fF, so the model is optimistic for an array whose CO drives more than a register.
+Two limits of the model are known. OpenSTA builds the load axis of each output's tables from the first arc into that output in the driving cell's Liberty, not from the arc on the path. For S[7] that is A to S of ``sera_rca_last`` at A's input transition, so the model's S[7] delay rises faster with load than the path's: at the testbench's load A[0] to S[7] reads 1.1% above OpenSTA on the same context slices rising and 0.5% falling, and the odd bits' own A to S arcs 0.8 to 1.1% above. CI to CO agrees within 0.01%. Further, the last slice is timed with the register's D on CO, and a table of S[N-1]'s own load cannot follow the load on CO, so the model times S[N-1] fast for an array whose CO drives more than a register. The launches of the testbench's A[7] to S[7] in the extracted ``sera_rca8`` at typ, run once more with 4 fF added to CO, took 370.6 ps rising and 300.1 ps falling against 358.4 and 282.3 ps, 3.0 and 4.5 ps for each fF.
 
 The testbench ``macro_model`` (``python3 -m sera.macromodel bench``) writes each model afresh at each corner from ``lib/``, the committed context Liberty and the LEF, looks its arcs up at the load above, and runs ngspice on the extracted arrays with the same input transitions as straight ramps between 20% and 80% and the same load on every output. For an array of N bits it times CI to CO, A[0] and CI to S[N-1], and A to S of bits 1, N-2 and N-1, both output edges of each, the slowest launch of each edge being the one compared:
 
@@ -190,7 +190,7 @@ The testbench ``macro_model`` (``python3 -m sera.macromodel bench``) writes each
    * - A[k] to S[k]
      - both A[k] edges with B[k] at 0 and 1 and the carry into bit k at 0 and 1 (CI and the bits below with A = B), the bits above propagating
 
-That is 42 launches an array. The launches of an arc share one deck, each from its own DC state and stopped once the output has passed 95% of its swing, with a 10 ps step. Against 5 ps, the 10 ps step moved A[0] to S[7] falling by 0.05%. The A to S arcs of bits 1, 2 and 3 of ``sera_rca4`` are the launches from which their classes were timed, so those six rows are not independent of the model. The other arcs are timed on other bits or through the carry chain. ``python3 -m sera.macromodel bench --corner CORNER``, run at each corner on the arrays that ``signoff extract`` gave from this tree, printed these figures, model over ngspice, against limits of 0.95 and 1.05:
+That is 42 launches an array. The launches of an arc share one deck, each from its own DC state and stopped once the output has passed 95% of its swing, with a 10 ps step. Against 5 ps, the 10 ps step moved A[0] to S[7] falling by 0.05%. The A to S arcs of bits 1, 2 and 3 of ``sera_rca4`` are the launches from which their classes were timed, so those six rows are not independent of the model. The other arcs are timed on other bits or through the carry chain. ``python3 -m sera.macromodel bench --corner CORNER``, run at each corner on the arrays that ``signoff extract`` gave from this tree, printed these figures, model over ngspice, against limits of 0.95 and 1.05, and the signoff run of the clean-clone CI at 0587d8e gave the same 108 ratios:
 
 .. list-table::
    :header-rows: 1

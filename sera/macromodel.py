@@ -662,6 +662,15 @@ def context_launches(arr=None):
     return found
 
 
+def carry_slews(timed):
+    """Transition in ns of the carry net by its edge, each from the slowest launch with that edge."""
+    slowest = {}
+    for path in timed:
+        if path.start_edge not in slowest or path.delay_ps > slowest[path.start_edge].delay_ps:
+            slowest[path.start_edge] = path
+    return {edge: path.slew_ps * 1e-3 for edge, path in slowest.items()}
+
+
 def calibrate(corner, slices_text, netlist, conditions, folder, workers=WORKERS, header=None):
     """Stages into S of each class in the extracted calibration array against the slices' Liberty at the
     model's input edges and load: [Calibration]."""
@@ -675,11 +684,7 @@ def calibrate(corner, slices_text, netlist, conditions, folder, workers=WORKERS,
         for pin in ("A", "B", record.carry_in):
             ours = {launch: delays[launch] for launch in delays if launch.arc == f"{cls}_{pin}"}
             if pin == record.carry_in:
-                slews = {}
-                for launch, path in ours.items():
-                    if path.start_edge not in slews or path.delay_ps > slews[path.start_edge][0]:
-                        slews[path.start_edge] = (path.delay_ps, path.slew_ps * 1e-3)
-                slews = {edge: slew for edge, (_, slew) in slews.items()}
+                slews = carry_slews(ours.values())
             else:
                 slews = {"rise": conditions.rise_ns, "fall": conditions.fall_ns}
             for edge in EDGES:
@@ -857,7 +862,9 @@ def arc_deck(arr, launches, netlist, conditions, corner, folder, stop_ns=STOP_NS
               f"bdone done 0 v=u(time-{edge:.6g})*(v(rising)*u(v({end})-{STOP_SHARE * vdd:g})"
               f"+(1-v(rising))*u({(1 - STOP_SHARE) * vdd:g}-v({end})))"]
     probes = " ".join(dict.fromkeys([f"v({net(launches[0].start)})", f"v({start_net})", f"v({end})"]))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    # every DC point of an array needs gmin stepping, so the direct iterations are left out; on the A[15] to S[15]
+    # launches of sera_rca16 the delays came out the same to 0.1 fs with 0.79 of the Newton iterations
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option noopiter"]
     for launch in launches:
         levels = zip(inputs, arraybench.input_levels(arr.bits, launch.pair.before),
                      arraybench.input_levels(arr.bits, launch.pair.after))

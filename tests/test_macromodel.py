@@ -325,6 +325,16 @@ def test_shifted_cell_refuses_missing_or_extra_offsets():
         macromodel.shifted_cell(text, "x", "Z", offsets())
 
 
+@pytest.mark.parametrize("first, second", [(300.0, 310.0), (310.0, 300.0)])
+def test_carry_slews_come_from_the_slowest_launch_of_each_edge(first, second):
+    timed = [macromodel.Timed("rise", first, 50.0, 80.0), macromodel.Timed("rise", second, 70.0, 80.0),
+             macromodel.Timed("fall", 200.0, 40.0, 60.0)]
+    slews = macromodel.carry_slews(timed)
+    assert slews["rise"] == pytest.approx(0.05 if first > second else 0.07)
+    assert slews["fall"] == pytest.approx(0.04)
+    assert macromodel.carry_slews([]) == {}
+
+
 def test_calibration_offset_is_array_less_liberty():
     item = macromodel.Calibration("last", "A", "fall", 282.2, 124.5, 323.6, 117.3)
     assert item.offsets == pytest.approx((-0.0414, 0.0072))
@@ -510,6 +520,7 @@ def test_arc_deck_runs_each_launch_from_its_own_state(tmp_path):
     deck, window = macromodel.arc_deck(RCA8, found, netlist, Conditions(0.08, 0.06, 0.00155), TYPICAL, tmp_path)
     text = deck.read_text()
     assert text.count("tran 10p ") == 8 and text.count("stop when v(done) > 0.5") == 8
+    assert text.count("option noopiter") == 1
     assert text.count("alter @va7[pwl]") == 8 and "wrdata a7_s7_7.txt v(a7) v(s7)" in text
     assert "cls7 s7 0 1.55f" in text and "clco co 0 1.55f" in text
     with pytest.raises(ModelError):
