@@ -123,12 +123,8 @@ def cell_text(text, name, where="Liberty"):
     found = re.search(r'^\s*cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text, re.M)
     if not found:
         raise ModelError(f"{where} has no cell {name}")
-    depth = 0
-    for position in range(found.end() - 1, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[position], 0)
-        if depth == 0:
-            return text[found.start():position + 1]
-    raise ModelError(f"{where}: cell {name} has no closing brace")
+    start, end = block(text, found)
+    return text[start:end]
 
 
 def one_cell(text, name, where="Liberty"):

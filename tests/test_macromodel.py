@@ -234,6 +234,15 @@ def test_table_at_by_hand():
     assert macromodel.table_at(table, 0.002, 0.05, "test") != pytest.approx(wanted, rel=0.1)
 
 
+def test_cell_text_refuses_a_missing_or_unclosed_cell():
+    text = SLICES.read_text()
+    assert macromodel.cell_text(text, arrays.ODD).strip().startswith("cell (sera_fa_odd_1) {")
+    with pytest.raises(ModelError):
+        macromodel.cell_text(text, "sera_fa_none_1")
+    with pytest.raises(ModelError):
+        macromodel.cell_text(text[:text.index("cell (sera_fa_odd_1)") + 400], arrays.ODD)
+
+
 def test_table_at_refuses_a_related_axis_of_two_points():
     group = libread.parse('library (x) { cell_rise (t) { index_1 ("0.1, 0.2"); index_2 ("0.001, 0.002"); '
                           'index_3 ("0.01, 0.02"); values ("1, 2, 3, 4", "5, 6, 7, 8"); } }').one("cell_rise")
