@@ -39,6 +39,8 @@ CONTEXT_CELLS = {"even": "sera_rca_even", "odd": "sera_rca_odd", "last": "sera_r
 CONTEXT_NAME = "sera_rca_context"
 
 RATIO_LIMITS = (0.95, 1.05)
+# the odd slices' sum arcs are also timed with the end at this point of the model's own load index, above the D load
+LOAD_POINT = 3
 START_NS = 0.1
 # a run ends once the timed output has passed 95% of its swing; this bounds one that never does
 STOP_NS = 8.0
@@ -493,10 +495,32 @@ def arc_delay(library, cell, start, end, edge, load_pf):
     return max(delays)
 
 
-def model_delays(text, conditions, arcs, cell=CELL):
+def model_delays(text, conditions, arcs, cell=CELL, loads=None):
+    """{(arc, edge): ps} of the model, each arc at its load in loads (pF), else at the conditions' load."""
     library = read_liberty(text, "model")
-    return {(name, edge): arc_delay(library, cell, start, end, edge, conditions.load_pf)
+    loads = loads or {}
+    return {(name, edge): arc_delay(library, cell, start, end, edge, loads.get(name, conditions.load_pf))
             for name, (start, end) in arcs.items() for edge in EDGES}
+
+
+def index_load(library, cell, end, point):
+    """pF of the 1-based point of the load index of end's tables in the model, which all its tables share."""
+    pin = pins(library.one("cell", cell)).get(end)
+    if pin is None:
+        raise ModelError(f"the model has no pin {end}")
+    found = set()
+    for group in pin.find("timing"):
+        for table in group.groups:
+            try:
+                found.add(tuple(libread.table(table)[0][0]))
+            except (LibertyError, ValueError, KeyError, IndexError) as error:
+                raise ModelError(f"the model's {end} tables: {error}") from None
+    if len(found) != 1:
+        raise ModelError(f"the model's {end} tables have {len(found)} load indices, where one was expected")
+    index, = found
+    if not 1 <= point <= len(index):
+        raise ModelError(f"the load index of {end} has no point {point}")
+    return index[point - 1]
 
 
 # slices in their array
@@ -756,6 +780,7 @@ class Launch:
     start_edge: str
     end_edge: str
     measured: str = None  # net timed from, where it is not the start port
+    end_load_pf: float = None  # load of the end, where it is not the register's D
 
     @property
     def name(self):
@@ -766,7 +791,7 @@ class Launch:
         return f"xarray.{self.measured}" if self.measured else net(self.start)
 
 
-def arc_launches(arc, start, end, bits, measured=None):
+def arc_launches(arc, start, end, bits, measured=None, end_load_pf=None):
     """Every launch of an arc that the bench times. An operand into the sum of its own bit takes every state of
     the other operand and of the carry in, set by CI and the bits below with A = B. Otherwise the bits between
     propagate (A = 1, B = 0), the start bit has its operands equal after the edge, and an end sum bit takes
@@ -809,7 +834,7 @@ def arc_launches(arc, start, end, bits, measured=None):
             if moved[0] == moved[1]:
                 raise ModelError(f"{arc}: {describe(pair, bits)} leaves {end} put")
             found.append(Launch(arc, len(found), start, end, pair, "rise" if new else "fall",
-                                "rise" if moved[1] else "fall", measured))
+                                "rise" if moved[1] else "fall", measured, end_load_pf))
     return found
 
 
@@ -821,6 +846,19 @@ def bench_arcs(bits):
     for bit in (1, last - 1, last):
         arcs[f"a{bit}_s{bit}"] = (f"A[{bit}]", f"S[{bit}]")
     return arcs
+
+
+def load_arcs(bits, points=None):
+    """{name: (start, end, point)}: with no points, the odd slices' sum arcs at LOAD_POINT of the end's load index;
+    else every bench arc at each point."""
+    if points is None:
+        last = bits - 1
+        chosen = {name: arc for name, arc in bench_arcs(bits).items() if name in ("a1_s1", f"a{last}_s{last}",
+                                                                                  f"a0_s{last}")}
+        points = (LOAD_POINT,)
+    else:
+        chosen = bench_arcs(bits)
+    return {f"{name}_load{point}": (start, end, point) for point in points for name, (start, end) in chosen.items()}
 
 
 def net(port):
@@ -840,10 +878,10 @@ def pwl(before, after, slew_ns, vdd, start_s, stop_s):
 def arc_deck(arr, launches, netlist, conditions, corner, folder, stop_ns=STOP_NS):
     """One deck for the launches of an arc, each from its own DC state and stopped once the end has passed 95% of
     its swing."""
-    arcs = {(launch.arc, launch.start_net, launch.end) for launch in launches}
+    arcs = {(launch.arc, launch.start_net, launch.end, launch.end_load_pf) for launch in launches}
     if len(arcs) != 1:
         raise ModelError(f"one deck holds launches of {len(arcs)} arcs")
-    (arc, start_net, end_port), = arcs
+    (arc, start_net, end_port, end_load), = arcs
     edge = START_NS * 1e-9
     stop = edge + stop_ns * 1e-9
     vdd = corner.vdd
@@ -853,7 +891,12 @@ def arc_deck(arr, launches, netlist, conditions, corner, folder, stop_ns=STOP_NS
              ".include chain_header.spice", ".include chain_cells.spice",
              f"varray vdd 0 {vdd:g}", f"vwell vnw 0 {vdd:g}", arraybench.array_instance(netlist, arr.bits)]
     lines += [f"v{name} {name} 0 pwl(0 0 1 0)" for name in inputs]
-    lines += [f"cl{name} {name} 0 {conditions.load_pf * 1e3:.6g}f" for name in arraybench.output_nets(arr.bits)]
+    loads = {name: conditions.load_pf for name in arraybench.output_nets(arr.bits)}
+    if end_load is not None:
+        if end not in loads:
+            raise ModelError(f"{arr.name} has no output {end_port}")
+        loads[end] = end_load
+    lines += [f"cl{name} {name} 0 {load * 1e3:.6g}f" for name, load in loads.items()]
     lines += ["vrising rising 0 0",
               f"bdone done 0 v=u(time-{edge:.6g})*(v(rising)*u(v({end})-{STOP_SHARE * vdd:g})"
               f"+(1-v(rising))*u({(1 - STOP_SHARE) * vdd:g}-v({end})))"]
@@ -967,7 +1010,7 @@ def short(cell):
     return cell.replace("sera_", "")
 
 
-def bench(corner, liberty, context, lefs, netlist, folder, header=None, workers=WORKERS, cells=None):
+def bench(corner, liberty, context, lefs, netlist, folder, header=None, workers=WORKERS, cells=None, points=None):
     """Figures of one corner for each array, and lines that name the vectors."""
     folder = Path(folder)
     figures, lines = {}, []
@@ -975,12 +1018,18 @@ def bench(corner, liberty, context, lefs, netlist, folder, header=None, workers=
         arr = arrays.array(cell)
         text, conditions = generate(arr, corner, liberty, context, lefs[cell], folder / cell / "model")
         (folder / cell / "model" / MODEL.format(cell=cell, corner=corner.name)).write_text(text)
-        arcs = bench_arcs(arr.bits)
-        model = model_delays(text, conditions, arcs, cell)
-        jobs = [launch for name, (start, end) in arcs.items() for launch in arc_launches(name, start, end, arr.bits)]
+        arcs, loads = bench_arcs(arr.bits), {}
+        library = read_liberty(text, "model")
+        for name, (start, end, point) in load_arcs(arr.bits, points).items():
+            arcs[name] = (start, end)
+            loads[name] = index_load(library, cell, end, point)
+        model = model_delays(text, conditions, arcs, cell, loads)
+        jobs = [launch for name, (start, end) in arcs.items()
+                for launch in arc_launches(name, start, end, arr.bits, end_load_pf=loads.get(name))]
         delays, found = simulate(arr, jobs, netlist, conditions, corner, folder / cell / "sim", workers, header)
         lines += found
         figures |= ratio_figures(model, delays, arcs, f"{short(cell)}_")
+        figures |= {f"{short(cell)}_{name}_ff": load * 1e3 for name, load in loads.items()}
     figures |= {"input_rise_ps": conditions.rise_ns * 1e3, "input_fall_ps": conditions.fall_ns * 1e3,
                 "load_ff": conditions.load_pf * 1e3}
     return figures, lines
@@ -997,6 +1046,9 @@ def bench_main(argv=None):
     parser.add_argument("--context", default=f"cells/{CONTEXT_NAME}",
                         help=f"folder of the context Liberty (default: cells/{CONTEXT_NAME})")
     parser.add_argument("--cells", nargs="+", default=list(arrays.ARRAYS), help="arrays (default: all)")
+    parser.add_argument("--points", type=int, nargs="+",
+                        help=f"time every arc also at these points of its end's load index (default: the odd "
+                        f"slices' sum arcs at point {LOAD_POINT})")
     parser.add_argument("-j", "--jobs", type=int, default=WORKERS, help="ngspice runs at once (default: 2)")
     args = parser.parse_args(argv)
 
@@ -1009,7 +1061,7 @@ def bench_main(argv=None):
             raise ModelError(f"no netlist {missing[0]}")
         netlist = "".join(Path(path).read_text() for path in paths)
         figures, lines = bench(corner, liberty, context_file(args.context, corner.name), lefs, netlist, args.folder,
-                               environment.get("SIGNOFF_HEADER"), args.jobs, args.cells)
+                               environment.get("SIGNOFF_HEADER"), args.jobs, args.cells, args.points)
     except (ModelError, ArrayError, arrays.ArrayError, TimingError, ChainError, SpiceError, OSError, KeyError,
             ValueError, subprocess.TimeoutExpired) as error:
         print(f"macro_model: {error}", file=sys.stderr)

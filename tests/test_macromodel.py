@@ -136,6 +136,27 @@ def test_arc_delay_takes_the_slower_of_two_groups(first, second):
     assert macromodel.arc_delay(library, "tiny", "CI", "CO", "rise", 0.001) == pytest.approx(300.0)
 
 
+def test_index_load_reads_the_end_pins_index():
+    library = libread.parse(tiny())
+    assert macromodel.index_load(library, "tiny", "CO", 1) == pytest.approx(0.001)
+    assert macromodel.index_load(library, "tiny", "CO", 3) == pytest.approx(0.02)
+    for end, point in (("CO", 0), ("CO", 4), ("CI", 1), ("S[0]", 1)):
+        with pytest.raises(ModelError):
+            macromodel.index_load(library, "tiny", end, point)
+    uneven = libread.parse(tiny().replace('index_1("0.00100,  0.00500,  0.02000");\n          values("0.22000',
+                                          'index_1("0.00100,  0.00600,  0.02000");\n          values("0.22000'))
+    with pytest.raises(ModelError):
+        macromodel.index_load(uneven, "tiny", "CO", 2)
+
+
+def test_load_arcs_are_the_odd_sums_at_the_third_point():
+    assert macromodel.load_arcs(8) == {"a0_s7_load3": ("A[0]", "S[7]", 3), "a1_s1_load3": ("A[1]", "S[1]", 3),
+                                       "a7_s7_load3": ("A[7]", "S[7]", 3)}
+    assert set(macromodel.load_arcs(4)) == {"a0_s3_load3", "a1_s1_load3", "a3_s3_load3"}
+    every = macromodel.load_arcs(4, (1, 5))
+    assert len(every) == 2 * len(macromodel.bench_arcs(4)) and every["ci_co_load5"] == ("CI", "CO", 5)
+
+
 def test_arc_delay_refuses_a_missing_arc():
     library = libread.parse(tiny())
     with pytest.raises(ModelError):
@@ -532,6 +553,12 @@ def test_arc_deck_runs_each_launch_from_its_own_state(tmp_path):
     assert text.count("option noopiter") == 1
     assert text.count("alter @va7[pwl]") == 8 and "wrdata a7_s7_7.txt v(a7) v(s7)" in text
     assert "cls7 s7 0 1.55f" in text and "clco co 0 1.55f" in text
+    # an arc at a load point of its own carries it on the end alone
+    loaded = macromodel.arc_launches("a7_s7_load3", "A[7]", "S[7]", 8, end_load_pf=0.0159)
+    text = macromodel.arc_deck(RCA8, loaded, netlist, Conditions(0.08, 0.06, 0.00155), TYPICAL, tmp_path)[0].read_text()
+    assert "cls7 s7 0 15.9f" in text and "cls6 s6 0 1.55f" in text and "clco co 0 1.55f" in text
+    with pytest.raises(ModelError):
+        macromodel.arc_deck(RCA8, found + loaded, netlist, Conditions(0.08, 0.06, 0.00155), TYPICAL, tmp_path)
     with pytest.raises(ModelError):
         macromodel.arc_deck(RCA8, found + macromodel.arc_launches("ci_co", "CI", "CO", 8), netlist,
                             Conditions(0.08, 0.06, 0.00155), TYPICAL, tmp_path)
@@ -626,7 +653,8 @@ def test_spec_rows_hold_every_ratio_at_every_corner():
     config = tomllib.loads((REPO / "signoff" / "sera.toml").read_text())
     rows = {row["figure"]: row for row in config["spec"] if row["figure"].startswith("macro_model.")}
     wanted = {f"macro_model.{cell.replace('sera_', '')}_{arc}_{edge}_ratio": cell for cell in arrays.ARRAYS
-              for arc in macromodel.bench_arcs(arrays.array(cell).bits) for edge in macromodel.EDGES}
+              for arc in list(macromodel.bench_arcs(arrays.array(cell).bits)) +
+              list(macromodel.load_arcs(arrays.array(cell).bits)) for edge in macromodel.EDGES}
     assert sorted(rows) == sorted(wanted)
     for figure, row in rows.items():
         assert (row["min"], row["max"]) == macromodel.RATIO_LIMITS
