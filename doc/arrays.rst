@@ -119,7 +119,7 @@ The fault ``rca8_jumper_cut`` (``tests/faults/rca8_jumper_cut.patch``) leaves ou
 Timing model
 ------------
 
-The macro timing model of each array is written by OpenSTA (``write_timing_model``) from a netlist of the array in slices, one model at each corner (``cells/CELL/CELL_CORNER.lib``). ``python3 -m sera.macromodel [CELL ...]`` writes the netlist from the array's records (for ``sera_rca8``, ``Xbit0`` to ``Xbit7`` on carries ``c0`` to ``c6``, without supplies, which the Liberty holds as pg pins), runs ``sta`` once at each corner and repairs what it writes. Each slice of the netlist is the cell of its class in the context Liberty (below), ``sera_rca_even``, ``sera_rca_odd`` or ``sera_rca_last``. ``make liberty`` writes the context Liberty and the committed models after the slices' Liberty. ``make test`` writes both into ``build/macromodel/`` from ``build/lib/``, the fresh LEF and the extracted ``sera_rca4``, and signoff's ``rebuilt`` check compares them with the committed ones. The testbench below holds twelve arcs of each of the three models against ngspice.
+The macro timing model of each array is written by OpenSTA (``write_timing_model``) from a netlist of the array in slices, one model at each corner (``cells/CELL/CELL_CORNER.lib``). ``python3 -m sera.macromodel [CELL ...]`` writes the netlist from the array's records (for ``sera_rca8``, ``Xbit0`` to ``Xbit7`` on carries ``c0`` to ``c6``, without supplies, which the Liberty holds as pg pins), runs ``sta`` at each corner, writes every table point again from the slices at that point's load, and repairs what it writes. Each slice of the netlist is the cell of its class in the context Liberty (below), ``sera_rca_even``, ``sera_rca_odd`` or ``sera_rca_last``. ``make liberty`` writes the context Liberty and the committed models after the slices' Liberty. ``make test`` writes both into ``build/macromodel/`` from ``build/lib/``, the fresh LEF and the extracted ``sera_rca4``, and signoff's ``rebuilt`` check compares them with the committed ones. The testbench below holds six arcs of each of the three models, both output edges, against ngspice at the register's D load, and three of them again at a heavier load.
 
 Each arc of the model is a table of the output load alone, timed at one input transition, which is therefore chosen. The array is meant to sit between kit registers, so every input has the transition of the Q output of ``sg13g2_dfrbp_1`` driving the largest input pin of the two slices (A of ``sera_fa_even_1``, 16.5 to 17.6 fF over the corners), taken from the kit's Liberty at the same corner with CLK at 96.6 ps. Q's transition changes by at most 1.1% over the kit's whole CLK index. The testbench loads every output with the capacitance of the register's D input.
 
@@ -146,9 +146,9 @@ Each arc of the model is a table of the output load alone, timed at one input tr
 
 The slices' own Liberty times S with the carry output at its 20.0 fF max_capacitance, and without the array's wiring. In an array the carry output of an inner slice drives the next slice's carry input (about 10 fF), that of the last slice drives CO with the register's D, and the array adds wire: S[7] carries 5.28 fF of extracted capacitance in ``sera_rca8`` against 4.00 fF in the slice alone, and CO 5.78 fF against 4.13 fF, 1.65 fF of it to S[7]. The slices therefore fall into three classes that see the same wiring and carry load in every array: the even slices, the inner odd slices and the last slice. Apart from bit 0, whose carry input is the port CI, every bit of a class in the three extracted arrays has the net capacitances of that class's bit in ``sera_rca4`` (below) within 4 aF.
 
-The generator times each class in the extracted ``sera_rca4`` (bit 2 for the even slices, bit 1 for the inner odd ones, bit 3 for the last) at the model's input transitions and with the register's D load on every output. For each of A, B and the carry input, and each S edge, it takes the slowest launch over every state of the other inputs (A and B from both edges of the port; the carry input from both edges of CI with the bits below propagating, timed from the carry net) and subtracts the slice's Liberty, read at the same input transition and load, slowest ``when`` group first. The differences are added to that pin's S delay and transition tables, and nothing else, in a copy of the slice named for its class (``cells/sera_rca_context/sera_rca_context_CORNER.lib``, whose comments give each difference). The carry output's tables stay those of the slice. At typ the delay differences run from -41.3 ps (last slice, A to S falling) to +5.0 ps (last slice, B to S rising).
+The generator times each class in the extracted ``sera_rca4`` (bit 2 for the even slices, bit 1 for the inner odd ones, bit 3 for the last) at the model's input transitions, with S at each of the five points of its load index in the slice's Liberty and the register's D load on every other output. The carry load's share of the S delay changes with S's own load, so one difference for all loads does not hold. For each of A, B and the carry input, each S edge and each load point, it takes the slowest launch over every state of the other inputs (A and B from both edges of the port; the carry input from both edges of CI with the bits below propagating, timed from the carry net) and subtracts the slice's Liberty, read at the same input transition and load, slowest ``when`` group first. Each difference is added to that pin's S delay or transition table at its own load point, over every input transition, and nothing else, in a copy of the slice named for its class (``cells/sera_rca_context/sera_rca_context_CORNER.lib``, whose comments give each difference). The carry output's tables stay those of the slice. That is 360 launches a corner. At typ the delay differences run from -44.8 ps (last slice, A to S falling at 15.90 fF) to +37.9 ps (last slice, carry input to S rising at 15.90 fF).
 
-An arc of the model gives the slowest of all paths through the slices, with the slices' worst side inputs, so that A[0] to S[7] holds the slower of the two A[0] edges for each S[7] edge.
+An arc of the model gives the slowest of all paths through the slices, with the slices' worst side inputs, so that A[0] to S[7] holds the slower of the two A[0] edges for each S[7] edge. OpenSTA 3.1.0 builds every table of an output from the arrival at one load and the load dependence of the first arc into that output in the driving cell's Liberty, which for S[N-1] is A to S and not the carry input's arc on the path. The generator therefore sets each output to each point of its load index in turn and writes each delay point as OpenSTA's slowest arrival from the input on the slices, for that output edge, and each transition point as the output's slew. Each point of A[0] to S[7], A[7] to S[7], A[6] to S[6] and CI to S[1] of ``sera_rca8`` at typ, at points 2, 3 and 5, equals OpenSTA on the same slices within 0.05% (``tests/test_macromodel.py``).
 
 What OpenSTA 3.1.0 writes is changed as follows, and the generator then checks that the model reads, has the LEF's area and the LEF's signal pins with their directions, and gives a limit on every pin.
 
@@ -166,14 +166,16 @@ What OpenSTA 3.1.0 writes is changed as follows, and the generator then checks t
      - ``voltage_map`` entries and pg pins VDD, VSS, VNW (nwell) and ``VPW[0]`` to ``VPW[7]`` (pwell), and VDD and VSS as every pin's related supplies
    * - no limits
      - ``default_max_transition`` and ``max_transition`` of the inputs from the slices' Liberty, ``max_capacitance`` of each output from the slice that drives it (300 fF on the even bits' S, 73.6 fF on the odd bits' S, 20.0 fF on CO)
+   * - each table from the arrival at one load and the first arc into the output
+     - each point from the slowest arrival at its own load, and the output's slew there
    * - templates numbered in the order of the outputs met, which differs between runs
      - templates numbered in the order of their load indices
 
 OpenROAD reads the model and the LEF without a warning. It shows the ``VPW[k]`` pg pins with escaped brackets, which is harmless because supplies are connected by the LEF.
 
-Two limits of the model are known. OpenSTA builds the load axis of each output's tables from the first arc into that output in the driving cell's Liberty, not from the arc on the path. For S[7] that is A to S of ``sera_rca_last`` at A's input transition, so the model's S[7] delay rises faster with load than the path's: at the testbench's load A[0] to S[7] reads 1.1% above OpenSTA on the same context slices rising and 0.5% falling, and the odd bits' own A to S arcs 0.8 to 1.1% above. CI to CO agrees within 0.01%. Further, the last slice is timed with the register's D on CO, and a table of S[N-1]'s own load cannot follow the load on CO, so the model times S[N-1] fast for an array whose CO drives more than a register. The launches of the testbench's A[7] to S[7] in the extracted ``sera_rca8`` at typ, run once more with 4 fF added to CO, took 370.6 ps rising and 300.1 ps falling against 358.4 and 282.3 ps, 3.0 and 4.5 ps for each fF.
+One limit of the model is known. The last slice is timed with the register's D on CO, and a table of S[N-1]'s own load cannot follow the load on CO, so the model times S[N-1] fast for an array whose CO drives more than a register. The launches of the testbench's A[7] to S[7] in the extracted ``sera_rca8`` at typ, run once more with 4 fF added to CO, took 370.6 ps rising and 300.1 ps falling against 358.4 and 282.3 ps, 3.0 and 4.5 ps for each fF.
 
-The testbench ``macro_model`` (``python3 -m sera.macromodel bench``) writes each model afresh at each corner from ``lib/``, the committed context Liberty and the LEF, looks its arcs up at the load above, and runs ngspice on the extracted arrays with the same input transitions as straight ramps between 20% and 80% and the same load on every output. For an array of N bits it times CI to CO, A[0] and CI to S[N-1], and A to S of bits 1, N-2 and N-1, both output edges of each, the slowest launch of each edge being the one compared:
+The testbench ``macro_model`` (``python3 -m sera.macromodel bench``) writes each model afresh at each corner from ``lib/``, the committed context Liberty and the LEF, looks its arcs up at the load above, and runs ngspice on the extracted arrays with the same input transitions as straight ramps between 20% and 80% and the same load on every output. For an array of N bits it times CI to CO, A[0] and CI to S[N-1], and A to S of bits 1, N-2 and N-1, both output edges of each, the slowest launch of each edge being the one compared. It times A[1] to S[1], A[N-1] to S[N-1] and A[0] to S[N-1] once more with the timed S at the third point of its load index in the model (15.90 fF at typ, 9.55 fF at slow, 26.13 fF at fast) and every other output at the D load, where the model is read at that point:
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +192,7 @@ The testbench ``macro_model`` (``python3 -m sera.macromodel bench``) writes each
    * - A[k] to S[k]
      - both A[k] edges with B[k] at 0 and 1 and the carry into bit k at 0 and 1 (CI and the bits below with A = B), the bits above propagating
 
-That is 42 launches an array. The launches of an arc share one deck, each from its own DC state and stopped once the output has passed 95% of its swing, with a 10 ps step. Against 5 ps, the 10 ps step moved A[0] to S[7] falling by 0.05%. The A to S arcs of bits 1, 2 and 3 of ``sera_rca4`` are the launches from which their classes were timed, so those six rows are not independent of the model. The other arcs are timed on other bits or through the carry chain. ``python3 -m sera.macromodel bench --corner CORNER``, run at each corner on the arrays that ``signoff extract`` gave from this tree, printed these figures, model over ngspice, against limits of 0.95 and 1.05, and the signoff run of the clean-clone CI at 0587d8e gave the same 108 ratios:
+That is 66 launches an array. The launches of an arc share one deck, each from its own DC state and stopped once the output has passed 95% of its swing, with a 10 ps step. Against 5 ps, the 10 ps step moved A[0] to S[7] falling by 0.05%. The A to S arcs of bits 1, 2 and 3 of ``sera_rca4`` are launches from which their classes were timed, at the third load point as well, so those rows are not independent of the model, and the same arcs of the other arrays lie on bits whose wiring matches them within 4 aF. The arcs from A[0] and CI are timed through the carry chain. ``python3 -m sera.macromodel bench --corner CORNER``, run at each corner on the arrays that ``signoff extract`` gave from this tree, printed these figures, model over ngspice, against limits of 0.95 and 1.05:
 
 .. list-table::
    :header-rows: 1
@@ -206,94 +208,136 @@ That is 42 launches an array. The launches of an arc share one deck, each from i
    * - sera_rca4
      - CI to CO, rise
      - 320.2
-     - 330.4
+     - 330.5
      - 1.032
      - 1.021
-     - 1.037
+     - 1.038
    * - sera_rca4
      - CI to CO, fall
      - 337.7
      - 341.0
      - 1.010
      - 0.992
-     - 1.004
+     - 1.005
    * - sera_rca4
      - A[0] to S[3], rise
      - 560.7
-     - 582.4
-     - 1.039
-     - 1.031
-     - 1.042
+     - 571.6
+     - 1.019
+     - 1.014
+     - 1.023
    * - sera_rca4
      - A[0] to S[3], fall
      - 472.1
-     - 487.0
-     - 1.031
-     - 1.027
-     - 1.041
+     - 482.2
+     - 1.021
+     - 1.017
+     - 1.029
    * - sera_rca4
      - CI to S[3], rise
      - 553.7
-     - 575.9
-     - 1.040
-     - 1.032
-     - 1.043
+     - 565.1
+     - 1.020
+     - 1.015
+     - 1.024
    * - sera_rca4
      - CI to S[3], fall
      - 462.7
-     - 480.0
-     - 1.037
-     - 1.033
-     - 1.047
+     - 475.3
+     - 1.027
+     - 1.022
+     - 1.035
    * - sera_rca4
      - A[1] to S[1], rise
      - 332.7
-     - 336.2
-     - 1.011
-     - 1.009
-     - 1.011
+     - 332.4
+     - 0.999
+     - 1.000
+     - 0.998
    * - sera_rca4
      - A[1] to S[1], fall
      - 288.0
-     - 290.2
-     - 1.008
-     - 1.008
-     - 1.010
+     - 287.6
+     - 0.999
+     - 1.000
+     - 0.999
    * - sera_rca4
      - A[2] to S[2], rise
      - 283.2
-     - 283.1
-     - 1.000
-     - 0.999
-     - 1.000
+     - 282.4
+     - 0.997
+     - 0.997
+     - 0.997
    * - sera_rca4
      - A[2] to S[2], fall
      - 383.8
-     - 383.6
-     - 1.000
-     - 0.999
-     - 1.000
+     - 382.7
+     - 0.997
+     - 0.998
+     - 0.997
    * - sera_rca4
      - A[3] to S[3], rise
      - 358.4
-     - 362.0
-     - 1.010
-     - 1.008
-     - 1.010
+     - 358.0
+     - 0.999
+     - 1.000
+     - 0.998
    * - sera_rca4
      - A[3] to S[3], fall
      - 282.3
-     - 284.5
-     - 1.008
-     - 1.008
-     - 1.010
+     - 282.1
+     - 0.999
+     - 1.000
+     - 0.998
+   * - sera_rca4
+     - A[1] to S[1], point 3, rise
+     - 634.7
+     - 634.7
+     - 1.000
+     - 1.000
+     - 1.000
+   * - sera_rca4
+     - A[1] to S[1], point 3, fall
+     - 442.0
+     - 442.1
+     - 1.000
+     - 1.000
+     - 1.000
+   * - sera_rca4
+     - A[3] to S[3], point 3, rise
+     - 664.2
+     - 664.2
+     - 1.000
+     - 1.000
+     - 1.000
+   * - sera_rca4
+     - A[3] to S[3], point 3, fall
+     - 435.0
+     - 434.9
+     - 1.000
+     - 1.000
+     - 1.000
+   * - sera_rca4
+     - A[0] to S[3], point 3, rise
+     - 847.1
+     - 858.3
+     - 1.013
+     - 1.026
+     - 1.015
+   * - sera_rca4
+     - A[0] to S[3], point 3, fall
+     - 605.4
+     - 615.3
+     - 1.016
+     - 1.015
+     - 1.012
    * - sera_rca8
      - CI to CO, rise
      - 678.8
-     - 691.1
+     - 691.2
      - 1.018
-     - 1.009
-     - 1.029
+     - 1.008
+     - 1.030
    * - sera_rca8
      - CI to CO, fall
      - 697.6
@@ -304,73 +348,115 @@ That is 42 launches an array. The launches of an arc share one deck, each from i
    * - sera_rca8
      - A[0] to S[7], rise
      - 920.6
-     - 945.5
-     - 1.027
-     - 1.018
-     - 1.030
+     - 934.7
+     - 1.015
+     - 1.008
+     - 1.019
    * - sera_rca8
      - A[0] to S[7], fall
      - 830.7
-     - 847.7
-     - 1.020
-     - 1.014
-     - 1.033
+     - 842.9
+     - 1.015
+     - 1.008
+     - 1.026
    * - sera_rca8
      - CI to S[7], rise
      - 913.6
-     - 939.1
-     - 1.028
-     - 1.019
-     - 1.031
+     - 928.2
+     - 1.016
+     - 1.008
+     - 1.020
    * - sera_rca8
      - CI to S[7], fall
      - 821.3
-     - 840.7
-     - 1.024
-     - 1.017
-     - 1.036
+     - 836.0
+     - 1.018
+     - 1.011
+     - 1.029
    * - sera_rca8
      - A[1] to S[1], rise
      - 332.7
-     - 336.2
-     - 1.010
-     - 1.009
-     - 1.011
+     - 332.4
+     - 0.999
+     - 0.999
+     - 0.998
    * - sera_rca8
      - A[1] to S[1], fall
      - 288.0
-     - 290.2
-     - 1.008
-     - 1.008
-     - 1.010
+     - 287.6
+     - 0.999
+     - 0.999
+     - 0.999
    * - sera_rca8
      - A[6] to S[6], rise
      - 283.2
-     - 283.1
-     - 1.000
-     - 0.999
-     - 1.000
+     - 282.4
+     - 0.997
+     - 0.997
+     - 0.997
    * - sera_rca8
      - A[6] to S[6], fall
      - 383.8
-     - 383.6
-     - 1.000
-     - 0.999
-     - 1.000
+     - 382.7
+     - 0.997
+     - 0.998
+     - 0.997
    * - sera_rca8
      - A[7] to S[7], rise
      - 358.4
-     - 362.0
-     - 1.010
-     - 1.008
-     - 1.010
+     - 358.0
+     - 0.999
+     - 1.000
+     - 0.998
    * - sera_rca8
      - A[7] to S[7], fall
      - 282.3
-     - 284.5
+     - 282.1
+     - 0.999
+     - 1.000
+     - 0.998
+   * - sera_rca8
+     - A[1] to S[1], point 3, rise
+     - 634.7
+     - 634.7
+     - 1.000
+     - 1.000
+     - 1.000
+   * - sera_rca8
+     - A[1] to S[1], point 3, fall
+     - 442.0
+     - 442.1
+     - 1.000
+     - 1.000
+     - 1.000
+   * - sera_rca8
+     - A[7] to S[7], point 3, rise
+     - 664.2
+     - 664.2
+     - 1.000
+     - 1.000
+     - 1.000
+   * - sera_rca8
+     - A[7] to S[7], point 3, fall
+     - 435.0
+     - 434.9
+     - 1.000
+     - 1.000
+     - 1.000
+   * - sera_rca8
+     - A[0] to S[7], point 3, rise
+     - 1205.7
+     - 1219.0
+     - 1.011
+     - 1.017
+     - 1.017
+   * - sera_rca8
+     - A[0] to S[7], point 3, fall
+     - 965.3
+     - 976.0
+     - 1.011
      - 1.008
-     - 1.008
-     - 1.010
+     - 1.012
    * - sera_rca16
      - CI to CO, rise
      - 1396.1
@@ -388,72 +474,139 @@ That is 42 launches an array. The launches of an arc share one deck, each from i
    * - sera_rca16
      - A[0] to S[15], rise
      - 1640.3
-     - 1671.8
-     - 1.019
-     - 1.010
-     - 1.023
+     - 1661.0
+     - 1.013
+     - 1.004
+     - 1.017
    * - sera_rca16
      - A[0] to S[15], fall
      - 1547.9
-     - 1569.1
-     - 1.014
-     - 1.006
-     - 1.028
+     - 1564.3
+     - 1.011
+     - 1.003
+     - 1.024
    * - sera_rca16
      - CI to S[15], rise
      - 1633.5
-     - 1665.4
-     - 1.020
-     - 1.010
-     - 1.023
+     - 1654.5
+     - 1.013
+     - 1.004
+     - 1.017
    * - sera_rca16
      - CI to S[15], fall
      - 1538.5
-     - 1562.1
-     - 1.015
-     - 1.008
-     - 1.030
+     - 1557.3
+     - 1.012
+     - 1.005
+     - 1.026
    * - sera_rca16
      - A[1] to S[1], rise
      - 332.7
-     - 336.2
-     - 1.010
-     - 1.009
-     - 1.011
+     - 332.4
+     - 0.999
+     - 0.999
+     - 0.998
    * - sera_rca16
      - A[1] to S[1], fall
      - 288.0
-     - 290.2
-     - 1.008
-     - 1.008
-     - 1.010
+     - 287.6
+     - 0.999
+     - 0.999
+     - 0.999
    * - sera_rca16
      - A[14] to S[14], rise
      - 283.2
-     - 283.1
-     - 1.000
-     - 0.999
-     - 1.000
+     - 282.4
+     - 0.997
+     - 0.997
+     - 0.997
    * - sera_rca16
      - A[14] to S[14], fall
      - 383.8
-     - 383.6
-     - 1.000
-     - 0.999
-     - 1.000
+     - 382.7
+     - 0.997
+     - 0.998
+     - 0.997
    * - sera_rca16
      - A[15] to S[15], rise
      - 358.4
-     - 362.0
-     - 1.010
-     - 1.008
-     - 1.010
+     - 358.0
+     - 0.999
+     - 1.000
+     - 0.998
    * - sera_rca16
      - A[15] to S[15], fall
      - 282.3
-     - 284.5
-     - 1.008
-     - 1.008
-     - 1.010
+     - 282.1
+     - 0.999
+     - 1.000
+     - 0.998
+   * - sera_rca16
+     - A[1] to S[1], point 3, rise
+     - 634.7
+     - 634.7
+     - 1.000
+     - 1.000
+     - 1.000
+   * - sera_rca16
+     - A[1] to S[1], point 3, fall
+     - 442.0
+     - 442.1
+     - 1.000
+     - 1.000
+     - 1.000
+   * - sera_rca16
+     - A[15] to S[15], point 3, rise
+     - 664.2
+     - 664.2
+     - 1.000
+     - 1.000
+     - 1.000
+   * - sera_rca16
+     - A[15] to S[15], point 3, fall
+     - 435.0
+     - 434.9
+     - 1.000
+     - 1.000
+     - 1.000
+   * - sera_rca16
+     - A[0] to S[15], point 3, rise
+     - 1922.9
+     - 1940.3
+     - 1.009
+     - 1.009
+     - 1.018
+   * - sera_rca16
+     - A[0] to S[15], point 3, fall
+     - 1685.1
+     - 1697.4
+     - 1.007
+     - 1.003
+     - 1.012
 
-Every arc meets the limit at every corner. The closest are the arcs into S[3] of ``sera_rca4`` at fast_1p32V_m40C (1.041 to 1.047), where the carry chain's own pessimism (CI to CO rising, 1.037) is a larger share of a short path.
+Every arc meets the limit at every corner. The closest is CI to CO rising of ``sera_rca4`` at fast_1p32V_m40C (1.038), where the carry chain's own pessimism is the largest share of a short path. The register's D load lies between the first two points of each sum output's index (1.0 and 5.74 fF on the odd bits' S, 1.0 and 23.4 fF on the even bits'), so there the model reads the straight line between two timed points: the own-bit arcs of the even slices come out 0.3% fast and those of the odd slices up to 0.1% fast. OpenSTA, reading the model of ``sera_rca8`` at typ with every input switching, gave the same delays as the table lookup to 0.1 ps, A[0] to S[7] 934.7 ps rising and 842.9 ps falling at the D load, and 1219.0 and 976.0 ps at 15.90 fF.
+
+With ``--points 1 2 3 4 5`` the testbench times each of its arcs with the timed output at every point of its load index in the model, the others at the D load, 252 launches an array. Run once at each corner on the same extracted arrays, it printed these ranges of model over ngspice over the six arcs, both edges and five points (60 figures an array and corner):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Array
+     - typ
+     - slow
+     - fast
+   * - sera_rca4
+     - 0.996 to 1.032
+     - 0.988 to 1.027
+     - 1.000 to 1.038
+   * - sera_rca8
+     - 1.000 to 1.018
+     - 0.993 to 1.017
+     - 1.000 to 1.031
+   * - sera_rca16
+     - 1.000 to 1.013
+     - 0.995 to 1.009
+     - 1.000 to 1.026
+
+The lowest of each slow row is CI to CO falling at the fifth point, 20.0 fF on CO. The run took 79 ngspice core-minutes, and signoff runs only the bench's default arcs.

@@ -41,7 +41,7 @@ Findings
      - Liberty tables for the arrays and their re-simulation in the arcs check do not fit CI (1,686 delay tables for rca4, rca8 and rca16).
      - high
      - The arrays are listed as cells for DRC, LVS, extraction and LEF, and the project's benches stand in for logic and arcs. The macro timing models of the arrays are written by OpenSTA.
-     - The array bench ``array`` (``python3 -m sera.arraybench``, doc/arraybench.rst) is named by the ``[[cell]]`` entries of sera_rca4, sera_rca8 and sera_rca16 with the reason. At typ and slow it runs each array through a fixed list of vectors with every carry-propagate length and both edges of the carry in and of B[0], holds every result to a + b + ci (rows ``rcaN_sums``) and the worst delay of lengths 4 and 8 to within 10% of the chain bench's alternating chain of the same slices through the same vectors (rows ``rcaN_lengthL_ratio``). ``tests/test_arraybench.py`` covers the vector list, the worst per length, wrong bits, missing and garbled waveforms and netlists, and one delay against an ngspice ``meas`` of the same path. On the extracted arrays every result was right and every row met at typ_1p20V_25C and slow_1p08V_125C, with ratios of 1.012 to 1.063 (doc/arraybench.rst). The bench ``macro_model`` holds twelve arcs of each array's timing model to ngspice on the extracted arrays at every corner (rows ``macro_rcaN_*``), with the sum tables timed in the extracted ``sera_rca4`` (doc/arrays.rst, Timing model).
+     - The array bench ``array`` (``python3 -m sera.arraybench``, doc/arraybench.rst) is named by the ``[[cell]]`` entries of sera_rca4, sera_rca8 and sera_rca16 with the reason. At typ and slow it runs each array through a fixed list of vectors with every carry-propagate length and both edges of the carry in and of B[0], holds every result to a + b + ci (rows ``rcaN_sums``) and the worst delay of lengths 4 and 8 to within 10% of the chain bench's alternating chain of the same slices through the same vectors (rows ``rcaN_lengthL_ratio``). ``tests/test_arraybench.py`` covers the vector list, the worst per length, wrong bits, missing and garbled waveforms and netlists, and one delay against an ngspice ``meas`` of the same path. On the extracted arrays every result was right and every row met at typ_1p20V_25C and slow_1p08V_125C, with ratios of 1.012 to 1.063 (doc/arraybench.rst). The bench ``macro_model`` holds six arcs of each array's timing model, both edges, to ngspice on the extracted arrays at every corner, and the odd slices' three sum arcs again at the third point of the output's load index (rows ``macro_rcaN_*``), with the sum tables timed in the extracted ``sera_rca4`` at every point of their load index (doc/arrays.rst, Timing model).
    * - R6
      - Characterisation at the first grid needs about 79 minutes on 8 cores.
      - high

@@ -250,14 +250,137 @@ def session(arr, liberty, conditions):
 
 
 def write_raw(arr, liberty, conditions, corner, folder):
-    """The model as OpenSTA writes it."""
+    """The model as OpenSTA writes it, with each table point retimed on the slices at its own load: the model
+    builds every table from the arrival at one load and the first arc into the output's driver."""
     script = session(arr, liberty, conditions)
     script.append(f"write_timing_model -library_name {arr.name}_{corner} raw.lib")
     run_sta("\n".join(script) + "\n", folder, {"slices.v": structural(arr)})
     raw = Path(folder) / "raw.lib"
     if not raw.is_file():
         raise ModelError(f"sta wrote no {raw}")
-    return raw.read_text()
+    text = raw.read_text()
+    run_sta(path_script(arr, liberty, conditions, model_tables(text)), folder, {})
+    return retimed(text, read_path_values(Path(folder) / "paths.txt"))
+
+
+TABLES = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"), "rise_transition": ("slew", "rise"),
+          "fall_transition": ("slew", "fall")}
+
+
+def model_tables(text):
+    """[(output, related pin, table name, load index, (start, end) of its values' text)] of a model's text."""
+    found = []
+    for opening in re.finditer(r'^\s*pin\s*\(\s*"?([^")]+)"?\s*\)\s*\{', text, re.M):
+        p0, p1 = block(text, opening)
+        for timing in re.finditer(r"timing\s*\(\s*\)\s*\{", text[p0:p1]):
+            t0, t1 = block(text, re.compile(r"timing\s*\(\s*\)\s*\{").match(text, p0 + timing.start()))
+            related = re.search(r'related_pin\s*:\s*"([^"]+)"\s*;', text[t0:t1])
+            if not related:
+                raise ModelError(f"the model's {opening[1]}: a timing group has no related_pin")
+            for table in re.finditer(r"(\w+)\s*\(\s*\w*\s*\)\s*\{", text[t0:t1]):
+                if table[1] == "timing":
+                    continue
+                if table[1] not in TABLES:
+                    raise ModelError(f"the model's {related[1]} to {opening[1]} has a table {table[1]}")
+                g0, g1 = block(text, re.compile(r"\w+\s*\(\s*\w*\s*\)\s*\{").match(text, t0 + table.start()))
+                index = re.search(r'index_1\s*\(\s*"([^"]*)"\s*\)', text[g0:g1])
+                values = re.search(r'values\s*\(\s*"([^"]*)"\s*\)', text[g0:g1])
+                if not index or not values or re.search(r"index_2", text[g0:g1]):
+                    raise ModelError(f"the model's {related[1]} to {opening[1]} {table[1]} is not a table of "
+                                     "the output load alone")
+                try:
+                    loads = tuple(float(value) for value in index[1].split(","))
+                except ValueError:
+                    raise ModelError(f"the model's {related[1]} to {opening[1]} {table[1]} index reads "
+                                     f"'{index[1]}'") from None
+                found.append((opening[1], related[1], table[1], loads, (g0 + values.start(1), g0 + values.end(1))))
+    if not found:
+        raise ModelError("the model has no timing table")
+    return found
+
+
+def path_script(arr, liberty, conditions, tables):
+    """sta script that writes paths.txt: each arc's slowest arrival and each output's slew, by output edge, at
+    each point of the output's load index."""
+    indices = {}
+    for output, _, _, loads, _ in tables:
+        if indices.setdefault(output, loads) != loads:
+            raise ModelError(f"the model's {output} tables have more than one load index")
+    sizes = {len(loads) for loads in indices.values()}
+    if len(sizes) != 1:
+        raise ModelError("the model's outputs have load indices of different lengths")
+    arcs = list(dict.fromkeys((related, output) for output, related, _, _, _ in tables))
+    script = session(arr, liberty, conditions)
+    script += ["set out [open paths.txt w]",
+               "set outputs {" + " ".join(f"{{{{{name}}} {{{' '.join(f'{v:.6g}' for v in loads)}}}}}"
+                                          for name, loads in indices.items()) + "}",
+               "set arcs {" + " ".join(f"{{{{{start}}} {{{end}}}}}" for start, end in arcs) + "}",
+               f"for {{set k 0}} {{$k < {sizes.pop()}}} {{incr k}} {{",
+               "  foreach output $outputs {",
+               "    set_load [lindex $output 1 $k] [get_ports [lindex $output 0]]",
+               "  }",
+               "  foreach arc $arcs {",
+               "    foreach edge {rise fall} {",
+               "      set found [find_timing_paths -unconstrained -path_delay max -from [get_ports [lindex $arc 0]] "
+               "-${edge}_to [get_ports [lindex $arc 1]]]",
+               "      if {[llength $found] == 0} { error \"macromodel: no path from [lindex $arc 0] to "
+               "[lindex $arc 1]\" }",
+               "      set last [lindex [get_property [lindex $found 0] points] end]",
+               "      puts $out [format \"delay %d %s %s %s %.6f\" $k [lindex $arc 0] [lindex $arc 1] $edge "
+               "[get_property $last arrival]]",
+               "    }",
+               "  }",
+               "  foreach output $outputs {",
+               "    foreach edge {rise fall} {",
+               "      puts $out [format \"slew %d - %s %s %.6f\" $k [lindex $output 0] $edge "
+               "[get_property [get_ports [lindex $output 0]] slew_max_$edge]]",
+               "    }",
+               "  }",
+               "}",
+               "puts $out end",
+               "close $out"]
+    return "\n".join(script) + "\n"
+
+
+def read_path_values(path):
+    """{(kind, point, start, end, edge): ns} of paths.txt; '-' is the start of a slew."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"sta wrote no {path}")
+    found, ended = {}, False
+    for number_, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if fields == ["end"]:
+            ended = True
+            continue
+        try:
+            kind, point, start, end, edge, value = fields
+            key, value = (kind, int(point), start, end, edge), float(value)
+        except ValueError:
+            raise ModelError(f"{path} line {number_}: cannot read '{line}'") from None
+        if ended or kind not in ("delay", "slew") or edge not in EDGES or key in found or not math.isfinite(value):
+            raise ModelError(f"{path} line {number_}: cannot take '{line}'")
+        found[key] = value
+    if not ended:
+        raise ModelError(f"{path} has no end line")
+    return found
+
+
+def retimed(raw, values):
+    """The model's text with every table's values at each load point from values (read_path_values)."""
+    tables = model_tables(raw)
+    pieces, last = [], 0
+    for output, related, name, loads, (v0, v1) in sorted(tables, key=lambda table: table[4]):
+        kind, edge = TABLES[name]
+        row = []
+        for point in range(len(loads)):
+            key = (kind, point, related if kind == "delay" else "-", output, edge)
+            if key not in values:
+                raise ModelError(f"sta gave no {kind} of {related} to {output} {edge} at load point {point + 1}")
+            row.append(f"{values[key]:.5f}")
+        pieces += [raw[last:v0], ",".join(row)]
+        last = v1
+    return "".join(pieces) + raw[last:]
 
 
 def slice_delays(arr, liberty, conditions, arcs, folder, corner="sta"):
@@ -585,19 +708,34 @@ def stage(cell, pin, output, edge, slews, load_pf):
     return max(delays), max(transitions)
 
 
-def shifted_values(text, offset_ns, where):
-    """The values of one table group's text with offset_ns added to each."""
+def shifted_values(text, offsets_ns, where):
+    """The values of one table group's text, of input transition by output load (by a related load of one
+    point), with offsets_ns[k] added to the values of the k-th load."""
     found = re.search(r"values\s*\((.*?)\)\s*;", text, re.S)
     if not found:
         raise ModelError(f"{where}: no values")
+    sizes = []
+    for axis in ("index_1", "index_2", "index_3"):
+        index = re.search(axis + r'\s*\(\s*"([^"]*)"\s*\)', text)
+        sizes.append(len(index[1].split(",")) if index else 0)
+    if not sizes[0] or sizes[1] != len(offsets_ns) or sizes[2] > 1:
+        raise ModelError(f"{where}: a table of {sizes[0]} by {sizes[1]} by {sizes[2]} points for "
+                         f"{len(offsets_ns)} load offsets")
+    count = iter(range(sizes[0] * sizes[1]))
 
     def move(match):
-        value = float(match[0]) + offset_ns
+        k = next(count, None)
+        if k is None:
+            raise ModelError(f"{where}: more values than points")
+        offset = offsets_ns[k % sizes[1]]
+        value = float(match[0]) + offset
         if value <= 0:
-            raise ModelError(f"{where}: the offset of {offset_ns * 1e3:.1f} ps leaves a value of {value:g}")
+            raise ModelError(f"{where}: the offset of {offset * 1e3:.1f} ps leaves a value of {value:g}")
         return f"{value:.6g}"
 
     inner = re.sub(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", move, found[1])
+    if next(count, None) is not None:
+        raise ModelError(f"{where}: fewer values than points")
     return text[:found.start(1)] + inner + text[found.end(1):]
 
 
@@ -612,8 +750,8 @@ def block(text, opening):
 
 
 def shifted_cell(text, name, output, offsets):
-    """A cell group's text renamed, with offsets {(pin, edge): (delay ns, transition ns)} added to the tables of
-    output's timing groups."""
+    """A cell group's text renamed, with offsets {(pin, edge): (delays ns, transitions ns)}, one of each for
+    every point of the load index, added to the tables of output's timing groups."""
     head = re.match(r'\s*cell\s*\(\s*"?[\w]+"?\s*\)', text)
     if not head:
         raise ModelError("a context cell does not start with its cell line")
@@ -653,10 +791,12 @@ def shifted_cell(text, name, output, offsets):
 
 @dataclass(frozen=True)
 class Calibration:
-    """One class's stage from one pin into S, by output edge, in the array and in the slice's Liberty."""
+    """One class's stage from one pin into S, by output edge, in the array and in the slice's Liberty, with S at
+    one point of its load index."""
     cls: str
     pin: str
     edge: str
+    load_pf: float
     array_ps: float
     array_transition_ps: float
     liberty_ps: float
@@ -667,8 +807,37 @@ class Calibration:
         return ((self.array_ps - self.liberty_ps) * 1e-3, (self.array_transition_ps - self.liberty_transition_ps) * 1e-3)
 
 
-def context_launches(arr=None):
-    """Launches of the calibration: every side state of A, B and the carry into S at each class's bit."""
+def sum_loads(cell, where="slice Liberty"):
+    """pF of the load index that every table of a slice's S shares."""
+    found = set()
+    for group in pins(cell)["S"].find("timing"):
+        for table in group.groups:
+            try:
+                index, _ = libread.table(table)
+            except (LibertyError, ValueError, KeyError, IndexError) as error:
+                raise ModelError(f"{where}: {cell.args[0]}/S: {error}") from None
+            if len(index) < 2:
+                raise ModelError(f"{where}: {cell.args[0]}/S has a table without a load index")
+            found.add(tuple(index[1]))
+    if len(found) != 1:
+        raise ModelError(f"{where}: {cell.args[0]}/S has {len(found)} load indices, where one was expected")
+    return found.pop()
+
+
+def class_loads(slices_text, where="slice Liberty"):
+    """{class: the S load index of its slice}."""
+    arr = arrays.array(CONTEXT_ARRAY)
+    return {cls: sum_loads(one_cell(slices_text, arr.slice(bit).name, where), where)
+            for cls, bit in CONTEXT_BITS.items()}
+
+
+def calibration_arc(cls, pin, point):
+    return f"{cls}_{pin}_load{point}"
+
+
+def context_launches(loads, arr=None):
+    """Launches of the calibration: every side state of A, B and the carry into S at each class's bit, with S at
+    each point of its load index, loads {class: pF}."""
     arr = arr or arrays.array(CONTEXT_ARRAY)
     found = []
     for cls, bit in CONTEXT_BITS.items():
@@ -678,7 +847,9 @@ def context_launches(arr=None):
         starts = {"A": f"A[{bit}]", "B": f"B[{bit}]", record.carry_in: "CI"}
         for pin, start in starts.items():
             measured = net(arr.carry(bit)) if pin == record.carry_in else None
-            found += arc_launches(f"{cls}_{pin}", start, f"S[{bit}]", arr.bits, measured)
+            for point, load in enumerate(loads[cls], 1):
+                found += arc_launches(calibration_arc(cls, pin, point), start, f"S[{bit}]", arr.bits, measured,
+                                      load)
     return found
 
 
@@ -695,23 +866,26 @@ def calibrate(corner, slices_text, netlist, conditions, folder, workers=WORKERS,
     """Stages into S of each class in the extracted calibration array against the slices' Liberty at the
     model's input edges and load: [Calibration]."""
     arr = arrays.array(CONTEXT_ARRAY)
-    jobs = context_launches(arr)
+    loads = class_loads(slices_text)
+    jobs = context_launches(loads, arr)
     delays, lines = simulate(arr, jobs, netlist, conditions, corner, folder, workers, header)
     found = []
     for cls, bit in CONTEXT_BITS.items():
         record = arr.slice(bit)
         cell = one_cell(slices_text, record.name, "slice Liberty")
         for pin in ("A", "B", record.carry_in):
-            ours = {launch: delays[launch] for launch in delays if launch.arc == f"{cls}_{pin}"}
-            if pin == record.carry_in:
-                slews = carry_slews(ours.values())
-            else:
-                slews = {"rise": conditions.rise_ns, "fall": conditions.fall_ns}
-            for edge in EDGES:
-                launch, path = slowest_path(ours, f"{cls}_{pin}", edge)
-                delay, transition = stage(cell, pin, "S", edge, slews, conditions.load_pf)
-                found.append(Calibration(cls, pin, edge, path.delay_ps, path.end_slew_ps, delay * 1e3,
-                                         transition * 1e3))
+            for point, load in enumerate(loads[cls], 1):
+                arc = calibration_arc(cls, pin, point)
+                ours = {launch: delays[launch] for launch in delays if launch.arc == arc}
+                if pin == record.carry_in:
+                    slews = carry_slews(ours.values())
+                else:
+                    slews = {"rise": conditions.rise_ns, "fall": conditions.fall_ns}
+                for edge in EDGES:
+                    launch, path = slowest_path(ours, arc, edge)
+                    delay, transition = stage(cell, pin, "S", edge, slews, load)
+                    found.append(Calibration(cls, pin, edge, load, path.delay_ps, path.end_slew_ps, delay * 1e3,
+                                             transition * 1e3))
     return found, lines
 
 
@@ -728,14 +902,18 @@ def context_liberty(slices_text, calibrations, corner, generator=GENERATOR):
     cells = []
     for cls, name in CONTEXT_CELLS.items():
         base = arrays.EVEN if cls == "even" else arrays.ODD
-        offsets = {(item.pin, item.edge): item.offsets for item in calibrations if item.cls == cls}
+        ours = sorted((item for item in calibrations if item.cls == cls), key=lambda item: item.load_pf)
+        offsets = {}
+        for item in ours:
+            delays, transitions = offsets.setdefault((item.pin, item.edge), ([], []))
+            delays.append(item.offsets[0])
+            transitions.append(item.offsets[1])
         notes = [f"  /* {cls}: {base} as bit {CONTEXT_BITS[cls]} of the extracted {CONTEXT_ARRAY}, less its own "
-                 "Liberty, at the model's input edges and load, ps */"]
-        for item in calibrations:
-            if item.cls == cls:
-                notes.append(f"  /* {cls} {item.pin} to S {item.edge}: delay {item.array_ps:.1f} less "
-                             f"{item.liberty_ps:.1f}, transition {item.array_transition_ps:.1f} less "
-                             f"{item.liberty_transition_ps:.1f} */")
+                 "Liberty, at the model's input edges and the D load on the other outputs, ps */"]
+        notes += [f"  /* {cls} {item.pin} to S {item.edge} at {item.load_pf * 1e3:.2f} fF: delay {item.array_ps:.1f} "
+                  f"less {item.liberty_ps:.1f}, transition {item.array_transition_ps:.1f} less "
+                  f"{item.liberty_transition_ps:.1f} */"
+                  for item in sorted(ours, key=lambda item: (item.pin, item.edge, item.load_pf))]
         cells.append("\n".join(notes) + "\n  " + shifted_cell(cell_text(slices_text, base), name, "S", offsets))
     text = f"/* generated by {generator}; do not edit */\n" + header.lstrip("\n") + "\n".join(cells) + "\n}\n"
     read_liberty(text, "context Liberty")
@@ -1117,8 +1295,9 @@ def main(argv=None):
                 context.parent.mkdir(parents=True, exist_ok=True)
                 context.write_text(context_liberty(slices_text, calibrations, corner))
                 for item in calibrations:
-                    print(f"macromodel: {corner.name} {item.cls} {item.pin} to S {item.edge}: "
-                          f"{item.array_ps:.1f} ps in the array, {item.liberty_ps:.1f} ps in the Liberty")
+                    print(f"macromodel: {corner.name} {item.cls} {item.pin} to S {item.edge} at "
+                          f"{item.load_pf * 1e3:.2f} fF: {item.array_ps:.1f} ps in the array, {item.liberty_ps:.1f} ps "
+                          "in the Liberty")
             for name in args.cells:
                 arr = arrays.array(name)
                 lef_text = read_lef(Path(args.views) / name / f"{name}.lef")

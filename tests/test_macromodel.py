@@ -95,6 +95,80 @@ def test_repair_refuses_a_garbled_model(garble):
         tiny(garble((CASES / "raw.lib").read_text()))
 
 
+# each table point retimed at its own load
+
+def path_values(scale=1.0, drop=None):
+    lines = []
+    for point, load in enumerate((1.0, 5.0, 20.0)):
+        for start, base in (("CI", 0.1), ("A[0]", 0.2)):
+            for edge, extra in (("rise", 0.0), ("fall", 0.02)):
+                lines.append(f"delay {point} {start} CO {edge} {scale * (base + extra + 0.011 * load):.6f}")
+        for edge, per in (("rise", 0.01), ("fall", 0.007)):
+            lines.append(f"slew {point} - CO {edge} {per * load:.6f}")
+    return "\n".join(line for line in lines if line != drop) + "\nend\n"
+
+
+def test_model_tables_find_every_table():
+    tables = macromodel.model_tables((CASES / "raw.lib").read_text())
+    assert len(tables) == 8
+    assert {(output, related) for output, related, *_ in tables} == {("CO", "CI"), ("CO", "A[0]")}
+    assert {loads for *_, loads, _ in tables} == {(0.001, 0.005, 0.02)}
+    with pytest.raises(ModelError):
+        macromodel.model_tables((CASES / "raw.lib").read_text().replace("cell_fall(", "cell_bogus("))
+    with pytest.raises(ModelError):
+        macromodel.model_tables((CASES / "raw.lib").read_text().replace('related_pin : "CI";', ""))
+    with pytest.raises(ModelError):
+        macromodel.model_tables("library (x) { }")
+
+
+def test_retimed_by_hand(tmp_path):
+    raw = (CASES / "raw.lib").read_text()
+    (tmp_path / "paths.txt").write_text(path_values())
+    text = macromodel.retimed(raw, macromodel.read_path_values(tmp_path / "paths.txt"))
+    library = libread.parse(text)
+    # CI to CO at 5 fF: 0.1 + 0.055 rising, 0.12 + 0.055 falling; its transitions are those of the output
+    assert macromodel.arc_delay(library, "tiny", "CI", "CO", "rise", 0.005) == pytest.approx(155.0)
+    assert macromodel.arc_delay(library, "tiny", "CI", "CO", "fall", 0.005) == pytest.approx(175.0)
+    assert macromodel.arc_delay(library, "tiny", "A[0]", "CO", "rise", 0.02) == pytest.approx(420.0)
+    assert 'rise_transition(template_1) {\n          index_1("0.00100,  0.00500,  0.02000");\n' \
+           '          values("0.01000,0.05000,0.20000");' in text
+    assert 'fall_transition(template_1) {\n          index_1("0.00100,  0.00500,  0.02000");\n' \
+           '          values("0.00700,0.03500,0.14000");' in text
+    assert text.replace("0.", "") != raw.replace("0.", "")
+    assert len(text.splitlines()) == len(raw.splitlines())
+
+
+def test_retimed_refuses_missing_or_garbled_values(tmp_path):
+    raw = (CASES / "raw.lib").read_text()
+    paths = tmp_path / "paths.txt"
+    paths.write_text(path_values(drop="delay 2 A[0] CO fall 0.440000"))
+    with pytest.raises(ModelError, match="A\\[0\\] to CO fall at load point 3"):
+        macromodel.retimed(raw, macromodel.read_path_values(paths))
+    paths.write_text(path_values(drop="slew 1 - CO rise 0.050000"))
+    with pytest.raises(ModelError):
+        macromodel.retimed(raw, macromodel.read_path_values(paths))
+    for garbled in (path_values().replace("end\n", ""), path_values().replace("0.440000", "nan"),
+                    path_values().replace("delay 2 A[0]", "delay two A[0]"), path_values() + "delay 0 CI CO rise 1\n",
+                    path_values().replace("CO fall", "CO down", 1), path_values() + path_values()):
+        paths.write_text(garbled)
+        with pytest.raises(ModelError):
+            macromodel.read_path_values(paths)
+    with pytest.raises(ModelError):
+        macromodel.read_path_values(tmp_path / "none.txt")
+
+
+def test_path_script_times_every_arc_at_each_load_point():
+    tables = macromodel.model_tables((CASES / "raw.lib").read_text())
+    script = macromodel.path_script(RCA8, "context.lib", Conditions(0.08, 0.06, 0.00155), tables)
+    assert "set outputs {{{CO} {0.001 0.005 0.02}}}" in script
+    assert "set arcs {{{CI} {CO}} {{A[0]} {CO}}}" in script
+    assert "for {set k 0} {$k < 3} {incr k} {" in script
+    assert "set_input_transition -rise 0.08 [all_inputs]" in script
+    uneven = [table[:3] + ((0.001, 0.01),) + table[4:] if table[1] == "CI" else table for table in tables]
+    with pytest.raises(ModelError):
+        macromodel.path_script(RCA8, "context.lib", Conditions(0.08, 0.06, 0.00155), uneven)
+
+
 def test_lef_macro_gives_size_and_signal_pins():
     width, height, signals = macromodel.lef_macro(LEF.read_text(), "sera_rca8")
     assert (width, height) == (123.84, 15.12)
@@ -312,18 +386,27 @@ def test_stage_slowest_in_both_orders(first, second):
 
 
 def test_shifted_values_by_hand():
-    text = 'cell_rise (t) { index_1 ("0.1, 0.2"); values ( \\\n "0.25, 0.5", \\\n "1e-1, 2" ); }'
-    shifted = macromodel.shifted_values(text, -0.05, "t")
-    assert 'values ( \\\n "0.2, 0.45", \\\n "0.05, 1.95" );' in shifted
-    assert 'index_1 ("0.1, 0.2")' in shifted
+    # two input transitions by three loads, a related load of one point: each load has its own offset
+    text = ('cell_rise (t) { index_1 ("0.1, 0.2"); index_2 ("0.001, 0.01, 0.02"); index_3 ("0.02"); '
+            'values ( \\\n "0.25", "0.5", "0.75", \\\n "1e-1", "2", "3" ); }')
+    shifted = macromodel.shifted_values(text, [-0.05, 0.01, -0.5], "t")
+    assert 'values ( \\\n "0.2", "0.51", "0.25", \\\n "0.05", "2.01", "2.5" );' in shifted
+    assert 'index_2 ("0.001, 0.01, 0.02")' in shifted
     with pytest.raises(ModelError):
-        macromodel.shifted_values(text, -0.1, "t")
+        macromodel.shifted_values(text, [-0.1, 0.0, 0.0], "t")
     with pytest.raises(ModelError):
-        macromodel.shifted_values("cell_rise (t) { }", 0.01, "t")
+        macromodel.shifted_values(text, [0.0, 0.0], "t")
+    with pytest.raises(ModelError):
+        macromodel.shifted_values(text.replace('"3" )', '"3", "4" )'), [0.0, 0.0, 0.0], "t")
+    with pytest.raises(ModelError):
+        macromodel.shifted_values(text.replace(', "3" )', ' )'), [0.0, 0.0, 0.0], "t")
+    with pytest.raises(ModelError):
+        macromodel.shifted_values("cell_rise (t) { }", [0.01], "t")
 
 
-def offsets(delay=-0.03, transition=0.002):
-    return {(pin, edge): (delay, transition) for pin in ("A", "B", "CIN") for edge in ("rise", "fall")}
+def offsets(delay=-0.03, transition=0.002, points=5):
+    return {(pin, edge): ([delay] * points, [transition] * points) for pin in ("A", "B", "CIN")
+            for edge in ("rise", "fall")}
 
 
 def test_shifted_cell_moves_the_sum_tables_alone():
@@ -350,7 +433,9 @@ def test_shifted_cell_refuses_missing_or_extra_offsets():
     with pytest.raises(ModelError):
         macromodel.shifted_cell(text, "x", "S", found)
     with pytest.raises(ModelError):
-        macromodel.shifted_cell(text, "x", "S", offsets() | {("CI", "rise"): (0.0, 0.0)})
+        macromodel.shifted_cell(text, "x", "S", offsets() | {("CI", "rise"): ([0.0] * 5, [0.0] * 5)})
+    with pytest.raises(ModelError):
+        macromodel.shifted_cell(text, "x", "S", offsets(points=4))
     with pytest.raises(ModelError):
         macromodel.shifted_cell(text, "x", "Z", offsets())
 
@@ -366,17 +451,27 @@ def test_carry_slews_come_from_the_slowest_launch_of_each_edge(first, second):
 
 
 def test_calibration_offset_is_array_less_liberty():
-    item = macromodel.Calibration("last", "A", "fall", 282.2, 124.5, 323.6, 117.3)
+    item = macromodel.Calibration("last", "A", "fall", 0.00155, 282.2, 124.5, 323.6, 117.3)
     assert item.offsets == pytest.approx((-0.0414, 0.0072))
 
 
 def calibrations(array_ps=300.0, liberty_ps=320.0):
-    found = []
+    found, loads = [], macromodel.class_loads(SLICES.read_text())
     for cls, bit in macromodel.CONTEXT_BITS.items():
         carry = arrays.array("sera_rca4").slice(bit).carry_in
-        found += [macromodel.Calibration(cls, pin, edge, array_ps, 100.0, liberty_ps, 110.0)
-                  for pin in ("A", "B", carry) for edge in ("rise", "fall")]
+        found += [macromodel.Calibration(cls, pin, edge, load, array_ps + 10 * k, 100.0, liberty_ps, 110.0)
+                  for pin in ("A", "B", carry) for edge in ("rise", "fall") for k, load in enumerate(loads[cls])]
     return found
+
+
+def test_sum_loads_are_the_slices_own_index():
+    loads = macromodel.class_loads(SLICES.read_text())
+    assert loads["odd"] == loads["last"] == (0.001, 0.00574, 0.0159, 0.04415, 0.07359)
+    assert len(loads["even"]) == 5 and loads["even"][2] == pytest.approx(0.0648)
+    with pytest.raises(ModelError):
+        macromodel.sum_loads(macromodel.one_cell(SLICES.read_text().replace(
+            'index_2 ("0.001, 0.00574, 0.0159, 0.04415, 0.07359")', 'index_2 ("0.001, 0.00574, 0.0159, 0.04415, 0.08")',
+            1), arrays.ODD))
 
 
 def test_context_liberty_holds_one_cell_a_class():
@@ -386,6 +481,13 @@ def test_context_liberty_holds_one_cell_a_class():
     assert library.args == ["sera_rca_context_typ_1p20V_25C"]
     assert sorted(cell.args[0] for cell in library.find("cell")) == sorted(macromodel.CONTEXT_CELLS.values())
     assert library.find("lu_table_template")
+    # each load point of S carries its own offset, 10 ps a point apart
+    odd = library.one("cell", "sera_rca_odd")
+    base = odd_cell()
+    slews = {"rise": 0.0797, "fall": 0.0611}
+    for k, load in enumerate(macromodel.class_loads(SLICES.read_text())["odd"]):
+        moved = macromodel.stage(odd, "A", "S", "rise", slews, load)[0]
+        assert moved - macromodel.stage(base, "A", "S", "rise", slews, load)[0] == pytest.approx(-0.02 + 0.01 * k)
     with pytest.raises(ModelError):
         macromodel.context_liberty(SLICES.read_text(), calibrations()[1:], TYPICAL)
     with pytest.raises(ModelError):
@@ -403,14 +505,16 @@ def test_committed_context_follows_its_notes():
         for cls, name in macromodel.CONTEXT_CELLS.items():
             cell = macromodel.one_cell(text, name)
             base = macromodel.one_cell(slices, arrays.EVEN if cls == "even" else arrays.ODD)
-            notes = re.findall(rf"/\* {cls} (\w+) to S (\w+): delay ([\d.]+) less ([\d.]+)", text)
-            assert len(notes) == 6, (corner.name, cls)
-            for pin, edge, array_ps, liberty_ps in notes:
+            notes = re.findall(rf"/\* {cls} (\w+) to S (\w+) at ([\d.]+) fF: delay ([\d.]+) less ([\d.]+)", text)
+            loads = macromodel.sum_loads(base)
+            assert len(notes) == 6 * len(loads), (corner.name, cls)
+            assert sorted({round(float(load) * 1e-3, 7) for _, _, load, _, _ in notes}) == pytest.approx(loads)
+            for pin, edge, load, array_ps, liberty_ps in notes:
                 if pin in ("A", "B"):
                     slews = {"rise": conditions.rise_ns, "fall": conditions.fall_ns}
-                    before = macromodel.stage(base, pin, "S", edge, slews, conditions.load_pf)[0]
+                    before = macromodel.stage(base, pin, "S", edge, slews, float(load) * 1e-3)[0]
                     assert before * 1e3 == pytest.approx(float(liberty_ps), abs=0.06)
-                    after = macromodel.stage(cell, pin, "S", edge, slews, conditions.load_pf)[0]
+                    after = macromodel.stage(cell, pin, "S", edge, slews, float(load) * 1e-3)[0]
                     assert after * 1e3 == pytest.approx(float(array_ps), abs=0.1)
 
 
@@ -452,14 +556,23 @@ def test_carry_arc_equals_the_slices_at_the_bench_load(typical):
         assert model["ci_co", edge] == pytest.approx(sta["ci_co", edge][1], rel=0.005), edge
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="write_timing_model takes the load slope of S[7]'s table from the first arc into S of "
-                          "the last slice's Liberty (A to S, at A's input edge), not from CIN to S on the path "
-                          "(signoff/pending, miss:macro_model_s7_load_slope)")
 def test_sum_arc_equals_the_slices_at_the_bench_load(typical):
     model, sta = slices_against_model(typical, typical[1].load_pf, {"a0_s7": ARCS["a0_s7"]})
     for edge in macromodel.EDGES:
         assert model["a0_s7", edge] == pytest.approx(sta["a0_s7", edge][1], rel=0.005), edge
+
+
+def test_sum_arcs_equal_the_slices_at_each_point_of_the_index(typical):
+    # each table point is the arrival on the slices at its own load: the odd and the even slices' sums,
+    # an operand's and the carry's paths
+    arcs = {"a0_s7": ARCS["a0_s7"], "a7_s7": ("A[7]", "S[7]"), "a6_s6": ("A[6]", "S[6]"), "ci_s1": ("CI", "S[1]")}
+    library = libread.parse(typical[0])
+    for point in (2, 3, 5):
+        for name, (start, end) in arcs.items():
+            load = macromodel.index_load(library, "sera_rca8", end, point)
+            model, sta = slices_against_model(typical, load, {name: (start, end)})
+            for edge in macromodel.EDGES:
+                assert model[name, edge] == pytest.approx(sta[name, edge][1], rel=0.0005), (name, edge, point)
 
 
 def test_model_reads_in_openroad_with_the_lef(typical, tmp_path):
@@ -527,13 +640,16 @@ def test_an_impossible_arc_is_refused():
         macromodel.arc_launches("x", "A[4]", "S[4]", 4)
 
 
-def test_context_launches_time_the_carry_net():
-    found = macromodel.context_launches()
-    assert len(found) == 3 * 3 * 8
-    carry = [launch for launch in found if launch.arc == "odd_CIN"]
+def test_context_launches_time_the_carry_net_at_each_load():
+    loads = {"even": (0.001, 0.002), "odd": (0.001, 0.003), "last": (0.001, 0.004)}
+    found = macromodel.context_launches(loads)
+    assert len(found) == 3 * 3 * 8 * 2
+    carry = [launch for launch in found if launch.arc.startswith("odd_CIN_")]
     assert {launch.start_net for launch in carry} == {"xarray.c0"}
     assert {launch.start for launch in carry} == {"CI"}
-    assert {launch.start_net for launch in found if launch.arc == "last_CIN"} == {"xarray.c2"}
+    assert {launch.end_load_pf for launch in carry} == {0.001, 0.003}
+    assert {launch.end_load_pf for launch in found if launch.arc == "last_A_load2"} == {0.004}
+    assert {launch.start_net for launch in found if launch.arc.startswith("last_CIN_")} == {"xarray.c2"}
 
 
 def test_pwl_has_the_asked_transition():

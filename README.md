@@ -87,7 +87,7 @@ It reads the extracted netlists from `build/extracted/`, so `signoff extract` ru
 
 `make block` places and routes `sera_routed`, a block of every row cell drawn so far, with OpenROAD (`blocks/routed/flow.tcl`) into `build/block/`, and merges its GDS from the cells' own layouts with `.venv/bin/python -m sera.blockgds`. `make test` builds it before the sign-off run, whose `routed` item judges it. The flow, the grids and the results are in doc/block.rst.
 
-`.venv/bin/python -m sera.macromodel [CELL ...] [--liberty lib] [--views cells] [--out build/macromodel] [--context cells/sera_rca_context]` writes the timing model of each array at every corner with OpenSTA's `write_timing_model` and repairs what it writes. Its slices are those of the context Liberty, whose sum tables the generator times in the extracted `sera_rca4` (`build/extracted/sera_rca4.spice`) unless `--context` names a committed one. `make liberty` writes the committed models and context Liberty into cells/, and `make test` writes fresh ones for the sign-off run to compare. The signoff bench `macro_model` (`.venv/bin/python -m sera.macromodel bench`) holds twelve arcs of each model, both edges, against ngspice on the extracted arrays (doc/arrays.rst, Timing model).
+`.venv/bin/python -m sera.macromodel [CELL ...] [--liberty lib] [--views cells] [--out build/macromodel] [--context cells/sera_rca_context]` writes the timing model of each array at every corner with OpenSTA's `write_timing_model` and repairs what it writes. Its slices are those of the context Liberty, whose sum tables the generator times in the extracted `sera_rca4` (`build/extracted/sera_rca4.spice`) at every point of their load index unless `--context` names a committed one, and each table point of the model is OpenSTA's slowest arrival on those slices at that point's load. `make liberty` writes the committed models and context Liberty into cells/, and `make test` writes fresh ones for the sign-off run to compare. The signoff bench `macro_model` (`.venv/bin/python -m sera.macromodel bench`) holds six arcs of each model, both edges, against ngspice on the extracted arrays at the register's D load, and the odd slices' three sum arcs again at the third point of the output's load index; `--points K ...` times every arc at those points of the index instead (doc/arrays.rst, Timing model).
 
 `make adder8` builds the macro block `adder8` in two variants with the OpenROAD flow scripts of FLOW_HOME (`bash blocks/adder8/build.sh sera kit`): `sera_rca8` placed as a macro among kit rows, and the same adder synthesised from `sg13g2_stdcell` gates, into build/adder8/. `signoff run signoff/adder8.toml` signs off the first and `signoff run signoff/adder8.toml -D variant=kit` the second, and `make test` runs both after the library's run. The floorplan, the supply and bias wiring and the results are in doc/block.rst, Macro block.
 
