@@ -173,7 +173,7 @@ What OpenSTA 3.1.0 writes is changed as follows, and the generator then checks t
 
 OpenROAD reads the model and the LEF without a warning. It shows the ``VPW[k]`` pg pins with escaped brackets, which is harmless because supplies are connected by the LEF.
 
-One limit of the model is known. The last slice is timed with the register's D on CO, and a table of S[N-1]'s own load cannot follow the load on CO, so the model times S[N-1] fast for an array whose CO drives more than a register. The launches of the testbench's A[7] to S[7] in the extracted ``sera_rca8`` at typ, run once more with 4 fF added to CO, took 370.6 ps rising and 300.1 ps falling against 358.4 and 282.3 ps, 3.0 and 4.5 ps for each fF.
+One limit of the model is known. The last slice is timed with the register's D on CO, and a table of S[N-1]'s own load cannot follow the load on CO, so the model times S[N-1] fast for an array whose CO drives more than a register. The launches of the testbench's A[7] to S[7] in the extracted ``sera_rca8`` at typ, run once more with 4 fF added to CO, took 370.6 ps rising and 300.1 ps falling against 358.4 and 282.3 ps, 3.0 and 4.5 ps for each fF. With S[7] at 6.6 fF and CO at 6.1 fF, the loads of the macro block ``adder8`` (doc/block.rst), the same launches gave 482.9 ps rising and 358.0 ps falling against the model's 468.4 and 337.1 ps, 0.970 and 0.942, the second outside the 0.95 of the testbench's limit (``miss:macro_model_co_load`` in ``signoff/pending``), while A[0] to S[7] gave 1.000 rising and 0.989 falling.
 
 The testbench ``macro_model`` (``python3 -m sera.macromodel bench``) writes each model afresh at each corner from ``lib/``, the committed context Liberty and the LEF, looks its arcs up at the load above, and runs ngspice on the extracted arrays with the same input transitions as straight ramps between 20% and 80% and the same load on every output. For an array of N bits it times CI to CO, A[0] and CI to S[N-1], and A to S of bits 1, N-2 and N-1, both output edges of each, the slowest launch of each edge being the one compared. It times A[1] to S[1], A[N-1] to S[N-1] and A[0] to S[N-1] once more with the timed S at the third point of its load index in the model (15.90 fF at typ, 9.55 fF at slow, 26.13 fF at fast) and every other output at the D load, where the model is read at that point:
 
@@ -192,7 +192,7 @@ The testbench ``macro_model`` (``python3 -m sera.macromodel bench``) writes each
    * - A[k] to S[k]
      - both A[k] edges with B[k] at 0 and 1 and the carry into bit k at 0 and 1 (CI and the bits below with A = B), the bits above propagating
 
-That is 66 launches an array. The launches of an arc share one deck, each from its own DC state and stopped once the output has passed 95% of its swing, with a 10 ps step. Against 5 ps, the 10 ps step moved A[0] to S[7] falling by 0.05%. The A to S arcs of bits 1, 2 and 3 of ``sera_rca4`` are launches from which their classes were timed, at the third load point as well, so those rows are not independent of the model, and the same arcs of the other arrays lie on bits whose wiring matches them within 4 aF. The arcs from A[0] and CI are timed through the carry chain. ``python3 -m sera.macromodel bench --corner CORNER``, run at each corner on the arrays that ``signoff extract`` gave from this tree, printed these figures, model over ngspice, against limits of 0.95 and 1.05:
+That is 66 launches an array. The launches of an arc share one deck, each from its own DC state and stopped once the output has passed 95% of its swing, with a 10 ps step. Against 5 ps, the 10 ps step moved A[0] to S[7] falling by 0.05%. The A to S arcs of bits 1, 2 and 3 of ``sera_rca4`` are launches from which their classes were timed, at the third load point as well, so those rows are not independent of the model, and the same arcs of the other arrays lie on bits whose wiring matches them within 4 aF. The arcs from A[0] and CI are timed through the carry chain. ``python3 -m sera.macromodel bench --corner CORNER``, run at each corner on the arrays that ``signoff extract`` gave from this tree, printed these figures, model over ngspice, against limits of 0.95 and 1.05, and the signoff run of the clean-clone CI at aa0d789 gave the same 162 ratios:
 
 .. list-table::
    :header-rows: 1

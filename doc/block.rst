@@ -787,7 +787,7 @@ VPW and VNW are supplied by the team that uses the block, and VNW must come up n
 Verdict
 ~~~~~~~
 
-The array was timed by its macro model (``cells/sera_rca8/sera_rca8_CORNER.lib``, doc/arrays.rst) as committed at c855881, and the figures below are those of the clean-clone CI at 0587d8e. ``signoff run signoff/adder8.toml -D variant=kit`` ended SIGNOFF PASS. ``signoff run signoff/adder8.toml`` ended SIGNOFF OPEN with one item open, ``rtl``, which did not run: signoff writes a Verilog stub of the array from its Liberty, and names the stub's ports after the pg_pins ``VPW[0]`` to ``VPW[7]`` as they stand, which Yosys cannot read (``adder8:rtl`` in ``signoff/pending``). ``scripts/adder8_equiv.py``, which ``make test`` runs after the flows, stands in: Yosys proves ``files.synth`` equal to the RTL at all 37 points, with the array's behavioural model on both sides, so that the proof holds the registers and the array's connections. Signoff's ``equiv`` holds the final netlist to ``files.synth``. ``tests/test_adder8.py`` shows that two swapped operand bits at the array fail the proof. Every other item of both runs passed, and ``runs/signoff.csv`` holds the figures of both. The fault ``vpw_bit3_via`` (``tests/faults/adder8_vpw_via.patch``, in ``signoff/adder8_sera.toml``) draws the VPW line without its Via4 onto the strap of bit 3 and builds the sera variant again from an empty work folder, and signoff's lvs then reports VPW in two pieces, the smaller with ``VPW[3]`` of the array (``signoff run signoff/adder8.toml --only faults``, 105 s).
+The array was timed by its macro model (``cells/sera_rca8/sera_rca8_CORNER.lib``, doc/arrays.rst) as committed at aa0d789, and the figures below are those of the clean-clone CI at aa0d789. ``signoff run signoff/adder8.toml -D variant=kit`` ended SIGNOFF PASS. ``signoff run signoff/adder8.toml`` ended SIGNOFF OPEN with one item open, ``rtl``, which did not run: signoff writes a Verilog stub of the array from its Liberty, and names the stub's ports after the pg_pins ``VPW[0]`` to ``VPW[7]`` as they stand, which Yosys cannot read (``adder8:rtl`` in ``signoff/pending``). ``scripts/adder8_equiv.py``, which ``make test`` runs after the flows, stands in: Yosys proves ``files.synth`` equal to the RTL at all 37 points, with the array's behavioural model on both sides, so that the proof holds the registers and the array's connections. Signoff's ``equiv`` holds the final netlist to ``files.synth``. ``tests/test_adder8.py`` shows that two swapped operand bits at the array fail the proof. Every other item of both runs passed, and ``runs/signoff.csv`` holds the figures of both. The fault ``vpw_bit3_via`` (``tests/faults/adder8_vpw_via.patch``, in ``signoff/adder8_sera.toml``) draws the VPW line without its Via4 onto the strap of bit 3 and builds the sera variant again from an empty work folder, and signoff's lvs then reports VPW in two pieces, the smaller with ``VPW[3]`` of the array (``signoff run signoff/adder8.toml --only faults``, 105 s).
 
 .. list-table::
    :header-rows: 1
@@ -798,17 +798,17 @@ The array was timed by its macro model (``cells/sera_rca8/sera_rca8_CORNER.lib``
      - typ_1p20V_25C
      - fast_1p32V_m40C
    * - Setup slack, sera (ns)
-     - 1.266
-     - 1.525
-     - 1.619
+     - 1.297
+     - 1.522
+     - 1.618
    * - Setup slack, kit (ns)
      - 1.319
      - 1.503
      - 1.608
    * - Hold slack, sera (ns)
-     - 0.141
-     - 0.112
-     - 0.091
+     - 0.138
+     - 0.110
+     - 0.090
    * - Hold slack, kit (ns)
      - 0.128
      - 0.105
@@ -917,7 +917,7 @@ As a second account of the kit adder's energy, the kit block's final netlist is 
 Results
 ~~~~~~~
 
-The figures are those of the bench ``kit_comparison`` in the signoff run of the clean-clone CI at 0587d8e, which runs ``python3 -m sera.kitcompare`` at each corner on the two blocks of that run's ``blocks/adder8/build.sh sera kit`` and the committed macro Liberty. The row without wires comes from an earlier run of the same command with ``--no-wires``; it depends on neither the routing nor the macro model. Energy is in fJ per add, paths in ps and areas in um2.
+The figures are those of the bench ``kit_comparison`` in the signoff run of the clean-clone CI at aa0d789, which runs ``python3 -m sera.kitcompare`` at each corner on the two blocks of that run's ``blocks/adder8/build.sh sera kit`` and the committed macro Liberty. The row without wires comes from an earlier run of the same command with ``--no-wires``; it depends on neither the routing nor the macro model. Energy is in fJ per add, paths in ps and areas in um2.
 
 .. list-table::
    :header-rows: 1
@@ -939,34 +939,34 @@ The figures are those of the bench ``kit_comparison`` in the signoff run of the 
      - 1.339
    * - worst register-to-register path
      - typ_1p20V_25C
-     - 1800.9
+     - 1770.9
      - 1367.6
-     - 1.317
+     - 1.295
    * - worst register-to-register path
      - slow_1p08V_125C
-     - 2906.6
+     - 2871.3
      - 2161.1
-     - 1.345
+     - 1.329
    * - worst register-to-register path
      - fast_1p32V_m40C
-     - 1155.2
+     - 1145.6
      - 895.2
-     - 1.290
+     - 1.280
    * - energy per add
      - typ_1p20V_25C
-     - 193.7
+     - 194.4
      - 376.6
-     - 0.514
+     - 0.516
    * - energy per add
      - slow_1p08V_125C
-     - 154.5
+     - 155.2
      - 296.8
-     - 0.521
+     - 0.523
    * - energy per add
      - fast_1p32V_m40C
-     - 241.0
+     - 241.9
      - 472.4
-     - 0.510
+     - 0.512
    * - energy per add, no wires
      - typ_1p20V_25C
      - 187.2
@@ -978,7 +978,7 @@ The figures are those of the bench ``kit_comparison`` in the signoff run of the 
      - 146.0
      - 0.691
 
-The worst path of both blocks at typical runs from a[0]'s register to s[7]'s register. In the sera block it holds 1107.4 ps of macro arc, and the capture register's setup time is 222.8 ps against 123.4 ps in the kit block, because the macro's S7 reaches it with a 372 ps transition against 67 ps from the kit adder's last gate. CO carries 3.9 to 5.9 fF in this block, where the model's last slice is timed with the register's 1.55 fF, so the model's arcs into S[7] are 7 to 20 ps fast on that account (doc/arrays.rst, Timing model). On the worst path that is less than the 25 ps by which the model's A[0] to S[7] rising exceeds ngspice at the register's load.
+The worst path of both blocks at typical runs from a[0]'s register to s[7]'s register. In the sera block it holds 1076.6 ps of macro arc, A[0] rising to S[7] rising with the flow's late derate of 1.05 on the model's 1025.3 ps at S[7]'s 6.6 fF, and the capture register's setup time is 224.0 ps against 123.4 ps in the kit block, because the macro's S7 reaches it with a 376 ps transition against 67 ps from the kit adder's last gate. CO carries 4.2 to 6.1 fF in this block, where the model's last slice is timed with the register's 1.55 fF, so the model's arcs into S[7] are fast on that account (doc/arrays.rst, Timing model). The launches of the bench's A[0] to S[7] in the extracted ``sera_rca8`` at typ, run once with S[7] at 6.6 fF and CO at 6.1 fF, gave 1024.1 ps rising and 900.3 ps falling against the model's 1024.6 and 890.7 ps (1.000 and 0.989), so the worst path's own edge is timed right before the derate.
 
 The core areas agree with the rows of each block's ``6_final.def``: 13 rows of 3.78 um by 133.44 um (the array and its two side halos of 4.80 um) in the sera block, and 18 rows by 150 sites of 0.48 um in the kit block.
 
@@ -1009,4 +1009,4 @@ Specification rows
      - at most 1.0
      - typ_1p20V_25C
 
-The energy ratio is met. The area ratio (2.324) and the path ratio (1.317 at typical) are not, and stand in ``signoff/pending``.
+The energy ratio is met. The area ratio (2.324) and the path ratio (1.295 at typical) are not, and stand in ``signoff/pending``.

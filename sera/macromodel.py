@@ -864,7 +864,7 @@ def carry_slews(timed):
 
 def calibrate(corner, slices_text, netlist, conditions, folder, workers=WORKERS, header=None):
     """Stages into S of each class in the extracted calibration array against the slices' Liberty at the
-    model's input edges and load: [Calibration]."""
+    model's input edges, with S at each point of its load index: [Calibration]."""
     arr = arrays.array(CONTEXT_ARRAY)
     loads = class_loads(slices_text)
     jobs = context_launches(loads, arr)
@@ -903,11 +903,16 @@ def context_liberty(slices_text, calibrations, corner, generator=GENERATOR):
     for cls, name in CONTEXT_CELLS.items():
         base = arrays.EVEN if cls == "even" else arrays.ODD
         ours = sorted((item for item in calibrations if item.cls == cls), key=lambda item: item.load_pf)
-        offsets = {}
+        offsets, loads = {}, {}
         for item in ours:
             delays, transitions = offsets.setdefault((item.pin, item.edge), ([], []))
             delays.append(item.offsets[0])
             transitions.append(item.offsets[1])
+            loads.setdefault((item.pin, item.edge), []).append(item.load_pf)
+        index = list(sum_loads(one_cell(slices_text, base)))
+        for (pin, edge), found in loads.items():
+            if found != index:
+                raise ModelError(f"{cls} {pin} to S {edge} is calibrated at {found} pF, not at the load index {index}")
         notes = [f"  /* {cls}: {base} as bit {CONTEXT_BITS[cls]} of the extracted {CONTEXT_ARRAY}, less its own "
                  "Liberty, at the model's input edges and the D load on the other outputs, ps */"]
         notes += [f"  /* {cls} {item.pin} to S {item.edge} at {item.load_pf * 1e3:.2f} fF: delay {item.array_ps:.1f} "

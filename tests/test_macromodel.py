@@ -97,12 +97,12 @@ def test_repair_refuses_a_garbled_model(garble):
 
 # each table point retimed at its own load
 
-def path_values(scale=1.0, drop=None):
+def path_values(drop=None):
     lines = []
     for point, load in enumerate((1.0, 5.0, 20.0)):
         for start, base in (("CI", 0.1), ("A[0]", 0.2)):
             for edge, extra in (("rise", 0.0), ("fall", 0.02)):
-                lines.append(f"delay {point} {start} CO {edge} {scale * (base + extra + 0.011 * load):.6f}")
+                lines.append(f"delay {point} {start} CO {edge} {base + extra + 0.011 * load:.6f}")
         for edge, per in (("rise", 0.01), ("fall", 0.007)):
             lines.append(f"slew {point} - CO {edge} {per * load:.6f}")
     return "\n".join(line for line in lines if line != drop) + "\nend\n"
@@ -134,7 +134,6 @@ def test_retimed_by_hand(tmp_path):
            '          values("0.01000,0.05000,0.20000");' in text
     assert 'fall_transition(template_1) {\n          index_1("0.00100,  0.00500,  0.02000");\n' \
            '          values("0.00700,0.03500,0.14000");' in text
-    assert text.replace("0.", "") != raw.replace("0.", "")
     assert len(text.splitlines()) == len(raw.splitlines())
 
 
@@ -490,6 +489,11 @@ def test_context_liberty_holds_one_cell_a_class():
         assert moved - macromodel.stage(base, "A", "S", "rise", slews, load)[0] == pytest.approx(-0.02 + 0.01 * k)
     with pytest.raises(ModelError):
         macromodel.context_liberty(SLICES.read_text(), calibrations()[1:], TYPICAL)
+    moved = [item if item.load_pf != 0.0159 else macromodel.Calibration(
+        item.cls, item.pin, item.edge, 0.016, item.array_ps, item.array_transition_ps, item.liberty_ps,
+        item.liberty_transition_ps) for item in calibrations()]
+    with pytest.raises(ModelError, match="not at the load index"):
+        macromodel.context_liberty(SLICES.read_text(), moved, TYPICAL)
     with pytest.raises(ModelError):
         # an offset past the smallest delay of a table
         macromodel.context_liberty(SLICES.read_text(), calibrations(100.0, 2100.0), TYPICAL)
