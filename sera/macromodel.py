@@ -626,21 +626,29 @@ def model_delays(text, conditions, arcs, cell=CELL, loads=None):
             for name, (start, end) in arcs.items() for edge in EDGES}
 
 
+def shared_index(pin, axis, where):
+    """The index on axis (0-based) that every timing table of a pin shares."""
+    found = set()
+    for group in pin.find("timing"):
+        for table in group.groups:
+            try:
+                index, _ = libread.table(table)
+            except (LibertyError, ValueError, KeyError, IndexError) as error:
+                raise ModelError(f"{where}: {error}") from None
+            if len(index) <= axis:
+                raise ModelError(f"{where}: a table without a load index")
+            found.add(tuple(index[axis]))
+    if len(found) != 1:
+        raise ModelError(f"{where}: {len(found)} load indices, where one was expected")
+    return found.pop()
+
+
 def index_load(library, cell, end, point):
     """pF of the 1-based point of the load index of end's tables in the model, which all its tables share."""
     pin = pins(library.one("cell", cell)).get(end)
     if pin is None:
         raise ModelError(f"the model has no pin {end}")
-    found = set()
-    for group in pin.find("timing"):
-        for table in group.groups:
-            try:
-                found.add(tuple(libread.table(table)[0][0]))
-            except (LibertyError, ValueError, KeyError, IndexError) as error:
-                raise ModelError(f"the model's {end} tables: {error}") from None
-    if len(found) != 1:
-        raise ModelError(f"the model's {end} tables have {len(found)} load indices, where one was expected")
-    index, = found
+    index = shared_index(pin, 0, f"the model's {end} tables")
     if not 1 <= point <= len(index):
         raise ModelError(f"the load index of {end} has no point {point}")
     return index[point - 1]
@@ -809,19 +817,7 @@ class Calibration:
 
 def sum_loads(cell, where="slice Liberty"):
     """pF of the load index that every table of a slice's S shares."""
-    found = set()
-    for group in pins(cell)["S"].find("timing"):
-        for table in group.groups:
-            try:
-                index, _ = libread.table(table)
-            except (LibertyError, ValueError, KeyError, IndexError) as error:
-                raise ModelError(f"{where}: {cell.args[0]}/S: {error}") from None
-            if len(index) < 2:
-                raise ModelError(f"{where}: {cell.args[0]}/S has a table without a load index")
-            found.add(tuple(index[1]))
-    if len(found) != 1:
-        raise ModelError(f"{where}: {cell.args[0]}/S has {len(found)} load indices, where one was expected")
-    return found.pop()
+    return shared_index(pins(cell)["S"], 1, f"{where}: {cell.args[0]}/S")
 
 
 def class_loads(slices_text, where="slice Liberty"):
